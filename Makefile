@@ -1,0 +1,60 @@
+# ============================================================
+# Makefile  Boavar DCO: layouts, netlists, tests and sign-off
+# ============================================================
+
+SHELL   := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+JOBS    ?= $(shell nproc)
+
+CELLS   := unit_logic coarse_unit
+LIB     := $(wildcard lib/boavar/*.tcl) layout/sizes.tcl layout/common.tcl
+
+GDS     := $(CELLS:%=build/gds/%.gds)
+SPICE   := $(CELLS:%=build/spice/%.spice)
+
+.PHONY: all layout netlist test signoff sizing unit-data clean
+
+all: layout netlist
+
+layout: $(GDS)
+netlist: $(SPICE)
+
+# Layouts: one Magic run per cell, children first
+build/gds/unit_logic.gds: layout/unit_logic.tcl $(LIB)
+	@mkdir -p build/gds build/mag build/log
+	$(MAGIC) $< > build/log/layout_unit_logic.log 2>&1 < /dev/null
+	@grep -q "^boavar: unit_logic " build/log/layout_unit_logic.log || \
+	    { tail -20 build/log/layout_unit_logic.log; exit 1; }
+
+build/gds/coarse_unit.gds: layout/coarse_unit.tcl $(LIB) build/gds/unit_logic.gds
+	@mkdir -p build/gds build/mag build/log
+	$(MAGIC) $< > build/log/layout_coarse_unit.log 2>&1 < /dev/null
+	@grep -q "^boavar: coarse_unit " build/log/layout_coarse_unit.log || \
+	    { tail -20 build/log/layout_coarse_unit.log; exit 1; }
+
+# Schematic netlists from xschem
+build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/spice build/log
+	$(XSCHEM) -o build/spice --netlist_filename $*.spice $< > build/log/netlist_$*.log 2>&1 < /dev/null
+	@grep -q "^\.subckt $* " $@ || { cat build/log/netlist_$*.log; exit 1; }
+
+test: all
+	tclsh tests/run.tcl
+
+# Sizing report from the committed unit data
+sizing:
+	tclsh sizing/sizing.tcl > sizing/report.txt
+
+# Unit data from the last signoff run's unit_ac bench
+unit-data:
+	tclsh sizing/unit_data_gen.tcl build/signoff/dco > sizing/unit_data.tcl
+
+signoff: all
+	signoff run signoff/dco.toml -j $(JOBS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,23 @@
+# ============================================================
+# sizes.tcl  Device sizes shared by generators and schematics
+# ============================================================
+#
+# The xschem schematics carry the same values; LVS holds them equal.
+# Lengths and widths in um.
+
+namespace eval boavar::size {
+
+    # Coarse unit: cap_var_lvt fingers, candidate of architecture 4.1
+    variable var_w        1.07
+    variable var_l        0.35
+    variable var_nf       6
+
+    # Coarse bank gate bias, set by the bank bias block (V)
+    variable var_bias     0.9
+
+    # Unit logic: AOI21, NMOS at 0.35 um, PMOS at 1 um or more
+    variable logic_wn     0.42
+    variable logic_ln     0.35
+    variable logic_wp     0.42
+    variable logic_lp     1.0
+}

@@ -1,0 +1,64 @@
+# ============================================================
+# planning.tcl  Planning data of the sizing script, by source
+# ============================================================
+#
+# Figures the project has not yet measured on its own cells, each
+# named with the section of the architecture it comes from. The
+# sizing script reads this file and the measured unit data, and
+# prints every planning figure it used in its report.
+
+# Tank: architecture 1.2
+set tank {
+    l_h          12e-9
+    rp_ohm       4750.0
+    pad_f        0.12e-12
+}
+
+# Series capacitor and bank size: architecture 1.3 and 1.5
+set bank {
+    cs_f         20e-12
+    units        255
+}
+
+# Fixed capacitance at the tank pins, candidate of architecture 4.1
+set fixed {
+    core_f       0.40e-12
+    wiring_f     0.25e-12
+    mim_bias_f   0.10e-12
+    fine_mid_f   0.15e-12
+}
+set fixed_limit_f 0.9e-12
+
+# Bank wiring series resistance, loop value: a budget line
+# (second review, case 1); no extracted figure yet
+set wiring_r_ohm 0.1
+
+# Core: amplitude over Ib * Reff on an ideal tank, architecture 9
+# (tail current, differential peak and tank of 2.44 kOhm)
+set amp_factor {
+    tt_room  1.64
+    ss_cold  1.80
+    ss_hot   1.56
+    ff_hot   1.10
+}
+
+# Start-up: weak-inversion slope factor for the gm ceiling, 4.4
+set slope_n 1.3
+
+# Supply: architecture 4.3. The four decoders are not built; they
+# carry what the 10 uA leakage line leaves after 510 units at the
+# 15 nA a unit of the project's unit_leak rows (signoff/dco.toml).
+set supply {
+    vdd_v        1.0
+    iref_a       10e-6
+    bias_a       3e-6
+    decoders_a   2.35e-6
+    amp_target_v 0.33
+}
+
+# Fine window: architecture 1.4 and the specification
+set fine {
+    step_max_hz  100e3
+    span_min     2.0
+    margin       1.2
+}

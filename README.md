@@ -1,0 +1,56 @@
+# Boavar
+
+Boavar (Bank Of Arrayed VARactors) is a Tcl library of SKY130 layout
+primitives for arrays of switched varactors. Its first product is an
+ultra-low-power digitally controlled LC oscillator for sub-GHz
+event-driven transmitters: 1.0 V, under 200 uW, 902 to 928 MHz at every
+corner, two 255-unit thermometer varactor banks.
+
+## 1 Set-up
+
+Two commands do all the set-up on a machine with the tools of section 2.
+
+    make signoff    # build every layout and netlist, run the DCO's benches and checks through signoff
+    make test       # run the project's own tests
+
+`make signoff` ends with signoff's verdict. Only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending` with its reason. `SIGNOFF FAIL` means that something
+failed that is not on that list.
+
+## 2 Tools
+
+The project needs the following tools on PATH, with the sky130A kit in
+`$PDK_ROOT` (default `/opt/pdk`).
+
+| Tool | Used for |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction, benches, faults |
+| magic | layout generation from `lib/boavar` |
+| netgen | LVS, called by signoff |
+| ngspice | benches, called by signoff |
+| xschem | schematic netlists |
+| tclsh with tcllib | sizing script and tests |
+| Python with klayout | the tap-contact check in the tests |
+
+`.ci/run` installs the packages it uses, checks each tool, runs
+`make all`, `make test` and `signoff run signoff/dco.toml`, and prints
+`signoff/pending`.
+
+## 3 Layout
+
+| Path | Contents |
+|---|---|
+| `sizing/` | sizing script, its planning and measured data, and its report |
+| `lib/boavar/` | the Tcl layout package loaded by Magic |
+| `layout/` | the size file and one generator script per cell |
+| `xschem/` | schematics and symbols, with the xschemrc |
+| `benches/` | ngspice decks |
+| `signoff/` | `dco.toml`, the locked `dco.limits.toml` and `pending` |
+| `doc/` | datasheet and design review table |
+| `tests/` | tcltest files, `cases/` for own inputs, `faults/` for planted bugs |
+| `build/` | everything generated, ignored by git |
+
+Other targets: `make sizing` rewrites `sizing/report.txt` from the
+committed unit data; `make unit-data` rewrites `sizing/unit_data.tcl`
+from the last signoff run.
