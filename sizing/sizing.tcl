@@ -61,8 +61,9 @@ proc sizing::read_vars {path names} {
     return $out
 }
 
+# Plain decimals only: Tcl would also read nan and inf as doubles
 proc sizing::number {v what} {
-    if {![string is double -strict $v]} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]} {
         error "sizing: $what is not a number: '$v'"
     }
     return $v

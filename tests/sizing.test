@@ -168,6 +168,10 @@ test input-not-number {a figure that is not a number fails} -body {
     sizing::load_units [file join $cases units_not_number.tcl]
 } -returnCodes error -match glob -result {*not a number*}
 
+test input-nan {a figure read as nan fails} -body {
+    sizing::number nan "test figure"
+} -returnCodes error -match glob -result {*not a number*}
+
 test input-missing-key {a corner without Q off fails} -body {
     sizing::load_units [file join $cases units_missing_key.tcl]
 } -returnCodes error -match glob -result {*lacks q_off*}

@@ -1,0 +1,205 @@
+.. ============================================================
+.. design_review.rst  Review findings and the tests that cover them
+.. ============================================================
+
+=========================
+Boavar DCO: design review
+=========================
+
+1 Scope
+=======
+
+This table tracks every finding of the plan's design review (DR1 to
+DR17) and the cases of the second review of the plan, each with the
+test or run that covers it. A finding not yet covered names the step of
+the work order (architecture section 7) where it will be. Steps done so
+far: step 1, the project skeleton, the sizing script and the coarse unit.
+
+2 Findings of the design review
+===============================
+
+The following table gives each finding with its failing case, severity,
+fix and coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - One small series capacitor makes the coarse step depend on code
+     - high
+     - Cs of 20 pF differential, compression computed at every code
+     - ``tests/sizing.test`` compression-code0 and compression-code255 (hand
+       values at two codes). Systematic DNL at every corner in
+       ``sizing/report.txt`` section 4. The 30-sample coarse bench is not
+       built yet (step 5).
+   * - DR2
+     - A 4 to 5 fF unit mismatches too much for 30 samples
+     - high
+     - Unit step of 7 to 8 fF, chance of failing from the measured sigma
+     - Not covered yet: the 300-unit mismatch run is step 2. The drawn unit
+       steps 7.03 to 8.84 fF (``unit_ac``, section 3 of the datasheet).
+   * - DR3
+     - Core capacitance twice its budget
+     - high
+     - Pairs near 200 um, core capacitance read from the core bench
+     - Not covered yet: core bench, step 4. The sizing script carries the
+       planning 0.40 pF.
+   * - DR4
+     - Amplitude and power do not close with a lossy bank
+     - high
+     - Reff of 2.0 kOhm or more at code 0 at every corner
+     - ``sizing/report.txt`` section 7, Reff at code 0 and 255 at every
+       corner from the measured unit Q, and ``tests/sizing.test`` reff-hand.
+       The unit study (step 2) and the core bench (step 4) are not done.
+   * - DR5
+     - The static headroom stack judges a state the oscillator never sits in
+     - high
+     - Headroom judged in the oscillating transient
+     - Not covered yet: core bench at ss_cold, step 4.
+   * - DR6
+     - A start-up margin of three cannot be reached
+     - medium
+     - G = 1/Reff, margin reported without a limit, start-up by transient
+     - ``sizing/report.txt`` section 8 uses G = 1/Reff at code 0.
+       ``startup_ns`` on the core bench is step 4.
+   * - DR7
+     - An initial condition on the tank blows up the transient
+     - high
+     - Start from the operating point with a 20 uA, 0.2 ns kick
+     - Not covered yet: tran bench, steps 4 and 7.
+   * - DR8
+     - A dead core passes coverage_low
+     - medium
+     - Plain maximum and minimum, no frequency under 20 cycles
+     - Not covered yet: measurement test on a tank with no core, step 4.
+   * - DR9
+     - CI time counted by analyses
+     - high
+     - Budget by processes, load and simulated time
+     - Runtime table of the datasheet, section 6, for this step's CI run.
+   * - DR10
+     - The ends are compared with nothing, and 2% fails a correct design
+     - medium
+     - Prediction with the core's large-signal capacitance, swap fault
+     - Not covered yet: step 7.
+   * - DR11
+     - The fine unit's floor is 113 aF, not 72 aF
+     - medium
+     - Window from the real top coarse step and the least span, 20% margin
+     - ``tests/sizing.test`` fine-window-hand, fine-below-floor,
+       fine-above-ceiling and fine-inside. Window at the highest-frequency
+       corner in ``sizing/report.txt`` section 6.
+   * - DR12
+     - A fault on a row that already fails is no catch
+     - medium
+     - Each fault added once its row passes at every corner
+     - signoff's faults check. ``spacing_cut`` was added with the coarse
+       unit clean in drc apart from the tool row of section 4, and is
+       caught by nwell.2a.
+   * - DR13
+     - The top-cell transient ends before the core has started
+     - high
+     - Start-up judged on the core bench, top cell kicked near amplitude
+     - Not covered yet: steps 4 and 7.
+   * - DR14
+     - The CI budget left out reruns of faults and samples
+     - high
+     - Every rerun counted, runtimes recorded each step
+     - Runtime table of the datasheet, section 6, including the
+       ``spacing_cut`` rerun.
+   * - DR15
+     - A quarter-width pair device still oscillates
+     - high
+     - pair_shrunk at a tenth of the width
+     - Not covered yet: step 4.
+   * - DR16
+     - Logic leakage at ff 85 C about ten times its budget
+     - medium
+     - Six-transistor unit gate, PMOS L of 1 um, leakage measured
+     - ``unit_ac`` prints the unit logic's leakage in three states at every
+       corner. The rows unit_leak_low, unit_leak_row and unit_leak_high of
+       ``signoff/dco.toml`` hold each under 15 nA. The sizing power total
+       (section 9) takes the worst state. Decoder slice: step 3. Supply
+       bench: step 4.
+   * - DR17
+     - The bare fine pair steps 362 aF, above its window
+     - medium
+     - Fine series capacitor or lower bias, window at the highest corner
+     - Window computed at the highest-frequency corner (section 6 of the
+       sizing report). The fine unit bench is step 3.
+
+3 Cases of the second review
+============================
+
+The second review of the plan found three cases by reading. Each held
+for the plan as written. The following table gives each in short with
+what this step did about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - Case, in short
+     - Status
+   * - 1
+     - Series resistance of the coarse bank path adds a loss R (wC)^2 that
+       no budget line or extracted netlist carries, so amplitude can read
+       0.33 V while the chip misses 0.3 V.
+     - The sizing script carries a bank wiring line of 0.1 Ohm loop as a
+       budget, and ``tests/sizing.test`` reff-wire shows it lowers Reff. The
+       extracted resistance from LP and LN to the units needs the coarse
+       bank, so the rule stands in the description of
+       ``boavar:cell:coarse_bank`` in ``signoff/pending``.
+   * - 2
+     - Architecture 1.2 holds back 0.12 pF for pads and bond wires while
+       4.1 holds back nothing, so a bench tank without it reads a high end
+       that the packaged part misses.
+     - The sizing script adds the 0.12 pF to both coarse ends at every
+       corner (report section 3 and 5). No tank bench exists yet, so the
+       rule stands in the description of ``boavar:bench:tran``.
+   * - 3
+     - A supply bench on the operating point reads the resting core, with
+       the fine code open, and can read far below the oscillating draw.
+     - The sizing power total takes each unit's worst logic state in both
+       banks. The supply bench is not built, so the rule (mean VDD current
+       over whole cycles of the settled transient at both ends, plus the
+       worst fine code's extra leakage) stands in the description of
+       ``boavar:bench:supply``.
+
+4 Findings of this step
+=======================
+
+The coarse unit drawn in step 1 raised the following points, each
+written where it is tracked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Point
+     - Where it stands
+   * - The kit generator's cap_var_lvt stops its well 0.015 um past the
+       gate poly, which Magic's full rules flag as varac.5.
+     - The coarse unit generator extends each finger's well to 0.15 um past
+       the poly and widens the guard ring to keep its tap 0.13 um away.
+       signoff's drc passes varac.5.
+   * - Magic's full rules flag the gate area of every kit varactor as an
+       uncontacted tap (licon.16), the generator's own default included.
+       KLayout's deck passes.
+     - ``tool:`` row in ``signoff/pending``. ``tests/check_taps.py`` stands
+       in, with its tests in ``tests/check_taps.test``.
+   * - The drawn unit's own wiring and varactor periphery add about 3.6 fF
+       of differential capacitance in both states: at tt_room the unit
+       measures 15.66 fF on and 7.64 fF off, against 12.10 fF and 4.08 fF
+       for its bare fingers by the hand C-V calculation of
+       ``tests/unit_hand.test``. The off state cannot afford it.
+     - ``sizing/report.txt`` section 5 predicts a high end of 849 to 883 MHz
+       against 928 MHz at every corner. The unit study of step 2 takes it
+       up. ``dco:spec:coverage_high`` in ``signoff/pending`` names it.
