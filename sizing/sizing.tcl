@@ -270,6 +270,13 @@ proc sizing::ut {corner} {
     return [expr {$k_over_q * ([dict get $corner_temp $corner] + 273.15)}]
 }
 
+# Small-signal start-up margin: (gmn + gmp)/2 over G = 1/Reff, with
+# each device at Ib/2 and gm at its ceiling Id/(n Ut)
+proc sizing::startup {ib corner reff plan} {
+    set gm [expr {$ib / 2.0 / ([dict get $plan slope_n] * [ut $corner])}]
+    return [expr {$gm * $reff}]
+}
+
 # Worst-state logic leakage of one unit, in A
 proc sizing::unit_leak {figs} {
     set m 0.0
@@ -521,8 +528,7 @@ proc sizing::report {units_path plan_path} {
     foreach c $corners {
         lassign [amp_factor $c $plan] k src
         set r   [dict get $res corners $c]
-        set gm  [expr {$ib / 2.0 / ([dict get $plan slope_n] * [ut $c])}]
-        set mar [expr {$gm * [dict get $r r0 reff]}]
+        set mar [startup $ib $c [dict get $r r0 reff] $plan]
         lappend out [format "  %-8s %10.1f %10.2f %-22s %10.2f" $c \
             [expr {[dict get $need $c] * 1e6}] $k $src $mar]
     }

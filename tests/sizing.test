@@ -130,6 +130,18 @@ test tail-hand {tail for 0.33 V at factor 1.1 and 1847.2 Ohm is 162.4 uA} -body 
     near [lindex $pick 1] [expr {0.33 / (1.1 * $rr)}] 1e-9
 } -result 1
 
+test startup-hand {100 uA, tt_room, n 1.3, 2 kOhm gives a margin of 2.974} -body {
+    near [sizing::startup 100e-6 tt_room 2000.0 [dict replace $plan slope_n 1.3]] 2.974 0.001
+} -result 1
+
+test power-hand {100 uA tail with 2 nA units gives 116.37 uW} -body {
+    set u [dict create c_on_ff 12 c_off_ff 4 q_on 40 q_off 400 \
+        ileak_low_na 2 ileak_high_na 1 ileak_row_na 1]
+    set res [sizing::analyse [dict create corners [dict create tt_room $u]] $plan]
+    set p [dict get [sizing::power $res $plan 100e-6] tt_room total]
+    near $p [expr {1.0 * (100e-6 + 10e-6 + 3e-6 + 2 * 255 * 2e-9 + 2.35e-6)}] 1e-9
+} -result 1
+
 # Worst-corner picking, with the corners in both orders
 
 test worst-max-orders {greatest value picked in both orders} -body {
