@@ -7,6 +7,7 @@
 # run by signoff's version and the commit of the checkout it ran in.
 
 package require json
+source [file join [file dirname [file normalize [info script]]] sizing.tcl]
 
 set keys {c_on_ff c_off_ff q_on q_off ileak_low_na ileak_high_na ileak_row_na}
 set order {tt_cold tt_room tt_hot ss_cold ss_room ss_hot ff_cold ff_room ff_hot}
@@ -50,9 +51,8 @@ foreach c $order {
     set figs [dict create]
     foreach line [split [read $fh] "\n"] {
         if {[regexp {^(\w+) = (\S+)$} $line -> k v] && $k in $keys} {
-            # Plain decimals only: Tcl would also read nan and inf
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]} {
-                puts stderr "unit_data_gen: $log has $k = $v, not a number"
+            if {[catch {sizing::number $v "$log $k"} msg]} {
+                puts stderr "unit_data_gen: $msg"
                 exit 1
             }
             dict set figs $k $v
