@@ -16,7 +16,7 @@ LIB     := $(wildcard lib/boavar/*.tcl) layout/sizes.tcl layout/common.tcl
 GDS     := $(CELLS:%=build/gds/%.gds)
 SPICE   := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all layout netlist test signoff sizing unit-data clean
+.PHONY: all layout netlist test signoff sizing unit-data mismatch clean
 
 all: layout netlist
 
@@ -52,6 +52,21 @@ sizing:
 # Unit data from the last signoff run's unit_ac bench
 unit-data:
 	tclsh sizing/unit_data_gen.tcl build/signoff/dco > sizing/unit_data.tcl
+
+# Unit mismatch run, outside CI: MISMATCH_SAMPLES seeds at tt_room,
+# then the sigma table. The table is written only when every sample holds
+MISMATCH_SAMPLES ?= 2000
+MISMATCH_RUN     := build/signoff/dco.sim.unit_ac
+
+mismatch: all
+	@mkdir -p build/log
+	start=$$(date +%s); \
+	signoff sim signoff/dco.toml unit_ac --corner tt_room --samples $(MISMATCH_SAMPLES) \
+	    -j $(JOBS) --out $(MISMATCH_RUN) > build/log/mismatch_sim.log 2>&1; rc=$$?; \
+	echo "mismatch: $(MISMATCH_SAMPLES) samples in $$(( $$(date +%s) - start )) s, signoff sim exit $$rc"; \
+	tclsh sizing/mismatch.tcl $(MISMATCH_RUN) $(MISMATCH_SAMPLES) > build/mismatch_data.tcl || exit 1; \
+	[ $$rc -eq 0 ] || { tail -20 build/log/mismatch_sim.log; exit 1; }
+	mv build/mismatch_data.tcl sizing/mismatch_data.tcl
 
 signoff: all
 	signoff run signoff/dco.toml -j $(JOBS)

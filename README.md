@@ -53,4 +53,6 @@ The project needs the following tools on PATH, with the sky130A kit in
 
 Other targets: `make sizing` rewrites `sizing/report.txt` from the
 committed unit data; `make unit-data` rewrites `sizing/unit_data.tcl`
-from the last signoff run.
+from the last signoff run. `make mismatch JOBS=N` runs the unit bench on
+`MISMATCH_SAMPLES` mismatch samples (2,000 by default, outside CI) and
+rewrites `sizing/mismatch_data.tcl`.
