@@ -12,7 +12,7 @@
 * Bank nodes sit at the coarse gate bias and are driven
 * differentially with 1 V of AC. C and Q are taken from the
 * differential-mode current, Y = (I(P) - I(N)) / 2 per volt of
-* differential drive, so they hold for any finger count.
+* differential drive, with I the current into the unit.
 * Port order: P N AN BN CN VDD VSS
 
 .param vbias = 0.9
