@@ -20,12 +20,13 @@ set bank {
     units        255
 }
 
-# Fixed capacitance at the tank pins, candidate of architecture 4.1
+# Fixed capacitance at the tank pins, architecture 4.1: core of
+# 150 um pairs, fine bank at mid code with its wiring
 set fixed {
-    core_f       0.40e-12
+    core_f       0.30e-12
     wiring_f     0.25e-12
     mim_bias_f   0.10e-12
-    fine_mid_f   0.15e-12
+    fine_mid_f   0.25e-12
 }
 set fixed_limit_f 0.9e-12
 
@@ -33,13 +34,40 @@ set fixed_limit_f 0.9e-12
 # (second review, case 1); no extracted figure yet
 set wiring_r_ohm 0.1
 
-# Core: amplitude over Ib * Reff on an ideal tank, architecture 9
-# (tail current, differential peak and tank of 2.44 kOhm)
+# Core of 150 um pairs at 145 uA on ideal tanks, architecture 9:
+# code-0 peak over Ib * Reff (Reff 1.9 kOhm), and the code-255
+# differential peak (Reff 4.2 kOhm), which scales with the tail
 set amp_factor {
-    tt_room  1.64
-    ss_cold  1.80
-    ss_hot   1.56
-    ff_hot   1.10
+    tt_cold  1.65
+    tt_room  1.54
+    tt_hot   1.37
+    ss_cold  1.67
+    ss_room  1.61
+    ss_hot   1.51
+    ff_cold  1.60
+    ff_room  1.42
+    ff_hot   1.16
+}
+set amp255 {
+    tt_cold  0.82
+    tt_room  0.74
+    tt_hot   0.67
+    ss_cold  0.88
+    ss_room  0.80
+    ss_hot   0.73
+    ff_cold  0.77
+    ff_room  0.67
+    ff_hot   0.58
+}
+set amp_ref_a 145e-6
+
+# Design targets of the unit study, architecture 1.3, 4.1 and 4.3:
+# DNL-fail chance of one 30-sample run, high end at every corner,
+# supply power with the tail for the amplitude target
+set targets {
+    dnl_chance   0.05
+    f_high_hz    935e6
+    power_w      180e-6
 }
 
 # Start-up: weak-inversion slope factor for the gm ceiling, 4.4

@@ -2,7 +2,8 @@
 # sizing.tcl  Tank, bank, loss and power sizing of the DCO
 # ============================================================
 #
-# Usage: tclsh sizing/sizing.tcl ?unit_data.tcl? ?planning.tcl?
+# Usage: tclsh sizing/sizing.tcl ?-units F? ?-planning F? ?-sizes F?
+#            ?-sweep F? ?-mismatch F? ?-candidates F?
 # Prints the sizing report; exits 1 with a message on a missing
 # or garbled input. The procedures are also sourced by the tests.
 #
@@ -22,6 +23,8 @@ namespace eval sizing {
     variable reff_min  2000.0
     variable power_max 200e-6
     variable dnl_sys   0.12
+    variable dnl_limit 0.5
+    variable dnl_samples 30
 
     variable unit_keys {c_on_ff c_off_ff q_on q_off
                         ileak_low_na ileak_high_na ileak_row_na}
@@ -104,15 +107,44 @@ proc sizing::load_units {path} {
 }
 
 proc sizing::load_planning {path} {
+    variable corner_temp
     set d [read_vars $path {tank bank fixed fixed_limit_f wiring_r_ohm
-                            amp_factor slope_n supply fine}]
-    foreach group {tank bank fixed supply fine amp_factor} {
+                            amp_factor amp255 amp_ref_a targets slope_n
+                            supply fine}]
+    foreach group {tank bank fixed supply fine amp_factor amp255 targets} {
+        if {[catch {dict size [dict get $d $group]}]} {
+            error "sizing: $path $group is not a key-value list"
+        }
         dict for {k v} [dict get $d $group] { number $v "$path $group $k" }
     }
-    foreach k {fixed_limit_f wiring_r_ohm slope_n} {
+    foreach k {fixed_limit_f wiring_r_ohm slope_n amp_ref_a} {
         number [dict get $d $k] "$path $k"
     }
+    foreach group {amp_factor amp255} {
+        dict for {c v} $corner_temp {
+            if {![dict exists $d $group $c]} {
+                error "sizing: $path $group lacks corner $c"
+            }
+        }
+    }
+    foreach k {dnl_chance f_high_hz power_w} {
+        if {![dict exists $d targets $k]} {
+            error "sizing: $path targets lacks $k"
+        }
+    }
     return $d
+}
+
+# Coarse unit geometry and gate bias from the size file
+proc sizing::load_geometry {path} {
+    set names {::boavar::size::var_w ::boavar::size::var_l
+               ::boavar::size::var_nf ::boavar::size::var_bias}
+    set d [read_vars $path $names]
+    set g [dict create]
+    foreach n $names k {w l nf bias} {
+        dict set g $k [number [dict get $d $n] "$path $k"]
+    }
+    return $g
 }
 
 # ------------------------------------------------------------
@@ -222,14 +254,15 @@ proc sizing::fine_ok {step window} {
 # ------------------------------------------------------------
 
 # Parallel resistance at the tank pins at code k and frequency f.
-# Unit Q is measured at 915 MHz and scaled as 1/f (series loss).
-proc sizing::reff {figs k n f cs plan} {
+# Unit Q is measured at 915 MHz and scaled as 1/f (series loss);
+# qscale carries the on state from small signal to its swing.
+proc sizing::reff {figs k n f cs plan {qscale 1.0}} {
     variable pi
     set w    [expr {2 * $pi * $f}]
     set w915 [expr {2 * $pi * 915e6}]
     set con  [expr {[dict get $figs c_on_ff] * 1e-15}]
     set coff [expr {[dict get $figs c_off_ff] * 1e-15}]
-    set qon  [dict get $figs q_on]
+    set qon  [expr {[dict get $figs q_on] * $qscale}]
     set qoff [dict get $figs q_off]
     set cb   [expr {($n - $k) * $con + $k * $coff}]
     set gb   [expr {$w * $w / $w915 * (($n - $k) * $con / $qon + $k * $coff / $qoff)}]
@@ -256,12 +289,13 @@ proc sizing::worst {values mode} {
     return [list $best $bv]
 }
 
-# Amplitude factor of a corner, or the least measured one
+# Amplitude factor of a corner, from the ideal-tank core runs
 proc sizing::amp_factor {corner plan} {
     set f [dict get $plan amp_factor]
-    if {[dict exists $f $corner]} { return [list [dict get $f $corner] measured] }
-    set least [lindex [worst $f min] 1]
-    return [list $least "least of the corners run"]
+    if {![dict exists $f $corner]} {
+        error "sizing: no amplitude factor for $corner"
+    }
+    return [dict get $f $corner]
 }
 
 proc sizing::ut {corner} {
@@ -285,6 +319,175 @@ proc sizing::unit_leak {figs} {
         if {$v > $m} { set m $v }
     }
     return [expr {$m * 1e-9}]
+}
+
+# ------------------------------------------------------------
+# Matching: chance that a 30-sample run fails the DNL rows
+# ------------------------------------------------------------
+
+# Standard normal distribution function, from the Chebyshev fit of
+# erfc (fractional error under 1.2e-7 for every argument); tcllib's
+# erfc agrees but takes 0.1 ms a call, which the candidate table
+# would pay half a million times
+proc sizing::phi {x} {
+    set z [expr {abs($x) / sqrt(2.0)}]
+    set t [expr {1.0 / (1.0 + 0.5 * $z)}]
+    set e [expr {$t * exp(-$z * $z - 1.26551223 + $t * (1.00002368 + $t * (0.37409196
+              + $t * (0.09678418 + $t * (-0.18628806 + $t * (0.27886807 + $t * (-1.13520398
+              + $t * (1.48851587 + $t * (-0.82215223 + $t * 0.17087277)))))))))}]
+    return [expr {$x >= 0 ? 1.0 - 0.5 * $e : 0.5 * $e}]
+}
+
+# One-sided 95% upper bound of a sigma measured on n samples
+proc sizing::sigma_bound {sigma n} {
+    if {$n < 2} { error "sizing: a sigma needs at least two samples, got $n" }
+    return [expr {$sigma * (1.0 + 1.645 / sqrt(2.0 * $n))}]
+}
+
+# Every step k of a run is S_k (1 + e_k), e_k normal with the
+# relative step sigma, and DNL_k = S_k (1 + e_k) / LSB - 1. The LSB
+# is taken as the mean systematic step; its own spread, sigma over
+# sqrt(255), is left out. A run fails when any step of any sample
+# is beyond the limit.
+proc sizing::dnl_fail_chance {steps sigma samples limit} {
+    if {$sigma <= 0} { error "sizing: step sigma must be positive, got $sigma" }
+    set lsb [dict get [dnl $steps] lsb]
+    set logp 0.0
+    foreach s $steps {
+        set r  [expr {$s / $lsb}]
+        set hi [expr {((1.0 + $limit) / $r - 1.0) / $sigma}]
+        set lo [expr {((1.0 - $limit) / $r - 1.0) / $sigma}]
+        set p  [expr {[phi $hi] - [phi $lo]}]
+        if {$p <= 0} { return 1.0 }
+        set logp [expr {$logp + log($p)}]
+    }
+    return [expr {1.0 - exp($samples * $logp)}]
+}
+
+# Mismatch run of the unit (sizing/mismatch.tcl): relative step
+# sigma, sample count and the mean Q on under mismatch
+proc sizing::load_mismatch {path} {
+    set d [read_vars $path {source samples voided figures}]
+    number [dict get $d samples] "$path samples"
+    number [dict get $d voided] "$path voided"
+    if {[dict get $d voided] != 0} {
+        error "sizing: $path has [dict get $d voided] voided samples"
+    }
+    foreach {fig key} {step_ff sigma_pct q_on mean} {
+        if {[catch {dict get $d figures $fig $key} v]} {
+            error "sizing: $path lacks $fig $key"
+        }
+        number $v "$path $fig $key"
+    }
+    set sigma [expr {[dict get $d figures step_ff sigma_pct] / 100.0}]
+    if {[dict get $d samples] < 2 || $sigma <= 0} {
+        error "sizing: $path holds no usable sigma"
+    }
+    return [dict create source [dict get $d source] samples [dict get $d samples] \
+        step_sigma $sigma q_on_mean [dict get $d figures q_on mean]]
+}
+
+# ------------------------------------------------------------
+# Large signal: bare-finger sweep data
+# ------------------------------------------------------------
+
+proc sizing::load_sweep {path} {
+    set d [read_vars $path {source fingers large}]
+    set keys(fingers) {corner w l bias f_mhz c_on_ff q_on c_off_ff q_off}
+    set keys(large)   {corner w l bias state f_mhz amp_v c_ff q}
+    foreach group {fingers large} {
+        set recs [dict get $d $group]
+        if {[llength $recs] == 0} { error "sizing: $path $group is empty" }
+        foreach r $recs {
+            if {[catch {dict size $r}]} {
+                error "sizing: $path $group holds a record that is not a key-value list"
+            }
+            foreach k $keys($group) {
+                if {![dict exists $r $k]} {
+                    error "sizing: $path $group record lacks $k"
+                }
+                if {$k ni {corner state}} { number [dict get $r $k] "$path $group $k" }
+            }
+        }
+    }
+    return $d
+}
+
+proc sizing::same {a b} { expr {abs($a - $b) < 1e-6} }
+
+# Records of one geometry and bias; the corner itself or, as the
+# model's capacitance has no temperature term, one of its process
+proc sizing::sweep_records {recs corner w l bias {extra {}}} {
+    set proc [string range $corner 0 1]
+    foreach pick [list $corner $proc] {
+        set out {}
+        foreach r $recs {
+            set c [dict get $r corner]
+            if {$pick eq $corner ? $c ne $corner : [string range $c 0 1] ne $proc} continue
+            if {![same [dict get $r w] $w] || ![same [dict get $r l] $l]
+                || ![same [dict get $r bias] $bias]} continue
+            set ok 1
+            dict for {k v} $extra {
+                if {[dict get $r $k] ne $v} { set ok 0 }
+            }
+            if {$ok} { lappend out $r }
+        }
+        if {[llength $out]} {
+            set first [dict get [lindex $out 0] corner]
+            set keep {}
+            foreach r $out { if {[dict get $r corner] eq $first} { lappend keep $r } }
+            return $keep
+        }
+    }
+    error "sizing: sweep data holds no $extra record for $corner w $w l $l bias $bias"
+}
+
+# Off-state finger capacitance at a gate swing of amp a side, over
+# its small-signal value, interpolated in amp; no extrapolation
+proc sizing::off_growth {sweep corner w l bias amp} {
+    set recs [sweep_records [dict get $sweep large] $corner $w $l $bias {state off}]
+    set pts {}
+    foreach r $recs { lappend pts [list [dict get $r amp_v] [dict get $r c_ff]] }
+    set pts [lsort -real -index 0 $pts]
+    lassign [lindex $pts 0] a0 c0
+    if {[llength $pts] < 2} { error "sizing: one large-signal point only for $corner w $w" }
+    if {$amp <= $a0} { return 0.0 }
+    for {set i 1} {$i < [llength $pts]} {incr i} {
+        lassign [lindex $pts [expr {$i - 1}]] xa ca
+        lassign [lindex $pts $i] xb cb
+        if {$amp <= $xb} {
+            set c [expr {$ca + ($cb - $ca) * ($amp - $xa) / ($xb - $xa)}]
+            return [expr {$c / $c0 - 1.0}]
+        }
+    }
+    error "sizing: swing [format %.3f $amp] V beyond the large-signal table at $corner (to [format %.2f $xb] V)"
+}
+
+# On-state Q of a finger at a swing of amp a side over its
+# small-signal Q, at the lowest frequency of the table
+proc sizing::on_q_ratio {sweep corner w l bias amp} {
+    set recs [sweep_records [dict get $sweep large] $corner $w $l $bias {state on}]
+    set pts {}
+    foreach r $recs { lappend pts [list [dict get $r amp_v] [dict get $r q]] }
+    set pts [lsort -real -index 0 $pts]
+    lassign [lindex $pts 0] a0 q0
+    if {$amp <= $a0} { return 1.0 }
+    for {set i 1} {$i < [llength $pts]} {incr i} {
+        lassign [lindex $pts [expr {$i - 1}]] xa qa
+        lassign [lindex $pts $i] xb qb
+        if {$amp <= $xb} {
+            return [expr {($qa + ($qb - $qa) * ($amp - $xa) / ($xb - $xa)) / $q0}]
+        }
+    }
+    error "sizing: swing [format %.3f $amp] V beyond the on-state table at $corner"
+}
+
+# Small-signal off-state capacitance of one bare finger at 915 MHz
+proc sizing::finger_off {sweep corner w l bias} {
+    foreach r [sweep_records [dict get $sweep fingers] $corner $w $l $bias] {
+        if {[same [dict get $r f_mhz] 915]} { return [expr {[dict get $r c_off_ff] * 1e-15}] }
+    }
+    error "sizing: sweep data holds no 915 MHz finger at $corner w $w l $l bias $bias"
 }
 
 # ------------------------------------------------------------
@@ -336,7 +539,7 @@ proc sizing::tail {res plan} {
     set need [dict create]
     dict for {c r} [dict get $res corners] {
         set rmin [expr {min([dict get $r r0 reff], [dict get $r r255 reff])}]
-        lassign [amp_factor $c $plan] k src
+        set k    [amp_factor $c $plan]
         dict set need $c [expr {$target / ($k * $rmin)}]
     }
     return [list $need [worst $need max]]
@@ -355,6 +558,136 @@ proc sizing::power {res plan ib} {
     return $p
 }
 
+# High end with the off state at its code-255 swing: the ideal-tank
+# code-255 peak scaled by the tail, divided down by Cs to the bank
+# nodes, half a side; only the bare fingers grow, wiring does not
+proc sizing::high_end {res units plan geom sweep ib} {
+    set l    [dict get $plan tank l_h]
+    set cs   [dict get $plan bank cs_f]
+    set n    [dict get $plan bank units]
+    set fix  [dict get $res ctank_fix]
+    set out  [dict create]
+    dict for {c r} [dict get $res corners] {
+        set v255  [expr {[dict get $plan amp255 $c] * $ib / [dict get $plan amp_ref_a]}]
+        set side  [expr {$v255 / 2.0 * $cs / ($cs + [dict get $r raw255])}]
+        set g     [off_growth $sweep $c [dict get $geom w] [dict get $geom l] [dict get $geom bias] $side]
+        set cfing [finger_off $sweep $c [dict get $geom w] [dict get $geom l] [dict get $geom bias]]
+        set dc    [expr {[dict get $geom nf] / 2.0 * $cfing * $g}]
+        set coff  [expr {[dict get $units corners $c c_off_ff] * 1e-15 + $dc}]
+        set raw   [expr {$n * $coff}]
+        set eff   [expr {$cs * $raw / ($cs + $raw)}]
+        set chigh [expr {$fix + $eff}]
+        dict set out $c [dict create v255 $v255 side $side growth $g \
+            dc $dc c_off_ls $coff c_high $chigh f_high [freq $chigh $l]]
+    }
+    return $out
+}
+
+# Whole evaluation of one unit: small-signal bank, tail for the
+# amplitude target with the on state at its code-0 swing and its
+# mean Q under mismatch, power, large-signal high end and the
+# DNL-fail chance. mm holds step_sigma, samples and q_on_mean of
+# the unit's mismatch run at tt_room.
+proc sizing::evaluate {units plan geom sweep mm} {
+    variable dnl_limit
+    variable dnl_samples
+    set res    [analyse $units $plan]
+    set cs     [dict get $plan bank cs_f]
+    set n      [dict get $plan bank units]
+    set target [dict get $plan supply amp_target_v]
+    set sigma  [dict get $mm step_sigma]
+    set nsig   [dict get $mm samples]
+    if {![dict exists $units corners tt_room]} {
+        error "sizing: the unit has no tt_room figures to set its mismatch Q against"
+    }
+    set qmm [expr {[dict get $mm q_on_mean] / [dict get $units corners tt_room q_on]}]
+
+    dict for {c r} [dict get $res corners] {
+        set side0 [expr {$target / 2.0 * $cs / ($cs + [dict get $r raw0])}]
+        set qr    [on_q_ratio $sweep $c [dict get $geom w] [dict get $geom l] \
+                       [dict get $geom bias] $side0]
+        set figs  [dict get $units corners $c]
+        dict set res corners $c qratio0 $qr
+        dict set res corners $c side0 $side0
+        dict set res corners $c r0 [reff $figs 0 $n [dict get $r f_low] $cs $plan [expr {$qr * $qmm}]]
+    }
+    lassign [tail $res $plan] need pick
+    lassign $pick cw ib
+
+    set he [high_end $res $units $plan $geom $sweep $ib]
+    set pw [power $res $plan $ib]
+
+    set highs  [dict create]
+    set totals [dict create]
+    dict for {c h} $he { dict set highs $c [dict get $h f_high] }
+    dict for {c p} $pw { dict set totals $c [dict get $p total] }
+
+    # Systematic steps of the worst corner for the chance
+    set chances [dict create]
+    set bound   [sigma_bound $sigma $nsig]
+    dict for {c figs} [dict get $units corners] {
+        lassign [bank_curve [expr {[dict get $figs c_on_ff] * 1e-15}] \
+                            [expr {[dict get $figs c_off_ff] * 1e-15}] $n $cs] raw eff
+        set st [steps $eff]
+        dict set chances $c [dict create \
+            est   [dnl_fail_chance $st $sigma $dnl_samples $dnl_limit] \
+            bound [dnl_fail_chance $st $bound $dnl_samples $dnl_limit]]
+    }
+    # The DNL rows run their samples at the typical corners only
+    set cb [dict create]
+    dict for {c ch} $chances {
+        if {[string match tt_* $c]} { dict set cb $c [dict get $ch bound] }
+    }
+
+    set fh [worst $highs min]
+    set pp [worst $totals max]
+    set ch [worst $cb max]
+    return [dict merge [dict create res $res need $need tail_corner $cw ib $ib qmm $qmm \
+        high $he power $pw chances $chances sigma $sigma bound $bound nsig $nsig \
+        worst_high $fh worst_power $pp worst_chance $ch] \
+        [judge [lindex $ch 1] [lindex $fh 1] [lindex $pp 1] [dict get $plan targets]]]
+}
+
+# The unit study's three targets: chance below, high end at or
+# above, power at or below
+proc sizing::judge {chance f_high power targets} {
+    return [dict create \
+        ok_chance [expr {$chance < [dict get $targets dnl_chance]}] \
+        ok_high   [expr {$f_high >= [dict get $targets f_high_hz]}] \
+        ok_power  [expr {$power <= [dict get $targets power_w]}] \
+    ]
+}
+
+# Candidate units of the study, each with its measured figures
+proc sizing::load_candidates {path} {
+    variable unit_keys
+    variable corner_temp
+    set d [read_vars $path {source candidates}]
+    set cands [dict get $d candidates]
+    if {[catch {dict size $cands}] || [dict size $cands] == 0} {
+        error "sizing: $path holds no candidate"
+    }
+    dict for {name cand} $cands {
+        foreach k {w l nf bias sigma samples q_on_mean} {
+            if {![dict exists $cand $k]} { error "sizing: $path candidate $name lacks $k" }
+            number [dict get $cand $k] "$path $name $k"
+        }
+        if {![dict exists $cand corners]} { error "sizing: $path candidate $name lacks corners" }
+        dict for {c figs} $corner_temp {
+            if {![dict exists $cand corners $c]} {
+                error "sizing: $path candidate $name lacks corner $c"
+            }
+            foreach k $unit_keys {
+                if {![dict exists $cand corners $c $k]} {
+                    error "sizing: $path candidate $name corner $c lacks $k"
+                }
+                number [dict get $cand corners $c $k] "$path $name $c $k"
+            }
+        }
+    }
+    return $d
+}
+
 # ------------------------------------------------------------
 # Report
 # ------------------------------------------------------------
@@ -363,27 +696,37 @@ proc sizing::fmt {v scale digits} {
     return [format "%.${digits}f" [expr {$v * $scale}]]
 }
 
-proc sizing::report {units_path plan_path} {
+proc sizing::report {inputs} {
     variable f_table
-    variable reff_min
     variable power_max
     variable dnl_sys
     variable f_low_stretch
     variable f_high_stretch
-    set units [load_units $units_path]
-    set plan  [load_planning $plan_path]
-    set l     [dict get $plan tank l_h]
-    set n     [dict get $plan bank units]
-    set res   [analyse $units $plan]
+    set units  [load_units [dict get $inputs units]]
+    set plan   [load_planning [dict get $inputs planning]]
+    set geom   [load_geometry [dict get $inputs sizes]]
+    set sweep  [load_sweep [dict get $inputs sweep]]
+    set mm     [load_mismatch [dict get $inputs mismatch]]
+    set cands  [load_candidates [dict get $inputs candidates]]
+    set l      [dict get $plan tank l_h]
+    set n      [dict get $plan bank units]
+    set t      [dict get $plan targets]
+    set ev     [evaluate $units $plan $geom $sweep $mm]
+    set res    [dict get $ev res]
     set corners [lsort [dict keys [dict get $res corners]]]
     set unmet {}
     set out {}
 
     lappend out "Boavar DCO sizing report"
-    lappend out "Generated by sizing/sizing.tcl from $units_path and $plan_path."
+    lappend out "Generated by sizing/sizing.tcl; edit the inputs or the script, not this file."
     lappend out ""
-    lappend out "Unit data: [dict get $units source]"
-    lappend out "Planning data: $plan_path, by the architecture section named there."
+    lappend out "Unit data:      [dict get $units source]"
+    lappend out "Unit geometry:  [dict get $inputs sizes]: [dict get $geom nf] fingers of\
+ [dict get $geom w] x [dict get $geom l] um a side, gate bias [dict get $geom bias] V"
+    lappend out "Step sigma:     [dict get $mm source]"
+    lappend out "Sweep data:     [dict get $sweep source]"
+    lappend out "Candidates:     [dict get $cands source]"
+    lappend out "Planning data:  [dict get $inputs planning], by the architecture section named there."
     lappend out ""
 
     lappend out "1 Tank capacitance, L = [fmt $l 1e9 1] nH"
@@ -419,7 +762,7 @@ proc sizing::report {units_path plan_path} {
         [fmt [dict get $plan fixed_limit_f] 1e12 3]]
     lappend out [format "  %-12s %8s pF, pads and bond wires held back (architecture 1.2)" \
         "pads" [fmt [dict get $plan tank pad_f] 1e12 3]]
-    if {$cfix > [dict get $plan fixed_limit_f]} {
+    if {$cfix > [dict get $plan fixed_limit_f] + 1e-18} {
         lappend unmet "fixed part [fmt $cfix 1e12 3] pF above [fmt [dict get $plan fixed_limit_f] 1e12 3] pF"
     }
     lappend out ""
@@ -442,46 +785,133 @@ proc sizing::report {units_path plan_path} {
     }
     lappend out ""
 
-    lappend out "5 Coarse ends, fine bank at mid code (binding 902 to 928 MHz)"
+    lappend out "5 Chance that a 30-sample run fails the DNL rows (target below\
+ [fmt [dict get $t dnl_chance] 100 0]%)"
     lappend out ""
-    lappend out [format "  %-8s %9s %9s %9s %9s %9s %9s" corner "C low" "f low" margin "C high" "f high" margin]
-    lappend out [format "  %-8s %9s %9s %9s %9s %9s %9s" "" pF MHz MHz pF MHz MHz]
+    lappend out "  Step sigma [fmt [dict get $ev sigma] 100 2]% from [dict get $ev nsig] samples,\
+ one-sided 95% upper bound [fmt [dict get $ev bound] 100 2]%."
+    lappend out "  Each of the 7,650 steps of a run is its systematic step times (1 + e), e normal with that sigma."
+    lappend out ""
+    lappend out [format "  %-8s %12s %12s" corner "at sigma" "at bound"]
     foreach c $corners {
-        set r [dict get $res corners $c]
-        set cv [dict get $r cover]
-        lappend out [format "  %-8s %9s %9s %+9.1f %9s %9s %+9.1f" $c \
-            [fmt [dict get $r c_low] 1e12 3] [fmt [dict get $r f_low] 1e-6 1] \
-            [expr {[dict get $cv low_margin] * 1e-6}] \
-            [fmt [dict get $r c_high] 1e12 3] [fmt [dict get $r f_high] 1e-6 1] \
-            [expr {[dict get $cv high_margin] * 1e-6}]]
-        if {![dict get $cv low_ok]} {
+        set ch [dict get $ev chances $c]
+        lappend out [format "  %-8s %11.2f%% %11.2f%%" $c [expr {[dict get $ch est] * 100}] \
+            [expr {[dict get $ch bound] * 100}]]
+    }
+    lassign [dict get $ev worst_chance] cc pc
+    lappend out ""
+    lappend out "  The DNL rows run their 30 samples at the typical corners, where the chance is judged:"
+    lappend out "  greatest chance at the bound [fmt $pc 100 2]% at $cc. The other corners are printed for"
+    lappend out "  their systematic DNL only, with the step sigma measured at tt_room."
+    if {![dict get $ev ok_chance]} {
+        lappend unmet "$cc DNL-fail chance [fmt $pc 100 2]% at the sigma bound, target below [fmt [dict get $t dnl_chance] 100 0]%"
+    }
+    lappend out ""
+
+    lappend out "6 Parallel resistance at the tank pins"
+    lappend out ""
+    lappend out "  Inductor [fmt [dict get $plan tank rp_ohm] 1e-3 2] kOhm, bank through Cs, bank wiring\
+ [dict get $plan wiring_r_ohm] Ohm loop (budget line)."
+    lappend out "  Unit Q taken at 915 MHz and scaled as 1/f. At code 0 the on state's Q is carried to its swing at"
+    lappend out "  the amplitude target by the bare finger's large-signal Q, and to its mean under mismatch by the"
+    lappend out "  mismatch run's mean Q on over the nominal at tt_room ([format %.3f [dict get $ev qmm]]). Core and fine-bank loss are"
+    lappend out "  not included."
+    lappend out ""
+    lappend out [format "  %-8s %10s %10s %10s %10s %10s" corner "swing 0" "Q ratio" "Reff 0" "of which" "Reff 255"]
+    lappend out [format "  %-8s %10s %10s %10s %10s %10s" "" "V a side" "" kOhm "wire uS" kOhm]
+    foreach c $corners {
+        set r  [dict get $res corners $c]
+        set r0 [dict get $r r0]
+        lappend out [format "  %-8s %10.3f %10.3f %10s %10.2f %10s" $c \
+            [dict get $r side0] [dict get $r qratio0] \
+            [fmt [dict get $r0 reff] 1e-3 3] [expr {[dict get $r0 g_wire] * 1e6}] \
+            [fmt [dict get $r r255 reff] 1e-3 3]]
+    }
+    lappend out ""
+
+    set ib [dict get $ev ib]
+    lappend out "7 Tail current for [dict get $plan supply amp_target_v] V at every corner"
+    lappend out ""
+    lappend out "  Amplitude factors of the core of 150 um pairs on an ideal tank at every corner (architecture 9)."
+    lappend out ""
+    lappend out [format "  %-8s %10s %10s %10s" corner "Ib (uA)" "factor" "start-up"]
+    foreach c $corners {
+        set r   [dict get $res corners $c]
+        set mar [startup $ib $c [dict get $r r0 reff] $plan]
+        lappend out [format "  %-8s %10.1f %10.2f %10.2f" $c \
+            [expr {[dict get $ev need $c] * 1e6}] [amp_factor $c $plan] $mar]
+    }
+    lappend out ""
+    lappend out "  Tail set by [dict get $ev tail_corner]: [fmt $ib 1e6 1] uA. Start-up margin is (gmn + gmp)/2 over G = 1/Reff at code 0,"
+    lappend out "  with gm at its weak-inversion ceiling Id/(n Ut), n = [dict get $plan slope_n]; it is reported, not limited (4.4)."
+    lappend out ""
+
+    lappend out "8 Coarse ends, fine bank at mid code, off state at its code-255 swing"
+    lappend out ""
+    lappend out "  The code-255 peak of the ideal-tank core at [fmt [dict get $plan amp_ref_a] 1e6 0] uA (architecture 9) is scaled"
+    lappend out "  to the tail of section 7 and divided by Cs to the bank nodes. The bare fingers' off state grows"
+    lappend out "  at that swing as the sweep's large-signal table gives. The off units' own loss, which lowers the"
+    lappend out "  swing, is left out, so the growth is taken at its most."
+    lappend out ""
+    lappend out [format "  %-8s %8s %8s %8s %8s %9s %9s %9s %9s" corner "V 255" "a side" growth "C off" \
+        "f low" "C high" "f high" "to 935"]
+    lappend out [format "  %-8s %8s %8s %8s %8s %9s %9s %9s %9s" "" V V % fF MHz pF MHz MHz]
+    foreach c $corners {
+        set r  [dict get $res corners $c]
+        set h  [dict get $ev high $c]
+        lappend out [format "  %-8s %8.3f %8.3f %8.1f %8.3f %9.1f %9.3f %9.1f %+9.1f" $c \
+            [dict get $h v255] [dict get $h side] [expr {[dict get $h growth] * 100}] \
+            [expr {[dict get $h c_off_ls] * 1e15}] [expr {[dict get $r f_low] * 1e-6}] \
+            [expr {[dict get $h c_high] * 1e12}] [expr {[dict get $h f_high] * 1e-6}] \
+            [expr {([dict get $h f_high] - [dict get $t f_high_hz]) * 1e-6}]]
+        if {![dict get $r cover low_ok]} {
             lappend unmet "$c coverage_low: f low [fmt [dict get $r f_low] 1e-6 1] MHz above 902 MHz"
         }
-        if {![dict get $cv high_ok]} {
-            lappend unmet "$c coverage_high: f high [fmt [dict get $r f_high] 1e-6 1] MHz below 928 MHz"
+        if {[dict get $h f_high] < $::sizing::f_high_min} {
+            lappend unmet "$c coverage_high: f high [fmt [dict get $h f_high] 1e-6 1] MHz below 928 MHz"
+        } elseif {[dict get $h f_high] < [dict get $t f_high_hz]} {
+            lappend unmet "$c high end [fmt [dict get $h f_high] 1e-6 1] MHz below the 935 MHz target"
         }
     }
-    set lows  [dict create]
-    set highs [dict create]
-    foreach c $corners {
-        dict set lows  $c [dict get $res corners $c f_low]
-        dict set highs $c [dict get $res corners $c f_high]
-    }
-    lassign [worst $lows max]  cl fl
-    lassign [worst $highs min] ch fh
+    set lows [dict create]
+    foreach c $corners { dict set lows $c [dict get $res corners $c f_low] }
+    lassign [worst $lows max] cl fl
+    lassign [dict get $ev worst_high] ch fh
     lappend out ""
     lappend out "  Worst low end [fmt $fl 1e-6 1] MHz at $cl, worst high end [fmt $fh 1e-6 1] MHz at $ch."
     lappend out "  Stretch 810 to 990 MHz: low end [expr {$fl <= $f_low_stretch ? "met" : "not met"}],\
  high end [expr {$fh >= $f_high_stretch ? "met" : "not met"}] (stretch, gates nothing)."
     lappend out ""
 
+    lappend out "9 Power at 1.0 V with that tail (target [fmt [dict get $t power_w] 1e6 0] uW)"
+    lappend out ""
+    lappend out [format "  %-8s %12s %12s" corner "leak (uA)" "total (uW)"]
+    foreach c $corners {
+        set pc [dict get $ev power $c]
+        lappend out [format "  %-8s %12.3f %12.1f" $c [expr {[dict get $pc leak] * 1e6}] \
+            [expr {[dict get $pc total] * 1e6}]]
+    }
+    lassign [dict get $ev worst_power] cp pp
+    if {![dict get $ev ok_power]} {
+        lappend unmet "$cp power [fmt $pp 1e6 1] uW above the [fmt [dict get $t power_w] 1e6 0] uW target"
+    }
+    lappend out ""
+    lappend out "  Leakage: both banks at the worst unit state (the coarse unit's logic stands for the fine unit's,"
+    lappend out "  which reuses it) plus [fmt [dict get $plan supply decoders_a] 1e6 2] uA for the four decoders (planning)."
+    lappend out "  Reference [fmt [dict get $plan supply iref_a] 1e6 0] uA and dividers [fmt [dict get $plan supply bias_a] 1e6 0] uA (planning)."
+    lappend out "  Greatest total [fmt $pp 1e6 1] uW at $cp."
+    lappend out ""
+
     # Fine window at the corner with the highest frequency
+    set highs [dict create]
+    dict for {c h} [dict get $ev high] { dict set highs $c [dict get $h f_high] }
     lassign [worst $highs max] cf fmax
     set r [dict get $res corners $cf]
+    set h [dict get $ev high $cf]
     set win [fine_window [dict get $r c_low] [dict get $r f_low] \
-        [dict get $r c_high] [dict get $r f_high] [dict get $r df_coarse] $n [dict get $plan fine]]
+        [dict get $h c_high] [dict get $h f_high] [dict get $r df_coarse] $n [dict get $plan fine]]
     lassign $win wlo whi
-    lappend out "6 Fine unit window at $cf, the corner with the highest frequency"
+    lappend out "10 Fine unit window at $cf, the corner with the highest frequency"
     lappend out ""
     lappend out "  Largest coarse step [fmt [dict get $r df_coarse] 1e-6 3] MHz, at code [dict get $r df_at]."
     lappend out "  Compressed fine step at the tank: at least [fmt $wlo 1e18 0] aF (span ratio 2 with 20% margin),"
@@ -492,82 +922,53 @@ proc sizing::report {units_path plan_path} {
     lappend out "  No fine unit is built yet, so no fine step is held against the window."
     lappend out ""
 
-    # Loss
-    lappend out "7 Parallel resistance at the tank pins (limit 2.0 kOhm at code 0)"
+    lappend out "11 Candidate units of the study"
     lappend out ""
-    lappend out "  Inductor [fmt [dict get $plan tank rp_ohm] 1e-3 2] kOhm, bank through Cs, bank wiring\
- [dict get $plan wiring_r_ohm] Ohm loop (budget line)."
-    lappend out "  Unit Q taken at 915 MHz and scaled as 1/f. Core and fine-bank loss are not included."
+    lappend out "  Each candidate is a drawn, extracted unit measured by unit_ac at every corner, with its step"
+    lappend out "  sigma from a mismatch run at tt_room, evaluated as sections 5 to 9 evaluate the signed-off unit."
+    lappend out "  Targets: chance at the bound below [fmt [dict get $t dnl_chance] 100 0]%, high end\
+ [fmt [dict get $t f_high_hz] 1e-6 0] MHz or more, power [fmt [dict get $t power_w] 1e6 0] uW or less."
     lappend out ""
-    lappend out [format "  %-8s %10s %10s %10s %10s" corner "Reff 0" "of which" "Reff 255" "Q bank 0"]
-    lappend out [format "  %-8s %10s %10s %10s %10s" "" kOhm "wire uS" kOhm ""]
-    set r0s [dict create]
-    foreach c $corners {
-        set r  [dict get $res corners $c]
-        set r0 [dict get $r r0]
-        set qb [expr {2 * $::sizing::pi * [dict get $r f_low] * [dict get $r eff0] / [dict get $r0 g_bank]}]
-        lappend out [format "  %-8s %10s %10.2f %10s %10.1f" $c \
-            [fmt [dict get $r0 reff] 1e-3 3] [expr {[dict get $r0 g_wire] * 1e6}] \
-            [fmt [dict get $r r255 reff] 1e-3 3] $qb]
-        dict set r0s $c [dict get $r0 reff]
-        if {[dict get $r0 reff] < $reff_min} {
-            lappend unmet "$c Reff at code 0 [fmt [dict get $r0 reff] 1e-3 3] kOhm below 2.0 kOhm"
+    lappend out [format "  %-16s %5s %5s %3s %5s %7s %5s %7s %7s %-8s %7s %-8s %6s %-8s %s" \
+        candidate W L NF bias sigma N "chance" "f high" "at" "power" "at" "Ib" "tail at" met]
+    lappend out [format "  %-16s %5s %5s %3s %5s %7s %5s %7s %7s %-8s %7s %-8s %6s %-8s %s" \
+        "" um um "" V % "" "%" MHz "" uW "" uA "" ""]
+    dict for {name cand} [dict get $cands candidates] {
+        set cu [dict create corners [dict get $cand corners]]
+        set cg [dict create w [dict get $cand w] l [dict get $cand l] nf [dict get $cand nf] \
+                    bias [dict get $cand bias]]
+        set cm [dict create step_sigma [dict get $cand sigma] samples [dict get $cand samples] \
+                    q_on_mean [dict get $cand q_on_mean]]
+        if {[catch {evaluate $cu $plan $cg $sweep $cm} ce]} {
+            lappend out "  $name: not evaluated: $ce"
+            lappend unmet "candidate $name not evaluated: $ce"
+            continue
         }
-    }
-    lassign [worst $r0s min] cr rr
-    lappend out ""
-    lappend out "  Least Reff at code 0: [fmt $rr 1e-3 3] kOhm at $cr."
-    lappend out ""
-
-    # Tail current and start-up
-    lassign [tail $res $plan] need pick
-    lassign $pick cw ib
-    lappend out "8 Tail current for [dict get $plan supply amp_target_v] V at the worst corner"
-    lappend out ""
-    lappend out [format "  %-8s %10s %10s %-22s %10s" corner "Ib (uA)" "factor" "factor from" "start-up"]
-    foreach c $corners {
-        lassign [amp_factor $c $plan] k src
-        set r   [dict get $res corners $c]
-        set mar [startup $ib $c [dict get $r r0 reff] $plan]
-        lappend out [format "  %-8s %10.1f %10.2f %-22s %10.2f" $c \
-            [expr {[dict get $need $c] * 1e6}] $k $src $mar]
+        set met [expr {[dict get $ce ok_chance] && [dict get $ce ok_high] && [dict get $ce ok_power]}]
+        set miss {}
+        if {![dict get $ce ok_chance]} { lappend miss chance }
+        if {![dict get $ce ok_high]}   { lappend miss "f high" }
+        if {![dict get $ce ok_power]}  { lappend miss power }
+        lassign [dict get $ce worst_chance] wcc wch
+        lassign [dict get $ce worst_high]   wfc wfh
+        lassign [dict get $ce worst_power]  wpc wpp
+        lappend out [format "  %-16s %5.2f %5.2f %3d %5.2f %7.2f %5d %7.2f %7.1f %-8s %7.1f %-8s %6.1f %-8s %s" \
+            $name [dict get $cand w] [dict get $cand l] [dict get $cand nf] [dict get $cand bias] \
+            [expr {[dict get $cand sigma] * 100}] [dict get $cand samples] \
+            [expr {$wch * 100}] [expr {$wfh * 1e-6}] $wfc [expr {$wpp * 1e6}] $wpc \
+            [expr {[dict get $ce ib] * 1e6}] [dict get $ce tail_corner] \
+            [expr {$met ? "all three" : "misses [join $miss {, }]"}]]
     }
     lappend out ""
-    lappend out "  Tail set by $cw: [fmt $ib 1e6 1] uA. Start-up margin is (gmn + gmp)/2 over G = 1/Reff at code 0,"
-    lappend out "  with gm at its weak-inversion ceiling Id/(n Ut), n = [dict get $plan slope_n]; it is reported, not limited (4.4)."
-    lappend out ""
 
-    # Power
-    set pw [power $res $plan $ib]
-    lappend out "9 Power at 1.0 V with that tail"
-    lappend out ""
-    lappend out [format "  %-8s %12s %12s" corner "leak (uA)" "total (uW)"]
-    set totals [dict create]
-    foreach c $corners {
-        set pc [dict get $pw $c]
-        lappend out [format "  %-8s %12.3f %12.1f" $c [expr {[dict get $pc leak] * 1e6}] \
-            [expr {[dict get $pc total] * 1e6}]]
-        dict set totals $c [dict get $pc total]
-        if {[dict get $pc total] > $power_max} {
-            lappend unmet "$c power [fmt [dict get $pc total] 1e6 1] uW above 200 uW"
-        }
-    }
-    lassign [worst $totals max] cp pp
-    lappend out ""
-    lappend out "  Leakage: both banks at the worst unit state (the coarse unit's logic stands for the fine unit's,"
-    lappend out "  which reuses it) plus [fmt [dict get $plan supply decoders_a] 1e6 2] uA for the four decoders (planning)."
-    lappend out "  Reference [fmt [dict get $plan supply iref_a] 1e6 0] uA and dividers [fmt [dict get $plan supply bias_a] 1e6 0] uA (planning)."
-    lappend out "  Greatest total [fmt $pp 1e6 1] uW at $cp."
-    lappend out ""
-
-    lappend out "10 Unmet margins"
+    lappend out "12 Unmet margins"
     lappend out ""
     if {[llength $unmet] == 0} {
         lappend out "  None."
     } else {
         foreach u $unmet { lappend out "  - $u" }
     }
-    return [list [join $out "\n"] $unmet]
+    return [list [join $out "\n"] $unmet $ev]
 }
 
 # ------------------------------------------------------------
@@ -576,9 +977,27 @@ proc sizing::report {units_path plan_path} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set here [file dirname [info script]]
-    set data [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $here unit_data.tcl]}]
-    set plan [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $here planning.tcl]}]
-    if {[catch {sizing::report $data $plan} result]} {
+    set inputs [dict create \
+        units      [file join $here unit_data.tcl] \
+        planning   [file join $here planning.tcl] \
+        sizes      [file join [file dirname $here] layout sizes.tcl] \
+        sweep      [file join $here sweep_data.tcl] \
+        mismatch   [file join $here mismatch_data.tcl] \
+        candidates [file join $here candidates.tcl] \
+    ]
+    if {[llength $argv] % 2} {
+        puts stderr "sizing: options come in pairs: -NAME FILE"
+        exit 2
+    }
+    foreach {opt val} $argv {
+        set key [string trimleft $opt -]
+        if {![dict exists $inputs $key] || [string index $opt 0] ne "-"} {
+            puts stderr "sizing: unknown option $opt"
+            exit 2
+        }
+        dict set inputs $key $val
+    }
+    if {[catch {sizing::report $inputs} result]} {
         puts stderr $result
         exit 1
     }

@@ -194,13 +194,26 @@ test input-planning-garbled {a planning file without its tank fails} -body {
 
 test main-exit {the script exits 1 with a message on a missing file} -body {
     set code [catch {exec [info nameofexecutable] [file join $root sizing sizing.tcl] \
-        [file join $cases no_such_file.tcl]} msg]
+        -units [file join $cases no_such_file.tcl]} msg]
     list $code [string match "*missing*" $msg]
 } -result {1 1}
 
-test main-report {the committed unit data gives a report with every section} -body {
-    lassign [sizing::report [file join $root sizing unit_data.tcl] [file join $root sizing planning.tcl]] text unmet
+test main-options {the script refuses an unknown option} -body {
+    set code [catch {exec [info nameofexecutable] [file join $root sizing sizing.tcl] \
+        -unit [file join $root sizing unit_data.tcl]} msg]
+    list $code [string match "*unknown option*" $msg]
+} -result {1 1}
+
+test main-report {the committed inputs give a report with every section} -body {
+    set in [dict create \
+        units      [file join $root sizing unit_data.tcl] \
+        planning   [file join $root sizing planning.tcl] \
+        sizes      [file join $root layout sizes.tcl] \
+        sweep      [file join $root sizing sweep_data.tcl] \
+        mismatch   [file join $root sizing mismatch_data.tcl] \
+        candidates [file join $root sizing candidates.tcl]]
+    lassign [sizing::report $in] text unmet
     regexp -all {\n\d+ } "\n$text"
-} -result 10
+} -result 12
 
 cleanupTests
