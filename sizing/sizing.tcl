@@ -600,7 +600,7 @@ proc sizing::evaluate {units plan geom sweep mm} {
     if {![dict exists $units corners tt_room]} {
         error "sizing: the unit has no tt_room figures to set its mismatch Q against"
     }
-    set qmm [expr {[dict get $mm q_on_mean] / [dict get $units corners tt_room q_on]}]
+    set qmm [expr {double([dict get $mm q_on_mean]) / [dict get $units corners tt_room q_on]}]
 
     dict for {c r} [dict get $res corners] {
         set side0 [expr {$target / 2.0 * $cs / ($cs + [dict get $r raw0])}]
