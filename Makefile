@@ -16,7 +16,7 @@ LIB     := $(wildcard lib/boavar/*.tcl) layout/sizes.tcl layout/common.tcl
 GDS     := $(CELLS:%=build/gds/%.gds)
 SPICE   := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all layout netlist test signoff sizing unit-data clean
+.PHONY: all layout netlist test signoff sizing unit-data sweep clean
 
 all: layout netlist
 
@@ -55,6 +55,34 @@ unit-data:
 
 signoff: all
 	signoff run signoff/dco.toml -j $(JOBS)
+
+# Unit study, outside CI: bare fingers, large signal and cores on
+# bench tanks through signoff sim, then sizing/sweep_data.tcl.
+# build/sweep/stamp names the run and times each step.
+SWEEP_JOBS ?= 3
+SWEEP      := signoff sim signoff/sweep.toml -j $(SWEEP_JOBS)
+SW_ALL     := tt_cold,tt_room,tt_hot,ss_cold,ss_room,ss_hot,ff_cold,ff_room,ff_hot
+SW_THREE   := tt_room,ss_hot,ff_cold
+SW_GEOM    := --at wf=1.0,1.5,2.0,2.5,3.0 --at lf=0.25,0.35,0.5
+SW_BIAS    := --at vbias=0.6,0.7,0.8,0.9,1.0
+SW_CORE    := --at vbias=0.7,0.8,0.9 --at ib_ua=110,125,140
+SW_STEP     = t=$$(date +%s); $(SWEEP) $(1) --out build/sweep/$(2) > build/sweep/$(2).out \
+              || { tail -5 build/sweep/$(2).out; exit 1; }; \
+              echo "seconds $(2) $$(( $$(date +%s) - t ))" >> build/sweep/stamp
+
+sweep:
+	rm -rf build/sweep && mkdir -p build/sweep
+	echo "signoff $$(signoff --version | cut -d' ' -f2)" > build/sweep/stamp
+	echo "commit $$(git rev-parse --short HEAD)" >> build/sweep/stamp
+	echo "tree $$(test -z "$$(git status --porcelain --untracked-files=no)" && echo clean || echo changed)" >> build/sweep/stamp
+	$(call SW_STEP,sweep_ac --corner $(SW_ALL) $(SW_GEOM),ac)
+	$(call SW_STEP,sweep_ls --corner $(SW_THREE) $(SW_GEOM) $(SW_BIAS),ls)
+	$(call SW_STEP,core_tank_ideal --corner $(SW_ALL) --at ib_ua=145,ideal)
+	$(call SW_STEP,core_tank_var --corner $(SW_THREE) --at nf=3 --at wf=2.0 --at lf=0.35 $(SW_CORE),var_3_2.0_0.35)
+	$(call SW_STEP,core_tank_var --corner $(SW_THREE) --at nf=3 --at wf=2.5 --at lf=0.35 $(SW_CORE),var_3_2.5_0.35)
+	$(call SW_STEP,core_tank_var --corner $(SW_THREE) --at nf=2 --at wf=3.0 --at lf=0.35 $(SW_CORE),var_2_3.0_0.35)
+	tclsh sizing/sweep_data_gen.tcl build/sweep > build/sweep/sweep_data.tcl
+	mv build/sweep/sweep_data.tcl sizing/sweep_data.tcl
 
 clean:
 	rm -rf build
