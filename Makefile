@@ -57,7 +57,8 @@ signoff: all
 	signoff run signoff/dco.toml -j $(JOBS)
 
 # Unit study, outside CI: bare fingers, large signal and cores on
-# bench tanks through signoff sim, then sizing/sweep_data.tcl.
+# bench tanks through signoff sim, then sizing/sweep_data.tcl and
+# its report.
 # build/sweep/stamp names the run and times each step.
 SWEEP_JOBS ?= 3
 SWEEP      := signoff sim signoff/sweep.toml -j $(SWEEP_JOBS)
@@ -74,6 +75,7 @@ sweep:
 	rm -rf build/sweep && mkdir -p build/sweep
 	echo "signoff $$(signoff --version | cut -d' ' -f2)" > build/sweep/stamp
 	echo "commit $$(git rev-parse --short HEAD)" >> build/sweep/stamp
+	echo "jobs $(SWEEP_JOBS)" >> build/sweep/stamp
 	echo "tree $$(test -z "$$(git status --porcelain --untracked-files=no)" && echo clean || echo changed)" >> build/sweep/stamp
 	$(call SW_STEP,sweep_ac --corner $(SW_ALL) $(SW_GEOM),ac)
 	$(call SW_STEP,sweep_ls --corner $(SW_THREE) $(SW_GEOM) $(SW_BIAS),ls)
@@ -83,6 +85,7 @@ sweep:
 	$(call SW_STEP,core_tank_var --corner $(SW_THREE) --at nf=2 --at wf=3.0 --at lf=0.35 $(SW_CORE),var_2_3.0_0.35)
 	tclsh sizing/sweep_data_gen.tcl build/sweep > build/sweep/sweep_data.tcl
 	mv build/sweep/sweep_data.tcl sizing/sweep_data.tcl
+	tclsh sizing/sweep_report.tcl > sizing/sweep_report.txt
 
 clean:
 	rm -rf build

@@ -45,12 +45,13 @@ foreach k ideal255 ideal0
   let vd = v(lp{$k}) - v(ln{$k})
   meas tran mx_{$k} max vd from=280n to=300n
   meas tran mn_{$k} min vd from=280n to=300n
-  meas tran {$k}_tail_v avg v(t{$k}) from=280n to=300n
+  meas tran tl_{$k} avg v(t{$k}) from=280n to=300n
   meas tran mxe_{$k} max vd from=260n to=280n
   meas tran mne_{$k} min vd from=260n to=280n
   let {$k}_amp_diff_v = (mx_{$k} - mn_{$k}) / 2
   let {$k}_amp_prev_v = (mxe_{$k} - mne_{$k}) / 2
-  print {$k}_amp_diff_v {$k}_amp_prev_v
+  let {$k}_tail_v     = tl_{$k}
+  print {$k}_amp_diff_v {$k}_amp_prev_v {$k}_tail_v
 
   * rising zero crossings in the last 40 ns
   let n    = length(vd)

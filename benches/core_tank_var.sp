@@ -121,8 +121,9 @@ foreach k varactor lossless
   let {$k}_amp_diff_v = (mx_{$k} - mn_{$k}) / 2
   let {$k}_amp_prev_v = (mxe_{$k} - mne_{$k}) / 2
   let {$k}_amp_bank_v = (mxp_{$k} - mnp_{$k} + mxn_{$k} - mnn_{$k}) / 4
-  meas tran {$k}_bank_dc_v avg v(bp{$k}) from=280n to=300n
-  print {$k}_amp_diff_v {$k}_amp_prev_v {$k}_amp_bank_v
+  meas tran dc_{$k} avg v(bp{$k}) from=280n to=300n
+  let {$k}_bank_dc_v = dc_{$k}
+  print {$k}_amp_diff_v {$k}_amp_prev_v {$k}_amp_bank_v {$k}_bank_dc_v
 
   * rising zero crossings in the last 40 ns
   let n    = length(vd)

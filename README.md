@@ -53,4 +53,7 @@ The project needs the following tools on PATH, with the sky130A kit in
 
 Other targets: `make sizing` rewrites `sizing/report.txt` from the
 committed unit data; `make unit-data` rewrites `sizing/unit_data.tcl`
-from the last signoff run.
+from the last signoff run. `make sweep` runs the coarse unit study
+outside CI through `signoff sim` on `signoff/sweep.toml` and rewrites
+`sizing/sweep_data.tcl` and `sizing/sweep_report.txt`; the data file
+holds the runtime of each step.
