@@ -29,6 +29,29 @@ proc sweep_report::get {idx key field} {
     return [dict get $idx $key $field]
 }
 
+# Largest relative difference of C and of Q between the 0.01 V
+# large-signal records and the AC records; the first one wins a tie
+proc sweep_report::largest_diff {fi large} {
+    set worst {c -1.0 q -1.0}
+    set at {c "" q ""}
+    foreach r $large {
+        if {[dict get $r amp_v] != 0.01} continue
+        set s [dict get $r state]
+        set key [list [dict get $r corner] [dict get $r w] [dict get $r l] \
+            [dict get $r bias] [dict get $r f_mhz]]
+        foreach {k ls ac} [list c [dict get $r c_ff] [get $fi $key c_${s}_ff] \
+                                q [dict get $r q]    [get $fi $key q_$s]] {
+            set e [expr {abs($ls / $ac - 1)}]
+            if {$e > [dict get $worst $k]} {
+                dict set worst $k $e
+                dict set at $k "$key MHz $s"
+            }
+        }
+    }
+    if {[dict get $at c] eq ""} { error "sweep_report: no 0.01 V large-signal record" }
+    return [list $worst $at]
+}
+
 proc sweep_report::report {path} {
     variable nfs
     set d [sizing::read_vars $path {source runtimes fingers cv large core}]
@@ -112,22 +135,7 @@ proc sweep_report::report {path} {
     lappend out ""
 
     # Large signal against AC at 0.01 V
-    set worst {c 0.0 q 0.0}
-    set at {c "" q ""}
-    foreach r [dict get $d large] {
-        if {[dict get $r amp_v] != 0.01} continue
-        set s [dict get $r state]
-        set key [list [dict get $r corner] [dict get $r w] [dict get $r l] \
-            [dict get $r bias] [dict get $r f_mhz]]
-        foreach {k ls ac} [list c [dict get $r c_ff] [get $fi $key c_${s}_ff] \
-                                q [dict get $r q]    [get $fi $key q_$s]] {
-            set e [expr {abs($ls / $ac - 1)}]
-            if {$e > [dict get $worst $k]} {
-                dict set worst $k $e
-                dict set at $k "$key MHz $s"
-            }
-        }
-    }
+    lassign [largest_diff $fi [dict get $d large]] worst at
     lappend out "4 Large signal at 0.01 V against AC"
     lappend out ""
     lappend out "  Largest difference over all fingers, biases and both states:"
@@ -183,6 +191,16 @@ proc sweep_report::report {path} {
             }
         }
     }
+    lappend out ""
+    lappend out "7 Conditions"
+    lappend out ""
+    lappend out "  Bare fingers by AC at all nine corners, large signal and the code-255 tanks at"
+    lappend out "  tt_room, ss_hot and ff_cold only. The cores are bench elements: pairs of 150 um"
+    lappend out "  with no junction areas and an ideal tail. The code-255 tanks carry the planning"
+    lappend out "  wiring of 3.32 fF a side per unit, not a drawn unit's, and hold each bank node"
+    lappend out "  through 10 uH and 1 kOhm (benches/core_tank_var.sp says why). The lossless"
+    lappend out "  capacitor is the varactor instance's AC value at 915 MHz and the gate bias."
+    lappend out "  A settle figure under 1 means the peak was still rising at 300 ns."
     return [join [lmap line $out { string trimright $line }] "\n"]
 }
 
