@@ -52,6 +52,11 @@ proc sweep_report::largest_diff {fi large} {
     return [list $worst $at]
 }
 
+# Core capacitance in pF on a 12 nH tank of ctank pF running at f MHz
+proc sweep_report::core_c {f ctank} {
+    return [expr {[sizing::tank_c [expr {$f * 1e6}] 12e-9] * 1e12 - $ctank}]
+}
+
 proc sweep_report::report {path} {
     variable nfs
     set d [sizing::read_vars $path {source runtimes fingers cv large core}]
@@ -152,16 +157,19 @@ proc sweep_report::report {path} {
     lappend out "5 Bench core on the ideal tanks of architecture section 9, 145 uA"
     lappend out ""
     lappend out "  Differential peaks and frequencies, with the peaks that architecture section 9 gives."
-    lappend out [format "  %-8s %9s %9s %9s %9s %9s %9s" corner "255 peak" "arch" "255 f" \
-        "0 peak" "arch" "0 f"]
-    lappend out [format "  %-8s %9s %9s %9s %9s %9s %9s" "" V V MHz V V MHz]
+    lappend out "  Core: the core's capacitance at that swing, 1/(w^2 L) less the tank's 2.3 or 3.5 pF."
+    lappend out [format "  %-8s %8s %6s %7s %6s %8s %6s %7s %6s" corner "255 peak" arch f core \
+        "0 peak" arch f core]
+    lappend out [format "  %-8s %8s %6s %7s %6s %8s %6s %7s %6s" "" V V MHz pF V V MHz pF]
     foreach c {tt_cold tt_room tt_hot ss_cold ss_room ss_hot ff_cold ff_room ff_hot} {
         set k255 [list $c - - - - 145 ideal255]
         set k0   [list $c - - - - 145 ideal0]
         lassign [dict get $arch $c] a255 a0
-        lappend out [format "  %-8s %9.3f %9.2f %9.1f %9.3f %9.3f %9.1f" $c \
-            [get $ci $k255 amp_diff_v] $a255 [get $ci $k255 f_mhz] \
-            [get $ci $k0 amp_diff_v] $a0 [get $ci $k0 f_mhz]]
+        set f255 [get $ci $k255 f_mhz]
+        set f0   [get $ci $k0 f_mhz]
+        lappend out [format "  %-8s %8.3f %6.2f %7.1f %6.3f %8.3f %6.3f %7.1f %6.3f" $c \
+            [get $ci $k255 amp_diff_v] $a255 $f255 [core_c $f255 2.3] \
+            [get $ci $k0 amp_diff_v] $a0 $f0 [core_c $f0 3.5]]
     }
     lappend out ""
 
