@@ -56,3 +56,7 @@ committed unit data; `make unit-data` rewrites `sizing/unit_data.tcl`
 from the last signoff run. `make mismatch JOBS=N` runs the unit bench on
 `MISMATCH_SAMPLES` mismatch samples (2,000 by default, outside CI) and
 rewrites `sizing/mismatch_data.tcl`.
+`make sweep` runs the coarse unit study
+outside CI through `signoff sim` on `signoff/sweep.toml` and rewrites
+`sizing/sweep_data.tcl` and `sizing/sweep_report.txt`; the data file
+holds the runtime of each step.
