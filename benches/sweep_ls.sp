@@ -6,7 +6,7 @@
 *
 * One finger of wf x lf um per amplitude, each on its own gate
 * source vbias + A sin(2 pi f t):
-*   off   well at VDD = 1.0 V, 915 MHz, A = 10 to 450 mV
+*   off   well at VDD = 1.0 V, 915 MHz, A = 10 to 600 mV
 *   on    well at 0 V, 780 MHz, A = 10 to 155 and 200 mV
 * The fundamental of the gate current I over whole cycles after
 * the start-up (off: cycles 3 to 7, on: 2 to 6), against sin:
@@ -42,6 +42,12 @@ voff400  goff400  0 dc {vbias} sin({vbias} 0.400 915meg)
 xoff400  goff400  well 0 sweep_finger wf={wf} lf={lf}
 voff450  goff450  0 dc {vbias} sin({vbias} 0.450 915meg)
 xoff450  goff450  well 0 sweep_finger wf={wf} lf={lf}
+voff500  goff500  0 dc {vbias} sin({vbias} 0.500 915meg)
+xoff500  goff500  well 0 sweep_finger wf={wf} lf={lf}
+voff550  goff550  0 dc {vbias} sin({vbias} 0.550 915meg)
+xoff550  goff550  well 0 sweep_finger wf={wf} lf={lf}
+voff600  goff600  0 dc {vbias} sin({vbias} 0.600 915meg)
+xoff600  goff600  well 0 sweep_finger wf={wf} lf={lf}
 
 von10    gon10    0 dc {vbias} sin({vbias} 0.010 780meg)
 xon10    gon10    0    0 sweep_finger wf={wf} lf={lf}
@@ -62,7 +68,7 @@ tran 2.5p 7.7n 0 2.5p
 let w  = 2 * pi * 915e6
 let t0 = 3 / 915e6
 let t1 = 7 / 915e6
-foreach a 10 50 100 150 200 250 300 360 400 450
+foreach a 10 50 100 150 200 250 300 360 400 450 500 550 600
   let i  = -i(voff{$a})
   let ps = i * sin(w * time)
   let pc = i * cos(w * time)

@@ -19,7 +19,7 @@ namespace eval sweep {
     variable lengths {0.25 0.35 0.5}
     variable biases  {0.6 0.7 0.8 0.9 1.0}
     variable vgw_mv  {0 100 200 300 400 500}
-    variable off_mv  {10 50 100 150 200 250 300 360 400 450}
+    variable off_mv  {10 50 100 150 200 250 300 360 400 450 500 550 600}
     variable on_mv   {10 50 100 155 200}
     variable ideal_ib 145
 
