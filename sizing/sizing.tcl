@@ -577,8 +577,11 @@ proc sizing::high_end {res units plan geom sweep ib} {
         set raw   [expr {$n * $coff}]
         set eff   [expr {$cs * $raw / ($cs + $raw)}]
         set chigh [expr {$fix + $eff}]
+        # Block fixed part that would put this corner at the target
+        set cmax  [expr {[tank_c [dict get $plan targets f_high_hz] $l] - $eff \
+                         - [dict get $plan tank pad_f]}]
         dict set out $c [dict create v255 $v255 side $side growth $g \
-            dc $dc c_off_ls $coff c_high $chigh f_high [freq $chigh $l]]
+            dc $dc c_off_ls $coff c_high $chigh f_high [freq $chigh $l] fix_at_target $cmax]
     }
     return $out
 }
@@ -639,12 +642,15 @@ proc sizing::evaluate {units plan geom sweep mm} {
         if {[string match tt_* $c]} { dict set cb $c [dict get $ch bound] }
     }
 
+    set fixes [dict create]
+    dict for {c h} $he { dict set fixes $c [dict get $h fix_at_target] }
     set fh [worst $highs min]
+    set fx [worst $fixes min]
     set pp [worst $totals max]
     set ch [worst $cb max]
     return [dict merge [dict create res $res need $need tail_corner $cw ib $ib qmm $qmm \
         high $he power $pw chances $chances sigma $sigma bound $bound nsig $nsig \
-        worst_high $fh worst_power $pp worst_chance $ch] \
+        worst_high $fh worst_fix $fx worst_power $pp worst_chance $ch] \
         [judge [lindex $ch 1] [lindex $fh 1] [lindex $pp 1] [dict get $plan targets]]]
 }
 
@@ -878,7 +884,11 @@ proc sizing::report {inputs} {
     lassign [worst $lows max] cl fl
     lassign [dict get $ev worst_high] ch fh
     lappend out ""
+    lassign [dict get $ev worst_fix] cx fx
     lappend out "  Worst low end [fmt $fl 1e-6 1] MHz at $cl, worst high end [fmt $fh 1e-6 1] MHz at $ch."
+    lappend out "  The high end reaches [fmt [dict get $t f_high_hz] 1e-6 0] MHz at every corner while the block's fixed part is\
+ [fmt $fx 1e12 3] pF or less"
+    lappend out "  (limited at $cx), against [fmt [dict get $res cfix] 1e12 3] pF planned."
     lappend out "  Stretch 810 to 990 MHz: low end [expr {$fl <= $f_low_stretch ? "met" : "not met"}],\
  high end [expr {$fh >= $f_high_stretch ? "met" : "not met"}] (stretch, gates nothing)."
     lappend out ""
@@ -929,10 +939,12 @@ proc sizing::report {inputs} {
     lappend out "  Targets: chance at the bound below [fmt [dict get $t dnl_chance] 100 0]%, high end\
  [fmt [dict get $t f_high_hz] 1e-6 0] MHz or more, power [fmt [dict get $t power_w] 1e6 0] uW or less."
     lappend out ""
-    lappend out [format "  %-16s %5s %5s %3s %5s %7s %5s %7s %7s %-8s %7s %-8s %6s %-8s %s" \
-        candidate W L NF bias sigma N "chance" "f high" "at" "power" "at" "Ib" "tail at" met]
-    lappend out [format "  %-16s %5s %5s %3s %5s %7s %5s %7s %7s %-8s %7s %-8s %6s %-8s %s" \
-        "" um um "" V % "" "%" MHz "" uW "" uA "" ""]
+    lappend out "  Fixed: the largest fixed part of the block that keeps the high end at the target."
+    lappend out ""
+    lappend out [format "  %-16s %5s %5s %3s %5s %6s %5s %7s %7s %-8s %6s %7s %-8s %6s %s" \
+        candidate W L NF bias sigma N "chance" "f high" "at" fixed "power" "at" "Ib" met]
+    lappend out [format "  %-16s %5s %5s %3s %5s %6s %5s %7s %7s %-8s %6s %7s %-8s %6s %s" \
+        "" um um "" V % "" "%" MHz "" pF uW "" uA ""]
     dict for {name cand} [dict get $cands candidates] {
         set cu [dict create corners [dict get $cand corners]]
         set cg [dict create w [dict get $cand w] l [dict get $cand l] nf [dict get $cand nf] \
@@ -952,11 +964,12 @@ proc sizing::report {inputs} {
         lassign [dict get $ce worst_chance] wcc wch
         lassign [dict get $ce worst_high]   wfc wfh
         lassign [dict get $ce worst_power]  wpc wpp
-        lappend out [format "  %-16s %5.2f %5.2f %3d %5.2f %7.2f %5d %7.2f %7.1f %-8s %7.1f %-8s %6.1f %-8s %s" \
+        lassign [dict get $ce worst_fix] wxc wxf
+        lappend out [format "  %-16s %5.2f %5.2f %3d %5.2f %6.2f %5d %7.2f %7.1f %-8s %6.3f %7.1f %-8s %6.1f %s" \
             $name [dict get $cand w] [dict get $cand l] [dict get $cand nf] [dict get $cand bias] \
             [expr {[dict get $cand sigma] * 100}] [dict get $cand samples] \
-            [expr {$wch * 100}] [expr {$wfh * 1e-6}] $wfc [expr {$wpp * 1e6}] $wpc \
-            [expr {[dict get $ce ib] * 1e6}] [dict get $ce tail_corner] \
+            [expr {$wch * 100}] [expr {$wfh * 1e-6}] $wfc [expr {$wxf * 1e12}] \
+            [expr {$wpp * 1e6}] $wpc [expr {[dict get $ce ib] * 1e6}] \
             [expr {$met ? "all three" : "misses [join $miss {, }]"}]]
     }
     lappend out ""

@@ -148,6 +148,15 @@ test high-end-hand {large-signal high end at one corner by hand} -body {
          [near [dict get $h f_high] 952.483e6 1e-6]
 } -result {1 1 1}
 
+# Fixed part at 935 MHz: 2.41450 pF of tank less 1.30672 pF of bank
+# and 0.12 pF of pads leaves 0.98778 pF for the block
+test high-end-fixed {the fixed part that puts tt_room at 935 MHz, by hand} -body {
+    set units [dict create corners [dict create tt_room [unit 12 5 45 400]]]
+    set res [sizing::analyse $units $plan]
+    set he  [sizing::high_end $res $units $plan $geom $sweep 145e-6]
+    near [dict get $he tt_room fix_at_target] 0.98778e-12 1e-4
+} -result 1
+
 test high-end-sense {a larger tail lowers the high end} -body {
     set units [dict create corners [dict create tt_room [unit 12 5 45 400]]]
     set res [sizing::analyse $units $plan]
