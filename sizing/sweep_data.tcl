@@ -11,10 +11,10 @@
 #   core     bench core on a tank; ideal tanks hold no bank, so nf, w,
 #            l, bias and amp_bank_v are '-' there
 
-set source {signoff 1.6c runs of signoff/sweep.toml, commit 0090198, clean tree}
+set source {signoff 1.6c runs of signoff/sweep.toml, commit c9174ec, clean tree}
 
-# Wall time of each step of make sweep in seconds, on 3 cores
-set runtimes {ac 14 ls 169 ideal 13 var_3_2.0_0.35 122 var_3_2.5_0.35 125 var_2_3.0_0.35 133 total 576}
+# Wall time of each step of make sweep in seconds, on 4 cores
+set runtimes {ac 12 ls 178 ideal 13 var_3_2.0_0.35 111 var_3_2.5_0.35 114 var_2_3.0_0.35 121 total 549}
 
 set fingers {
     {corner tt_cold w 1.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 3.03615 q_on 64.4203 c_off_ff 1.32676 q_off 568.215}
@@ -2185,74 +2185,89 @@ set cv {
 set large {
     {corner tt_room w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 1.32678 q 386.124}
     {corner tt_room w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 1.32681 q 386.111}
-    {corner tt_room w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.32691 q 386.068}
+    {corner tt_room w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.32691 q 386.067}
     {corner tt_room w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.32709 q 385.986}
-    {corner tt_room w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.32739 q 385.845}
-    {corner tt_room w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.32782 q 385.599}
-    {corner tt_room w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.32847 q 385.14}
-    {corner tt_room w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.32968 q 383.903}
-    {corner tt_room w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.33089 q 382.069}
-    {corner tt_room w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.3331 q 376.907}
+    {corner tt_room w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.32739 q 385.844}
+    {corner tt_room w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.32782 q 385.598}
+    {corner tt_room w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.32847 q 385.138}
+    {corner tt_room w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.32968 q 383.899}
+    {corner tt_room w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.33089 q 382.065}
+    {corner tt_room w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.3331 q 376.9}
+    {corner tt_room w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 1.33654 q 364.196}
+    {corner tt_room w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 1.3419 q 335.63}
+    {corner tt_room w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 1.35012 q 287.358}
     {corner tt_room w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 3.03568 q 51.3515}
-    {corner tt_room w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 3.03401 q 51.2932}
-    {corner tt_room w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 3.02871 q 51.1195}
-    {corner tt_room w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 3.01849 q 50.8294}
-    {corner tt_room w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 3.00637 q 50.5551}
+    {corner tt_room w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 3.03401 q 51.2929}
+    {corner tt_room w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 3.02871 q 51.119}
+    {corner tt_room w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 3.01849 q 50.8285}
+    {corner tt_room w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 3.00637 q 50.5538}
     {corner tt_room w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 1.32862 q 385.374}
-    {corner tt_room w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.3287 q 385.327}
+    {corner tt_room w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.3287 q 385.328}
     {corner tt_room w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.32898 q 385.169}
-    {corner tt_room w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.32948 q 384.839}
-    {corner tt_room w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.33028 q 384.191}
-    {corner tt_room w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.3315 q 382.851}
-    {corner tt_room w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.33335 q 379.874}
-    {corner tt_room w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.3369 q 370.582}
-    {corner tt_room w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.34052 q 356.374}
-    {corner tt_room w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.34722 q 321.419}
+    {corner tt_room w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.32948 q 384.841}
+    {corner tt_room w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.33028 q 384.194}
+    {corner tt_room w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.3315 q 382.856}
+    {corner tt_room w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.33335 q 379.882}
+    {corner tt_room w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.3369 q 370.597}
+    {corner tt_room w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.34052 q 356.398}
+    {corner tt_room w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.34722 q 321.45}
+    {corner tt_room w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 1.35736 q 266.884}
+    {corner tt_room w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 1.37194 q 213.18}
+    {corner tt_room w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 1.39127 q 171.026}
     {corner tt_room w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 3.08193 q 61.9764}
     {corner tt_room w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 3.08116 q 61.8818}
-    {corner tt_room w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 3.0787 q 61.5919}
-    {corner tt_room w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 3.07386 q 61.0719}
-    {corner tt_room w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 3.06796 q 60.5159}
+    {corner tt_room w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 3.0787 q 61.5918}
+    {corner tt_room w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 3.07385 q 61.0718}
+    {corner tt_room w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 3.06796 q 60.5156}
     {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.3335 q 382.82}
-    {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.33373 q 382.583}
-    {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.33451 q 381.713}
-    {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.33594 q 379.714}
-    {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.33826 q 375.275}
-    {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.3419 q 365.234}
-    {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.34751 q 343.01}
-    {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.35829 q 288.35}
-    {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.36894 q 239.443}
-    {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.38706 q 186.186}
+    {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.33373 q 382.582}
+    {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.33451 q 381.712}
+    {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.33594 q 379.713}
+    {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.33826 q 375.273}
+    {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.3419 q 365.231}
+    {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.34751 q 343.005}
+    {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.35829 q 288.343}
+    {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.36894 q 239.436}
+    {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.38706 q 186.18}
+    {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 1.41061 q 147.654}
+    {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 1.43855 q 121.815}
+    {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 1.46924 q 104.802}
     {corner tt_room w 1.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 3.10141 q 73.1839}
     {corner tt_room w 1.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 3.10109 q 73.0747}
     {corner tt_room w 1.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 3.10004 q 72.7364}
-    {corner tt_room w 1.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 3.09794 q 72.1155}
-    {corner tt_room w 1.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 3.09534 q 71.4277}
+    {corner tt_room w 1.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 3.09794 q 72.1154}
+    {corner tt_room w 1.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 3.09534 q 71.4276}
     {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 1.34699 q 370.256}
-    {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.3477 q 368.527}
-    {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.35006 q 362.059}
-    {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.35445 q 347.141}
-    {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.36165 q 316.691}
-    {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.37283 q 264.588}
-    {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.3894 q 201.904}
-    {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.41774 q 146.084}
-    {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.44149 q 121.597}
-    {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.47509 q 101.149}
+    {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.3477 q 368.528}
+    {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.35006 q 362.061}
+    {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.35445 q 347.144}
+    {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.36165 q 316.694}
+    {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.37283 q 264.591}
+    {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.3894 q 201.906}
+    {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.41774 q 146.085}
+    {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.44149 q 121.598}
+    {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.47509 q 101.15}
+    {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 1.51101 q 88.1312}
+    {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 1.54739 q 79.7442}
+    {corner tt_room w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 1.58296 q 74.2826}
     {corner tt_room w 1.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 3.10941 q 84.1005}
     {corner tt_room w 1.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 3.10928 q 83.9924}
     {corner tt_room w 1.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 3.10885 q 83.6556}
     {corner tt_room w 1.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 3.10798 q 83.0304}
     {corner tt_room w 1.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 3.10689 q 82.3261}
     {corner tt_room w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 1.38675 q 296.345}
-    {corner tt_room w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.38903 q 286.428}
+    {corner tt_room w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.38903 q 286.429}
     {corner tt_room w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.39652 q 254.502}
-    {corner tt_room w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.41013 q 203.502}
+    {corner tt_room w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.41013 q 203.503}
     {corner tt_room w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.43113 q 150.788}
     {corner tt_room w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.46009 q 115.318}
-    {corner tt_room w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.49589 q 93.2645}
-    {corner tt_room w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 1.54411 q 77.6277}
-    {corner tt_room w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 1.57717 q 71.2064}
-    {corner tt_room w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 1.6177 q 65.9339}
+    {corner tt_room w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.49589 q 93.2647}
+    {corner tt_room w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 1.54411 q 77.6278}
+    {corner tt_room w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 1.57717 q 71.2065}
+    {corner tt_room w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 1.6177 q 65.934}
+    {corner tt_room w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 1.65622 q 62.6624}
+    {corner tt_room w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 1.69209 q 60.6908}
+    {corner tt_room w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 1.72508 q 59.5879}
     {corner tt_room w 1.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 3.11267 q 94.0312}
     {corner tt_room w 1.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 3.11262 q 93.9337}
     {corner tt_room w 1.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 3.11244 q 93.6292}
@@ -2263,71 +2278,86 @@ set large {
     {corner tt_room w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.4405 q 323.69}
     {corner tt_room w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.44076 q 323.604}
     {corner tt_room w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.44118 q 323.456}
-    {corner tt_room w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.4418 q 323.201}
-    {corner tt_room w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.44272 q 322.734}
-    {corner tt_room w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.44444 q 321.501}
-    {corner tt_room w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.44615 q 319.697}
-    {corner tt_room w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.4493 q 314.643}
+    {corner tt_room w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.4418 q 323.202}
+    {corner tt_room w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.44272 q 322.736}
+    {corner tt_room w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.44444 q 321.505}
+    {corner tt_room w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.44616 q 319.703}
+    {corner tt_room w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.44931 q 314.654}
+    {corner tt_room w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 1.45419 q 302.201}
+    {corner tt_room w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 1.46181 q 274.106}
+    {corner tt_room w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 1.47346 q 227.244}
     {corner tt_room w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 3.86756 q 33.9489}
-    {corner tt_room w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 3.86517 q 33.9126}
-    {corner tt_room w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 3.85763 q 33.8053}
-    {corner tt_room w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 3.84308 q 33.63}
-    {corner tt_room w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 3.82584 q 33.4709}
+    {corner tt_room w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 3.86517 q 33.9125}
+    {corner tt_room w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 3.85763 q 33.8051}
+    {corner tt_room w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 3.84308 q 33.6297}
+    {corner tt_room w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 3.82584 q 33.4706}
     {corner tt_room w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 1.44293 q 322.953}
     {corner tt_room w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.44305 q 322.906}
     {corner tt_room w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.44344 q 322.744}
-    {corner tt_room w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.44415 q 322.411}
-    {corner tt_room w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.44529 q 321.764}
-    {corner tt_room w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.44702 q 320.444}
-    {corner tt_room w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.44965 q 317.541}
-    {corner tt_room w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.45469 q 308.513}
-    {corner tt_room w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.45984 q 294.68}
-    {corner tt_room w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.46936 q 260.681}
+    {corner tt_room w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.44415 q 322.412}
+    {corner tt_room w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.44529 q 321.766}
+    {corner tt_room w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.44702 q 320.447}
+    {corner tt_room w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.44965 q 317.546}
+    {corner tt_room w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.4547 q 308.519}
+    {corner tt_room w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.45984 q 294.687}
+    {corner tt_room w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.46936 q 260.688}
+    {corner tt_room w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 1.48374 q 208.732}
+    {corner tt_room w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 1.50438 q 159.625}
+    {corner tt_room w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 1.53172 q 123.022}
     {corner tt_room w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 3.93385 q 41.1978}
-    {corner tt_room w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 3.93275 q 41.1342}
+    {corner tt_room w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 3.93275 q 41.1341}
     {corner tt_room w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 3.92924 q 40.9396}
-    {corner tt_room w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 3.92233 q 40.5923}
-    {corner tt_room w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 3.91391 q 40.2236}
+    {corner tt_room w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 3.92232 q 40.5922}
+    {corner tt_room w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 3.91391 q 40.2235}
     {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.44986 q 320.321}
     {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.4502 q 320.087}
-    {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.4513 q 319.235}
-    {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.45334 q 317.29}
-    {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.45664 q 312.996}
-    {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.4618 q 303.316}
-    {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.46978 q 281.9}
-    {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.48509 q 229.771}
-    {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.50018 q 184.522}
-    {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.52584 q 137.303}
+    {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.4513 q 319.234}
+    {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.45334 q 317.289}
+    {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.45664 q 312.995}
+    {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.4618 q 303.314}
+    {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.46978 q 281.899}
+    {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.48509 q 229.77}
+    {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.50018 q 184.521}
+    {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.52584 q 137.302}
+    {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 1.55916 q 104.788}
+    {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 1.59868 q 83.9081}
+    {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 1.64211 q 70.655}
     {corner tt_room w 1.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 3.96191 q 48.9676}
     {corner tt_room w 1.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 3.96144 q 48.892}
     {corner tt_room w 1.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 3.95993 q 48.6579}
     {corner tt_room w 1.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 3.95693 q 48.229}
     {corner tt_room w 1.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 3.95321 q 47.7554}
-    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 1.46904 q 308.012}
-    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.47005 q 306.371}
-    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.4734 q 300.232}
-    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.47964 q 286.094}
-    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.48987 q 257.356}
-    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.50575 q 208.934}
-    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.52925 q 152.74}
-    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.56937 q 105.142}
-    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.60297 q 85.1809}
-    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.65052 q 69.0291}
+    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 1.46904 q 308.013}
+    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.47005 q 306.372}
+    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.4734 q 300.233}
+    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.47964 q 286.096}
+    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.48987 q 257.358}
+    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.50575 q 208.936}
+    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.52925 q 152.741}
+    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.56937 q 105.143}
+    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.60297 q 85.1814}
+    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.65052 q 69.0294}
+    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 1.70137 q 59.0393}
+    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 1.75291 q 52.7543}
+    {corner tt_room w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 1.80335 q 48.7315}
     {corner tt_room w 1.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 3.9735 q 56.6489}
     {corner tt_room w 1.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 3.97331 q 56.5726}
     {corner tt_room w 1.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 3.97268 q 56.3349}
     {corner tt_room w 1.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 3.97143 q 55.8941}
     {corner tt_room w 1.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 3.96987 q 55.3984}
     {corner tt_room w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 1.52556 q 239.693}
-    {corner tt_room w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.5288 q 230.669}
-    {corner tt_room w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.53944 q 201.829}
-    {corner tt_room w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.55877 q 156.663}
+    {corner tt_room w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.5288 q 230.67}
+    {corner tt_room w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.53943 q 201.83}
+    {corner tt_room w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.55876 q 156.663}
     {corner tt_room w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.58852 q 111.563}
-    {corner tt_room w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.62952 q 82.295}
-    {corner tt_room w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.68016 q 64.6296}
-    {corner tt_room w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 1.74838 q 52.4401}
-    {corner tt_room w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 1.79521 q 47.5365}
-    {corner tt_room w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 1.85264 q 43.5611}
+    {corner tt_room w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.62952 q 82.2953}
+    {corner tt_room w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.68016 q 64.6297}
+    {corner tt_room w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 1.74838 q 52.4402}
+    {corner tt_room w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 1.79521 q 47.5366}
+    {corner tt_room w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 1.85264 q 43.5612}
+    {corner tt_room w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 1.90726 q 41.1125}
+    {corner tt_room w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 1.95817 q 39.6376}
+    {corner tt_room w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 2.00503 q 38.8104}
     {corner tt_room w 1.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 3.97827 q 63.7315}
     {corner tt_room w 1.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 3.97819 q 63.6616}
     {corner tt_room w 1.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 3.97794 q 63.4435}
@@ -2337,72 +2367,87 @@ set large {
     {corner tt_room w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 1.61068 q 256.196}
     {corner tt_room w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.61089 q 256.151}
     {corner tt_room w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.61127 q 256.066}
-    {corner tt_room w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.61186 q 255.922}
-    {corner tt_room w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.61276 q 255.677}
-    {corner tt_room w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.6141 q 255.232}
-    {corner tt_room w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.61658 q 254.073}
-    {corner tt_room w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.61905 q 252.387}
-    {corner tt_room w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.6236 q 247.659}
+    {corner tt_room w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.61186 q 255.921}
+    {corner tt_room w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.61276 q 255.675}
+    {corner tt_room w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.6141 q 255.229}
+    {corner tt_room w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.61658 q 254.068}
+    {corner tt_room w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.61905 q 252.379}
+    {corner tt_room w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.62361 q 247.646}
+    {corner tt_room w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 1.63066 q 235.912}
+    {corner tt_room w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 1.64164 q 209.463}
+    {corner tt_room w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 1.65837 q 166.594}
     {corner tt_room w 1.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 5.11018 q 20.8565}
     {corner tt_room w 1.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 5.10672 q 20.8353}
     {corner tt_room w 1.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 5.09576 q 20.7734}
     {corner tt_room w 1.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 5.07467 q 20.6743}
-    {corner tt_room w 1.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 5.04973 q 20.5884}
+    {corner tt_room w 1.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 5.04973 q 20.5883}
     {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 1.6144 q 255.421}
-    {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.61457 q 255.375}
-    {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.61513 q 255.219}
-    {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.61616 q 254.9}
-    {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.6178 q 254.287}
-    {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.62031 q 253.048}
-    {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.62411 q 250.341}
-    {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.63139 q 241.922}
-    {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.63882 q 228.985}
-    {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.65255 q 197.416}
+    {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.61457 q 255.376}
+    {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.61513 q 255.22}
+    {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.61616 q 254.901}
+    {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.6178 q 254.289}
+    {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.62031 q 253.051}
+    {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.62411 q 250.345}
+    {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.63139 q 241.928}
+    {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.63882 q 228.991}
+    {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.65255 q 197.421}
+    {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 1.6732 q 150.935}
+    {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 1.7027 q 109.685}
+    {corner tt_room w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 1.74168 q 80.8868}
     {corner tt_room w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 5.20823 q 25.4743}
     {corner tt_room w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 5.20662 q 25.4343}
-    {corner tt_room w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 5.20148 q 25.3123}
+    {corner tt_room w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 5.20148 q 25.3122}
     {corner tt_room w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 5.19137 q 25.0953}
     {corner tt_room w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 5.17909 q 24.8665}
     {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.62441 q 252.873}
-    {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.6249 q 252.654}
-    {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.62649 q 251.858}
-    {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.62943 q 250.051}
-    {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.6342 q 246.079}
-    {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.64166 q 237.133}
-    {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.65318 q 217.372}
-    {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.67525 q 170.21}
-    {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.69692 q 131.172}
-    {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.73362 q 92.8166}
+    {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.6249 q 252.655}
+    {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.62649 q 251.859}
+    {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.62943 q 250.053}
+    {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.6342 q 246.081}
+    {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.64166 q 237.136}
+    {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.65318 q 217.375}
+    {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.67525 q 170.212}
+    {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.69692 q 131.174}
+    {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.73362 q 92.8175}
+    {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 1.78114 q 67.9985}
+    {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 1.83751 q 52.8425}
+    {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 1.89955 q 43.5839}
     {corner tt_room w 1.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 5.25022 q 30.5091}
     {corner tt_room w 1.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 5.24953 q 30.4601}
     {corner tt_room w 1.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 5.2473 q 30.3086}
     {corner tt_room w 1.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 5.24287 q 30.0315}
     {corner tt_room w 1.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 5.2374 q 29.7264}
     {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 1.65211 q 241.432}
-    {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.65358 q 239.939}
-    {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.65842 q 234.358}
-    {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.66743 q 221.534}
-    {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.6822 q 195.66}
-    {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.7051 q 153.152}
-    {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.73884 q 106.352}
-    {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.79621 q 69.3085}
-    {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.84414 q 54.5977}
-    {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.91199 q 43.1159}
+    {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.65358 q 239.94}
+    {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.65842 q 234.36}
+    {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.66743 q 221.536}
+    {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.6822 q 195.662}
+    {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.7051 q 153.153}
+    {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.73884 q 106.353}
+    {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.79621 q 69.3089}
+    {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.84414 q 54.598}
+    {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.91198 q 43.116}
+    {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 1.98466 q 36.2412}
+    {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 2.05846 q 32.0142}
+    {corner tt_room w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 2.13082 q 29.3578}
     {corner tt_room w 1.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 5.26787 q 35.5689}
     {corner tt_room w 1.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 5.26758 q 35.5184}
     {corner tt_room w 1.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 5.26665 q 35.3612}
     {corner tt_room w 1.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 5.26478 q 35.0702}
     {corner tt_room w 1.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 5.26246 q 34.7435}
     {corner tt_room w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 1.73376 q 181.494}
-    {corner tt_room w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.73843 q 173.708}
-    {corner tt_room w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.75379 q 149.085}
-    {corner tt_room w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.78163 q 111.603}
-    {corner tt_room w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.82432 q 75.9132}
-    {corner tt_room w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.88291 q 53.8539}
-    {corner tt_room w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.95515 q 41.0505}
-    {corner tt_room w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.05251 q 32.5015}
-    {corner tt_room w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.11945 q 29.1403}
+    {corner tt_room w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.73843 q 173.709}
+    {corner tt_room w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.75379 q 149.086}
+    {corner tt_room w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.78163 q 111.604}
+    {corner tt_room w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.82432 q 75.9137}
+    {corner tt_room w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.88291 q 53.8541}
+    {corner tt_room w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.95515 q 41.0507}
+    {corner tt_room w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.05252 q 32.5016}
+    {corner tt_room w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.11945 q 29.1404}
     {corner tt_room w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.20171 q 26.4539}
+    {corner tt_room w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 2.28013 q 24.8191}
+    {corner tt_room w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 2.35337 q 23.8427}
+    {corner tt_room w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 2.42088 q 23.2957}
     {corner tt_room w 1.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 5.27532 q 40.3065}
     {corner tt_room w 1.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 5.2752 q 40.2595}
     {corner tt_room w 1.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 5.27481 q 40.1129}
@@ -2410,119 +2455,143 @@ set large {
     {corner tt_room w 1.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 5.27307 q 39.5292}
     {corner tt_room w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 1.57689 q 377.779}
     {corner tt_room w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 1.57694 q 377.765}
-    {corner tt_room w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.57709 q 377.715}
+    {corner tt_room w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.57709 q 377.716}
     {corner tt_room w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.57736 q 377.623}
     {corner tt_room w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.57779 q 377.467}
-    {corner tt_room w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.57844 q 377.198}
-    {corner tt_room w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.57939 q 376.711}
-    {corner tt_room w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.58117 q 375.439}
-    {corner tt_room w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.58295 q 373.593}
-    {corner tt_room w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.58622 q 368.448}
+    {corner tt_room w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.57844 q 377.199}
+    {corner tt_room w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.57939 q 376.712}
+    {corner tt_room w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.58117 q 375.441}
+    {corner tt_room w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.58295 q 373.596}
+    {corner tt_room w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.58622 q 368.451}
+    {corner tt_room w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 1.59129 q 355.778}
+    {corner tt_room w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 1.59919 q 326.923}
+    {corner tt_room w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 1.6113 q 277.476}
     {corner tt_room w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 4.09548 q 46.4864}
-    {corner tt_room w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 4.09301 q 46.4371}
-    {corner tt_room w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 4.0852 q 46.2914}
-    {corner tt_room w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 4.07014 q 46.052}
-    {corner tt_room w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 4.05228 q 45.8329}
+    {corner tt_room w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 4.09301 q 46.437}
+    {corner tt_room w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 4.0852 q 46.2911}
+    {corner tt_room w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 4.07014 q 46.0516}
+    {corner tt_room w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 4.05228 q 45.8322}
     {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 1.57961 q 376.921}
-    {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.57973 q 376.87}
-    {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.58014 q 376.698}
-    {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.58088 q 376.347}
-    {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.58205 q 375.67}
-    {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.58385 q 374.302}
-    {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.58658 q 371.319}
-    {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.59181 q 362.096}
-    {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.59714 q 347.95}
-    {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.60703 q 312.733}
+    {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.57973 q 376.871}
+    {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.58014 q 376.699}
+    {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.58088 q 376.349}
+    {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.58205 q 375.673}
+    {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.58385 q 374.307}
+    {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.58658 q 371.327}
+    {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.59181 q 362.108}
+    {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.59715 q 347.965}
+    {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.60703 q 312.749}
+    {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 1.62198 q 257.095}
+    {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 1.64346 q 202.149}
+    {corner tt_room w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 1.67195 q 159.355}
     {corner tt_room w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 4.1637 q 56.0908}
     {corner tt_room w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 4.16256 q 56.0067}
-    {corner tt_room w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 4.15894 q 55.7492}
-    {corner tt_room w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 4.1518 q 55.289}
-    {corner tt_room w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 4.14311 q 54.7995}
+    {corner tt_room w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 4.15894 q 55.7491}
+    {corner tt_room w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 4.1518 q 55.2889}
+    {corner tt_room w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 4.14311 q 54.7993}
     {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.5868 q 374.122}
-    {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.58714 q 373.879}
-    {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.58829 q 372.996}
-    {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.5904 q 370.99}
-    {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.59383 q 366.583}
-    {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.59918 q 356.664}
-    {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.60745 q 334.614}
-    {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.62335 q 279.642}
-    {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.63904 q 229.99}
-    {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.66575 q 175.905}
+    {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.58714 q 373.88}
+    {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.58829 q 372.999}
+    {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.5904 q 370.996}
+    {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.59383 q 366.594}
+    {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.59918 q 356.682}
+    {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.60745 q 334.633}
+    {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.62335 q 279.652}
+    {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.63904 q 229.996}
+    {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.66575 q 175.908}
+    {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 1.70046 q 137.109}
+    {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 1.74162 q 111.444}
+    {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 1.78684 q 94.8004}
     {corner tt_room w 1.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 4.19245 q 66.2602}
     {corner tt_room w 1.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 4.19197 q 66.1617}
     {corner tt_room w 1.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 4.19042 q 65.8566}
     {corner tt_room w 1.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 4.18733 q 65.2972}
     {corner tt_room w 1.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 4.1835 q 64.6788}
     {corner tt_room w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 1.60668 q 361.272}
-    {corner tt_room w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.60773 q 359.582}
-    {corner tt_room w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.61121 q 353.259}
-    {corner tt_room w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.61768 q 338.646}
-    {corner tt_room w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.62829 q 308.587}
-    {corner tt_room w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.64478 q 256.52}
-    {corner tt_room w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.6692 q 193.33}
+    {corner tt_room w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.60773 q 359.583}
+    {corner tt_room w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.61121 q 353.26}
+    {corner tt_room w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.61768 q 338.648}
+    {corner tt_room w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.62829 q 308.589}
+    {corner tt_room w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.64477 q 256.522}
+    {corner tt_room w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.6692 q 193.331}
     {corner tt_room w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.71097 q 137.091}
-    {corner tt_room w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.74597 q 112.622}
-    {corner tt_room w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.79549 q 92.4065}
+    {corner tt_room w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.74597 q 112.623}
+    {corner tt_room w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.79549 q 92.4069}
+    {corner tt_room w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 1.84841 q 79.6955}
+    {corner tt_room w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 1.90202 q 71.5986}
+    {corner tt_room w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 1.95443 q 66.3705}
     {corner tt_room w 1.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 4.20427 q 76.1915}
     {corner tt_room w 1.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 4.20407 q 76.0933}
     {corner tt_room w 1.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 4.20343 q 75.7875}
-    {corner tt_room w 1.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 4.20215 q 75.2202}
+    {corner tt_room w 1.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 4.20215 q 75.2201}
     {corner tt_room w 1.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 4.20055 q 74.5817}
     {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 1.66529 q 289.047}
-    {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.66865 q 279.338}
-    {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.67969 q 247.855}
-    {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.69976 q 197.01}
-    {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.73072 q 144.082}
-    {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.77341 q 108.43}
-    {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.82617 q 86.3581}
-    {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 1.89721 q 70.8449}
-    {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 1.94593 q 64.5292}
-    {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.00565 q 59.3721}
+    {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.66865 q 279.335}
+    {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.67969 q 247.851}
+    {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.69976 q 197.007}
+    {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.73072 q 144.079}
+    {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.77341 q 108.429}
+    {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.82617 q 86.3572}
+    {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 1.89721 q 70.8443}
+    {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 1.94593 q 64.5287}
+    {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.00565 q 59.3717}
+    {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 2.0624 q 56.18}
+    {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 2.11526 q 54.2522}
+    {corner tt_room w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 2.16388 q 53.1618}
     {corner tt_room w 1.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 4.20909 q 85.2437}
     {corner tt_room w 1.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 4.20901 q 85.1548}
     {corner tt_room w 1.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 4.20875 q 84.8774}
     {corner tt_room w 1.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 4.20823 q 84.3592}
     {corner tt_room w 1.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 4.20757 q 83.7705}
     {corner tt_room w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 1.72332 q 324.549}
-    {corner tt_room w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 1.72339 q 324.533}
+    {corner tt_room w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 1.72339 q 324.532}
     {corner tt_room w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.7236 q 324.479}
-    {corner tt_room w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.72399 q 324.379}
-    {corner tt_room w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.7246 q 324.209}
-    {corner tt_room w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.72552 q 323.922}
-    {corner tt_room w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.72689 q 323.407}
-    {corner tt_room w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.72943 q 322.081}
-    {corner tt_room w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.73197 q 320.172}
-    {corner tt_room w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.73663 q 314.861}
+    {corner tt_room w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.72399 q 324.378}
+    {corner tt_room w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.7246 q 324.208}
+    {corner tt_room w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.72552 q 323.92}
+    {corner tt_room w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.72689 q 323.404}
+    {corner tt_room w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.72943 q 322.077}
+    {corner tt_room w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.73197 q 320.166}
+    {corner tt_room w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.73663 q 314.851}
+    {corner tt_room w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 1.74386 q 301.698}
+    {corner tt_room w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 1.75513 q 271.692}
+    {corner tt_room w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 1.77237 q 221.401}
     {corner tt_room w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 5.3143 q 30.6015}
     {corner tt_room w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 5.31078 q 30.5704}
-    {corner tt_room w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 5.29961 q 30.4794}
-    {corner tt_room w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 5.27808 q 30.3333}
-    {corner tt_room w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 5.25258 q 30.2055}
+    {corner tt_room w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 5.29961 q 30.4793}
+    {corner tt_room w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 5.27808 q 30.3331}
+    {corner tt_room w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 5.25258 q 30.2053}
     {corner tt_room w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 1.7272 q 323.61}
     {corner tt_room w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.72737 q 323.557}
     {corner tt_room w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.72795 q 323.374}
     {corner tt_room w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.729 q 323.004}
     {corner tt_room w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.73068 q 322.296}
-    {corner tt_room w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.73325 q 320.881}
+    {corner tt_room w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.73325 q 320.88}
     {corner tt_room w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.73714 q 317.816}
     {corner tt_room w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.7446 q 308.347}
     {corner tt_room w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.75222 q 293.778}
     {corner tt_room w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.76631 q 257.65}
+    {corner tt_room w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 1.78759 q 202.367}
+    {corner tt_room w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 1.81811 q 150.88}
+    {corner tt_room w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 1.85854 q 113.462}
     {corner tt_room w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 5.41262 q 37.2133}
-    {corner tt_room w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 5.41099 q 37.156}
+    {corner tt_room w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 5.41099 q 37.1559}
     {corner tt_room w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 5.40579 q 36.9808}
     {corner tt_room w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 5.39555 q 36.6692}
-    {corner tt_room w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 5.38309 q 36.3401}
-    {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.73745 q 320.62}
+    {corner tt_room w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 5.38309 q 36.34}
+    {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.73745 q 320.619}
     {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.73795 q 320.369}
-    {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.73958 q 319.46}
-    {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.74259 q 317.408}
-    {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.74748 q 312.919}
-    {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.75512 q 302.829}
-    {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.76693 q 280.411}
-    {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.78959 q 225.416}
-    {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.81192 q 177.846}
-    {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.84988 q 129}
+    {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.73958 q 319.459}
+    {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.74259 q 317.407}
+    {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.74748 q 312.916}
+    {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.75512 q 302.825}
+    {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.76693 q 280.407}
+    {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.78959 q 225.413}
+    {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.81192 q 177.844}
+    {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.84988 q 128.999}
+    {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 1.89914 q 96.169}
+    {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 1.95757 q 75.6266}
+    {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 2.02177 q 62.8759}
     {corner tt_room w 1.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 5.45428 q 44.3549}
     {corner tt_room w 1.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 5.45359 q 44.2855}
     {corner tt_room w 1.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 5.45135 q 44.0709}
@@ -2534,25 +2603,31 @@ set large {
     {corner tt_room w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.78152 q 284.84}
     {corner tt_room w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.79666 q 255.027}
     {corner tt_room w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.82016 q 204.53}
-    {corner tt_room w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.85493 q 146.237}
-    {corner tt_room w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.91429 q 97.7666}
-    {corner tt_room w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.96396 q 77.8917}
-    {corner tt_room w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.03426 q 62.1171}
+    {corner tt_room w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.85494 q 146.237}
+    {corner tt_room w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.91429 q 97.7668}
+    {corner tt_room w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.96397 q 77.8918}
+    {corner tt_room w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.03426 q 62.1172}
+    {corner tt_room w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 2.10943 q 52.5453}
+    {corner tt_room w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 2.18564 q 46.6194}
+    {corner tt_room w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 2.26022 q 42.8731}
     {corner tt_room w 1.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 5.47153 q 51.4636}
     {corner tt_room w 1.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 5.47124 q 51.3929}
     {corner tt_room w 1.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 5.47031 q 51.1727}
     {corner tt_room w 1.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 5.46846 q 50.7648}
     {corner tt_room w 1.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 5.46614 q 50.3066}
     {corner tt_room w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 1.84946 q 237.671}
-    {corner tt_room w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.85426 q 228.445}
-    {corner tt_room w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.87 q 198.846}
-    {corner tt_room w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.89861 q 152.351}
-    {corner tt_room w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.94266 q 106.196}
-    {corner tt_room w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 2.00331 q 76.6291}
-    {corner tt_room w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 2.07819 q 59.063}
-    {corner tt_room w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.17904 q 47.156}
-    {corner tt_room w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.24826 q 42.4374}
+    {corner tt_room w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.85426 q 228.444}
+    {corner tt_room w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.87 q 198.844}
+    {corner tt_room w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.89861 q 152.35}
+    {corner tt_room w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.94266 q 106.195}
+    {corner tt_room w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 2.00331 q 76.6288}
+    {corner tt_room w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 2.07819 q 59.0628}
+    {corner tt_room w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.17904 q 47.1559}
+    {corner tt_room w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.24826 q 42.4372}
     {corner tt_room w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.33317 q 38.6494}
+    {corner tt_room w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 2.41393 q 36.3352}
+    {corner tt_room w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 2.48923 q 34.9494}
+    {corner tt_room w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 2.55854 q 34.1738}
     {corner tt_room w 1.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 5.47864 q 58.0589}
     {corner tt_room w 1.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 5.47853 q 57.9937}
     {corner tt_room w 1.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 5.47815 q 57.7902}
@@ -2563,26 +2638,32 @@ set large {
     {corner tt_room w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.94337 q 263.584}
     {corner tt_room w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.94393 q 263.482}
     {corner tt_room w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.94482 q 263.31}
-    {corner tt_room w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.94615 q 263.021}
-    {corner tt_room w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.94813 q 262.507}
-    {corner tt_room w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.95181 q 261.191}
-    {corner tt_room w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.95548 q 259.303}
-    {corner tt_room w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.96224 q 254.03}
+    {corner tt_room w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.94615 q 263.02}
+    {corner tt_room w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.94813 q 262.505}
+    {corner tt_room w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.95181 q 261.189}
+    {corner tt_room w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.95549 q 259.301}
+    {corner tt_room w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.96224 q 254.029}
+    {corner tt_room w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 1.97271 q 240.887}
+    {corner tt_room w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 1.98901 q 211.049}
+    {corner tt_room w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.01383 q 163.183}
     {corner tt_room w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 7.13346 q 18.7468}
     {corner tt_room w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 7.12832 q 18.7285}
-    {corner tt_room w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 7.11204 q 18.6753}
-    {corner tt_room w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 7.08073 q 18.5916}
-    {corner tt_room w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 7.04373 q 18.5216}
+    {corner tt_room w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 7.11204 q 18.6752}
+    {corner tt_room w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 7.08073 q 18.5915}
+    {corner tt_room w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 7.04373 q 18.5215}
     {corner tt_room w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 1.94857 q 262.701}
     {corner tt_room w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.94883 q 262.648}
-    {corner tt_room w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.94967 q 262.465}
-    {corner tt_room w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.95119 q 262.096}
-    {corner tt_room w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.95362 q 261.394}
-    {corner tt_room w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.95734 q 259.999}
-    {corner tt_room w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.96298 q 256.984}
-    {corner tt_room w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.97379 q 247.641}
-    {corner tt_room w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.98482 q 233.218}
-    {corner tt_room w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.0052 q 197.911}
+    {corner tt_room w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.94967 q 262.464}
+    {corner tt_room w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.95119 q 262.095}
+    {corner tt_room w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.95362 q 261.393}
+    {corner tt_room w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.95734 q 259.997}
+    {corner tt_room w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.96298 q 256.982}
+    {corner tt_room w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.97379 q 247.638}
+    {corner tt_room w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.98482 q 233.215}
+    {corner tt_room w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.0052 q 197.908}
+    {corner tt_room w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.03584 q 146.702}
+    {corner tt_room w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.07956 q 102.934}
+    {corner tt_room w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 2.13726 q 73.6611}
     {corner tt_room w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 7.27995 q 22.9999}
     {corner tt_room w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 7.27755 q 22.9634}
     {corner tt_room w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 7.26989 q 22.852}
@@ -2592,27 +2673,33 @@ set large {
     {corner tt_room w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.96415 q 259.459}
     {corner tt_room w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.96652 q 258.569}
     {corner tt_room w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.97088 q 256.565}
-    {corner tt_room w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.97796 q 252.187}
+    {corner tt_room w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.97796 q 252.188}
     {corner tt_room w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.98903 q 242.337}
-    {corner tt_room w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.00613 q 220.493}
-    {corner tt_room w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.03889 q 168.472}
+    {corner tt_room w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.00613 q 220.494}
+    {corner tt_room w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.03889 q 168.473}
     {corner tt_room w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.07104 q 126.355}
     {corner tt_room w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.12543 q 86.4105}
+    {corner tt_room w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 2.19579 q 61.576}
+    {corner tt_room w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 2.27919 q 46.9287}
+    {corner tt_room w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 2.37098 q 38.224}
     {corner tt_room w 1.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 7.34289 q 27.6914}
     {corner tt_room w 1.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 7.34185 q 27.6457}
     {corner tt_room w 1.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 7.33853 q 27.5044}
-    {corner tt_room w 1.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 7.33191 q 27.2465}
+    {corner tt_room w 1.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 7.33192 q 27.2465}
     {corner tt_room w 1.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 7.32374 q 26.9631}
     {corner tt_room w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 2.00454 q 246.902}
-    {corner tt_room w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 2.00671 q 245.282}
-    {corner tt_room w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.0139 q 239.227}
-    {corner tt_room w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.02728 q 225.29}
-    {corner tt_room w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.0492 q 197.102}
-    {corner tt_room w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.08319 q 151.011}
-    {corner tt_room w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.13325 q 101.444}
-    {corner tt_room w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.21828 q 63.7183}
-    {corner tt_room w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.28924 q 49.2538}
+    {corner tt_room w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 2.00671 q 245.283}
+    {corner tt_room w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.0139 q 239.228}
+    {corner tt_room w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.02728 q 225.291}
+    {corner tt_room w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.0492 q 197.103}
+    {corner tt_room w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.08319 q 151.012}
+    {corner tt_room w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.13325 q 101.445}
+    {corner tt_room w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.21828 q 63.7186}
+    {corner tt_room w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.28924 q 49.2539}
     {corner tt_room w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.38962 q 38.2524}
+    {corner tt_room w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 2.49715 q 31.814}
+    {corner tt_room w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 2.6064 q 27.9245}
+    {corner tt_room w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 2.71356 q 25.5157}
     {corner tt_room w 1.5 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 7.36946 q 32.4602}
     {corner tt_room w 1.5 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 7.36903 q 32.4125}
     {corner tt_room w 1.5 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 7.36763 q 32.2639}
@@ -2627,7 +2714,10 @@ set large {
     {corner tt_room w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 2.45391 q 37.0294}
     {corner tt_room w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.59796 q 28.8452}
     {corner tt_room w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.697 q 25.6867}
-    {corner tt_room w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.81877 q 23.1929}
+    {corner tt_room w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.81877 q 23.193}
+    {corner tt_room w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 2.9349 q 21.6926}
+    {corner tt_room w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 3.04342 q 20.8066}
+    {corner tt_room w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 3.14352 q 20.3169}
     {corner tt_room w 1.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 7.38074 q 36.9742}
     {corner tt_room w 1.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 7.38056 q 36.9293}
     {corner tt_room w 1.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 7.37998 q 36.789}
@@ -2639,40 +2729,49 @@ set large {
     {corner tt_room w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.82763 q 348.967}
     {corner tt_room w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.82819 q 348.811}
     {corner tt_room w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.82905 q 348.55}
-    {corner tt_room w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.83031 q 348.085}
-    {corner tt_room w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.83266 q 346.908}
-    {corner tt_room w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.83501 q 345.237}
-    {corner tt_room w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.83933 q 340.641}
+    {corner tt_room w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.83031 q 348.086}
+    {corner tt_room w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.83267 q 346.909}
+    {corner tt_room w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.83502 q 345.238}
+    {corner tt_room w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.83933 q 340.639}
+    {corner tt_room w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 1.84603 q 329.341}
+    {corner tt_room w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 1.85648 q 303.352}
+    {corner tt_room w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 1.87248 q 257.943}
     {corner tt_room w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 5.1551 q 42.7436}
-    {corner tt_room w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 5.15184 q 42.7017}
-    {corner tt_room w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 5.14152 q 42.5785}
-    {corner tt_room w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 5.12161 q 42.3786}
-    {corner tt_room w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 5.09802 q 42.2004}
+    {corner tt_room w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 5.15184 q 42.7016}
+    {corner tt_room w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 5.14152 q 42.5783}
+    {corner tt_room w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 5.12161 q 42.3783}
+    {corner tt_room w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 5.09802 q 42.1999}
     {corner tt_room w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 1.8306 q 348.256}
     {corner tt_room w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.83076 q 348.207}
-    {corner tt_room w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.8313 q 348.04}
-    {corner tt_room w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.83227 q 347.705}
-    {corner tt_room w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.83382 q 347.07}
-    {corner tt_room w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.8362 q 345.815}
-    {corner tt_room w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.83981 q 343.129}
-    {corner tt_room w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.84672 q 334.922}
-    {corner tt_room w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.85377 q 322.322}
-    {corner tt_room w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.86683 q 290.565}
+    {corner tt_room w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.8313 q 348.042}
+    {corner tt_room w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.83227 q 347.709}
+    {corner tt_room w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.83382 q 347.076}
+    {corner tt_room w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.8362 q 345.826}
+    {corner tt_room w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.83981 q 343.147}
+    {corner tt_room w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.84672 q 334.949}
+    {corner tt_room w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.85377 q 322.351}
+    {corner tt_room w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.86683 q 290.587}
+    {corner tt_room w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 1.88658 q 239.372}
+    {corner tt_room w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 1.91498 q 187.863}
+    {corner tt_room w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 1.95261 q 147.371}
     {corner tt_room w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 5.24532 q 51.3066}
     {corner tt_room w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 5.24382 q 51.2329}
     {corner tt_room w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 5.23902 q 51.0075}
     {corner tt_room w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 5.22958 q 50.6055}
-    {corner tt_room w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 5.2181 q 50.1794}
+    {corner tt_room w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 5.2181 q 50.1793}
     {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.8401 q 345.521}
     {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.84056 q 345.297}
-    {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.84207 q 344.49}
-    {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.84486 q 342.681}
-    {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.84938 q 338.751}
-    {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.85646 q 329.96}
-    {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.86739 q 310.338}
-    {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.8884 q 260.533}
-    {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.90914 q 214.588}
-    {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.94443 q 163.743}
+    {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.84207 q 344.491}
+    {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.84486 q 342.68}
+    {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.84938 q 338.749}
+    {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.85646 q 329.954}
+    {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.86739 q 310.327}
+    {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.8884 q 260.527}
+    {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.90914 q 214.584}
+    {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.94443 q 163.74}
+    {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 1.99028 q 126.956}
+    {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 2.04467 q 102.609}
+    {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 2.1044 q 86.8722}
     {corner tt_room w 2.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 5.28337 q 60.3097}
     {corner tt_room w 2.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 5.28273 q 60.2233}
     {corner tt_room w 2.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 5.28068 q 59.9558}
@@ -2680,29 +2779,35 @@ set large {
     {corner tt_room w 2.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 5.27153 q 58.9243}
     {corner tt_room w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 1.86637 q 333.674}
     {corner tt_room w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.86776 q 332.184}
-    {corner tt_room w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.87236 q 326.612}
-    {corner tt_room w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.88091 q 313.716}
-    {corner tt_room w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.89493 q 286.945}
-    {corner tt_room w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.91672 q 239.69}
-    {corner tt_room w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.949 q 181.012}
-    {corner tt_room w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.0042 q 127.83}
-    {corner tt_room w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.05043 q 104.53}
-    {corner tt_room w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.11585 q 85.2808}
+    {corner tt_room w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.87235 q 326.613}
+    {corner tt_room w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.88091 q 313.718}
+    {corner tt_room w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.89493 q 286.947}
+    {corner tt_room w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.91672 q 239.691}
+    {corner tt_room w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.949 q 181.014}
+    {corner tt_room w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.00419 q 127.831}
+    {corner tt_room w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.05043 q 104.531}
+    {corner tt_room w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.11585 q 85.2811}
+    {corner tt_room w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 2.18576 q 73.2134}
+    {corner tt_room w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 2.25658 q 65.5524}
+    {corner tt_room w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 2.32583 q 60.6173}
     {corner tt_room w 2.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 5.29902 q 69.0312}
     {corner tt_room w 2.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 5.29876 q 68.9455}
     {corner tt_room w 2.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 5.29791 q 68.6788}
     {corner tt_room w 2.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 5.29621 q 68.1838}
     {corner tt_room w 2.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 5.29409 q 67.6268}
     {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 1.94383 q 269.458}
-    {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.94827 q 260.789}
-    {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.96286 q 232.371}
-    {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.98939 q 185.549}
-    {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 2.0303 q 135.759}
-    {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 2.08671 q 101.709}
-    {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 2.15642 q 80.4952}
-    {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.25026 q 65.5844}
-    {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.31463 q 59.5259}
-    {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.39352 q 54.5845}
+    {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.94827 q 260.791}
+    {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.96286 q 232.374}
+    {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.98939 q 185.551}
+    {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 2.0303 q 135.761}
+    {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 2.08671 q 101.71}
+    {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 2.15642 q 80.4958}
+    {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.25026 q 65.5848}
+    {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.31463 q 59.5263}
+    {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.39352 q 54.5847}
+    {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 2.46849 q 51.5229}
+    {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 2.53834 q 49.6643}
+    {corner tt_room w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 2.60258 q 48.5995}
     {corner tt_room w 2.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 5.30541 q 76.9178}
     {corner tt_room w 2.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 5.3053 q 76.8408}
     {corner tt_room w 2.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 5.30496 q 76.6003}
@@ -2710,44 +2815,53 @@ set large {
     {corner tt_room w 2.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 5.3034 q 75.6405}
     {corner tt_room w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 2.00632 q 306.92}
     {corner tt_room w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 2.00641 q 306.904}
-    {corner tt_room w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.0067 q 306.849}
-    {corner tt_room w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.00721 q 306.746}
-    {corner tt_room w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.00802 q 306.574}
-    {corner tt_room w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.00924 q 306.287}
-    {corner tt_room w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.01105 q 305.782}
-    {corner tt_room w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.01442 q 304.511}
-    {corner tt_room w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.01777 q 302.712}
-    {corner tt_room w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.02395 q 297.746}
+    {corner tt_room w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.0067 q 306.848}
+    {corner tt_room w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.00721 q 306.745}
+    {corner tt_room w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.00802 q 306.572}
+    {corner tt_room w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.00924 q 306.284}
+    {corner tt_room w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.01105 q 305.776}
+    {corner tt_room w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.01442 q 304.501}
+    {corner tt_room w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.01778 q 302.697}
+    {corner tt_room w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.02395 q 297.721}
+    {corner tt_room w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.03353 q 285.394}
+    {corner tt_room w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 2.04845 q 256.972}
+    {corner tt_room w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.07127 q 208.692}
     {corner tt_room w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 6.76056 q 28.2202}
     {corner tt_room w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 6.75589 q 28.1933}
-    {corner tt_room w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 6.7411 q 28.1147}
-    {corner tt_room w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 6.7126 q 27.9902}
-    {corner tt_room w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 6.67884 q 27.8844}
+    {corner tt_room w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 6.7411 q 28.1146}
+    {corner tt_room w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 6.7126 q 27.9901}
+    {corner tt_room w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 6.67884 q 27.8842}
     {corner tt_room w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.01146 q 305.948}
     {corner tt_room w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.01169 q 305.894}
-    {corner tt_room w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.01246 q 305.711}
-    {corner tt_room w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.01385 q 305.345}
-    {corner tt_room w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.01607 q 304.656}
-    {corner tt_room w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.01947 q 303.301}
-    {corner tt_room w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.02463 q 300.414}
-    {corner tt_room w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.03451 q 291.569}
-    {corner tt_room w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.04459 q 277.927}
-    {corner tt_room w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.06325 q 243.731}
+    {corner tt_room w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.01246 q 305.71}
+    {corner tt_room w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.01385 q 305.343}
+    {corner tt_room w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.01607 q 304.653}
+    {corner tt_room w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.01947 q 303.297}
+    {corner tt_room w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.02463 q 300.408}
+    {corner tt_room w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.03451 q 291.562}
+    {corner tt_room w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.04459 q 277.918}
+    {corner tt_room w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.06325 q 243.721}
+    {corner tt_room w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.09142 q 190.698}
+    {corner tt_room w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.13183 q 141.009}
+    {corner tt_room w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 2.18532 q 105.013}
     {corner tt_room w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 6.89101 q 34.2174}
     {corner tt_room w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 6.88885 q 34.1661}
-    {corner tt_room w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 6.88195 q 34.0095}
-    {corner tt_room w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 6.86838 q 33.7314}
-    {corner tt_room w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 6.85188 q 33.4385}
+    {corner tt_room w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 6.88195 q 34.0094}
+    {corner tt_room w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 6.86838 q 33.7313}
+    {corner tt_room w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 6.85188 q 33.4384}
     {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.02504 q 302.932}
-    {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.0257 q 302.691}
-    {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.02786 q 301.824}
-    {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.03185 q 299.888}
-    {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.03832 q 295.694}
-    {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.04844 q 286.309}
-    {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.06407 q 265.365}
-    {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.09408 q 213.238}
-    {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.12365 q 167.59}
-    {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.17389 q 120.525}
+    {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.0257 q 302.692}
+    {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.02786 q 301.826}
+    {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.03185 q 299.89}
+    {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.03832 q 295.697}
+    {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.04844 q 286.313}
+    {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.06407 q 265.368}
+    {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.09408 q 213.242}
+    {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.12365 q 167.593}
+    {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.17389 q 120.526}
+    {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 2.23907 q 89.0005}
+    {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 2.31637 q 69.4343}
+    {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 2.40132 q 57.3996}
     {corner tt_room w 2.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 6.94635 q 40.6739}
     {corner tt_room w 2.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 6.94543 q 40.6116}
     {corner tt_room w 2.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 6.94246 q 40.4189}
@@ -2756,13 +2870,16 @@ set large {
     {corner tt_room w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 2.06261 q 290.29}
     {corner tt_room w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 2.0646 q 288.727}
     {corner tt_room w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.07117 q 282.888}
-    {corner tt_room w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.0834 q 269.395}
-    {corner tt_room w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.10344 q 241.589}
-    {corner tt_room w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.13457 q 193.802}
+    {corner tt_room w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.0834 q 269.396}
+    {corner tt_room w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.10344 q 241.59}
+    {corner tt_room w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.13457 q 193.803}
     {corner tt_room w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.18061 q 137.915}
-    {corner tt_room w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.25917 q 91.2293}
-    {corner tt_room w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.32491 q 72.1623}
+    {corner tt_room w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.25917 q 91.2294}
+    {corner tt_room w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.32491 q 72.1625}
     {corner tt_room w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.41792 q 57.1272}
+    {corner tt_room w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 2.51737 q 48.0753}
+    {corner tt_room w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 2.61821 q 42.5106}
+    {corner tt_room w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 2.7169 q 39.0106}
     {corner tt_room w 2.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 6.9693 q 47.0741}
     {corner tt_room w 2.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 6.96892 q 47.0107}
     {corner tt_room w 2.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 6.96769 q 46.8134}
@@ -2778,6 +2895,9 @@ set large {
     {corner tt_room w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.60958 q 43.482}
     {corner tt_room w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.70116 q 38.9875}
     {corner tt_room w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.81351 q 35.3953}
+    {corner tt_room w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 2.92038 q 33.2061}
+    {corner tt_room w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 3.02004 q 31.8962}
+    {corner tt_room w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 3.11179 q 31.1603}
     {corner tt_room w 2.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 6.9788 q 52.9868}
     {corner tt_room w 2.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 6.97864 q 52.9286}
     {corner tt_room w 2.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 6.97814 q 52.7467}
@@ -2789,55 +2909,67 @@ set large {
     {corner tt_room w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.27659 q 255.18}
     {corner tt_room w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.27776 q 255}
     {corner tt_room w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.27953 q 254.7}
-    {corner tt_room w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.28215 q 254.175}
-    {corner tt_room w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.28704 q 252.857}
-    {corner tt_room w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.29191 q 250.99}
-    {corner tt_room w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.30087 q 245.81}
+    {corner tt_room w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.28215 q 254.174}
+    {corner tt_room w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.28704 q 252.855}
+    {corner tt_room w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.29191 q 250.988}
+    {corner tt_room w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.30087 q 245.806}
+    {corner tt_room w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.31476 q 232.859}
+    {corner tt_room w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 2.33637 q 203.212}
+    {corner tt_room w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.36927 q 155.489}
     {corner tt_room w 2.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 9.15515 q 17.3415}
-    {corner tt_room w 2.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 9.14833 q 17.3253}
-    {corner tt_room w 2.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 9.12674 q 17.2783}
-    {corner tt_room w 2.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 9.08522 q 17.2055}
-    {corner tt_room w 2.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 9.03617 q 17.1463}
+    {corner tt_room w 2.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 9.14833 q 17.3252}
+    {corner tt_room w 2.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 9.12673 q 17.2783}
+    {corner tt_room w 2.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 9.08522 q 17.2054}
+    {corner tt_room w 2.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 9.03617 q 17.1462}
     {corner tt_room w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.28275 q 254.35}
     {corner tt_room w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.28309 q 254.294}
-    {corner tt_room w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.2842 q 254.104}
-    {corner tt_room w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.28622 q 253.725}
-    {corner tt_room w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.28944 q 253.015}
-    {corner tt_room w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.29438 q 251.622}
-    {corner tt_room w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.30186 q 248.65}
-    {corner tt_room w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.31619 q 239.489}
-    {corner tt_room w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.33081 q 225.3}
-    {corner tt_room w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.35784 q 190.309}
+    {corner tt_room w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.2842 q 254.105}
+    {corner tt_room w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.28622 q 253.727}
+    {corner tt_room w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.28944 q 253.017}
+    {corner tt_room w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.29438 q 251.625}
+    {corner tt_room w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.30186 q 248.655}
+    {corner tt_room w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.31619 q 239.495}
+    {corner tt_room w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.33081 q 225.307}
+    {corner tt_room w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.35784 q 190.315}
+    {corner tt_room w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.39846 q 139.473}
+    {corner tt_room w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.45637 q 96.4265}
+    {corner tt_room w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 2.53272 q 68.089}
     {corner tt_room w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 9.35048 q 21.2616}
     {corner tt_room w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 9.3473 q 21.2283}
     {corner tt_room w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 9.3371 q 21.1266}
     {corner tt_room w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 9.31709 q 20.9469}
-    {corner tt_room w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 9.29283 q 20.7587}
+    {corner tt_room w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 9.29282 q 20.7586}
     {corner tt_room w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.30245 q 251.237}
     {corner tt_room w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.30341 q 250.992}
     {corner tt_room w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.30655 q 250.107}
     {corner tt_room w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.31233 q 248.131}
-    {corner tt_room w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.32172 q 243.844}
+    {corner tt_room w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.32172 q 243.845}
     {corner tt_room w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.3364 q 234.229}
     {corner tt_room w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.35907 q 212.825}
     {corner tt_room w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.40252 q 161.446}
     {corner tt_room w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.44513 q 119.858}
-    {corner tt_room w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.51718 q 80.7891}
+    {corner tt_room w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.51718 q 80.7893}
+    {corner tt_room w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 2.61029 q 56.8645}
+    {corner tt_room w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 2.72061 q 42.9502}
+    {corner tt_room w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 2.84205 q 34.7856}
     {corner tt_room w 2.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 9.43466 q 25.5882}
     {corner tt_room w 2.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 9.43328 q 25.5463}
     {corner tt_room w 2.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 9.42885 q 25.4165}
     {corner tt_room w 2.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 9.42004 q 25.1798}
-    {corner tt_room w 2.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 9.40915 q 24.9199}
-    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 2.35697 q 238.48}
-    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 2.35985 q 236.912}
-    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.36938 q 231.055}
-    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.38712 q 217.545}
-    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.41619 q 190.05}
-    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.46126 q 144.759}
-    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.52764 q 96.0563}
-    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.64025 q 59.3752}
-    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.73416 q 45.498}
-    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.86696 q 35.0623}
+    {corner tt_room w 2.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 9.40915 q 24.9198}
+    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 2.35697 q 238.479}
+    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 2.35985 q 236.911}
+    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.36938 q 231.053}
+    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.38712 q 217.542}
+    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.41619 q 190.048}
+    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.46126 q 144.757}
+    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.52764 q 96.0556}
+    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.64025 q 59.3749}
+    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.73416 q 45.4979}
+    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.86696 q 35.0622}
+    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 3.00922 q 29.0173}
+    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 3.15378 q 25.3953}
+    {corner tt_room w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 3.29566 q 23.1678}
     {corner tt_room w 2.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 9.47034 q 29.9862}
     {corner tt_room w 2.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 9.46976 q 29.9423}
     {corner tt_room w 2.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 9.4679 q 29.8055}
@@ -2853,51 +2985,63 @@ set large {
     {corner tt_room w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 3.143 q 26.5106}
     {corner tt_room w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 3.27402 q 23.5282}
     {corner tt_room w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 3.43516 q 21.1878}
+    {corner tt_room w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 3.5889 q 19.7865}
+    {corner tt_room w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 3.73265 q 18.9628}
+    {corner tt_room w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 3.86526 q 18.5087}
     {corner tt_room w 2.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 9.48558 q 34.1483}
     {corner tt_room w 2.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 9.48534 q 34.1069}
     {corner tt_room w 2.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 9.48455 q 33.9777}
     {corner tt_room w 2.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 9.48299 q 33.7369}
     {corner tt_room w 2.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 9.48104 q 33.464}
     {corner tt_room w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 2.07712 q 315.893}
-    {corner tt_room w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 2.07719 q 315.878}
+    {corner tt_room w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 2.07719 q 315.879}
     {corner tt_room w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.07744 q 315.831}
-    {corner tt_room w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.07789 q 315.742}
-    {corner tt_room w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.0786 q 315.594}
-    {corner tt_room w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.07966 q 315.349}
-    {corner tt_room w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.08123 q 314.923}
-    {corner tt_room w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.08415 q 313.872}
-    {corner tt_room w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.08707 q 312.411}
-    {corner tt_room w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.09244 q 308.456}
+    {corner tt_room w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.07789 q 315.744}
+    {corner tt_room w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.0786 q 315.597}
+    {corner tt_room w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.07966 q 315.354}
+    {corner tt_room w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.08123 q 314.932}
+    {corner tt_room w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.08415 q 313.888}
+    {corner tt_room w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.08708 q 312.436}
+    {corner tt_room w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.09245 q 308.494}
+    {corner tt_room w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.10077 q 298.853}
+    {corner tt_room w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 2.11376 q 276.482}
+    {corner tt_room w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.13366 q 236.606}
     {corner tt_room w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 6.21451 q 39.6646}
-    {corner tt_room w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 6.21046 q 39.6289}
-    {corner tt_room w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 6.19763 q 39.5242}
-    {corner tt_room w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 6.17289 q 39.3565}
-    {corner tt_room w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 6.14356 q 39.2106}
+    {corner tt_room w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 6.21046 q 39.6288}
+    {corner tt_room w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 6.19763 q 39.524}
+    {corner tt_room w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 6.17289 q 39.3562}
+    {corner tt_room w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 6.14356 q 39.2101}
     {corner tt_room w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.08158 q 315.061}
     {corner tt_room w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.08179 q 315.016}
     {corner tt_room w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.08245 q 314.862}
-    {corner tt_room w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.08366 q 314.557}
-    {corner tt_room w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.0856 q 313.987}
-    {corner tt_room w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.08855 q 312.881}
-    {corner tt_room w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.09303 q 310.559}
-    {corner tt_room w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.10163 q 303.55}
-    {corner tt_room w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.11039 q 292.796}
-    {corner tt_room w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.12663 q 265.396}
+    {corner tt_room w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.08366 q 314.556}
+    {corner tt_room w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.0856 q 313.985}
+    {corner tt_room w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.08855 q 312.879}
+    {corner tt_room w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.09303 q 310.555}
+    {corner tt_room w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.10163 q 303.543}
+    {corner tt_room w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.11039 q 292.787}
+    {corner tt_room w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.12663 q 265.385}
+    {corner tt_room w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.15119 q 220.216}
+    {corner tt_room w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.18648 q 173.646}
+    {corner tt_room w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 2.23326 q 136.4}
     {corner tt_room w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 6.32676 q 47.2644}
     {corner tt_room w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 6.3249 q 47.2002}
-    {corner tt_room w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 6.31894 q 47.004}
-    {corner tt_room w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 6.3072 q 46.6544}
-    {corner tt_room w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 6.29292 q 46.2848}
+    {corner tt_room w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 6.31894 q 47.0039}
+    {corner tt_room w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 6.3072 q 46.6543}
+    {corner tt_room w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 6.29292 q 46.2847}
     {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.09339 q 312.508}
     {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.09396 q 312.31}
-    {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.09585 q 311.601}
-    {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.09931 q 310.028}
-    {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.10494 q 306.653}
-    {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.11374 q 299.16}
-    {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.12733 q 282.408}
-    {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.15345 q 239.146}
-    {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.17923 q 198.241}
-    {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.2231 q 151.947}
+    {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.09585 q 311.6}
+    {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.09931 q 310.027}
+    {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.10494 q 306.651}
+    {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.11374 q 299.158}
+    {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.12733 q 282.405}
+    {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.15345 q 239.143}
+    {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.17923 q 198.239}
+    {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.2231 q 151.945}
+    {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 2.2801 q 117.894}
+    {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 2.34768 q 95.1763}
+    {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 2.42192 q 80.4537}
     {corner tt_room w 2.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 6.37414 q 55.1639}
     {corner tt_room w 2.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 6.37335 q 55.089}
     {corner tt_room w 2.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 6.3708 q 54.857}
@@ -2905,14 +3049,17 @@ set large {
     {corner tt_room w 2.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 6.35941 q 53.9627}
     {corner tt_room w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 2.12606 q 301.992}
     {corner tt_room w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 2.12779 q 300.725}
-    {corner tt_room w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.1335 q 295.995}
-    {corner tt_room w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.14413 q 285.046}
-    {corner tt_room w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.16157 q 262.134}
-    {corner tt_room w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.18866 q 220.891}
+    {corner tt_room w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.1335 q 295.996}
+    {corner tt_room w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.14413 q 285.047}
+    {corner tt_room w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.16157 q 262.135}
+    {corner tt_room w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.18866 q 220.892}
     {corner tt_room w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.22879 q 168.247}
     {corner tt_room w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.2974 q 119.254}
-    {corner tt_room w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.35487 q 97.479}
-    {corner tt_room w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.43618 q 79.3922}
+    {corner tt_room w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.35487 q 97.4793}
+    {corner tt_room w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.43618 q 79.3924}
+    {corner tt_room w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 2.52307 q 68.0303}
+    {corner tt_room w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 2.61109 q 60.8114}
+    {corner tt_room w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 2.69716 q 56.1571}
     {corner tt_room w 2.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 6.39364 q 62.723}
     {corner tt_room w 2.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 6.39332 q 62.6495}
     {corner tt_room w 2.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 6.39226 q 62.4203}
@@ -2928,6 +3075,9 @@ set large {
     {corner tt_room w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.60327 q 61.3318}
     {corner tt_room w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.68326 q 55.5626}
     {corner tt_room w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.78132 q 50.8505}
+    {corner tt_room w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 2.87451 q 47.9207}
+    {corner tt_room w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 2.96133 q 46.1297}
+    {corner tt_room w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 3.04118 q 45.0888}
     {corner tt_room w 2.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 6.40162 q 69.4786}
     {corner tt_room w 2.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 6.40149 q 69.4132}
     {corner tt_room w 2.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 6.40106 q 69.2085}
@@ -2937,42 +3087,51 @@ set large {
     {corner tt_room w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 2.28944 q 283.68}
     {corner tt_room w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.28979 q 283.626}
     {corner tt_room w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.29043 q 283.525}
-    {corner tt_room w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.29144 q 283.357}
-    {corner tt_room w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.29296 q 283.081}
-    {corner tt_room w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.29521 q 282.602}
-    {corner tt_room w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.2994 q 281.425}
-    {corner tt_room w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.30358 q 279.791}
-    {corner tt_room w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.31127 q 275.338}
+    {corner tt_room w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.29144 q 283.358}
+    {corner tt_room w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.29296 q 283.083}
+    {corner tt_room w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.29521 q 282.605}
+    {corner tt_room w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.2994 q 281.43}
+    {corner tt_room w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.30358 q 279.797}
+    {corner tt_room w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.31127 q 275.343}
+    {corner tt_room w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.32319 q 264.344}
+    {corner tt_room w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 2.34177 q 238.752}
+    {corner tt_room w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.37017 q 194.532}
     {corner tt_room w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 8.20631 q 26.3583}
-    {corner tt_room w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 8.2005 q 26.3348}
-    {corner tt_room w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 8.18208 q 26.2663}
-    {corner tt_room w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 8.14661 q 26.159}
-    {corner tt_room w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 8.10461 q 26.0701}
+    {corner tt_room w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 8.2005 q 26.3347}
+    {corner tt_room w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 8.18208 q 26.2662}
+    {corner tt_room w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 8.14661 q 26.1589}
+    {corner tt_room w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 8.10461 q 26.0699}
     {corner tt_room w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.29572 q 282.743}
     {corner tt_room w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.29601 q 282.691}
     {corner tt_room w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.29696 q 282.516}
     {corner tt_room w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.2987 q 282.169}
     {corner tt_room w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.30146 q 281.526}
     {corner tt_room w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.3057 q 280.283}
-    {corner tt_room w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.31211 q 277.679}
-    {corner tt_room w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.32441 q 269.789}
-    {corner tt_room w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.33696 q 257.616}
-    {corner tt_room w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.36019 q 226.773}
+    {corner tt_room w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.31211 q 277.678}
+    {corner tt_room w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.32441 q 269.788}
+    {corner tt_room w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.33696 q 257.615}
+    {corner tt_room w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.36019 q 226.772}
+    {corner tt_room w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.39526 q 178.082}
+    {corner tt_room w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.44553 q 131.713}
+    {corner tt_room w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 2.51207 q 97.8555}
     {corner tt_room w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 8.36897 q 31.7969}
     {corner tt_room w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 8.36629 q 31.7511}
     {corner tt_room w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 8.3577 q 31.6111}
     {corner tt_room w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 8.34079 q 31.3629}
     {corner tt_room w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 8.32024 q 31.1021}
     {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.31262 q 279.849}
-    {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.31344 q 279.629}
+    {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.31344 q 279.628}
     {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.31614 q 278.837}
     {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.3211 q 277.085}
-    {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.32916 q 273.33}
-    {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.34175 q 264.981}
-    {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.36121 q 246.299}
-    {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.39857 q 199.066}
-    {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.43537 q 156.902}
-    {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.49789 q 112.821}
+    {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.32916 q 273.329}
+    {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.34175 q 264.979}
+    {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.36121 q 246.298}
+    {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.39857 q 199.065}
+    {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.43537 q 156.901}
+    {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.49789 q 112.82}
+    {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 2.57897 q 83.0877}
+    {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 2.67511 q 64.6222}
+    {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 2.78078 q 53.2901}
     {corner tt_room w 2.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 8.43808 q 37.6058}
     {corner tt_room w 2.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 8.43693 q 37.5502}
     {corner tt_room w 2.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 8.43323 q 37.3784}
@@ -2981,13 +3140,16 @@ set large {
     {corner tt_room w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 2.3594 q 268.232}
     {corner tt_room w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 2.36187 q 266.849}
     {corner tt_room w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.37004 q 261.684}
-    {corner tt_room w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.38527 q 249.733}
+    {corner tt_room w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.38527 q 249.732}
     {corner tt_room w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.41022 q 224.896}
-    {corner tt_room w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.44897 q 181.471}
+    {corner tt_room w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.44897 q 181.47}
     {corner tt_room w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.50627 q 129.624}
     {corner tt_room w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.60403 q 85.625}
     {corner tt_room w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.6858 q 67.5575}
     {corner tt_room w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.80148 q 53.3119}
+    {corner tt_room w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 2.92519 q 44.7547}
+    {corner tt_room w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 3.05062 q 39.5064}
+    {corner tt_room w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 3.1734 q 36.2102}
     {corner tt_room w 2.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 8.46678 q 43.3135}
     {corner tt_room w 2.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 8.46631 q 43.2573}
     {corner tt_room w 2.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 8.46478 q 43.0824}
@@ -3001,8 +3163,11 @@ set large {
     {corner tt_room w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 2.75077 q 67.8135}
     {corner tt_room w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 2.87404 q 51.6202}
     {corner tt_room w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 3.04 q 40.7246}
-    {corner tt_room w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 3.1539 q 36.4421}
+    {corner tt_room w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 3.1539 q 36.442}
     {corner tt_room w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 3.29366 q 33.0231}
+    {corner tt_room w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 3.42662 q 30.939}
+    {corner tt_room w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 3.55061 q 29.6889}
+    {corner tt_room w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 3.66478 q 28.9813}
     {corner tt_room w 2.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 8.4787 q 48.541}
     {corner tt_room w 2.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 8.4785 q 48.4897}
     {corner tt_room w 2.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 8.47787 q 48.3298}
@@ -3013,16 +3178,19 @@ set large {
     {corner tt_room w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.60831 q 241.127}
     {corner tt_room w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.60924 q 241.019}
     {corner tt_room w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.61071 q 240.841}
-    {corner tt_room w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.61291 q 240.546}
-    {corner tt_room w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.61618 q 240.036}
-    {corner tt_room w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.62226 q 238.78}
-    {corner tt_room w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.62834 q 237.025}
-    {corner tt_room w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.6395 q 232.196}
+    {corner tt_room w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.61291 q 240.547}
+    {corner tt_room w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.61618 q 240.037}
+    {corner tt_room w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.62226 q 238.781}
+    {corner tt_room w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.62834 q 237.027}
+    {corner tt_room w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.6395 q 232.197}
+    {corner tt_room w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.6568 q 220.128}
+    {corner tt_room w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 2.68373 q 192.254}
+    {corner tt_room w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.72469 q 146.915}
     {corner tt_room w 2.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 11.1753 q 16.2934}
     {corner tt_room w 2.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 11.1668 q 16.2789}
     {corner tt_room w 2.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 11.1399 q 16.237}
     {corner tt_room w 2.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 11.0882 q 16.1726}
-    {corner tt_room w 2.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 11.0271 q 16.1216}
+    {corner tt_room w 2.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 11.0271 q 16.1215}
     {corner tt_room w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.61692 q 240.187}
     {corner tt_room w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.61734 q 240.132}
     {corner tt_room w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.61873 q 239.947}
@@ -3031,13 +3199,16 @@ set large {
     {corner tt_room w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.63141 q 237.574}
     {corner tt_room w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.64073 q 234.79}
     {corner tt_room w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.65858 q 226.271}
-    {corner tt_room w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.6768 q 213.049}
-    {corner tt_room w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.71047 q 180.147}
+    {corner tt_room w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.6768 q 213.05}
+    {corner tt_room w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.71047 q 180.148}
+    {corner tt_room w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.76105 q 131.833}
+    {corner tt_room w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.83312 q 90.7289}
+    {corner tt_room w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 2.92807 q 63.7276}
     {corner tt_room w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 11.4198 q 19.9177}
     {corner tt_room w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 11.4159 q 19.8872}
     {corner tt_room w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 11.4031 q 19.7943}
     {corner tt_room w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 11.3782 q 19.6301}
-    {corner tt_room w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 11.3479 q 19.4586}
+    {corner tt_room w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 11.3479 q 19.4585}
     {corner tt_room w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.64147 q 237.125}
     {corner tt_room w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.64266 q 236.892}
     {corner tt_room w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.64657 q 236.056}
@@ -3048,21 +3219,27 @@ set large {
     {corner tt_room w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.76614 q 152.977}
     {corner tt_room w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.81921 q 113.387}
     {corner tt_room w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.90887 q 76.0657}
+    {corner tt_room w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 3.02468 q 53.2665}
+    {corner tt_room w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 3.16184 q 40.0691}
+    {corner tt_room w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 3.31282 q 32.3631}
     {corner tt_room w 2.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 11.5255 q 23.9005}
     {corner tt_room w 2.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 11.5238 q 23.8621}
     {corner tt_room w 2.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 11.5182 q 23.7434}
     {corner tt_room w 2.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 11.5072 q 23.5268}
     {corner tt_room w 2.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 11.4936 q 23.2892}
     {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 2.70939 q 225.012}
-    {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 2.71298 q 223.568}
-    {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.72485 q 218.173}
-    {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.74696 q 205.705}
-    {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.78318 q 180.129}
-    {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.83933 q 137.444}
-    {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.922 q 91.0269}
-    {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 3.06214 q 55.936}
-    {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 3.17894 q 42.6973}
-    {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 3.34406 q 32.7809}
+    {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 2.71298 q 223.569}
+    {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.72485 q 218.174}
+    {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.74696 q 205.706}
+    {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.78318 q 180.13}
+    {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.83933 q 137.445}
+    {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.922 q 91.0271}
+    {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 3.06214 q 55.9361}
+    {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 3.17894 q 42.6974}
+    {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 3.34406 q 32.781}
+    {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 3.52093 q 27.0623}
+    {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 3.70072 q 23.649}
+    {corner tt_room w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 3.87722 q 21.5554}
     {corner tt_room w 2.5 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 11.5705 q 27.9284}
     {corner tt_room w 2.5 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 11.5697 q 27.8883}
     {corner tt_room w 2.5 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 11.5674 q 27.7636}
@@ -3078,6 +3255,9 @@ set large {
     {corner tt_room w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 3.68769 q 24.8627}
     {corner tt_room w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 3.8506 q 22.0249}
     {corner tt_room w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 4.051 q 19.8038}
+    {corner tt_room w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 4.24227 q 18.476}
+    {corner tt_room w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 4.42114 q 17.6957}
+    {corner tt_room w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 4.58625 q 17.2652}
     {corner tt_room w 2.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 11.5898 q 31.7206}
     {corner tt_room w 2.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 11.5895 q 31.683}
     {corner tt_room w 2.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 11.5885 q 31.5657}
@@ -3085,59 +3265,71 @@ set large {
     {corner tt_room w 2.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 11.584 q 31.0992}
     {corner tt_room w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 2.32723 q 283.69}
     {corner tt_room w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 2.32732 q 283.676}
-    {corner tt_room w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.32762 q 283.632}
-    {corner tt_room w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.32815 q 283.55}
-    {corner tt_room w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.329 q 283.415}
-    {corner tt_room w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.33026 q 283.194}
-    {corner tt_room w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.33214 q 282.816}
-    {corner tt_room w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.33564 q 281.905}
-    {corner tt_room w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.33913 q 280.661}
-    {corner tt_room w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.34555 q 277.333}
+    {corner tt_room w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.32762 q 283.631}
+    {corner tt_room w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.32815 q 283.549}
+    {corner tt_room w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.329 q 283.414}
+    {corner tt_room w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.33026 q 283.192}
+    {corner tt_room w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.33214 q 282.811}
+    {corner tt_room w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.33564 q 281.896}
+    {corner tt_room w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.33913 q 280.648}
+    {corner tt_room w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.34555 q 277.314}
+    {corner tt_room w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.35551 q 269.216}
+    {corner tt_room w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 2.37104 q 250.309}
+    {corner tt_room w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.39482 q 215.976}
     {corner tt_room w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 7.27369 q 37.0105}
-    {corner tt_room w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 7.26885 q 36.9801}
-    {corner tt_room w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 7.25351 q 36.8912}
-    {corner tt_room w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 7.22393 q 36.7504}
-    {corner tt_room w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 7.18887 q 36.631}
+    {corner tt_room w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 7.26885 q 36.98}
+    {corner tt_room w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 7.25351 q 36.891}
+    {corner tt_room w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 7.22393 q 36.7502}
+    {corner tt_room w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 7.18887 q 36.6306}
     {corner tt_room w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.33257 q 282.912}
     {corner tt_room w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.33281 q 282.87}
-    {corner tt_room w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.33361 q 282.73}
-    {corner tt_room w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.33505 q 282.455}
-    {corner tt_room w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.33736 q 281.948}
-    {corner tt_room w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.3409 q 280.984}
-    {corner tt_room w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.34626 q 278.998}
-    {corner tt_room w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.35653 q 273.091}
-    {corner tt_room w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.36702 q 264.057}
-    {corner tt_room w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.38643 q 240.84}
+    {corner tt_room w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.33361 q 282.729}
+    {corner tt_room w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.33505 q 282.453}
+    {corner tt_room w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.33736 q 281.945}
+    {corner tt_room w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.3409 q 280.98}
+    {corner tt_room w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.34626 q 278.991}
+    {corner tt_room w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.35653 q 273.081}
+    {corner tt_room w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.36702 q 264.046}
+    {corner tt_room w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.38643 q 240.827}
+    {corner tt_room w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.41579 q 201.734}
+    {corner tt_room w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.45798 q 160.338}
+    {corner tt_room w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 2.51389 q 126.529}
     {corner tt_room w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 7.40801 q 43.7401}
-    {corner tt_room w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 7.40579 q 43.6844}
+    {corner tt_room w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 7.40579 q 43.6843}
     {corner tt_room w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 7.39865 q 43.5139}
     {corner tt_room w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 7.38462 q 43.2107}
-    {corner tt_room w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 7.36754 q 42.8908}
+    {corner tt_room w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 7.36754 q 42.8907}
     {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.34669 q 280.575}
     {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.34737 q 280.402}
-    {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.34962 q 279.785}
-    {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.35376 q 278.432}
-    {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.36049 q 275.566}
-    {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.37101 q 269.265}
-    {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.38727 q 255.186}
-    {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.41849 q 218.274}
-    {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.44931 q 182.494}
-    {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.50176 q 140.98}
+    {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.34962 q 279.784}
+    {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.35376 q 278.431}
+    {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.36049 q 275.565}
+    {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.37101 q 269.263}
+    {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.38727 q 255.184}
+    {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.41849 q 218.272}
+    {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.44931 q 182.492}
+    {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.50176 q 140.978}
+    {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 2.56988 q 109.816}
+    {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 2.65067 q 88.7723}
+    {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 2.7394 q 75.0517}
     {corner tt_room w 3.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 7.46474 q 50.6432}
     {corner tt_room w 3.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 7.46379 q 50.5785}
     {corner tt_room w 3.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 7.46074 q 50.3783}
-    {corner tt_room w 3.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 7.45465 q 50.0115}
+    {corner tt_room w 3.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 7.45466 q 50.0115}
     {corner tt_room w 3.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 7.44711 q 49.6065}
     {corner tt_room w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 2.38575 q 271.362}
     {corner tt_room w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 2.38781 q 270.299}
-    {corner tt_room w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.39464 q 266.337}
-    {corner tt_room w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.40736 q 257.169}
+    {corner tt_room w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.39464 q 266.336}
+    {corner tt_room w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.40736 q 257.168}
     {corner tt_room w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.4282 q 237.86}
-    {corner tt_room w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.46059 q 202.463}
+    {corner tt_room w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.46059 q 202.462}
     {corner tt_room w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.50857 q 155.988}
     {corner tt_room w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.59059 q 111.425}
-    {corner tt_room w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.65929 q 91.2568}
+    {corner tt_room w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.65929 q 91.2567}
     {corner tt_room w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.75646 q 74.3613}
+    {corner tt_room w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 2.86032 q 63.6938}
+    {corner tt_room w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 2.96553 q 56.8944}
+    {corner tt_room w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 3.06841 q 52.4987}
     {corner tt_room w 3.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 7.48811 q 57.1579}
     {corner tt_room w 3.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 7.48772 q 57.0951}
     {corner tt_room w 3.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 7.48646 q 56.8994}
@@ -3153,6 +3345,9 @@ set large {
     {corner tt_room w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.95623 q 57.7379}
     {corner tt_room w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 3.05184 q 52.2586}
     {corner tt_room w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 3.16904 q 47.7689}
+    {corner tt_room w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 3.28043 q 44.9641}
+    {corner tt_room w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 3.38421 q 43.2349}
+    {corner tt_room w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 3.47967 q 42.2147}
     {corner tt_room w 3.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 7.49769 q 62.9045}
     {corner tt_room w 3.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 7.49753 q 62.8492}
     {corner tt_room w 3.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 7.49702 q 62.6764}
@@ -3160,63 +3355,75 @@ set large {
     {corner tt_room w 3.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 7.49469 q 61.9859}
     {corner tt_room w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 2.57233 q 259.813}
     {corner tt_room w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 2.57246 q 259.797}
-    {corner tt_room w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.57288 q 259.746}
+    {corner tt_room w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.57288 q 259.745}
     {corner tt_room w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.57365 q 259.65}
-    {corner tt_room w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.57486 q 259.493}
-    {corner tt_room w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.57668 q 259.235}
-    {corner tt_room w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.57937 q 258.795}
-    {corner tt_room w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.58438 q 257.735}
-    {corner tt_room w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.58939 q 256.287}
-    {corner tt_room w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.59858 q 252.385}
+    {corner tt_room w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.57486 q 259.492}
+    {corner tt_room w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.57668 q 259.233}
+    {corner tt_room w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.57937 q 258.792}
+    {corner tt_room w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.58438 q 257.73}
+    {corner tt_room w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.58939 q 256.279}
+    {corner tt_room w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.59858 q 252.371}
+    {corner tt_room w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.61285 q 242.76}
+    {corner tt_room w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 2.63507 q 220.23}
+    {corner tt_room w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.66906 q 180.619}
     {corner tt_room w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 9.6515 q 24.8065}
     {corner tt_room w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 9.64455 q 24.7858}
-    {corner tt_room w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 9.62252 q 24.7259}
-    {corner tt_room w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 9.58009 q 24.633}
-    {corner tt_room w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 9.52984 q 24.5579}
+    {corner tt_room w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 9.62252 q 24.7258}
+    {corner tt_room w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 9.58009 q 24.6328}
+    {corner tt_room w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 9.52984 q 24.5577}
     {corner tt_room w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.57998 q 258.903}
     {corner tt_room w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.58033 q 258.855}
     {corner tt_room w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.58147 q 258.692}
-    {corner tt_room w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.58354 q 258.372}
+    {corner tt_room w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.58354 q 258.371}
     {corner tt_room w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.58685 q 257.784}
-    {corner tt_room w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.59192 q 256.669}
-    {corner tt_room w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.59959 q 254.365}
-    {corner tt_room w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.61431 q 247.463}
-    {corner tt_room w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.62933 q 236.824}
-    {corner tt_room w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.65712 q 209.608}
+    {corner tt_room w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.59192 q 256.668}
+    {corner tt_room w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.5996 q 254.363}
+    {corner tt_room w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.61431 q 247.462}
+    {corner tt_room w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.62933 q 236.822}
+    {corner tt_room w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.65712 q 209.606}
+    {corner tt_room w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.69908 q 165.807}
+    {corner tt_room w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.75921 q 123.223}
+    {corner tt_room w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 2.83878 q 91.701}
     {corner tt_room w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 9.84648 q 29.7404}
     {corner tt_room w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 9.84327 q 29.6994}
     {corner tt_room w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 9.83297 q 29.5743}
     {corner tt_room w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 9.81274 q 29.3527}
-    {corner tt_room w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 9.78814 q 29.1204}
+    {corner tt_room w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 9.78814 q 29.1203}
     {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.60021 q 256.192}
     {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.60119 q 255.993}
-    {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.60441 q 255.284}
-    {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.61035 q 253.729}
-    {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.61999 q 250.43}
-    {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.63506 q 243.144}
-    {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.65835 q 226.812}
-    {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.70305 q 184.88}
-    {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.74708 q 146.635}
-    {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.82186 q 105.902}
+    {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.60441 q 255.283}
+    {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.61035 q 253.728}
+    {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.61999 q 250.429}
+    {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.63506 q 243.142}
+    {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.65835 q 226.811}
+    {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.70305 q 184.879}
+    {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.74708 q 146.634}
+    {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.82186 q 105.901}
+    {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 2.91883 q 78.0777}
+    {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 3.03378 q 60.6999}
+    {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 3.16012 q 50.016}
     {corner tt_room w 3.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 9.92941 q 34.957}
     {corner tt_room w 3.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 9.92803 q 34.9076}
     {corner tt_room w 3.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 9.92361 q 34.7547}
     {corner tt_room w 3.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 9.91479 q 34.4753}
-    {corner tt_room w 3.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 9.90387 q 34.1677}
+    {corner tt_room w 3.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 9.90387 q 34.1676}
     {corner tt_room w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 2.65618 q 245.703}
     {corner tt_room w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 2.65914 q 244.499}
-    {corner tt_room w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.66892 q 240.008}
+    {corner tt_room w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.66892 q 240.009}
     {corner tt_room w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.68713 q 229.612}
-    {corner tt_room w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.717 q 207.85}
-    {corner tt_room w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.76336 q 169.128}
-    {corner tt_room w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.83192 q 121.787}
-    {corner tt_room w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.94885 q 80.7433}
-    {corner tt_room w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 3.04665 q 63.7085}
-    {corner tt_room w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 3.18497 q 50.2299}
+    {corner tt_room w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.717 q 207.851}
+    {corner tt_room w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.76336 q 169.129}
+    {corner tt_room w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.83193 q 121.788}
+    {corner tt_room w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.94885 q 80.7435}
+    {corner tt_room w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 3.04665 q 63.7086}
+    {corner tt_room w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 3.18497 q 50.23}
+    {corner tt_room w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 3.33289 q 42.125}
+    {corner tt_room w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 3.48289 q 37.1516}
+    {corner tt_room w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 3.62972 q 34.0259}
     {corner tt_room w 3.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 9.96393 q 40.0272}
     {corner tt_room w 3.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 9.96336 q 39.9776}
-    {corner tt_room w 3.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 9.96152 q 39.8234}
-    {corner tt_room w 3.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 9.95783 q 39.5376}
+    {corner tt_room w 3.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 9.96152 q 39.8235}
+    {corner tt_room w 3.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 9.95783 q 39.5377}
     {corner tt_room w 3.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 9.95323 q 39.2165}
     {corner tt_room w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 2.82116 q 194.967}
     {corner tt_room w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 2.83062 q 188.184}
@@ -3228,6 +3435,9 @@ set large {
     {corner tt_room w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 3.47031 q 38.5183}
     {corner tt_room w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 3.6065 q 34.4297}
     {corner tt_room w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 3.77363 q 31.1629}
+    {corner tt_room w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 3.93264 q 29.1677}
+    {corner tt_room w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 4.08095 q 27.9653}
+    {corner tt_room w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 4.21752 q 27.2781}
     {corner tt_room w 3.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 9.9783 q 44.6221}
     {corner tt_room w 3.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 9.97806 q 44.5773}
     {corner tt_room w 3.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 9.9773 q 44.4375}
@@ -3236,58 +3446,70 @@ set large {
     {corner tt_room w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 2.93997 q 225.265}
     {corner tt_room w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 2.94016 q 225.248}
     {corner tt_room w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.94078 q 225.192}
-    {corner tt_room w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.94189 q 225.087}
-    {corner tt_room w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.94365 q 224.915}
-    {corner tt_room w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.94629 q 224.634}
-    {corner tt_room w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.9502 q 224.151}
-    {corner tt_room w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.95749 q 222.983}
-    {corner tt_room w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.96476 q 221.373}
-    {corner tt_room w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.97812 q 216.98}
+    {corner tt_room w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.94189 q 225.088}
+    {corner tt_room w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.94365 q 224.916}
+    {corner tt_room w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.94629 q 224.635}
+    {corner tt_room w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.9502 q 224.153}
+    {corner tt_room w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.95749 q 222.986}
+    {corner tt_room w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.96476 q 221.376}
+    {corner tt_room w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.97812 q 216.983}
+    {corner tt_room w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.99884 q 206.026}
+    {corner tt_room w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 3.03108 q 180.519}
+    {corner tt_room w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 3.0801 q 138.454}
     {corner tt_room w 3.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 13.194 q 15.4501}
     {corner tt_room w 3.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 13.1838 q 15.437}
     {corner tt_room w 3.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 13.1516 q 15.3993}
     {corner tt_room w 3.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 13.0897 q 15.342}
-    {corner tt_room w 3.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 13.0167 q 15.2976}
+    {corner tt_room w 3.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 13.0166 q 15.2975}
     {corner tt_room w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.95109 q 224.277}
     {corner tt_room w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.95159 q 224.225}
     {corner tt_room w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.95325 q 224.048}
-    {corner tt_room w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.95626 q 223.699}
+    {corner tt_room w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.95626 q 223.698}
     {corner tt_room w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.96107 q 223.057}
-    {corner tt_room w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.96843 q 221.833}
-    {corner tt_room w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.97959 q 219.284}
-    {corner tt_room w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 3.00097 q 211.552}
-    {corner tt_room w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 3.02279 q 199.548}
-    {corner tt_room w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 3.0631 q 169.398}
+    {corner tt_room w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.96843 q 221.832}
+    {corner tt_room w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.97959 q 219.282}
+    {corner tt_room w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 3.00097 q 211.549}
+    {corner tt_room w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 3.02279 q 199.545}
+    {corner tt_room w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 3.0631 q 169.394}
+    {corner tt_room w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 3.12364 q 124.456}
+    {corner tt_room w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 3.20984 q 85.7466}
+    {corner tt_room w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 3.32334 q 60.1723}
     {corner tt_room w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 13.488 q 18.8087}
     {corner tt_room w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 13.4832 q 18.7808}
     {corner tt_room w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 13.4679 q 18.6957}
     {corner tt_room w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 13.438 q 18.5454}
-    {corner tt_room w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 13.4017 q 18.3886}
+    {corner tt_room w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 13.4017 q 18.3885}
     {corner tt_room w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.98048 q 221.343}
     {corner tt_room w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.98191 q 221.126}
-    {corner tt_room w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.98659 q 220.352}
+    {corner tt_room w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.98659 q 220.353}
     {corner tt_room w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.99521 q 218.652}
     {corner tt_room w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 3.00923 q 215.023}
     {corner tt_room w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 3.03113 q 206.952}
-    {corner tt_room w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 3.06495 q 188.868}
+    {corner tt_room w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 3.06494 q 188.868}
     {corner tt_room w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 3.12975 q 144.312}
-    {corner tt_room w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 3.19326 q 107.292}
-    {corner tt_room w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 3.30052 q 72.0242}
+    {corner tt_room w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 3.19326 q 107.293}
+    {corner tt_room w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 3.30052 q 72.0243}
+    {corner tt_room w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 3.43896 q 50.3781}
+    {corner tt_room w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 3.60289 q 37.842}
+    {corner tt_room w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 3.78332 q 30.5281}
     {corner tt_room w 3.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 13.6153 q 22.4743}
     {corner tt_room w 3.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 13.6132 q 22.4392}
     {corner tt_room w 3.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 13.6066 q 22.3308}
     {corner tt_room w 3.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 13.5933 q 22.1329}
     {corner tt_room w 3.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 13.577 q 21.9158}
     {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 3.06181 q 210.095}
-    {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 3.06611 q 208.792}
-    {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 3.08032 q 203.929}
-    {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 3.10679 q 192.673}
-    {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 3.15016 q 169.414}
-    {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 3.21739 q 130.009}
-    {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 3.31633 q 86.4299}
-    {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 3.48396 q 53.0988}
-    {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 3.62359 q 40.4806}
-    {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 3.82094 q 31.0297}
+    {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 3.06611 q 208.794}
+    {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 3.08032 q 203.931}
+    {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 3.10679 q 192.676}
+    {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 3.15016 q 169.416}
+    {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 3.21739 q 130.011}
+    {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 3.31633 q 86.4308}
+    {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 3.48396 q 53.0991}
+    {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 3.6236 q 40.4808}
+    {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 3.82094 q 31.0298}
+    {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 4.03232 q 25.5859}
+    {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 4.24725 q 22.3408}
+    {corner tt_room w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 4.4583 q 20.352}
     {corner tt_room w 3.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 13.6697 q 26.1533}
     {corner tt_room w 3.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 13.6688 q 26.1168}
     {corner tt_room w 3.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 13.666 q 26.0036}
@@ -3303,6 +3525,9 @@ set large {
     {corner tt_room w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 4.23209 q 23.6076}
     {corner tt_room w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 4.42679 q 20.8911}
     {corner tt_room w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 4.66635 q 18.7658}
+    {corner tt_room w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 4.89504 q 17.4951}
+    {corner tt_room w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 5.10898 q 16.7466}
+    {corner tt_room w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 5.30654 q 16.3323}
     {corner tt_room w 3.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 13.6932 q 29.5908}
     {corner tt_room w 3.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 13.6928 q 29.5569}
     {corner tt_room w 3.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 13.6917 q 29.451}
@@ -3316,68 +3541,83 @@ set large {
     {corner ss_hot w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.2243 q 270.981}
     {corner ss_hot w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.22449 q 270.919}
     {corner ss_hot w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.22482 q 270.789}
-    {corner ss_hot w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.22514 q 270.636}
-    {corner ss_hot w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.22572 q 270.277}
+    {corner ss_hot w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.22515 q 270.636}
+    {corner ss_hot w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.22572 q 270.276}
+    {corner ss_hot w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 1.2266 q 269.482}
+    {corner ss_hot w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 1.22794 q 267.559}
+    {corner ss_hot w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 1.23003 q 262.702}
     {corner ss_hot w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 2.58547 q 33.1967}
-    {corner ss_hot w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 2.58257 q 33.2061}
-    {corner ss_hot w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 2.57346 q 33.246}
-    {corner ss_hot w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 2.55619 q 33.3657}
-    {corner ss_hot w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 2.53625 q 33.5756}
+    {corner ss_hot w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 2.58257 q 33.2059}
+    {corner ss_hot w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 2.57346 q 33.2457}
+    {corner ss_hot w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 2.55619 q 33.3651}
+    {corner ss_hot w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 2.53625 q 33.5749}
     {corner ss_hot w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 1.22455 q 270.915}
     {corner ss_hot w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.22457 q 270.907}
-    {corner ss_hot w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.22465 q 270.883}
+    {corner ss_hot w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.22465 q 270.882}
     {corner ss_hot w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.22479 q 270.836}
-    {corner ss_hot w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.22501 q 270.757}
-    {corner ss_hot w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.22535 q 270.623}
-    {corner ss_hot w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.22584 q 270.381}
-    {corner ss_hot w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.22676 q 269.756}
-    {corner ss_hot w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.22767 q 268.857}
-    {corner ss_hot w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.22933 q 266.372}
+    {corner ss_hot w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.22501 q 270.756}
+    {corner ss_hot w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.22535 q 270.622}
+    {corner ss_hot w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.22584 q 270.379}
+    {corner ss_hot w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.22676 q 269.753}
+    {corner ss_hot w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.22767 q 268.852}
+    {corner ss_hot w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.22933 q 266.364}
+    {corner ss_hot w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 1.23192 q 260.233}
+    {corner ss_hot w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 1.23595 q 245.877}
+    {corner ss_hot w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 1.24217 q 218.531}
     {corner ss_hot w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 2.68294 q 40.0146}
-    {corner ss_hot w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 2.68138 q 39.9747}
-    {corner ss_hot w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 2.67643 q 39.8566}
-    {corner ss_hot w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 2.66691 q 39.6628}
-    {corner ss_hot w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 2.65567 q 39.4863}
+    {corner ss_hot w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 2.68138 q 39.9745}
+    {corner ss_hot w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 2.67643 q 39.8563}
+    {corner ss_hot w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 2.66691 q 39.6623}
+    {corner ss_hot w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 2.65567 q 39.4856}
     {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.22596 q 270.48}
     {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.22602 q 270.455}
     {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.22623 q 270.369}
-    {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.22661 q 270.195}
-    {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.22722 q 269.86}
+    {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.22661 q 270.194}
+    {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.22722 q 269.859}
     {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.22814 q 269.188}
-    {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.22954 q 267.733}
-    {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.2322 q 263.257}
-    {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.23492 q 256.333}
-    {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.23995 q 238.426}
+    {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.22954 q 267.734}
+    {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.2322 q 263.259}
+    {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.23492 q 256.336}
+    {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.23996 q 238.427}
+    {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 1.24763 q 206.516}
+    {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 1.25886 q 170.375}
+    {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 1.27408 q 139.425}
     {corner ss_hot w 1.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 2.72701 q 47.9207}
     {corner ss_hot w 1.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 2.72628 q 47.8526}
-    {corner ss_hot w 1.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 2.72395 q 47.6438}
-    {corner ss_hot w 1.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 2.71937 q 47.2706}
-    {corner ss_hot w 1.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 2.71381 q 46.8735}
+    {corner ss_hot w 1.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 2.72395 q 47.6437}
+    {corner ss_hot w 1.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 2.71937 q 47.2705}
+    {corner ss_hot w 1.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 2.71381 q 46.8734}
     {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 1.22967 q 269.071}
-    {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.22985 q 268.95}
-    {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.23044 q 268.512}
-    {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.23152 q 267.523}
-    {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.23327 q 265.36}
-    {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.23599 q 260.492}
-    {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.2402 q 249.494}
-    {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.2483 q 220.217}
-    {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.25638 q 189.637}
-    {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.27035 q 151.928}
+    {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.22985 q 268.951}
+    {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.23044 q 268.514}
+    {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.23152 q 267.527}
+    {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.23327 q 265.366}
+    {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.23599 q 260.502}
+    {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.2402 q 249.506}
+    {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.2483 q 220.232}
+    {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.25638 q 189.65}
+    {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.27035 q 151.938}
+    {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 1.28895 q 122.336}
+    {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 1.31156 q 101.448}
+    {corner ss_hot w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 1.33689 q 87.2622}
     {corner ss_hot w 1.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 2.74572 q 56.191}
     {corner ss_hot w 1.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 2.74541 q 56.1118}
     {corner ss_hot w 1.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 2.7444 q 55.8664}
     {corner ss_hot w 1.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 2.7424 q 55.4164}
-    {corner ss_hot w 1.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 2.73992 q 54.9188}
+    {corner ss_hot w 1.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 2.73992 q 54.9187}
     {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 1.23989 q 262.613}
-    {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.24042 q 261.771}
-    {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.24219 q 258.617}
-    {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.24547 q 251.258}
-    {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.25085 q 235.638}
-    {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.25925 q 206.483}
-    {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.27183 q 165.182}
-    {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 1.29381 q 122.513}
-    {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 1.31271 q 102.506}
-    {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 1.34007 q 85.2274}
+    {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.24042 q 261.772}
+    {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.24219 q 258.619}
+    {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.24547 q 251.261}
+    {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.25085 q 235.641}
+    {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.25925 q 206.487}
+    {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.27183 q 165.185}
+    {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 1.29381 q 122.515}
+    {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 1.31271 q 102.507}
+    {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 1.34007 q 85.2286}
+    {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 1.36992 q 73.9647}
+    {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 1.40061 q 66.6012}
+    {corner ss_hot w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 1.43093 q 61.7335}
     {corner ss_hot w 1.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 2.75344 q 64.1648}
     {corner ss_hot w 1.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 2.75331 q 64.0867}
     {corner ss_hot w 1.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 2.7529 q 63.8433}
@@ -3393,66 +3633,81 @@ set large {
     {corner ss_hot w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.3295 q 227.979}
     {corner ss_hot w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.32997 q 227.819}
     {corner ss_hot w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.33081 q 227.451}
+    {corner ss_hot w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 1.33207 q 226.65}
+    {corner ss_hot w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 1.33401 q 224.727}
+    {corner ss_hot w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 1.33705 q 219.86}
     {corner ss_hot w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 3.29478 q 21.6555}
-    {corner ss_hot w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 3.2906 q 21.6674}
-    {corner ss_hot w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 3.27747 q 21.712}
-    {corner ss_hot w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 3.25257 q 21.8267}
-    {corner ss_hot w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 3.22385 q 22.0076}
+    {corner ss_hot w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 3.2906 q 21.6673}
+    {corner ss_hot w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 3.27747 q 21.7119}
+    {corner ss_hot w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 3.25257 q 21.8264}
+    {corner ss_hot w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 3.22385 q 22.0072}
     {corner ss_hot w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 1.32911 q 228.111}
     {corner ss_hot w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.32914 q 228.103}
-    {corner ss_hot w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.32926 q 228.076}
-    {corner ss_hot w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.32946 q 228.026}
-    {corner ss_hot w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.32978 q 227.941}
-    {corner ss_hot w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.33026 q 227.799}
-    {corner ss_hot w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.33098 q 227.548}
-    {corner ss_hot w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.3323 q 226.911}
-    {corner ss_hot w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.33362 q 226.009}
-    {corner ss_hot w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.33603 q 223.531}
+    {corner ss_hot w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.32926 q 228.075}
+    {corner ss_hot w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.32946 q 228.025}
+    {corner ss_hot w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.32978 q 227.94}
+    {corner ss_hot w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.33026 q 227.798}
+    {corner ss_hot w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.33098 q 227.545}
+    {corner ss_hot w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.3323 q 226.907}
+    {corner ss_hot w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.33362 q 226.002}
+    {corner ss_hot w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.33603 q 223.52}
+    {corner ss_hot w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 1.33977 q 217.395}
+    {corner ss_hot w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 1.3456 q 202.981}
+    {corner ss_hot w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 1.35457 q 175.688}
     {corner ss_hot w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 3.43693 q 26.1862}
-    {corner ss_hot w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 3.43466 q 26.1622}
-    {corner ss_hot w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 3.42748 q 26.092}
-    {corner ss_hot w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 3.41369 q 25.9805}
-    {corner ss_hot w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 3.39741 q 25.8854}
+    {corner ss_hot w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 3.43466 q 26.1621}
+    {corner ss_hot w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 3.42748 q 26.0919}
+    {corner ss_hot w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 3.41369 q 25.9802}
+    {corner ss_hot w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 3.39741 q 25.8851}
     {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.33115 q 227.638}
     {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.33124 q 227.611}
-    {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.33154 q 227.52}
-    {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.33209 q 227.338}
-    {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.33297 q 226.993}
-    {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.3343 q 226.313}
-    {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.33632 q 224.859}
-    {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.34018 q 220.415}
-    {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.34411 q 213.536}
-    {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.35139 q 195.71}
+    {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.33154 q 227.521}
+    {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.33209 q 227.339}
+    {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.33297 q 226.995}
+    {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.3343 q 226.316}
+    {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.33632 q 224.863}
+    {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.34018 q 220.423}
+    {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.34411 q 213.546}
+    {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.3514 q 195.722}
+    {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 1.36247 q 164.348}
+    {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 1.37861 q 130.03}
+    {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 1.40047 q 102.014}
     {corner ss_hot w 1.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 3.50152 q 31.5575}
     {corner ss_hot w 1.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 3.50046 q 31.5121}
     {corner ss_hot w 1.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 3.49706 q 31.3733}
-    {corner ss_hot w 1.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 3.49038 q 31.1267}
+    {corner ss_hot w 1.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 3.49038 q 31.1266}
     {corner ss_hot w 1.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 3.4823 q 30.8666}
     {corner ss_hot w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 1.33653 q 226.146}
     {corner ss_hot w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.33678 q 226.024}
-    {corner ss_hot w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.33763 q 225.583}
-    {corner ss_hot w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.33919 q 224.597}
-    {corner ss_hot w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.34172 q 222.458}
-    {corner ss_hot w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.34566 q 217.666}
-    {corner ss_hot w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.35175 q 206.843}
-    {corner ss_hot w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.36347 q 178.168}
-    {corner ss_hot w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.37511 q 148.853}
-    {corner ss_hot w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.39522 q 114.097}
+    {corner ss_hot w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.33763 q 225.584}
+    {corner ss_hot w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.33919 q 224.598}
+    {corner ss_hot w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.34172 q 222.46}
+    {corner ss_hot w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.34566 q 217.668}
+    {corner ss_hot w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.35175 q 206.846}
+    {corner ss_hot w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.36347 q 178.171}
+    {corner ss_hot w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.37511 q 148.856}
+    {corner ss_hot w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.39522 q 114.1}
+    {corner ss_hot w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 1.42194 q 88.1443}
+    {corner ss_hot w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 1.4544 q 70.6485}
+    {corner ss_hot w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 1.49081 q 59.2502}
     {corner ss_hot w 1.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 3.52912 q 37.2816}
     {corner ss_hot w 1.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 3.52866 q 37.2268}
     {corner ss_hot w 1.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 3.52719 q 37.0575}
     {corner ss_hot w 1.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 3.52426 q 36.7477}
     {corner ss_hot w 1.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 3.52064 q 36.4064}
     {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 1.3513 q 219.639}
-    {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.35208 q 218.82}
-    {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.35463 q 215.756}
-    {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.35938 q 208.621}
-    {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.36717 q 193.52}
-    {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.37931 q 165.618}
-    {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.39745 q 127.247}
-    {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 1.42908 q 89.5273}
-    {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 1.45622 q 72.6598}
-    {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 1.49552 q 58.5945}
+    {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.35208 q 218.821}
+    {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.35463 q 215.757}
+    {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.35938 q 208.623}
+    {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.36717 q 193.522}
+    {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.37931 q 165.62}
+    {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.39745 q 127.249}
+    {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 1.42908 q 89.5283}
+    {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 1.45622 q 72.6605}
+    {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 1.49552 q 58.595}
+    {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 1.53843 q 49.7398}
+    {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 1.58259 q 44.0929}
+    {corner ss_hot w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 1.62629 q 40.4398}
     {corner ss_hot w 1.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 3.54063 q 42.8945}
     {corner ss_hot w 1.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 3.54044 q 42.8393}
     {corner ss_hot w 1.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 3.53983 q 42.6675}
@@ -3464,70 +3719,85 @@ set large {
     {corner ss_hot w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.48498 q 181.978}
     {corner ss_hot w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.48516 q 181.95}
     {corner ss_hot w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.48542 q 181.906}
-    {corner ss_hot w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.48581 q 181.839}
-    {corner ss_hot w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.48652 q 181.702}
-    {corner ss_hot w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.4872 q 181.544}
-    {corner ss_hot w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.48843 q 181.185}
+    {corner ss_hot w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.48581 q 181.838}
+    {corner ss_hot w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.48652 q 181.701}
+    {corner ss_hot w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.4872 q 181.542}
+    {corner ss_hot w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.48843 q 181.183}
+    {corner ss_hot w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 1.49028 q 180.409}
+    {corner ss_hot w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 1.49312 q 178.557}
+    {corner ss_hot w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 1.49755 q 173.842}
     {corner ss_hot w 1.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 4.34732 q 13.1334}
     {corner ss_hot w 1.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 4.34126 q 13.1437}
-    {corner ss_hot w 1.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 4.32223 q 13.1807}
-    {corner ss_hot w 1.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 4.28625 q 13.2695}
-    {corner ss_hot w 1.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 4.24483 q 13.4021}
+    {corner ss_hot w 1.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 4.32223 q 13.1806}
+    {corner ss_hot w 1.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 4.28624 q 13.2694}
+    {corner ss_hot w 1.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 4.24482 q 13.4019}
     {corner ss_hot w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 1.48594 q 181.831}
     {corner ss_hot w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.48599 q 181.823}
     {corner ss_hot w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.48616 q 181.796}
     {corner ss_hot w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.48646 q 181.745}
-    {corner ss_hot w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.48693 q 181.661}
-    {corner ss_hot w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.48763 q 181.52}
-    {corner ss_hot w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.48867 q 181.273}
-    {corner ss_hot w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.49061 q 180.656}
-    {corner ss_hot w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.49254 q 179.789}
-    {corner ss_hot w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.49607 q 177.413}
+    {corner ss_hot w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.48693 q 181.66}
+    {corner ss_hot w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.48763 q 181.519}
+    {corner ss_hot w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.48868 q 181.271}
+    {corner ss_hot w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.49061 q 180.653}
+    {corner ss_hot w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.49254 q 179.784}
+    {corner ss_hot w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.49607 q 177.403}
+    {corner ss_hot w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 1.50154 q 171.5}
+    {corner ss_hot w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 1.51005 q 157.557}
+    {corner ss_hot w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 1.52307 q 131.655}
     {corner ss_hot w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 4.55982 q 15.9548}
     {corner ss_hot w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 4.55648 q 15.9413}
     {corner ss_hot w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 4.54592 q 15.9023}
-    {corner ss_hot w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 4.52567 q 15.8424}
-    {corner ss_hot w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 4.50182 q 15.7951}
+    {corner ss_hot w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 4.52566 q 15.8423}
+    {corner ss_hot w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 4.50182 q 15.7949}
     {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.48893 q 181.353}
     {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.48906 q 181.327}
     {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.4895 q 181.237}
     {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.49031 q 181.058}
-    {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.49159 q 180.722}
-    {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.49354 q 180.065}
-    {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.4965 q 178.672}
-    {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.50214 q 174.426}
-    {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.50789 q 167.834}
-    {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.51853 q 150.785}
+    {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.49159 q 180.723}
+    {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.49354 q 180.066}
+    {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.4965 q 178.674}
+    {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.50214 q 174.428}
+    {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.50789 q 167.836}
+    {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.51853 q 150.786}
+    {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 1.53462 q 121.612}
+    {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 1.55789 q 91.4686}
+    {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 1.58923 q 68.4606}
     {corner ss_hot w 1.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 4.65775 q 19.3734}
     {corner ss_hot w 1.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 4.65617 q 19.345}
     {corner ss_hot w 1.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 4.65109 q 19.2586}
     {corner ss_hot w 1.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 4.64116 q 19.1057}
-    {corner ss_hot w 1.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 4.62916 q 18.9459}
+    {corner ss_hot w 1.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 4.62916 q 18.9458}
     {corner ss_hot w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 1.49679 q 179.873}
     {corner ss_hot w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.49717 q 179.756}
     {corner ss_hot w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.49841 q 179.334}
     {corner ss_hot w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.5007 q 178.394}
     {corner ss_hot w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.5044 q 176.364}
     {corner ss_hot w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.51017 q 171.823}
-    {corner ss_hot w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.51907 q 161.565}
+    {corner ss_hot w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.51907 q 161.566}
     {corner ss_hot w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.53617 q 134.71}
-    {corner ss_hot w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.55308 q 108.321}
-    {corner ss_hot w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.58207 q 78.8123}
+    {corner ss_hot w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.55308 q 108.32}
+    {corner ss_hot w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.58207 q 78.8122}
+    {corner ss_hot w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 1.62041 q 58.1872}
+    {corner ss_hot w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 1.66695 q 45.0546}
+    {corner ss_hot w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 1.71922 q 36.8538}
     {corner ss_hot w 1.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 4.70037 q 23.0891}
     {corner ss_hot w 1.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 4.69968 q 23.0536}
     {corner ss_hot w 1.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 4.69745 q 22.944}
     {corner ss_hot w 1.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 4.69303 q 22.744}
     {corner ss_hot w 1.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 4.68757 q 22.5244}
     {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 1.51842 q 173.65}
-    {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.51955 q 172.885}
-    {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.52329 q 170.026}
-    {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.53023 q 163.377}
-    {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.54163 q 149.364}
-    {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.55935 q 123.934}
-    {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.58569 q 90.5661}
-    {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 1.63127 q 60.0367}
-    {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 1.67023 q 47.1901}
-    {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 1.7266 q 36.9254}
+    {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.51955 q 172.886}
+    {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.52329 q 170.027}
+    {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.53023 q 163.379}
+    {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.54162 q 149.365}
+    {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.55935 q 123.936}
+    {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.58569 q 90.5669}
+    {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 1.63127 q 60.0371}
+    {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 1.67023 q 47.1904}
+    {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 1.7266 q 36.9256}
+    {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 1.78825 q 30.6818}
+    {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 1.85191 q 26.8131}
+    {corner ss_hot w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 1.9151 q 24.3574}
     {corner ss_hot w 1.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 4.7186 q 26.8021}
     {corner ss_hot w 1.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 4.71831 q 26.7654}
     {corner ss_hot w 1.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 4.71736 q 26.6514}
@@ -3539,15 +3809,18 @@ set large {
     {corner ss_hot w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.45065 q 264.271}
     {corner ss_hot w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.45077 q 264.242}
     {corner ss_hot w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.45096 q 264.197}
-    {corner ss_hot w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.45123 q 264.126}
+    {corner ss_hot w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.45123 q 264.127}
     {corner ss_hot w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.45173 q 263.983}
-    {corner ss_hot w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.45221 q 263.818}
-    {corner ss_hot w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.45306 q 263.442}
-    {corner ss_hot w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 3.46569 q 30.1361}
-    {corner ss_hot w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 3.4614 q 30.1505}
-    {corner ss_hot w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 3.44793 q 30.2056}
-    {corner ss_hot w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 3.42238 q 30.3505}
-    {corner ss_hot w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 3.39289 q 30.5833}
+    {corner ss_hot w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.45221 q 263.819}
+    {corner ss_hot w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.45306 q 263.444}
+    {corner ss_hot w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 1.45436 q 262.639}
+    {corner ss_hot w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 1.45634 q 260.728}
+    {corner ss_hot w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 1.45945 q 255.921}
+    {corner ss_hot w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 3.46569 q 30.136}
+    {corner ss_hot w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 3.4614 q 30.1503}
+    {corner ss_hot w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 3.44793 q 30.2052}
+    {corner ss_hot w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 3.42238 q 30.35}
+    {corner ss_hot w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 3.39288 q 30.5826}
     {corner ss_hot w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 1.45132 q 264.118}
     {corner ss_hot w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.45136 q 264.109}
     {corner ss_hot w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.45147 q 264.081}
@@ -3557,131 +3830,158 @@ set large {
     {corner ss_hot w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.45324 q 263.533}
     {corner ss_hot w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.45459 q 262.887}
     {corner ss_hot w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.45594 q 261.98}
-    {corner ss_hot w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.45841 q 259.514}
+    {corner ss_hot w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.45841 q 259.513}
+    {corner ss_hot w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 1.46223 q 253.454}
+    {corner ss_hot w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 1.4682 q 239.132}
+    {corner ss_hot w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 1.47741 q 211.403}
     {corner ss_hot w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 3.61005 q 36.2234}
-    {corner ss_hot w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 3.60773 q 36.1907}
-    {corner ss_hot w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 3.60041 q 36.0945}
-    {corner ss_hot w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 3.58633 q 35.9406}
-    {corner ss_hot w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 3.56968 q 35.8073}
+    {corner ss_hot w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 3.60773 q 36.1905}
+    {corner ss_hot w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 3.60041 q 36.0942}
+    {corner ss_hot w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 3.58632 q 35.9401}
+    {corner ss_hot w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 3.56968 q 35.8066}
     {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.45341 q 263.618}
     {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.45351 q 263.591}
     {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.45382 q 263.497}
     {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.45438 q 263.309}
-    {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.45527 q 262.956}
-    {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.45664 q 262.266}
-    {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.45871 q 260.808}
-    {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.46265 q 256.386}
-    {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.46667 q 249.559}
-    {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.47413 q 231.729}
+    {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.45527 q 262.957}
+    {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.45664 q 262.268}
+    {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.45871 q 260.81}
+    {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.46265 q 256.391}
+    {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.46667 q 249.563}
+    {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.47413 q 231.728}
+    {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 1.48551 q 199.463}
+    {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 1.50212 q 162.56}
+    {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 1.52466 q 130.98}
     {corner ss_hot w 1.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 3.67535 q 43.331}
     {corner ss_hot w 1.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 3.67427 q 43.271}
-    {corner ss_hot w 1.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 3.67081 q 43.0876}
-    {corner ss_hot w 1.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 3.66403 q 42.7611}
-    {corner ss_hot w 1.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 3.6558 q 42.416}
+    {corner ss_hot w 1.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 3.67081 q 43.0875}
+    {corner ss_hot w 1.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 3.66403 q 42.761}
+    {corner ss_hot w 1.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 3.6558 q 42.4159}
     {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 1.45891 q 262.06}
-    {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.45918 q 261.936}
-    {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.46004 q 261.49}
-    {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.46164 q 260.497}
-    {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.46423 q 258.355}
-    {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.46826 q 253.577}
-    {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.47449 q 242.772}
-    {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.48649 q 213.644}
-    {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.49845 q 182.801}
-    {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.51914 q 144.523}
+    {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.45918 q 261.937}
+    {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.46004 q 261.491}
+    {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.46164 q 260.499}
+    {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.46423 q 258.358}
+    {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.46826 q 253.582}
+    {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.47449 q 242.778}
+    {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.48649 q 213.65}
+    {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.49845 q 182.806}
+    {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.51914 q 144.526}
+    {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 1.54668 q 114.532}
+    {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 1.58014 q 93.5697}
+    {corner ss_hot w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 1.61762 q 79.5194}
     {corner ss_hot w 1.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 3.70309 q 50.7878}
     {corner ss_hot w 1.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 3.70262 q 50.7169}
     {corner ss_hot w 1.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 3.70113 q 50.4975}
-    {corner ss_hot w 1.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 3.69817 q 50.0958}
+    {corner ss_hot w 1.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 3.69817 q 50.0957}
     {corner ss_hot w 1.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 3.6945 q 49.6524}
     {corner ss_hot w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 1.47403 q 255.407}
     {corner ss_hot w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.47482 q 254.588}
-    {corner ss_hot w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.47743 q 251.523}
-    {corner ss_hot w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.48229 q 244.374}
-    {corner ss_hot w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.49026 q 229.114}
+    {corner ss_hot w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.47743 q 251.524}
+    {corner ss_hot w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.48229 q 244.375}
+    {corner ss_hot w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.49026 q 229.115}
     {corner ss_hot w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.5027 q 200.273}
     {corner ss_hot w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.52132 q 158.861}
     {corner ss_hot w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 1.55388 q 115.819}
-    {corner ss_hot w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 1.58185 q 95.6894}
-    {corner ss_hot w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 1.62235 q 78.4432}
+    {corner ss_hot w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 1.58185 q 95.6896}
+    {corner ss_hot w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 1.62235 q 78.4433}
+    {corner ss_hot w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 1.66651 q 67.3264}
+    {corner ss_hot w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 1.71192 q 60.1344}
+    {corner ss_hot w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 1.7568 q 55.4226}
     {corner ss_hot w 1.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 3.71455 q 57.9876}
     {corner ss_hot w 1.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 3.71436 q 57.9173}
-    {corner ss_hot w 1.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 3.71374 q 57.6983}
+    {corner ss_hot w 1.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 3.71374 q 57.6982}
     {corner ss_hot w 1.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 3.7125 q 57.2921}
-    {corner ss_hot w 1.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 3.71096 q 56.8351}
+    {corner ss_hot w 1.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 3.71096 q 56.835}
     {corner ss_hot w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 1.58429 q 228.048}
     {corner ss_hot w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 1.58431 q 228.045}
     {corner ss_hot w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.58437 q 228.033}
     {corner ss_hot w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.58449 q 228.012}
     {corner ss_hot w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.58467 q 227.979}
     {corner ss_hot w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.58494 q 227.928}
-    {corner ss_hot w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.58534 q 227.849}
-    {corner ss_hot w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.58606 q 227.691}
-    {corner ss_hot w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.58676 q 227.511}
-    {corner ss_hot w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.58801 q 227.108}
+    {corner ss_hot w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.58534 q 227.85}
+    {corner ss_hot w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.58606 q 227.692}
+    {corner ss_hot w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.58676 q 227.513}
+    {corner ss_hot w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.58801 q 227.111}
+    {corner ss_hot w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 1.58989 q 226.257}
+    {corner ss_hot w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 1.59279 q 224.238}
+    {corner ss_hot w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 1.59731 q 219.131}
     {corner ss_hot w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 4.51415 q 19.4873}
-    {corner ss_hot w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 4.50794 q 19.5015}
-    {corner ss_hot w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 4.48839 q 19.553}
-    {corner ss_hot w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 4.45136 q 19.6781}
-    {corner ss_hot w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 4.40865 q 19.8666}
+    {corner ss_hot w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 4.50794 q 19.5014}
+    {corner ss_hot w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 4.48839 q 19.5528}
+    {corner ss_hot w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 4.45136 q 19.6778}
+    {corner ss_hot w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 4.40864 q 19.8662}
     {corner ss_hot w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 1.58547 q 227.839}
     {corner ss_hot w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.58552 q 227.829}
     {corner ss_hot w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.58569 q 227.797}
     {corner ss_hot w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.586 q 227.738}
     {corner ss_hot w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.58648 q 227.64}
-    {corner ss_hot w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.58719 q 227.477}
-    {corner ss_hot w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.58826 q 227.195}
-    {corner ss_hot w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.59023 q 226.502}
-    {corner ss_hot w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.59219 q 225.541}
-    {corner ss_hot w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.59579 q 222.938}
+    {corner ss_hot w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.58719 q 227.478}
+    {corner ss_hot w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.58826 q 227.196}
+    {corner ss_hot w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.59023 q 226.505}
+    {corner ss_hot w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.5922 q 225.546}
+    {corner ss_hot w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.59579 q 222.945}
+    {corner ss_hot w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 1.60136 q 216.532}
+    {corner ss_hot w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 1.61005 q 201.276}
+    {corner ss_hot w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 1.62343 q 172.073}
     {corner ss_hot w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 4.72637 q 23.5529}
-    {corner ss_hot w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 4.72299 q 23.5331}
-    {corner ss_hot w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 4.7123 q 23.4756}
-    {corner ss_hot w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 4.69174 q 23.3867}
-    {corner ss_hot w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 4.66749 q 23.3157}
+    {corner ss_hot w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 4.72299 q 23.533}
+    {corner ss_hot w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 4.7123 q 23.4754}
+    {corner ss_hot w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 4.69174 q 23.3865}
+    {corner ss_hot w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 4.66749 q 23.3154}
     {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.58851 q 227.278}
     {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.58865 q 227.248}
     {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.5891 q 227.145}
     {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.58992 q 226.94}
-    {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.59123 q 226.56}
-    {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.59322 q 225.826}
-    {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.59623 q 224.289}
-    {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.60198 q 219.651}
-    {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.60784 q 212.465}
-    {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.6187 q 193.672}
+    {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.59123 q 226.559}
+    {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.59322 q 225.825}
+    {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.59623 q 224.288}
+    {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.60198 q 219.649}
+    {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.60784 q 212.464}
+    {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.6187 q 193.675}
+    {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 1.63522 q 160.33}
+    {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 1.65927 q 124.065}
+    {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 1.69182 q 95.011}
     {corner ss_hot w 1.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 4.82295 q 28.4205}
     {corner ss_hot w 1.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 4.82136 q 28.38}
-    {corner ss_hot w 1.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 4.81629 q 28.2566}
-    {corner ss_hot w 1.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 4.80633 q 28.0381}
-    {corner ss_hot w 1.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 4.79427 q 27.8092}
+    {corner ss_hot w 1.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 4.81629 q 28.2565}
+    {corner ss_hot w 1.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 4.80633 q 28.038}
+    {corner ss_hot w 1.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 4.79427 q 27.8091}
     {corner ss_hot w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 1.59653 q 225.566}
     {corner ss_hot w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.59691 q 225.435}
-    {corner ss_hot w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.59818 q 224.963}
-    {corner ss_hot w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.6005 q 223.92}
-    {corner ss_hot w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.60427 q 221.686}
-    {corner ss_hot w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.61015 q 216.718}
-    {corner ss_hot w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.61922 q 205.476}
-    {corner ss_hot w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.6367 q 175.389}
-    {corner ss_hot w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.65406 q 144.509}
-    {corner ss_hot w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.68403 q 108.22}
+    {corner ss_hot w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.59818 q 224.964}
+    {corner ss_hot w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.6005 q 223.922}
+    {corner ss_hot w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.60427 q 221.689}
+    {corner ss_hot w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.61015 q 216.721}
+    {corner ss_hot w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.61922 q 205.48}
+    {corner ss_hot w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.6367 q 175.394}
+    {corner ss_hot w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.65406 q 144.512}
+    {corner ss_hot w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.68403 q 108.222}
+    {corner ss_hot w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 1.72382 q 81.645}
+    {corner ss_hot w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 1.77215 q 64.1584}
+    {corner ss_hot w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 1.82633 q 53.0286}
     {corner ss_hot w 1.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 4.8643 q 33.6432}
     {corner ss_hot w 1.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 4.86362 q 33.5935}
     {corner ss_hot w 1.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 4.86142 q 33.4398}
-    {corner ss_hot w 1.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 4.85704 q 33.159}
+    {corner ss_hot w 1.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 4.85704 q 33.1589}
     {corner ss_hot w 1.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 4.85163 q 32.8502}
     {corner ss_hot w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 1.61856 q 218.546}
     {corner ss_hot w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.61971 q 217.706}
-    {corner ss_hot w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.62351 q 214.565}
-    {corner ss_hot w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.63059 q 207.253}
-    {corner ss_hot w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.64221 q 191.701}
-    {corner ss_hot w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.66031 q 162.726}
-    {corner ss_hot w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.68736 q 122.789}
-    {corner ss_hot w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 1.7345 q 84.0011}
-    {corner ss_hot w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 1.77493 q 66.985}
-    {corner ss_hot w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 1.83343 q 53.0605}
+    {corner ss_hot w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.62351 q 214.566}
+    {corner ss_hot w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.63059 q 207.254}
+    {corner ss_hot w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.64221 q 191.702}
+    {corner ss_hot w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.66031 q 162.727}
+    {corner ss_hot w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.68736 q 122.79}
+    {corner ss_hot w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 1.7345 q 84.0014}
+    {corner ss_hot w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 1.77493 q 66.9853}
+    {corner ss_hot w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 1.83343 q 53.0607}
+    {corner ss_hot w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 1.8973 q 44.4663}
+    {corner ss_hot w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 1.96304 q 39.0785}
+    {corner ss_hot w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 2.0281 q 35.6394}
     {corner ss_hot w 1.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 4.88159 q 38.7938}
     {corner ss_hot w 1.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 4.88131 q 38.7432}
-    {corner ss_hot w 1.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 4.88039 q 38.5857}
-    {corner ss_hot w 1.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 4.87855 q 38.2939}
+    {corner ss_hot w 1.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 4.88039 q 38.5856}
+    {corner ss_hot w 1.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 4.87855 q 38.2938}
     {corner ss_hot w 1.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 4.87625 q 37.9663}
     {corner ss_hot w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 1.78494 q 186.76}
     {corner ss_hot w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 1.78497 q 186.756}
@@ -3689,44 +3989,53 @@ set large {
     {corner ss_hot w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.78524 q 186.722}
     {corner ss_hot w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.78551 q 186.687}
     {corner ss_hot w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.78591 q 186.634}
-    {corner ss_hot w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.78649 q 186.553}
-    {corner ss_hot w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.78755 q 186.389}
-    {corner ss_hot w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.78858 q 186.204}
-    {corner ss_hot w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.79042 q 185.792}
+    {corner ss_hot w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.78649 q 186.552}
+    {corner ss_hot w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.78755 q 186.388}
+    {corner ss_hot w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.78858 q 186.203}
+    {corner ss_hot w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.79042 q 185.79}
+    {corner ss_hot w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 1.79319 q 184.919}
+    {corner ss_hot w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 1.79744 q 182.856}
+    {corner ss_hot w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 1.80408 q 177.595}
     {corner ss_hot w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 6.06649 q 11.7409}
     {corner ss_hot w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 6.05746 q 11.752}
-    {corner ss_hot w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 6.02911 q 11.7913}
-    {corner ss_hot w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 5.97552 q 11.8828}
-    {corner ss_hot w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 5.91387 q 12.0156}
+    {corner ss_hot w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 6.02911 q 11.7912}
+    {corner ss_hot w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 5.97552 q 11.8827}
+    {corner ss_hot w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 5.91386 q 12.0154}
     {corner ss_hot w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 1.78669 q 186.541}
     {corner ss_hot w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.78676 q 186.531}
     {corner ss_hot w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.78701 q 186.498}
-    {corner ss_hot w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.78746 q 186.436}
+    {corner ss_hot w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.78746 q 186.437}
     {corner ss_hot w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.78816 q 186.335}
     {corner ss_hot w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.78922 q 186.167}
-    {corner ss_hot w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.79078 q 185.878}
-    {corner ss_hot w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.79369 q 185.174}
-    {corner ss_hot w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.79657 q 184.202}
-    {corner ss_hot w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.80186 q 181.558}
+    {corner ss_hot w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.79078 q 185.879}
+    {corner ss_hot w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.79369 q 185.175}
+    {corner ss_hot w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.79658 q 184.202}
+    {corner ss_hot w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.80187 q 181.559}
+    {corner ss_hot w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 1.81005 q 174.99}
+    {corner ss_hot w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 1.8228 q 159.32}
+    {corner ss_hot w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 1.84231 q 130.218}
     {corner ss_hot w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 6.38652 q 14.2902}
     {corner ss_hot w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 6.38152 q 14.2789}
     {corner ss_hot w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 6.36569 q 14.2466}
-    {corner ss_hot w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 6.33537 q 14.1985}
-    {corner ss_hot w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 6.29971 q 14.1633}
+    {corner ss_hot w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 6.33537 q 14.1984}
+    {corner ss_hot w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 6.29971 q 14.1632}
     {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.79116 q 185.958}
     {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.79136 q 185.926}
-    {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.79203 q 185.82}
+    {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.79203 q 185.821}
     {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.79323 q 185.611}
-    {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.79515 q 185.223}
-    {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.79808 q 184.479}
-    {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.8025 q 182.928}
-    {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.81096 q 178.232}
-    {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.81957 q 170.922}
-    {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.83551 q 151.887}
+    {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.79515 q 185.224}
+    {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.79808 q 184.481}
+    {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.8025 q 182.93}
+    {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.81096 q 178.237}
+    {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.81957 q 170.927}
+    {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.83551 q 151.892}
+    {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 1.85961 q 119.48}
+    {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 1.89441 q 86.9141}
+    {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 1.94121 q 63.0406}
     {corner ss_hot w 1.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 6.53465 q 17.4183}
     {corner ss_hot w 1.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 6.53226 q 17.3927}
-    {corner ss_hot w 1.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 6.52463 q 17.3148}
-    {corner ss_hot w 1.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 6.50969 q 17.1775}
+    {corner ss_hot w 1.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 6.52463 q 17.3147}
+    {corner ss_hot w 1.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 6.50969 q 17.1774}
     {corner ss_hot w 1.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 6.49165 q 17.0347}
     {corner ss_hot w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 1.80295 q 184.198}
     {corner ss_hot w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.80351 q 184.065}
@@ -3737,22 +4046,28 @@ set large {
     {corner ss_hot w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.83631 q 164.038}
     {corner ss_hot w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.86194 q 134.366}
     {corner ss_hot w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.88726 q 105.543}
-    {corner ss_hot w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.93064 q 74.244}
+    {corner ss_hot w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.93064 q 74.2442}
+    {corner ss_hot w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 1.98789 q 53.2066}
+    {corner ss_hot w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 2.0573 q 40.2907}
+    {corner ss_hot w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 2.13522 q 32.4565}
     {corner ss_hot w 1.5 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 6.59944 q 20.8557}
     {corner ss_hot w 1.5 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 6.5984 q 20.8229}
-    {corner ss_hot w 1.5 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 6.59502 q 20.7218}
+    {corner ss_hot w 1.5 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 6.59502 q 20.7217}
     {corner ss_hot w 1.5 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 6.58834 q 20.5374}
     {corner ss_hot w 1.5 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 6.58011 q 20.3355}
     {corner ss_hot w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 1.83534 q 177.177}
     {corner ss_hot w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.83703 q 176.349}
-    {corner ss_hot w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.84263 q 173.254}
-    {corner ss_hot w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.85304 q 166.055}
-    {corner ss_hot w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.8701 q 150.828}
-    {corner ss_hot w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.89667 q 123.163}
-    {corner ss_hot w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.93613 q 87.3766}
-    {corner ss_hot w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.00432 q 55.7471}
-    {corner ss_hot w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.06248 q 42.9089}
-    {corner ss_hot w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.14656 q 32.9266}
+    {corner ss_hot w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.84263 q 173.255}
+    {corner ss_hot w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.85304 q 166.056}
+    {corner ss_hot w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.8701 q 150.83}
+    {corner ss_hot w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.89667 q 123.165}
+    {corner ss_hot w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.93613 q 87.3771}
+    {corner ss_hot w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.00431 q 55.7473}
+    {corner ss_hot w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.06248 q 42.909}
+    {corner ss_hot w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.14655 q 32.9267}
+    {corner ss_hot w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 2.23848 q 27.0071}
+    {corner ss_hot w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 2.33343 q 23.4064}
+    {corner ss_hot w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 2.42777 q 21.1595}
     {corner ss_hot w 1.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 6.62734 q 24.3264}
     {corner ss_hot w 1.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 6.62689 q 24.2921}
     {corner ss_hot w 1.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 6.62545 q 24.1853}
@@ -3764,55 +4079,67 @@ set large {
     {corner ss_hot w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.6772 q 243.548}
     {corner ss_hot w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.67737 q 243.518}
     {corner ss_hot w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.67761 q 243.472}
-    {corner ss_hot w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.67797 q 243.402}
+    {corner ss_hot w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.67797 q 243.401}
     {corner ss_hot w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.67863 q 243.26}
-    {corner ss_hot w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.67926 q 243.101}
-    {corner ss_hot w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.6804 q 242.749}
+    {corner ss_hot w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.67926 q 243.1}
+    {corner ss_hot w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.6804 q 242.748}
+    {corner ss_hot w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 1.68211 q 242.012}
+    {corner ss_hot w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 1.68474 q 240.301}
+    {corner ss_hot w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 1.68885 q 236.036}
     {corner ss_hot w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 4.34558 q 27.8388}
-    {corner ss_hot w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 4.33992 q 27.8556}
-    {corner ss_hot w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 4.32209 q 27.917}
-    {corner ss_hot w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 4.28828 q 28.0704}
-    {corner ss_hot w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 4.24924 q 28.3065}
+    {corner ss_hot w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 4.33991 q 27.8554}
+    {corner ss_hot w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 4.32208 q 27.9167}
+    {corner ss_hot w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 4.28827 q 28.0698}
+    {corner ss_hot w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 4.24924 q 28.3057}
     {corner ss_hot w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 1.67809 q 243.391}
     {corner ss_hot w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.67814 q 243.382}
     {corner ss_hot w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.67829 q 243.353}
     {corner ss_hot w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.67857 q 243.3}
     {corner ss_hot w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.67901 q 243.212}
-    {corner ss_hot w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.67966 q 243.068}
-    {corner ss_hot w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.68063 q 242.82}
-    {corner ss_hot w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.68242 q 242.218}
-    {corner ss_hot w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.6842 q 241.396}
-    {corner ss_hot w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.68747 q 239.195}
-    {corner ss_hot w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 4.53687 q 33.2425}
-    {corner ss_hot w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 4.53381 q 33.2154}
-    {corner ss_hot w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 4.52411 q 33.1365}
-    {corner ss_hot w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 4.50546 q 33.0128}
-    {corner ss_hot w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 4.48343 q 32.9104}
+    {corner ss_hot w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.67966 q 243.067}
+    {corner ss_hot w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.68063 q 242.818}
+    {corner ss_hot w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.68242 q 242.215}
+    {corner ss_hot w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.68421 q 241.391}
+    {corner ss_hot w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.68748 q 239.187}
+    {corner ss_hot w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 1.69254 q 233.818}
+    {corner ss_hot w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 1.70045 q 221.055}
+    {corner ss_hot w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 1.71265 q 195.916}
+    {corner ss_hot w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 4.53687 q 33.2424}
+    {corner ss_hot w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 4.53381 q 33.2152}
+    {corner ss_hot w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 4.52411 q 33.1362}
+    {corner ss_hot w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 4.50546 q 33.0123}
+    {corner ss_hot w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 4.48342 q 32.9097}
     {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.68086 q 242.884}
     {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.68098 q 242.857}
     {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.68139 q 242.765}
-    {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.68214 q 242.583}
-    {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.68333 q 242.248}
-    {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.68514 q 241.609}
-    {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.68787 q 240.289}
-    {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.6931 q 236.358}
-    {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.69843 q 230.315}
-    {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.7083 q 214.411}
+    {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.68214 q 242.584}
+    {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.68333 q 242.249}
+    {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.68514 q 241.611}
+    {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.68787 q 240.291}
+    {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.6931 q 236.363}
+    {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.69843 q 230.321}
+    {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.70831 q 214.419}
+    {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 1.72337 q 185.11}
+    {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 1.74537 q 150.877}
+    {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 1.77521 q 121.168}
     {corner ss_hot w 2.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 4.62345 q 39.5271}
     {corner ss_hot w 2.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 4.62202 q 39.4752}
     {corner ss_hot w 2.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 4.61744 q 39.3167}
-    {corner ss_hot w 2.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 4.60845 q 39.0354}
-    {corner ss_hot w 2.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 4.59755 q 38.7393}
+    {corner ss_hot w 2.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 4.60845 q 39.0353}
+    {corner ss_hot w 2.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 4.59755 q 38.7392}
     {corner ss_hot w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 1.68815 q 241.351}
     {corner ss_hot w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.6885 q 241.236}
     {corner ss_hot w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.68964 q 240.826}
-    {corner ss_hot w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.69176 q 239.924}
-    {corner ss_hot w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.69519 q 238.01}
-    {corner ss_hot w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.70053 q 233.785}
-    {corner ss_hot w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.70878 q 224.243}
-    {corner ss_hot w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.72468 q 198.181}
-    {corner ss_hot w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.74052 q 170.02}
-    {corner ss_hot w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.76792 q 134.399}
+    {corner ss_hot w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.69176 q 239.925}
+    {corner ss_hot w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.69519 q 238.011}
+    {corner ss_hot w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.70053 q 233.786}
+    {corner ss_hot w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.70878 q 224.245}
+    {corner ss_hot w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.72468 q 198.183}
+    {corner ss_hot w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.74052 q 170.022}
+    {corner ss_hot w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.76792 q 134.4}
+    {corner ss_hot w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 1.80438 q 106.108}
+    {corner ss_hot w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 1.84867 q 86.2439}
+    {corner ss_hot w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 1.89829 q 72.943}
     {corner ss_hot w 2.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 4.66026 q 46.0697}
     {corner ss_hot w 2.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 4.65964 q 46.0082}
     {corner ss_hot w 2.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 4.65767 q 45.818}
@@ -3820,14 +4147,17 @@ set large {
     {corner ss_hot w 2.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 4.64887 q 45.0862}
     {corner ss_hot w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 1.70817 q 235.17}
     {corner ss_hot w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.70922 q 234.447}
-    {corner ss_hot w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.71268 q 231.75}
-    {corner ss_hot w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.71911 q 225.472}
-    {corner ss_hot w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.72967 q 212.012}
-    {corner ss_hot w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.74614 q 186.195}
+    {corner ss_hot w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.71268 q 231.751}
+    {corner ss_hot w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.71911 q 225.473}
+    {corner ss_hot w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.72967 q 212.013}
+    {corner ss_hot w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.74614 q 186.196}
     {corner ss_hot w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.77081 q 148.276}
     {corner ss_hot w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 1.81393 q 107.948}
-    {corner ss_hot w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 1.85097 q 88.859}
-    {corner ss_hot w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 1.90458 q 72.4573}
+    {corner ss_hot w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 1.85097 q 88.8594}
+    {corner ss_hot w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 1.90458 q 72.4575}
+    {corner ss_hot w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 1.96304 q 61.8943}
+    {corner ss_hot w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 2.02316 q 55.0755}
+    {corner ss_hot w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 2.08257 q 50.6179}
     {corner ss_hot w 2.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 4.67549 q 52.3307}
     {corner ss_hot w 2.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 4.67523 q 52.2701}
     {corner ss_hot w 2.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 4.67441 q 52.0811}
@@ -3839,70 +4169,85 @@ set large {
     {corner ss_hot w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.84052 q 214.871}
     {corner ss_hot w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.84077 q 214.836}
     {corner ss_hot w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.84113 q 214.783}
-    {corner ss_hot w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.84165 q 214.703}
-    {corner ss_hot w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.84261 q 214.542}
-    {corner ss_hot w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.84354 q 214.362}
-    {corner ss_hot w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.8452 q 213.968}
+    {corner ss_hot w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.84165 q 214.702}
+    {corner ss_hot w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.84261 q 214.541}
+    {corner ss_hot w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.84354 q 214.361}
+    {corner ss_hot w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.8452 q 213.967}
+    {corner ss_hot w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 1.84771 q 213.15}
+    {corner ss_hot w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 1.85155 q 211.253}
+    {corner ss_hot w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 1.85756 q 206.49}
     {corner ss_hot w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 5.73258 q 17.9979}
-    {corner ss_hot w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 5.72434 q 18.013}
-    {corner ss_hot w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 5.69841 q 18.0665}
-    {corner ss_hot w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 5.64928 q 18.1932}
-    {corner ss_hot w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 5.59261 q 18.3796}
+    {corner ss_hot w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 5.72434 q 18.0129}
+    {corner ss_hot w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 5.6984 q 18.0663}
+    {corner ss_hot w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 5.64927 q 18.1929}
+    {corner ss_hot w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 5.5926 q 18.3792}
     {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 1.84183 q 214.689}
-    {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.8419 q 214.68}
-    {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.84212 q 214.647}
-    {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.84253 q 214.586}
-    {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.84317 q 214.486}
-    {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.84412 q 214.323}
-    {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.84553 q 214.045}
-    {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.84816 q 213.378}
-    {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.85077 q 212.472}
-    {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.85555 q 210.047}
+    {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.8419 q 214.679}
+    {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.84212 q 214.646}
+    {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.84253 q 214.585}
+    {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.84317 q 214.484}
+    {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.84412 q 214.32}
+    {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.84553 q 214.04}
+    {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.84816 q 213.369}
+    {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.85077 q 212.458}
+    {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.85555 q 210.024}
+    {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 1.86295 q 204.054}
+    {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 1.8745 q 189.75}
+    {corner ss_hot w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 1.89228 q 161.971}
     {corner ss_hot w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 6.01502 q 21.6597}
     {corner ss_hot w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 6.01053 q 21.6429}
-    {corner ss_hot w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 5.99632 q 21.5948}
-    {corner ss_hot w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 5.96902 q 21.5221}
-    {corner ss_hot w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 5.93681 q 21.4673}
+    {corner ss_hot w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 5.99632 q 21.5947}
+    {corner ss_hot w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 5.96902 q 21.522}
+    {corner ss_hot w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 5.93681 q 21.4671}
     {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.84587 q 214.107}
     {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.84606 q 214.076}
-    {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.84666 q 213.973}
-    {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.84774 q 213.769}
-    {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.84948 q 213.396}
-    {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.85213 q 212.691}
-    {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.85613 q 211.241}
-    {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.86377 q 206.924}
-    {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.87156 q 200.249}
-    {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.88599 q 182.64}
+    {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.84666 q 213.972}
+    {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.84774 q 213.768}
+    {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.84948 q 213.395}
+    {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.85213 q 212.688}
+    {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.85613 q 211.238}
+    {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.86377 q 206.919}
+    {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.87156 q 200.243}
+    {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.88599 q 182.632}
+    {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 1.90795 q 150.924}
+    {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 1.9399 q 116.072}
+    {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 1.98312 q 88.1057}
     {corner ss_hot w 2.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 6.14375 q 26.0394}
     {corner ss_hot w 2.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 6.14163 q 26.0036}
     {corner ss_hot w 2.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 6.13488 q 25.8946}
-    {corner ss_hot w 2.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 6.12164 q 25.7021}
+    {corner ss_hot w 2.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 6.12164 q 25.702}
     {corner ss_hot w 2.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 6.1056 q 25.5012}
     {corner ss_hot w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 1.85653 q 212.37}
     {corner ss_hot w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.85704 q 212.243}
     {corner ss_hot w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.85872 q 211.79}
-    {corner ss_hot w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.86181 q 210.801}
-    {corner ss_hot w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.86682 q 208.71}
-    {corner ss_hot w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.87463 q 204.103}
-    {corner ss_hot w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.88669 q 193.682}
-    {corner ss_hot w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.90992 q 165.458}
-    {corner ss_hot w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.933 q 136.071}
-    {corner ss_hot w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.97281 q 101.229}
+    {corner ss_hot w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.86181 q 210.802}
+    {corner ss_hot w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.86682 q 208.711}
+    {corner ss_hot w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.87463 q 204.104}
+    {corner ss_hot w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.88669 q 193.684}
+    {corner ss_hot w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.90992 q 165.46}
+    {corner ss_hot w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.933 q 136.073}
+    {corner ss_hot w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.97281 q 101.23}
+    {corner ss_hot w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 2.02564 q 75.6859}
+    {corner ss_hot w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 2.08979 q 58.9824}
+    {corner ss_hot w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 2.16171 q 48.4381}
     {corner ss_hot w 2.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 6.19897 q 30.7192}
     {corner ss_hot w 2.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 6.19806 q 30.6751}
     {corner ss_hot w 2.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 6.19512 q 30.5385}
     {corner ss_hot w 2.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 6.18929 q 30.2893}
     {corner ss_hot w 2.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 6.18208 q 30.0156}
     {corner ss_hot w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 1.88581 q 205.592}
-    {corner ss_hot w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.88734 q 204.816}
+    {corner ss_hot w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.88734 q 204.817}
     {corner ss_hot w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.89239 q 201.926}
-    {corner ss_hot w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.9018 q 195.202}
-    {corner ss_hot w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.91724 q 180.831}
-    {corner ss_hot w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.9413 q 153.706}
-    {corner ss_hot w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.97726 q 115.726}
-    {corner ss_hot w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.03988 q 78.4804}
-    {corner ss_hot w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.09357 q 62.1419}
-    {corner ss_hot w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.17123 q 48.8383}
+    {corner ss_hot w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.9018 q 195.203}
+    {corner ss_hot w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.91724 q 180.832}
+    {corner ss_hot w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.9413 q 153.707}
+    {corner ss_hot w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 1.97726 q 115.727}
+    {corner ss_hot w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.03988 q 78.4808}
+    {corner ss_hot w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.09357 q 62.1421}
+    {corner ss_hot w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.17123 q 48.8384}
+    {corner ss_hot w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 2.256 q 40.6876}
+    {corner ss_hot w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 2.34326 q 35.6131}
+    {corner ss_hot w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 2.42965 q 32.392}
     {corner ss_hot w 2.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 6.22212 q 35.3105}
     {corner ss_hot w 2.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 6.22174 q 35.2656}
     {corner ss_hot w 2.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 6.22051 q 35.126}
@@ -3916,38 +4261,47 @@ set large {
     {corner ss_hot w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.08639 q 180.019}
     {corner ss_hot w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.08717 q 179.933}
     {corner ss_hot w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.08858 q 179.762}
-    {corner ss_hot w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.08995 q 179.572}
-    {corner ss_hot w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.0924 q 179.155}
+    {corner ss_hot w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.08995 q 179.571}
+    {corner ss_hot w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.0924 q 179.154}
+    {corner ss_hot w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.09609 q 178.29}
+    {corner ss_hot w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 2.10176 q 176.267}
+    {corner ss_hot w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.11061 q 171.115}
     {corner ss_hot w 2.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 7.78238 q 10.8483}
     {corner ss_hot w 2.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 7.7704 q 10.8596}
-    {corner ss_hot w 2.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 7.7328 q 10.8991}
-    {corner ss_hot w 2.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 7.66175 q 10.9895}
-    {corner ss_hot w 2.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 7.58002 q 11.1188}
+    {corner ss_hot w 2.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 7.73279 q 10.899}
+    {corner ss_hot w 2.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 7.66174 q 10.9894}
+    {corner ss_hot w 2.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 7.58001 q 11.1186}
     {corner ss_hot w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.08743 q 179.919}
-    {corner ss_hot w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.08753 q 179.909}
+    {corner ss_hot w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.08753 q 179.908}
     {corner ss_hot w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.08786 q 179.873}
     {corner ss_hot w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.08846 q 179.808}
     {corner ss_hot w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.08939 q 179.701}
     {corner ss_hot w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.0908 q 179.526}
-    {corner ss_hot w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.09289 q 179.229}
-    {corner ss_hot w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.09675 q 178.52}
-    {corner ss_hot w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.1006 q 177.557}
-    {corner ss_hot w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.10765 q 174.967}
+    {corner ss_hot w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.09289 q 179.23}
+    {corner ss_hot w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.09675 q 178.521}
+    {corner ss_hot w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.1006 q 177.558}
+    {corner ss_hot w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.10765 q 174.969}
+    {corner ss_hot w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.11856 q 168.543}
+    {corner ss_hot w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.13555 q 153.099}
+    {corner ss_hot w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 2.16153 q 124.211}
     {corner ss_hot w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 8.21059 q 13.1769}
     {corner ss_hot w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 8.20392 q 13.1672}
     {corner ss_hot w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 8.18284 q 13.1396}
-    {corner ss_hot w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 8.14246 q 13.0995}
+    {corner ss_hot w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 8.14246 q 13.0994}
     {corner ss_hot w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 8.09503 q 13.072}
     {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.09339 q 179.298}
     {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.09366 q 179.266}
-    {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.09454 q 179.155}
-    {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.09615 q 178.939}
-    {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.0987 q 178.545}
-    {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.1026 q 177.8}
-    {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.1085 q 176.27}
-    {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.11977 q 171.688}
-    {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.13124 q 164.555}
-    {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.15247 q 145.841}
+    {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.09454 q 179.156}
+    {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.09615 q 178.94}
+    {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.0987 q 178.546}
+    {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.1026 q 177.801}
+    {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.1085 q 176.271}
+    {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.11977 q 171.69}
+    {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.13124 q 164.558}
+    {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.15247 q 145.844}
+    {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 2.18458 q 113.772}
+    {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 2.23088 q 81.6844}
+    {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 2.29305 q 58.4567}
     {corner ss_hot w 2.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 8.40954 q 16.0392}
     {corner ss_hot w 2.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 8.40634 q 16.0161}
     {corner ss_hot w 2.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 8.39613 q 15.9458}
@@ -3957,12 +4311,15 @@ set large {
     {corner ss_hot w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 2.10985 q 177.328}
     {corner ss_hot w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.11232 q 176.855}
     {corner ss_hot w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.11688 q 175.821}
-    {corner ss_hot w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.12426 q 173.633}
-    {corner ss_hot w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.13578 q 168.793}
+    {corner ss_hot w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.12427 q 173.633}
+    {corner ss_hot w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.13578 q 168.794}
     {corner ss_hot w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.15355 q 157.819}
-    {corner ss_hot w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.18769 q 128.71}
+    {corner ss_hot w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.1877 q 128.71}
     {corner ss_hot w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.22142 q 100.306}
-    {corner ss_hot w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.27914 q 69.6223}
+    {corner ss_hot w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.27914 q 69.6225}
+    {corner ss_hot w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 2.35521 q 49.2621}
+    {corner ss_hot w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 2.44733 q 36.9333}
+    {corner ss_hot w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 2.55076 q 29.5521}
     {corner ss_hot w 2.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 8.49696 q 19.1832}
     {corner ss_hot w 2.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 8.49555 q 19.1534}
     {corner ss_hot w 2.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 8.49102 q 19.0614}
@@ -3972,60 +4329,72 @@ set large {
     {corner ss_hot w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 2.15451 q 169.636}
     {corner ss_hot w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 2.16196 q 166.657}
     {corner ss_hot w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 2.17583 q 159.727}
-    {corner ss_hot w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 2.19857 q 144.998}
+    {corner ss_hot w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 2.19857 q 144.999}
     {corner ss_hot w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 2.23396 q 117.996}
-    {corner ss_hot w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 2.28653 q 82.902}
-    {corner ss_hot w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.37724 q 52.0737}
+    {corner ss_hot w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 2.28653 q 82.9021}
+    {corner ss_hot w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.37725 q 52.0738}
     {corner ss_hot w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.45453 q 39.7119}
     {corner ss_hot w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.56614 q 30.2056}
+    {corner ss_hot w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 2.68816 q 24.6289}
+    {corner ss_hot w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 2.81423 q 21.2654}
+    {corner ss_hot w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 2.93953 q 19.1809}
     {corner ss_hot w 2.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 8.53482 q 22.3541}
     {corner ss_hot w 2.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 8.53422 q 22.3228}
     {corner ss_hot w 2.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 8.53228 q 22.2256}
     {corner ss_hot w 2.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 8.52842 q 22.0459}
     {corner ss_hot w 2.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 8.52363 q 21.8447}
-    {corner ss_hot w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 1.90352 q 220.101}
+    {corner ss_hot w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 1.90352 q 220.102}
     {corner ss_hot w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 1.90354 q 220.098}
     {corner ss_hot w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.90362 q 220.088}
     {corner ss_hot w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.90375 q 220.07}
     {corner ss_hot w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.90396 q 220.041}
     {corner ss_hot w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.90426 q 219.997}
     {corner ss_hot w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.90471 q 219.93}
-    {corner ss_hot w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.90553 q 219.797}
-    {corner ss_hot w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.90632 q 219.65}
-    {corner ss_hot w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.90773 q 219.333}
+    {corner ss_hot w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.90553 q 219.798}
+    {corner ss_hot w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.90632 q 219.651}
+    {corner ss_hot w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.90773 q 219.334}
+    {corner ss_hot w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 1.90986 q 218.688}
+    {corner ss_hot w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 1.91314 q 217.215}
+    {corner ss_hot w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 1.91825 q 213.582}
     {corner ss_hot w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 5.22514 q 25.9784}
-    {corner ss_hot w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 5.21809 q 25.9963}
-    {corner ss_hot w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 5.19591 q 26.0603}
-    {corner ss_hot w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 5.15385 q 26.215}
-    {corner ss_hot w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 5.10529 q 26.4468}
+    {corner ss_hot w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 5.21809 q 25.9961}
+    {corner ss_hot w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 5.1959 q 26.06}
+    {corner ss_hot w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 5.15384 q 26.2145}
+    {corner ss_hot w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 5.10528 q 26.4461}
     {corner ss_hot w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 1.90486 q 219.918}
     {corner ss_hot w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.90492 q 219.91}
     {corner ss_hot w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.90511 q 219.882}
     {corner ss_hot w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.90546 q 219.831}
-    {corner ss_hot w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.906 q 219.747}
+    {corner ss_hot w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.906 q 219.748}
     {corner ss_hot w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.90681 q 219.612}
     {corner ss_hot w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.90801 q 219.383}
-    {corner ss_hot w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.91025 q 218.842}
-    {corner ss_hot w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.91247 q 218.12}
-    {corner ss_hot w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.91654 q 216.223}
-    {corner ss_hot w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 5.46338 q 30.7712}
-    {corner ss_hot w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 5.45957 q 30.7487}
-    {corner ss_hot w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 5.4475 q 30.6837}
-    {corner ss_hot w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 5.42429 q 30.5838}
-    {corner ss_hot w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 5.39687 q 30.5049}
+    {corner ss_hot w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.91025 q 218.844}
+    {corner ss_hot w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.91247 q 218.123}
+    {corner ss_hot w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.91654 q 216.227}
+    {corner ss_hot w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 1.92285 q 211.654}
+    {corner ss_hot w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 1.93269 q 200.744}
+    {corner ss_hot w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 1.94787 q 178.915}
+    {corner ss_hot w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 5.46338 q 30.7711}
+    {corner ss_hot w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 5.45957 q 30.7486}
+    {corner ss_hot w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 5.4475 q 30.6835}
+    {corner ss_hot w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 5.42429 q 30.5834}
+    {corner ss_hot w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 5.39686 q 30.5043}
     {corner ss_hot w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.9083 q 219.431}
     {corner ss_hot w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.90846 q 219.406}
     {corner ss_hot w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.90897 q 219.32}
     {corner ss_hot w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.9099 q 219.153}
     {corner ss_hot w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.91137 q 218.85}
-    {corner ss_hot w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.91363 q 218.283}
-    {corner ss_hot w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.91703 q 217.135}
-    {corner ss_hot w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.92354 q 213.775}
-    {corner ss_hot w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.93017 q 208.636}
-    {corner ss_hot w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.94247 q 195.027}
+    {corner ss_hot w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.91363 q 218.282}
+    {corner ss_hot w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.91703 q 217.133}
+    {corner ss_hot w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.92354 q 213.772}
+    {corner ss_hot w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.93017 q 208.632}
+    {corner ss_hot w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.94247 q 195.022}
+    {corner ss_hot w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 1.96123 q 169.479}
+    {corner ss_hot w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 1.98861 q 138.913}
+    {corner ss_hot w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 2.02574 q 111.845}
     {corner ss_hot w 2.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 5.57128 q 36.3009}
     {corner ss_hot w 2.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 5.5695 q 36.2562}
-    {corner ss_hot w 2.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 5.5638 q 36.12}
+    {corner ss_hot w 2.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 5.5638 q 36.1199}
     {corner ss_hot w 2.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 5.55261 q 35.8786}
     {corner ss_hot w 2.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 5.53904 q 35.6254}
     {corner ss_hot w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 1.91737 q 217.99}
@@ -4033,11 +4402,14 @@ set large {
     {corner ss_hot w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.91924 q 217.523}
     {corner ss_hot w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.92187 q 216.732}
     {corner ss_hot w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.92614 q 215.078}
-    {corner ss_hot w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.93279 q 211.471}
-    {corner ss_hot w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.94306 q 203.357}
-    {corner ss_hot w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.96286 q 180.955}
-    {corner ss_hot w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.98257 q 156.229}
-    {corner ss_hot w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.01668 q 124.215}
+    {corner ss_hot w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.93279 q 211.472}
+    {corner ss_hot w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.94306 q 203.358}
+    {corner ss_hot w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.96286 q 180.956}
+    {corner ss_hot w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.98257 q 156.23}
+    {corner ss_hot w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.01668 q 124.216}
+    {corner ss_hot w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 2.06205 q 98.2681}
+    {corner ss_hot w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 2.11717 q 79.843}
+    {corner ss_hot w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 2.1789 q 67.4412}
     {corner ss_hot w 2.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 5.61719 q 41.9905}
     {corner ss_hot w 2.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 5.61643 q 41.9378}
     {corner ss_hot w 2.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 5.61397 q 41.7745}
@@ -4045,14 +4417,17 @@ set large {
     {corner ss_hot w 2.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 5.60301 q 41.147}
     {corner ss_hot w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 1.94231 q 212.454}
     {corner ss_hot w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.94361 q 211.838}
-    {corner ss_hot w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.94791 q 209.546}
+    {corner ss_hot w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.94791 q 209.547}
     {corner ss_hot w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 1.95593 q 204.228}
-    {corner ss_hot w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.96907 q 192.789}
-    {corner ss_hot w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.98958 q 170.537}
-    {corner ss_hot w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 2.02029 q 137.03}
-    {corner ss_hot w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.07396 q 100.347}
-    {corner ss_hot w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.12005 q 82.6588}
-    {corner ss_hot w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.18676 q 67.3316}
+    {corner ss_hot w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 1.96907 q 192.79}
+    {corner ss_hot w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 1.98958 q 170.538}
+    {corner ss_hot w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 2.02029 q 137.031}
+    {corner ss_hot w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.07396 q 100.348}
+    {corner ss_hot w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.12006 q 82.6592}
+    {corner ss_hot w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.18676 q 67.3318}
+    {corner ss_hot w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 2.25951 q 57.418}
+    {corner ss_hot w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 2.33431 q 51.0053}
+    {corner ss_hot w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 2.40824 q 46.8074}
     {corner ss_hot w 2.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 5.63622 q 47.367}
     {corner ss_hot w 2.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 5.63591 q 47.3154}
     {corner ss_hot w 2.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 5.63488 q 47.1547}
@@ -4064,40 +4439,49 @@ set large {
     {corner ss_hot w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.09656 q 198.163}
     {corner ss_hot w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.09686 q 198.129}
     {corner ss_hot w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.09731 q 198.077}
-    {corner ss_hot w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.09797 q 197.999}
+    {corner ss_hot w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.09797 q 197.998}
     {corner ss_hot w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.09916 q 197.843}
-    {corner ss_hot w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.10032 q 197.673}
-    {corner ss_hot w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.10239 q 197.305}
+    {corner ss_hot w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.10032 q 197.671}
+    {corner ss_hot w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.10239 q 197.303}
+    {corner ss_hot w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.10552 q 196.557}
+    {corner ss_hot w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 2.11031 q 194.856}
+    {corner ss_hot w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.11781 q 190.616}
     {corner ss_hot w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 6.95008 q 16.8619}
-    {corner ss_hot w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 6.93981 q 16.8772}
-    {corner ss_hot w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 6.90751 q 16.931}
-    {corner ss_hot w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 6.84632 q 17.056}
-    {corner ss_hot w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 6.77575 q 17.237}
+    {corner ss_hot w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 6.93981 q 16.8771}
+    {corner ss_hot w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 6.9075 q 16.9308}
+    {corner ss_hot w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 6.84631 q 17.0557}
+    {corner ss_hot w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 6.77574 q 17.2366}
     {corner ss_hot w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.09818 q 197.984}
     {corner ss_hot w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.09827 q 197.974}
     {corner ss_hot w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.09855 q 197.942}
     {corner ss_hot w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.09906 q 197.882}
-    {corner ss_hot w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.09985 q 197.784}
-    {corner ss_hot w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.10104 q 197.626}
-    {corner ss_hot w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.1028 q 197.361}
-    {corner ss_hot w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.10608 q 196.739}
-    {corner ss_hot w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.10933 q 195.912}
-    {corner ss_hot w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.1153 q 193.733}
+    {corner ss_hot w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.09985 q 197.785}
+    {corner ss_hot w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.10104 q 197.627}
+    {corner ss_hot w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.1028 q 197.362}
+    {corner ss_hot w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.10608 q 196.741}
+    {corner ss_hot w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.10934 q 195.914}
+    {corner ss_hot w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.1153 q 193.736}
+    {corner ss_hot w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.12454 q 188.427}
+    {corner ss_hot w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.13894 q 175.64}
+    {corner ss_hot w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 2.16112 q 150.441}
     {corner ss_hot w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 7.30286 q 20.174}
     {corner ss_hot w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 7.29726 q 20.1597}
-    {corner ss_hot w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 7.27953 q 20.119}
-    {corner ss_hot w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 7.24549 q 20.0588}
-    {corner ss_hot w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 7.20534 q 20.0159}
+    {corner ss_hot w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 7.27953 q 20.1189}
+    {corner ss_hot w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 7.24549 q 20.0587}
+    {corner ss_hot w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 7.20533 q 20.0158}
     {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.10323 q 197.412}
     {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.10346 q 197.382}
     {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.10421 q 197.283}
-    {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.10556 q 197.089}
-    {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.10773 q 196.738}
-    {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.11103 q 196.087}
-    {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.11602 q 194.772}
-    {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.12556 q 190.92}
-    {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.13527 q 184.989}
-    {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.15328 q 169.241}
+    {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.10556 q 197.088}
+    {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.10773 q 196.737}
+    {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.11103 q 196.085}
+    {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.11602 q 194.77}
+    {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.12556 q 190.917}
+    {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.13527 q 184.985}
+    {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.15328 q 169.236}
+    {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 2.18066 q 140.413}
+    {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 2.22051 q 108.164}
+    {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 2.27438 q 81.9916}
     {corner ss_hot w 2.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 7.46386 q 24.1142}
     {corner ss_hot w 2.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 7.46122 q 24.0826}
     {corner ss_hot w 2.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 7.45279 q 23.9863}
@@ -4106,13 +4490,16 @@ set large {
     {corner ss_hot w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 2.11652 q 195.737}
     {corner ss_hot w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 2.11716 q 195.619}
     {corner ss_hot w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.11926 q 195.203}
-    {corner ss_hot w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.12311 q 194.303}
-    {corner ss_hot w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.12936 q 192.427}
-    {corner ss_hot w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.13911 q 188.331}
-    {corner ss_hot w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.15415 q 179.084}
-    {corner ss_hot w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.18313 q 153.754}
-    {corner ss_hot w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.21192 q 126.902}
-    {corner ss_hot w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.26156 q 94.5456}
+    {corner ss_hot w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.12311 q 194.304}
+    {corner ss_hot w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.12936 q 192.428}
+    {corner ss_hot w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.13911 q 188.332}
+    {corner ss_hot w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.15415 q 179.086}
+    {corner ss_hot w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.18313 q 153.756}
+    {corner ss_hot w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.21192 q 126.904}
+    {corner ss_hot w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.26156 q 94.5464}
+    {corner ss_hot w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 2.32742 q 70.5632}
+    {corner ss_hot w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 2.40734 q 54.8332}
+    {corner ss_hot w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 2.49695 q 44.9112}
     {corner ss_hot w 2.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 7.53306 q 28.2887}
     {corner ss_hot w 2.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 7.53192 q 28.2497}
     {corner ss_hot w 2.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 7.52825 q 28.1292}
@@ -4123,11 +4510,14 @@ set large {
     {corner ss_hot w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 2.16127 q 186.22}
     {corner ss_hot w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 2.17301 q 180.286}
     {corner ss_hot w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 2.19227 q 167.548}
-    {corner ss_hot w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 2.22229 q 143.175}
+    {corner ss_hot w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 2.22229 q 143.176}
     {corner ss_hot w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 2.26714 q 108.344}
     {corner ss_hot w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.34523 q 73.5157}
-    {corner ss_hot w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.41214 q 58.0953}
-    {corner ss_hot w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.50891 q 45.5197}
+    {corner ss_hot w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.41214 q 58.0954}
+    {corner ss_hot w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.50891 q 45.5198}
+    {corner ss_hot w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 2.61453 q 37.8209}
+    {corner ss_hot w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 2.72328 q 33.0372}
+    {corner ss_hot w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 2.83094 q 30.0047}
     {corner ss_hot w 2.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 7.56215 q 32.3455}
     {corner ss_hot w 2.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 7.56168 q 32.3061}
     {corner ss_hot w 2.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 7.56014 q 32.1836}
@@ -4141,38 +4531,47 @@ set large {
     {corner ss_hot w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.38687 q 169.465}
     {corner ss_hot w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.38784 q 169.379}
     {corner ss_hot w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.3896 q 169.209}
-    {corner ss_hot w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.39131 q 169.023}
+    {corner ss_hot w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.39131 q 169.022}
     {corner ss_hot w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.39437 q 168.62}
+    {corner ss_hot w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.39898 q 167.801}
+    {corner ss_hot w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 2.40607 q 165.913}
+    {corner ss_hot w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.41712 q 161.131}
     {corner ss_hot w 2.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 9.4953 q 10.2014}
-    {corner ss_hot w 2.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 9.48039 q 10.2127}
-    {corner ss_hot w 2.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 9.4336 q 10.2516}
-    {corner ss_hot w 2.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 9.34522 q 10.3399}
-    {corner ss_hot w 2.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 9.24356 q 10.4648}
+    {corner ss_hot w 2.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 9.48039 q 10.2126}
+    {corner ss_hot w 2.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 9.43359 q 10.2515}
+    {corner ss_hot w 2.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 9.34521 q 10.3397}
+    {corner ss_hot w 2.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 9.24354 q 10.4646}
     {corner ss_hot w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.38816 q 169.364}
     {corner ss_hot w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.38829 q 169.353}
     {corner ss_hot w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.3887 q 169.318}
     {corner ss_hot w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.38945 q 169.253}
     {corner ss_hot w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.39062 q 169.146}
     {corner ss_hot w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.39238 q 168.974}
-    {corner ss_hot w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.39498 q 168.686}
-    {corner ss_hot w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.39981 q 168.008}
-    {corner ss_hot w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.40462 q 167.103}
-    {corner ss_hot w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.41343 q 164.693}
+    {corner ss_hot w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.39498 q 168.685}
+    {corner ss_hot w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.39981 q 168.007}
+    {corner ss_hot w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.40462 q 167.1}
+    {corner ss_hot w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.41343 q 164.689}
+    {corner ss_hot w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.42706 q 158.733}
+    {corner ss_hot w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.44828 q 144.333}
+    {corner ss_hot w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 2.48073 q 117.1}
     {corner ss_hot w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 10.0321 q 12.3451}
-    {corner ss_hot w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 10.0238 q 12.3367}
-    {corner ss_hot w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 9.99748 q 12.3128}
-    {corner ss_hot w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 9.9471 q 12.2787}
-    {corner ss_hot w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 9.88793 q 12.2568}
+    {corner ss_hot w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 10.0238 q 12.3366}
+    {corner ss_hot w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 9.99748 q 12.3127}
+    {corner ss_hot w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 9.9471 q 12.2786}
+    {corner ss_hot w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 9.88793 q 12.2567}
     {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.39561 q 168.741}
     {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.39595 q 168.709}
     {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.39705 q 168.601}
-    {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.39905 q 168.39}
-    {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.40225 q 168.009}
-    {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.40712 q 167.3}
-    {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.41449 q 165.864}
-    {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.42857 q 161.615}
-    {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.4429 q 155.009}
-    {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.46943 q 137.559}
+    {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.39905 q 168.389}
+    {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.40225 q 168.008}
+    {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.40712 q 167.299}
+    {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.41449 q 165.863}
+    {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.42857 q 161.613}
+    {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.4429 q 155.007}
+    {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.46943 q 137.557}
+    {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 2.50952 q 107.307}
+    {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 2.56729 q 76.8071}
+    {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 2.64477 q 54.7055}
     {corner ss_hot w 2.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 10.2824 q 14.9728}
     {corner ss_hot w 2.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 10.2784 q 14.9519}
     {corner ss_hot w 2.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 10.2656 q 14.8884}
@@ -4180,14 +4579,17 @@ set large {
     {corner ss_hot w 2.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 10.2105 q 14.6616}
     {corner ss_hot w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 2.41523 q 166.927}
     {corner ss_hot w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 2.41617 q 166.8}
-    {corner ss_hot w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.41927 q 166.35}
+    {corner ss_hot w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.41927 q 166.351}
     {corner ss_hot w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.42496 q 165.378}
-    {corner ss_hot w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.43419 q 163.34}
+    {corner ss_hot w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.43419 q 163.341}
     {corner ss_hot w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.44858 q 158.867}
-    {corner ss_hot w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.47077 q 148.721}
-    {corner ss_hot w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.51344 q 121.535}
-    {corner ss_hot w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.55555 q 94.692}
-    {corner ss_hot w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.62757 q 65.509}
+    {corner ss_hot w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.47077 q 148.722}
+    {corner ss_hot w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.51344 q 121.536}
+    {corner ss_hot w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.55555 q 94.6927}
+    {corner ss_hot w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.62757 q 65.5093}
+    {corner ss_hot w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 2.72238 q 46.1323}
+    {corner ss_hot w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 2.83712 q 34.4428}
+    {corner ss_hot w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 2.96591 q 27.4743}
     {corner ss_hot w 2.5 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 10.3928 q 17.8443}
     {corner ss_hot w 2.5 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 10.3911 q 17.8173}
     {corner ss_hot w 2.5 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 10.3854 q 17.734}
@@ -4196,13 +4598,16 @@ set large {
     {corner ss_hot w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 2.46916 q 160.227}
     {corner ss_hot w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 2.47198 q 159.492}
     {corner ss_hot w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 2.48129 q 156.755}
-    {corner ss_hot w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 2.49862 q 150.392}
+    {corner ss_hot w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 2.49862 q 150.391}
     {corner ss_hot w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 2.52703 q 136.804}
     {corner ss_hot w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 2.57125 q 111.6}
     {corner ss_hot w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 2.6369 q 78.4061}
     {corner ss_hot w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.75008 q 49.0252}
-    {corner ss_hot w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.8464 q 37.2492}
+    {corner ss_hot w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.8464 q 37.2491}
     {corner ss_hot w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.98541 q 28.2183}
+    {corner ss_hot w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 3.13737 q 22.9435}
+    {corner ss_hot w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 3.29439 q 19.7731}
+    {corner ss_hot w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 3.45055 q 17.8129}
     {corner ss_hot w 2.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 10.4409 q 20.7228}
     {corner ss_hot w 2.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 10.4402 q 20.6946}
     {corner ss_hot w 2.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 10.4377 q 20.6068}
@@ -4213,56 +4618,68 @@ set large {
     {corner ss_hot w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.13013 q 197.618}
     {corner ss_hot w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.13029 q 197.601}
     {corner ss_hot w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.13054 q 197.574}
-    {corner ss_hot w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.13091 q 197.533}
-    {corner ss_hot w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.13144 q 197.47}
-    {corner ss_hot w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.13242 q 197.348}
-    {corner ss_hot w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.13337 q 197.215}
-    {corner ss_hot w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.13506 q 196.932}
-    {corner ss_hot w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 6.10431 q 24.3893}
-    {corner ss_hot w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 6.09587 q 24.4075}
-    {corner ss_hot w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 6.06935 q 24.4721}
-    {corner ss_hot w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 6.01906 q 24.6248}
-    {corner ss_hot w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 5.96099 q 24.8488}
+    {corner ss_hot w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.13091 q 197.532}
+    {corner ss_hot w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.13145 q 197.47}
+    {corner ss_hot w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.13242 q 197.347}
+    {corner ss_hot w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.13337 q 197.214}
+    {corner ss_hot w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.13506 q 196.93}
+    {corner ss_hot w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.13761 q 196.367}
+    {corner ss_hot w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 2.14153 q 195.11}
+    {corner ss_hot w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.14765 q 192.05}
+    {corner ss_hot w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 6.10431 q 24.3892}
+    {corner ss_hot w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 6.09587 q 24.4074}
+    {corner ss_hot w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 6.06935 q 24.4718}
+    {corner ss_hot w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 6.01905 q 24.6243}
+    {corner ss_hot w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 5.96098 q 24.8481}
     {corner ss_hot w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.13162 q 197.458}
     {corner ss_hot w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.13169 q 197.45}
     {corner ss_hot w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.13192 q 197.424}
     {corner ss_hot w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.13234 q 197.377}
-    {corner ss_hot w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.13298 q 197.299}
+    {corner ss_hot w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.13298 q 197.3}
     {corner ss_hot w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.13396 q 197.175}
-    {corner ss_hot w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.1354 q 196.968}
-    {corner ss_hot w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.13807 q 196.491}
-    {corner ss_hot w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.14073 q 195.868}
-    {corner ss_hot w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.1456 q 194.256}
+    {corner ss_hot w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.1354 q 196.969}
+    {corner ss_hot w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.13807 q 196.492}
+    {corner ss_hot w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.14073 q 195.869}
+    {corner ss_hot w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.1456 q 194.258}
+    {corner ss_hot w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.15315 q 190.412}
+    {corner ss_hot w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.16493 q 181.23}
+    {corner ss_hot w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 2.1831 q 162.606}
     {corner ss_hot w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 6.38954 q 28.638}
-    {corner ss_hot w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 6.38498 q 28.6194}
-    {corner ss_hot w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 6.37053 q 28.566}
-    {corner ss_hot w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 6.34277 q 28.4855}
-    {corner ss_hot w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 6.30997 q 28.4253}
+    {corner ss_hot w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 6.38497 q 28.6193}
+    {corner ss_hot w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 6.37053 q 28.5657}
+    {corner ss_hot w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 6.34277 q 28.4851}
+    {corner ss_hot w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 6.30996 q 28.4248}
     {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.13574 q 197.002}
     {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.13593 q 196.978}
-    {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.13654 q 196.899}
-    {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.13765 q 196.747}
+    {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.13654 q 196.9}
+    {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.13765 q 196.748}
     {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.13942 q 196.475}
-    {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.14211 q 195.974}
-    {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.14619 q 194.982}
-    {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.15398 q 192.134}
-    {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.16192 q 187.815}
-    {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.17663 q 176.342}
+    {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.14212 q 195.975}
+    {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.14619 q 194.984}
+    {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.15398 q 192.137}
+    {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.16192 q 187.817}
+    {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.17663 q 176.345}
+    {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 2.19907 q 154.466}
+    {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 2.23184 q 127.632}
+    {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 2.27625 q 103.322}
     {corner ss_hot w 3.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 6.5188 q 33.494}
     {corner ss_hot w 3.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 6.51667 q 33.4556}
     {corner ss_hot w 3.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 6.50984 q 33.3387}
     {corner ss_hot w 3.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 6.49645 q 33.132}
-    {corner ss_hot w 3.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 6.48021 q 32.916}
+    {corner ss_hot w 3.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 6.48021 q 32.9159}
     {corner ss_hot w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 2.1466 q 195.674}
     {corner ss_hot w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 2.14712 q 195.584}
     {corner ss_hot w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.14883 q 195.264}
-    {corner ss_hot w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.15198 q 194.578}
-    {corner ss_hot w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.15709 q 193.164}
-    {corner ss_hot w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.16505 q 190.12}
-    {corner ss_hot w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.17734 q 183.308}
-    {corner ss_hot w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.20103 q 164.338}
-    {corner ss_hot w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.22462 q 142.986}
-    {corner ss_hot w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.26543 q 114.653}
+    {corner ss_hot w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.15198 q 194.579}
+    {corner ss_hot w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.15709 q 193.165}
+    {corner ss_hot w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.16505 q 190.122}
+    {corner ss_hot w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.17734 q 183.309}
+    {corner ss_hot w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.20103 q 164.34}
+    {corner ss_hot w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.22462 q 142.987}
+    {corner ss_hot w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.26543 q 114.654}
+    {corner ss_hot w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 2.3197 q 91.1578}
+    {corner ss_hot w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 2.38563 q 74.2278}
+    {corner ss_hot w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 2.45946 q 62.7322}
     {corner ss_hot w 3.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 6.57386 q 38.4253}
     {corner ss_hot w 3.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 6.57294 q 38.3802}
     {corner ss_hot w 3.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 6.56999 q 38.2407}
@@ -4270,34 +4687,40 @@ set large {
     {corner ss_hot w 3.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 6.55687 q 37.7046}
     {corner ss_hot w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 2.17644 q 190.776}
     {corner ss_hot w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 2.178 q 190.257}
-    {corner ss_hot w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 2.18315 q 188.331}
+    {corner ss_hot w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 2.18315 q 188.332}
     {corner ss_hot w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 2.19274 q 183.877}
-    {corner ss_hot w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 2.20847 q 174.279}
+    {corner ss_hot w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 2.20847 q 174.28}
     {corner ss_hot w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 2.23301 q 155.375}
-    {corner ss_hot w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 2.26976 q 126.216}
-    {corner ss_hot w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.33397 q 93.3002}
-    {corner ss_hot w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.38911 q 77.0837}
-    {corner ss_hot w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.4689 q 62.8703}
+    {corner ss_hot w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 2.26976 q 126.217}
+    {corner ss_hot w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.33397 q 93.3005}
+    {corner ss_hot w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.38911 q 77.0839}
+    {corner ss_hot w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.4689 q 62.8705}
+    {corner ss_hot w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 2.55591 q 53.6119}
+    {corner ss_hot w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 2.64538 q 47.595}
+    {corner ss_hot w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 2.73381 q 43.6433}
     {corner ss_hot w 3.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 6.59671 q 43.0214}
     {corner ss_hot w 3.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 6.59633 q 42.9777}
-    {corner ss_hot w 3.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 6.5951 q 42.8417}
+    {corner ss_hot w 3.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 6.5951 q 42.8418}
     {corner ss_hot w 3.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 6.59265 q 42.5893}
     {corner ss_hot w 3.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 6.58959 q 42.3053}
     {corner ss_hot w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 2.35218 q 181.323}
     {corner ss_hot w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 2.35222 q 181.32}
     {corner ss_hot w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.35235 q 181.308}
     {corner ss_hot w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.35258 q 181.287}
-    {corner ss_hot w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.35295 q 181.255}
-    {corner ss_hot w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.35348 q 181.205}
+    {corner ss_hot w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.35295 q 181.254}
+    {corner ss_hot w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.35349 q 181.205}
     {corner ss_hot w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.35427 q 181.13}
-    {corner ss_hot w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.3557 q 180.984}
-    {corner ss_hot w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.35709 q 180.825}
-    {corner ss_hot w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.35957 q 180.489}
+    {corner ss_hot w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.3557 q 180.983}
+    {corner ss_hot w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.35709 q 180.824}
+    {corner ss_hot w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.35958 q 180.487}
+    {corner ss_hot w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.36332 q 179.817}
+    {corner ss_hot w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 2.36907 q 178.316}
+    {corner ss_hot w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.37805 q 174.611}
     {corner ss_hot w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 8.1666 q 15.9318}
-    {corner ss_hot w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 8.1543 q 15.9471}
-    {corner ss_hot w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 8.11565 q 16.0002}
-    {corner ss_hot w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 8.04245 q 16.1223}
-    {corner ss_hot w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 7.95801 q 16.2966}
+    {corner ss_hot w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 8.1543 q 15.947}
+    {corner ss_hot w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 8.11565 q 16.0001}
+    {corner ss_hot w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 8.04244 q 16.122}
+    {corner ss_hot w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 7.95799 q 16.2963}
     {corner ss_hot w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.35453 q 181.115}
     {corner ss_hot w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.35464 q 181.106}
     {corner ss_hot w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.35497 q 181.075}
@@ -4305,39 +4728,48 @@ set large {
     {corner ss_hot w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.35653 q 180.925}
     {corner ss_hot w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.35796 q 180.777}
     {corner ss_hot w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.36007 q 180.531}
-    {corner ss_hot w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.36399 q 179.966}
-    {corner ss_hot w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.3679 q 179.227}
-    {corner ss_hot w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.37505 q 177.31}
+    {corner ss_hot w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.36399 q 179.965}
+    {corner ss_hot w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.3679 q 179.226}
+    {corner ss_hot w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.37505 q 177.308}
+    {corner ss_hot w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.38612 q 172.671}
+    {corner ss_hot w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.40338 q 161.471}
+    {corner ss_hot w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 2.42995 q 139.096}
     {corner ss_hot w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 8.5898 q 18.9357}
     {corner ss_hot w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 8.58309 q 18.9235}
     {corner ss_hot w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 8.56186 q 18.8889}
-    {corner ss_hot w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 8.52109 q 18.8389}
-    {corner ss_hot w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 8.47301 q 18.8055}
+    {corner ss_hot w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 8.52109 q 18.8388}
+    {corner ss_hot w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 8.47301 q 18.8053}
     {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.36058 q 180.568}
     {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.36086 q 180.54}
-    {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.36175 q 180.447}
-    {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.36338 q 180.266}
-    {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.36597 q 179.944}
-    {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.36993 q 179.353}
-    {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.37591 q 178.183}
-    {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.38734 q 174.803}
-    {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.39898 q 169.628}
-    {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.42056 q 155.816}
+    {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.36175 q 180.446}
+    {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.36338 q 180.265}
+    {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.36597 q 179.943}
+    {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.36993 q 179.351}
+    {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.37591 q 178.18}
+    {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.38734 q 174.8}
+    {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.39898 q 169.624}
+    {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.42056 q 155.811}
+    {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 2.45337 q 130.135}
+    {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 2.5011 q 100.806}
+    {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 2.56559 q 76.6167}
     {corner ss_hot w 3.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 8.7832 q 22.4836}
     {corner ss_hot w 3.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 8.78004 q 22.4556}
     {corner ss_hot w 3.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 8.76993 q 22.3705}
     {corner ss_hot w 3.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 8.75011 q 22.2208}
-    {corner ss_hot w 3.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 8.72611 q 22.0655}
+    {corner ss_hot w 3.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 8.72611 q 22.0654}
     {corner ss_hot w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 2.37651 q 178.99}
     {corner ss_hot w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 2.37727 q 178.883}
-    {corner ss_hot w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.37979 q 178.506}
-    {corner ss_hot w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.38441 q 177.701}
-    {corner ss_hot w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.3919 q 176.042}
-    {corner ss_hot w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.40358 q 172.459}
-    {corner ss_hot w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.42161 q 164.396}
-    {corner ss_hot w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.45633 q 142.091}
-    {corner ss_hot w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.49082 q 118.01}
-    {corner ss_hot w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.55029 q 88.4107}
+    {corner ss_hot w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.37979 q 178.507}
+    {corner ss_hot w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.38441 q 177.702}
+    {corner ss_hot w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.3919 q 176.044}
+    {corner ss_hot w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.40358 q 172.461}
+    {corner ss_hot w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.42161 q 164.398}
+    {corner ss_hot w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.45633 q 142.094}
+    {corner ss_hot w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.49082 q 118.012}
+    {corner ss_hot w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.55029 q 88.412}
+    {corner ss_hot w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 2.62913 q 66.1244}
+    {corner ss_hot w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 2.7248 q 51.3888}
+    {corner ss_hot w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 2.83206 q 42.0625}
     {corner ss_hot w 3.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 8.86649 q 26.2034}
     {corner ss_hot w 3.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 8.86512 q 26.1691}
     {corner ss_hot w 3.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 8.86071 q 26.0629}
@@ -4345,14 +4777,17 @@ set large {
     {corner ss_hot w 3.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 8.84115 q 25.6565}
     {corner ss_hot w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 2.42029 q 173.28}
     {corner ss_hot w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 2.42258 q 172.68}
-    {corner ss_hot w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 2.43014 q 170.452}
+    {corner ss_hot w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 2.43014 q 170.453}
     {corner ss_hot w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 2.44421 q 165.294}
     {corner ss_hot w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 2.46729 q 154.192}
-    {corner ss_hot w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 2.50326 q 132.678}
+    {corner ss_hot w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 2.50326 q 132.679}
     {corner ss_hot w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 2.55701 q 101.26}
-    {corner ss_hot w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.65053 q 69.0857}
-    {corner ss_hot w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.73065 q 54.6384}
-    {corner ss_hot w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.84648 q 42.7928}
+    {corner ss_hot w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.65053 q 69.0859}
+    {corner ss_hot w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.73065 q 54.6386}
+    {corner ss_hot w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.84648 q 42.7929}
+    {corner ss_hot w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 2.97291 q 35.5205}
+    {corner ss_hot w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 3.10308 q 30.9984}
+    {corner ss_hot w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 3.23197 q 28.1288}
     {corner ss_hot w 3.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 8.90161 q 29.7779}
     {corner ss_hot w 3.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 8.90104 q 29.7435}
     {corner ss_hot w 3.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 8.89919 q 29.6364}
@@ -4366,13 +4801,16 @@ set large {
     {corner ss_hot w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.68734 q 157.897}
     {corner ss_hot w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.6885 q 157.814}
     {corner ss_hot w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.69061 q 157.651}
-    {corner ss_hot w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.69266 q 157.474}
+    {corner ss_hot w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.69267 q 157.474}
     {corner ss_hot w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.69634 q 157.097}
-    {corner ss_hot w 3.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 11.2053 q 9.69248}
-    {corner ss_hot w 3.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 11.1875 q 9.70356}
-    {corner ss_hot w 3.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 11.1316 q 9.74168}
-    {corner ss_hot w 3.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 11.026 q 9.82745}
-    {corner ss_hot w 3.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 10.9045 q 9.94784}
+    {corner ss_hot w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.70187 q 156.342}
+    {corner ss_hot w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 2.71037 q 154.623}
+    {corner ss_hot w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.72363 q 150.295}
+    {corner ss_hot w 3.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 11.2053 q 9.69247}
+    {corner ss_hot w 3.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 11.1875 q 9.70353}
+    {corner ss_hot w 3.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 11.1316 q 9.74162}
+    {corner ss_hot w 3.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 11.026 q 9.82735}
+    {corner ss_hot w 3.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 10.9045 q 9.9477}
     {corner ss_hot w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.68889 q 157.797}
     {corner ss_hot w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.68904 q 157.787}
     {corner ss_hot w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.68954 q 157.753}
@@ -4381,23 +4819,29 @@ set large {
     {corner ss_hot w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.69395 q 157.422}
     {corner ss_hot w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.69707 q 157.148}
     {corner ss_hot w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.70287 q 156.515}
-    {corner ss_hot w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.70863 q 155.681}
-    {corner ss_hot w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.7192 q 153.489}
+    {corner ss_hot w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.70864 q 155.681}
+    {corner ss_hot w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.7192 q 153.488}
+    {corner ss_hot w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.73555 q 148.097}
+    {corner ss_hot w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.761 q 135.006}
+    {corner ss_hot w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 2.79991 q 109.953}
     {corner ss_hot w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 11.8511 q 11.6758}
     {corner ss_hot w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 11.8411 q 11.6683}
     {corner ss_hot w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 11.8096 q 11.6474}
     {corner ss_hot w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 11.7492 q 11.6182}
-    {corner ss_hot w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 11.6784 q 11.6007}
+    {corner ss_hot w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 11.6784 q 11.6006}
     {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.69782 q 157.191}
     {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.69823 q 157.16}
     {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.69955 q 157.056}
-    {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.70196 q 156.854}
+    {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.70196 q 156.855}
     {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.70579 q 156.495}
-    {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.71164 q 155.834}
-    {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.72048 q 154.516}
-    {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.73736 q 150.66}
-    {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.75455 q 144.685}
-    {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.78637 q 128.807}
+    {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.71164 q 155.835}
+    {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.72048 q 154.517}
+    {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.73736 q 150.662}
+    {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.75455 q 144.687}
+    {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.78638 q 128.809}
+    {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 2.83444 q 100.917}
+    {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 2.90365 q 72.4027}
+    {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 2.99638 q 51.5677}
     {corner ss_hot w 3.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 12.1531 q 14.0948}
     {corner ss_hot w 3.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 12.1483 q 14.0758}
     {corner ss_hot w 3.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 12.1329 q 14.0182}
@@ -4407,92 +4851,110 @@ set large {
     {corner ss_hot w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 2.72249 q 155.328}
     {corner ss_hot w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.7262 q 154.911}
     {corner ss_hot w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 2.73303 q 154.015}
-    {corner ss_hot w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.7441 q 152.158}
-    {corner ss_hot w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.76136 q 148.112}
-    {corner ss_hot w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.78799 q 138.946}
-    {corner ss_hot w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.83916 q 114.131}
-    {corner ss_hot w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.88966 q 89.2605}
-    {corner ss_hot w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.97594 q 61.8805}
+    {corner ss_hot w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.7441 q 152.159}
+    {corner ss_hot w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.76136 q 148.113}
+    {corner ss_hot w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.78799 q 138.947}
+    {corner ss_hot w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.83916 q 114.132}
+    {corner ss_hot w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.88966 q 89.2613}
+    {corner ss_hot w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.97594 q 61.8809}
+    {corner ss_hot w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 3.08942 q 43.5626}
+    {corner ss_hot w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 3.22667 q 32.485}
+    {corner ss_hot w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 3.38071 q 25.8814}
     {corner ss_hot w 3.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 12.2869 q 16.7185}
     {corner ss_hot w 3.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 12.2848 q 16.6941}
     {corner ss_hot w 3.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 12.2779 q 16.6186}
     {corner ss_hot w 3.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 12.2644 q 16.4814}
     {corner ss_hot w 3.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 12.2477 q 16.3313}
     {corner ss_hot w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 2.78605 q 149.193}
-    {corner ss_hot w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 2.78944 q 148.53}
+    {corner ss_hot w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 2.78944 q 148.531}
     {corner ss_hot w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 2.80061 q 146.066}
     {corner ss_hot w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 2.82139 q 140.342}
-    {corner ss_hot w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 2.85548 q 128.07}
-    {corner ss_hot w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 2.90852 q 105.031}
-    {corner ss_hot w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 2.98724 q 74.1653}
-    {corner ss_hot w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 3.12282 q 46.4391}
-    {corner ss_hot w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 3.23812 q 35.2588}
-    {corner ss_hot w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 3.4044 q 26.6721}
+    {corner ss_hot w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 2.85547 q 128.071}
+    {corner ss_hot w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 2.90852 q 105.032}
+    {corner ss_hot w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 2.98724 q 74.1654}
+    {corner ss_hot w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 3.12282 q 46.4392}
+    {corner ss_hot w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 3.23811 q 35.2588}
+    {corner ss_hot w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 3.40439 q 26.6721}
+    {corner ss_hot w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 3.58615 q 21.6603}
+    {corner ss_hot w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 3.77399 q 18.6488}
+    {corner ss_hot w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 3.96087 q 16.7874}
     {corner ss_hot w 3.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 12.3456 q 19.3269}
     {corner ss_hot w 3.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 12.3446 q 19.3015}
     {corner ss_hot w 3.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 12.3417 q 19.2225}
     {corner ss_hot w 3.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 12.3358 q 19.0765}
     {corner ss_hot w 3.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 12.3285 q 18.913}
-    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 1.43817 q 672.395}
-    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 1.43828 q 672.288}
-    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.43864 q 671.911}
-    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.43929 q 671.109}
-    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.44033 q 669.465}
-    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.44193 q 665.932}
-    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.44436 q 657.837}
-    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.44904 q 632.346}
-    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.45381 q 594.471}
-    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.46262 q 508.766}
-    {corner ff_cold w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 3.46354 q 92.1835}
-    {corner ff_cold w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 3.46274 q 92.0279}
-    {corner ff_cold w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 3.46018 q 91.5503}
-    {corner ff_cold w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 3.45512 q 90.6917}
-    {corner ff_cold w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 3.44895 q 89.7694}
+    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 1.43817 q 672.396}
+    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 1.43828 q 672.289}
+    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.43864 q 671.915}
+    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.43929 q 671.117}
+    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.44033 q 669.479}
+    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.44193 q 665.956}
+    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.44436 q 657.878}
+    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.44904 q 632.407}
+    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.45381 q 594.525}
+    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.46262 q 508.793}
+    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 1.47582 q 398.219}
+    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 1.49445 q 304.813}
+    {corner ff_cold w 1.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 1.51858 q 238.88}
+    {corner ff_cold w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 3.46354 q 92.1834}
+    {corner ff_cold w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 3.46274 q 92.0278}
+    {corner ff_cold w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 3.46018 q 91.5502}
+    {corner ff_cold w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 3.45512 q 90.6916}
+    {corner ff_cold w 1.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 3.44895 q 89.7692}
     {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 1.44451 q 666.47}
-    {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.44482 q 665.849}
-    {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.44583 q 663.549}
-    {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.44771 q 658.171}
-    {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.45078 q 646.051}
-    {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.45557 q 618.751}
-    {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.46298 q 560.965}
-    {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.47715 q 436.375}
-    {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.49097 q 345.871}
-    {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.51408 q 259.368}
+    {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.44482 q 665.851}
+    {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.44583 q 663.554}
+    {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.44771 q 658.18}
+    {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.45078 q 646.063}
+    {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.45557 q 618.767}
+    {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.46298 q 560.983}
+    {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.47714 q 436.389}
+    {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.49097 q 345.882}
+    {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.51408 q 259.376}
+    {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 1.54337 q 202.28}
+    {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 1.57731 q 165.963}
+    {corner ff_cold w 1.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 1.6139 q 142.809}
     {corner ff_cold w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 3.48362 q 110.296}
     {corner ff_cold w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 3.48328 q 110.116}
     {corner ff_cold w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 3.4822 q 109.556}
-    {corner ff_cold w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 3.48003 q 108.528}
+    {corner ff_cold w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 3.48003 q 108.529}
     {corner ff_cold w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 3.47733 q 107.389}
-    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.46215 q 634.351}
-    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.46309 q 629.661}
-    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.46621 q 612.228}
-    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.47203 q 573.103}
-    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.48155 q 498.742}
-    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.49625 q 387.58}
-    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.51775 q 279.956}
-    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.55364 q 197.145}
-    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.58293 q 163.289}
-    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.62348 q 135.976}
+    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.46215 q 634.352}
+    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.46309 q 629.664}
+    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.46621 q 612.233}
+    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.47203 q 573.109}
+    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.48155 q 498.748}
+    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.49625 q 387.584}
+    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.51775 q 279.959}
+    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.55363 q 197.147}
+    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.58293 q 163.29}
+    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.62348 q 135.977}
+    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 1.66601 q 118.993}
+    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 1.70849 q 108.28}
+    {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 1.74962 q 101.409}
     {corner ff_cold w 1.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 3.49182 q 128.336}
     {corner ff_cold w 1.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 3.49169 q 128.154}
     {corner ff_cold w 1.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 3.49124 q 127.588}
     {corner ff_cold w 1.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 3.49035 q 126.538}
-    {corner ff_cold w 1.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 3.48923 q 125.356}
-    {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 1.51458 q 455.231}
-    {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.5176 q 433.509}
-    {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.52749 q 368.152}
-    {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.54531 q 276.367}
-    {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.57238 q 198.685}
-    {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.6088 q 151.311}
-    {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.65255 q 122.959}
+    {corner ff_cold w 1.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 3.48923 q 125.355}
+    {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 1.51458 q 455.232}
+    {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.5176 q 433.51}
+    {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.52749 q 368.154}
+    {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.54531 q 276.369}
+    {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.57238 q 198.686}
+    {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.6088 q 151.312}
+    {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.65255 q 122.96}
     {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.70985 q 103.377}
-    {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.74841 q 95.4766}
-    {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.79511 q 89.1067}
+    {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.74841 q 95.4768}
+    {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 1.79511 q 89.1068}
+    {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 1.83906 q 85.2625}
+    {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 1.87971 q 83.0706}
+    {corner ff_cold w 1.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 1.91689 q 81.9987}
     {corner ff_cold w 1.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 3.49515 q 145.112}
     {corner ff_cold w 1.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 3.49509 q 144.945}
     {corner ff_cold w 1.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 3.49491 q 144.424}
     {corner ff_cold w 1.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 3.49455 q 143.451}
-    {corner ff_cold w 1.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 3.49409 q 142.346}
+    {corner ff_cold w 1.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 3.49409 q 142.345}
     {corner ff_cold w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 1.67603 q 137.677}
     {corner ff_cold w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 1.68405 q 126.322}
     {corner ff_cold w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 1.70843 q 107.397}
@@ -4503,36 +4965,45 @@ set large {
     {corner ff_cold w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 1.94509 q 70.4941}
     {corner ff_cold w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 1.97821 q 69.837}
     {corner ff_cold w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.01588 q 69.731}
+    {corner ff_cold w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 2.04956 q 70.2023}
+    {corner ff_cold w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 2.07952 q 71.0876}
+    {corner ff_cold w 1.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 2.10616 q 72.2748}
     {corner ff_cold w 1.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 3.49649 q 159.796}
     {corner ff_cold w 1.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 3.49647 q 159.653}
     {corner ff_cold w 1.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 3.49639 q 159.205}
     {corner ff_cold w 1.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 3.49625 q 158.364}
     {corner ff_cold w 1.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 3.49606 q 157.405}
     {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 1.56217 q 556.88}
-    {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 1.56232 q 556.774}
-    {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.56282 q 556.405}
-    {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.56373 q 555.625}
-    {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.56519 q 554.05}
-    {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.56742 q 550.705}
-    {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.57082 q 543.098}
-    {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.57735 q 519.163}
-    {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.58402 q 483.543}
-    {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.59632 q 403.541}
+    {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 1.56232 q 556.773}
+    {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.56282 q 556.403}
+    {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.56373 q 555.622}
+    {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.56519 q 554.046}
+    {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.56742 q 550.699}
+    {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.57082 q 543.091}
+    {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.57735 q 519.155}
+    {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.58402 q 483.534}
+    {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.59632 q 403.532}
+    {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 1.61474 q 303.326}
+    {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 1.64072 q 222.594}
+    {corner ff_cold w 1.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 1.67434 q 168.216}
     {corner ff_cold w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 4.39143 q 61.623}
-    {corner ff_cold w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 4.39031 q 61.5185}
-    {corner ff_cold w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 4.38672 q 61.1979}
-    {corner ff_cold w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 4.37963 q 60.6237}
-    {corner ff_cold w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 4.37099 q 60.0104}
+    {corner ff_cold w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 4.39031 q 61.5184}
+    {corner ff_cold w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 4.38672 q 61.1978}
+    {corner ff_cold w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 4.37963 q 60.6236}
+    {corner ff_cold w 1.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 4.37099 q 60.0102}
     {corner ff_cold w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 1.57102 q 551.015}
     {corner ff_cold w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.57145 q 550.429}
-    {corner ff_cold w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.57287 q 548.264}
-    {corner ff_cold w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.5755 q 543.227}
-    {corner ff_cold w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.57978 q 531.929}
-    {corner ff_cold w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.58648 q 506.536}
-    {corner ff_cold w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.59683 q 452.922}
-    {corner ff_cold w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.61661 q 339.312}
-    {corner ff_cold w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.6359 q 259.86}
-    {corner ff_cold w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.66812 q 187.046}
+    {corner ff_cold w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.57287 q 548.262}
+    {corner ff_cold w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.5755 q 543.225}
+    {corner ff_cold w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.57978 q 531.925}
+    {corner ff_cold w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.58648 q 506.532}
+    {corner ff_cold w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.59683 q 452.919}
+    {corner ff_cold w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.61661 q 339.309}
+    {corner ff_cold w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.6359 q 259.858}
+    {corner ff_cold w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.66812 q 187.044}
+    {corner ff_cold w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 1.70895 q 141.052}
+    {corner ff_cold w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 1.75626 q 112.906}
+    {corner ff_cold w 1.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 1.80727 q 95.5078}
     {corner ff_cold w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 4.41967 q 74.1017}
     {corner ff_cold w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 4.4192 q 73.9774}
     {corner ff_cold w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 4.41767 q 73.5924}
@@ -4540,29 +5011,35 @@ set large {
     {corner ff_cold w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 4.41085 q 72.106}
     {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.59567 q 520.853}
     {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.59699 q 516.553}
-    {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.60135 q 500.589}
-    {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.60947 q 464.854}
-    {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.62277 q 397.444}
-    {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.6433 q 298.805}
+    {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.60135 q 500.591}
+    {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.60947 q 464.856}
+    {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.62277 q 397.446}
+    {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.6433 q 298.807}
     {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.6733 q 206.966}
     {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.72333 q 139.461}
-    {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.76417 q 112.905}
-    {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.8207 q 92.0275}
+    {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.76417 q 112.906}
+    {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.8207 q 92.0276}
+    {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 1.88001 q 79.3667}
+    {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 1.93928 q 71.5084}
+    {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 1.99669 q 66.5432}
     {corner ff_cold w 1.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 4.43124 q 86.6757}
     {corner ff_cold w 1.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 4.43105 q 86.5487}
     {corner ff_cold w 1.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 4.43042 q 86.1532}
     {corner ff_cold w 1.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 4.42917 q 85.42}
     {corner ff_cold w 1.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 4.42759 q 84.5956}
-    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 1.66893 q 361.961}
-    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.67314 q 342.971}
-    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.68695 q 286.309}
-    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.71184 q 208.417}
-    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.74959 q 144.535}
-    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.80037 q 106.676}
-    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.86135 q 84.5748}
-    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.94123 q 69.6333}
-    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.99502 q 63.7036}
-    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.06018 q 58.9623}
+    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 1.66893 q 361.959}
+    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.67315 q 342.964}
+    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.68695 q 286.3}
+    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.71184 q 208.411}
+    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 1.74959 q 144.532}
+    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 1.80037 q 106.674}
+    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 1.86135 q 84.5736}
+    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 1.94123 q 69.6325}
+    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 1.99502 q 63.7029}
+    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.06018 q 58.9618}
+    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 2.12153 q 56.1133}
+    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 2.17827 q 54.4787}
+    {corner ff_cold w 1.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 2.23022 q 53.657}
     {corner ff_cold w 1.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 4.43596 q 98.4958}
     {corner ff_cold w 1.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 4.43588 q 98.3777}
     {corner ff_cold w 1.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 4.43562 q 98.0091}
@@ -4578,66 +5055,81 @@ set large {
     {corner ff_cold w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.26953 q 46.8877}
     {corner ff_cold w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.31576 q 46.2652}
     {corner ff_cold w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.36838 q 46.033}
+    {corner ff_cold w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 2.41543 q 46.2362}
+    {corner ff_cold w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 2.45732 q 46.7494}
+    {corner ff_cold w 1.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 2.49455 q 47.4859}
     {corner ff_cold w 1.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 4.43788 q 108.943}
     {corner ff_cold w 1.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 4.43785 q 108.84}
     {corner ff_cold w 1.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 4.43774 q 108.52}
-    {corner ff_cold w 1.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 4.43754 q 107.92}
+    {corner ff_cold w 1.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 4.43754 q 107.921}
     {corner ff_cold w 1.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 4.43728 q 107.236}
     {corner ff_cold w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 1.74816 q 430.721}
     {corner ff_cold w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 1.74838 q 430.623}
-    {corner ff_cold w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.74909 q 430.282}
-    {corner ff_cold w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.75039 q 429.572}
-    {corner ff_cold w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.75247 q 428.152}
-    {corner ff_cold w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.75565 q 425.171}
-    {corner ff_cold w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.7605 q 418.438}
-    {corner ff_cold w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.76981 q 397.259}
-    {corner ff_cold w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.77932 q 365.714}
-    {corner ff_cold w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.79686 q 295.785}
+    {corner ff_cold w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.74909 q 430.284}
+    {corner ff_cold w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.75039 q 429.574}
+    {corner ff_cold w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.75247 q 428.156}
+    {corner ff_cold w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.75565 q 425.176}
+    {corner ff_cold w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.7605 q 418.444}
+    {corner ff_cold w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.76981 q 397.267}
+    {corner ff_cold w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.77932 q 365.723}
+    {corner ff_cold w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.79686 q 295.791}
+    {corner ff_cold w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 1.82304 q 211.844}
+    {corner ff_cold w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 1.85988 q 148.361}
+    {corner ff_cold w 1.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 1.90751 q 107.903}
     {corner ff_cold w 1.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 5.78154 q 38.1661}
     {corner ff_cold w 1.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 5.77993 q 38.1008}
     {corner ff_cold w 1.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 5.77477 q 37.901}
     {corner ff_cold w 1.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 5.7646 q 37.5443}
-    {corner ff_cold w 1.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 5.75219 q 37.1654}
+    {corner ff_cold w 1.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 5.75219 q 37.1653}
     {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 1.76078 q 425.31}
-    {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.7614 q 424.791}
-    {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.76343 q 422.88}
-    {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.76718 q 418.458}
-    {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.77328 q 408.566}
-    {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.78284 q 386.341}
-    {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.7976 q 339.558}
-    {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.82577 q 242.999}
-    {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.85319 q 178.835}
-    {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.8989 q 123.084}
+    {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.7614 q 424.792}
+    {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.76343 q 422.882}
+    {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.76718 q 418.461}
+    {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.77328 q 408.571}
+    {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.78284 q 386.347}
+    {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.7976 q 339.563}
+    {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.82577 q 243.002}
+    {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.85319 q 178.837}
+    {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.8989 q 123.085}
+    {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 1.95676 q 89.664}
+    {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.02382 q 70.0573}
+    {corner ff_cold w 1.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 2.09621 q 58.3308}
     {corner ff_cold w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 5.82257 q 46.1391}
     {corner ff_cold w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 5.82189 q 46.0597}
     {corner ff_cold w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 5.81969 q 45.8141}
     {corner ff_cold w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 5.8153 q 45.3644}
-    {corner ff_cold w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 5.80985 q 44.8682}
+    {corner ff_cold w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 5.80985 q 44.8681}
     {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.79595 q 398.785}
-    {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.79783 q 395.091}
-    {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.80405 q 381.375}
-    {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.81563 q 350.74}
-    {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.83459 q 293.508}
-    {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.86383 q 212.15}
-    {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.90648 q 140.135}
-    {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.97746 q 90.1126}
-    {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.03534 q 71.2865}
-    {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.1155 q 56.9149}
+    {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.79783 q 395.089}
+    {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.80405 q 381.372}
+    {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.81563 q 350.737}
+    {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.83459 q 293.505}
+    {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.86383 q 212.148}
+    {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.90648 q 140.134}
+    {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.97746 q 90.1122}
+    {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.03534 q 71.2862}
+    {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.1155 q 56.9147}
+    {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 2.19966 q 48.4244}
+    {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 2.28386 q 43.2498}
+    {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 2.36549 q 40.0351}
     {corner ff_cold w 1.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 5.83953 q 54.2698}
     {corner ff_cold w 1.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 5.83925 q 54.1874}
     {corner ff_cold w 1.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 5.83834 q 53.931}
     {corner ff_cold w 1.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 5.83652 q 53.4561}
     {corner ff_cold w 1.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 5.83424 q 52.9229}
     {corner ff_cold w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 1.90044 q 267.114}
-    {corner ff_cold w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.90645 q 251.598}
-    {corner ff_cold w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.92614 q 205.84}
-    {corner ff_cold w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.96157 q 144.637}
-    {corner ff_cold w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.01519 q 96.4077}
-    {corner ff_cold w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.08721 q 68.8495}
-    {corner ff_cold w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.17363 q 53.2503}
-    {corner ff_cold w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.28691 q 42.9729}
+    {corner ff_cold w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 1.90645 q 251.599}
+    {corner ff_cold w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 1.92614 q 205.841}
+    {corner ff_cold w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.15 c_ff 1.96157 q 144.638}
+    {corner ff_cold w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.2 c_ff 2.01519 q 96.408}
+    {corner ff_cold w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.25 c_ff 2.08721 q 68.8497}
+    {corner ff_cold w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.3 c_ff 2.17363 q 53.2504}
+    {corner ff_cold w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.28691 q 42.973}
     {corner ff_cold w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.36325 q 38.9709}
-    {corner ff_cold w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.45583 q 35.8077}
+    {corner ff_cold w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.45584 q 35.8077}
+    {corner ff_cold w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 2.5431 q 33.9235}
+    {corner ff_cold w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 2.62391 q 32.8476}
+    {corner ff_cold w 1.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 2.69792 q 32.3001}
     {corner ff_cold w 1.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 5.84653 q 62}
     {corner ff_cold w 1.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 5.84642 q 61.9225}
     {corner ff_cold w 1.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 5.84605 q 61.6805}
@@ -4653,51 +5145,63 @@ set large {
     {corner ff_cold w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.75365 q 28.687}
     {corner ff_cold w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.81945 q 28.2062}
     {corner ff_cold w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.89443 q 27.982}
+    {corner ff_cold w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 2.96155 q 28.0537}
+    {corner ff_cold w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 3.02133 q 28.3343}
+    {corner ff_cold w 1.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 3.07451 q 28.7646}
     {corner ff_cold w 1.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 5.84945 q 68.9026}
-    {corner ff_cold w 1.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 5.8494 q 68.8347}
+    {corner ff_cold w 1.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 5.8494 q 68.8346}
     {corner ff_cold w 1.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 5.84925 q 68.6223}
     {corner ff_cold w 1.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 5.84894 q 68.2248}
     {corner ff_cold w 1.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 5.84856 q 67.7715}
-    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 1.71421 q 674.732}
-    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 1.71437 q 674.612}
-    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.71489 q 674.194}
-    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.71584 q 673.319}
-    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.71737 q 671.557}
-    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.71971 q 667.834}
-    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.72328 q 659.405}
-    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.73012 q 632.922}
-    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.73712 q 593.343}
-    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.75003 q 503.07}
+    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 1.71421 q 674.733}
+    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 1.71437 q 674.615}
+    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.71489 q 674.203}
+    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.71584 q 673.335}
+    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.71737 q 671.585}
+    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.71971 q 667.881}
+    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.72328 q 659.478}
+    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.73012 q 633.027}
+    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.73712 q 593.447}
+    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.75003 q 503.148}
+    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 1.76937 q 386.697}
+    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 1.79667 q 289.554}
+    {corner ff_cold w 1.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 1.832 q 222.308}
     {corner ff_cold w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 4.68142 q 84.3102}
     {corner ff_cold w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 4.68024 q 84.1678}
-    {corner ff_cold w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 4.67649 q 83.7314}
-    {corner ff_cold w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 4.66908 q 82.9488}
-    {corner ff_cold w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 4.66002 q 82.1118}
+    {corner ff_cold w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 4.67649 q 83.7313}
+    {corner ff_cold w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 4.66908 q 82.9487}
+    {corner ff_cold w 1.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 4.66002 q 82.1116}
     {corner ff_cold w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 1.72349 q 668.144}
     {corner ff_cold w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.72394 q 667.493}
-    {corner ff_cold w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.72543 q 665.089}
-    {corner ff_cold w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.72819 q 659.506}
-    {corner ff_cold w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.73267 q 646.985}
-    {corner ff_cold w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.7397 q 618.778}
-    {corner ff_cold w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.75055 q 558.727}
-    {corner ff_cold w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.77131 q 428.416}
-    {corner ff_cold w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.79156 q 334.142}
-    {corner ff_cold w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.82542 q 245.167}
+    {corner ff_cold w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.72543 q 665.09}
+    {corner ff_cold w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.72819 q 659.507}
+    {corner ff_cold w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.73267 q 646.987}
+    {corner ff_cold w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.7397 q 618.78}
+    {corner ff_cold w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.75055 q 558.729}
+    {corner ff_cold w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.77131 q 428.418}
+    {corner ff_cold w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.79156 q 334.143}
+    {corner ff_cold w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 1.82542 q 245.168}
+    {corner ff_cold w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 1.86833 q 187.524}
+    {corner ff_cold w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 1.91804 q 151.563}
+    {corner ff_cold w 1.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 1.97163 q 129.037}
     {corner ff_cold w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 4.71085 q 101.177}
     {corner ff_cold w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 4.71036 q 101.009}
     {corner ff_cold w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 4.70876 q 100.489}
-    {corner ff_cold w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 4.70558 q 99.5346}
+    {corner ff_cold w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 4.70558 q 99.5345}
     {corner ff_cold w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 4.70164 q 98.4787}
-    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.74934 q 634.446}
-    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.75072 q 629.665}
-    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.75529 q 611.871}
-    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.76381 q 571.795}
-    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.77775 q 495.119}
-    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.79929 q 379.947}
-    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.8308 q 269.022}
-    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.88337 q 184.846}
-    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.92628 q 150.986}
-    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.98568 q 124.059}
+    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.74934 q 634.447}
+    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.75072 q 629.668}
+    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.75529 q 611.875}
+    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.76381 q 571.8}
+    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.77775 q 495.124}
+    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.79929 q 379.951}
+    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 1.8308 q 269.025}
+    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 1.88337 q 184.847}
+    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 1.92629 q 150.987}
+    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 1.98569 q 124.06}
+    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 2.04798 q 107.558}
+    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 2.11021 q 97.2695}
+    {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 2.17046 q 90.7336}
     {corner ff_cold w 1.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 4.72288 q 118.097}
     {corner ff_cold w 1.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 4.72268 q 117.926}
     {corner ff_cold w 1.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 4.72202 q 117.394}
@@ -4713,6 +5217,9 @@ set large {
     {corner ff_cold w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.11221 q 94.3019}
     {corner ff_cold w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.1687 q 86.5499}
     {corner ff_cold w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.2371 q 80.336}
+    {corner ff_cold w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 2.30148 q 76.5983}
+    {corner ff_cold w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 2.36102 q 74.4605}
+    {corner ff_cold w 1.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 2.4155 q 73.3976}
     {corner ff_cold w 1.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 4.72775 q 133.935}
     {corner ff_cold w 1.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 4.72767 q 133.777}
     {corner ff_cold w 1.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 4.72741 q 133.284}
@@ -4725,54 +5232,66 @@ set large {
     {corner ff_cold w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 2.2334 q 77.3496}
     {corner ff_cold w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 2.30589 q 70.6071}
     {corner ff_cold w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 2.37718 q 66.5366}
-    {corner ff_cold w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.45683 q 63.9631}
+    {corner ff_cold w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.45683 q 63.9632}
     {corner ff_cold w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.50534 q 63.1878}
     {corner ff_cold w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 2.56052 q 62.9347}
+    {corner ff_cold w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 2.60986 q 63.2545}
+    {corner ff_cold w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 2.65376 q 63.9824}
+    {corner ff_cold w 1.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 2.69278 q 65.0064}
     {corner ff_cold w 1.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 4.72973 q 147.88}
     {corner ff_cold w 1.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 4.72969 q 147.744}
     {corner ff_cold w 1.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 4.72959 q 147.317}
     {corner ff_cold w 1.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 4.72937 q 146.518}
     {corner ff_cold w 1.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 4.7291 q 145.605}
-    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 1.87485 q 574.151}
-    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 1.87507 q 574.028}
-    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.87581 q 573.601}
-    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.87714 q 572.71}
-    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.87928 q 570.935}
-    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.88256 q 567.216}
-    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.88755 q 558.83}
-    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.89713 q 532.472}
-    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.90692 q 493.058}
-    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.92499 q 404.449}
+    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 1.87485 q 574.152}
+    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 1.87507 q 574.03}
+    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.87581 q 573.605}
+    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.87714 q 572.717}
+    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.87928 q 570.946}
+    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.88256 q 567.23}
+    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 1.88755 q 558.85}
+    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 1.89713 q 532.497}
+    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 1.90692 q 493.085}
+    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 1.92499 q 404.473}
+    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 1.95203 q 295.294}
+    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 1.99015 q 210.107}
+    {corner ff_cold w 1.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.03947 q 154.71}
     {corner ff_cold w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 6.02771 q 56.312}
     {corner ff_cold w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 6.02606 q 56.2151}
     {corner ff_cold w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 6.02078 q 55.9183}
     {corner ff_cold w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 6.01038 q 55.388}
-    {corner ff_cold w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 5.99768 q 54.8241}
+    {corner ff_cold w 1.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 5.99768 q 54.824}
     {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 1.88784 q 567.357}
-    {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.88848 q 566.708}
-    {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.89057 q 564.321}
-    {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.89442 q 558.799}
-    {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.9007 q 546.458}
-    {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.91054 q 518.696}
-    {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.92573 q 459.865}
-    {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.95477 q 335.796}
-    {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.98308 q 250.914}
-    {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.03037 q 175.336}
+    {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 1.88848 q 566.709}
+    {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 1.89057 q 564.323}
+    {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 1.89442 q 558.803}
+    {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 1.9007 q 546.463}
+    {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 1.91054 q 518.703}
+    {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 1.92573 q 459.872}
+    {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 1.95477 q 335.801}
+    {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 1.98308 q 250.917}
+    {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.03037 q 175.337}
+    {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.09028 q 129.119}
+    {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.15969 q 101.622}
+    {corner ff_cold w 1.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 2.23454 q 85.0155}
     {corner ff_cold w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 6.06923 q 68.0781}
     {corner ff_cold w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 6.06854 q 67.9607}
     {corner ff_cold w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 6.0663 q 67.5973}
     {corner ff_cold w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 6.06182 q 66.9317}
     {corner ff_cold w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 6.05627 q 66.197}
-    {corner ff_cold w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.92403 q 534.088}
+    {corner ff_cold w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.92403 q 534.087}
     {corner ff_cold w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.92597 q 529.454}
     {corner ff_cold w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.93237 q 512.237}
-    {corner ff_cold w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.94429 q 473.617}
-    {corner ff_cold w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.96381 q 400.664}
-    {corner ff_cold w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.99394 q 294.676}
-    {corner ff_cold w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.03798 q 198.159}
+    {corner ff_cold w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 1.94429 q 473.616}
+    {corner ff_cold w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 1.96381 q 400.663}
+    {corner ff_cold w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 1.99394 q 294.675}
+    {corner ff_cold w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.03798 q 198.158}
     {corner ff_cold w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.11141 q 129.368}
     {corner ff_cold w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.17133 q 103.049}
     {corner ff_cold w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.25428 q 82.7801}
+    {corner ff_cold w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 2.34129 q 70.7241}
+    {corner ff_cold w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 2.42827 q 63.3537}
+    {corner ff_cold w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 2.5125 q 58.7569}
     {corner ff_cold w 1.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 6.08626 q 80.0724}
     {corner ff_cold w 1.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 6.08598 q 79.9507}
     {corner ff_cold w 1.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 6.08506 q 79.572}
@@ -4788,6 +5307,9 @@ set large {
     {corner ff_cold w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.43118 q 62.6835}
     {corner ff_cold w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.51009 q 56.9942}
     {corner ff_cold w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.6057 q 52.4897}
+    {corner ff_cold w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 2.69573 q 49.8059}
+    {corner ff_cold w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 2.77901 q 48.2771}
+    {corner ff_cold w 1.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 2.85524 q 47.5121}
     {corner ff_cold w 1.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 6.09321 q 91.4731}
     {corner ff_cold w 1.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 6.09309 q 91.3587}
     {corner ff_cold w 1.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 6.09271 q 91.0016}
@@ -4803,52 +5325,64 @@ set large {
     {corner ff_cold w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.91296 q 42.0653}
     {corner ff_cold w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 2.9808 q 41.406}
     {corner ff_cold w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 3.05802 q 41.117}
+    {corner ff_cold w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 3.12708 q 41.2507}
+    {corner ff_cold w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 3.18858 q 41.6836}
+    {corner ff_cold w 1.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 3.24322 q 42.3315}
     {corner ff_cold w 1.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 6.09604 q 101.651}
     {corner ff_cold w 1.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 6.096 q 101.551}
     {corner ff_cold w 1.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 6.09584 q 101.238}
     {corner ff_cold w 1.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 6.09554 q 100.651}
     {corner ff_cold w 1.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 6.09515 q 99.9826}
     {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 2.11581 q 455.455}
-    {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 2.11614 q 455.338}
-    {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.11718 q 454.932}
-    {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.11909 q 454.091}
-    {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.12215 q 452.426}
-    {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.12683 q 448.955}
-    {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.13395 q 441.145}
-    {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.14764 q 416.514}
-    {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.16162 q 379.725}
-    {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.1874 q 298.965}
+    {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 2.11614 q 455.337}
+    {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.11718 q 454.93}
+    {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.11909 q 454.087}
+    {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.12215 q 452.419}
+    {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.12683 q 448.946}
+    {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.13395 q 441.133}
+    {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.14764 q 416.499}
+    {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.16162 q 379.711}
+    {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.1874 q 298.952}
+    {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.22589 q 205.515}
+    {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 2.27999 q 138.475}
+    {corner ff_cold w 1.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.34992 q 97.7988}
     {corner ff_cold w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 8.04425 q 34.8462}
     {corner ff_cold w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 8.04187 q 34.785}
     {corner ff_cold w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 8.03427 q 34.5981}
-    {corner ff_cold w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 8.01928 q 34.2651}
+    {corner ff_cold w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 8.01928 q 34.265}
     {corner ff_cold w 1.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 8.00102 q 33.9126}
     {corner ff_cold w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.13437 q 448.963}
     {corner ff_cold w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.13528 q 448.362}
     {corner ff_cold w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.13827 q 446.15}
     {corner ff_cold w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.14378 q 441.049}
     {corner ff_cold w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.15275 q 429.658}
-    {corner ff_cold w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.16679 q 404.033}
-    {corner ff_cold w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.18849 q 350.139}
+    {corner ff_cold w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.16679 q 404.032}
+    {corner ff_cold w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.18849 q 350.137}
     {corner ff_cold w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.22991 q 241.109}
     {corner ff_cold w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.2702 q 171.675}
-    {corner ff_cold w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.33734 q 113.996}
+    {corner ff_cold w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.33734 q 113.995}
+    {corner ff_cold w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.42229 q 80.9033}
+    {corner ff_cold w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.52073 q 62.1399}
+    {corner ff_cold w 1.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 2.62699 q 51.201}
     {corner ff_cold w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 8.10487 q 42.4436}
     {corner ff_cold w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 8.10386 q 42.3676}
     {corner ff_cold w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 8.10061 q 42.1325}
     {corner ff_cold w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 8.09413 q 41.7028}
     {corner ff_cold w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 8.08611 q 41.2295}
-    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.18607 q 418.376}
-    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.18883 q 414.19}
-    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.19798 q 398.636}
-    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.21501 q 363.892}
-    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.24288 q 299.318}
-    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.28587 q 209.462}
-    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.34855 q 133.114}
-    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.4528 q 82.5173}
-    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.53778 q 64.1679}
-    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.65544 q 50.4984}
-    {corner ff_cold w 1.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 8.12998 q 50.3137}
+    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.18607 q 418.375}
+    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.18883 q 414.187}
+    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.19798 q 398.631}
+    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.21501 q 363.886}
+    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.24288 q 299.313}
+    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.28587 q 209.459}
+    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.34855 q 133.113}
+    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.4528 q 82.5168}
+    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.53778 q 64.1676}
+    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.65544 q 50.4982}
+    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 2.77898 q 42.5953}
+    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 2.90262 q 37.8615}
+    {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 3.02251 q 34.9623}
+    {corner ff_cold w 1.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 8.12998 q 50.3138}
     {corner ff_cold w 1.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 8.12956 q 50.2335}
     {corner ff_cold w 1.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 8.12822 q 49.9837}
     {corner ff_cold w 1.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 8.12552 q 49.5215}
@@ -4863,6 +5397,9 @@ set large {
     {corner ff_cold w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.90729 q 38.211}
     {corner ff_cold w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 3.01936 q 34.4624}
     {corner ff_cold w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 3.1553 q 31.5341}
+    {corner ff_cold w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 3.28347 q 29.811}
+    {corner ff_cold w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 3.4022 q 28.8396}
+    {corner ff_cold w 1.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 3.51096 q 28.3565}
     {corner ff_cold w 1.5 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 8.14037 q 57.9122}
     {corner ff_cold w 1.5 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 8.1402 q 57.8354}
     {corner ff_cold w 1.5 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 8.13965 q 57.596}
@@ -4878,51 +5415,63 @@ set large {
     {corner ff_cold w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 3.59288 q 25.4903}
     {corner ff_cold w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 3.68953 q 25.0152}
     {corner ff_cold w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 3.79969 q 24.7824}
+    {corner ff_cold w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 3.89833 q 24.831}
+    {corner ff_cold w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 3.98622 q 25.0769}
+    {corner ff_cold w 1.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 4.06442 q 25.4646}
     {corner ff_cold w 1.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 8.14472 q 64.7942}
     {corner ff_cold w 1.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 8.14465 q 64.726}
     {corner ff_cold w 1.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 8.14442 q 64.513}
     {corner ff_cold w 1.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 8.14396 q 64.1144}
     {corner ff_cold w 1.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 8.14339 q 63.6603}
-    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 1.99024 q 632.908}
-    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 1.99045 q 632.792}
-    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.99114 q 632.392}
-    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.9924 q 631.56}
-    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.99441 q 629.912}
-    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.9975 q 626.48}
-    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.00219 q 618.792}
-    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.01121 q 594.687}
-    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.02042 q 558.379}
-    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.03744 q 474.304}
+    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 1.99024 q 632.907}
+    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 1.99045 q 632.79}
+    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 1.99114 q 632.386}
+    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 1.9924 q 631.549}
+    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 1.99441 q 629.892}
+    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 1.9975 q 626.447}
+    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.00219 q 618.739}
+    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.01121 q 594.61}
+    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.02042 q 558.304}
+    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.03744 q 474.249}
+    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.06292 q 363.935}
+    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 2.09887 q 270.971}
+    {corner ff_cold w 2.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.14542 q 206.522}
     {corner ff_cold w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 5.89922 q 77.9002}
-    {corner ff_cold w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 5.89768 q 77.7721}
-    {corner ff_cold w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 5.89273 q 77.3796}
-    {corner ff_cold w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 5.88297 q 76.6771}
-    {corner ff_cold w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 5.87104 q 75.9275}
+    {corner ff_cold w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 5.89768 q 77.772}
+    {corner ff_cold w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 5.89273 q 77.3795}
+    {corner ff_cold w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 5.88297 q 76.6768}
+    {corner ff_cold w 2.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 5.87104 q 75.9271}
     {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.00247 q 626.448}
-    {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.00306 q 625.843}
-    {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.00503 q 623.624}
-    {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.00866 q 618.514}
-    {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.01457 q 607.131}
-    {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.02382 q 581.499}
-    {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.03813 q 526.431}
-    {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.06547 q 404.562}
-    {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.09215 q 314.924}
-    {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.13675 q 229.649}
+    {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.00306 q 625.844}
+    {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.00503 q 623.627}
+    {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.00866 q 618.52}
+    {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.01457 q 607.139}
+    {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.02382 q 581.509}
+    {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.03813 q 526.442}
+    {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.06547 q 404.57}
+    {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.09215 q 314.93}
+    {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.13675 q 229.652}
+    {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.19327 q 174.375}
+    {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.25875 q 140.041}
+    {corner ff_cold w 2.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 2.32935 q 118.662}
     {corner ff_cold w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 5.93803 q 93.1971}
     {corner ff_cold w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 5.93738 q 93.0457}
     {corner ff_cold w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 5.93528 q 92.5771}
     {corner ff_cold w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 5.93109 q 91.7179}
     {corner ff_cold w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 5.92588 q 90.7676}
-    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.03652 q 595.135}
-    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.03834 q 590.82}
-    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.04437 q 574.749}
-    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.05559 q 538.358}
-    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.07396 q 467.838}
-    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.10234 q 359.88}
-    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.14384 q 254.142}
-    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.2131 q 173.21}
-    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.26963 q 140.661}
-    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.34787 q 114.879}
+    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.03652 q 595.136}
+    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.03834 q 590.825}
+    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.04437 q 574.757}
+    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.05559 q 538.368}
+    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.07396 q 467.848}
+    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.10234 q 359.887}
+    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.14384 q 254.146}
+    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.2131 q 173.212}
+    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.26963 q 140.663}
+    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.34787 q 114.88}
+    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 2.42992 q 99.1621}
+    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 2.5119 q 89.4069}
+    {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 2.59126 q 83.2314}
     {corner ff_cold w 2.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 5.95389 q 108.466}
     {corner ff_cold w 2.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 5.95363 q 108.313}
     {corner ff_cold w 2.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 5.95276 q 107.835}
@@ -4938,6 +5487,9 @@ set large {
     {corner ff_cold w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.51455 q 87.6063}
     {corner ff_cold w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 2.58895 q 80.1389}
     {corner ff_cold w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 2.67906 q 74.1648}
+    {corner ff_cold w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 2.76386 q 70.5701}
+    {corner ff_cold w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 2.8423 q 68.5026}
+    {corner ff_cold w 2.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 2.91406 q 67.4558}
     {corner ff_cold w 2.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 5.96032 q 122.686}
     {corner ff_cold w 2.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 5.96022 q 122.545}
     {corner ff_cold w 2.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 5.95987 q 122.104}
@@ -4949,55 +5501,67 @@ set large {
     {corner ff_cold w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.15 c_ff 2.58482 q 83.4709}
     {corner ff_cold w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.2 c_ff 2.67422 q 72.9116}
     {corner ff_cold w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 2.7697 q 66.1353}
-    {corner ff_cold w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 2.8636 q 62.0329}
+    {corner ff_cold w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 2.8636 q 62.033}
     {corner ff_cold w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 2.96852 q 59.4009}
     {corner ff_cold w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 3.03241 q 58.5698}
     {corner ff_cold w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 3.10511 q 58.2298}
+    {corner ff_cold w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 3.1701 q 58.4453}
+    {corner ff_cold w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 3.22794 q 59.0545}
+    {corner ff_cold w 2.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 3.27934 q 59.9478}
     {corner ff_cold w 2.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 5.96293 q 135.148}
     {corner ff_cold w 2.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 5.96289 q 135.026}
     {corner ff_cold w 2.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 5.96275 q 134.646}
     {corner ff_cold w 2.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 5.96246 q 133.933}
     {corner ff_cold w 2.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 5.96211 q 133.12}
     {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 2.18753 q 553.853}
-    {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 2.18783 q 553.728}
-    {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.1888 q 553.298}
-    {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.19056 q 552.409}
-    {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.19338 q 550.659}
-    {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.1977 q 547.039}
-    {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.20428 q 538.949}
-    {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.21692 q 513.529}
-    {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.22983 q 475.255}
-    {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.25366 q 388.381}
+    {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 2.18783 q 553.727}
+    {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.1888 q 553.296}
+    {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.19056 q 552.405}
+    {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.19338 q 550.654}
+    {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.1977 q 547.031}
+    {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.20428 q 538.938}
+    {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.21692 q 513.513}
+    {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.22983 q 475.238}
+    {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.25366 q 388.366}
+    {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.28931 q 280.829}
+    {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 2.33956 q 197.348}
+    {corner ff_cold w 2.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.40459 q 143.646}
     {corner ff_cold w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 7.66383 q 52.3316}
     {corner ff_cold w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 7.66166 q 52.2425}
     {corner ff_cold w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 7.6547 q 51.97}
     {corner ff_cold w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 7.64097 q 51.4839}
-    {corner ff_cold w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 7.62421 q 50.9681}
+    {corner ff_cold w 2.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 7.62422 q 50.9681}
     {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.20466 q 546.925}
-    {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.2055 q 546.292}
-    {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.20826 q 543.968}
-    {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.21335 q 538.63}
-    {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.22163 q 526.755}
-    {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.23459 q 500.048}
-    {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.25463 q 443.079}
-    {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.29293 q 321.655}
-    {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.33026 q 238.327}
-    {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.39261 q 164.518}
+    {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.2055 q 546.291}
+    {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.20826 q 543.966}
+    {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.21335 q 538.626}
+    {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.22163 q 526.75}
+    {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.23459 q 500.041}
+    {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.25463 q 443.073}
+    {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.29293 q 321.65}
+    {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.33026 q 238.325}
+    {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.39261 q 164.516}
+    {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.47158 q 119.858}
+    {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.56308 q 93.5938}
+    {corner ff_cold w 2.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 2.66175 q 77.8949}
     {corner ff_cold w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 7.71868 q 63.2275}
     {corner ff_cold w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 7.71776 q 63.1191}
     {corner ff_cold w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 7.7148 q 62.7837}
     {corner ff_cold w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 7.7089 q 62.1698}
-    {corner ff_cold w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 7.70157 q 61.4926}
+    {corner ff_cold w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 7.70157 q 61.4925}
     {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.25239 q 514.465}
-    {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.25494 q 510.056}
-    {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.26338 q 493.649}
-    {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.27911 q 456.667}
-    {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.30485 q 386.144}
-    {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.34459 q 282.647}
-    {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.40267 q 188.13}
-    {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.49948 q 121.139}
-    {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.57846 q 95.7579}
-    {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.6878 q 76.3839}
+    {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.25494 q 510.059}
+    {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.26338 q 493.653}
+    {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.27911 q 456.672}
+    {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.30485 q 386.149}
+    {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.34459 q 282.649}
+    {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.40266 q 188.131}
+    {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.49947 q 121.14}
+    {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.57846 q 95.7584}
+    {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.6878 q 76.3842}
+    {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 2.80251 q 64.9649}
+    {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 2.91716 q 58.0322}
+    {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 3.02822 q 53.7367}
     {corner ff_cold w 2.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 7.74119 q 74.3302}
     {corner ff_cold w 2.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 7.74081 q 74.2177}
     {corner ff_cold w 2.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 7.7396 q 73.8678}
@@ -5013,6 +5577,9 @@ set large {
     {corner ff_cold w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.92106 q 58.0148}
     {corner ff_cold w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 3.02508 q 52.5817}
     {corner ff_cold w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 3.15112 q 48.2995}
+    {corner ff_cold w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 3.26981 q 45.7571}
+    {corner ff_cold w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 3.37962 q 44.3111}
+    {corner ff_cold w 2.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 3.48014 q 43.5853}
     {corner ff_cold w 2.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 7.75038 q 84.8768}
     {corner ff_cold w 2.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 7.75023 q 84.771}
     {corner ff_cold w 2.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 7.74973 q 84.4409}
@@ -5028,6 +5595,9 @@ set large {
     {corner ff_cold w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 3.55626 q 38.951}
     {corner ff_cold w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 3.6457 q 38.2816}
     {corner ff_cold w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 3.74752 q 37.963}
+    {corner ff_cold w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 3.83858 q 38.0513}
+    {corner ff_cold w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 3.91967 q 38.4261}
+    {corner ff_cold w 2.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 3.99173 q 39.0062}
     {corner ff_cold w 2.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 7.75414 q 94.2862}
     {corner ff_cold w 2.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 7.75408 q 94.1937}
     {corner ff_cold w 2.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 7.75388 q 93.9043}
@@ -5039,10 +5609,13 @@ set large {
     {corner ff_cold w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.48779 q 449.65}
     {corner ff_cold w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.49182 q 447.926}
     {corner ff_cold w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.498 q 444.371}
-    {corner ff_cold w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.5074 q 436.422}
-    {corner ff_cold w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.52547 q 411.359}
-    {corner ff_cold w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.54393 q 373.762}
-    {corner ff_cold w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.57795 q 291.097}
+    {corner ff_cold w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.50741 q 436.421}
+    {corner ff_cold w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.52548 q 411.357}
+    {corner ff_cold w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.54393 q 373.76}
+    {corner ff_cold w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.57795 q 291.096}
+    {corner ff_cold w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.62872 q 196.476}
+    {corner ff_cold w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 2.70007 q 129.984}
+    {corner ff_cold w 2.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.79225 q 90.5186}
     {corner ff_cold w 2.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 10.3065 q 32.533}
     {corner ff_cold w 2.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 10.3034 q 32.4759}
     {corner ff_cold w 2.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 10.2933 q 32.3013}
@@ -5050,29 +5623,35 @@ set large {
     {corner ff_cold w 2.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 10.2494 q 31.6628}
     {corner ff_cold w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.50796 q 444.227}
     {corner ff_cold w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.50916 q 443.612}
-    {corner ff_cold w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.5131 q 441.357}
-    {corner ff_cold w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.52037 q 436.18}
-    {corner ff_cold w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.53221 q 424.656}
-    {corner ff_cold w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.55075 q 398.71}
-    {corner ff_cold w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.57939 q 343.916}
-    {corner ff_cold w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.63404 q 233.166}
-    {corner ff_cold w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.6872 q 163.563}
-    {corner ff_cold w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.77575 q 106.777}
+    {corner ff_cold w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.5131 q 441.356}
+    {corner ff_cold w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.52037 q 436.178}
+    {corner ff_cold w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.53221 q 424.654}
+    {corner ff_cold w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.55075 q 398.709}
+    {corner ff_cold w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.57939 q 343.917}
+    {corner ff_cold w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.63405 q 233.166}
+    {corner ff_cold w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.68721 q 163.563}
+    {corner ff_cold w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.77575 q 106.776}
+    {corner ff_cold w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.88774 q 74.8245}
+    {corner ff_cold w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 3.01749 q 57.0003}
+    {corner ff_cold w 2.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 3.15757 q 46.7376}
     {corner ff_cold w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 10.3868 q 39.691}
     {corner ff_cold w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 10.3855 q 39.6195}
     {corner ff_cold w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 10.3812 q 39.3982}
     {corner ff_cold w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 10.3726 q 38.9938}
     {corner ff_cold w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 10.362 q 38.5488}
     {corner ff_cold w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.57619 q 413.041}
-    {corner ff_cold w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.57983 q 408.841}
+    {corner ff_cold w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.57984 q 408.841}
     {corner ff_cold w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.5919 q 393.232}
     {corner ff_cold w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.61438 q 358.275}
-    {corner ff_cold w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.65116 q 293.083}
-    {corner ff_cold w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.7079 q 202.507}
-    {corner ff_cold w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.7906 q 126.48}
-    {corner ff_cold w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.92809 q 77.0268}
+    {corner ff_cold w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.65116 q 293.082}
+    {corner ff_cold w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.7079 q 202.506}
+    {corner ff_cold w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.79061 q 126.48}
+    {corner ff_cold w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.92809 q 77.0269}
     {corner ff_cold w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 3.04012 q 59.3938}
     {corner ff_cold w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 3.19521 q 46.4135}
+    {corner ff_cold w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 3.35808 q 38.9889}
+    {corner ff_cold w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 3.52109 q 34.5803}
+    {corner ff_cold w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 3.6792 q 31.9}
     {corner ff_cold w 2.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 10.4202 q 47.1344}
     {corner ff_cold w 2.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 10.4196 q 47.0584}
     {corner ff_cold w 2.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 10.4178 q 46.822}
@@ -5088,6 +5667,9 @@ set large {
     {corner ff_cold w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 3.52745 q 35.2377}
     {corner ff_cold w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 3.67518 q 31.6927}
     {corner ff_cold w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 3.85443 q 28.94}
+    {corner ff_cold w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 4.02346 q 27.3301}
+    {corner ff_cold w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 4.18007 q 26.4281}
+    {corner ff_cold w 2.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 4.32356 q 25.9836}
     {corner ff_cold w 2.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 10.434 q 54.3472}
     {corner ff_cold w 2.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 10.4338 q 54.2743}
     {corner ff_cold w 2.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 10.4331 q 54.0467}
@@ -5103,6 +5685,9 @@ set large {
     {corner ff_cold w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 4.43165 q 23.5461}
     {corner ff_cold w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 4.55912 q 23.0809}
     {corner ff_cold w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 4.70445 q 22.8459}
+    {corner ff_cold w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 4.83459 q 22.8796}
+    {corner ff_cold w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 4.95059 q 23.1009}
+    {corner ff_cold w 2.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 5.0538 q 23.4566}
     {corner ff_cold w 2.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 10.4398 q 60.9021}
     {corner ff_cold w 2.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 10.4397 q 60.8371}
     {corner ff_cold w 2.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 10.4394 q 60.634}
@@ -5110,49 +5695,58 @@ set large {
     {corner ff_cold w 2.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 10.4381 q 59.821}
     {corner ff_cold w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 2.26627 q 576.601}
     {corner ff_cold w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 2.26654 q 576.494}
-    {corner ff_cold w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.26739 q 576.123}
-    {corner ff_cold w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.26895 q 575.364}
-    {corner ff_cold w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.27145 q 573.886}
-    {corner ff_cold w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.27528 q 570.865}
-    {corner ff_cold w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.2811 q 564.197}
+    {corner ff_cold w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.26739 q 576.124}
+    {corner ff_cold w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.26895 q 575.366}
+    {corner ff_cold w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.27145 q 573.888}
+    {corner ff_cold w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.27528 q 570.867}
+    {corner ff_cold w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.2811 q 564.199}
     {corner ff_cold w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.2923 q 543.431}
-    {corner ff_cold w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.30373 q 511.987}
-    {corner ff_cold w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.32484 q 437.954}
+    {corner ff_cold w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.30373 q 511.986}
+    {corner ff_cold w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.32484 q 437.955}
+    {corner ff_cold w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.35646 q 338.362}
+    {corner ff_cold w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 2.40107 q 252.611}
+    {corner ff_cold w 2.5 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.45882 q 192.423}
     {corner ff_cold w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 7.11696 q 72.4017}
     {corner ff_cold w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 7.11505 q 72.2873}
-    {corner ff_cold w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 7.1089 q 71.9372}
-    {corner ff_cold w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 7.09678 q 71.3111}
-    {corner ff_cold w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 7.08199 q 70.6442}
+    {corner ff_cold w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 7.1089 q 71.9371}
+    {corner ff_cold w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 7.09678 q 71.3108}
+    {corner ff_cold w 2.5 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 7.08199 q 70.6438}
     {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.28144 q 570.604}
-    {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.28219 q 570.073}
-    {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.28463 q 568.131}
-    {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.28913 q 563.697}
-    {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.29647 q 553.895}
-    {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.30795 q 531.858}
-    {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.3257 q 484.087}
-    {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.35963 q 375.793}
-    {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.39274 q 294.034}
-    {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.44808 q 214.827}
+    {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.28219 q 570.072}
+    {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.28463 q 568.129}
+    {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.28913 q 563.695}
+    {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.29647 q 553.892}
+    {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.30795 q 531.854}
+    {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.3257 q 484.083}
+    {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.35963 q 375.79}
+    {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.39274 q 294.031}
+    {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.44808 q 214.826}
+    {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.51821 q 162.936}
+    {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.59945 q 130.592}
+    {corner ff_cold w 2.5 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 2.68704 q 110.449}
     {corner ff_cold w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 7.16515 q 86.1058}
     {corner ff_cold w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 7.16434 q 85.9715}
     {corner ff_cold w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 7.16173 q 85.5554}
     {corner ff_cold w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 7.15653 q 84.7925}
-    {corner ff_cold w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 7.15007 q 83.9489}
-    {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.32371 q 542.944}
-    {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.32597 q 539.255}
-    {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.33344 q 525.495}
-    {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.34737 q 494.167}
-    {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.37017 q 432.576}
-    {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.40538 q 335.927}
-    {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.45688 q 238.668}
-    {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.54282 q 162.728}
-    {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.61296 q 131.931}
+    {corner ff_cold w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 7.15007 q 83.9488}
+    {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.32371 q 542.943}
+    {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.32597 q 539.252}
+    {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.33344 q 525.489}
+    {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.34737 q 494.16}
+    {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.37017 q 432.57}
+    {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.40538 q 335.922}
+    {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.45688 q 238.666}
+    {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.54282 q 162.727}
+    {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.61296 q 131.93}
     {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 2.71004 q 107.492}
+    {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 2.81184 q 92.5968}
+    {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 2.91355 q 83.3584}
+    {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 3.01203 q 77.5109}
     {corner ff_cold w 2.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 7.18485 q 99.64}
-    {corner ff_cold w 2.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 7.18452 q 99.505}
+    {corner ff_cold w 2.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 7.18452 q 99.5051}
     {corner ff_cold w 2.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 7.18345 q 99.0847}
-    {corner ff_cold w 2.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 7.18131 q 98.305}
-    {corner ff_cold w 2.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 7.17862 q 97.4277}
+    {corner ff_cold w 2.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 7.18131 q 98.3051}
+    {corner ff_cold w 2.5 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 7.17862 q 97.4278}
     {corner ff_cold w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 2.44929 q 399.054}
     {corner ff_cold w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.05 c_ff 2.45652 q 380.887}
     {corner ff_cold w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.1 c_ff 2.4802 q 324.752}
@@ -5163,6 +5757,9 @@ set large {
     {corner ff_cold w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 2.91686 q 82.3213}
     {corner ff_cold w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 3.00917 q 75.1655}
     {corner ff_cold w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 3.12098 q 69.4371}
+    {corner ff_cold w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 3.2262 q 65.9808}
+    {corner ff_cold w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 3.32353 q 63.9775}
+    {corner ff_cold w 2.5 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 3.41258 q 62.942}
     {corner ff_cold w 2.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 7.19285 q 112.114}
     {corner ff_cold w 2.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 7.19272 q 111.991}
     {corner ff_cold w 2.5 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 7.19228 q 111.606}
@@ -5178,26 +5775,32 @@ set large {
     {corner ff_cold w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 3.48016 q 55.9079}
     {corner ff_cold w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 3.55944 q 55.0447}
     {corner ff_cold w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 3.64965 q 54.642}
+    {corner ff_cold w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 3.73029 q 54.7741}
+    {corner ff_cold w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 3.80206 q 55.2835}
+    {corner ff_cold w 2.5 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 3.86584 q 56.0638}
     {corner ff_cold w 2.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 7.1961 q 122.941}
     {corner ff_cold w 2.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 7.19604 q 122.836}
     {corner ff_cold w 2.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 7.19587 q 122.507}
     {corner ff_cold w 2.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 7.19551 q 121.891}
     {corner ff_cold w 2.5 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 7.19507 q 121.187}
-    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 2.50021 q 518.386}
-    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 2.50058 q 518.265}
-    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.50178 q 517.852}
-    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.50397 q 517.007}
-    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.50747 q 515.366}
-    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.51284 q 512.023}
-    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.52101 q 504.639}
-    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.5367 q 481.54}
-    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.55273 q 446.57}
-    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.58232 q 366.126}
+    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 2.50021 q 518.387}
+    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 2.50058 q 518.267}
+    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.50178 q 517.855}
+    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.50397 q 517.013}
+    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.50747 q 515.375}
+    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.51284 q 512.036}
+    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.52101 q 504.656}
+    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.5367 q 481.562}
+    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.55273 q 446.594}
+    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.58232 q 366.145}
+    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.62659 q 264.964}
+    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 2.68897 q 185.683}
+    {corner ff_cold w 2.5 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.76968 q 134.585}
     {corner ff_cold w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 9.29979 q 49.0903}
     {corner ff_cold w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 9.29709 q 49.0088}
     {corner ff_cold w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 9.28844 q 48.7594}
     {corner ff_cold w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 9.27139 q 48.315}
-    {corner ff_cold w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 9.25058 q 47.8442}
+    {corner ff_cold w 2.5 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 9.25058 q 47.8441}
     {corner ff_cold w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.52149 q 511.72}
     {corner ff_cold w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.52253 q 511.135}
     {corner ff_cold w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.52595 q 509}
@@ -5208,21 +5811,27 @@ set large {
     {corner ff_cold w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.63108 q 304.066}
     {corner ff_cold w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.67744 q 225.304}
     {corner ff_cold w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.75483 q 155.031}
+    {corner ff_cold w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.85286 q 112.471}
+    {corner ff_cold w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.96643 q 87.5178}
+    {corner ff_cold w 2.5 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 3.0889 q 72.66}
     {corner ff_cold w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 9.368 q 59.105}
     {corner ff_cold w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 9.36685 q 59.0059}
     {corner ff_cold w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 9.36317 q 58.6994}
-    {corner ff_cold w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 9.35584 q 58.1385}
-    {corner ff_cold w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 9.34673 q 57.5199}
-    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.58075 q 481.727}
-    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.58392 q 477.755}
-    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.5944 q 462.954}
-    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.61392 q 429.426}
-    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.64588 q 364.727}
-    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.69523 q 268.067}
-    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.76734 q 178.395}
-    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.88752 q 114.344}
-    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.98556 q 90.0812}
-    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 3.12128 q 71.6109}
+    {corner ff_cold w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 9.35584 q 58.1386}
+    {corner ff_cold w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 9.34673 q 57.52}
+    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.58075 q 481.726}
+    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.58392 q 477.752}
+    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.5944 q 462.949}
+    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.61392 q 429.42}
+    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.64588 q 364.722}
+    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.69523 q 268.064}
+    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.76734 q 178.393}
+    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.88752 q 114.343}
+    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.98556 q 90.0808}
+    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 3.12128 q 71.6106}
+    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 3.26366 q 60.7654}
+    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 3.40598 q 54.2004}
+    {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 3.54385 q 50.1435}
     {corner ff_cold w 2.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 9.39601 q 69.2466}
     {corner ff_cold w 2.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 9.39554 q 69.1443}
     {corner ff_cold w 2.5 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 9.39403 q 68.8261}
@@ -5238,11 +5847,14 @@ set large {
     {corner ff_cold w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 3.41088 q 54.5847}
     {corner ff_cold w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 3.54 q 49.3825}
     {corner ff_cold w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 3.69645 q 45.2893}
+    {corner ff_cold w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 3.84379 q 42.8605}
+    {corner ff_cold w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 3.98011 q 41.4758}
+    {corner ff_cold w 2.5 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 4.10491 q 40.7753}
     {corner ff_cold w 2.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 9.40746 q 78.8202}
     {corner ff_cold w 2.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 9.40727 q 78.7246}
     {corner ff_cold w 2.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 9.40665 q 78.426}
     {corner ff_cold w 2.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 9.40542 q 77.8694}
-    {corner ff_cold w 2.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 9.40386 q 77.2381}
+    {corner ff_cold w 2.5 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 9.40386 q 77.238}
     {corner ff_cold w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 3.29896 q 93.7064}
     {corner ff_cold w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 3.32582 q 84.0087}
     {corner ff_cold w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 3.40743 q 67.6669}
@@ -5253,51 +5865,63 @@ set large {
     {corner ff_cold w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 4.19945 q 36.7081}
     {corner ff_cold w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 4.31047 q 36.0358}
     {corner ff_cold w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 4.43688 q 35.6963}
+    {corner ff_cold w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 4.54994 q 35.7482}
+    {corner ff_cold w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 4.65062 q 36.0748}
+    {corner ff_cold w 2.5 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 4.7401 q 36.5976}
     {corner ff_cold w 2.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 9.41216 q 87.312}
     {corner ff_cold w 2.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 9.41208 q 87.2287}
     {corner ff_cold w 2.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 9.41183 q 86.9683}
-    {corner ff_cold w 2.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 9.41132 q 86.4808}
+    {corner ff_cold w 2.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 9.41132 q 86.4807}
     {corner ff_cold w 2.5 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 9.41069 q 85.9245}
     {corner ff_cold w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 2.85112 q 433.241}
     {corner ff_cold w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 2.85165 q 433.117}
-    {corner ff_cold w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.85337 q 432.693}
-    {corner ff_cold w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.8565 q 431.826}
-    {corner ff_cold w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.8615 q 430.146}
-    {corner ff_cold w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.86918 q 426.717}
-    {corner ff_cold w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.88086 q 419.113}
-    {corner ff_cold w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.9033 q 395.176}
-    {corner ff_cold w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.92623 q 359.088}
-    {corner ff_cold w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.96849 q 279.12}
+    {corner ff_cold w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.85337 q 432.694}
+    {corner ff_cold w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.8565 q 431.829}
+    {corner ff_cold w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.8615 q 430.15}
+    {corner ff_cold w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.86918 q 426.722}
+    {corner ff_cold w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.88086 q 419.119}
+    {corner ff_cold w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.90331 q 395.185}
+    {corner ff_cold w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.92623 q 359.097}
+    {corner ff_cold w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.96849 q 279.127}
+    {corner ff_cold w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 3.03154 q 187.247}
+    {corner ff_cold w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 3.12013 q 122.912}
+    {corner ff_cold w 2.5 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 3.23453 q 85.0273}
     {corner ff_cold w 2.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 12.5683 q 30.7473}
     {corner ff_cold w 2.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 12.5644 q 30.6939}
     {corner ff_cold w 2.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 12.5519 q 30.5308}
     {corner ff_cold w 2.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 12.5273 q 30.241}
-    {corner ff_cold w 2.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 12.4973 q 29.9353}
+    {corner ff_cold w 2.5 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 12.4973 q 29.9352}
     {corner ff_cold w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.88155 q 426.426}
-    {corner ff_cold w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.88304 q 425.832}
-    {corner ff_cold w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.88793 q 423.662}
-    {corner ff_cold w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.89696 q 418.708}
-    {corner ff_cold w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.91167 q 407.727}
-    {corner ff_cold w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.9347 q 383.009}
-    {corner ff_cold w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.97028 q 330.5}
-    {corner ff_cold w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 3.03818 q 223.379}
-    {corner ff_cold w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 3.1042 q 155.866}
+    {corner ff_cold w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.88304 q 425.833}
+    {corner ff_cold w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.88793 q 423.664}
+    {corner ff_cold w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.89696 q 418.71}
+    {corner ff_cold w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.91167 q 407.73}
+    {corner ff_cold w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.9347 q 383.012}
+    {corner ff_cold w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.97028 q 330.502}
+    {corner ff_cold w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 3.03817 q 223.38}
+    {corner ff_cold w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 3.10419 q 155.867}
     {corner ff_cold w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 3.21413 q 100.994}
+    {corner ff_cold w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 3.35312 q 70.3369}
+    {corner ff_cold w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 3.51414 q 53.3608}
+    {corner ff_cold w 2.5 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 3.68799 q 43.6456}
     {corner ff_cold w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 12.6685 q 37.4666}
     {corner ff_cold w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 12.6668 q 37.3997}
     {corner ff_cold w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 12.6614 q 37.1926}
     {corner ff_cold w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 12.6508 q 36.8142}
     {corner ff_cold w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 12.6376 q 36.398}
     {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.9663 q 396.391}
-    {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.97084 q 392.423}
-    {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.98583 q 377.654}
-    {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 3.01375 q 344.435}
-    {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 3.05945 q 281.956}
-    {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 3.12993 q 194.364}
+    {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.97084 q 392.424}
+    {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.98583 q 377.656}
+    {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 3.01375 q 344.437}
+    {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 3.05945 q 281.958}
+    {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 3.12993 q 194.365}
     {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 3.23264 q 120.627}
-    {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 3.40334 q 72.8539}
-    {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 3.54238 q 55.9347}
-    {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 3.73486 q 43.5499}
+    {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 3.40333 q 72.854}
+    {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 3.54237 q 55.9347}
+    {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 3.73485 q 43.5499}
+    {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 3.93699 q 36.5037}
+    {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 4.13933 q 32.339}
+    {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 4.33562 q 29.8165}
     {corner ff_cold w 2.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 12.7101 q 44.4401}
     {corner ff_cold w 2.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 12.7094 q 44.369}
     {corner ff_cold w 2.5 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 12.7072 q 44.148}
@@ -5313,6 +5937,9 @@ set large {
     {corner ff_cold w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 4.14742 q 33.171}
     {corner ff_cold w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 4.33078 q 29.7866}
     {corner ff_cold w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 4.55327 q 27.1666}
+    {corner ff_cold w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 4.76312 q 25.6383}
+    {corner ff_cold w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 4.9576 q 24.784}
+    {corner ff_cold w 2.5 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 5.1358 q 24.3636}
     {corner ff_cold w 2.5 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 12.7274 q 51.1832}
     {corner ff_cold w 2.5 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 12.7271 q 51.1151}
     {corner ff_cold w 2.5 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 12.7262 q 50.9027}
@@ -5328,36 +5955,45 @@ set large {
     {corner ff_cold w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 5.27007 q 22.2116}
     {corner ff_cold w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 5.42832 q 21.7548}
     {corner ff_cold w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 5.60879 q 21.5177}
+    {corner ff_cold w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 5.77043 q 21.5389}
+    {corner ff_cold w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 5.91452 q 21.7398}
+    {corner ff_cold w 2.5 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 6.04276 q 22.069}
     {corner ff_cold w 2.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 12.7347 q 57.299}
     {corner ff_cold w 2.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 12.7346 q 57.2385}
     {corner ff_cold w 2.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 12.7342 q 57.0491}
     {corner ff_cold w 2.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 12.7335 q 56.6949}
     {corner ff_cold w 2.5 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 12.7325 q 56.2914}
     {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 2.54231 q 518.503}
-    {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 2.54262 q 518.405}
-    {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.54364 q 518.071}
-    {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.54551 q 517.394}
-    {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.54849 q 516.098}
-    {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.55306 q 513.497}
-    {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.56001 q 507.847}
-    {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.57338 q 490.404}
-    {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.58704 q 463.9}
-    {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.61224 q 400.477}
+    {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 2.54262 q 518.406}
+    {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.54364 q 518.074}
+    {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.54551 q 517.4}
+    {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.54849 q 516.106}
+    {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.55306 q 513.509}
+    {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.56001 q 507.863}
+    {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.57338 q 490.424}
+    {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.58704 q 463.922}
+    {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.61224 q 400.499}
+    {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.65 q 312.794}
+    {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 2.70327 q 235.221}
+    {corner ff_cold w 3.0 l 0.25 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 2.77222 q 179.767}
     {corner ff_cold w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 8.33461 q 67.5077}
     {corner ff_cold w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 8.33232 q 67.4062}
     {corner ff_cold w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 8.32499 q 67.0956}
     {corner ff_cold w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 8.31051 q 66.5405}
-    {corner ff_cold w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 8.29284 q 65.95}
+    {corner ff_cold w 3.0 l 0.25 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 8.29284 q 65.9499}
     {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.56042 q 513.071}
-    {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.56131 q 512.612}
-    {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.56422 q 510.947}
-    {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.5696 q 507.18}
-    {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.57836 q 498.929}
-    {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.59207 q 480.442}
-    {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.61327 q 440.074}
-    {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.65378 q 346.278}
-    {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.69333 q 273.34}
-    {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.7594 q 200.995}
+    {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.56131 q 512.613}
+    {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.56422 q 510.948}
+    {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.5696 q 507.182}
+    {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.57836 q 498.931}
+    {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.59207 q 480.445}
+    {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.61327 q 440.077}
+    {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.65378 q 346.281}
+    {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 2.69333 q 273.341}
+    {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 2.7594 q 200.996}
+    {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 2.84313 q 152.815}
+    {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 2.94013 q 122.535}
+    {corner ff_cold w 3.0 l 0.25 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 3.04471 q 103.607}
     {corner ff_cold w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 8.39219 q 79.6929}
     {corner ff_cold w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 8.39123 q 79.5747}
     {corner ff_cold w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 8.38812 q 79.2085}
@@ -5367,12 +6003,15 @@ set large {
     {corner ff_cold w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.61359 q 486.063}
     {corner ff_cold w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.62252 q 474.552}
     {corner ff_cold w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.63915 q 448.234}
-    {corner ff_cold w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.66637 q 395.773}
-    {corner ff_cold w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.70842 q 311.275}
+    {corner ff_cold w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.66637 q 395.772}
+    {corner ff_cold w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 2.70842 q 311.274}
     {corner ff_cold w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 2.76992 q 223.532}
     {corner ff_cold w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 2.87253 q 153.213}
-    {corner ff_cold w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.95627 q 124.311}
+    {corner ff_cold w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 2.95627 q 124.31}
     {corner ff_cold w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 3.07218 q 101.254}
+    {corner ff_cold w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 3.19373 q 87.1613}
+    {corner ff_cold w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 3.31518 q 78.4044}
+    {corner ff_cold w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 3.43276 q 72.8521}
     {corner ff_cold w 3.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 8.41576 q 91.5667}
     {corner ff_cold w 3.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 8.41536 q 91.4493}
     {corner ff_cold w 3.0 l 0.25 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 8.41408 q 91.0836}
@@ -5388,6 +6027,9 @@ set large {
     {corner ff_cold w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 3.31915 q 77.9077}
     {corner ff_cold w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 3.42937 q 71.0621}
     {corner ff_cold w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 3.56286 q 65.5683}
+    {corner ff_cold w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 3.6885 q 62.2392}
+    {corner ff_cold w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 3.80471 q 60.2913}
+    {corner ff_cold w 3.0 l 0.25 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 3.91104 q 59.2618}
     {corner ff_cold w 3.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 8.42532 q 102.369}
     {corner ff_cold w 3.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 8.42516 q 102.263}
     {corner ff_cold w 3.0 l 0.25 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 8.42464 q 101.932}
@@ -5403,54 +6045,66 @@ set large {
     {corner ff_cold w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 3.99175 q 53.039}
     {corner ff_cold w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 4.08641 q 52.1551}
     {corner ff_cold w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 4.19412 q 51.7013}
+    {corner ff_cold w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 4.29041 q 51.7611}
+    {corner ff_cold w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 4.37611 q 52.1819}
+    {corner ff_cold w 3.0 l 0.25 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 4.45228 q 52.8601}
     {corner ff_cold w 3.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 8.42921 q 111.638}
     {corner ff_cold w 3.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 8.42915 q 111.548}
     {corner ff_cold w 3.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 8.42893 q 111.268}
     {corner ff_cold w 3.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 8.42852 q 110.743}
     {corner ff_cold w 3.0 l 0.25 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 8.42799 q 110.143}
     {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 2.81289 q 478.016}
-    {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 2.81333 q 477.902}
-    {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.81477 q 477.517}
-    {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.81738 q 476.736}
-    {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.82156 q 475.242}
-    {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.82798 q 472.239}
-    {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.83773 q 465.688}
-    {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.85648 q 445.315}
-    {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.87564 q 414.343}
-    {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.91098 q 342.051}
+    {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 2.81333 q 477.904}
+    {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 2.81477 q 477.521}
+    {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 2.81738 q 476.744}
+    {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 2.82156 q 475.253}
+    {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 2.82798 q 472.255}
+    {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 2.83773 q 465.71}
+    {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 2.85648 q 445.344}
+    {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 2.87564 q 414.374}
+    {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 2.91098 q 342.078}
+    {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 2.96386 q 249.168}
+    {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 3.03837 q 175.094}
+    {corner ff_cold w 3.0 l 0.35 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 3.13476 q 126.905}
     {corner ff_cold w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 10.9356 q 46.2956}
     {corner ff_cold w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 10.9323 q 46.2211}
     {corner ff_cold w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 10.922 q 45.9935}
     {corner ff_cold w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.155 c_ff 10.9016 q 45.5881}
     {corner ff_cold w 3.0 l 0.35 bias 0.6 state on f_mhz 780 amp_v 0.2 c_ff 10.8768 q 45.159}
-    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.83831 q 471.783}
-    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.83955 q 471.257}
-    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.84364 q 469.346}
-    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.85119 q 465.02}
-    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.86347 q 455.521}
-    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.88271 q 434.197}
-    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.91243 q 387.991}
-    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.96923 q 285.618}
-    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 3.02461 q 212.653}
-    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 3.11705 q 146.615}
+    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 2.83831 q 471.784}
+    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 2.83955 q 471.258}
+    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 2.84364 q 469.348}
+    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 2.85119 q 465.023}
+    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 2.86347 q 455.525}
+    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 2.88271 q 434.202}
+    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 2.91243 q 387.996}
+    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 2.96923 q 285.621}
+    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 3.02461 q 212.655}
+    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 3.11705 q 146.616}
+    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 3.23412 q 106.311}
+    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 3.36974 q 82.6351}
+    {corner ff_cold w 3.0 l 0.35 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 3.51601 q 68.5395}
     {corner ff_cold w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 11.0172 q 55.4583}
     {corner ff_cold w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 11.0158 q 55.3684}
     {corner ff_cold w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 11.0114 q 55.09}
     {corner ff_cold w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 11.0026 q 54.5805}
     {corner ff_cold w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 10.9917 q 54.0186}
-    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.9091 q 444.781}
-    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.91289 q 441.297}
-    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.92541 q 428.312}
-    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.94874 q 398.764}
-    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.98692 q 341.012}
-    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 3.04587 q 252.849}
-    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 3.132 q 169.2}
-    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 3.27555 q 108.53}
-    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 3.39264 q 85.4188}
-    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 3.55472 q 67.8105}
+    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.9091 q 444.783}
+    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.91289 q 441.302}
+    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.92541 q 428.321}
+    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 2.94874 q 398.775}
+    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 2.98692 q 341.021}
+    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 3.04587 q 252.855}
+    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 3.132 q 169.203}
+    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 3.27555 q 108.532}
+    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 3.39264 q 85.4196}
+    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 3.55472 q 67.811}
+    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 3.72476 q 57.4763}
+    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 3.89473 q 51.2251}
+    {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 4.05939 q 47.3633}
     {corner ff_cold w 3.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 11.0507 q 64.6513}
     {corner ff_cold w 3.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 11.0501 q 64.5592}
-    {corner ff_cold w 3.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 11.0483 q 64.2723}
+    {corner ff_cold w 3.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 11.0483 q 64.2724}
     {corner ff_cold w 3.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.155 c_ff 11.0447 q 63.741}
     {corner ff_cold w 3.0 l 0.35 bias 0.8 state on f_mhz 780 amp_v 0.2 c_ff 11.0402 q 63.144}
     {corner ff_cold w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.01 c_ff 3.11947 q 314.554}
@@ -5463,8 +6117,11 @@ set large {
     {corner ff_cold w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 3.90064 q 51.8764}
     {corner ff_cold w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 4.05484 q 46.8809}
     {corner ff_cold w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 4.24169 q 42.9501}
+    {corner ff_cold w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 4.41767 q 40.6145}
+    {corner ff_cold w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 4.5805 q 39.2768}
+    {corner ff_cold w 3.0 l 0.35 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 4.72957 q 38.5919}
     {corner ff_cold w 3.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 11.0644 q 73.2498}
-    {corner ff_cold w 3.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 11.0642 q 73.1644}
+    {corner ff_cold w 3.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 11.0642 q 73.1643}
     {corner ff_cold w 3.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 11.0635 q 72.8976}
     {corner ff_cold w 3.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 11.062 q 72.3999}
     {corner ff_cold w 3.0 l 0.35 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 11.0601 q 71.8353}
@@ -5478,21 +6135,27 @@ set large {
     {corner ff_cold w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 4.84251 q 34.9577}
     {corner ff_cold w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 4.97512 q 34.2843}
     {corner ff_cold w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 5.1261 q 33.927}
+    {corner ff_cold w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 5.26115 q 33.947}
+    {corner ff_cold w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 5.38143 q 34.2304}
+    {corner ff_cold w 3.0 l 0.35 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 5.48832 q 34.7017}
     {corner ff_cold w 3.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 11.0701 q 80.8122}
-    {corner ff_cold w 3.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 11.07 q 80.7384}
+    {corner ff_cold w 3.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 11.07 q 80.7383}
     {corner ff_cold w 3.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 11.0697 q 80.5074}
     {corner ff_cold w 3.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.155 c_ff 11.0691 q 80.0749}
     {corner ff_cold w 3.0 l 0.35 bias 1.0 state on f_mhz 780 amp_v 0.2 c_ff 11.0683 q 79.5812}
     {corner ff_cold w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.01 c_ff 3.21877 q 409.427}
     {corner ff_cold w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.05 c_ff 3.2194 q 409.308}
-    {corner ff_cold w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 3.22146 q 408.902}
-    {corner ff_cold w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 3.2252 q 408.078}
-    {corner ff_cold w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 3.23118 q 406.495}
-    {corner ff_cold w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 3.24035 q 403.297}
-    {corner ff_cold w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 3.25431 q 396.264}
-    {corner ff_cold w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 3.28113 q 374.171}
-    {corner ff_cold w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 3.30853 q 340.68}
-    {corner ff_cold w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 3.35903 q 265.638}
+    {corner ff_cold w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.1 c_ff 3.22146 q 408.903}
+    {corner ff_cold w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.15 c_ff 3.2252 q 408.079}
+    {corner ff_cold w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.2 c_ff 3.23118 q 406.497}
+    {corner ff_cold w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.25 c_ff 3.24035 q 403.3}
+    {corner ff_cold w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.3 c_ff 3.25431 q 396.267}
+    {corner ff_cold w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.36 c_ff 3.28113 q 374.174}
+    {corner ff_cold w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.4 c_ff 3.30853 q 340.682}
+    {corner ff_cold w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.45 c_ff 3.35903 q 265.64}
+    {corner ff_cold w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.5 c_ff 3.43436 q 178.379}
+    {corner ff_cold w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.55 c_ff 3.54016 q 116.879}
+    {corner ff_cold w 3.0 l 0.5 bias 0.6 state off f_mhz 915 amp_v 0.6 c_ff 3.67675 q 80.6568}
     {corner ff_cold w 3.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.01 c_ff 14.8296 q 29.2666}
     {corner ff_cold w 3.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.05 c_ff 14.825 q 29.2167}
     {corner ff_cold w 3.0 l 0.5 bias 0.6 state on f_mhz 780 amp_v 0.1 c_ff 14.81 q 29.0643}
@@ -5501,28 +6164,34 @@ set large {
     {corner ff_cold w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.01 c_ff 3.25513 q 402.862}
     {corner ff_cold w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.05 c_ff 3.25691 q 402.306}
     {corner ff_cold w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.1 c_ff 3.26276 q 400.285}
-    {corner ff_cold w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 3.27356 q 395.696}
+    {corner ff_cold w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.15 c_ff 3.27356 q 395.695}
     {corner ff_cold w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.2 c_ff 3.29113 q 385.571}
     {corner ff_cold w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.25 c_ff 3.31865 q 362.783}
     {corner ff_cold w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.3 c_ff 3.36117 q 314.033}
     {corner ff_cold w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.36 c_ff 3.4423 q 213.107}
-    {corner ff_cold w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 3.52117 q 148.739}
+    {corner ff_cold w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.4 c_ff 3.52118 q 148.739}
     {corner ff_cold w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.45 c_ff 3.65248 q 96.1809}
+    {corner ff_cold w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.5 c_ff 3.81845 q 66.8141}
+    {corner ff_cold w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.55 c_ff 4.0107 q 50.5911}
+    {corner ff_cold w 3.0 l 0.5 bias 0.7 state off f_mhz 915 amp_v 0.6 c_ff 4.21829 q 41.3305}
     {corner ff_cold w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.01 c_ff 14.9497 q 35.5612}
     {corner ff_cold w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.05 c_ff 14.9477 q 35.4988}
     {corner ff_cold w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 14.9413 q 35.3056}
-    {corner ff_cold w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 14.9286 q 34.9529}
+    {corner ff_cold w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 14.9286 q 34.9528}
     {corner ff_cold w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 14.9127 q 34.5648}
-    {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 3.35642 q 374.776}
-    {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 3.36183 q 371.136}
-    {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 3.37975 q 357.576}
-    {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 3.41312 q 326.947}
-    {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 3.46772 q 268.748}
+    {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 3.35642 q 374.775}
+    {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 3.36183 q 371.134}
+    {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 3.37975 q 357.575}
+    {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.15 c_ff 3.41312 q 326.946}
+    {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.2 c_ff 3.46772 q 268.746}
     {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.25 c_ff 3.55195 q 185.944}
-    {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 3.67466 q 115.409}
-    {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 3.87853 q 69.4979}
+    {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.3 c_ff 3.67466 q 115.408}
+    {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.36 c_ff 3.87853 q 69.4977}
     {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.4 c_ff 4.04456 q 53.2517}
     {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.45 c_ff 4.27438 q 41.3834}
+    {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.5 c_ff 4.51574 q 34.6478}
+    {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.55 c_ff 4.75737 q 30.6743}
+    {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.6 c_ff 4.99181 q 28.2721}
     {corner ff_cold w 3.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.01 c_ff 14.9997 q 42.0599}
     {corner ff_cold w 3.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.05 c_ff 14.9989 q 41.9939}
     {corner ff_cold w 3.0 l 0.5 bias 0.8 state on f_mhz 780 amp_v 0.1 c_ff 14.9962 q 41.7887}
@@ -5538,11 +6207,14 @@ set large {
     {corner ff_cold w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.36 c_ff 4.76724 q 31.6173}
     {corner ff_cold w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.4 c_ff 4.98618 q 28.3636}
     {corner ff_cold w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.45 c_ff 5.25188 q 25.8481}
+    {corner ff_cold w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.5 c_ff 5.50251 q 24.3816}
+    {corner ff_cold w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.55 c_ff 5.73481 q 23.561}
+    {corner ff_cold w 3.0 l 0.5 bias 0.9 state off f_mhz 915 amp_v 0.6 c_ff 5.94771 q 23.1557}
     {corner ff_cold w 3.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.01 c_ff 15.0206 q 48.3106}
     {corner ff_cold w 3.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.05 c_ff 15.0202 q 48.2477}
     {corner ff_cold w 3.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.1 c_ff 15.0191 q 48.0513}
     {corner ff_cold w 3.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.155 c_ff 15.0169 q 47.6856}
-    {corner ff_cold w 3.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 15.0142 q 47.2713}
+    {corner ff_cold w 3.0 l 0.5 bias 0.9 state on f_mhz 780 amp_v 0.2 c_ff 15.0142 q 47.2714}
     {corner ff_cold w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.01 c_ff 4.58343 q 62.3746}
     {corner ff_cold w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.05 c_ff 4.62895 q 55.0355}
     {corner ff_cold w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.1 c_ff 4.76711 q 42.8601}
@@ -5551,8 +6223,11 @@ set large {
     {corner ff_cold w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.25 c_ff 5.5226 q 24.6322}
     {corner ff_cold w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.3 c_ff 5.79869 q 22.5513}
     {corner ff_cold w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.36 c_ff 6.10816 q 21.2139}
-    {corner ff_cold w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 6.29718 q 20.7634}
+    {corner ff_cold w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.4 c_ff 6.29717 q 20.7634}
     {corner ff_cold w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.45 c_ff 6.51276 q 20.5235}
+    {corner ff_cold w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.5 c_ff 6.70587 q 20.5329}
+    {corner ff_cold w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.55 c_ff 6.87806 q 20.7156}
+    {corner ff_cold w 3.0 l 0.5 bias 1.0 state off f_mhz 915 amp_v 0.6 c_ff 7.03133 q 21.0213}
     {corner ff_cold w 3.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.01 c_ff 15.0294 q 53.9513}
     {corner ff_cold w 3.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.05 c_ff 15.0293 q 53.8955}
     {corner ff_cold w 3.0 l 0.5 bias 1.0 state on f_mhz 780 amp_v 0.1 c_ff 15.0288 q 53.7214}

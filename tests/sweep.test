@@ -57,7 +57,7 @@ foreach v {fingers cv large core} { set $v [dict get $data $v] }
 
 test data-counts {the data file holds every run of the study} -body {
     list [llength $fingers] [llength $cv] [llength $large] [llength $core]
-} -result {1350 810 3375 180}
+} -result {1350 810 4050 180}
 
 test data-numbers {every figure is a plain number, '-' only where no bank is} -body {
     set bad {}
@@ -243,7 +243,7 @@ test ls-linear {large-signal extraction on a linear capacitor and an R-C} -body 
         if {![near [dict get $figs q_on_a$a] $q780 0.005]} { lappend bad q_on_a$a }
     }
     list $code $n $bad
-} -cleanup { removeDirectory swap_sweep_ls } -result {0 15 {}}
+} -cleanup { removeDirectory swap_sweep_ls } -result {0 18 {}}
 
 # Fingers as 100 Ohm + 2 fF (off, C-V) and 1 kOhm + 2 fF (on)
 test ac-linear {AC extraction on R-C fingers of known Q} -body {
@@ -378,7 +378,7 @@ test gen-complete {a complete fake run gives data that read_vars loads} -body {
     file delete $f
     list $code [llength [dict get $d fingers]] [llength [dict get $d large]] \
         [llength [dict get $d core]] [dict get $d source]
-} -cleanup { removeDirectory ok } -result {0 1350 3375 180 {signoff test runs of signoff/sweep.toml, commit 0000000, clean tree}}
+} -cleanup { removeDirectory ok } -result {0 1350 4050 180 {signoff test runs of signoff/sweep.toml, commit 0000000, clean tree}}
 
 test gen-missing-folder {a missing run folder fails} -body {
     set run [fake_run nofolder]
