@@ -20,7 +20,6 @@ namespace eval sizing {
     variable f_high_min 928e6
     variable f_low_stretch 810e6
     variable f_high_stretch 990e6
-    variable reff_min  2000.0
     variable power_max 200e-6
     variable dnl_sys   0.12
     variable dnl_limit 0.5
@@ -902,7 +901,9 @@ proc sizing::report {inputs} {
             [expr {[dict get $pc total] * 1e6}]]
     }
     lassign [dict get $ev worst_power] cp pp
-    if {![dict get $ev ok_power]} {
+    if {$pp > $power_max} {
+        lappend unmet "$cp power [fmt $pp 1e6 1] uW above the power row's 200 uW"
+    } elseif {![dict get $ev ok_power]} {
         lappend unmet "$cp power [fmt $pp 1e6 1] uW above the [fmt [dict get $t power_w] 1e6 0] uW target"
     }
     lappend out ""
