@@ -15,7 +15,10 @@ namespace eval boavar {
     variable drawn  [dict create]
     variable edit   ""
 
-    # Routing rules (um), from the kit's Magic DRC deck
+    # Routing rules (um), from the kit's Magic DRC deck: nwell_s
+    # nwell.2a, tap_nwell_s diff/tap.11 (p-tap to n-well), tap_hw
+    # half a guard ring's tap, var_enc varac.5 (well over poly).
+    # v1_hw to v3_h: half sizes of the via pads drawn below.
     variable ruleset [dict create \
         grid            0.005 \
         li_w            0.17  \
@@ -33,7 +36,16 @@ namespace eval boavar {
         via1            0.26  \
         via2            0.28  \
         via3            0.32  \
+        v1_hw           0.13  \
+        v1_hl           0.16  \
+        v2_m2_h         0.185 \
+        v2_m3_hx        0.25  \
+        v2_m3_hy        0.20  \
+        v3_h            0.25  \
         nwell_s         1.27  \
+        tap_nwell_s     0.13  \
+        tap_hw          0.085 \
+        var_enc         0.15  \
     ]
 }
 
@@ -134,8 +146,9 @@ proc boavar::mcon_row {x1 y1 x2 y2} {
 
 # via1 with met1 and met2 pads, longer along dir (h or v)
 proc boavar::via1 {x y {dir v}} {
-    set h 0.13
-    set e 0.16
+    variable ruleset
+    set h [dict get $ruleset v1_hw]
+    set e [dict get $ruleset v1_hl]
     if {$dir eq "v"} {
         pad metal1 $x $y $h $e
         pad metal2 $x $y $h $e
@@ -143,22 +156,24 @@ proc boavar::via1 {x y {dir v}} {
         pad metal1 $x $y $e $h
         pad metal2 $x $y $e $h
     }
-    pad via1 $x $y $h
+    pad via1 $x $y [expr {[dict get $ruleset via1] / 2.0}]
 }
 
 # via2 with met2 and met3 pads; met3 pad 0.4 um high to stay
 # inside a 0.4 um line
 proc boavar::via2 {x y} {
-    pad metal2 $x $y 0.185
-    pad metal3 $x $y 0.25 0.2
-    pad via2 $x $y 0.14
+    variable ruleset
+    pad metal2 $x $y [dict get $ruleset v2_m2_h]
+    pad metal3 $x $y [dict get $ruleset v2_m3_hx] [dict get $ruleset v2_m3_hy]
+    pad via2 $x $y [expr {[dict get $ruleset via2] / 2.0}]
 }
 
 # via3 with met3 and met4 pads
 proc boavar::via3 {x y} {
-    pad metal3 $x $y 0.25
-    pad metal4 $x $y 0.25
-    pad via3 $x $y 0.16
+    variable ruleset
+    pad metal3 $x $y [dict get $ruleset v3_h]
+    pad metal4 $x $y [dict get $ruleset v3_h]
+    pad via3 $x $y [expr {[dict get $ruleset via3] / 2.0}]
 }
 
 # Stack from met1 up to met4 at one point
@@ -227,8 +242,8 @@ proc boavar::clear_cell {} {
 }
 
 # Outline of one bare finger, drawn in a scratch cell: width,
-# height, and the gate-region centre and poly extent in y, all
-# relative to the finger's origin
+# height, the gate-region centre, and the poly and n-well extents,
+# all relative to the finger's origin
 proc boavar::finger_box {dev p} {
     variable edit
     load boavar_scratch -silent
@@ -238,14 +253,12 @@ proc boavar::finger_box {dev p} {
     set u 0.005
     select top cell
     lassign [box values] x1 y1 x2 y2
-    box -100um -100um 100um 100um
-    select area varactor
-    lassign [select bbox] gx1 gy1 gx2 gy2
-    select clear
-    box -100um -100um 100um 100um
-    select area poly
-    lassign [select bbox] px1 py1 px2 py2
-    select clear
+    foreach {layer key} {varactor g poly p nwell n} {
+        box -100um -100um 100um 100um
+        select area $layer
+        lassign [select bbox] ${key}x1 ${key}y1 ${key}x2 ${key}y2
+        select clear
+    }
     load $edit
     return [dict create \
         fw      [expr {($x2 - $x1) * $u}] \
@@ -253,10 +266,20 @@ proc boavar::finger_box {dev p} {
         yd      [expr {($gy1 + $gy2) / 2.0 * $u}] \
         poly_lo [expr {$py1 * $u}] \
         poly_hi [expr {$py2 * $u}] \
+        well_x1 [expr {$nx1 * $u}] \
+        well_x2 [expr {$nx2 * $u}] \
+        well_lo [expr {$ny1 * $u}] \
+        well_hi [expr {$ny2 * $u}] \
     ]
 }
 
+# Kit defaults merged under a device's parameters
+proc boavar::kit_params {dev params} {
+    return [dict merge [sky130::sky130_fd_pr__${dev}_defaults] $params]
+}
+
 proc boavar::device_geometry {dev x y p} {
+    variable ruleset
     set w    [dict get $p w]
     set l    [dict get $p l]
     set nf   [dict get $p nf]
@@ -278,32 +301,35 @@ proc boavar::device_geometry {dev x y p} {
     # Poly extent above and below the diffusion centre
     set up   [expr {$w / 2.0 + ($topc ? $g2pc + $cs / 2.0 + $ps : $ge)}]
     set down [expr {$w / 2.0 + ($botc ? $g2pc + $cs / 2.0 + $ps : $ge)}]
+    set yd   [snap [expr {$y - ($up - $down) / 2.0}]]
+    set g    [dict create x $x oy $y w $w l $l nf $nf]
 
-    set poly_hy [expr {max($up, $down)}]
-    set well_hy 0
-    set yd [snap [expr {$y - ($up - $down) / 2.0}]]
     if {[string match cap_var* $dev]} {
-        # Each finger sits in its own well, 1.27 um apart (nwell.2a)
-        set fb [finger_box $dev $p]
-        set fw [dict get $fb fw]
-        set fh [dict get $fb fh]
-        set yd [snap [expr {$y + [dict get $fb yd]}]]
-        set poly_hy [expr {max([dict get $fb poly_hi] - [dict get $fb yd], \
-                               [dict get $fb yd] - [dict get $fb poly_lo])}]
-        set pitch [expr {$fw + 1.27}]
-        set ext   [expr {0.14 + $ds + $cs / 2.0}]
-        set hx    [expr {(($nf - 1) * $pitch + $fw) / 2.0 + $ext}]
-        set hy    [expr {$fh / 2.0 + $ext}]
-        if {[dict exists $p set_y_to_guard]} {
-            set hy [expr {$fh / 2.0 + [dict get $p set_y_to_guard]}]
-        }
-        set well_hy [expr {max($fh / 2.0, $poly_hy + 0.15)}]
+        # Each finger in its own well, dev_sub_space apart (nwell.2a),
+        # the well reaching var_enc past the poly (varac.5, var_well)
+        set fb    [finger_box $dev $p]
+        set fw    [dict get $fb fw]
+        set yf    [dict get $fb yd]
+        set yd    [snap [expr {$y + $yf}]]
+        set dss   [expr {[dict exists $p dev_sub_space] ? \
+                        [dict get $p dev_sub_space] : [dict get $ruleset nwell_s]}]
+        set pitch [expr {$fw + $dss}]
+        set enc   [dict get $ruleset var_enc]
+        dict set g well_x1 [snap [dict get $fb well_x1]]
+        dict set g well_x2 [snap [dict get $fb well_x2]]
+        dict set g well_lo [snap [expr {min([dict get $fb well_lo], [dict get $fb poly_lo] - $enc) - $yf}]]
+        dict set g well_hi [snap [expr {max([dict get $fb well_hi], [dict get $fb poly_hi] + $enc) - $yf}]]
+        dict set g fh [snap [dict get $fb fh]]
     } else {
         set fw    [expr {$l + 2 * ($g2dc + $cs / 2.0 + $ds)}]
         set fh    [expr {$up + $down}]
         set pitch [expr {$l + 2 * $g2dc}]
         set hx    [expr {(($nf - 1) * $pitch + $fw) / 2.0 + $dts + $ds + $cs / 2.0}]
         set hy    [expr {$fh / 2.0 + $dgs + $ds + $cs / 2.0}]
+        # Guard ring: centre line of its contact row
+        dict set g ring_hx [snap $hx]
+        dict set g ring_hy [snap $hy]
+        dict set g fh [snap $fh]
     }
 
     set gates {}
@@ -312,9 +338,9 @@ proc boavar::device_geometry {dev x y p} {
     }
     set sd {}
     if {[string match cap_var* $dev]} {
-        foreach g $gates {
-            lappend sd [snap [expr {$g - $l / 2.0 - $g2dc}]] \
-                       [snap [expr {$g + $l / 2.0 + $g2dc}]]
+        foreach xg $gates {
+            lappend sd [snap [expr {$xg - $l / 2.0 - $g2dc}]] \
+                       [snap [expr {$xg + $l / 2.0 + $g2dc}]]
         }
     } else {
         for {set j 0} {$j <= $nf} {incr j} {
@@ -322,40 +348,51 @@ proc boavar::device_geometry {dev x y p} {
         }
     }
 
-    # Guard ring: centre line of its contact row
-    return [dict create \
-        x $x y $yd oy $y w $w l $l nf $nf pitch [snap $pitch] \
-        fw [snap $fw] fh [snap $fh] \
+    return [dict merge $g [dict create \
+        y $yd pitch [snap $pitch] fw [snap $fw] \
         gates $gates sd $sd \
         gate_top [snap [expr {$yd + $w / 2.0 + $g2pc}]] \
         gate_bot [snap [expr {$yd - $w / 2.0 - $g2pc}]] \
-        ring_hx [snap $hx] ring_hy [snap $hy] \
-        poly_hy [snap $poly_hy] well_hy [snap $well_hy] \
-    ]
+    ]]
 }
 
 # Varactor well: the kit's generator stops the well 0.015 um past
-# the gate poly; extend it to 0.15 um (varac.5) on every finger.
+# the gate poly; extend it to var_enc (varac.5) on every finger.
 # Painted in the device cell, whose origin is (x, y).
 proc boavar::var_well {g x y} {
-    set hx [expr {[dict get $g fw] / 2.0}]
-    set hy [dict get $g well_hy]
     set yc [expr {[dict get $g y] - $y}]
     foreach xg [dict get $g gates] {
         set xc [expr {$xg - $x}]
-        rect nwell [expr {$xc - $hx}] [expr {$yc - $hy}] [expr {$xc + $hx}] [expr {$yc + $hy}]
+        rect nwell [expr {$xc + [dict get $g well_x1]}] [expr {$yc + [dict get $g well_lo]}] \
+                   [expr {$xc + [dict get $g well_x2]}] [expr {$yc + [dict get $g well_hi]}]
     }
 }
 
-# Guard ring distance (set_y_to_guard of sky130::mos_draw) that
-# keeps the ring's tap 0.13 um from the extended varactor well
-proc boavar::var_guard {dev params} {
-    set p  [dict merge [sky130::sky130_fd_pr__${dev}_defaults] $params]
-    set g  [device_geometry $dev 0 0 $p]
-    set yd [dict get $g y]
-    set hy [dict get $g well_hy]
-    set reach [expr {max(abs($yd - $hy), abs($yd + $hy))}]
-    return [snap [expr {$reach + 0.13 + 0.085 - [dict get $g fh] / 2.0}]]
+# Substrate guard ring of the kit's guard-ring procedure, drawn in
+# a subcell of its own centred at (x, y), gw by gh between the
+# centre lines of its contact rows
+proc boavar::guard_ring {cell x y gw gh} {
+    variable magdir
+    variable edit
+    variable ruleset
+    set p [dict merge $::sky130::ruleset \
+        {plus_diff_type psd plus_contact_type psc sub_type psub}]
+    load $cell -silent
+    clear_cell
+    box 0 0 0 0
+    sky130::guard_ring $gw $gh $p
+
+    # Erase the substrate type that the procedure fills the ring
+    # with: inside it lie the n-wells of the cell's other subcells
+    set t [dict get $ruleset tap_hw]
+    box_um [expr {-$gw / 2.0 + $t}] [expr {-$gh / 2.0 + $t}] \
+           [expr {$gw / 2.0 - $t}] [expr {$gh / 2.0 - $t}]
+    erase pwell
+    cellname filepath $cell $magdir
+    save
+    load $edit
+    box_um $x $y $x $y
+    getcell $cell child 0 0 parent ${x}um ${y}um
 }
 
 # ------------------------------------------------------------

@@ -52,6 +52,7 @@ proc boavar::unit_logic_plan {{params {}}} {
     set nhx [dict get $n ring_hx]
     set nhy [dict get $n ring_hy]
     set xo  [snap [expr {[lindex [dict get $n sd] 0] - 0.79}]]
+    set yy1 [snap [expr {[dict get $pm y] + $wp / 2.0 + 0.14}]]
 
     return [dict create \
         p $p n $n pm $pm npar $npar ppar $ppar yp $yp \
@@ -64,6 +65,7 @@ proc boavar::unit_logic_plan {{params {}}} {
         bn_via_y [snap [expr {$lo + 0.905}]] \
         an_via_y [snap [expr {$lo + 1.605}]] \
         y_x1 $xo y_x2 [snap [expr {$xo + 0.30}]] \
+        yy1 $yy1 yy2 [snap [expr {$yy1 + 0.23}]] \
         vdd_x [snap [expr {-$phx}]] vdd_y1 [snap [expr {$yp - $phy + 0.06}]] \
         vdd_y2 [snap [expr {$yp + $phy - 0.06}]] \
         vss_x [snap [expr {-$nhx}]] vss_y1 [snap [expr {-$nhy + 0.06}]] \
@@ -108,10 +110,9 @@ proc boavar::unit_logic_draw {{params {}}} {
 
     # y: PMOS outer-left and middle-right diffusions, joined above
     set ytop [expr {$ydp + $hwp}]
-    set yb   [expr {$ytop + 0.14}]
-    rect metal1 [expr {$q0 - 0.115}] $ytop [expr {$q0 + 0.115}] [expr {$yb + 0.23}]
-    rect metal1 [expr {$q2 - 0.115}] $ytop [expr {$q2 + 0.115}] [expr {$yb + 0.23}]
-    rect metal1 [expr {$q0 - 0.115}] $yb   [expr {$q2 + 0.115}] [expr {$yb + 0.23}]
+    rect metal1 [expr {$q0 - 0.115}] $ytop [expr {$q0 + 0.115}] $yy2
+    rect metal1 [expr {$q2 - 0.115}] $ytop [expr {$q2 + 0.115}] $yy2
+    rect metal1 [expr {$q0 - 0.115}] $yy1  [expr {$q2 + 0.115}] $yy2
 
     # Y: NMOS outer diffusions and PMOS inner-left diffusion, on met2
     via1 $s0 $ydn
