@@ -2,15 +2,25 @@
 # coarse_unit.tcl  Coarse varactor pair and unit logic generator
 # ============================================================
 #
-# Two rows of cap_var_lvt fingers: the top row's gates are the
-# bank node P, the bottom row's gates N. All well contacts form
-# the control node CTRL, driven by the unit_logic subcell on the
-# right. Local origin: diffusion centre of the N row.
+# Two rows of cap_var_lvt fingers with the unit logic in the band
+# between them. The bottom row's gates are the bank node N, the
+# top row's gates P. All well contacts form the control node CTRL,
+# driven by the unit_logic subcell. Every position follows from
+# the finger geometry, the logic's plan and the rule set, for any
+# w, l and nf.
+#
+# The boundary runs through the centre lines of the cell's guard
+# ring, so that units abut in the array with shared rings, straps,
+# rails and lines. Every n-well keeps half the well spacing to the
+# boundary, and the width is the wider of the varactor row and the
+# logic's well plus one well spacing. Local origin: lower-left
+# corner of the boundary.
 #
 # The bank nodes see the tank, so their wiring is kept short and
 # away from other nets: gate contacts on the outer side of each
-# row only, no metal shield over the gates, and the supply rails
-# and row lines in the band between the rows.
+# row only, no metal shield over the gates, the met4 straps only
+# as long as the cell is wide, and the rails and row lines in the
+# band between the rows.
 #
 # Layers: met1 gate straps and rails, met2 well contacts (CTRL)
 # and column line CN, met3 row lines AN and BN, met4 bank nodes.
@@ -20,149 +30,201 @@ proc boavar::coarse_unit_defaults {} {
         w          [size var_w] \
         l          [size var_l] \
         nf         [size var_nf] \
-        band       1.16 \
-        logic_gap  1.27 \
-        logic_y    0.85 \
-        vss_y      1.45 \
-        vdd_y      2.00 \
         rail_w     0.30 \
         bank_w     0.60 \
-        edge       0.09 \
+        line_w     0.40 \
+        cn_w       0.30 \
+        spine_w    0.30 \
+        gate_w     0.23 \
+        gate_hx    0.155 \
+        label_l    1.0  \
     ]
 }
 
 proc boavar::coarse_unit_draw {{params {}}} {
     variable ruleset
+    variable edit
     set p [dict merge $ruleset [coarse_unit_defaults] $params]
     dict with p {}
+    if {![string is double -strict $w] || ![string is double -strict $l] || $w <= 0 || $l <= 0
+            || ![string is integer -strict $nf] || $nf < 1} {
+        error "boavar: coarse_unit needs w and l in um and nf of 1 or more, not w '$w' l '$l' nf '$nf'"
+    }
+    set cell   $edit
+    set half_s [expr {$nwell_s / 2.0}]
 
-    # Varactor cells: gate contacts on top (P row) or bottom (N row)
-    set base [dict create w $w l $l nf $nf guard 1 gshield 0]
-    set vpt  [dict merge $base {topc 1 botc 0}]
-    set vpb  [dict merge $base {topc 0 botc 1}]
-    dict set vpt set_y_to_guard [var_guard cap_var_lvt $vpt]
-    dict set vpb set_y_to_guard [var_guard cap_var_lvt $vpb]
+    # Varactor rows: N row gate contacts below, P row above
+    set base [dict create w $w l $l nf $nf guard 0 gshield 0 dev_sub_space $nwell_s]
+    set vpn  [dict merge $base {topc 0 botc 1}]
+    set vpp  [dict merge $base {topc 1 botc 0}]
+    set gn   [device_geometry cap_var_lvt 0 0 [kit_params cap_var_lvt $vpn]]
+    set gp   [device_geometry cap_var_lvt 0 0 [kit_params cap_var_lvt $vpp]]
+    set lg   [unit_logic_plan]
 
-    # Diffusion centres: N row at 0, P row one band above
-    set gb  [device_geometry cap_var_lvt 0 0 \
-        [dict merge [sky130::sky130_fd_pr__cap_var_lvt_defaults] $vpb]]
-    set gt  [device_geometry cap_var_lvt 0 0 \
-        [dict merge [sky130::sky130_fd_pr__cap_var_lvt_defaults] $vpt]]
-    set whn [dict get $gb well_hy]
-    set ypr [snap [expr {2 * $whn + max($nwell_s, 2 * 0.215 + $band)}]]
-    set oyn [expr {-[dict get $gb y]}]
-    set oyp [expr {$ypr - [dict get $gt y]}]
-    set vn  [device coarse_unit_varb cap_var_lvt 0 $oyn $vpb]
-    set vt  [device coarse_unit_vart cap_var_lvt 0 $oyp $vpt]
+    # Widths about the cell's centre line: row wells, logic well
+    set gates  [dict get $gn gates]
+    set sd     [dict get $gn sd]
+    set row_x1 [expr {[lindex $gates 0] + [dict get $gn well_x1]}]
+    set row_x2 [expr {[lindex $gates end] + [dict get $gn well_x2]}]
+    set dxl    [expr {-([dict get $lg nwell_x1] + [dict get $lg nwell_x2]) / 2.0}]
+    set lgx1   [expr {$dxl + [dict get $lg nwell_x1]}]
+    set lgx2   [expr {$dxl + [dict get $lg nwell_x2]}]
+    set half_w [expr {max(-$row_x1, $row_x2, -$lgx1, $lgx2) + $half_s}]
 
-    set rhx   [dict get $vn ring_hx]
-    set rhy   [dict get $vn ring_hy]
-    set fw    [dict get $vn fw]
-    set gates [dict get $vn gates]
-    set sd    [dict get $vn sd]
-    set xg1   [expr {[lindex $gates 0] - 0.155}]
-    set xg2   [expr {[lindex $gates end] + 0.155}]
-    set xvw   [expr {[lindex $gates end] + $fw / 2.0}]
+    # Column line CN at the right edge, a met2 space clear of the
+    # row's well contacts and of the logic's met2 on its right
+    set m2_lg [expr {$dxl + max([dict get $lg an_px] + $v2_m2_h, \
+        [lindex [dict get $lg n sd] end] + $v1_hw, \
+        [lindex [dict get $lg pm sd] 1] + $v1_hw)}]
+    set m2_right [expr {max([lindex $sd end] + $v1_hw, $m2_lg)}]
+    set cn_room [expr {$m2_s + $cn_w + $m2_s / 2.0}]
+    set half_w  [expr {max($half_w, $m2_right + $cn_room)}]
+    set half_w  [snap $half_w]
 
-    # Cell outline from the rings' implant
-    set cell_x1 [snap [expr {-$rhx - 0.085 - 0.125 - $edge}]]
-    set cell_y1 [snap [expr {$oyn - $rhy - 0.085 - 0.125 - $edge}]]
-    set cell_y2 [snap [expr {$oyp + $rhy + 0.085 + 0.125 + $edge}]]
+    # Logic shifted along the row so that the CTRL spine down its
+    # output runs between two fingers, where the row leaves room
+    set ys    [expr {$dxl + ([dict get $lg y_x1] + [dict get $lg y_x2]) / 2.0}]
+    set shift 0
+    set best  ""
+    for {set i 0} {$i < $nf - 1} {incr i} {
+        set gap [expr {([lindex $gates $i] + [lindex $gates [expr {$i + 1}]]) / 2.0 - $ys}]
+        set ok  [expr {$lgx1 + $gap >= -$half_w + $half_s && $lgx2 + $gap <= $half_w - $half_s \
+            && $m2_lg + $gap <= $half_w - $cn_room}]
+        if {$ok && ($best eq "" || abs($gap) < $best)} {
+            set best  [expr {abs($gap)}]
+            set shift $gap
+        }
+    }
+    set pitch_x [expr {2 * $half_w}]
+    set xc      $half_w
+    set xl      [snap [expr {$xc + $dxl + $shift}]]
 
-    # Logic to the right, its well 1.27 um from the varactor wells
-    set lg  [unit_logic_plan]
-    set xl  [snap [expr {$xvw + $logic_gap - [dict get $lg nwell_x1]}]]
-    set yl  $logic_y
+    # N row: wells half a well space above the boundary, strap clear of it
+    set ydn [expr {max($half_s - [dict get $gn well_lo], \
+        $m4_s / 2.0 + $bank_w / 2.0 + [dict get $gn y] - [dict get $gn gate_bot])}]
+    set ydn [snap $ydn]
+
+    # Logic: its NMOS ring's tap a tap space above the N wells, or
+    # as far as the kit's ring fills its substrate type past the tap
+    # (sub_surround), which Magic's cell hierarchy must not overlap
+    # with the varactor wells
+    set nhy [dict get $lg n ring_hy]
+    set nhx [dict get $lg n ring_hx]
+    set phy [dict get $lg pm ring_hy]
+    set phx [dict get $lg pm ring_hx]
+    set yp  [dict get $lg yp]
+    set tap_gap [expr {max($tap_nwell_s, [kit_rule sub_surround])}]
+    set yl  [snap [expr {$ydn + [dict get $gn well_hi] + $tap_gap + $tap_hw + $nhy}]]
+
+    # P row: wells a well space above the logic's well
+    set ydp [snap [expr {$yl + [dict get $lg nwell_y2] + $nwell_s - [dict get $gp well_lo]}]]
+    set pitch_y [expr {max($ydp + [dict get $gp well_hi] + $half_s, \
+        $ydp - [dict get $gp y] + [dict get $gp gate_top] + $bank_w / 2.0 + $m4_s / 2.0)}]
+    set pitch_y [expr {2 * [snap [expr {$pitch_y / 2.0}]]}]
+
+    # Guard ring on the boundary, rows and logic
+    guard_ring ${cell}_ring $xc [expr {$pitch_y / 2.0}] $pitch_x $pitch_y
+    set vn [device ${cell}_varn cap_var_lvt $xc [expr {$ydn - [dict get $gn y]}] $vpn]
+    set vp [device ${cell}_varp cap_var_lvt $xc [expr {$ydp - [dict get $gp y]}] $vpp]
     box_um $xl $yl $xl $yl
     getcell unit_logic child 0 0 parent ${xl}um ${yl}um
-    set xcn     [snap [expr {$xl + [dict get $lg nwell_x2] + 0.25}]]
-    set cell_x2 [snap [expr {$xcn + 0.30 + 0.25}]]
 
-    # Gate joins where no well contact lies, for the bank via stacks
-    set joins {}
-    foreach i [list 0 [expr {($nf - 2) / 2}] [expr {$nf - 2}]] {
-        lappend joins [snap [expr {([lindex $gates $i] + [lindex $gates [expr {$i + 1}]]) / 2.0}]]
-    }
-    set joins [lsort -unique -real $joins]
-
-    foreach {g net} [list $vn N $vt P] {
-        set yrow [dict get $g y]
-        set yg   [expr {$net eq "P" ? [dict get $g gate_top] : [dict get $g gate_bot]}]
-
-        # Gate strap on the row's outer side, stacked up to met4
-        rect metal1 $xg1 [expr {$yg - 0.115}] $xg2 [expr {$yg + 0.115}]
-        foreach xj $joins {
-            via1 $xj $yg
-            via2 $xj $yg
-            via3 $xj $yg
+    # Gate straps on the rows' outer sides, stacked up to the met4
+    # straps between fingers, or on the gate of a single finger
+    set gates [dict get $vn gates]
+    set sd    [dict get $vn sd]
+    if {$nf == 1} {
+        set joins $gates
+    } else {
+        set joins {}
+        foreach i [list 0 [expr {($nf - 2) / 2}] [expr {$nf - 2}]] {
+            lappend joins [snap [expr {([lindex $gates $i] + [lindex $gates [expr {$i + 1}]]) / 2.0}]]
         }
-        rect metal4 $cell_x1 [expr {$yg - $bank_w / 2.0}] $cell_x2 [expr {$yg + $bank_w / 2.0}]
+        set joins [lsort -unique -real $joins]
+    }
+    set xg1 [expr {[lindex $gates 0] - $gate_hx}]
+    set xg2 [expr {[lindex $gates end] + $gate_hx}]
+    foreach {g net yg} [list $vn N [dict get $vn gate_bot] $vp P [dict get $vp gate_top]] {
+        rect metal1 $xg1 [expr {$yg - $gate_w / 2.0}] $xg2 [expr {$yg + $gate_w / 2.0}]
+        foreach xj $joins { stack14 $xj $yg }
         set bank($net) [list [expr {$yg - $bank_w / 2.0}] [expr {$yg + $bank_w / 2.0}]]
-
-        # Well contacts: via1 on each, one met2 bar through the row
-        foreach xc $sd { via1 $xc $yrow }
-        rect metal2 [expr {[lindex $sd 0] - 0.13}] [expr {$yrow - 0.16}] \
-                    [expr {$xvw + 0.9}] [expr {$yrow + 0.16}]
+        rect metal4 0 [lindex $bank($net) 0] $pitch_x [lindex $bank($net) 1]
     }
 
-    # Join the two rings with li across the band
-    set yb1 [expr {$oyn + $rhy - 0.085}]
-    set yb2 [expr {$oyp - $rhy + 0.085}]
-    rect locali [expr {-$rhx - 0.085}] $yb1 [expr {$rhx + 0.085}] $yb2
+    # CTRL: a met2 bar through each row's well contacts, joined by
+    # a spine that runs down the logic's output
+    set xs [expr {$xl + ([dict get $lg y_x1] + [dict get $lg y_x2]) / 2.0}]
+    set hs [expr {$spine_w / 2.0}]
+    foreach g [list $vn $vp] {
+        set yrow [dict get $g y]
+        foreach x $sd { via1 $x $yrow }
+        rect metal2 [expr {min([lindex $sd 0] - $v1_hw, $xs - $hs)}] [expr {$yrow - $v1_hl}] \
+                    [expr {max([lindex $sd end] + $v1_hw, $xs + $hs)}] [expr {$yrow + $v1_hl}]
+    }
+    rect metal2 [expr {$xs - $hs}] [expr {$ydn - $v1_hl}] [expr {$xs + $hs}] [expr {$ydp + $v1_hl}]
 
-    # VSS rail in the band, tied to the li, out to the logic's ring
-    set r [expr {$rail_w / 2.0}]
-    set xvss [expr {$xl + [dict get $lg vss_x] + 0.115}]
-    rect metal1 $cell_x1 [expr {$vss_y - $r}] $xvss [expr {$vss_y + $r}]
-    mcon_row [expr {-$rhx + 0.2}] [expr {$vss_y - 0.085}] \
-             [expr {$rhx - 0.2}] [expr {$vss_y + 0.085}]
+    # VSS rail on the logic's NMOS ring, contacted there and on the
+    # guard ring at both ends; mcons clear of the ring's own column
+    set r    [expr {$rail_w / 2.0}]
+    set c    [expr {$mcon / 2.0}]
+    set yvss [expr {$yl - $nhy}]
+    set ext  [expr {$tap_hw + ($rail_w - $mcon) / 2.0}]
+    rect metal1 [expr {-$ext}] [expr {$yvss - $r}] [expr {$pitch_x + $ext}] [expr {$yvss + $r}]
+    mcon_row [expr {$xl - $nhx + $c + $mcon_pitch - $mcon}] [expr {$yvss - $c}] \
+             [expr {$xl + $nhx + $c}] [expr {$yvss + $c}]
+    foreach xe [list 0 $pitch_x] {
+        mcon_row [expr {$xe - $c}] [expr {$yvss - $c}] [expr {$xe + $c}] [expr {$yvss + $c}]
+    }
 
-    # VDD rail in the band, up to the logic's well ring
+    # VDD rail a met1 space above the logic's inner met1, fed by
+    # the logic's VDD column on its well ring
+    set yvdd [expr {$yl + [dict get $lg yy2] + $m1_s + $r}]
     set xvdd [expr {$xl + [dict get $lg vdd_x]}]
-    rect metal1 $cell_x1 [expr {$vdd_y - $r}] [expr {$xvdd + 0.115}] [expr {$vdd_y + $r}]
-    rect metal1 [expr {$xvdd - 0.115}] [expr {$vdd_y - $r}] [expr {$xvdd + 0.115}] \
-                [expr {$yl + [dict get $lg vdd_y1] + 0.3}]
-
-    # CTRL spine: both rows' well bars down to the logic output
-    set xs  [expr {$xvw + 0.75}]
-    rect metal2 [expr {$xs - 0.15}] -0.16 [expr {$xs + 0.15}] [expr {$ypr + 0.16}]
-    set ydn [expr {$yl + [dict get $lg ydn]}]
-    rect metal2 [expr {$xs - 0.15}] [expr {$ydn - 0.16}] \
-                [expr {$xl + [dict get $lg y_x2]}] [expr {$ydn + 0.16}]
+    rect metal1 0 [expr {$yvdd - $r}] $pitch_x [expr {$yvdd + $r}]
+    rect metal1 [expr {$xvdd - $r}] [expr {$yl + [dict get $lg vdd_y1]}] \
+                [expr {$xvdd + $r}] $yvdd
 
     # Row lines AN and BN on met3, stacked down to the logic's met1
     set y_an [expr {$yl + [dict get $lg an_via_y]}]
     set y_bn [expr {$yl + [dict get $lg bn_via_y]}]
-    set x_an [expr {$xl + [dict get $lg an_px]}]
-    set x_bn [expr {$xl + [dict get $lg bn_x]}]
-    foreach {x y} [list $x_an $y_an $x_bn $y_bn] {
+    set hl   [expr {$line_w / 2.0}]
+    foreach {x y} [list [expr {$xl + [dict get $lg an_px]}] $y_an \
+                        [expr {$xl + [dict get $lg bn_x]}]  $y_bn] {
         via1 $x $y
         via2 $x $y
-        rect metal3 $cell_x1 [expr {$y - 0.2}] $cell_x2 [expr {$y + 0.2}]
+        rect metal3 0 [expr {$y - $hl}] $pitch_x [expr {$y + $hl}]
     }
 
-    # Column line CN on met2, jogged in to the logic's met1
-    set y_cn [expr {$yl + [dict get $lg cn_via_y]}]
-    set x_cn [expr {$xl + [dict get $lg cn_x]}]
+    # Column line CN on met2 at the right edge, jogged in to the logic
+    set x_cn2 [expr {$pitch_x - $m2_s / 2.0}]
+    set x_cn1 [expr {$x_cn2 - $cn_w}]
+    set y_cn  [expr {$yl + [dict get $lg cn_via_y]}]
+    set x_cn  [expr {$xl + [dict get $lg cn_x]}]
     via1 $x_cn $y_cn
-    rect metal2 [expr {$x_cn - 0.13}] [expr {$y_cn - 0.16}] [expr {$xcn + 0.3}] [expr {$y_cn + 0.16}]
-    rect metal2 $xcn $cell_y1 [expr {$xcn + 0.3}] $cell_y2
+    rect metal2 [expr {$x_cn - $v1_hw}] [expr {$y_cn - $v1_hl}] $x_cn2 [expr {$y_cn + $v1_hl}]
+    rect metal2 $x_cn1 0 $x_cn2 $pitch_y
 
     # Labels: ports in schematic order, then the control node
-    pin P   metal4 $cell_x1 [lindex $bank(P) 0] $cell_x2 [lindex $bank(P) 1] 1
-    pin N   metal4 $cell_x1 [lindex $bank(N) 0] $cell_x2 [lindex $bank(N) 1] 2
-    pin AN  metal3 $cell_x1 [expr {$y_an - 0.2}] $cell_x2 [expr {$y_an + 0.2}] 3
-    pin BN  metal3 $cell_x1 [expr {$y_bn - 0.2}] $cell_x2 [expr {$y_bn + 0.2}] 4
-    pin CN  metal2 $xcn $cell_y1 [expr {$xcn + 0.3}] $cell_y2 5
-    pin VDD metal1 $cell_x1 [expr {$vdd_y - $r}] [expr {$cell_x1 + 1.0}] [expr {$vdd_y + $r}] 6
-    pin VSS metal1 $cell_x1 [expr {$vss_y - $r}] [expr {$cell_x1 + 1.0}] [expr {$vss_y + $r}] 7
-    netlabel CTRL metal2 [expr {$xs - 0.15}] 0.2 [expr {$xs + 0.15}] [expr {$ypr - 0.2}]
+    pin P   metal4 0 [lindex $bank(P) 0] $pitch_x [lindex $bank(P) 1] 1
+    pin N   metal4 0 [lindex $bank(N) 0] $pitch_x [lindex $bank(N) 1] 2
+    pin AN  metal3 0 [expr {$y_an - $hl}] $pitch_x [expr {$y_an + $hl}] 3
+    pin BN  metal3 0 [expr {$y_bn - $hl}] $pitch_x [expr {$y_bn + $hl}] 4
+    pin CN  metal2 $x_cn1 0 $x_cn2 $pitch_y 5
+    pin VDD metal1 0 [expr {$yvdd - $r}] $label_l [expr {$yvdd + $r}] 6
+    pin VSS metal1 0 [expr {$yvss - $r}] $label_l [expr {$yvss + $r}] 7
+    netlabel CTRL metal2 [expr {$xs - $hs}] [expr {$ydn + $v1_hl}] [expr {$xs + $hs}] [expr {$yl - $nhy}]
 
     return [dict create \
-        width  [snap [expr {$cell_x2 - $cell_x1}]] \
-        height [snap [expr {$cell_y2 - $cell_y1}]] \
-        origin [list $cell_x1 $cell_y1] \
-        row_pitch $ypr \
-        pins   [dict create P $bank(P) N $bank(N) AN $y_an BN $y_bn CN $xcn] \
+        width  [snap $pitch_x] \
+        height [snap $pitch_y] \
+        w $w l $l nf $nf \
+        row_width [snap [expr {$row_x2 - $row_x1}]] \
+        logic  [list [snap $xl] [snap $yl]] \
+        rows   [list [snap $ydn] [snap $ydp]] \
+        rails  [dict create VSS [snap $yvss] VDD [snap $yvdd]] \
+        pins   [dict create \
+            P  [list [snap [lindex $bank(P) 0]] [snap [lindex $bank(P) 1]]] \
+            N  [list [snap [lindex $bank(N) 0]] [snap [lindex $bank(N) 1]]] \
+            AN [snap $y_an] BN [snap $y_bn] CN [list [snap $x_cn1] [snap $x_cn2]]] \
     ]
 }
