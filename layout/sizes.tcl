@@ -12,6 +12,10 @@ namespace eval boavar::size {
     variable var_l        0.35
     variable var_nf       6
 
+    # Second signed-off coarse unit, coarse_unit_alt: fewer, wider
+    # fingers from the unit study's sweep (design review DR18)
+    variable alt_unit     {w 3.0 l 0.35 nf 2}
+
     # Coarse bank gate bias, set by the bank bias block (V)
     variable var_bias     0.9
 

@@ -9,7 +9,7 @@ V {}
 S {}
 E {}
 T {Coarse unit: two cap_var_lvt rows, gates on the bank nodes, wells on CTRL} 0 -160 0 0 0.4 0.4 {}
-T {Six fingers of W = 1.07 um, L = 0.35 um a side (layout/sizes.tcl)} 0 -120 0 0 0.3 0.3 {}
+T {One instance array a side, var_nf fingers of var_w by var_l (layout/sizes.tcl)} 0 -120 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=P}
 C {iopin.sym} -200 60 0 0 {name=p2 lab=N}
 C {ipin.sym} -200 140 0 0 {name=p3 lab=AN}
@@ -17,7 +17,7 @@ C {ipin.sym} -200 200 0 0 {name=p4 lab=BN}
 C {ipin.sym} -200 260 0 0 {name=p5 lab=CN}
 C {iopin.sym} -200 340 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -200 400 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/cap_var_lvt.sym} 100 0 0 0 {name=CP1
+C {sky130_fd_pr/cap_var_lvt.sym} 100 0 0 0 {name=CP[5:0]
 model=cap_var_lvt
 W=1.07
 L=0.35
@@ -27,7 +27,7 @@ spiceprefix=X
 C {lab_pin.sym} 100 -30 0 1 {name=p8 sig_type=std_logic lab=P}
 C {lab_pin.sym} 100 30 0 1 {name=p9 sig_type=std_logic lab=CTRL}
 C {lab_pin.sym} 60 20 0 0 {name=p10 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_var_lvt.sym} 100 160 0 0 {name=CN1
+C {sky130_fd_pr/cap_var_lvt.sym} 100 160 0 0 {name=CN[5:0]
 model=cap_var_lvt
 W=1.07
 L=0.35
@@ -37,106 +37,6 @@ spiceprefix=X
 C {lab_pin.sym} 100 130 0 1 {name=p11 sig_type=std_logic lab=N}
 C {lab_pin.sym} 100 190 0 1 {name=p12 sig_type=std_logic lab=CTRL}
 C {lab_pin.sym} 60 180 0 0 {name=p13 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_var_lvt.sym} 220 0 0 0 {name=CP2
-model=cap_var_lvt
-W=1.07
-L=0.35
-VM=1
-spiceprefix=X
-}
-C {lab_pin.sym} 220 -30 0 1 {name=p14 sig_type=std_logic lab=P}
-C {lab_pin.sym} 220 30 0 1 {name=p15 sig_type=std_logic lab=CTRL}
-C {lab_pin.sym} 180 20 0 0 {name=p16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_var_lvt.sym} 220 160 0 0 {name=CN2
-model=cap_var_lvt
-W=1.07
-L=0.35
-VM=1
-spiceprefix=X
-}
-C {lab_pin.sym} 220 130 0 1 {name=p17 sig_type=std_logic lab=N}
-C {lab_pin.sym} 220 190 0 1 {name=p18 sig_type=std_logic lab=CTRL}
-C {lab_pin.sym} 180 180 0 0 {name=p19 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_var_lvt.sym} 340 0 0 0 {name=CP3
-model=cap_var_lvt
-W=1.07
-L=0.35
-VM=1
-spiceprefix=X
-}
-C {lab_pin.sym} 340 -30 0 1 {name=p20 sig_type=std_logic lab=P}
-C {lab_pin.sym} 340 30 0 1 {name=p21 sig_type=std_logic lab=CTRL}
-C {lab_pin.sym} 300 20 0 0 {name=p22 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_var_lvt.sym} 340 160 0 0 {name=CN3
-model=cap_var_lvt
-W=1.07
-L=0.35
-VM=1
-spiceprefix=X
-}
-C {lab_pin.sym} 340 130 0 1 {name=p23 sig_type=std_logic lab=N}
-C {lab_pin.sym} 340 190 0 1 {name=p24 sig_type=std_logic lab=CTRL}
-C {lab_pin.sym} 300 180 0 0 {name=p25 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_var_lvt.sym} 460 0 0 0 {name=CP4
-model=cap_var_lvt
-W=1.07
-L=0.35
-VM=1
-spiceprefix=X
-}
-C {lab_pin.sym} 460 -30 0 1 {name=p26 sig_type=std_logic lab=P}
-C {lab_pin.sym} 460 30 0 1 {name=p27 sig_type=std_logic lab=CTRL}
-C {lab_pin.sym} 420 20 0 0 {name=p28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_var_lvt.sym} 460 160 0 0 {name=CN4
-model=cap_var_lvt
-W=1.07
-L=0.35
-VM=1
-spiceprefix=X
-}
-C {lab_pin.sym} 460 130 0 1 {name=p29 sig_type=std_logic lab=N}
-C {lab_pin.sym} 460 190 0 1 {name=p30 sig_type=std_logic lab=CTRL}
-C {lab_pin.sym} 420 180 0 0 {name=p31 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_var_lvt.sym} 580 0 0 0 {name=CP5
-model=cap_var_lvt
-W=1.07
-L=0.35
-VM=1
-spiceprefix=X
-}
-C {lab_pin.sym} 580 -30 0 1 {name=p32 sig_type=std_logic lab=P}
-C {lab_pin.sym} 580 30 0 1 {name=p33 sig_type=std_logic lab=CTRL}
-C {lab_pin.sym} 540 20 0 0 {name=p34 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_var_lvt.sym} 580 160 0 0 {name=CN5
-model=cap_var_lvt
-W=1.07
-L=0.35
-VM=1
-spiceprefix=X
-}
-C {lab_pin.sym} 580 130 0 1 {name=p35 sig_type=std_logic lab=N}
-C {lab_pin.sym} 580 190 0 1 {name=p36 sig_type=std_logic lab=CTRL}
-C {lab_pin.sym} 540 180 0 0 {name=p37 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_var_lvt.sym} 700 0 0 0 {name=CP6
-model=cap_var_lvt
-W=1.07
-L=0.35
-VM=1
-spiceprefix=X
-}
-C {lab_pin.sym} 700 -30 0 1 {name=p38 sig_type=std_logic lab=P}
-C {lab_pin.sym} 700 30 0 1 {name=p39 sig_type=std_logic lab=CTRL}
-C {lab_pin.sym} 660 20 0 0 {name=p40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_var_lvt.sym} 700 160 0 0 {name=CN6
-model=cap_var_lvt
-W=1.07
-L=0.35
-VM=1
-spiceprefix=X
-}
-C {lab_pin.sym} 700 130 0 1 {name=p41 sig_type=std_logic lab=N}
-C {lab_pin.sym} 700 190 0 1 {name=p42 sig_type=std_logic lab=CTRL}
-C {lab_pin.sym} 660 180 0 0 {name=p43 sig_type=std_logic lab=VSS}
 C {unit_logic.sym} 300 400 0 0 {name=xlogic}
 C {lab_pin.sym} 220 340 0 0 {name=p44 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 220 380 0 0 {name=p45 sig_type=std_logic lab=BN}
