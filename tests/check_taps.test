@@ -53,6 +53,10 @@ test taps-coarse-unit {the built coarse unit has every tap contacted} -body {
     lindex [taps [file join $root build gds coarse_unit.gds] coarse_unit] 0
 } -result 0
 
+test taps-coarse-unit-alt {the built second coarse unit has every tap contacted} -body {
+    lindex [taps [file join $root build gds coarse_unit_alt.gds] coarse_unit_alt] 0
+} -result 0
+
 test taps-unit-logic {the built unit logic has every tap contacted} -body {
     lindex [taps [file join $root build gds unit_logic.gds] unit_logic] 0
 } -result 0
