@@ -43,14 +43,17 @@ The project needs the following tools on PATH, with the sky130A kit in
 |---|---|
 | `sizing/` | sizing script, its planning and measured data, and its report |
 | `lib/boavar/` | the Tcl layout package loaded by Magic |
-| `layout/` | the size file and one generator script per cell |
+| `layout/` | the size file, one layout script per cell, and the unit study's variant scripts and grid judge |
 | `xschem/` | schematics and symbols, with the xschemrc |
 | `benches/` | ngspice decks |
-| `signoff/` | `dco.toml`, the locked `dco.limits.toml` and `pending` |
+| `signoff/` | `dco.toml`, `study.toml` for study variants, the locked `dco.limits.toml` and `pending` |
 | `doc/` | datasheet and design review table |
 | `tests/` | tcltest files, `cases/` for own inputs, `faults/` for planted bugs |
 | `build/` | everything generated, ignored by git |
 
 Other targets: `make sizing` rewrites `sizing/report.txt` from the
 committed unit data; `make unit-data` rewrites `sizing/unit_data.tcl`
-from the last signoff run.
+from the last signoff run. Outside CI, `make variants VARIANTS="..."`
+draws coarse unit geometries of the unit study for `signoff/study.toml`,
+and `make layout-grid` runs drc and lvs on the generator's whole grid
+(tag scheme and usage in the Makefile).
