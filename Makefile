@@ -97,6 +97,7 @@ build/study/%/grid.txt: build/study/%/gds/coarse_unit.gds build/study/%/spice/co
 
 layout-grid:
 	@rm -f $(GRID:%=build/study/%/grid.txt)
+	@mkdir -p build/log
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory -k -j $(JOBS) $(GRID:%=build/study/%/grid.txt) > build/log/layout_grid.log 2>&1; \
 	tclsh layout/grid.tcl summary $(GRID); status=$$?; \
