@@ -17,7 +17,7 @@ LIB     := $(wildcard lib/boavar/*.tcl) layout/sizes.tcl layout/common.tcl
 GDS     := $(CELLS:%=build/gds/%.gds)
 SPICE   := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all layout netlist test signoff sizing unit-data mismatch sweep variants layout-grid clean
+.PHONY: all layout netlist test signoff sizing unit-data mismatch sweep variants layout-grid study clean
 
 all: layout netlist
 
@@ -148,6 +148,31 @@ layout-grid:
 	tclsh layout/grid.tcl summary $(GRID); status=$$?; \
 	echo "layout-grid: $(words $(GRID)) geometries in $$(( $$(date +%s) - start )) s with $(JOBS) jobs"; \
 	exit $$status
+
+# Candidates of the unit study, outside CI: each tag drawn, then
+# unit_ac at every corner and gate bias, and a mismatch run at
+# tt_room at the deck's bias; sizing/candidates.tcl from all of them
+STUDY_TAGS    ?= w200l035n3 w250l035n3 w300l035n2 w150l035n4
+STUDY_BIAS    ?= 0.7,0.8,0.9
+STUDY_SAMPLES ?= 500
+STUDY_SIM      = signoff sim signoff/study.toml unit_ac -D variant=$(1) -j $(JOBS)
+
+study: all
+	@mkdir -p build/log
+	start=$$(date +%s); \
+	for t in $(STUDY_TAGS); do \
+	    $(MAKE) --no-print-directory variants VARIANTS=$$t || exit 1; \
+	    $(call STUDY_SIM,$$t) --at vbias=$(STUDY_BIAS) --out build/study/$$t/nom \
+	        > build/study/$$t/nom.out 2>&1 || { tail -5 build/study/$$t/nom.out; exit 1; }; \
+	    $(call STUDY_SIM,$$t) --corner tt_room --samples $(STUDY_SAMPLES) --out build/study/$$t/mm \
+	        > build/study/$$t/mm.out 2>&1 || { tail -5 build/study/$$t/mm.out; exit 1; }; \
+	    tclsh sizing/mismatch.tcl build/study/$$t/mm $(STUDY_SAMPLES) > build/study/$$t/mismatch.tcl || exit 1; \
+	    echo "study: $$t done at $$(( $$(date +%s) - start )) s"; \
+	done; \
+	tclsh sizing/candidates_gen.tcl $(foreach t,$(STUDY_TAGS),$(t) build/study/$(t)/nom build/study/$(t)/mismatch.tcl) \
+	    > build/study/candidates.tcl || exit 1; \
+	mv build/study/candidates.tcl sizing/candidates.tcl; \
+	echo "study: $(words $(STUDY_TAGS)) candidates in $$(( $$(date +%s) - start )) s with $(JOBS) jobs"
 
 clean:
 	rm -rf build
