@@ -81,8 +81,8 @@ SWEEP      := signoff sim signoff/sweep.toml -j $(SWEEP_JOBS)
 SW_ALL     := tt_cold,tt_room,tt_hot,ss_cold,ss_room,ss_hot,ff_cold,ff_room,ff_hot
 SW_THREE   := tt_room,ss_hot,ff_cold
 SW_GEOM    := --at wf=1.0,1.5,2.0,2.5,3.0 --at lf=0.25,0.35,0.5
-SW_BIAS    := --at vbias=0.6,0.7,0.8,0.9,1.0
-SW_CORE    := --at vbias=0.7,0.8,0.9 --at ib_ua=110,125,140
+SW_BIAS    := --at vbias=0.6,0.7,0.75,0.8,0.9,1.0
+SW_CORE    := --at vbias=0.7,0.75,0.8,0.9 --at ib_ua=110,125,140
 SW_STEP     = t=$$(date +%s); $(SWEEP) $(1) --out build/sweep/$(2) > build/sweep/$(2).out \
               || { tail -5 build/sweep/$(2).out; exit 1; }; \
               echo "seconds $(2) $$(( $$(date +%s) - t ))" >> build/sweep/stamp
@@ -153,7 +153,7 @@ layout-grid:
 # unit_ac at every corner and gate bias, and a mismatch run at
 # tt_room at the deck's bias; sizing/candidates.tcl from all of them
 STUDY_TAGS    ?= w200l035n3 w250l035n3 w300l035n2 w150l035n4
-STUDY_BIAS    ?= 0.7,0.8,0.9
+STUDY_BIAS    ?= 0.7,0.75,0.8,0.9
 STUDY_SAMPLES ?= 500
 STUDY_SIM      = signoff sim signoff/study.toml unit_ac -D variant=$(1) -j $(JOBS)
 

@@ -22,6 +22,8 @@ von600   gon600   0 dc 0.6 ac 1
 xon600   gon600   0    0 sweep_finger wf={wf} lf={lf}
 von700   gon700   0 dc 0.7 ac 1
 xon700   gon700   0    0 sweep_finger wf={wf} lf={lf}
+von750   gon750   0 dc 0.75 ac 1
+xon750   gon750   0    0 sweep_finger wf={wf} lf={lf}
 von800   gon800   0 dc 0.8 ac 1
 xon800   gon800   0    0 sweep_finger wf={wf} lf={lf}
 von900   gon900   0 dc 0.9 ac 1
@@ -34,6 +36,8 @@ voff600  goff600  0 dc 0.6 ac 1
 xoff600  goff600  well 0 sweep_finger wf={wf} lf={lf}
 voff700  goff700  0 dc 0.7 ac 1
 xoff700  goff700  well 0 sweep_finger wf={wf} lf={lf}
+voff750  goff750  0 dc 0.75 ac 1
+xoff750  goff750  well 0 sweep_finger wf={wf} lf={lf}
 voff800  goff800  0 dc 0.8 ac 1
 xoff800  goff800  well 0 sweep_finger wf={wf} lf={lf}
 voff900  goff900  0 dc 0.9 ac 1
@@ -60,7 +64,7 @@ foreach f 780 915
   ac lin 1 {$f}meg {$f}meg
   let w = 2 * pi * real(frequency)
   foreach s on off
-    foreach b 600 700 800 900 1000
+    foreach b 600 700 750 800 900 1000
       let y = -i(v{$s}{$b})
       let c_{$s}_b{$b}_f{$f} = real(imag(y)) / w * 1e15
       let q_{$s}_b{$b}_f{$f} = real(imag(y)) / real(y)

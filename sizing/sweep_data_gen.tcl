@@ -17,7 +17,7 @@ namespace eval sweep {
     variable three {tt_room ss_hot ff_cold}
     variable widths  {1.0 1.5 2.0 2.5 3.0}
     variable lengths {0.25 0.35 0.5}
-    variable biases  {0.6 0.7 0.8 0.9 1.0}
+    variable biases  {0.6 0.7 0.75 0.8 0.9 1.0}
     variable vgw_mv  {0 100 200 300 400 500}
     variable off_mv  {10 50 100 150 200 250 300 360 400 450 500 550 600}
     variable on_mv   {10 50 100 155 200}
@@ -25,7 +25,7 @@ namespace eval sweep {
 
     # Candidates of the core runs: nf w l
     variable cands     {{3 2.0 0.35} {3 2.5 0.35} {2 3.0 0.35}}
-    variable core_bias {0.7 0.8 0.9}
+    variable core_bias {0.7 0.75 0.8 0.9}
     variable core_ib   {110 125 140}
 
     variable bank_dc_tol 0.02

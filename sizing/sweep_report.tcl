@@ -76,7 +76,7 @@ proc sweep_report::report {path} {
     lappend out "1 Bare units of nf fingers a side, L = 0.35 um, differential (nf C / 2)"
     lappend out ""
     lappend out "  Small signal, no wiring: step and C off at 915 MHz, Q on at 780 MHz."
-    foreach b {0.7 0.8 0.9} {
+    foreach b {0.7 0.75 0.8 0.9} {
         lappend out ""
         lappend out "  Gate bias $b V"
         lappend out [format "  %-4s %-5s %9s %9s %9s %9s %9s" nf "w um" "step tt" "step ss" \
@@ -111,7 +111,7 @@ proc sweep_report::report {path} {
         set head [format "  %-6s %8s" bias "C 0.01"]
         foreach a $amps { append head [format " %6s" $a] }
         lappend out $head
-        foreach b {0.6 0.7 0.8 0.9 1.0} {
+        foreach b {0.6 0.7 0.75 0.8 0.9 1.0} {
             set c0 [get $li [list ff_cold $w 0.35 $b off 0.01] c_ff]
             set row [format "  %-6s %8.3f" $b $c0]
             foreach a $amps {
@@ -129,7 +129,7 @@ proc sweep_report::report {path} {
     lappend out "  C in fF and Q at 0.01 V and at the code-0 swing of 0.155 V a side."
     lappend out [format "  %-5s %-6s %8s %6s %8s %6s" "w um" bias "C 0.01" Q "C 0.155" Q]
     foreach w {2.0 2.5 3.0} {
-        foreach b {0.6 0.7 0.8 0.9 1.0} {
+        foreach b {0.6 0.7 0.75 0.8 0.9 1.0} {
             lappend out [format "  %-5s %-6s %8.3f %6.1f %8.3f %6.1f" $w $b \
                 [get $li [list ss_hot $w 0.35 $b on 0.01] c_ff] \
                 [get $li [list ss_hot $w 0.35 $b on 0.01] q] \
@@ -185,7 +185,7 @@ proc sweep_report::report {path} {
         lappend out [format "  %-8s %5s %5s %8s %8s %6s %8s %8s %8s %8s" corner bias uA \
             "var" "lossless" ratio "bank" "f var" "f lossl" settle]
         foreach c {tt_room ss_hot ff_cold} {
-            foreach b {0.7 0.8 0.9} {
+            foreach b {0.7 0.75 0.8 0.9} {
                 foreach ib {110 125 140} {
                     set kv [list $c $nf $w $l $b $ib varactor]
                     set kl [list $c $nf $w $l $b $ib lossless]
