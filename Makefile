@@ -150,8 +150,9 @@ layout-grid:
 	exit $$status
 
 # Candidates of the unit study, outside CI: each tag drawn, then
-# unit_ac at every corner and gate bias, and a mismatch run at
-# tt_room at the deck's bias; sizing/candidates.tcl from all of them
+# unit_ac at every corner and gate bias, a mismatch run at tt_room
+# at the deck's bias and the wiring bench; sizing/candidates.tcl
+# from all of them, the wiring in build/study/TAG/wire.out
 STUDY_TAGS    ?= w200l035n3 w250l035n3 w300l035n2 w150l035n4
 STUDY_BIAS    ?= 0.7,0.75,0.8,0.9
 STUDY_SAMPLES ?= 500
@@ -167,6 +168,8 @@ study: all
 	    $(call STUDY_SIM,$$t) --corner tt_room --samples $(STUDY_SAMPLES) --out build/study/$$t/mm \
 	        > build/study/$$t/mm.out 2>&1 || { tail -5 build/study/$$t/mm.out; exit 1; }; \
 	    tclsh sizing/mismatch.tcl build/study/$$t/mm $(STUDY_SAMPLES) > build/study/$$t/mismatch.tcl || exit 1; \
+	    signoff sim signoff/study.toml unit_wiring -D variant=$$t --corner tt_room --out build/study/$$t/wire \
+	        > build/study/$$t/wire.out 2>&1 || { tail -5 build/study/$$t/wire.out; exit 1; }; \
 	    echo "study: $$t done at $$(( $$(date +%s) - start )) s"; \
 	done; \
 	tclsh sizing/candidates_gen.tcl $(foreach t,$(STUDY_TAGS),$(t) build/study/$(t)/nom build/study/$(t)/mismatch.tcl) \
