@@ -11,1359 +11,1629 @@
 #   core     bench core on a tank; ideal tanks hold no bank, so nf, w,
 #            l, bias and amp_bank_v are '-' there
 
-set source {signoff 1.6c runs of signoff/sweep.toml, commit c9174ec, clean tree}
+set source {signoff 1.6c runs of signoff/sweep.toml, commit 8d8d1d8, clean tree}
 
-# Wall time of each step of make sweep in seconds, on 4 cores
-set runtimes {ac 12 ls 178 ideal 13 var_3_2.0_0.35 111 var_3_2.5_0.35 114 var_2_3.0_0.35 121 total 549}
+# Wall time of each step of make sweep in seconds, on 6 cores
+set runtimes {ac 11 ls 173 ideal 12 var_3_2.0_0.35 130 var_3_2.5_0.35 121 var_2_3.0_0.35 115 total 562}
 
 set fingers {
     {corner tt_cold w 1.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 3.03615 q_on 64.4203 c_off_ff 1.32676 q_off 568.215}
     {corner tt_cold w 1.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 3.08222 q_on 77.7507 c_off_ff 1.3286 q_off 567.113}
+    {corner tt_cold w 1.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 3.09402 q_on 84.7612 c_off_ff 1.33045 q_off 565.851}
     {corner tt_cold w 1.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 3.1016 q_on 91.8107 c_off_ff 1.33347 q_off 563.366}
     {corner tt_cold w 1.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 3.10954 q_on 105.505 c_off_ff 1.34694 q_off 544.964}
     {corner tt_cold w 1.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 3.11277 q_on 117.962 c_off_ff 1.38665 q_off 436.695}
     {corner tt_cold w 1.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 3.03586 q_on 54.916 c_off_ff 1.32676 q_off 484.38}
     {corner tt_cold w 1.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 3.08202 q_on 66.2795 c_off_ff 1.3286 q_off 483.441}
+    {corner tt_cold w 1.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 3.09385 q_on 72.2557 c_off_ff 1.33045 q_off 482.365}
     {corner tt_cold w 1.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 3.10146 q_on 78.2651 c_off_ff 1.33347 q_off 480.246}
     {corner tt_cold w 1.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 3.10943 q_on 89.9389 c_off_ff 1.34694 q_off 464.559}
     {corner tt_cold w 1.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 3.11268 q_on 100.558 c_off_ff 1.38664 q_off 372.265}
     {corner tt_cold w 1.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 3.86887 q_on 42.5885 c_off_ff 1.4403 q_off 476.426}
     {corner tt_cold w 1.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 3.93472 q_on 51.6832 c_off_ff 1.44291 q_off 475.255}
+    {corner tt_cold w 1.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 3.95162 q_on 56.5247 c_off_ff 1.44554 q_off 473.937}
     {corner tt_cold w 1.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 3.96249 q_on 61.4309 c_off_ff 1.44984 q_off 471.393}
     {corner tt_cold w 1.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 3.97392 q_on 71.0667 c_off_ff 1.46898 q_off 453.362}
     {corner tt_cold w 1.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 3.97859 q_on 79.9511 c_off_ff 1.52542 q_off 353.273}
     {corner tt_cold w 1.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 3.86804 q_on 36.3052 c_off_ff 1.44029 q_off 406.134}
     {corner tt_cold w 1.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 3.93414 q_on 44.0581 c_off_ff 1.44291 q_off 405.136}
+    {corner tt_cold w 1.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 3.95114 q_on 48.1852 c_off_ff 1.44553 q_off 404.012}
     {corner tt_cold w 1.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 3.96208 q_on 52.3675 c_off_ff 1.44983 q_off 401.843}
     {corner tt_cold w 1.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 3.97361 q_on 60.5816 c_off_ff 1.46898 q_off 386.472}
     {corner tt_cold w 1.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 3.97835 q_on 68.1552 c_off_ff 1.52541 q_off 301.151}
     {corner tt_cold w 1.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 5.11465 q_on 26.1638 c_off_ff 1.6106 q_off 377.034}
     {corner tt_cold w 1.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 5.21123 q_on 31.9576 c_off_ff 1.61438 q_off 375.875}
+    {corner tt_cold w 1.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 5.23617 q_on 35.0816 c_off_ff 1.61817 q_off 374.586}
     {corner tt_cold w 1.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 5.25229 q_on 38.2741 c_off_ff 1.62438 q_off 372.136}
     {corner tt_cold w 1.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 5.26937 q_on 44.6215 c_off_ff 1.65204 q_off 355.374}
     {corner tt_cold w 1.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 5.27646 q_on 50.5645 c_off_ff 1.73357 q_off 267.554}
     {corner tt_cold w 1.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 5.11176 q_on 22.3039 c_off_ff 1.6106 q_off 321.406}
     {corner tt_cold w 1.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 5.20926 q_on 27.2429 c_off_ff 1.61438 q_off 320.418}
+    {corner tt_cold w 1.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 5.23452 q_on 29.9059 c_off_ff 1.61817 q_off 319.32}
     {corner tt_cold w 1.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 5.2509 q_on 32.6274 c_off_ff 1.62438 q_off 317.231}
     {corner tt_cold w 1.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 5.26834 q_on 38.0382 c_off_ff 1.65204 q_off 302.942}
     {corner tt_cold w 1.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 5.27567 q_on 43.1043 c_off_ff 1.73356 q_off 228.079}
     {corner tt_cold w 1.5 l 0.25 bias 0.6 f_mhz 780 c_on_ff 4.09624 q_on 58.317 c_off_ff 1.57687 q_off 555.935}
     {corner tt_cold w 1.5 l 0.25 bias 0.7 f_mhz 780 c_on_ff 4.16418 q_on 70.3671 c_off_ff 1.57959 q_off 554.674}
+    {corner tt_cold w 1.5 l 0.25 bias 0.75 f_mhz 780 c_on_ff 4.18159 q_on 76.7235 c_off_ff 1.58231 q_off 553.264}
     {corner tt_cold w 1.5 l 0.25 bias 0.8 f_mhz 780 c_on_ff 4.19277 q_on 83.1249 c_off_ff 1.58677 q_off 550.567}
     {corner tt_cold w 1.5 l 0.25 bias 0.9 f_mhz 780 c_on_ff 4.20449 q_on 95.5831 c_off_ff 1.60662 q_off 531.741}
     {corner tt_cold w 1.5 l 0.25 bias 1.0 f_mhz 780 c_on_ff 4.20925 q_on 106.938 c_off_ff 1.66514 q_off 425.942}
     {corner tt_cold w 1.5 l 0.25 bias 0.6 f_mhz 915 c_on_ff 4.09577 q_on 49.713 c_off_ff 1.57687 q_off 473.912}
     {corner tt_cold w 1.5 l 0.25 bias 0.7 f_mhz 915 c_on_ff 4.16386 q_on 59.9852 c_off_ff 1.57959 q_off 472.837}
+    {corner tt_cold w 1.5 l 0.25 bias 0.75 f_mhz 915 c_on_ff 4.18131 q_on 65.4038 c_off_ff 1.58231 q_off 471.635}
     {corner tt_cold w 1.5 l 0.25 bias 0.8 f_mhz 915 c_on_ff 4.19254 q_on 70.8607 c_off_ff 1.58676 q_off 469.336}
     {corner tt_cold w 1.5 l 0.25 bias 0.9 f_mhz 915 c_on_ff 4.20431 q_on 81.4808 c_off_ff 1.60662 q_off 453.288}
     {corner tt_cold w 1.5 l 0.25 bias 1.0 f_mhz 915 c_on_ff 4.20911 q_on 91.1605 c_off_ff 1.66514 q_off 363.098}
     {corner tt_cold w 1.5 l 0.35 bias 0.6 f_mhz 780 c_on_ff 5.3165 q_on 38.3891 c_off_ff 1.7233 q_off 477.601}
     {corner tt_cold w 1.5 l 0.35 bias 0.7 f_mhz 780 c_on_ff 5.41408 q_on 46.6847 c_off_ff 1.72717 q_off 476.223}
+    {corner tt_cold w 1.5 l 0.35 bias 0.75 f_mhz 780 c_on_ff 5.43914 q_on 51.1266 c_off_ff 1.73105 q_off 474.701}
     {corner tt_cold w 1.5 l 0.35 bias 0.8 f_mhz 780 c_on_ff 5.45527 q_on 55.6442 c_off_ff 1.73742 q_off 471.833}
     {corner tt_cold w 1.5 l 0.35 bias 0.9 f_mhz 780 c_on_ff 5.47223 q_on 64.5618 c_off_ff 1.76575 q_off 452.528}
     {corner tt_cold w 1.5 l 0.35 bias 1.0 f_mhz 780 c_on_ff 5.47918 q_on 72.835 c_off_ff 1.84926 q_off 350.311}
     {corner tt_cold w 1.5 l 0.35 bias 0.6 f_mhz 915 c_on_ff 5.31511 q_on 32.7254 c_off_ff 1.7233 q_off 407.136}
     {corner tt_cold w 1.5 l 0.35 bias 0.7 f_mhz 915 c_on_ff 5.41312 q_on 39.797 c_off_ff 1.72717 q_off 405.96}
+    {corner tt_cold w 1.5 l 0.35 bias 0.75 f_mhz 915 c_on_ff 5.43833 q_on 43.5835 c_off_ff 1.73105 q_off 404.663}
     {corner tt_cold w 1.5 l 0.35 bias 0.8 f_mhz 915 c_on_ff 5.45459 q_on 47.4345 c_off_ff 1.73741 q_off 402.218}
     {corner tt_cold w 1.5 l 0.35 bias 0.9 f_mhz 915 c_on_ff 5.47173 q_on 55.0364 c_off_ff 1.76575 q_off 385.761}
     {corner tt_cold w 1.5 l 0.35 bias 1.0 f_mhz 915 c_on_ff 5.47878 q_on 62.089 c_off_ff 1.84925 q_off 298.625}
     {corner tt_cold w 1.5 l 0.5 bias 0.6 f_mhz 780 c_on_ff 7.14111 q_on 23.5173 c_off_ff 1.94294 q_off 387.991}
     {corner tt_cold w 1.5 l 0.5 bias 0.7 f_mhz 780 c_on_ff 7.28506 q_on 28.8536 c_off_ff 1.94855 q_off 386.589}
+    {corner tt_cold w 1.5 l 0.5 bias 0.75 f_mhz 780 c_on_ff 7.32229 q_on 31.756 c_off_ff 1.95417 q_off 385.054}
     {corner tt_cold w 1.5 l 0.5 bias 0.8 f_mhz 780 c_on_ff 7.34639 q_on 34.7394 c_off_ff 1.96339 q_off 382.19}
     {corner tt_cold w 1.5 l 0.5 bias 0.9 f_mhz 780 c_on_ff 7.37197 q_on 40.7218 c_off_ff 2.00444 q_off 363.43}
     {corner tt_cold w 1.5 l 0.5 bias 1.0 f_mhz 780 c_on_ff 7.38265 q_on 46.3843 c_off_ff 2.12543 q_off 269.715}
     {corner tt_cold w 1.5 l 0.5 bias 0.6 f_mhz 915 c_on_ff 7.13616 q_on 20.0479 c_off_ff 1.94294 q_off 330.747}
     {corner tt_cold w 1.5 l 0.5 bias 0.7 f_mhz 915 c_on_ff 7.2817 q_on 24.5968 c_off_ff 1.94855 q_off 329.551}
+    {corner tt_cold w 1.5 l 0.5 bias 0.75 f_mhz 915 c_on_ff 7.3195 q_on 27.0709 c_off_ff 1.95417 q_off 328.242}
     {corner tt_cold w 1.5 l 0.5 bias 0.8 f_mhz 915 c_on_ff 7.34405 q_on 29.6141 c_off_ff 1.96339 q_off 325.802}
     {corner tt_cold w 1.5 l 0.5 bias 0.9 f_mhz 915 c_on_ff 7.37027 q_on 34.7139 c_off_ff 2.00443 q_off 309.81}
     {corner tt_cold w 1.5 l 0.5 bias 1.0 f_mhz 915 c_on_ff 7.38133 q_on 39.5408 c_off_ff 2.12542 q_off 229.921}
     {corner tt_cold w 2.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 5.15622 q_on 53.6215 c_off_ff 1.82699 q_off 513.766}
     {corner tt_cold w 2.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 5.24605 q_on 64.365 c_off_ff 1.83057 q_off 512.491}
+    {corner tt_cold w 2.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 5.26907 q_on 70.0035 c_off_ff 1.83417 q_off 511.092}
     {corner tt_cold w 2.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 5.28387 q_on 75.6596 c_off_ff 1.84006 q_off 508.476}
     {corner tt_cold w 2.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 5.29937 q_on 86.6003 c_off_ff 1.8663 q_off 491.117}
     {corner tt_cold w 2.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 5.30568 q_on 96.4932 c_off_ff 1.94364 q_off 397.05}
     {corner tt_cold w 2.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 5.15552 q_on 45.7103 c_off_ff 1.82698 q_off 437.965}
     {corner tt_cold w 2.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 5.24556 q_on 54.8687 c_off_ff 1.83057 q_off 436.877}
+    {corner tt_cold w 2.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 5.26866 q_on 59.6752 c_off_ff 1.83416 q_off 435.685}
     {corner tt_cold w 2.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 5.28351 q_on 64.4968 c_off_ff 1.84006 q_off 433.455}
     {corner tt_cold w 2.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 5.2991 q_on 73.8233 c_off_ff 1.86629 q_off 418.657}
     {corner tt_cold w 2.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 5.30546 q_on 82.2566 c_off_ff 1.94363 q_off 338.469}
     {corner tt_cold w 2.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 6.76382 q_on 35.4018 c_off_ff 2.0063 q_off 451.66}
     {corner tt_cold w 2.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 6.89319 q_on 42.9263 c_off_ff 2.01143 q_off 450.231}
+    {corner tt_cold w 2.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 6.92644 q_on 46.946 c_off_ff 2.01657 q_off 448.676}
     {corner tt_cold w 2.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 6.94785 q_on 51.0263 c_off_ff 2.025 q_off 445.803}
     {corner tt_cold w 2.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 6.97039 q_on 59.0551 c_off_ff 2.06251 q_off 427.278}
     {corner tt_cold w 2.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 6.97963 q_on 66.472 c_off_ff 2.1731 q_off 332.534}
     {corner tt_cold w 2.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 6.76174 q_on 30.1788 c_off_ff 2.0063 q_off 385.021}
     {corner tt_cold w 2.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 6.89175 q_on 36.5931 c_off_ff 2.01143 q_off 383.803}
+    {corner tt_cold w 2.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 6.92523 q_on 40.0197 c_off_ff 2.01657 q_off 382.478}
     {corner tt_cold w 2.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 6.94683 q_on 43.4979 c_off_ff 2.02499 q_off 380.029}
     {corner tt_cold w 2.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 6.96962 q_on 50.3421 c_off_ff 2.06251 q_off 364.237}
     {corner tt_cold w 2.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 6.97902 q_on 56.6648 c_off_ff 2.17309 q_off 283.472}
     {corner tt_cold w 2.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 9.16656 q_on 21.7543 c_off_ff 2.27528 q_off 375.788}
     {corner tt_cold w 2.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 9.35813 q_on 26.6729 c_off_ff 2.28272 q_off 374.299}
+    {corner tt_cold w 2.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 9.40775 q_on 29.3495 c_off_ff 2.29018 q_off 372.688}
     {corner tt_cold w 2.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 9.43991 q_on 32.101 c_off_ff 2.3024 q_off 369.73}
     {corner tt_cold w 2.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 9.47413 q_on 37.6182 c_off_ff 2.35684 q_off 351.033}
     {corner tt_cold w 2.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 9.48846 q_on 42.8392 c_off_ff 2.51728 q_off 260.604}
     {corner tt_cold w 2.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 9.15917 q_on 18.5449 c_off_ff 2.27527 q_off 320.344}
     {corner tt_cold w 2.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 9.35311 q_on 22.7377 c_off_ff 2.28271 q_off 319.075}
+    {corner tt_cold w 2.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 9.40359 q_on 25.0194 c_off_ff 2.29017 q_off 317.702}
     {corner tt_cold w 2.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 9.43642 q_on 27.3649 c_off_ff 2.30239 q_off 315.18}
     {corner tt_cold w 2.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 9.47157 q_on 32.0681 c_off_ff 2.35683 q_off 299.242}
     {corner tt_cold w 2.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 9.48649 q_on 36.5188 c_off_ff 2.51727 q_off 222.154}
     {corner tt_cold w 2.5 l 0.25 bias 0.6 f_mhz 780 c_on_ff 6.21606 q_on 49.7588 c_off_ff 2.0771 q_off 464.864}
     {corner tt_cold w 2.5 l 0.25 bias 0.7 f_mhz 780 c_on_ff 6.32781 q_on 59.2939 c_off_ff 2.08156 q_off 463.641}
+    {corner tt_cold w 2.5 l 0.25 bias 0.75 f_mhz 780 c_on_ff 6.35645 q_on 64.2563 c_off_ff 2.08603 q_off 462.319}
     {corner tt_cold w 2.5 l 0.25 bias 0.8 f_mhz 780 c_on_ff 6.37487 q_on 69.2039 c_off_ff 2.09335 q_off 459.892}
     {corner tt_cold w 2.5 l 0.25 bias 0.9 f_mhz 780 c_on_ff 6.39417 q_on 78.6864 c_off_ff 2.12597 q_off 444.48}
     {corner tt_cold w 2.5 l 0.25 bias 1.0 f_mhz 780 c_on_ff 6.40203 q_on 87.1606 c_off_ff 2.22213 q_off 363.681}
     {corner tt_cold w 2.5 l 0.25 bias 0.6 f_mhz 915 c_on_ff 6.2151 q_on 42.4175 c_off_ff 2.07709 q_off 396.277}
     {corner tt_cold w 2.5 l 0.25 bias 0.7 f_mhz 915 c_on_ff 6.32712 q_on 50.5457 c_off_ff 2.08155 q_off 395.235}
+    {corner tt_cold w 2.5 l 0.25 bias 0.75 f_mhz 915 c_on_ff 6.35586 q_on 54.776 c_off_ff 2.08602 q_off 394.108}
     {corner tt_cold w 2.5 l 0.25 bias 0.8 f_mhz 915 c_on_ff 6.37435 q_on 58.9936 c_off_ff 2.09335 q_off 392.04}
     {corner tt_cold w 2.5 l 0.25 bias 0.9 f_mhz 915 c_on_ff 6.39377 q_on 67.0771 c_off_ff 2.12597 q_off 378.901}
     {corner tt_cold w 2.5 l 0.25 bias 1.0 f_mhz 915 c_on_ff 6.40171 q_on 74.3009 c_off_ff 2.22212 q_off 310.023}
     {corner tt_cold w 2.5 l 0.35 bias 0.6 f_mhz 780 c_on_ff 8.21081 q_on 33.066 c_off_ff 2.28931 q_off 417.483}
     {corner tt_cold w 2.5 l 0.35 bias 0.7 f_mhz 780 c_on_ff 8.37204 q_on 39.8897 c_off_ff 2.29569 q_off 416.082}
+    {corner tt_cold w 2.5 l 0.35 bias 0.75 f_mhz 780 c_on_ff 8.4135 q_on 43.5141 c_off_ff 2.30209 q_off 414.576}
     {corner tt_cold w 2.5 l 0.35 bias 0.8 f_mhz 780 c_on_ff 8.44021 q_on 47.1771 c_off_ff 2.31257 q_off 411.834}
     {corner tt_cold w 2.5 l 0.35 bias 0.9 f_mhz 780 c_on_ff 8.46836 q_on 54.3372 c_off_ff 2.35928 q_off 394.807}
     {corner tt_cold w 2.5 l 0.35 bias 1.0 f_mhz 780 c_on_ff 8.47992 q_on 60.8946 c_off_ff 2.49693 q_off 310.247}
     {corner tt_cold w 2.5 l 0.35 bias 0.6 f_mhz 915 c_on_ff 8.20794 q_on 28.1876 c_off_ff 2.2893 q_off 355.887}
     {corner tt_cold w 2.5 l 0.35 bias 0.7 f_mhz 915 c_on_ff 8.37002 q_on 34.0045 c_off_ff 2.29568 q_off 354.693}
+    {corner tt_cold w 2.5 l 0.35 bias 0.75 f_mhz 915 c_on_ff 8.4118 q_on 37.0941 c_off_ff 2.30208 q_off 353.409}
     {corner tt_cold w 2.5 l 0.35 bias 0.8 f_mhz 915 c_on_ff 8.43876 q_on 40.2167 c_off_ff 2.31257 q_off 351.072}
     {corner tt_cold w 2.5 l 0.35 bias 0.9 f_mhz 915 c_on_ff 8.46726 q_on 46.3203 c_off_ff 2.35927 q_off 336.557}
     {corner tt_cold w 2.5 l 0.35 bias 1.0 f_mhz 915 c_on_ff 8.47905 q_on 51.9102 c_off_ff 2.49692 q_off 264.473}
     {corner tt_cold w 2.5 l 0.5 bias 0.6 f_mhz 780 c_on_ff 11.191 q_on 20.4395 c_off_ff 2.60762 q_off 354.949}
     {corner tt_cold w 2.5 l 0.5 bias 0.7 f_mhz 780 c_on_ff 11.4305 q_on 24.987 c_off_ff 2.61689 q_off 353.458}
+    {corner tt_cold w 2.5 l 0.5 bias 0.75 f_mhz 780 c_on_ff 11.4926 q_on 27.4539 c_off_ff 2.62618 q_off 351.86}
     {corner tt_cold w 2.5 l 0.5 bias 0.8 f_mhz 780 c_on_ff 11.5328 q_on 29.9836 c_off_ff 2.64141 q_off 348.962}
     {corner tt_cold w 2.5 l 0.5 bias 0.9 f_mhz 780 c_on_ff 11.5758 q_on 35.0365 c_off_ff 2.70923 q_off 331.208}
     {corner tt_cold w 2.5 l 0.5 bias 1.0 f_mhz 780 c_on_ff 11.5939 q_on 39.7936 c_off_ff 2.90913 q_off 247.5}
     {corner tt_cold w 2.5 l 0.5 bias 0.6 f_mhz 915 c_on_ff 11.1809 q_on 17.4241 c_off_ff 2.60761 q_off 302.58}
     {corner tt_cold w 2.5 l 0.5 bias 0.7 f_mhz 915 c_on_ff 11.4235 q_on 21.3005 c_off_ff 2.61688 q_off 301.308}
+    {corner tt_cold w 2.5 l 0.5 bias 0.75 f_mhz 915 c_on_ff 11.4868 q_on 23.4035 c_off_ff 2.62617 q_off 299.946}
     {corner tt_cold w 2.5 l 0.5 bias 0.8 f_mhz 915 c_on_ff 11.528 q_on 25.5599 c_off_ff 2.6414 q_off 297.476}
     {corner tt_cold w 2.5 l 0.5 bias 0.9 f_mhz 915 c_on_ff 11.5722 q_on 29.8673 c_off_ff 2.70922 q_off 282.341}
     {corner tt_cold w 2.5 l 0.5 bias 1.0 f_mhz 915 c_on_ff 11.5911 q_on 33.9225 c_off_ff 2.90912 q_off 210.983}
     {corner tt_cold w 3.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 7.27576 q_on 46.4291 c_off_ff 2.32721 q_off 417.473}
     {corner tt_cold w 3.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 7.40944 q_on 54.8724 c_off_ff 2.33254 q_off 416.33}
+    {corner tt_cold w 3.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 7.44372 q_on 59.224 c_off_ff 2.33788 q_off 415.108}
     {corner tt_cold w 3.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 7.46575 q_on 63.5324 c_off_ff 2.34664 q_off 412.899}
     {corner tt_cold w 3.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 7.48887 q_on 71.7047 c_off_ff 2.38565 q_off 399.394}
     {corner tt_cold w 3.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 7.4983 q_on 78.9131 c_off_ff 2.50062 q_off 330.804}
     {corner tt_cold w 3.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 7.27447 q_on 39.579 c_off_ff 2.3272 q_off 355.879}
     {corner tt_cold w 3.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 7.40849 q_on 46.7766 c_off_ff 2.33253 q_off 354.904}
+    {corner tt_cold w 3.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 7.4429 q_on 50.4861 c_off_ff 2.33788 q_off 353.862}
     {corner tt_cold w 3.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 7.46504 q_on 54.1589 c_off_ff 2.34664 q_off 351.98}
     {corner tt_cold w 3.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 7.48832 q_on 61.1254 c_off_ff 2.38564 q_off 340.467}
     {corner tt_cold w 3.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 7.49783 q_on 67.2703 c_off_ff 2.50061 q_off 281.997}
     {corner tt_cold w 3.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 9.65745 q_on 31.1192 c_off_ff 2.57231 q_off 382.337}
     {corner tt_cold w 3.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 9.85059 q_on 37.3096 c_off_ff 2.57995 q_off 381}
+    {corner tt_cold w 3.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 9.90029 q_on 40.5734 c_off_ff 2.5876 q_off 379.577}
     {corner tt_cold w 3.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 9.93233 q_on 43.8541 c_off_ff 2.60015 q_off 377.019}
     {corner tt_cold w 3.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 9.96611 q_on 50.2143 c_off_ff 2.65604 q_off 361.643}
     {corner tt_cold w 3.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 9.98002 q_on 55.9782 c_off_ff 2.82077 q_off 287.316}
     {corner tt_cold w 3.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 9.65365 q_on 26.528 c_off_ff 2.5723 q_off 325.926}
     {corner tt_cold w 3.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 9.84789 q_on 31.805 c_off_ff 2.57994 q_off 324.787}
+    {corner tt_cold w 3.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 9.89799 q_on 34.5872 c_off_ff 2.58759 q_off 323.574}
     {corner tt_cold w 3.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 9.93036 q_on 37.3839 c_off_ff 2.60014 q_off 321.393}
     {corner tt_cold w 3.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 9.9646 q_on 42.8058 c_off_ff 2.65603 q_off 308.286}
     {corner tt_cold w 3.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 9.9788 q_on 47.7192 c_off_ff 2.82076 q_off 244.926}
     {corner tt_cold w 3.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 13.2146 q_on 19.3816 c_off_ff 2.93995 q_off 331.496}
     {corner tt_cold w 3.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 13.502 q_on 23.5957 c_off_ff 2.95105 q_off 330.045}
+    {corner tt_cold w 3.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 13.5766 q_on 25.8704 c_off_ff 2.96218 q_off 328.503}
     {corner tt_cold w 3.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 13.6251 q_on 28.1944 c_off_ff 2.98041 q_off 325.737}
     {corner tt_cold w 3.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 13.6769 q_on 32.8096 c_off_ff 3.06163 q_off 309.248}
     {corner tt_cold w 3.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 13.6988 q_on 37.1216 c_off_ff 3.30098 q_off 233.208}
     {corner tt_cold w 3.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 13.2012 q_on 16.5222 c_off_ff 2.93994 q_off 282.587}
     {corner tt_cold w 3.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 13.4928 q_on 20.1145 c_off_ff 2.95104 q_off 281.35}
+    {corner tt_cold w 3.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 13.5689 q_on 22.0536 c_off_ff 2.96217 q_off 280.035}
     {corner tt_cold w 3.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 13.6186 q_on 24.0347 c_off_ff 2.9804 q_off 277.677}
     {corner tt_cold w 3.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 13.6721 q_on 27.9689 c_off_ff 3.06161 q_off 263.621}
     {corner tt_cold w 3.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 13.695 q_on 31.6448 c_off_ff 3.30096 q_off 198.801}
     {corner tt_room w 1.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 3.03571 q_on 51.3546 c_off_ff 1.32676 q_off 452.967}
     {corner tt_room w 1.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 3.08191 q_on 61.9812 c_off_ff 1.3286 q_off 452.088}
+    {corner tt_room w 1.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 3.09376 q_on 67.5698 c_off_ff 1.33044 q_off 451.082}
     {corner tt_room w 1.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 3.10138 q_on 73.1894 c_off_ff 1.33347 q_off 449.101}
     {corner tt_room w 1.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 3.10937 q_on 84.1062 c_off_ff 1.34694 q_off 434.431}
     {corner tt_room w 1.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 3.11263 q_on 94.0366 c_off_ff 1.38664 q_off 348.122}
     {corner tt_room w 1.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 3.03525 q_on 43.7781 c_off_ff 1.32675 q_off 386.136}
     {corner tt_room w 1.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 3.0816 q_on 52.8367 c_off_ff 1.3286 q_off 385.387}
+    {corner tt_room w 1.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 3.0935 q_on 57.6007 c_off_ff 1.33044 q_off 384.529}
     {corner tt_room w 1.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 3.10115 q_on 62.3912 c_off_ff 1.33347 q_off 382.84}
     {corner tt_room w 1.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 3.1092 q_on 71.6973 c_off_ff 1.34694 q_off 370.335}
     {corner tt_room w 1.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 3.11249 q_on 80.1626 c_off_ff 1.38664 q_off 296.76}
     {corner tt_room w 1.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 3.8676 q_on 33.9509 c_off_ff 1.44029 q_off 379.795}
     {corner tt_room w 1.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 3.93384 q_on 41.2009 c_off_ff 1.44291 q_off 378.861}
+    {corner tt_room w 1.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 3.95088 q_on 45.0604 c_off_ff 1.44553 q_off 377.81}
     {corner tt_room w 1.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 3.96187 q_on 48.9714 c_off_ff 1.44983 q_off 375.783}
     {corner tt_room w 1.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 3.97345 q_on 56.6528 c_off_ff 1.46898 q_off 361.408}
     {corner tt_room w 1.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 3.97822 q_on 63.7352 c_off_ff 1.52541 q_off 281.62}
     {corner tt_room w 1.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 3.86629 q_on 28.9421 c_off_ff 1.44029 q_off 323.76}
     {corner tt_room w 1.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 3.93293 q_on 35.1224 c_off_ff 1.44291 q_off 322.964}
+    {corner tt_room w 1.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 3.95012 q_on 38.4124 c_off_ff 1.44553 q_off 322.068}
     {corner tt_room w 1.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 3.96122 q_on 41.7464 c_off_ff 1.44983 q_off 320.339}
     {corner tt_room w 1.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 3.97297 q_on 48.2945 c_off_ff 1.46897 q_off 308.086}
     {corner tt_room w 1.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 3.97784 q_on 54.3319 c_off_ff 1.5254 q_off 240.07}
     {corner tt_room w 1.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 5.11025 q_on 20.8576 c_off_ff 1.61059 q_off 300.562}
     {corner tt_room w 1.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 5.20822 q_on 25.4763 c_off_ff 1.61437 q_off 299.638}
+    {corner tt_room w 1.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 5.23366 q_on 27.9666 c_off_ff 1.61816 q_off 298.611}
     {corner tt_room w 1.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 5.25017 q_on 30.5115 c_off_ff 1.62437 q_off 296.658}
     {corner tt_room w 1.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 5.26781 q_on 35.5714 c_off_ff 1.65203 q_off 283.295}
     {corner tt_room w 1.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 5.27525 q_on 40.309 c_off_ff 1.73355 q_off 213.287}
     {corner tt_room w 1.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 5.10571 q_on 17.7808 c_off_ff 1.61059 q_off 256.217}
     {corner tt_room w 1.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 5.20512 q_on 21.7179 c_off_ff 1.61437 q_off 255.43}
+    {corner tt_room w 1.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 5.23107 q_on 23.8407 c_off_ff 1.61816 q_off 254.554}
     {corner tt_room w 1.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 5.24799 q_on 26.0101 c_off_ff 1.62437 q_off 252.889}
     {corner tt_room w 1.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 5.2662 q_on 30.3234 c_off_ff 1.65203 q_off 241.498}
     {corner tt_room w 1.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 5.27399 q_on 34.362 c_off_ff 1.73354 q_off 181.819}
     {corner tt_room w 1.5 l 0.25 bias 0.6 f_mhz 780 c_on_ff 4.09552 q_on 46.4891 c_off_ff 1.57687 q_off 443.178}
     {corner tt_room w 1.5 l 0.25 bias 0.7 f_mhz 780 c_on_ff 4.16368 q_on 56.0951 c_off_ff 1.57958 q_off 442.172}
+    {corner tt_room w 1.5 l 0.25 bias 0.75 f_mhz 780 c_on_ff 4.18117 q_on 61.1622 c_off_ff 1.5823 q_off 441.048}
     {corner tt_room w 1.5 l 0.25 bias 0.8 f_mhz 780 c_on_ff 4.19241 q_on 66.2653 c_off_ff 1.58676 q_off 438.898}
     {corner tt_room w 1.5 l 0.25 bias 0.9 f_mhz 780 c_on_ff 4.20422 q_on 76.1966 c_off_ff 1.60662 q_off 423.891}
     {corner tt_room w 1.5 l 0.25 bias 1.0 f_mhz 780 c_on_ff 4.20903 q_on 85.2486 c_off_ff 1.66514 q_off 339.551}
     {corner tt_room w 1.5 l 0.25 bias 0.6 f_mhz 915 c_on_ff 4.09478 q_on 39.6303 c_off_ff 1.57687 q_off 377.791}
     {corner tt_room w 1.5 l 0.25 bias 0.7 f_mhz 915 c_on_ff 4.16317 q_on 47.819 c_off_ff 1.57958 q_off 376.933}
+    {corner tt_room w 1.5 l 0.25 bias 0.75 f_mhz 915 c_on_ff 4.18073 q_on 52.1385 c_off_ff 1.5823 q_off 375.975}
     {corner tt_room w 1.5 l 0.25 bias 0.8 f_mhz 915 c_on_ff 4.19204 q_on 56.4886 c_off_ff 1.58676 q_off 374.143}
     {corner tt_room w 1.5 l 0.25 bias 0.9 f_mhz 915 c_on_ff 4.20393 q_on 64.9547 c_off_ff 1.60661 q_off 361.35}
     {corner tt_room w 1.5 l 0.25 bias 1.0 f_mhz 915 c_on_ff 4.20881 q_on 72.6711 c_off_ff 1.66513 q_off 289.453}
     {corner tt_room w 1.5 l 0.35 bias 0.6 f_mhz 780 c_on_ff 5.31437 q_on 30.6032 c_off_ff 1.7233 q_off 380.732}
     {corner tt_room w 1.5 l 0.35 bias 0.7 f_mhz 780 c_on_ff 5.41261 q_on 37.2162 c_off_ff 1.72717 q_off 379.633}
+    {corner tt_room w 1.5 l 0.35 bias 0.75 f_mhz 780 c_on_ff 5.43791 q_on 40.7571 c_off_ff 1.73105 q_off 378.419}
     {corner tt_room w 1.5 l 0.35 bias 0.8 f_mhz 780 c_on_ff 5.45423 q_on 44.3584 c_off_ff 1.73741 q_off 376.133}
     {corner tt_room w 1.5 l 0.35 bias 0.9 f_mhz 780 c_on_ff 5.47146 q_on 51.4672 c_off_ff 1.76574 q_off 360.744}
     {corner tt_room w 1.5 l 0.35 bias 1.0 f_mhz 780 c_on_ff 5.47857 q_on 58.0624 c_off_ff 1.84925 q_off 279.259}
     {corner tt_room w 1.5 l 0.35 bias 0.6 f_mhz 915 c_on_ff 5.31218 q_on 26.0883 c_off_ff 1.72329 q_off 324.558}
     {corner tt_room w 1.5 l 0.35 bias 0.7 f_mhz 915 c_on_ff 5.4111 q_on 31.7255 c_off_ff 1.72716 q_off 323.621}
+    {corner tt_room w 1.5 l 0.35 bias 0.75 f_mhz 915 c_on_ff 5.43664 q_on 34.744 c_off_ff 1.73105 q_off 322.587}
     {corner tt_room w 1.5 l 0.35 bias 0.8 f_mhz 915 c_on_ff 5.45316 q_on 37.8139 c_off_ff 1.73741 q_off 320.638}
     {corner tt_room w 1.5 l 0.35 bias 0.9 f_mhz 915 c_on_ff 5.47066 q_on 43.8739 c_off_ff 1.76574 q_off 307.519}
     {corner tt_room w 1.5 l 0.35 bias 1.0 f_mhz 915 c_on_ff 5.47794 q_on 49.496 c_off_ff 1.84924 q_off 238.057}
     {corner tt_room w 1.5 l 0.5 bias 0.6 f_mhz 780 c_on_ff 7.13357 q_on 18.7478 c_off_ff 1.94293 q_off 309.297}
     {corner tt_room w 1.5 l 0.5 bias 0.7 f_mhz 780 c_on_ff 7.27994 q_on 23.0017 c_off_ff 1.94854 q_off 308.179}
+    {corner tt_room w 1.5 l 0.5 bias 0.75 f_mhz 780 c_on_ff 7.31804 q_on 25.3154 c_off_ff 1.95417 q_off 306.955}
     {corner tt_room w 1.5 l 0.5 bias 0.8 f_mhz 780 c_on_ff 7.34283 q_on 27.6936 c_off_ff 1.96338 q_off 304.673}
     {corner tt_room w 1.5 l 0.5 bias 0.9 f_mhz 780 c_on_ff 7.36937 q_on 32.4626 c_off_ff 2.00443 q_off 289.718}
     {corner tt_room w 1.5 l 0.5 bias 1.0 f_mhz 780 c_on_ff 7.38064 q_on 36.9766 c_off_ff 2.12541 q_off 215.01}
     {corner tt_room w 1.5 l 0.5 bias 0.6 f_mhz 915 c_on_ff 7.1258 q_on 15.9821 c_off_ff 1.94292 q_off 263.663}
     {corner tt_room w 1.5 l 0.5 bias 0.7 f_mhz 915 c_on_ff 7.27467 q_on 19.6083 c_off_ff 1.94854 q_off 262.71}
+    {corner tt_room w 1.5 l 0.5 bias 0.75 f_mhz 915 c_on_ff 7.31367 q_on 21.5806 c_off_ff 1.95416 q_off 261.667}
     {corner tt_room w 1.5 l 0.5 bias 0.8 f_mhz 915 c_on_ff 7.33916 q_on 23.6079 c_off_ff 1.96337 q_off 259.721}
     {corner tt_room w 1.5 l 0.5 bias 0.9 f_mhz 915 c_on_ff 7.36669 q_on 27.6733 c_off_ff 2.00442 q_off 246.972}
     {corner tt_room w 1.5 l 0.5 bias 1.0 f_mhz 915 c_on_ff 7.37857 q_on 31.5212 c_off_ff 2.12539 q_off 183.287}
     {corner tt_room w 2.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 5.15516 q_on 42.746 c_off_ff 1.82698 q_off 409.561}
     {corner tt_room w 2.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 5.2453 q_on 51.3104 c_off_ff 1.83057 q_off 408.545}
+    {corner tt_room w 2.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 5.26844 q_on 55.8052 c_off_ff 1.83416 q_off 407.429}
     {corner tt_room w 2.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 5.28332 q_on 60.3141 c_off_ff 1.84005 q_off 405.344}
     {corner tt_room w 2.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 5.29895 q_on 69.0357 c_off_ff 1.86629 q_off 391.506}
     {corner tt_room w 2.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 5.30534 q_on 76.9221 c_off_ff 1.94363 q_off 316.518}
     {corner tt_room w 2.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 5.15407 q_on 36.4394 c_off_ff 1.82698 q_off 349.134}
     {corner tt_room w 2.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 5.24453 q_on 43.7402 c_off_ff 1.83056 q_off 348.268}
+    {corner tt_room w 2.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 5.26778 q_on 47.5718 c_off_ff 1.83416 q_off 347.317}
     {corner tt_room w 2.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 5.28276 q_on 51.4154 c_off_ff 1.84005 q_off 345.539}
     {corner tt_room w 2.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 5.29852 q_on 58.8502 c_off_ff 1.86629 q_off 333.743}
     {corner tt_room w 2.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 5.30499 q_on 65.5731 c_off_ff 1.94362 q_off 269.819}
     {corner tt_room w 2.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 6.76066 q_on 28.2217 c_off_ff 2.0063 q_off 360.052}
     {corner tt_room w 2.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 6.891 q_on 34.22 c_off_ff 2.01143 q_off 358.913}
+    {corner tt_room w 2.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 6.92459 q_on 37.4244 c_off_ff 2.01657 q_off 357.673}
     {corner tt_room w 2.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 6.94629 q_on 40.677 c_off_ff 2.02499 q_off 355.383}
     {corner tt_room w 2.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 6.96922 q_on 47.0774 c_off_ff 2.06251 q_off 340.615}
     {corner tt_room w 2.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 6.9787 q_on 52.9899 c_off_ff 2.17308 q_off 265.088}
     {corner tt_room w 2.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 6.7574 q_on 24.0581 c_off_ff 2.00629 q_off 306.929}
     {corner tt_room w 2.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 6.88874 q_on 29.1713 c_off_ff 2.01142 q_off 305.958}
+    {corner tt_room w 2.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 6.9227 q_on 31.903 c_off_ff 2.01656 q_off 304.902}
     {corner tt_room w 2.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 6.94468 q_on 34.6757 c_off_ff 2.02498 q_off 302.949}
     {corner tt_room w 2.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 6.96801 q_on 40.1317 c_off_ff 2.0625 q_off 290.361}
     {corner tt_room w 2.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 6.97775 q_on 45.1719 c_off_ff 2.17307 q_off 225.977}
     {corner tt_room w 2.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 9.1553 q_on 17.3423 c_off_ff 2.27527 q_off 299.569}
     {corner tt_room w 2.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 9.35048 q_on 21.2632 c_off_ff 2.28271 q_off 298.382}
+    {corner tt_room w 2.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 9.4014 q_on 23.3969 c_off_ff 2.29017 q_off 297.098}
     {corner tt_room w 2.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 9.43458 q_on 25.5903 c_off_ff 2.30239 q_off 294.74}
     {corner tt_room w 2.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 9.47023 q_on 29.9884 c_off_ff 2.35683 q_off 279.835}
     {corner tt_room w 2.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 9.48545 q_on 34.1505 c_off_ff 2.51726 q_off 207.747}
     {corner tt_room w 2.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 9.14371 q_on 14.784 c_off_ff 2.27526 q_off 255.37}
     {corner tt_room w 2.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 9.3426 q_on 18.1263 c_off_ff 2.2827 q_off 254.359}
+    {corner tt_room w 2.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 9.39485 q_on 19.9451 c_off_ff 2.29016 q_off 253.264}
     {corner tt_room w 2.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 9.42909 q_on 21.8149 c_off_ff 2.30238 q_off 251.254}
     {corner tt_room w 2.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 9.46621 q_on 25.5641 c_off_ff 2.35681 q_off 238.548}
     {corner tt_room w 2.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 9.48235 q_on 29.112 c_off_ff 2.51724 q_off 177.096}
     {corner tt_room w 2.5 l 0.25 bias 0.6 f_mhz 780 c_on_ff 6.21459 q_on 39.6666 c_off_ff 2.07709 q_off 370.577}
     {corner tt_room w 2.5 l 0.25 bias 0.7 f_mhz 780 c_on_ff 6.32675 q_on 47.2678 c_off_ff 2.08155 q_off 369.603}
+    {corner tt_room w 2.5 l 0.25 bias 0.75 f_mhz 780 c_on_ff 6.35555 q_on 51.2237 c_off_ff 2.08602 q_off 368.549}
     {corner tt_room w 2.5 l 0.25 bias 0.8 f_mhz 780 c_on_ff 6.37408 q_on 55.1678 c_off_ff 2.09334 q_off 366.615}
     {corner tt_room w 2.5 l 0.25 bias 0.9 f_mhz 780 c_on_ff 6.39357 q_on 62.727 c_off_ff 2.12597 q_off 354.328}
     {corner tt_room w 2.5 l 0.25 bias 1.0 f_mhz 780 c_on_ff 6.40154 q_on 69.4823 c_off_ff 2.22212 q_off 289.917}
     {corner tt_room w 2.5 l 0.25 bias 0.6 f_mhz 915 c_on_ff 6.21307 q_on 33.8144 c_off_ff 2.07708 q_off 315.902}
     {corner tt_room w 2.5 l 0.25 bias 0.7 f_mhz 915 c_on_ff 6.32566 q_on 40.294 c_off_ff 2.08154 q_off 315.071}
+    {corner tt_room w 2.5 l 0.25 bias 0.75 f_mhz 915 c_on_ff 6.35462 q_on 43.6662 c_off_ff 2.08601 q_off 314.173}
     {corner tt_room w 2.5 l 0.25 bias 0.8 f_mhz 915 c_on_ff 6.37328 q_on 47.0284 c_off_ff 2.09334 q_off 312.524}
     {corner tt_room w 2.5 l 0.25 bias 0.9 f_mhz 915 c_on_ff 6.39294 q_on 53.4723 c_off_ff 2.12596 q_off 302.051}
     {corner tt_room w 2.5 l 0.25 bias 1.0 f_mhz 915 c_on_ff 6.40103 q_on 59.231 c_off_ff 2.22211 q_off 247.142}
     {corner tt_room w 2.5 l 0.35 bias 0.6 f_mhz 780 c_on_ff 8.20643 q_on 26.3597 c_off_ff 2.2893 q_off 332.807}
     {corner tt_room w 2.5 l 0.35 bias 0.7 f_mhz 780 c_on_ff 8.36897 q_on 31.7993 c_off_ff 2.29568 q_off 331.69}
+    {corner tt_room w 2.5 l 0.35 bias 0.75 f_mhz 780 c_on_ff 8.4109 q_on 34.6885 c_off_ff 2.30208 q_off 330.49}
     {corner tt_room w 2.5 l 0.35 bias 0.8 f_mhz 780 c_on_ff 8.438 q_on 37.6086 c_off_ff 2.31257 q_off 328.304}
     {corner tt_room w 2.5 l 0.35 bias 0.9 f_mhz 780 c_on_ff 8.46668 q_on 43.3164 c_off_ff 2.35927 q_off 314.73}
     {corner tt_room w 2.5 l 0.35 bias 1.0 f_mhz 780 c_on_ff 8.47859 q_on 48.5438 c_off_ff 2.49692 q_off 247.321}
     {corner tt_room w 2.5 l 0.35 bias 0.6 f_mhz 915 c_on_ff 8.20191 q_on 22.4708 c_off_ff 2.28929 q_off 283.704}
     {corner tt_room w 2.5 l 0.35 bias 0.7 f_mhz 915 c_on_ff 8.3658 q_on 27.1077 c_off_ff 2.29567 q_off 282.752}
+    {corner tt_room w 2.5 l 0.35 bias 0.75 f_mhz 915 c_on_ff 8.40823 q_on 29.5707 c_off_ff 2.30207 q_off 281.729}
     {corner tt_room w 2.5 l 0.35 bias 0.8 f_mhz 915 c_on_ff 8.43572 q_on 32.0599 c_off_ff 2.31256 q_off 279.866}
     {corner tt_room w 2.5 l 0.35 bias 0.9 f_mhz 915 c_on_ff 8.46496 q_on 36.9256 c_off_ff 2.35926 q_off 268.295}
     {corner tt_room w 2.5 l 0.35 bias 1.0 f_mhz 915 c_on_ff 8.47721 q_on 41.3817 c_off_ff 2.4969 q_off 210.831}
     {corner tt_room w 2.5 l 0.5 bias 0.6 f_mhz 780 c_on_ff 11.1755 q_on 16.2942 c_off_ff 2.6076 q_off 282.957}
     {corner tt_room w 2.5 l 0.5 bias 0.7 f_mhz 780 c_on_ff 11.4198 q_on 19.9192 c_off_ff 2.61688 q_off 281.768}
+    {corner tt_room w 2.5 l 0.5 bias 0.75 f_mhz 780 c_on_ff 11.4837 q_on 21.8857 c_off_ff 2.62617 q_off 280.494}
     {corner tt_room w 2.5 l 0.5 bias 0.8 f_mhz 780 c_on_ff 11.5254 q_on 23.9024 c_off_ff 2.64139 q_off 278.184}
     {corner tt_room w 2.5 l 0.5 bias 0.9 f_mhz 780 c_on_ff 11.5703 q_on 27.9304 c_off_ff 2.70922 q_off 264.03}
     {corner tt_room w 2.5 l 0.5 bias 1.0 f_mhz 780 c_on_ff 11.5896 q_on 31.7226 c_off_ff 2.90911 q_off 197.301}
     {corner tt_room w 2.5 l 0.5 bias 0.6 f_mhz 915 c_on_ff 11.1596 q_on 13.8904 c_off_ff 2.60759 q_off 241.209}
     {corner tt_room w 2.5 l 0.5 bias 0.7 f_mhz 915 c_on_ff 11.4089 q_on 16.9805 c_off_ff 2.61686 q_off 240.196}
+    {corner tt_room w 2.5 l 0.5 bias 0.75 f_mhz 915 c_on_ff 11.4746 q_on 18.6569 c_off_ff 2.62615 q_off 239.109}
     {corner tt_room w 2.5 l 0.5 bias 0.8 f_mhz 915 c_on_ff 11.5177 q_on 20.376 c_off_ff 2.64138 q_off 237.14}
     {corner tt_room w 2.5 l 0.5 bias 0.9 f_mhz 915 c_on_ff 11.5647 q_on 23.8097 c_off_ff 2.7092 q_off 225.075}
     {corner tt_room w 2.5 l 0.5 bias 1.0 f_mhz 915 c_on_ff 11.5852 q_on 27.0423 c_off_ff 2.90908 q_off 168.191}
     {corner tt_room w 3.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 7.27379 q_on 37.0123 c_off_ff 2.3272 q_off 332.799}
     {corner tt_room w 3.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 7.408 q_on 43.743 c_off_ff 2.33253 q_off 331.888}
+    {corner tt_room w 3.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 7.44247 q_on 47.212 c_off_ff 2.33787 q_off 330.913}
     {corner tt_room w 3.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 7.46467 q_on 50.6466 c_off_ff 2.34663 q_off 329.153}
     {corner tt_room w 3.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 7.48802 q_on 57.1613 c_off_ff 2.38564 q_off 318.387}
     {corner tt_room w 3.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 7.49759 q_on 62.9077 c_off_ff 2.5006 q_off 263.709}
     {corner tt_room w 3.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 7.27175 q_on 31.5517 c_off_ff 2.32719 q_off 283.698}
     {corner tt_room w 3.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 7.40651 q_on 37.2893 c_off_ff 2.33252 q_off 282.921}
+    {corner tt_room w 3.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 7.44119 q_on 40.2464 c_off_ff 2.33787 q_off 282.09}
     {corner tt_room w 3.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 7.46356 q_on 43.1742 c_off_ff 2.34662 q_off 280.589}
     {corner tt_room w 3.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 7.48714 q_on 48.7278 c_off_ff 2.38563 q_off 271.412}
     {corner tt_room w 3.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 7.49686 q_on 53.6263 c_off_ff 2.50059 q_off 224.801}
     {corner tt_room w 3.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 9.65165 q_on 24.8077 c_off_ff 2.5723 q_off 304.789}
     {corner tt_room w 3.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 9.84647 q_on 29.7425 c_off_ff 2.57994 q_off 303.724}
+    {corner tt_room w 3.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 9.89679 q_on 32.3442 c_off_ff 2.58759 q_off 302.589}
     {corner tt_room w 3.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 9.92932 q_on 34.9595 c_off_ff 2.60014 q_off 300.55}
     {corner tt_room w 3.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 9.96381 q_on 40.0297 c_off_ff 2.65603 q_off 288.292}
     {corner tt_room w 3.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 9.97817 q_on 44.6245 c_off_ff 2.82075 q_off 229.041}
     {corner tt_room w 3.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 9.64568 q_on 21.1477 c_off_ff 2.57228 q_off 259.82}
     {corner tt_room w 3.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 9.84223 q_on 25.3544 c_off_ff 2.57992 q_off 258.912}
+    {corner tt_room w 3.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 9.89318 q_on 27.5723 c_off_ff 2.58758 q_off 257.945}
     {corner tt_room w 3.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 9.92622 q_on 29.8017 c_off_ff 2.60013 q_off 256.207}
     {corner tt_room w 3.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 9.96144 q_on 34.1238 c_off_ff 2.65602 q_off 245.758}
     {corner tt_room w 3.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 9.97625 q_on 38.0407 c_off_ff 2.82073 q_off 195.249}
     {corner tt_room w 3.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 13.1942 q_on 15.4508 c_off_ff 2.93994 q_off 264.26}
     {corner tt_room w 3.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 13.488 q_on 18.8101 c_off_ff 2.95104 q_off 263.104}
+    {corner tt_room w 3.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 13.5649 q_on 20.6234 c_off_ff 2.96216 q_off 261.874}
     {corner tt_room w 3.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 13.6152 q_on 22.476 c_off_ff 2.9804 q_off 259.669}
     {corner tt_room w 3.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 13.6696 q_on 26.1551 c_off_ff 3.06161 q_off 246.524}
     {corner tt_room w 3.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 13.693 q_on 29.5926 c_off_ff 3.30095 q_off 185.908}
     {corner tt_room w 3.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 13.1733 q_on 13.1714 c_off_ff 2.93992 q_off 225.271}
     {corner tt_room w 3.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 13.4735 q_on 16.035 c_off_ff 2.95102 q_off 224.285}
+    {corner tt_room w 3.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 13.5528 q_on 17.5808 c_off_ff 2.96214 q_off 223.237}
     {corner tt_room w 3.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 13.605 q_on 19.1601 c_off_ff 2.98038 q_off 221.357}
     {corner tt_room w 3.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 13.662 q_on 22.2963 c_off_ff 3.06159 q_off 210.152}
     {corner tt_room w 3.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 13.6871 q_on 25.2266 c_off_ff 3.30091 q_off 158.479}
     {corner tt_hot w 1.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 3.03524 q_on 43.6849 c_off_ff 1.32675 q_off 385.313}
     {corner tt_hot w 1.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 3.08159 q_on 52.7242 c_off_ff 1.3286 q_off 384.566}
+    {corner tt_hot w 1.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 3.09349 q_on 57.4781 c_off_ff 1.33044 q_off 383.71}
     {corner tt_hot w 1.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 3.10115 q_on 62.2584 c_off_ff 1.33347 q_off 382.025}
     {corner tt_hot w 1.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 3.1092 q_on 71.5446 c_off_ff 1.34694 q_off 369.546}
     {corner tt_hot w 1.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 3.11249 q_on 79.9919 c_off_ff 1.38664 q_off 296.128}
     {corner tt_hot w 1.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 3.03461 q_on 37.2399 c_off_ff 1.32675 q_off 328.464}
     {corner tt_hot w 1.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 3.08115 q_on 44.9456 c_off_ff 1.32859 q_off 327.827}
+    {corner tt_hot w 1.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 3.09312 q_on 48.998 c_off_ff 1.33044 q_off 327.097}
     {corner tt_hot w 1.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 3.10083 q_on 53.073 c_off_ff 1.33346 q_off 325.661}
     {corner tt_hot w 1.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 3.10896 q_on 60.9891 c_off_ff 1.34693 q_off 315.023}
     {corner tt_hot w 1.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 3.1123 q_on 68.19 c_off_ff 1.38663 q_off 252.437}
     {corner tt_hot w 1.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 3.86627 q_on 28.8805 c_off_ff 1.44029 q_off 323.07}
     {corner tt_hot w 1.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 3.93292 q_on 35.0476 c_off_ff 1.44291 q_off 322.276}
+    {corner tt_hot w 1.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 3.95011 q_on 38.3306 c_off_ff 1.44553 q_off 321.382}
     {corner tt_hot w 1.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 3.96121 q_on 41.6575 c_off_ff 1.44983 q_off 319.657}
     {corner tt_hot w 1.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 3.97296 q_on 48.1916 c_off_ff 1.46897 q_off 307.43}
     {corner tt_hot w 1.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 3.97783 q_on 54.2162 c_off_ff 1.5254 q_off 239.559}
     {corner tt_hot w 1.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 3.86446 q_on 24.6199 c_off_ff 1.44028 q_off 275.404}
     {corner tt_hot w 1.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 3.93167 q_on 29.8771 c_off_ff 1.4429 q_off 274.727}
+    {corner tt_hot w 1.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 3.94906 q_on 32.6756 c_off_ff 1.44552 q_off 273.965}
     {corner tt_hot w 1.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 3.96032 q_on 35.5116 c_off_ff 1.44982 q_off 272.495}
     {corner tt_hot w 1.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 3.97229 q_on 41.0817 c_off_ff 1.46897 q_off 262.072}
     {corner tt_hot w 1.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 3.9773 q_on 46.2173 c_off_ff 1.52539 q_off 204.214}
     {corner tt_hot w 1.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 5.10564 q_on 17.7429 c_off_ff 1.61059 q_off 255.671}
     {corner tt_hot w 1.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 5.20507 q_on 21.6716 c_off_ff 1.61437 q_off 254.886}
+    {corner tt_hot w 1.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 5.23103 q_on 23.79 c_off_ff 1.61816 q_off 254.012}
     {corner tt_hot w 1.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 5.24796 q_on 25.9548 c_off_ff 1.62437 q_off 252.35}
     {corner tt_hot w 1.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 5.26617 q_on 30.2589 c_off_ff 1.65203 q_off 240.983}
     {corner tt_hot w 1.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 5.27397 q_on 34.2888 c_off_ff 1.73354 q_off 181.432}
     {corner tt_hot w 1.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 5.09939 q_on 15.1257 c_off_ff 1.61057 q_off 217.95}
     {corner tt_hot w 1.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 5.20079 q_on 18.4746 c_off_ff 1.61436 q_off 217.28}
+    {corner tt_hot w 1.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 5.22746 q_on 20.2804 c_off_ff 1.61814 q_off 216.535}
     {corner tt_hot w 1.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 5.24495 q_on 22.1257 c_off_ff 1.62436 q_off 215.118}
     {corner tt_hot w 1.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 5.26395 q_on 25.7948 c_off_ff 1.65201 q_off 205.429}
     {corner tt_hot w 1.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 5.27224 q_on 29.2301 c_off_ff 1.73352 q_off 154.663}
     {corner tt_hot w 1.5 l 0.25 bias 0.6 f_mhz 780 c_on_ff 4.09477 q_on 39.5459 c_off_ff 1.57687 q_off 376.986}
     {corner tt_hot w 1.5 l 0.25 bias 0.7 f_mhz 780 c_on_ff 4.16316 q_on 47.7172 c_off_ff 1.57958 q_off 376.131}
+    {corner tt_hot w 1.5 l 0.25 bias 0.75 f_mhz 780 c_on_ff 4.18072 q_on 52.0275 c_off_ff 1.5823 q_off 375.175}
     {corner tt_hot w 1.5 l 0.25 bias 0.8 f_mhz 780 c_on_ff 4.19204 q_on 56.3683 c_off_ff 1.58676 q_off 373.346}
     {corner tt_hot w 1.5 l 0.25 bias 0.9 f_mhz 780 c_on_ff 4.20393 q_on 64.8163 c_off_ff 1.60661 q_off 360.58}
     {corner tt_hot w 1.5 l 0.25 bias 1.0 f_mhz 780 c_on_ff 4.2088 q_on 72.5163 c_off_ff 1.66513 q_off 288.837}
     {corner tt_hot w 1.5 l 0.25 bias 0.6 f_mhz 915 c_on_ff 4.09375 q_on 33.7116 c_off_ff 1.57686 q_off 321.366}
     {corner tt_hot w 1.5 l 0.25 bias 0.7 f_mhz 915 c_on_ff 4.16245 q_on 40.6772 c_off_ff 1.57958 q_off 320.636}
+    {corner tt_hot w 1.5 l 0.25 bias 0.75 f_mhz 915 c_on_ff 4.18012 q_on 44.3515 c_off_ff 1.5823 q_off 319.821}
     {corner tt_hot w 1.5 l 0.25 bias 0.8 f_mhz 915 c_on_ff 4.19152 q_on 48.0519 c_off_ff 1.58675 q_off 318.262}
     {corner tt_hot w 1.5 l 0.25 bias 0.9 f_mhz 915 c_on_ff 4.20354 q_on 55.2535 c_off_ff 1.60661 q_off 307.38}
     {corner tt_hot w 1.5 l 0.25 bias 1.0 f_mhz 915 c_on_ff 4.20849 q_on 61.8174 c_off_ff 1.66512 q_off 246.222}
     {corner tt_hot w 1.5 l 0.35 bias 0.6 f_mhz 780 c_on_ff 5.31215 q_on 26.0327 c_off_ff 1.72329 q_off 323.867}
     {corner tt_hot w 1.5 l 0.35 bias 0.7 f_mhz 780 c_on_ff 5.41108 q_on 31.6579 c_off_ff 1.72716 q_off 322.932}
+    {corner tt_hot w 1.5 l 0.35 bias 0.75 f_mhz 780 c_on_ff 5.43662 q_on 34.67 c_off_ff 1.73105 q_off 321.9}
     {corner tt_hot w 1.5 l 0.35 bias 0.8 f_mhz 780 c_on_ff 5.45314 q_on 37.7334 c_off_ff 1.73741 q_off 319.956}
     {corner tt_hot w 1.5 l 0.35 bias 0.9 f_mhz 780 c_on_ff 5.47065 q_on 43.7804 c_off_ff 1.76574 q_off 306.864}
     {corner tt_hot w 1.5 l 0.35 bias 1.0 f_mhz 780 c_on_ff 5.47793 q_on 49.3906 c_off_ff 1.84924 q_off 237.55}
     {corner tt_hot w 1.5 l 0.35 bias 0.6 f_mhz 915 c_on_ff 5.30912 q_on 22.1922 c_off_ff 1.72328 q_off 276.084}
     {corner tt_hot w 1.5 l 0.35 bias 0.7 f_mhz 915 c_on_ff 5.40899 q_on 26.9874 c_off_ff 1.72716 q_off 275.287}
+    {corner tt_hot w 1.5 l 0.35 bias 0.75 f_mhz 915 c_on_ff 5.43488 q_on 29.555 c_off_ff 1.73104 q_off 274.407}
     {corner tt_hot w 1.5 l 0.35 bias 0.8 f_mhz 915 c_on_ff 5.45166 q_on 32.1664 c_off_ff 1.7374 q_off 272.749}
     {corner tt_hot w 1.5 l 0.35 bias 0.9 f_mhz 915 c_on_ff 5.46955 q_on 37.3212 c_off_ff 1.76573 q_off 261.589}
     {corner tt_hot w 1.5 l 0.35 bias 1.0 f_mhz 915 c_on_ff 5.47706 q_on 42.1036 c_off_ff 1.84923 q_off 202.502}
     {corner tt_hot w 1.5 l 0.5 bias 0.6 f_mhz 780 c_on_ff 7.12568 q_on 15.9481 c_off_ff 1.94292 q_off 263.101}
     {corner tt_hot w 1.5 l 0.5 bias 0.7 f_mhz 780 c_on_ff 7.27459 q_on 19.5666 c_off_ff 1.94854 q_off 262.151}
+    {corner tt_hot w 1.5 l 0.5 bias 0.75 f_mhz 780 c_on_ff 7.3136 q_on 21.5347 c_off_ff 1.95416 q_off 261.109}
     {corner tt_hot w 1.5 l 0.5 bias 0.8 f_mhz 780 c_on_ff 7.3391 q_on 23.5577 c_off_ff 1.96337 q_off 259.168}
     {corner tt_hot w 1.5 l 0.5 bias 0.9 f_mhz 780 c_on_ff 7.36665 q_on 27.6144 c_off_ff 2.00442 q_off 246.446}
     {corner tt_hot w 1.5 l 0.5 bias 1.0 f_mhz 780 c_on_ff 7.37854 q_on 31.4541 c_off_ff 2.12539 q_off 182.897}
     {corner tt_hot w 1.5 l 0.5 bias 0.6 f_mhz 915 c_on_ff 7.11498 q_on 13.5956 c_off_ff 1.94291 q_off 224.283}
     {corner tt_hot w 1.5 l 0.5 bias 0.7 f_mhz 915 c_on_ff 7.26732 q_on 16.68 c_off_ff 1.94852 q_off 223.473}
+    {corner tt_hot w 1.5 l 0.5 bias 0.75 f_mhz 915 c_on_ff 7.30756 q_on 18.3577 c_off_ff 1.95415 q_off 222.585}
     {corner tt_hot w 1.5 l 0.5 bias 0.8 f_mhz 915 c_on_ff 7.33404 q_on 20.0822 c_off_ff 1.96336 q_off 220.93}
     {corner tt_hot w 1.5 l 0.5 bias 0.9 f_mhz 915 c_on_ff 7.36295 q_on 23.5404 c_off_ff 2.00441 q_off 210.086}
     {corner tt_hot w 1.5 l 0.5 bias 1.0 f_mhz 915 c_on_ff 7.37568 q_on 26.8135 c_off_ff 2.12536 q_off 155.912}
     {corner tt_hot w 2.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 5.15405 q_on 36.3618 c_off_ff 1.82698 q_off 348.391}
     {corner tt_hot w 2.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 5.24452 q_on 43.6471 c_off_ff 1.83056 q_off 347.526}
+    {corner tt_hot w 2.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 5.26777 q_on 47.4705 c_off_ff 1.83416 q_off 346.577}
     {corner tt_hot w 2.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 5.28275 q_on 51.3059 c_off_ff 1.84005 q_off 344.804}
     {corner tt_hot w 2.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 5.29852 q_on 58.7249 c_off_ff 1.86629 q_off 333.032}
     {corner tt_hot w 2.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 5.30499 q_on 65.4334 c_off_ff 1.94362 q_off 269.244}
     {corner tt_hot w 2.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 5.15254 q_on 30.9972 c_off_ff 1.82697 q_off 296.989}
     {corner tt_hot w 2.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 5.24346 q_on 37.2075 c_off_ff 1.83056 q_off 296.252}
+    {corner tt_hot w 2.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 5.26687 q_on 40.4669 c_off_ff 1.83415 q_off 295.443}
     {corner tt_hot w 2.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 5.28197 q_on 43.7364 c_off_ff 1.84004 q_off 293.931}
     {corner tt_hot w 2.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 5.29792 q_on 50.0608 c_off_ff 1.86628 q_off 283.896}
     {corner tt_hot w 2.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 5.30451 q_on 55.7795 c_off_ff 1.94361 q_off 229.52}
     {corner tt_hot w 2.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 6.75735 q_on 24.0069 c_off_ff 2.00629 q_off 306.276}
     {corner tt_hot w 2.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 6.8887 q_on 29.1092 c_off_ff 2.01142 q_off 305.307}
+    {corner tt_hot w 2.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 6.92267 q_on 31.835 c_off_ff 2.01656 q_off 304.253}
     {corner tt_hot w 2.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 6.94465 q_on 34.6019 c_off_ff 2.02498 q_off 302.304}
     {corner tt_hot w 2.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 6.96799 q_on 40.0462 c_off_ff 2.0625 q_off 289.742}
     {corner tt_hot w 2.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 6.97773 q_on 45.0757 c_off_ff 2.17307 q_off 225.496}
     {corner tt_hot w 2.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 6.75285 q_on 20.4652 c_off_ff 2.00628 q_off 261.088}
     {corner tt_hot w 2.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 6.88558 q_on 24.8147 c_off_ff 2.01141 q_off 260.262}
+    {corner tt_hot w 2.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 6.92004 q_on 27.1383 c_off_ff 2.01655 q_off 259.363}
     {corner tt_hot w 2.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 6.94242 q_on 29.4969 c_off_ff 2.02497 q_off 257.702}
     {corner tt_hot w 2.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 6.96632 q_on 34.1379 c_off_ff 2.06249 q_off 246.994}
     {corner tt_hot w 2.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 6.97642 q_on 38.4253 c_off_ff 2.17305 q_off 192.226}
     {corner tt_hot w 2.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 9.14353 q_on 14.7525 c_off_ff 2.27526 q_off 254.826}
     {corner tt_hot w 2.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 9.34248 q_on 18.0877 c_off_ff 2.2827 q_off 253.817}
+    {corner tt_hot w 2.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 9.39475 q_on 19.9027 c_off_ff 2.29016 q_off 252.725}
     {corner tt_hot w 2.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 9.429 q_on 21.7684 c_off_ff 2.30238 q_off 250.719}
     {corner tt_hot w 2.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 9.46615 q_on 25.5097 c_off_ff 2.35681 q_off 238.04}
     {corner tt_hot w 2.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 9.4823 q_on 29.05 c_off_ff 2.51724 q_off 176.719}
     {corner tt_hot w 2.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 9.12757 q_on 12.5762 c_off_ff 2.27525 q_off 217.229}
     {corner tt_hot w 2.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 9.33161 q_on 15.4193 c_off_ff 2.28269 q_off 216.369}
+    {corner tt_hot w 2.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 9.38572 q_on 16.9665 c_off_ff 2.29014 q_off 215.437}
     {corner tt_hot w 2.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 9.42142 q_on 18.5569 c_off_ff 2.30236 q_off 213.727}
     {corner tt_hot w 2.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 9.4606 q_on 21.7461 c_off_ff 2.3568 q_off 202.919}
     {corner tt_hot w 2.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 9.47801 q_on 24.7642 c_off_ff 2.5172 q_off 150.646}
     {corner tt_hot w 2.5 l 0.25 bias 0.6 f_mhz 780 c_on_ff 6.21304 q_on 33.7424 c_off_ff 2.07708 q_off 315.23}
     {corner tt_hot w 2.5 l 0.25 bias 0.7 f_mhz 780 c_on_ff 6.32564 q_on 40.2082 c_off_ff 2.08154 q_off 314.4}
+    {corner tt_hot w 2.5 l 0.25 bias 0.75 f_mhz 780 c_on_ff 6.3546 q_on 43.5733 c_off_ff 2.08601 q_off 313.504}
     {corner tt_hot w 2.5 l 0.25 bias 0.8 f_mhz 780 c_on_ff 6.37327 q_on 46.9283 c_off_ff 2.09334 q_off 311.859}
     {corner tt_hot w 2.5 l 0.25 bias 0.9 f_mhz 780 c_on_ff 6.39293 q_on 53.3584 c_off_ff 2.12596 q_off 301.407}
     {corner tt_hot w 2.5 l 0.25 bias 1.0 f_mhz 780 c_on_ff 6.40102 q_on 59.1048 c_off_ff 2.22211 q_off 246.616}
     {corner tt_hot w 2.5 l 0.25 bias 0.6 f_mhz 915 c_on_ff 6.21094 q_on 28.7642 c_off_ff 2.07708 q_off 268.72}
     {corner tt_hot w 2.5 l 0.25 bias 0.7 f_mhz 915 c_on_ff 6.32414 q_on 34.276 c_off_ff 2.08154 q_off 268.014}
+    {corner tt_hot w 2.5 l 0.25 bias 0.75 f_mhz 915 c_on_ff 6.35331 q_on 37.1446 c_off_ff 2.086 q_off 267.249}
     {corner tt_hot w 2.5 l 0.25 bias 0.8 f_mhz 915 c_on_ff 6.37215 q_on 40.0046 c_off_ff 2.09333 q_off 265.847}
     {corner tt_hot w 2.5 l 0.25 bias 0.9 f_mhz 915 c_on_ff 6.39207 q_on 45.486 c_off_ff 2.12595 q_off 256.938}
     {corner tt_hot w 2.5 l 0.25 bias 1.0 f_mhz 915 c_on_ff 6.40031 q_on 50.3846 c_off_ff 2.22209 q_off 210.23}
     {corner tt_hot w 2.5 l 0.35 bias 0.6 f_mhz 780 c_on_ff 8.20184 q_on 22.4229 c_off_ff 2.28929 q_off 283.1}
     {corner tt_hot w 2.5 l 0.35 bias 0.7 f_mhz 780 c_on_ff 8.36575 q_on 27.05 c_off_ff 2.29567 q_off 282.15}
+    {corner tt_hot w 2.5 l 0.35 bias 0.75 f_mhz 780 c_on_ff 8.40819 q_on 29.5077 c_off_ff 2.30207 q_off 281.129}
     {corner tt_hot w 2.5 l 0.35 bias 0.8 f_mhz 780 c_on_ff 8.43568 q_on 31.9917 c_off_ff 2.31256 q_off 279.27}
     {corner tt_hot w 2.5 l 0.35 bias 0.9 f_mhz 780 c_on_ff 8.46493 q_on 36.8469 c_off_ff 2.35926 q_off 267.723}
     {corner tt_hot w 2.5 l 0.35 bias 1.0 f_mhz 780 c_on_ff 8.47719 q_on 41.2936 c_off_ff 2.4969 q_off 210.382}
     {corner tt_hot w 2.5 l 0.35 bias 0.6 f_mhz 915 c_on_ff 8.19561 q_on 19.1149 c_off_ff 2.28928 q_off 241.331}
     {corner tt_hot w 2.5 l 0.35 bias 0.7 f_mhz 915 c_on_ff 8.36138 q_on 23.0593 c_off_ff 2.29566 q_off 240.522}
+    {corner tt_hot w 2.5 l 0.35 bias 0.75 f_mhz 915 c_on_ff 8.4045 q_on 25.1543 c_off_ff 2.30206 q_off 239.651}
     {corner tt_hot w 2.5 l 0.35 bias 0.8 f_mhz 915 c_on_ff 8.43253 q_on 27.2718 c_off_ff 2.31255 q_off 238.066}
     {corner tt_hot w 2.5 l 0.35 bias 0.9 f_mhz 915 c_on_ff 8.46255 q_on 31.4107 c_off_ff 2.35925 q_off 228.223}
     {corner tt_hot w 2.5 l 0.35 bias 1.0 f_mhz 915 c_on_ff 8.47529 q_on 35.2012 c_off_ff 2.49688 q_off 179.342}
     {corner tt_hot w 2.5 l 0.5 bias 0.6 f_mhz 780 c_on_ff 11.1593 q_on 13.8608 c_off_ff 2.60759 q_off 240.695}
     {corner tt_hot w 2.5 l 0.5 bias 0.7 f_mhz 780 c_on_ff 11.4087 q_on 16.9444 c_off_ff 2.61686 q_off 239.684}
+    {corner tt_hot w 2.5 l 0.5 bias 0.75 f_mhz 780 c_on_ff 11.4745 q_on 18.6172 c_off_ff 2.62615 q_off 238.6}
     {corner tt_hot w 2.5 l 0.5 bias 0.8 f_mhz 780 c_on_ff 11.5176 q_on 20.3326 c_off_ff 2.64138 q_off 236.635}
     {corner tt_hot w 2.5 l 0.5 bias 0.9 f_mhz 780 c_on_ff 11.5646 q_on 23.759 c_off_ff 2.7092 q_off 224.596}
     {corner tt_hot w 2.5 l 0.5 bias 1.0 f_mhz 780 c_on_ff 11.5852 q_on 26.9848 c_off_ff 2.90908 q_off 167.833}
     {corner tt_hot w 2.5 l 0.5 bias 0.6 f_mhz 915 c_on_ff 11.1373 q_on 11.8161 c_off_ff 2.60757 q_off 205.183}
     {corner tt_hot w 2.5 l 0.5 bias 0.7 f_mhz 915 c_on_ff 11.3937 q_on 14.4446 c_off_ff 2.61684 q_off 204.321}
+    {corner tt_hot w 2.5 l 0.5 bias 0.75 f_mhz 915 c_on_ff 11.4619 q_on 15.8706 c_off_ff 2.62613 q_off 203.397}
     {corner tt_hot w 2.5 l 0.5 bias 0.8 f_mhz 915 c_on_ff 11.507 q_on 17.3329 c_off_ff 2.64136 q_off 201.722}
     {corner tt_hot w 2.5 l 0.5 bias 0.9 f_mhz 915 c_on_ff 11.5568 q_on 20.2537 c_off_ff 2.70918 q_off 191.459}
     {corner tt_hot w 2.5 l 0.5 bias 1.0 f_mhz 915 c_on_ff 11.5791 q_on 23.0036 c_off_ff 2.90903 q_off 143.07}
     {corner tt_hot w 3.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 7.27172 q_on 31.4845 c_off_ff 2.32719 q_off 283.094}
     {corner tt_hot w 3.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 7.40649 q_on 37.2099 c_off_ff 2.33252 q_off 282.318}
+    {corner tt_hot w 3.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 7.44117 q_on 40.1607 c_off_ff 2.33787 q_off 281.489}
     {corner tt_hot w 3.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 7.46354 q_on 43.0823 c_off_ff 2.34662 q_off 279.992}
     {corner tt_hot w 3.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 7.48713 q_on 48.624 c_off_ff 2.38563 q_off 270.834}
     {corner tt_hot w 3.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 7.49685 q_on 53.5121 c_off_ff 2.50059 q_off 224.322}
     {corner tt_hot w 3.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 7.26891 q_on 26.8394 c_off_ff 2.32718 q_off 241.326}
     {corner tt_hot w 3.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 7.40444 q_on 31.7201 c_off_ff 2.33251 q_off 240.665}
+    {corner tt_hot w 3.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 7.4394 q_on 34.2355 c_off_ff 2.33785 q_off 239.958}
     {corner tt_hot w 3.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 7.462 q_on 36.7261 c_off_ff 2.34661 q_off 238.682}
     {corner tt_hot w 3.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 7.48592 q_on 41.4501 c_off_ff 2.38562 q_off 230.875}
     {corner tt_hot w 3.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 7.49585 q_on 45.617 c_off_ff 2.50057 q_off 191.226}
     {corner tt_hot w 3.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 9.64558 q_on 21.1027 c_off_ff 2.57228 q_off 259.267}
     {corner tt_hot w 3.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 9.84216 q_on 25.3004 c_off_ff 2.57992 q_off 258.361}
+    {corner tt_hot w 3.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 9.89312 q_on 27.5136 c_off_ff 2.58758 q_off 257.395}
     {corner tt_hot w 3.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 9.92618 q_on 29.7382 c_off_ff 2.60013 q_off 255.661}
     {corner tt_hot w 3.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 9.9614 q_on 34.0512 c_off_ff 2.65601 q_off 245.234}
     {corner tt_hot w 3.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 9.97622 q_on 37.9597 c_off_ff 2.82073 q_off 194.833}
     {corner tt_hot w 3.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 9.63733 q_on 17.9894 c_off_ff 2.57227 q_off 221.015}
     {corner tt_hot w 3.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 9.8363 q_on 21.5678 c_off_ff 2.57991 q_off 220.242}
+    {corner tt_hot w 3.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 9.88814 q_on 23.4544 c_off_ff 2.58756 q_off 219.419}
     {corner tt_hot w 3.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 9.9219 q_on 25.3508 c_off_ff 2.60011 q_off 217.941}
     {corner tt_hot w 3.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 9.95812 q_on 29.0274 c_off_ff 2.656 q_off 209.052}
     {corner tt_hot w 3.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 9.97358 q_on 32.3592 c_off_ff 2.8207 q_off 166.087}
     {corner tt_hot w 3.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 13.173 q_on 13.1434 c_off_ff 2.93992 q_off 224.792}
     {corner tt_hot w 3.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 13.4733 q_on 16.0009 c_off_ff 2.95102 q_off 223.808}
+    {corner tt_hot w 3.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 13.5526 q_on 17.5434 c_off_ff 2.96214 q_off 222.762}
     {corner tt_hot w 3.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 13.6048 q_on 19.1193 c_off_ff 2.98038 q_off 220.886}
     {corner tt_hot w 3.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 13.6619 q_on 22.2488 c_off_ff 3.06159 q_off 209.704}
     {corner tt_hot w 3.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 13.687 q_on 25.1729 c_off_ff 3.30091 q_off 158.141}
     {corner tt_hot w 3.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 13.1442 q_on 11.2045 c_off_ff 2.9399 q_off 191.626}
     {corner tt_hot w 3.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 13.4534 q_on 13.6403 c_off_ff 2.951 q_off 190.787}
+    {corner tt_hot w 3.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 13.536 q_on 14.9552 c_off_ff 2.96212 q_off 189.895}
     {corner tt_hot w 3.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 13.5907 q_on 16.2986 c_off_ff 2.98035 q_off 188.296}
     {corner tt_hot w 3.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 13.6514 q_on 18.9664 c_off_ff 3.06156 q_off 178.765}
     {corner tt_hot w 3.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 13.6788 q_on 21.459 c_off_ff 3.30086 q_off 134.809}
     {corner ss_cold w 1.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 2.58689 q_on 48.9531 c_off_ff 1.22399 q_off 468.947}
     {corner ss_cold w 1.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 2.68393 q_on 59.0108 c_off_ff 1.22454 q_off 468.672}
+    {corner ss_cold w 1.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 2.71033 q_on 64.7082 c_off_ff 1.22508 q_off 468.393}
     {corner ss_cold w 1.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 2.72768 q_on 70.672 c_off_ff 1.22595 q_off 467.921}
     {corner ss_cold w 1.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 2.74619 q_on 82.8691 c_off_ff 1.22966 q_off 465.49}
     {corner ss_cold w 1.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 2.75379 q_on 94.6281 c_off_ff 1.23986 q_off 454.369}
     {corner ss_cold w 1.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 2.58646 q_on 41.731 c_off_ff 1.22399 q_off 399.758}
     {corner ss_cold w 1.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 2.68362 q_on 50.3046 c_off_ff 1.22454 q_off 399.524}
+    {corner ss_cold w 1.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 2.71007 q_on 55.1614 c_off_ff 1.22508 q_off 399.286}
     {corner ss_cold w 1.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 2.72746 q_on 60.2453 c_off_ff 1.22595 q_off 398.884}
     {corner ss_cold w 1.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 2.74603 q_on 70.6427 c_off_ff 1.22966 q_off 396.811}
     {corner ss_cold w 1.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 2.75367 q_on 80.6668 c_off_ff 1.23986 q_off 387.331}
     {corner ss_cold w 1.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 3.29888 q_on 31.9329 c_off_ff 1.32831 q_off 394.924}
     {corner ss_cold w 1.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 3.4398 q_on 38.6169 c_off_ff 1.32911 q_off 394.622}
+    {corner ss_cold w 1.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 3.47822 q_on 42.4681 c_off_ff 1.32989 q_off 394.317}
     {corner ss_cold w 1.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 3.5035 q_on 46.5396 c_off_ff 1.33114 q_off 393.806}
     {corner ss_cold w 1.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 3.53052 q_on 54.9816 c_off_ff 1.33651 q_off 391.231}
     {corner ss_cold w 1.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 3.54168 q_on 63.2592 c_off_ff 1.35127 q_off 380.023}
     {corner ss_cold w 1.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 3.29761 q_on 27.222 c_off_ff 1.32831 q_off 336.657}
     {corner ss_cold w 1.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 3.4389 q_on 32.9197 c_off_ff 1.3291 q_off 336.4}
+    {corner ss_cold w 1.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 3.47746 q_on 36.2027 c_off_ff 1.32988 q_off 336.14}
     {corner ss_cold w 1.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 3.50286 q_on 39.6734 c_off_ff 1.33114 q_off 335.703}
     {corner ss_cold w 1.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 3.53006 q_on 46.8698 c_off_ff 1.33651 q_off 333.508}
     {corner ss_cold w 1.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 3.54133 q_on 53.9261 c_off_ff 1.35127 q_off 323.955}
     {corner ss_cold w 1.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 4.36157 q_on 19.3649 c_off_ff 1.48479 q_off 314.867}
     {corner ss_cold w 1.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 4.56988 q_on 23.5277 c_off_ff 1.48595 q_off 314.56}
+    {corner ss_cold w 1.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 4.62696 q_on 25.9661 c_off_ff 1.48709 q_off 314.251}
     {corner ss_cold w 1.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 4.66467 q_on 28.5703 c_off_ff 1.48893 q_off 313.735}
     {corner ss_cold w 1.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 4.70525 q_on 34.0505 c_off_ff 1.49679 q_off 311.18}
     {corner ss_cold w 1.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 4.72221 q_on 39.5263 c_off_ff 1.51839 q_off 300.459}
     {corner ss_cold w 1.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 4.35706 q_on 16.5084 c_off_ff 1.48478 q_off 268.412}
     {corner ss_cold w 1.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 4.56668 q_on 20.0568 c_off_ff 1.48594 q_off 268.15}
+    {corner ss_cold w 1.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 4.6243 q_on 22.1355 c_off_ff 1.48709 q_off 267.886}
     {corner ss_cold w 1.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 4.66245 q_on 24.3554 c_off_ff 1.48893 q_off 267.446}
     {corner ss_cold w 1.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 4.70367 q_on 29.027 c_off_ff 1.49679 q_off 265.268}
     {corner ss_cold w 1.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 4.72104 q_on 33.6948 c_off_ff 1.51838 q_off 256.129}
     {corner ss_cold w 1.5 l 0.25 bias 0.6 f_mhz 780 c_on_ff 3.46797 q_on 44.4396 c_off_ff 1.4505 q_off 457.235}
     {corner ss_cold w 1.5 l 0.25 bias 0.7 f_mhz 780 c_on_ff 3.61164 q_on 53.4198 c_off_ff 1.45132 q_off 456.914}
+    {corner ss_cold w 1.5 l 0.25 bias 0.75 f_mhz 780 c_on_ff 3.65074 q_on 58.5362 c_off_ff 1.45211 q_off 456.591}
     {corner ss_cold w 1.5 l 0.25 bias 0.8 f_mhz 780 c_on_ff 3.67644 q_on 63.9033 c_off_ff 1.4534 q_off 456.051}
     {corner ss_cold w 1.5 l 0.25 bias 0.9 f_mhz 780 c_on_ff 3.70386 q_on 74.9006 c_off_ff 1.4589 q_off 453.362}
     {corner ss_cold w 1.5 l 0.25 bias 1.0 f_mhz 780 c_on_ff 3.71513 q_on 85.5182 c_off_ff 1.47399 q_off 441.9}
     {corner ss_cold w 1.5 l 0.25 bias 0.6 f_mhz 915 c_on_ff 3.46728 q_on 37.8833 c_off_ff 1.4505 q_off 389.774}
     {corner ss_cold w 1.5 l 0.25 bias 0.7 f_mhz 915 c_on_ff 3.61114 q_on 45.5385 c_off_ff 1.45131 q_off 389.501}
+    {corner ss_cold w 1.5 l 0.25 bias 0.75 f_mhz 915 c_on_ff 3.65032 q_on 49.9 c_off_ff 1.45211 q_off 389.225}
     {corner ss_cold w 1.5 l 0.25 bias 0.8 f_mhz 915 c_on_ff 3.67609 q_on 54.4751 c_off_ff 1.4534 q_off 388.765}
     {corner ss_cold w 1.5 l 0.25 bias 0.9 f_mhz 915 c_on_ff 3.7036 q_on 63.8499 c_off_ff 1.45889 q_off 386.473}
     {corner ss_cold w 1.5 l 0.25 bias 1.0 f_mhz 915 c_on_ff 3.71493 q_on 72.9009 c_off_ff 1.47399 q_off 376.702}
     {corner ss_cold w 1.5 l 0.35 bias 0.6 f_mhz 780 c_on_ff 4.52098 q_on 28.7356 c_off_ff 1.58428 q_off 394.514}
     {corner ss_cold w 1.5 l 0.35 bias 0.7 f_mhz 780 c_on_ff 4.73119 q_on 34.7336 c_off_ff 1.58547 q_off 394.152}
+    {corner ss_cold w 1.5 l 0.35 bias 0.75 f_mhz 780 c_on_ff 4.78853 q_on 38.2167 c_off_ff 1.58663 q_off 393.789}
     {corner ss_cold w 1.5 l 0.35 bias 0.8 f_mhz 780 c_on_ff 4.82627 q_on 41.9133 c_off_ff 1.58851 q_off 393.184}
     {corner ss_cold w 1.5 l 0.35 bias 0.9 f_mhz 780 c_on_ff 4.86666 q_on 49.616 c_off_ff 1.59651 q_off 390.229}
     {corner ss_cold w 1.5 l 0.35 bias 1.0 f_mhz 780 c_on_ff 4.88334 q_on 57.2118 c_off_ff 1.61851 q_off 378.134}
     {corner ss_cold w 1.5 l 0.35 bias 0.6 f_mhz 915 c_on_ff 4.51886 q_on 24.4963 c_off_ff 1.58428 q_off 336.307}
     {corner ss_cold w 1.5 l 0.35 bias 0.7 f_mhz 915 c_on_ff 4.72967 q_on 29.6093 c_off_ff 1.58546 q_off 335.999}
+    {corner ss_cold w 1.5 l 0.35 bias 0.75 f_mhz 915 c_on_ff 4.78725 q_on 32.5785 c_off_ff 1.58663 q_off 335.689}
     {corner ss_cold w 1.5 l 0.35 bias 0.8 f_mhz 915 c_on_ff 4.82521 q_on 35.7296 c_off_ff 1.5885 q_off 335.173}
     {corner ss_cold w 1.5 l 0.35 bias 0.9 f_mhz 915 c_on_ff 4.86589 q_on 42.2958 c_off_ff 1.59651 q_off 332.654}
     {corner ss_cold w 1.5 l 0.35 bias 1.0 f_mhz 915 c_on_ff 4.88276 q_on 48.7709 c_off_ff 1.61851 q_off 322.344}
     {corner ss_cold w 1.5 l 0.5 bias 0.6 f_mhz 780 c_on_ff 6.09107 q_on 17.3118 c_off_ff 1.78495 q_off 323.086}
     {corner ss_cold w 1.5 l 0.5 bias 0.7 f_mhz 780 c_on_ff 6.4039 q_on 21.0731 c_off_ff 1.78669 q_off 322.709}
+    {corner ss_cold w 1.5 l 0.5 bias 0.75 f_mhz 780 c_on_ff 6.48976 q_on 23.2978 c_off_ff 1.78841 q_off 322.33}
     {corner ss_cold w 1.5 l 0.5 bias 0.8 f_mhz 780 c_on_ff 6.54655 q_on 25.6873 c_off_ff 1.79116 q_off 321.701}
     {corner ss_cold w 1.5 l 0.5 bias 0.9 f_mhz 780 c_on_ff 6.60777 q_on 30.757 c_off_ff 1.80294 q_off 318.663}
     {corner ss_cold w 1.5 l 0.5 bias 1.0 f_mhz 780 c_on_ff 6.63344 q_on 35.8755 c_off_ff 1.83529 q_off 306.566}
     {corner ss_cold w 1.5 l 0.5 bias 0.6 f_mhz 915 c_on_ff 6.08327 q_on 14.7581 c_off_ff 1.78495 q_off 275.418}
     {corner ss_cold w 1.5 l 0.5 bias 0.7 f_mhz 915 c_on_ff 6.39836 q_on 17.9644 c_off_ff 1.78669 q_off 275.096}
+    {corner ss_cold w 1.5 l 0.5 bias 0.75 f_mhz 915 c_on_ff 6.48517 q_on 19.8607 c_off_ff 1.7884 q_off 274.773}
     {corner ss_cold w 1.5 l 0.5 bias 0.8 f_mhz 915 c_on_ff 6.54274 q_on 21.8977 c_off_ff 1.79116 q_off 274.237}
     {corner ss_cold w 1.5 l 0.5 bias 0.9 f_mhz 915 c_on_ff 6.60509 q_on 26.2193 c_off_ff 1.80293 q_off 271.647}
     {corner ss_cold w 1.5 l 0.5 bias 1.0 f_mhz 915 c_on_ff 6.63146 q_on 30.5826 c_off_ff 1.83528 q_off 261.335}
     {corner ss_cold w 2.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 4.34889 q_on 41.0519 c_off_ff 1.67701 q_off 421.385}
     {corner ss_cold w 2.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 4.53923 q_on 49.0236 c_off_ff 1.67809 q_off 421.057}
+    {corner ss_cold w 2.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 4.59103 q_on 53.5552 c_off_ff 1.67915 q_off 420.728}
     {corner ss_cold w 2.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 4.62509 q_on 58.2932 c_off_ff 1.68085 q_off 420.182}
     {corner ss_cold w 2.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 4.66144 q_on 67.9423 c_off_ff 1.68813 q_off 417.536}
     {corner ss_cold w 2.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 4.67638 q_on 77.1755 c_off_ff 1.70812 q_off 406.884}
     {corner ss_cold w 2.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 4.34789 q_on 34.9954 c_off_ff 1.67701 q_off 359.213}
     {corner ss_cold w 2.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 4.53849 q_on 41.7908 c_off_ff 1.67808 q_off 358.934}
+    {corner ss_cold w 2.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 4.59041 q_on 45.6538 c_off_ff 1.67914 q_off 358.653}
     {corner ss_cold w 2.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 4.62456 q_on 49.6928 c_off_ff 1.68085 q_off 358.188}
     {corner ss_cold w 2.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 4.66105 q_on 57.9182 c_off_ff 1.68812 q_off 355.932}
     {corner ss_cold w 2.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 4.67608 q_on 65.7891 c_off_ff 1.70812 q_off 346.852}
     {corner ss_cold w 2.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 5.74265 q_on 26.5394 c_off_ff 1.84026 q_off 371.783}
     {corner ss_cold w 2.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 6.02222 q_on 31.9417 c_off_ff 1.84183 q_off 371.404}
+    {corner ss_cold w 2.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 6.09851 q_on 35.0782 c_off_ff 1.84338 q_off 371.025}
     {corner ss_cold w 2.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 6.14876 q_on 38.4018 c_off_ff 1.84587 q_off 370.398}
     {corner ss_cold w 2.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 6.20255 q_on 45.3038 c_off_ff 1.85651 q_off 367.4}
     {corner ss_cold w 2.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 6.22481 q_on 52.0747 c_off_ff 1.88575 q_off 355.718}
     {corner ss_cold w 2.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 5.73951 q_on 22.6241 c_off_ff 1.84025 q_off 316.93}
     {corner ss_cold w 2.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 6.01995 q_on 27.2293 c_off_ff 1.84182 q_off 316.607}
+    {corner ss_cold w 2.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 6.0966 q_on 29.903 c_off_ff 1.84337 q_off 316.284}
     {corner ss_cold w 2.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 6.14715 q_on 32.7361 c_off_ff 1.84586 q_off 315.749}
     {corner ss_cold w 2.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 6.20139 q_on 38.6198 c_off_ff 1.8565 q_off 313.193}
     {corner ss_cold w 2.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 6.22392 q_on 44.3917 c_off_ff 1.88574 q_off 303.235}
     {corner ss_cold w 2.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 7.81905 q_on 15.9959 c_off_ff 2.08512 q_off 311.658}
     {corner ss_cold w 2.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 8.2367 q_on 19.4315 c_off_ff 2.08744 q_off 311.253}
+    {corner ss_cold w 2.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 8.35149 q_on 21.4669 c_off_ff 2.08972 q_off 310.848}
     {corner ss_cold w 2.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 8.42749 q_on 23.6535 c_off_ff 2.09339 q_off 310.18}
     {corner ss_cold w 2.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 8.50957 q_on 28.2905 c_off_ff 2.10908 q_off 307.009}
     {corner ss_cold w 2.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 8.5441 q_on 32.9668 c_off_ff 2.15218 q_off 294.9}
     {corner ss_cold w 2.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 7.80739 q_on 13.6362 c_off_ff 2.08511 q_off 265.676}
     {corner ss_cold w 2.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 8.22837 q_on 16.5648 c_off_ff 2.08743 q_off 265.331}
+    {corner ss_cold w 2.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 8.34457 q_on 18.2999 c_off_ff 2.08971 q_off 264.986}
     {corner ss_cold w 2.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 8.42174 q_on 20.1639 c_off_ff 2.09338 q_off 264.416}
     {corner ss_cold w 2.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 8.50551 q_on 24.1167 c_off_ff 2.10907 q_off 261.713}
     {corner ss_cold w 2.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 8.5411 q_on 28.103 c_off_ff 2.15217 q_off 251.39}
     {corner ss_cold w 2.5 l 0.25 bias 0.6 f_mhz 780 c_on_ff 5.22966 q_on 38.3085 c_off_ff 1.90352 q_off 380.767}
     {corner ss_cold w 2.5 l 0.25 bias 0.7 f_mhz 780 c_on_ff 5.46667 q_on 45.3789 c_off_ff 1.90486 q_off 380.449}
+    {corner ss_cold w 2.5 l 0.25 bias 0.75 f_mhz 780 c_on_ff 5.53119 q_on 49.3771 c_off_ff 1.90618 q_off 380.132}
     {corner ss_cold w 2.5 l 0.25 bias 0.8 f_mhz 780 c_on_ff 5.57362 q_on 53.5351 c_off_ff 1.9083 q_off 379.609}
     {corner ss_cold w 2.5 l 0.25 bias 0.9 f_mhz 780 c_on_ff 5.61891 q_on 61.9262 c_off_ff 1.91736 q_off 377.122}
     {corner ss_cold w 2.5 l 0.25 bias 1.0 f_mhz 780 c_on_ff 5.63755 q_on 69.8549 c_off_ff 1.94225 q_off 367.579}
     {corner ss_cold w 2.5 l 0.25 bias 0.6 f_mhz 915 c_on_ff 5.22828 q_on 32.6567 c_off_ff 1.90351 q_off 324.588}
     {corner ss_cold w 2.5 l 0.25 bias 0.7 f_mhz 915 c_on_ff 5.46564 q_on 38.6839 c_off_ff 1.90485 q_off 324.318}
+    {corner ss_cold w 2.5 l 0.25 bias 0.75 f_mhz 915 c_on_ff 5.53032 q_on 42.0921 c_off_ff 1.90617 q_off 324.047}
     {corner ss_cold w 2.5 l 0.25 bias 0.8 f_mhz 915 c_on_ff 5.57287 q_on 45.6367 c_off_ff 1.90829 q_off 323.601}
     {corner ss_cold w 2.5 l 0.25 bias 0.9 f_mhz 915 c_on_ff 5.61835 q_on 52.7897 c_off_ff 1.91735 q_off 321.481}
     {corner ss_cold w 2.5 l 0.25 bias 1.0 f_mhz 915 c_on_ff 5.6371 q_on 59.5486 c_off_ff 1.94225 q_off 313.346}
     {corner ss_cold w 2.5 l 0.35 bias 0.6 f_mhz 780 c_on_ff 6.96388 q_on 24.8643 c_off_ff 2.09623 q_off 342.879}
     {corner ss_cold w 2.5 l 0.35 bias 0.7 f_mhz 780 c_on_ff 7.31287 q_on 29.7507 c_off_ff 2.09819 q_off 342.505}
+    {corner ss_cold w 2.5 l 0.35 bias 0.75 f_mhz 780 c_on_ff 7.40815 q_on 32.578 c_off_ff 2.10012 q_off 342.131}
     {corner ss_cold w 2.5 l 0.35 bias 0.8 f_mhz 780 c_on_ff 7.47093 q_on 35.5625 c_off_ff 2.10323 q_off 341.516}
     {corner ss_cold w 2.5 l 0.35 bias 0.9 f_mhz 780 c_on_ff 7.53818 q_on 41.7193 c_off_ff 2.1165 q_off 338.624}
     {corner ss_cold w 2.5 l 0.35 bias 1.0 f_mhz 780 c_on_ff 7.56605 q_on 47.7018 c_off_ff 2.15298 q_off 327.81}
     {corner ss_cold w 2.5 l 0.35 bias 0.6 f_mhz 915 c_on_ff 6.95956 q_on 21.1961 c_off_ff 2.09622 q_off 292.29}
     {corner ss_cold w 2.5 l 0.35 bias 0.7 f_mhz 915 c_on_ff 7.3097 q_on 25.3614 c_off_ff 2.09818 q_off 291.971}
+    {corner ss_cold w 2.5 l 0.35 bias 0.75 f_mhz 915 c_on_ff 7.40547 q_on 27.7716 c_off_ff 2.10011 q_off 291.653}
     {corner ss_cold w 2.5 l 0.35 bias 0.8 f_mhz 915 c_on_ff 7.46866 q_on 30.3158 c_off_ff 2.10322 q_off 291.129}
     {corner ss_cold w 2.5 l 0.35 bias 0.9 f_mhz 915 c_on_ff 7.53652 q_on 35.5641 c_off_ff 2.11649 q_off 288.663}
     {corner ss_cold w 2.5 l 0.35 bias 1.0 f_mhz 915 c_on_ff 7.56477 q_on 40.664 c_off_ff 2.15297 q_off 279.445}
     {corner ss_cold w 2.5 l 0.5 bias 0.6 f_mhz 780 c_on_ff 9.54563 q_on 15.0421 c_off_ff 2.38528 q_off 293.401}
     {corner ss_cold w 2.5 l 0.5 bias 0.7 f_mhz 780 c_on_ff 10.0683 q_on 18.2049 c_off_ff 2.38818 q_off 292.993}
+    {corner ss_cold w 2.5 l 0.5 bias 0.75 f_mhz 780 c_on_ff 10.2122 q_on 20.0757 c_off_ff 2.39103 q_off 292.586}
     {corner ss_cold w 2.5 l 0.5 bias 0.8 f_mhz 780 c_on_ff 10.3075 q_on 22.0809 c_off_ff 2.39562 q_off 291.917}
     {corner ss_cold w 2.5 l 0.5 bias 0.9 f_mhz 780 c_on_ff 10.4106 q_on 26.3159 c_off_ff 2.41522 q_off 288.785}
     {corner ss_cold w 2.5 l 0.5 bias 1.0 f_mhz 780 c_on_ff 10.4541 q_on 30.5611 c_off_ff 2.46907 q_off 277.236}
     {corner ss_cold w 2.5 l 0.5 bias 0.6 f_mhz 915 c_on_ff 9.52961 q_on 12.8231 c_off_ff 2.38527 q_off 250.112}
     {corner ss_cold w 2.5 l 0.5 bias 0.7 f_mhz 915 c_on_ff 10.0568 q_on 15.5192 c_off_ff 2.38817 q_off 249.765}
+    {corner ss_cold w 2.5 l 0.5 bias 0.75 f_mhz 915 c_on_ff 10.2025 q_on 17.1139 c_off_ff 2.39102 q_off 249.418}
     {corner ss_cold w 2.5 l 0.5 bias 0.8 f_mhz 915 c_on_ff 10.2995 q_on 18.8233 c_off_ff 2.39561 q_off 248.847}
     {corner ss_cold w 2.5 l 0.5 bias 0.9 f_mhz 915 c_on_ff 10.4049 q_on 22.4334 c_off_ff 2.4152 q_off 246.178}
     {corner ss_cold w 2.5 l 0.5 bias 1.0 f_mhz 915 c_on_ff 10.4499 q_on 26.0522 c_off_ff 2.46906 q_off 236.332}
     {corner ss_cold w 3.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 6.11025 q_on 35.965 c_off_ff 2.13003 q_off 341.893}
     {corner ss_cold w 3.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 6.39394 q_on 42.233 c_off_ff 2.13163 q_off 341.594}
+    {corner ss_cold w 3.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 6.4712 q_on 45.7548 c_off_ff 2.13321 q_off 341.296}
     {corner ss_cold w 3.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 6.522 q_on 49.3954 c_off_ff 2.13574 q_off 340.806}
     {corner ss_cold w 3.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 6.57626 q_on 56.6682 c_off_ff 2.14659 q_off 338.515}
     {corner ss_cold w 3.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 6.5986 q_on 63.446 c_off_ff 2.17638 q_off 330.071}
     {corner ss_cold w 3.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 6.10843 q_on 30.6589 c_off_ff 2.13002 q_off 291.45}
     {corner ss_cold w 3.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 6.39256 q_on 36.0021 c_off_ff 2.13162 q_off 291.195}
+    {corner ss_cold w 3.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 6.47001 q_on 39.0043 c_off_ff 2.1332 q_off 290.941}
     {corner ss_cold w 3.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 6.52098 q_on 42.1077 c_off_ff 2.13574 q_off 290.523}
     {corner ss_cold w 3.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 6.57547 q_on 48.3074 c_off_ff 2.14658 q_off 288.57}
     {corner ss_cold w 3.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 6.59797 q_on 54.0852 c_off_ff 2.17637 q_off 281.372}
     {corner ss_cold w 3.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 8.18466 q_on 23.4928 c_off_ff 2.35219 q_off 313.681}
     {corner ss_cold w 3.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 8.60311 q_on 27.9246 c_off_ff 2.35455 q_off 313.322}
+    {corner ss_cold w 3.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 8.7174 q_on 30.4765 c_off_ff 2.35686 q_off 312.964}
     {corner ss_cold w 3.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 8.79274 q_on 33.1576 c_off_ff 2.36059 q_off 312.377}
     {corner ss_cold w 3.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 8.87351 q_on 38.6438 c_off_ff 2.37649 q_off 309.652}
     {corner ss_cold w 3.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 8.90702 q_on 43.9151 c_off_ff 2.42022 q_off 299.809}
     {corner ss_cold w 3.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 8.179 q_on 20.0269 c_off_ff 2.35218 q_off 267.401}
     {corner ss_cold w 3.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 8.59889 q_on 23.8048 c_off_ff 2.35454 q_off 267.094}
+    {corner ss_cold w 3.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 8.71382 q_on 25.9801 c_off_ff 2.35685 q_off 266.789}
     {corner ss_cold w 3.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 8.78969 q_on 28.2657 c_off_ff 2.36058 q_off 266.289}
     {corner ss_cold w 3.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 8.87124 q_on 32.9424 c_off_ff 2.37648 q_off 263.966}
     {corner ss_cold w 3.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 8.90525 q_on 37.436 c_off_ff 2.4202 q_off 255.575}
     {corner ss_cold w 3.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 11.2709 q_on 14.2917 c_off_ff 2.68544 q_off 273.382}
     {corner ss_cold w 3.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 11.8988 q_on 17.2179 c_off_ff 2.68892 q_off 272.983}
+    {corner ss_cold w 3.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 12.0718 q_on 18.943 c_off_ff 2.69234 q_off 272.586}
     {corner ss_cold w 3.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 12.1865 q_on 20.786 c_off_ff 2.69784 q_off 271.935}
     {corner ss_cold w 3.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 12.3108 q_on 24.6557 c_off_ff 2.72135 q_off 268.924}
     {corner ss_cold w 3.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 12.3635 q_on 28.5024 c_off_ff 2.78596 q_off 258.143}
     {corner ss_cold w 3.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 11.25 q_on 12.1834 c_off_ff 2.68543 q_off 233.047}
     {corner ss_cold w 3.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 11.8836 q_on 14.6778 c_off_ff 2.6889 q_off 232.707}
+    {corner ss_cold w 3.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 12.059 q_on 16.1484 c_off_ff 2.69232 q_off 232.369}
     {corner ss_cold w 3.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 12.1758 q_on 17.7194 c_off_ff 2.69783 q_off 231.814}
     {corner ss_cold w 3.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 12.3032 q_on 21.0181 c_off_ff 2.72134 q_off 229.247}
     {corner ss_cold w 3.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 12.3577 q_on 24.2973 c_off_ff 2.78594 q_off 220.056}
     {corner ss_room w 1.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 2.58624 q_on 39.0248 c_off_ff 1.22399 q_off 373.833}
     {corner ss_room w 1.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 2.68346 q_on 47.0424 c_off_ff 1.22454 q_off 373.614}
+    {corner ss_room w 1.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 2.70994 q_on 51.5841 c_off_ff 1.22508 q_off 373.391}
     {corner ss_room w 1.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 2.72735 q_on 56.3383 c_off_ff 1.22595 q_off 373.015}
     {corner ss_room w 1.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 2.74595 q_on 66.0615 c_off_ff 1.22966 q_off 371.077}
     {corner ss_room w 1.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 2.7536 q_on 75.4354 c_off_ff 1.23986 q_off 362.211}
     {corner ss_room w 1.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 2.58556 q_on 33.2676 c_off_ff 1.22399 q_off 318.677}
     {corner ss_room w 1.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 2.68298 q_on 40.1022 c_off_ff 1.22453 q_off 318.49}
+    {corner ss_room w 1.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 2.70953 q_on 43.9737 c_off_ff 1.22507 q_off 318.301}
     {corner ss_room w 1.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 2.72701 q_on 48.0265 c_off_ff 1.22594 q_off 317.98}
     {corner ss_room w 1.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 2.7457 q_on 56.315 c_off_ff 1.22965 q_off 316.328}
     {corner ss_room w 1.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 2.75341 q_on 64.3058 c_off_ff 1.23985 q_off 308.77}
     {corner ss_room w 1.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 3.29694 q_on 25.4568 c_off_ff 1.32831 q_off 314.824}
     {corner ss_room w 1.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 3.43842 q_on 30.7849 c_off_ff 1.3291 q_off 314.583}
+    {corner ss_room w 1.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 3.47706 q_on 33.855 c_off_ff 1.32988 q_off 314.34}
     {corner ss_room w 1.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 3.50253 q_on 37.1006 c_off_ff 1.33114 q_off 313.932}
     {corner ss_room w 1.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 3.52982 q_on 43.8303 c_off_ff 1.33651 q_off 311.88}
     {corner ss_room w 1.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 3.54115 q_on 50.429 c_off_ff 1.35127 q_off 302.945}
     {corner ss_room w 1.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 3.29494 q_on 21.7015 c_off_ff 1.3283 q_off 268.374}
     {corner ss_room w 1.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 3.437 q_on 26.2434 c_off_ff 1.32909 q_off 268.169}
+    {corner ss_room w 1.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 3.47587 q_on 28.8605 c_off_ff 1.32988 q_off 267.962}
     {corner ss_room w 1.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 3.50153 q_on 31.6272 c_off_ff 1.33113 q_off 267.614}
     {corner ss_room w 1.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 3.5291 q_on 37.3639 c_off_ff 1.3365 q_off 265.865}
     {corner ss_room w 1.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 3.5406 q_on 42.9889 c_off_ff 1.35126 q_off 258.249}
     {corner ss_room w 1.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 4.35469 q_on 15.4381 c_off_ff 1.48478 q_off 251.004}
     {corner ss_room w 1.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 4.565 q_on 18.7563 c_off_ff 1.48594 q_off 250.76}
+    {corner ss_room w 1.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 4.6229 q_on 20.7001 c_off_ff 1.48708 q_off 250.513}
     {corner ss_room w 1.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 4.66129 q_on 22.7761 c_off_ff 1.48892 q_off 250.102}
     {corner ss_room w 1.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 4.70285 q_on 27.1447 c_off_ff 1.49678 q_off 248.065}
     {corner ss_room w 1.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 4.72042 q_on 31.5098 c_off_ff 1.51838 q_off 239.519}
     {corner ss_room w 1.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 4.34762 q_on 13.1611 c_off_ff 1.48477 q_off 213.971}
     {corner ss_room w 1.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 4.55997 q_on 15.9896 c_off_ff 1.48593 q_off 213.763}
+    {corner ss_room w 1.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 4.61872 q_on 17.6465 c_off_ff 1.48707 q_off 213.552}
     {corner ss_room w 1.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 4.65781 q_on 19.4162 c_off_ff 1.48891 q_off 213.202}
     {corner ss_room w 1.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 4.70037 q_on 23.1401 c_off_ff 1.49677 q_off 211.465}
     {corner ss_room w 1.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 4.71858 q_on 26.8611 c_off_ff 1.51837 q_off 204.18}
     {corner ss_room w 1.5 l 0.25 bias 0.6 f_mhz 780 c_on_ff 3.46692 q_on 35.4266 c_off_ff 1.4505 q_off 364.496}
     {corner ss_room w 1.5 l 0.25 bias 0.7 f_mhz 780 c_on_ff 3.61088 q_on 42.5853 c_off_ff 1.45131 q_off 364.241}
+    {corner ss_room w 1.5 l 0.25 bias 0.75 f_mhz 780 c_on_ff 3.6501 q_on 46.6639 c_off_ff 1.45211 q_off 363.983}
     {corner ss_room w 1.5 l 0.25 bias 0.8 f_mhz 780 c_on_ff 3.6759 q_on 50.9424 c_off_ff 1.4534 q_off 363.552}
     {corner ss_room w 1.5 l 0.25 bias 0.9 f_mhz 780 c_on_ff 3.70346 q_on 59.7091 c_off_ff 1.45889 q_off 361.409}
     {corner ss_room w 1.5 l 0.25 bias 1.0 f_mhz 780 c_on_ff 3.71482 q_on 68.1731 c_off_ff 1.47399 q_off 352.271}
     {corner ss_room w 1.5 l 0.25 bias 0.6 f_mhz 915 c_on_ff 3.46583 q_on 30.2002 c_off_ff 1.45049 q_off 310.718}
     {corner ss_room w 1.5 l 0.25 bias 0.7 f_mhz 915 c_on_ff 3.6101 q_on 36.3026 c_off_ff 1.45131 q_off 310.5}
+    {corner ss_room w 1.5 l 0.25 bias 0.75 f_mhz 915 c_on_ff 3.64945 q_on 39.7794 c_off_ff 1.45211 q_off 310.281}
     {corner ss_room w 1.5 l 0.25 bias 0.8 f_mhz 915 c_on_ff 3.67535 q_on 43.4266 c_off_ff 1.45339 q_off 309.913}
     {corner ss_room w 1.5 l 0.25 bias 0.9 f_mhz 915 c_on_ff 3.70306 q_on 50.8998 c_off_ff 1.45889 q_off 308.087}
     {corner ss_room w 1.5 l 0.25 bias 1.0 f_mhz 915 c_on_ff 3.71451 q_on 58.115 c_off_ff 1.47398 q_off 300.297}
     {corner ss_room w 1.5 l 0.35 bias 0.6 f_mhz 780 c_on_ff 4.51774 q_on 22.9079 c_off_ff 1.58428 q_off 314.497}
     {corner ss_room w 1.5 l 0.35 bias 0.7 f_mhz 780 c_on_ff 4.72887 q_on 27.6892 c_off_ff 1.58546 q_off 314.208}
+    {corner ss_room w 1.5 l 0.35 bias 0.75 f_mhz 780 c_on_ff 4.78659 q_on 30.4658 c_off_ff 1.58663 q_off 313.919}
     {corner ss_room w 1.5 l 0.35 bias 0.8 f_mhz 780 c_on_ff 4.82465 q_on 33.4126 c_off_ff 1.5885 q_off 313.437}
     {corner ss_room w 1.5 l 0.35 bias 0.9 f_mhz 780 c_on_ff 4.86549 q_on 39.5529 c_off_ff 1.59651 q_off 311.081}
     {corner ss_room w 1.5 l 0.35 bias 1.0 f_mhz 780 c_on_ff 4.88246 q_on 45.608 c_off_ff 1.6185 q_off 301.439}
     {corner ss_room w 1.5 l 0.35 bias 0.6 f_mhz 915 c_on_ff 4.5144 q_on 19.5285 c_off_ff 1.58427 q_off 268.096}
     {corner ss_room w 1.5 l 0.35 bias 0.7 f_mhz 915 c_on_ff 4.72648 q_on 23.6043 c_off_ff 1.58545 q_off 267.85}
+    {corner ss_room w 1.5 l 0.35 bias 0.75 f_mhz 915 c_on_ff 4.78459 q_on 25.9712 c_off_ff 1.58662 q_off 267.603}
     {corner ss_room w 1.5 l 0.35 bias 0.8 f_mhz 915 c_on_ff 4.82297 q_on 28.4832 c_off_ff 1.58849 q_off 267.192}
     {corner ss_room w 1.5 l 0.35 bias 0.9 f_mhz 915 c_on_ff 4.86428 q_on 33.7175 c_off_ff 1.5965 q_off 265.184}
     {corner ss_room w 1.5 l 0.35 bias 1.0 f_mhz 915 c_on_ff 4.88155 q_on 38.8792 c_off_ff 1.6185 q_off 256.964}
     {corner ss_room w 1.5 l 0.5 bias 0.6 f_mhz 780 c_on_ff 6.07918 q_on 13.8012 c_off_ff 1.78494 q_off 257.556}
     {corner ss_room w 1.5 l 0.5 bias 0.7 f_mhz 780 c_on_ff 6.39546 q_on 16.7995 c_off_ff 1.78668 q_off 257.255}
+    {corner ss_room w 1.5 l 0.5 bias 0.75 f_mhz 780 c_on_ff 6.48276 q_on 18.5729 c_off_ff 1.7884 q_off 256.953}
     {corner ss_room w 1.5 l 0.5 bias 0.8 f_mhz 780 c_on_ff 6.54074 q_on 20.4777 c_off_ff 1.79115 q_off 256.452}
     {corner ss_room w 1.5 l 0.5 bias 0.9 f_mhz 780 c_on_ff 6.60368 q_on 24.5191 c_off_ff 1.80292 q_off 254.03}
     {corner ss_room w 1.5 l 0.5 bias 1.0 f_mhz 780 c_on_ff 6.63042 q_on 28.5993 c_off_ff 1.83527 q_off 244.387}
     {corner ss_room w 1.5 l 0.5 bias 0.6 f_mhz 915 c_on_ff 6.06697 q_on 11.7656 c_off_ff 1.78493 q_off 219.556}
     {corner ss_room w 1.5 l 0.5 bias 0.7 f_mhz 915 c_on_ff 6.38678 q_on 14.3214 c_off_ff 1.78667 q_off 219.3}
+    {corner ss_room w 1.5 l 0.5 bias 0.75 f_mhz 915 c_on_ff 6.47556 q_on 15.833 c_off_ff 1.78839 q_off 219.042}
     {corner ss_room w 1.5 l 0.5 bias 0.8 f_mhz 915 c_on_ff 6.53475 q_on 17.4568 c_off_ff 1.79114 q_off 218.615}
     {corner ss_room w 1.5 l 0.5 bias 0.9 f_mhz 915 c_on_ff 6.59946 q_on 20.9018 c_off_ff 1.80291 q_off 216.551}
     {corner ss_room w 1.5 l 0.5 bias 1.0 f_mhz 915 c_on_ff 6.62731 q_on 24.38 c_off_ff 1.83526 q_off 208.33}
     {corner ss_room w 2.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 4.34736 q_on 32.726 c_off_ff 1.67701 q_off 335.917}
     {corner ss_room w 2.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 4.53811 q_on 39.0807 c_off_ff 1.67808 q_off 335.656}
+    {corner ss_room w 2.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 4.59008 q_on 42.6931 c_off_ff 1.67914 q_off 335.394}
     {corner ss_room w 2.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 4.62429 q_on 46.4702 c_off_ff 1.68084 q_off 334.958}
     {corner ss_room w 2.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 4.66084 q_on 54.1621 c_off_ff 1.68812 q_off 332.849}
     {corner ss_room w 2.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 4.67592 q_on 61.5225 c_off_ff 1.70812 q_off 324.358}
     {corner ss_room w 2.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 4.34578 q_on 27.8979 c_off_ff 1.677 q_off 286.356}
     {corner ss_room w 2.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 4.53695 q_on 33.315 c_off_ff 1.67808 q_off 286.133}
+    {corner ss_room w 2.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 4.58911 q_on 36.3944 c_off_ff 1.67913 q_off 285.91}
     {corner ss_room w 2.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 4.62345 q_on 39.6141 c_off_ff 1.68084 q_off 285.538}
     {corner ss_room w 2.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 4.66022 q_on 46.1712 c_off_ff 1.68811 q_off 283.74}
     {corner ss_room w 2.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 4.67544 q_on 52.4456 c_off_ff 1.70811 q_off 276.502}
     {corner ss_room w 2.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 5.73786 q_on 21.157 c_off_ff 1.84025 q_off 296.376}
     {corner ss_room w 2.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 6.01875 q_on 25.4635 c_off_ff 1.84182 q_off 296.074}
+    {corner ss_room w 2.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 6.0956 q_on 27.9638 c_off_ff 1.84337 q_off 295.772}
     {corner ss_room w 2.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 6.14631 q_on 30.6132 c_off_ff 1.84586 q_off 295.272}
     {corner ss_room w 2.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 6.20078 q_on 36.1153 c_off_ff 1.8565 q_off 292.882}
     {corner ss_room w 2.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 6.22346 q_on 41.5128 c_off_ff 1.88574 q_off 283.57}
     {corner ss_room w 2.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 5.73292 q_on 18.0359 c_off_ff 1.84024 q_off 252.649}
     {corner ss_room w 2.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 6.01518 q_on 21.7069 c_off_ff 1.84181 q_off 252.391}
+    {corner ss_room w 2.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 6.0926 q_on 23.8383 c_off_ff 1.84336 q_off 252.134}
     {corner ss_room w 2.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 6.14379 q_on 26.0968 c_off_ff 1.84585 q_off 251.708}
     {corner ss_room w 2.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 6.19894 q_on 30.787 c_off_ff 1.85649 q_off 249.67}
     {corner ss_room w 2.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 6.22207 q_on 35.3882 c_off_ff 1.88573 q_off 241.732}
     {corner ss_room w 2.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 7.80129 q_on 12.7521 c_off_ff 2.08511 q_off 248.446}
     {corner ss_room w 2.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 8.22401 q_on 15.4907 c_off_ff 2.08742 q_off 248.123}
+    {corner ss_room w 2.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 8.34095 q_on 17.1133 c_off_ff 2.08971 q_off 247.801}
     {corner ss_room w 2.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 8.41872 q_on 18.8563 c_off_ff 2.09338 q_off 247.268}
     {corner ss_room w 2.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 8.50337 q_on 22.5528 c_off_ff 2.10906 q_off 244.74}
     {corner ss_room w 2.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 8.53952 q_on 26.2806 c_off_ff 2.15217 q_off 235.087}
     {corner ss_room w 2.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 7.78305 q_on 10.8711 c_off_ff 2.08509 q_off 211.79}
     {corner ss_room w 2.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 8.21096 q_on 13.2056 c_off_ff 2.08741 q_off 211.515}
+    {corner ss_room w 2.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 8.33009 q_on 14.5887 c_off_ff 2.08969 q_off 211.24}
     {corner ss_room w 2.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 8.40969 q_on 16.0746 c_off_ff 2.09337 q_off 210.786}
     {corner ss_room w 2.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 8.49699 q_on 19.2256 c_off_ff 2.10905 q_off 208.631}
     {corner ss_room w 2.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 8.5348 q_on 22.4033 c_off_ff 2.15215 q_off 200.402}
     {corner ss_room w 2.5 l 0.25 bias 0.6 f_mhz 780 c_on_ff 5.22756 q_on 30.5389 c_off_ff 1.90351 q_off 303.538}
     {corner ss_room w 2.5 l 0.25 bias 0.7 f_mhz 780 c_on_ff 5.4651 q_on 36.1752 c_off_ff 1.90485 q_off 303.285}
+    {corner ss_room w 2.5 l 0.25 bias 0.75 f_mhz 780 c_on_ff 5.52986 q_on 39.3624 c_off_ff 1.90617 q_off 303.032}
     {corner ss_room w 2.5 l 0.25 bias 0.8 f_mhz 780 c_on_ff 5.57248 q_on 42.6771 c_off_ff 1.90829 q_off 302.614}
     {corner ss_room w 2.5 l 0.25 bias 0.9 f_mhz 780 c_on_ff 5.61805 q_on 49.3662 c_off_ff 1.91735 q_off 300.632}
     {corner ss_room w 2.5 l 0.25 bias 1.0 f_mhz 780 c_on_ff 5.63687 q_on 55.6867 c_off_ff 1.94225 q_off 293.025}
     {corner ss_room w 2.5 l 0.25 bias 0.6 f_mhz 915 c_on_ff 5.22539 q_on 26.0335 c_off_ff 1.9035 q_off 258.754}
     {corner ss_room w 2.5 l 0.25 bias 0.7 f_mhz 915 c_on_ff 5.46349 q_on 30.8382 c_off_ff 1.90484 q_off 258.538}
+    {corner ss_room w 2.5 l 0.25 bias 0.75 f_mhz 915 c_on_ff 5.52848 q_on 33.5551 c_off_ff 1.90616 q_off 258.322}
     {corner ss_room w 2.5 l 0.25 bias 0.8 f_mhz 915 c_on_ff 5.57129 q_on 36.3807 c_off_ff 1.90828 q_off 257.966}
     {corner ss_room w 2.5 l 0.25 bias 0.9 f_mhz 915 c_on_ff 5.61716 q_on 42.0829 c_off_ff 1.91734 q_off 256.276}
     {corner ss_room w 2.5 l 0.25 bias 1.0 f_mhz 915 c_on_ff 5.63617 q_on 47.4708 c_off_ff 1.94224 q_off 249.792}
     {corner ss_room w 2.5 l 0.35 bias 0.6 f_mhz 780 c_on_ff 6.9573 q_on 19.8216 c_off_ff 2.09621 q_off 273.335}
     {corner ss_room w 2.5 l 0.35 bias 0.7 f_mhz 780 c_on_ff 7.30804 q_on 23.7168 c_off_ff 2.09818 q_off 273.036}
+    {corner ss_room w 2.5 l 0.35 bias 0.75 f_mhz 780 c_on_ff 7.40407 q_on 25.9706 c_off_ff 2.10011 q_off 272.739}
     {corner ss_room w 2.5 l 0.35 bias 0.8 f_mhz 780 c_on_ff 7.46747 q_on 28.3498 c_off_ff 2.10322 q_off 272.248}
     {corner ss_room w 2.5 l 0.35 bias 0.9 f_mhz 780 c_on_ff 7.53565 q_on 33.2578 c_off_ff 2.11649 q_off 269.943}
     {corner ss_room w 2.5 l 0.35 bias 1.0 f_mhz 780 c_on_ff 7.5641 q_on 38.0269 c_off_ff 2.15297 q_off 261.322}
     {corner ss_room w 2.5 l 0.35 bias 0.6 f_mhz 915 c_on_ff 6.95052 q_on 16.8975 c_off_ff 2.0962 q_off 233.007}
     {corner ss_room w 2.5 l 0.35 bias 0.7 f_mhz 915 c_on_ff 7.30306 q_on 20.2179 c_off_ff 2.09817 q_off 232.752}
+    {corner ss_room w 2.5 l 0.35 bias 0.75 f_mhz 915 c_on_ff 7.39986 q_on 22.1391 c_off_ff 2.1001 q_off 232.499}
     {corner ss_room w 2.5 l 0.35 bias 0.8 f_mhz 915 c_on_ff 7.46391 q_on 24.1673 c_off_ff 2.10321 q_off 232.081}
     {corner ss_room w 2.5 l 0.35 bias 0.9 f_mhz 915 c_on_ff 7.53304 q_on 28.3511 c_off_ff 2.11648 q_off 230.115}
     {corner ss_room w 2.5 l 0.35 bias 1.0 f_mhz 915 c_on_ff 7.5621 q_on 32.4165 c_off_ff 2.15296 q_off 222.766}
     {corner ss_room w 2.5 l 0.5 bias 0.6 f_mhz 780 c_on_ff 9.52123 q_on 11.9917 c_off_ff 2.38526 q_off 233.892}
     {corner ss_room w 2.5 l 0.5 bias 0.7 f_mhz 780 c_on_ff 10.0507 q_on 14.5129 c_off_ff 2.38816 q_off 233.567}
+    {corner ss_room w 2.5 l 0.5 bias 0.75 f_mhz 780 c_on_ff 10.1975 q_on 16.0042 c_off_ff 2.39101 q_off 233.242}
     {corner ss_room w 2.5 l 0.5 bias 0.8 f_mhz 780 c_on_ff 10.2952 q_on 17.6027 c_off_ff 2.3956 q_off 232.709}
     {corner ss_room w 2.5 l 0.5 bias 0.9 f_mhz 780 c_on_ff 10.4019 q_on 20.9786 c_off_ff 2.4152 q_off 230.213}
     {corner ss_room w 2.5 l 0.5 bias 1.0 f_mhz 780 c_on_ff 10.4476 q_on 24.3627 c_off_ff 2.46905 q_off 221.005}
     {corner ss_room w 2.5 l 0.5 bias 0.6 f_mhz 915 c_on_ff 9.49617 q_on 10.2228 c_off_ff 2.38525 q_off 199.383}
     {corner ss_room w 2.5 l 0.5 bias 0.7 f_mhz 915 c_on_ff 10.0326 q_on 12.372 c_off_ff 2.38814 q_off 199.106}
+    {corner ss_room w 2.5 l 0.5 bias 0.75 f_mhz 915 c_on_ff 10.1824 q_on 13.6432 c_off_ff 2.391 q_off 198.83}
     {corner ss_room w 2.5 l 0.5 bias 0.8 f_mhz 915 c_on_ff 10.2826 q_on 15.0058 c_off_ff 2.39558 q_off 198.375}
     {corner ss_room w 2.5 l 0.5 bias 0.9 f_mhz 915 c_on_ff 10.3929 q_on 17.8837 c_off_ff 2.41518 q_off 196.247}
     {corner ss_room w 2.5 l 0.5 bias 1.0 f_mhz 915 c_on_ff 10.4409 q_on 20.7684 c_off_ff 2.46903 q_off 188.398}
     {corner ss_room w 3.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 6.10747 q_on 28.6707 c_off_ff 2.13001 q_off 272.549}
     {corner ss_room w 3.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 6.39184 q_on 33.6673 c_off_ff 2.13162 q_off 272.31}
+    {corner ss_room w 3.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 6.46938 q_on 36.4748 c_off_ff 2.13319 q_off 272.073}
     {corner ss_room w 3.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 6.52044 q_on 39.377 c_off_ff 2.13573 q_off 271.682}
     {corner ss_room w 3.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 6.57506 q_on 45.1746 c_off_ff 2.14657 q_off 269.855}
     {corner ss_room w 3.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 6.59764 q_on 50.5777 c_off_ff 2.17637 q_off 263.124}
     {corner ss_room w 3.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 6.10461 q_on 24.4409 c_off_ff 2.13 q_off 232.337}
     {corner ss_room w 3.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 6.38967 q_on 28.7003 c_off_ff 2.13161 q_off 232.133}
+    {corner ss_room w 3.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 6.46751 q_on 31.0935 c_off_ff 2.13318 q_off 231.931}
     {corner ss_room w 3.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 6.51882 q_on 33.5674 c_off_ff 2.13572 q_off 231.598}
     {corner ss_room w 3.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 6.57382 q_on 38.5097 c_off_ff 2.14656 q_off 230.041}
     {corner ss_room w 3.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 6.59664 q_on 43.1156 c_off_ff 2.17636 q_off 224.303}
     {corner ss_room w 3.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 8.17603 q_on 18.7282 c_off_ff 2.35218 q_off 250.059}
     {corner ss_room w 3.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 8.59668 q_on 22.2611 c_off_ff 2.35453 q_off 249.772}
+    {corner ss_room w 3.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 8.71194 q_on 24.2954 c_off_ff 2.35685 q_off 249.487}
     {corner ss_room w 3.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 8.78808 q_on 26.4327 c_off_ff 2.36057 q_off 249.019}
     {corner ss_room w 3.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 8.87004 q_on 30.8061 c_off_ff 2.37648 q_off 246.847}
     {corner ss_room w 3.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 8.90433 q_on 35.0082 c_off_ff 2.4202 q_off 239}
     {corner ss_room w 3.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 8.16713 q_on 15.9654 c_off_ff 2.35216 q_off 213.165}
     {corner ss_room w 3.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 8.59006 q_on 18.9769 c_off_ff 2.35452 q_off 212.921}
+    {corner ss_room w 3.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 8.7063 q_on 20.711 c_off_ff 2.35683 q_off 212.678}
     {corner ss_room w 3.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 8.78328 q_on 22.533 c_off_ff 2.36056 q_off 212.279}
     {corner ss_room w 3.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 8.86647 q_on 26.2611 c_off_ff 2.37646 q_off 210.427}
     {corner ss_room w 3.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 8.90155 q_on 29.8432 c_off_ff 2.42018 q_off 203.738}
     {corner ss_room w 3.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 11.239 q_on 11.3934 c_off_ff 2.68542 q_off 217.933}
     {corner ss_room w 3.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 11.8756 q_on 13.726 c_off_ff 2.6889 q_off 217.615}
+    {corner ss_room w 3.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 12.0523 q_on 15.1012 c_off_ff 2.69232 q_off 217.299}
     {corner ss_room w 3.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 12.1702 q_on 16.5704 c_off_ff 2.69782 q_off 216.78}
     {corner ss_room w 3.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 12.2991 q_on 19.6551 c_off_ff 2.72133 q_off 214.379}
     {corner ss_room w 3.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 12.3547 q_on 22.7216 c_off_ff 2.78594 q_off 205.785}
     {corner ss_room w 3.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 11.2064 q_on 9.71281 c_off_ff 2.6854 q_off 185.779}
     {corner ss_room w 3.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 11.8517 q_on 11.7011 c_off_ff 2.68887 q_off 185.508}
+    {corner ss_room w 3.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 12.0323 q_on 12.8734 c_off_ff 2.69229 q_off 185.238}
     {corner ss_room w 3.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 12.1534 q_on 14.1258 c_off_ff 2.6978 q_off 184.796}
     {corner ss_room w 3.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 12.287 q_on 16.7554 c_off_ff 2.72131 q_off 182.75}
     {corner ss_room w 3.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 12.3456 q_on 19.3694 c_off_ff 2.78591 q_off 175.424}
     {corner ss_hot w 1.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 2.58555 q_on 33.1967 c_off_ff 1.22399 q_off 317.999}
     {corner ss_hot w 1.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 2.68297 q_on 40.0168 c_off_ff 1.22453 q_off 317.812}
+    {corner ss_hot w 1.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 2.70953 q_on 43.8801 c_off_ff 1.22507 q_off 317.623}
     {corner ss_hot w 1.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 2.727 q_on 47.9242 c_off_ff 1.22594 q_off 317.303}
     {corner ss_hot w 1.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 2.74569 q_on 56.1951 c_off_ff 1.22965 q_off 315.655}
     {corner ss_hot w 1.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 2.75341 q_on 64.1689 c_off_ff 1.23985 q_off 308.113}
     {corner ss_hot w 1.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 2.58461 q_on 28.2995 c_off_ff 1.22398 q_off 271.081}
     {corner ss_hot w 1.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 2.6823 q_on 34.1132 c_off_ff 1.22453 q_off 270.922}
+    {corner ss_hot w 1.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 2.70897 q_on 37.4065 c_off_ff 1.22507 q_off 270.761}
     {corner ss_hot w 1.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 2.72653 q_on 40.8538 c_off_ff 1.22594 q_off 270.488}
     {corner ss_hot w 1.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 2.74535 q_on 47.9043 c_off_ff 1.22965 q_off 269.083}
     {corner ss_hot w 1.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 2.75314 q_on 54.7017 c_off_ff 1.23985 q_off 262.654}
     {corner ss_hot w 1.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 3.29491 q_on 21.6553 c_off_ff 1.3283 q_off 267.803}
     {corner ss_hot w 1.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 3.43697 q_on 26.1875 c_off_ff 1.32909 q_off 267.598}
+    {corner ss_hot w 1.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 3.47585 q_on 28.799 c_off_ff 1.32988 q_off 267.392}
     {corner ss_hot w 1.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 3.50151 q_on 31.5598 c_off_ff 1.33113 q_off 267.044}
     {corner ss_hot w 1.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 3.52909 q_on 37.2843 c_off_ff 1.3365 q_off 265.299}
     {corner ss_hot w 1.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 3.54059 q_on 42.8974 c_off_ff 1.35126 q_off 257.699}
     {corner ss_hot w 1.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 3.29215 q_on 18.461 c_off_ff 1.32829 q_off 228.291}
     {corner ss_hot w 1.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 3.43501 q_on 22.3244 c_off_ff 1.32909 q_off 228.117}
+    {corner ss_hot w 1.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 3.47421 q_on 24.5505 c_off_ff 1.32987 q_off 227.94}
     {corner ss_hot w 1.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 3.50013 q_on 26.9039 c_off_ff 1.33113 q_off 227.645}
     {corner ss_hot w 1.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 3.5281 q_on 31.7838 c_off_ff 1.3365 q_off 226.156}
     {corner ss_hot w 1.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 3.53984 q_on 36.5686 c_off_ff 1.35125 q_off 219.678}
     {corner ss_hot w 1.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 4.34751 q_on 13.1331 c_off_ff 1.48477 q_off 213.515}
     {corner ss_hot w 1.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 4.5599 q_on 15.9556 c_off_ff 1.48593 q_off 213.307}
+    {corner ss_hot w 1.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 4.61866 q_on 17.609 c_off_ff 1.48707 q_off 213.098}
     {corner ss_hot w 1.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 4.65775 q_on 19.3748 c_off_ff 1.48891 q_off 212.748}
     {corner ss_hot w 1.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 4.70033 q_on 23.0908 c_off_ff 1.49677 q_off 211.015}
     {corner ss_hot w 1.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 4.71855 q_on 26.8039 c_off_ff 1.51837 q_off 203.745}
     {corner ss_hot w 1.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 4.33777 q_on 11.1963 c_off_ff 1.48475 q_off 182.013}
     {corner ss_hot w 1.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 4.55297 q_on 13.6022 c_off_ff 1.48592 q_off 181.836}
+    {corner ss_hot w 1.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 4.6129 q_on 15.0116 c_off_ff 1.48706 q_off 181.657}
     {corner ss_hot w 1.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 4.65295 q_on 16.5168 c_off_ff 1.4889 q_off 181.359}
     {corner ss_hot w 1.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 4.69692 q_on 19.6845 c_off_ff 1.49676 q_off 179.882}
     {corner ss_hot w 1.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 4.716 q_on 22.8497 c_off_ff 1.51835 q_off 173.685}
     {corner ss_hot w 1.5 l 0.25 bias 0.6 f_mhz 780 c_on_ff 3.46581 q_on 30.1359 c_off_ff 1.45049 q_off 310.056}
     {corner ss_hot w 1.5 l 0.25 bias 0.7 f_mhz 780 c_on_ff 3.61009 q_on 36.2253 c_off_ff 1.45131 q_off 309.839}
+    {corner ss_hot w 1.5 l 0.25 bias 0.75 f_mhz 780 c_on_ff 3.64944 q_on 39.6947 c_off_ff 1.45211 q_off 309.62}
     {corner ss_hot w 1.5 l 0.25 bias 0.8 f_mhz 780 c_on_ff 3.67534 q_on 43.3341 c_off_ff 1.45339 q_off 309.253}
     {corner ss_hot w 1.5 l 0.25 bias 0.9 f_mhz 780 c_on_ff 3.70305 q_on 50.7914 c_off_ff 1.45889 q_off 307.431}
     {corner ss_hot w 1.5 l 0.25 bias 1.0 f_mhz 780 c_on_ff 3.7145 q_on 57.9913 c_off_ff 1.47398 q_off 299.658}
     {corner ss_hot w 1.5 l 0.25 bias 0.6 f_mhz 915 c_on_ff 3.46432 q_on 25.6901 c_off_ff 1.45049 q_off 264.311}
     {corner ss_hot w 1.5 l 0.25 bias 0.7 f_mhz 915 c_on_ff 3.60901 q_on 30.881 c_off_ff 1.4513 q_off 264.125}
+    {corner ss_hot w 1.5 l 0.25 bias 0.75 f_mhz 915 c_on_ff 3.64853 q_on 33.8385 c_off_ff 1.4521 q_off 263.939}
     {corner ss_hot w 1.5 l 0.25 bias 0.8 f_mhz 915 c_on_ff 3.67457 q_on 36.9409 c_off_ff 1.45339 q_off 263.626}
     {corner ss_hot w 1.5 l 0.25 bias 0.9 f_mhz 915 c_on_ff 3.70249 q_on 43.2979 c_off_ff 1.45888 q_off 262.072}
     {corner ss_hot w 1.5 l 0.25 bias 1.0 f_mhz 915 c_on_ff 3.71407 q_on 49.4354 c_off_ff 1.47398 q_off 255.446}
     {corner ss_hot w 1.5 l 0.35 bias 0.6 f_mhz 780 c_on_ff 4.51435 q_on 19.4869 c_off_ff 1.58427 q_off 267.525}
     {corner ss_hot w 1.5 l 0.35 bias 0.7 f_mhz 780 c_on_ff 4.72645 q_on 23.5541 c_off_ff 1.58545 q_off 267.28}
+    {corner ss_hot w 1.5 l 0.35 bias 0.75 f_mhz 780 c_on_ff 4.78456 q_on 25.9159 c_off_ff 1.58662 q_off 267.033}
     {corner ss_hot w 1.5 l 0.35 bias 0.8 f_mhz 780 c_on_ff 4.82295 q_on 28.4225 c_off_ff 1.58849 q_off 266.623}
     {corner ss_hot w 1.5 l 0.35 bias 0.9 f_mhz 780 c_on_ff 4.86426 q_on 33.6457 c_off_ff 1.5965 q_off 264.619}
     {corner ss_hot w 1.5 l 0.35 bias 1.0 f_mhz 780 c_on_ff 4.88153 q_on 38.7964 c_off_ff 1.6185 q_off 256.417}
     {corner ss_hot w 1.5 l 0.35 bias 0.6 f_mhz 915 c_on_ff 4.50974 q_on 16.6124 c_off_ff 1.58426 q_off 228.054}
     {corner ss_hot w 1.5 l 0.35 bias 0.7 f_mhz 915 c_on_ff 4.72314 q_on 20.0793 c_off_ff 1.58545 q_off 227.845}
+    {corner ss_hot w 1.5 l 0.35 bias 0.75 f_mhz 915 c_on_ff 4.7818 q_on 22.0927 c_off_ff 1.58661 q_off 227.635}
     {corner ss_hot w 1.5 l 0.35 bias 0.8 f_mhz 915 c_on_ff 4.82063 q_on 24.2294 c_off_ff 1.58848 q_off 227.285}
     {corner ss_hot w 1.5 l 0.35 bias 0.9 f_mhz 915 c_on_ff 4.8626 q_on 28.6819 c_off_ff 1.59649 q_off 225.577}
     {corner ss_hot w 1.5 l 0.35 bias 1.0 f_mhz 915 c_on_ff 4.88028 q_on 33.0726 c_off_ff 1.61849 q_off 218.585}
     {corner ss_hot w 1.5 l 0.5 bias 0.6 f_mhz 780 c_on_ff 6.06678 q_on 11.7405 c_off_ff 1.78493 q_off 219.089}
     {corner ss_hot w 1.5 l 0.5 bias 0.7 f_mhz 780 c_on_ff 6.38664 q_on 14.2909 c_off_ff 1.78667 q_off 218.833}
+    {corner ss_hot w 1.5 l 0.5 bias 0.75 f_mhz 780 c_on_ff 6.47544 q_on 15.7993 c_off_ff 1.78838 q_off 218.576}
     {corner ss_hot w 1.5 l 0.5 bias 0.8 f_mhz 780 c_on_ff 6.53466 q_on 17.4196 c_off_ff 1.79114 q_off 218.149}
     {corner ss_hot w 1.5 l 0.5 bias 0.9 f_mhz 780 c_on_ff 6.59939 q_on 20.8573 c_off_ff 1.80291 q_off 216.089}
     {corner ss_hot w 1.5 l 0.5 bias 1.0 f_mhz 780 c_on_ff 6.62726 q_on 24.3281 c_off_ff 1.83526 q_off 207.886}
     {corner ss_hot w 1.5 l 0.5 bias 0.6 f_mhz 915 c_on_ff 6.04998 q_on 10.009 c_off_ff 1.78492 q_off 186.764}
     {corner ss_hot w 1.5 l 0.5 bias 0.7 f_mhz 915 c_on_ff 6.37468 q_on 12.1829 c_off_ff 1.78666 q_off 186.546}
+    {corner ss_hot w 1.5 l 0.5 bias 0.75 f_mhz 915 c_on_ff 6.46551 q_on 13.4688 c_off_ff 1.78837 q_off 186.327}
     {corner ss_hot w 1.5 l 0.5 bias 0.8 f_mhz 915 c_on_ff 6.52641 q_on 14.8499 c_off_ff 1.79113 q_off 185.964}
     {corner ss_hot w 1.5 l 0.5 bias 0.9 f_mhz 915 c_on_ff 6.59357 q_on 17.7804 c_off_ff 1.8029 q_off 184.208}
     {corner ss_hot w 1.5 l 0.5 bias 1.0 f_mhz 915 c_on_ff 6.62296 q_on 20.739 c_off_ff 1.83524 q_off 177.215}
     {corner ss_hot w 2.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 4.34576 q_on 27.8385 c_off_ff 1.677 q_off 285.746}
     {corner ss_hot w 2.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 4.53693 q_on 33.244 c_off_ff 1.67808 q_off 285.524}
+    {corner ss_hot w 2.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 4.58909 q_on 36.3169 c_off_ff 1.67913 q_off 285.301}
     {corner ss_hot w 2.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 4.62344 q_on 39.5298 c_off_ff 1.68084 q_off 284.93}
     {corner ss_hot w 2.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 4.66021 q_on 46.0728 c_off_ff 1.68811 q_off 283.136}
     {corner ss_hot w 2.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 4.67543 q_on 52.334 c_off_ff 1.70811 q_off 275.913}
     {corner ss_hot w 2.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 4.34358 q_on 23.7316 c_off_ff 1.67699 q_off 243.587}
     {corner ss_hot w 2.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 4.53534 q_on 28.3395 c_off_ff 1.67807 q_off 243.397}
+    {corner ss_hot w 2.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 4.58774 q_on 30.959 c_off_ff 1.67913 q_off 243.207}
     {corner ss_hot w 2.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 4.62229 q_on 33.6978 c_off_ff 1.68083 q_off 242.892}
     {corner ss_hot w 2.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 4.65936 q_on 39.2755 c_off_ff 1.68811 q_off 241.362}
     {corner ss_hot w 2.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 4.67477 q_on 44.6128 c_off_ff 1.7081 q_off 235.205}
     {corner ss_hot w 2.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 5.73285 q_on 17.9975 c_off_ff 1.84024 q_off 252.111}
     {corner ss_hot w 2.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 6.01513 q_on 21.6607 c_off_ff 1.84181 q_off 251.854}
+    {corner ss_hot w 2.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 6.09255 q_on 23.7875 c_off_ff 1.84336 q_off 251.597}
     {corner ss_hot w 2.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 6.14375 q_on 26.0412 c_off_ff 1.84585 q_off 251.172}
     {corner ss_hot w 2.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 6.19892 q_on 30.7215 c_off_ff 1.85649 q_off 249.138}
     {corner ss_hot w 2.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 6.22205 q_on 35.3128 c_off_ff 1.88573 q_off 241.217}
     {corner ss_hot w 2.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 5.72604 q_on 15.3426 c_off_ff 1.84023 q_off 214.914}
     {corner ss_hot w 2.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 6.0102 q_on 18.4652 c_off_ff 1.8418 q_off 214.695}
+    {corner ss_hot w 2.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 6.08841 q_on 20.2783 c_off_ff 1.84335 q_off 214.476}
     {corner ss_hot w 2.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 6.14026 q_on 22.1994 c_off_ff 1.84584 q_off 214.114}
     {corner ss_hot w 2.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 6.19639 q_on 26.1891 c_off_ff 1.85648 q_off 212.38}
     {corner ss_hot w 2.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 6.22013 q_on 30.103 c_off_ff 1.88572 q_off 205.628}
     {corner ss_hot w 2.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 7.78277 q_on 10.848 c_off_ff 2.08509 q_off 211.339}
     {corner ss_hot w 2.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 8.21075 q_on 13.1775 c_off_ff 2.08741 q_off 211.064}
+    {corner ss_hot w 2.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 8.32992 q_on 14.5577 c_off_ff 2.08969 q_off 210.79}
     {corner ss_hot w 2.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 8.40955 q_on 16.0403 c_off_ff 2.09336 q_off 210.337}
     {corner ss_hot w 2.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 8.49689 q_on 19.1847 c_off_ff 2.10905 q_off 208.187}
     {corner ss_hot w 2.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 8.53472 q_on 22.3556 c_off_ff 2.15215 q_off 199.975}
     {corner ss_hot w 2.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 7.75771 q_on 9.24803 c_off_ff 2.08507 q_off 180.158}
     {corner ss_hot w 2.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 8.19279 q_on 11.2337 c_off_ff 2.08739 q_off 179.924}
+    {corner ss_hot w 2.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 8.31497 q_on 12.4102 c_off_ff 2.08967 q_off 179.69}
     {corner ss_hot w 2.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 8.3971 q_on 13.6741 c_off_ff 2.09335 q_off 179.304}
     {corner ss_hot w 2.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 8.48809 q_on 16.3544 c_off_ff 2.10903 q_off 177.471}
     {corner ss_hot w 2.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 8.5282 q_on 19.0575 c_off_ff 2.15213 q_off 170.471}
     {corner ss_hot w 2.5 l 0.25 bias 0.6 f_mhz 780 c_on_ff 5.22536 q_on 25.978 c_off_ff 1.9035 q_off 258.203}
     {corner ss_hot w 2.5 l 0.25 bias 0.7 f_mhz 780 c_on_ff 5.46346 q_on 30.7725 c_off_ff 1.90484 q_off 257.987}
+    {corner ss_hot w 2.5 l 0.25 bias 0.75 f_mhz 780 c_on_ff 5.52846 q_on 33.4836 c_off_ff 1.90616 q_off 257.772}
     {corner ss_hot w 2.5 l 0.25 bias 0.8 f_mhz 780 c_on_ff 5.57128 q_on 36.3032 c_off_ff 1.90828 q_off 257.417}
     {corner ss_hot w 2.5 l 0.25 bias 0.9 f_mhz 780 c_on_ff 5.61715 q_on 41.9933 c_off_ff 1.91734 q_off 255.731}
     {corner ss_hot w 2.5 l 0.25 bias 1.0 f_mhz 780 c_on_ff 5.63615 q_on 47.3697 c_off_ff 1.94224 q_off 249.26}
     {corner ss_hot w 2.5 l 0.25 bias 0.6 f_mhz 915 c_on_ff 5.22237 q_on 22.1456 c_off_ff 1.90349 q_off 220.107}
     {corner ss_hot w 2.5 l 0.25 bias 0.7 f_mhz 915 c_on_ff 5.46124 q_on 26.2326 c_off_ff 1.90483 q_off 219.924}
+    {corner ss_hot w 2.5 l 0.25 bias 0.75 f_mhz 915 c_on_ff 5.52655 q_on 28.5437 c_off_ff 1.90615 q_off 219.74}
     {corner ss_hot w 2.5 l 0.25 bias 0.8 f_mhz 915 c_on_ff 5.56964 q_on 30.9473 c_off_ff 1.90827 q_off 219.438}
     {corner ss_hot w 2.5 l 0.25 bias 0.9 f_mhz 915 c_on_ff 5.61592 q_on 35.7978 c_off_ff 1.91733 q_off 218}
     {corner ss_hot w 2.5 l 0.25 bias 1.0 f_mhz 915 c_on_ff 5.63518 q_on 40.381 c_off_ff 1.94222 q_off 212.484}
     {corner ss_hot w 2.5 l 0.35 bias 0.6 f_mhz 780 c_on_ff 6.95041 q_on 16.8615 c_off_ff 2.0962 q_off 232.51}
     {corner ss_hot w 2.5 l 0.35 bias 0.7 f_mhz 780 c_on_ff 7.30299 q_on 20.1748 c_off_ff 2.09817 q_off 232.257}
+    {corner ss_hot w 2.5 l 0.35 bias 0.75 f_mhz 780 c_on_ff 7.3998 q_on 22.092 c_off_ff 2.1001 q_off 232.003}
     {corner ss_hot w 2.5 l 0.35 bias 0.8 f_mhz 780 c_on_ff 7.46386 q_on 24.1158 c_off_ff 2.1032 q_off 231.586}
     {corner ss_hot w 2.5 l 0.35 bias 0.9 f_mhz 780 c_on_ff 7.533 q_on 28.2907 c_off_ff 2.11648 q_off 229.625}
     {corner ss_hot w 2.5 l 0.35 bias 1.0 f_mhz 780 c_on_ff 7.56206 q_on 32.3475 c_off_ff 2.15296 q_off 222.292}
     {corner ss_hot w 2.5 l 0.35 bias 0.6 f_mhz 915 c_on_ff 6.94106 q_on 14.3742 c_off_ff 2.09619 q_off 198.206}
     {corner ss_hot w 2.5 l 0.35 bias 0.7 f_mhz 915 c_on_ff 7.29612 q_on 17.1986 c_off_ff 2.09815 q_off 197.989}
+    {corner ss_hot w 2.5 l 0.35 bias 0.75 f_mhz 915 c_on_ff 7.39399 q_on 18.8328 c_off_ff 2.10008 q_off 197.774}
     {corner ss_hot w 2.5 l 0.35 bias 0.8 f_mhz 915 c_on_ff 7.45894 q_on 20.558 c_off_ff 2.10319 q_off 197.418}
     {corner ss_hot w 2.5 l 0.35 bias 0.9 f_mhz 915 c_on_ff 7.52939 q_on 24.1169 c_off_ff 2.11646 q_off 195.746}
     {corner ss_hot w 2.5 l 0.35 bias 1.0 f_mhz 915 c_on_ff 7.5593 q_on 27.5751 c_off_ff 2.15294 q_off 189.495}
     {corner ss_hot w 2.5 l 0.5 bias 0.6 f_mhz 780 c_on_ff 9.49578 q_on 10.2011 c_off_ff 2.38525 q_off 198.959}
     {corner ss_hot w 2.5 l 0.5 bias 0.7 f_mhz 780 c_on_ff 10.0323 q_on 12.3456 c_off_ff 2.38814 q_off 198.682}
+    {corner ss_hot w 2.5 l 0.5 bias 0.75 f_mhz 780 c_on_ff 10.1821 q_on 13.6142 c_off_ff 2.39099 q_off 198.406}
     {corner ss_hot w 2.5 l 0.5 bias 0.8 f_mhz 780 c_on_ff 10.2824 q_on 14.9739 c_off_ff 2.39558 q_off 197.953}
     {corner ss_hot w 2.5 l 0.5 bias 0.9 f_mhz 780 c_on_ff 10.3928 q_on 17.8456 c_off_ff 2.41518 q_off 195.829}
     {corner ss_hot w 2.5 l 0.5 bias 1.0 f_mhz 780 c_on_ff 10.4408 q_on 20.7242 c_off_ff 2.46903 q_off 187.997}
     {corner ss_hot w 2.5 l 0.5 bias 0.6 f_mhz 915 c_on_ff 9.46138 q_on 8.69651 c_off_ff 2.38522 q_off 169.604}
     {corner ss_hot w 2.5 l 0.5 bias 0.7 f_mhz 915 c_on_ff 10.0074 q_on 10.5246 c_off_ff 2.38812 q_off 169.369}
+    {corner ss_hot w 2.5 l 0.5 bias 0.75 f_mhz 915 c_on_ff 10.1613 q_on 11.6059 c_off_ff 2.39097 q_off 169.133}
     {corner ss_hot w 2.5 l 0.5 bias 0.8 f_mhz 915 c_on_ff 10.265 q_on 12.7649 c_off_ff 2.39556 q_off 168.747}
     {corner ss_hot w 2.5 l 0.5 bias 0.9 f_mhz 915 c_on_ff 10.3804 q_on 15.2129 c_off_ff 2.41515 q_off 166.936}
     {corner ss_hot w 2.5 l 0.5 bias 1.0 f_mhz 915 c_on_ff 10.4316 q_on 17.6668 c_off_ff 2.469 q_off 160.26}
     {corner ss_hot w 3.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 6.10457 q_on 24.3888 c_off_ff 2.13 q_off 231.842}
     {corner ss_hot w 3.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 6.38963 q_on 28.6391 c_off_ff 2.13161 q_off 231.639}
+    {corner ss_hot w 3.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 6.46748 q_on 31.0273 c_off_ff 2.13318 q_off 231.437}
     {corner ss_hot w 3.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 6.51879 q_on 33.496 c_off_ff 2.13572 q_off 231.105}
     {corner ss_hot w 3.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 6.5738 q_on 38.4277 c_off_ff 2.14656 q_off 229.551}
     {corner ss_hot w 3.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 6.59663 q_on 43.0238 c_off_ff 2.17636 q_off 223.825}
     {corner ss_hot w 3.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 6.10062 q_on 20.7908 c_off_ff 2.12999 q_off 197.636}
     {corner ss_hot w 3.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 6.38664 q_on 24.414 c_off_ff 2.13159 q_off 197.463}
+    {corner ss_hot w 3.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 6.4649 q_on 26.4497 c_off_ff 2.13317 q_off 197.291}
     {corner ss_hot w 3.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 6.51656 q_on 28.5542 c_off_ff 2.13571 q_off 197.007}
     {corner ss_hot w 3.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 6.57209 q_on 32.7582 c_off_ff 2.14655 q_off 195.683}
     {corner ss_hot w 3.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 6.59526 q_on 36.6762 c_off_ff 2.17634 q_off 190.802}
     {corner ss_hot w 3.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 8.16699 q_on 15.9314 c_off_ff 2.35216 q_off 212.711}
     {corner ss_hot w 3.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 8.58995 q_on 18.9365 c_off_ff 2.35452 q_off 212.467}
+    {corner ss_hot w 3.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 8.70621 q_on 20.6669 c_off_ff 2.35683 q_off 212.225}
     {corner ss_hot w 3.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 8.7832 q_on 22.485 c_off_ff 2.36056 q_off 211.827}
     {corner ss_hot w 3.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 8.86642 q_on 26.2052 c_off_ff 2.37646 q_off 209.979}
     {corner ss_hot w 3.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 8.90151 q_on 29.7797 c_off_ff 2.42018 q_off 203.304}
     {corner ss_hot w 3.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 8.15473 q_on 13.5812 c_off_ff 2.35214 q_off 181.328}
     {corner ss_hot w 3.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 8.58082 q_on 16.1429 c_off_ff 2.35449 q_off 181.12}
+    {corner ss_hot w 3.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 8.69844 q_on 17.618 c_off_ff 2.35681 q_off 180.913}
     {corner ss_hot w 3.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 8.77658 q_on 19.1678 c_off_ff 2.36053 q_off 180.574}
     {corner ss_hot w 3.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 8.86149 q_on 22.3391 c_off_ff 2.37644 q_off 178.998}
     {corner ss_hot w 3.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 8.89767 q_on 25.3861 c_off_ff 2.42016 q_off 173.308}
     {corner ss_hot w 3.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 11.2059 q_on 9.69214 c_off_ff 2.6854 q_off 185.384}
     {corner ss_hot w 3.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 11.8514 q_on 11.6762 c_off_ff 2.68887 q_off 185.113}
+    {corner ss_hot w 3.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 12.032 q_on 12.846 c_off_ff 2.69229 q_off 184.844}
     {corner ss_hot w 3.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 12.1532 q_on 14.0957 c_off_ff 2.6978 q_off 184.403}
     {corner ss_hot w 3.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 12.2869 q_on 16.7197 c_off_ff 2.72131 q_off 182.361}
     {corner ss_hot w 3.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 12.3454 q_on 19.3282 c_off_ff 2.78591 q_off 175.05}
     {corner ss_hot w 3.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 11.1611 q_on 8.2626 c_off_ff 2.68537 q_off 158.032}
     {corner ss_hot w 3.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 11.8186 q_on 9.95386 c_off_ff 2.68884 q_off 157.801}
+    {corner ss_hot w 3.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 12.0045 q_on 10.951 c_off_ff 2.69226 q_off 157.572}
     {corner ss_hot w 3.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 12.13 q_on 12.0163 c_off_ff 2.69777 q_off 157.196}
     {corner ss_hot w 3.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 12.2702 q_on 14.2531 c_off_ff 2.72127 q_off 155.455}
     {corner ss_hot w 3.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 12.3329 q_on 16.4767 c_off_ff 2.78587 q_off 149.223}
     {corner ff_cold w 1.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 3.46353 q_on 92.1913 c_off_ff 1.43815 q_off 788.804}
     {corner ff_cold w 1.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 3.48359 q_on 110.305 c_off_ff 1.44447 q_off 781.877}
+    {corner ff_cold w 1.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 3.48859 q_on 119.416 c_off_ff 1.45102 q_off 771.135}
     {corner ff_cold w 1.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 3.49178 q_on 128.346 c_off_ff 1.46209 q_off 744.388}
     {corner ff_cold w 1.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 3.4951 q_on 145.121 c_off_ff 1.51444 q_off 535.101}
     {corner ff_cold w 1.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 3.49644 q_on 159.805 c_off_ff 1.67569 q_off 162.117}
     {corner ff_cold w 1.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 3.46337 q_on 78.5895 c_off_ff 1.43814 q_off 672.423}
     {corner ff_cold w 1.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 3.48347 q_on 94.0311 c_off_ff 1.44447 q_off 666.518}
+    {corner ff_cold w 1.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 3.4885 q_on 101.797 c_off_ff 1.45102 q_off 657.361}
     {corner ff_cold w 1.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 3.4917 q_on 109.41 c_off_ff 1.46209 q_off 634.561}
     {corner ff_cold w 1.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 3.49503 q_on 123.71 c_off_ff 1.51444 q_off 456.152}
     {corner ff_cold w 1.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 3.49639 q_on 136.227 c_off_ff 1.67567 q_off 138.198}
     {corner ff_cold w 1.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 4.39141 q_on 61.6283 c_off_ff 1.56214 q_off 653.29}
     {corner ff_cold w 1.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 4.41963 q_on 74.1079 c_off_ff 1.57098 q_off 646.432}
+    {corner ff_cold w 1.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 4.42668 q_on 80.4402 c_off_ff 1.58013 q_off 636.155}
     {corner ff_cold w 1.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 4.43119 q_on 86.6823 c_off_ff 1.59559 q_off 611.221}
     {corner ff_cold w 1.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 4.4359 q_on 98.5021 c_off_ff 1.66873 q_off 425.55}
     {corner ff_cold w 1.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 4.43782 q_on 108.949 c_off_ff 1.894 q_off 120.411}
     {corner ff_cold w 1.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 4.39096 q_on 52.5358 c_off_ff 1.56214 q_off 556.903}
     {corner ff_cold w 1.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 4.41931 q_on 63.1741 c_off_ff 1.57098 q_off 551.057}
+    {corner ff_cold w 1.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 4.42642 q_on 68.5722 c_off_ff 1.58012 q_off 542.296}
     {corner ff_cold w 1.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 4.43096 q_on 73.8932 c_off_ff 1.59559 q_off 521.041}
     {corner ff_cold w 1.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 4.43572 q_on 83.9691 c_off_ff 1.66873 q_off 362.764}
     {corner ff_cold w 1.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 4.43767 q_on 92.8742 c_off_ff 1.89394 q_off 102.646}
     {corner ff_cold w 1.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 5.78152 q_on 38.1693 c_off_ff 1.74813 q_off 505.288}
     {corner ff_cold w 1.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 5.82252 q_on 46.143 c_off_ff 1.76073 q_off 498.96}
+    {corner ff_cold w 1.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 5.83284 q_on 50.2257 c_off_ff 1.77378 q_off 489.762}
     {corner ff_cold w 1.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 5.83946 q_on 54.2739 c_off_ff 1.79585 q_off 467.992}
     {corner ff_cold w 1.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 5.84646 q_on 62.0041 c_off_ff 1.90017 q_off 314.117}
     {corner ff_cold w 1.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 5.84937 q_on 68.9063 c_off_ff 2.22135 q_off 82.529}
     {corner ff_cold w 1.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 5.77999 q_on 32.538 c_off_ff 1.74812 q_off 430.737}
     {corner ff_cold w 1.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 5.82146 q_on 39.3352 c_off_ff 1.76073 q_off 425.343}
+    {corner ff_cold w 1.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 5.83195 q_on 42.8155 c_off_ff 1.77378 q_off 417.502}
     {corner ff_cold w 1.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 5.8387 q_on 46.2665 c_off_ff 1.79585 q_off 398.944}
     {corner ff_cold w 1.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 5.84587 q_on 52.8561 c_off_ff 1.90016 q_off 267.772}
     {corner ff_cold w 1.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 5.84889 q_on 58.7399 c_off_ff 2.22122 q_off 70.3529}
     {corner ff_cold w 1.5 l 0.25 bias 0.6 f_mhz 780 c_on_ff 4.6814 q_on 84.3174 c_off_ff 1.71417 q_off 791.547}
     {corner ff_cold w 1.5 l 0.25 bias 0.7 f_mhz 780 c_on_ff 4.7108 q_on 101.185 c_off_ff 1.72344 q_off 783.842}
+    {corner ff_cold w 1.5 l 0.25 bias 0.75 f_mhz 780 c_on_ff 4.71814 q_on 109.715 c_off_ff 1.73304 q_off 772.356}
     {corner ff_cold w 1.5 l 0.25 bias 0.8 f_mhz 780 c_on_ff 4.72282 q_on 118.105 c_off_ff 1.74926 q_off 744.503}
     {corner ff_cold w 1.5 l 0.25 bias 0.9 f_mhz 780 c_on_ff 4.72769 q_on 133.944 c_off_ff 1.82595 q_off 532.277}
     {corner ff_cold w 1.5 l 0.25 bias 1.0 f_mhz 780 c_on_ff 4.72966 q_on 147.888 c_off_ff 2.0622 q_off 158.597}
     {corner ff_cold w 1.5 l 0.25 bias 0.6 f_mhz 915 c_on_ff 4.68114 q_on 71.8773 c_off_ff 1.71417 q_off 674.761}
     {corner ff_cold w 1.5 l 0.25 bias 0.7 f_mhz 915 c_on_ff 4.71063 q_on 86.2564 c_off_ff 1.72344 q_off 668.193}
+    {corner ff_cold w 1.5 l 0.25 bias 0.75 f_mhz 915 c_on_ff 4.71799 q_on 93.528 c_off_ff 1.73303 q_off 658.402}
     {corner ff_cold w 1.5 l 0.25 bias 0.8 f_mhz 915 c_on_ff 4.72269 q_on 100.68 c_off_ff 1.74925 q_off 634.658}
     {corner ff_cold w 1.5 l 0.25 bias 0.9 f_mhz 915 c_on_ff 4.72759 q_on 114.182 c_off_ff 1.82594 q_off 453.745}
     {corner ff_cold w 1.5 l 0.25 bias 1.0 f_mhz 915 c_on_ff 4.72958 q_on 126.069 c_off_ff 2.06217 q_off 135.198}
     {corner ff_cold w 1.5 l 0.35 bias 0.6 f_mhz 780 c_on_ff 6.02769 q_on 56.3169 c_off_ff 1.87481 q_off 673.552}
     {corner ff_cold w 1.5 l 0.35 bias 0.7 f_mhz 780 c_on_ff 6.06918 q_on 68.084 c_off_ff 1.88779 q_off 665.606}
+    {corner ff_cold w 1.5 l 0.35 bias 0.75 f_mhz 780 c_on_ff 6.07956 q_on 74.1071 c_off_ff 1.90122 q_off 654.078}
     {corner ff_cold w 1.5 l 0.35 bias 0.8 f_mhz 780 c_on_ff 6.08619 q_on 80.0786 c_off_ff 1.92392 q_off 626.763}
     {corner ff_cold w 1.5 l 0.35 bias 0.9 f_mhz 780 c_on_ff 6.09312 q_on 91.4792 c_off_ff 2.03128 q_off 429.833}
     {corner ff_cold w 1.5 l 0.35 bias 1.0 f_mhz 780 c_on_ff 6.09596 q_on 101.657 c_off_ff 2.36197 q_off 117.437}
     {corner ff_cold w 1.5 l 0.35 bias 0.6 f_mhz 915 c_on_ff 6.02696 q_on 48.008 c_off_ff 1.87481 q_off 574.176}
     {corner ff_cold w 1.5 l 0.35 bias 0.7 f_mhz 915 c_on_ff 6.06867 q_on 58.0389 c_off_ff 1.88779 q_off 567.402}
+    {corner ff_cold w 1.5 l 0.35 bias 0.75 f_mhz 915 c_on_ff 6.07913 q_on 63.1734 c_off_ff 1.90122 q_off 557.575}
     {corner ff_cold w 1.5 l 0.35 bias 0.8 f_mhz 915 c_on_ff 6.08582 q_on 68.2639 c_off_ff 1.92392 q_off 534.29}
     {corner ff_cold w 1.5 l 0.35 bias 0.9 f_mhz 915 c_on_ff 6.09284 q_on 77.9823 c_off_ff 2.03128 q_off 366.415}
     {corner ff_cold w 1.5 l 0.35 bias 1.0 f_mhz 915 c_on_ff 6.09573 q_on 86.6584 c_off_ff 2.3619 q_off 100.111}
     {corner ff_cold w 1.5 l 0.5 bias 0.6 f_mhz 780 c_on_ff 8.04423 q_on 34.8492 c_off_ff 2.11577 q_off 534.305}
     {corner ff_cold w 1.5 l 0.5 bias 0.7 f_mhz 780 c_on_ff 8.10479 q_on 42.4473 c_off_ff 2.13431 q_off 526.712}
+    {corner ff_cold w 1.5 l 0.5 bias 0.75 f_mhz 780 c_on_ff 8.12007 q_on 46.3837 c_off_ff 2.15349 q_off 515.951}
     {corner ff_cold w 1.5 l 0.5 bias 0.8 f_mhz 780 c_on_ff 8.12988 q_on 50.3178 c_off_ff 2.18593 q_off 490.997}
     {corner ff_cold w 1.5 l 0.5 bias 0.9 f_mhz 780 c_on_ff 8.14026 q_on 57.9161 c_off_ff 2.33928 q_off 321.198}
     {corner ff_cold w 1.5 l 0.5 bias 1.0 f_mhz 780 c_on_ff 8.14461 q_on 64.7979 c_off_ff 2.81148 q_off 80.0838}
     {corner ff_cold w 1.5 l 0.5 bias 0.6 f_mhz 915 c_on_ff 8.04169 q_on 29.7077 c_off_ff 2.11577 q_off 455.473}
     {corner ff_cold w 1.5 l 0.5 bias 0.7 f_mhz 915 c_on_ff 8.10307 q_on 36.1847 c_off_ff 2.1343 q_off 449}
+    {corner ff_cold w 1.5 l 0.5 bias 0.75 f_mhz 915 c_on_ff 8.11862 q_on 39.5403 c_off_ff 2.15349 q_off 439.827}
     {corner ff_cold w 1.5 l 0.5 bias 0.8 f_mhz 915 c_on_ff 8.12865 q_on 42.894 c_off_ff 2.18592 q_off 418.554}
     {corner ff_cold w 1.5 l 0.5 bias 0.9 f_mhz 915 c_on_ff 8.13933 q_on 49.3712 c_off_ff 2.33928 q_off 273.809}
     {corner ff_cold w 1.5 l 0.5 bias 1.0 f_mhz 915 c_on_ff 8.14386 q_on 55.2376 c_off_ff 2.8113 q_off 68.2684}
     {corner ff_cold w 2.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 5.8992 q_on 77.9067 c_off_ff 1.9902 q_off 742.48}
     {corner ff_cold w 2.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 5.93797 q_on 93.2048 c_off_ff 2.00241 q_off 734.925}
+    {corner ff_cold w 2.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 5.94765 q_on 100.912 c_off_ff 2.01505 q_off 724.064}
     {corner ff_cold w 2.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 5.95382 q_on 108.474 c_off_ff 2.03642 q_off 698.365}
     {corner ff_cold w 2.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 5.96024 q_on 122.694 c_off_ff 2.13745 q_off 505.046}
     {corner ff_cold w 2.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 5.96285 q_on 135.155 c_off_ff 2.44871 q_off 153.573}
     {corner ff_cold w 2.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 5.89883 q_on 66.4124 c_off_ff 1.9902 q_off 632.934}
     {corner ff_cold w 2.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 5.93771 q_on 79.4534 c_off_ff 2.00241 q_off 626.494}
+    {corner ff_cold w 2.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 5.94742 q_on 86.0238 c_off_ff 2.01505 q_off 617.235}
     {corner ff_cold w 2.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 5.95362 q_on 92.4697 c_off_ff 2.03642 q_off 595.328}
     {corner ff_cold w 2.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 5.96009 q_on 104.592 c_off_ff 2.13745 q_off 430.531}
     {corner ff_cold w 2.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 5.96272 q_on 115.214 c_off_ff 2.44867 q_off 130.915}
     {corner ff_cold w 2.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 7.66381 q_on 52.336 c_off_ff 2.18749 q_off 649.739}
     {corner ff_cold w 2.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 7.71861 q_on 63.2329 c_off_ff 2.2046 q_off 641.636}
+    {corner ff_cold w 2.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 7.73233 q_on 68.8091 c_off_ff 2.22231 q_off 630.22}
     {corner ff_cold w 2.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 7.7411 q_on 74.3359 c_off_ff 2.25225 q_off 603.732}
     {corner ff_cold w 2.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 7.75027 q_on 84.8824 c_off_ff 2.39383 q_off 415.72}
     {corner ff_cold w 2.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 7.75403 q_on 94.2914 c_off_ff 2.82993 q_off 113.976}
     {corner ff_cold w 2.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 7.66274 q_on 44.6144 c_off_ff 2.18749 q_off 553.876}
     {corner ff_cold w 2.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 7.71787 q_on 53.9036 c_off_ff 2.2046 q_off 546.969}
+    {corner ff_cold w 2.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 7.7317 q_on 58.657 c_off_ff 2.22231 q_off 537.237}
     {corner ff_cold w 2.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 7.74056 q_on 63.3684 c_off_ff 2.25225 q_off 514.657}
     {corner ff_cold w 2.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 7.74986 q_on 72.3588 c_off_ff 2.39383 q_off 354.385}
     {corner ff_cold w 2.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 7.7537 q_on 80.3796 c_off_ff 2.82985 q_off 97.1604}
     {corner ff_cold w 2.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 10.3065 q_on 32.5358 c_off_ff 2.48342 q_off 529.174}
     {corner ff_cold w 2.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 10.3867 q_on 39.6945 c_off_ff 2.50788 q_off 521.157}
+    {corner ff_cold w 2.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 10.407 q_on 43.4139 c_off_ff 2.5332 q_off 510.052}
     {corner ff_cold w 2.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 10.42 q_on 47.1382 c_off_ff 2.576 q_off 484.74}
     {corner ff_cold w 2.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 10.4339 q_on 54.351 c_off_ff 2.7784 q_off 315.715}
     {corner ff_cold w 2.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 10.4397 q_on 60.9057 c_off_ff 3.40159 q_off 77.7416}
     {corner ff_cold w 2.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 10.3028 q_on 27.7356 c_off_ff 2.48341 q_off 451.099}
     {corner ff_cold w 2.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 10.3842 q_on 33.8381 c_off_ff 2.50787 q_off 444.265}
+    {corner ff_cold w 2.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 10.4049 q_on 37.0087 c_off_ff 2.53319 q_off 434.798}
     {corner ff_cold w 2.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 10.4183 q_on 40.1835 c_off_ff 2.576 q_off 413.221}
     {corner ff_cold w 2.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 10.4325 q_on 46.3321 c_off_ff 2.77839 q_off 269.134}
     {corner ff_cold w 2.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 10.4386 q_on 51.9197 c_off_ff 3.40137 q_off 66.2717}
     {corner ff_cold w 2.5 l 0.25 bias 0.6 f_mhz 780 c_on_ff 7.11694 q_on 72.4075 c_off_ff 2.26623 q_off 676.425}
     {corner ff_cold w 2.5 l 0.25 bias 0.7 f_mhz 780 c_on_ff 7.16508 q_on 86.1127 c_off_ff 2.28138 q_off 669.409}
+    {corner ff_cold w 2.5 l 0.25 bias 0.75 f_mhz 780 c_on_ff 7.1771 q_on 92.9629 c_off_ff 2.29707 q_off 659.652}
     {corner ff_cold w 2.5 l 0.25 bias 0.8 f_mhz 780 c_on_ff 7.18477 q_on 99.6472 c_off_ff 2.32358 q_off 637.108}
     {corner ff_cold w 2.5 l 0.25 bias 0.9 f_mhz 780 c_on_ff 7.19275 q_on 112.121 c_off_ff 2.44896 q_off 469.02}
     {corner ff_cold w 2.5 l 0.25 bias 1.0 f_mhz 780 c_on_ff 7.196 q_on 122.948 c_off_ff 2.83522 q_off 148.006}
     {corner ff_cold w 2.5 l 0.25 bias 0.6 f_mhz 915 c_on_ff 7.11642 q_on 61.7245 c_off_ff 2.26623 q_off 576.625}
     {corner ff_cold w 2.5 l 0.25 bias 0.7 f_mhz 915 c_on_ff 7.16471 q_on 73.4076 c_off_ff 2.28138 q_off 570.644}
+    {corner ff_cold w 2.5 l 0.25 bias 0.75 f_mhz 915 c_on_ff 7.17678 q_on 79.2471 c_off_ff 2.29706 q_off 562.327}
     {corner ff_cold w 2.5 l 0.25 bias 0.8 f_mhz 915 c_on_ff 7.18449 q_on 84.9452 c_off_ff 2.32358 q_off 543.108}
     {corner ff_cold w 2.5 l 0.25 bias 0.9 f_mhz 915 c_on_ff 7.19253 q_on 95.5783 c_off_ff 2.44896 q_off 399.82}
     {corner ff_cold w 2.5 l 0.25 bias 1.0 f_mhz 915 c_on_ff 7.19581 q_on 104.808 c_off_ff 2.83516 q_off 126.169}
     {corner ff_cold w 2.5 l 0.35 bias 0.6 f_mhz 780 c_on_ff 9.29977 q_on 49.0944 c_off_ff 2.50016 q_off 608.132}
     {corner ff_cold w 2.5 l 0.35 bias 0.7 f_mhz 780 c_on_ff 9.36791 q_on 59.1099 c_off_ff 2.52141 q_off 600.334}
+    {corner ff_cold w 2.5 l 0.35 bias 0.75 f_mhz 780 c_on_ff 9.38498 q_on 64.2115 c_off_ff 2.5434 q_off 589.639}
     {corner ff_cold w 2.5 l 0.35 bias 0.8 f_mhz 780 c_on_ff 9.3959 q_on 69.2518 c_off_ff 2.58058 q_off 565.306}
     {corner ff_cold w 2.5 l 0.35 bias 0.9 f_mhz 780 c_on_ff 9.40733 q_on 78.8253 c_off_ff 2.75638 q_off 394.153}
     {corner ff_cold w 2.5 l 0.35 bias 1.0 f_mhz 780 c_on_ff 9.41203 q_on 87.3167 c_off_ff 3.29789 q_off 110.45}
     {corner ff_cold w 2.5 l 0.35 bias 0.6 f_mhz 915 c_on_ff 9.29829 q_on 41.851 c_off_ff 2.50016 q_off 518.408}
     {corner ff_cold w 2.5 l 0.35 bias 0.7 f_mhz 915 c_on_ff 9.36688 q_on 50.3889 c_off_ff 2.52141 q_off 511.76}
+    {corner ff_cold w 2.5 l 0.35 bias 0.75 f_mhz 915 c_on_ff 9.38411 q_on 54.7378 c_off_ff 2.5434 q_off 502.643}
     {corner ff_cold w 2.5 l 0.35 bias 0.8 f_mhz 915 c_on_ff 9.39515 q_on 59.0344 c_off_ff 2.58058 q_off 481.9}
     {corner ff_cold w 2.5 l 0.35 bias 0.9 f_mhz 915 c_on_ff 9.40675 q_on 67.1954 c_off_ff 2.75638 q_off 335.999}
     {corner ff_cold w 2.5 l 0.35 bias 1.0 f_mhz 915 c_on_ff 9.41156 q_on 74.434 c_off_ff 3.29779 q_off 94.1546}
     {corner ff_cold w 2.5 l 0.5 bias 0.6 f_mhz 780 c_on_ff 12.5683 q_on 30.7499 c_off_ff 2.85106 q_off 508.246}
     {corner ff_cold w 2.5 l 0.5 bias 0.7 f_mhz 780 c_on_ff 12.6683 q_on 37.4699 c_off_ff 2.88145 q_off 500.274}
+    {corner ff_cold w 2.5 l 0.5 bias 0.75 f_mhz 780 c_on_ff 12.6937 q_on 40.9563 c_off_ff 2.9129 q_off 489.459}
     {corner ff_cold w 2.5 l 0.5 bias 0.8 f_mhz 780 c_on_ff 12.7099 q_on 44.4436 c_off_ff 2.96608 q_off 465.196}
     {corner ff_cold w 2.5 l 0.5 bias 0.9 f_mhz 780 c_on_ff 12.7273 q_on 51.1868 c_off_ff 3.21751 q_off 304.796}
     {corner ff_cold w 2.5 l 0.5 bias 1.0 f_mhz 780 c_on_ff 12.7346 q_on 57.3023 c_off_ff 3.99169 q_off 75.5851}
     {corner ff_cold w 2.5 l 0.5 bias 0.6 f_mhz 915 c_on_ff 12.5632 q_on 26.2132 c_off_ff 2.85106 q_off 433.259}
     {corner ff_cold w 2.5 l 0.5 bias 0.7 f_mhz 915 c_on_ff 12.6649 q_on 31.9417 c_off_ff 2.88144 q_off 426.463}
+    {corner ff_cold w 2.5 l 0.5 bias 0.75 f_mhz 915 c_on_ff 12.6908 q_on 34.9137 c_off_ff 2.9129 q_off 417.244}
     {corner ff_cold w 2.5 l 0.5 bias 0.8 f_mhz 915 c_on_ff 12.7075 q_on 37.8864 c_off_ff 2.96607 q_off 396.56}
     {corner ff_cold w 2.5 l 0.5 bias 0.9 f_mhz 915 c_on_ff 12.7254 q_on 43.6347 c_off_ff 3.21749 q_off 259.826}
     {corner ff_cold w 2.5 l 0.5 bias 1.0 f_mhz 915 c_on_ff 12.7331 q_on 48.8479 c_off_ff 3.99142 q_off 64.4333}
     {corner ff_cold w 3.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 8.33459 q_on 67.5129 c_off_ff 2.54226 q_off 608.268}
     {corner ff_cold w 3.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 8.39212 q_on 79.699 c_off_ff 2.56035 q_off 601.913}
+    {corner ff_cold w 3.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 8.40649 q_on 85.7287 c_off_ff 2.57908 q_off 593.337}
     {corner ff_cold w 3.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 8.41565 q_on 91.5729 c_off_ff 2.61074 q_off 573.971}
     {corner ff_cold w 3.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 8.42521 q_on 102.375 c_off_ff 2.76047 q_off 430.871}
     {corner ff_cold w 3.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 8.42909 q_on 111.643 c_off_ff 3.22172 q_off 142.212}
     {corner ff_cold w 3.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 8.33389 q_on 57.5521 c_off_ff 2.54225 q_off 518.524}
     {corner ff_cold w 3.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 8.39161 q_on 67.9402 c_off_ff 2.56035 q_off 513.106}
+    {corner ff_cold w 3.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 8.40605 q_on 73.0803 c_off_ff 2.57908 q_off 505.796}
     {corner ff_cold w 3.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 8.41527 q_on 78.0622 c_off_ff 2.61074 q_off 489.287}
     {corner ff_cold w 3.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 8.4249 q_on 87.2707 c_off_ff 2.76046 q_off 367.3}
     {corner ff_cold w 3.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 8.42884 q_on 95.1712 c_off_ff 3.22165 q_off 121.23}
     {corner ff_cold w 3.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 10.9355 q_on 46.2993 c_off_ff 2.81284 q_off 560.772}
     {corner ff_cold w 3.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 11.0171 q_on 55.4628 c_off_ff 2.83822 q_off 553.48}
+    {corner ff_cold w 3.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 11.0375 q_on 60.0981 c_off_ff 2.86449 q_off 543.725}
     {corner ff_cold w 3.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 11.0506 q_on 64.656 c_off_ff 2.90891 q_off 521.942}
     {corner ff_cold w 3.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 11.0643 q_on 73.2544 c_off_ff 3.11893 q_off 369.799}
     {corner ff_cold w 3.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 11.0699 q_on 80.8164 c_off_ff 3.76585 q_off 106.94}
     {corner ff_cold w 3.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 10.9336 q_on 39.4683 c_off_ff 2.81283 q_off 478.035}
     {corner ff_cold w 3.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 11.0157 q_on 47.2799 c_off_ff 2.83822 q_off 471.819}
+    {corner ff_cold w 3.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 11.0363 q_on 51.2312 c_off_ff 2.86449 q_off 463.503}
     {corner ff_cold w 3.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 11.0496 q_on 55.1167 c_off_ff 2.9089 q_off 444.934}
     {corner ff_cold w 3.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 11.0635 q_on 62.4464 c_off_ff 3.11892 q_off 315.238}
     {corner ff_cold w 3.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 11.0693 q_on 68.8927 c_off_ff 3.76572 q_off 91.1624}
     {corner ff_cold w 3.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 14.8296 q_on 29.269 c_off_ff 3.21871 q_off 480.309}
     {corner ff_cold w 3.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 14.9496 q_on 35.5643 c_off_ff 3.25502 q_off 472.628}
+    {corner ff_cold w 3.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 14.98 q_on 38.8177 c_off_ff 3.2926 q_off 462.41}
     {corner ff_cold w 3.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 14.9996 q_on 42.0632 c_off_ff 3.35615 q_off 439.823}
     {corner ff_cold w 3.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 15.0204 q_on 48.3138 c_off_ff 3.65662 q_off 291.414}
     {corner ff_cold w 3.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 15.0292 q_on 53.9543 c_off_ff 4.58178 q_off 73.5718}
     {corner ff_cold w 3.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 14.8231 q_on 24.9508 c_off_ff 3.2187 q_off 409.443}
     {corner ff_cold w 3.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 14.9451 q_on 30.3172 c_off_ff 3.25501 q_off 402.896}
+    {corner ff_cold w 3.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 14.9762 q_on 33.0906 c_off_ff 3.2926 q_off 394.185}
     {corner ff_cold w 3.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 14.9963 q_on 35.8572 c_off_ff 3.35615 q_off 374.931}
     {corner ff_cold w 3.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 15.0179 q_on 41.1856 c_off_ff 3.6566 q_off 248.418}
     {corner ff_cold w 3.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 15.0273 q_on 45.9939 c_off_ff 4.58145 q_off 62.7171}
     {corner ff_room w 1.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 3.46328 q_on 73.4928 c_off_ff 1.43814 q_off 628.815}
     {corner ff_room w 1.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 3.48341 q_on 87.9329 c_off_ff 1.44447 q_off 623.293}
+    {corner ff_room w 1.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 3.48844 q_on 95.1955 c_off_ff 1.45102 q_off 614.729}
     {corner ff_room w 1.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 3.49165 q_on 102.314 c_off_ff 1.46209 q_off 593.408}
     {corner ff_room w 1.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 3.495 q_on 115.687 c_off_ff 1.51443 q_off 426.569}
     {corner ff_room w 1.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 3.49636 q_on 127.393 c_off_ff 1.67565 q_off 129.236}
     {corner ff_room w 1.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 3.46303 q_on 62.6498 c_off_ff 1.43814 q_off 536.039}
     {corner ff_room w 1.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 3.48324 q_on 74.9594 c_off_ff 1.44447 q_off 531.331}
+    {corner ff_room w 1.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 3.48829 q_on 81.1504 c_off_ff 1.45102 q_off 524.032}
     {corner ff_room w 1.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 3.49152 q_on 87.2187 c_off_ff 1.46209 q_off 505.856}
     {corner ff_room w 1.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 3.4949 q_on 98.6185 c_off_ff 1.51443 q_off 363.633}
     {corner ff_room w 1.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 3.49627 q_on 108.597 c_off_ff 1.67561 q_off 110.168}
     {corner ff_room w 1.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 4.39073 q_on 49.1288 c_off_ff 1.56214 q_off 520.786}
     {corner ff_room w 1.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 4.41915 q_on 59.0772 c_off_ff 1.57098 q_off 515.319}
+    {corner ff_room w 1.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 4.42628 q_on 64.1251 c_off_ff 1.58012 q_off 507.127}
     {corner ff_room w 1.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 4.43084 q_on 69.1011 c_off_ff 1.59559 q_off 487.25}
     {corner ff_room w 1.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 4.43562 q_on 78.5235 c_off_ff 1.66873 q_off 339.238}
     {corner ff_room w 1.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 4.4376 q_on 86.8511 c_off_ff 1.89391 q_off 95.9892}
     {corner ff_room w 1.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 4.39002 q_on 41.8805 c_off_ff 1.56213 q_off 443.949}
     {corner ff_room w 1.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 4.41866 q_on 50.3611 c_off_ff 1.57097 q_off 439.288}
+    {corner ff_room w 1.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 4.42586 q_on 54.6642 c_off_ff 1.58012 q_off 432.305}
     {corner ff_room w 1.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 4.43048 q_on 58.906 c_off_ff 1.59559 q_off 415.361}
     {corner ff_room w 1.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 4.43534 q_on 66.9383 c_off_ff 1.66872 q_off 289.186}
     {corner ff_room w 1.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 4.43737 q_on 74.0372 c_off_ff 1.89383 q_off 81.8272}
     {corner ff_room w 1.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 5.77919 q_on 30.4279 c_off_ff 1.74812 q_off 402.803}
     {corner ff_room w 1.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 5.82091 q_on 36.7843 c_off_ff 1.76073 q_off 397.759}
+    {corner ff_room w 1.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 5.83148 q_on 40.0389 c_off_ff 1.77378 q_off 390.426}
     {corner ff_room w 1.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 5.8383 q_on 43.266 c_off_ff 1.79584 q_off 373.071}
     {corner ff_room w 1.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 5.84556 q_on 49.4283 c_off_ff 1.90016 q_off 250.406}
     {corner ff_room w 1.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 5.84864 q_on 54.9305 c_off_ff 2.22115 q_off 65.7905}
     {corner ff_room w 1.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 5.77678 q_on 25.9388 c_off_ff 1.74812 q_off 343.373}
     {corner ff_room w 1.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 5.81925 q_on 31.3573 c_off_ff 1.76073 q_off 339.073}
+    {corner ff_room w 1.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 5.83008 q_on 34.1317 c_off_ff 1.77378 q_off 332.822}
     {corner ff_room w 1.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 5.83709 q_on 36.8827 c_off_ff 1.79584 q_off 318.028}
     {corner ff_room w 1.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 5.84464 q_on 42.1357 c_off_ff 1.90015 q_off 213.461}
     {corner ff_room w 1.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 5.8479 q_on 46.8262 c_off_ff 2.22094 q_off 56.0841}
     {corner ff_room w 1.5 l 0.25 bias 0.6 f_mhz 780 c_on_ff 4.68101 q_on 67.2159 c_off_ff 1.71417 q_off 631.001}
     {corner ff_room w 1.5 l 0.25 bias 0.7 f_mhz 780 c_on_ff 4.71053 q_on 80.6625 c_off_ff 1.72344 q_off 624.859}
+    {corner ff_room w 1.5 l 0.25 bias 0.75 f_mhz 780 c_on_ff 4.71791 q_on 87.4625 c_off_ff 1.73303 q_off 615.703}
     {corner ff_room w 1.5 l 0.25 bias 0.8 f_mhz 780 c_on_ff 4.72262 q_on 94.1508 c_off_ff 1.74925 q_off 593.499}
     {corner ff_room w 1.5 l 0.25 bias 0.9 f_mhz 780 c_on_ff 4.72753 q_on 106.777 c_off_ff 1.82594 q_off 424.318}
     {corner ff_room w 1.5 l 0.25 bias 1.0 f_mhz 780 c_on_ff 4.72953 q_on 117.893 c_off_ff 2.06215 q_off 126.43}
     {corner ff_room w 1.5 l 0.25 bias 0.6 f_mhz 915 c_on_ff 4.6806 q_on 57.299 c_off_ff 1.71417 q_off 537.903}
     {corner ff_room w 1.5 l 0.25 bias 0.7 f_mhz 915 c_on_ff 4.71025 q_on 68.7616 c_off_ff 1.72344 q_off 532.667}
+    {corner ff_room w 1.5 l 0.25 bias 0.75 f_mhz 915 c_on_ff 4.71767 q_on 74.5583 c_off_ff 1.73303 q_off 524.862}
     {corner ff_room w 1.5 l 0.25 bias 0.8 f_mhz 915 c_on_ff 4.72241 q_on 80.2598 c_off_ff 1.74925 q_off 505.934}
     {corner ff_room w 1.5 l 0.25 bias 0.9 f_mhz 915 c_on_ff 4.72737 q_on 91.0227 c_off_ff 1.82594 q_off 361.714}
     {corner ff_room w 1.5 l 0.25 bias 1.0 f_mhz 915 c_on_ff 4.7294 q_on 100.499 c_off_ff 2.0621 q_off 107.776}
     {corner ff_room w 1.5 l 0.35 bias 0.6 f_mhz 780 c_on_ff 6.02657 q_on 44.8946 c_off_ff 1.87481 q_off 536.939}
     {corner ff_room w 1.5 l 0.35 bias 0.7 f_mhz 780 c_on_ff 6.06841 q_on 54.275 c_off_ff 1.88779 q_off 530.604}
+    {corner ff_room w 1.5 l 0.35 bias 0.75 f_mhz 780 c_on_ff 6.07891 q_on 59.0765 c_off_ff 1.90122 q_off 521.415}
     {corner ff_room w 1.5 l 0.35 bias 0.8 f_mhz 780 c_on_ff 6.08563 q_on 63.8368 c_off_ff 1.92392 q_off 499.639}
     {corner ff_room w 1.5 l 0.35 bias 0.9 f_mhz 780 c_on_ff 6.0927 q_on 72.925 c_off_ff 2.03128 q_off 342.652}
     {corner ff_room w 1.5 l 0.35 bias 1.0 f_mhz 780 c_on_ff 6.09561 q_on 81.0384 c_off_ff 2.36186 q_off 93.6185}
     {corner ff_room w 1.5 l 0.35 bias 0.6 f_mhz 915 c_on_ff 6.02542 q_on 38.271 c_off_ff 1.87481 q_off 457.718}
     {corner ff_room w 1.5 l 0.35 bias 0.7 f_mhz 915 c_on_ff 6.06761 q_on 46.2673 c_off_ff 1.88778 q_off 452.318}
+    {corner ff_room w 1.5 l 0.35 bias 0.75 f_mhz 915 c_on_ff 6.07824 q_on 50.3604 c_off_ff 1.90121 q_off 444.485}
     {corner ff_room w 1.5 l 0.35 bias 0.8 f_mhz 915 c_on_ff 6.08506 q_on 54.4184 c_off_ff 1.92392 q_off 425.922}
     {corner ff_room w 1.5 l 0.35 bias 0.9 f_mhz 915 c_on_ff 6.09225 q_on 62.1657 c_off_ff 2.03127 q_off 292.097}
     {corner ff_room w 1.5 l 0.35 bias 1.0 f_mhz 915 c_on_ff 6.09525 q_on 69.082 c_off_ff 2.36175 q_off 79.8062}
     {corner ff_room w 1.5 l 0.5 bias 0.6 f_mhz 780 c_on_ff 8.04036 q_on 27.7811 c_off_ff 2.11577 q_off 425.935}
     {corner ff_room w 1.5 l 0.5 bias 0.7 f_mhz 780 c_on_ff 8.10217 q_on 33.8381 c_off_ff 2.1343 q_off 419.881}
+    {corner ff_room w 1.5 l 0.5 bias 0.75 f_mhz 780 c_on_ff 8.11786 q_on 36.9761 c_off_ff 2.15349 q_off 411.303}
     {corner ff_room w 1.5 l 0.5 bias 0.8 f_mhz 780 c_on_ff 8.12801 q_on 40.1122 c_off_ff 2.18592 q_off 391.41}
     {corner ff_room w 1.5 l 0.5 bias 0.9 f_mhz 780 c_on_ff 8.13884 q_on 46.1694 c_off_ff 2.33927 q_off 256.051}
     {corner ff_room w 1.5 l 0.5 bias 1.0 f_mhz 780 c_on_ff 8.14347 q_on 51.6553 c_off_ff 2.81121 q_off 63.8411}
     {corner ff_room w 1.5 l 0.5 bias 0.6 f_mhz 915 c_on_ff 8.03638 q_on 23.6825 c_off_ff 2.11576 q_off 363.092}
     {corner ff_room w 1.5 l 0.5 bias 0.7 f_mhz 915 c_on_ff 8.09946 q_on 28.8458 c_off_ff 2.1343 q_off 357.932}
+    {corner ff_room w 1.5 l 0.5 bias 0.75 f_mhz 915 c_on_ff 8.11559 q_on 31.5208 c_off_ff 2.15348 q_off 350.619}
     {corner ff_room w 1.5 l 0.5 bias 0.8 f_mhz 915 c_on_ff 8.12607 q_on 34.1942 c_off_ff 2.18591 q_off 333.661}
     {corner ff_room w 1.5 l 0.5 bias 0.9 f_mhz 915 c_on_ff 8.13738 q_on 39.3577 c_off_ff 2.33926 q_off 218.273}
     {corner ff_room w 1.5 l 0.5 bias 1.0 f_mhz 915 c_on_ff 8.1423 q_on 44.0342 c_off_ff 2.81094 q_off 54.4223}
     {corner ff_room w 2.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 5.89863 q_on 62.1054 c_off_ff 1.9902 q_off 591.886}
     {corner ff_room w 2.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 5.93757 q_on 74.3006 c_off_ff 2.00241 q_off 585.864}
+    {corner ff_room w 2.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 5.94731 q_on 80.4449 c_off_ff 2.01505 q_off 577.205}
     {corner ff_room w 2.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 5.95352 q_on 86.4728 c_off_ff 2.03642 q_off 556.719}
     {corner ff_room w 2.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 5.96001 q_on 97.8086 c_off_ff 2.13745 q_off 402.61}
     {corner ff_room w 2.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 5.96266 q_on 107.742 c_off_ff 2.44865 q_off 122.424}
     {corner ff_room w 2.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 5.89804 q_on 52.9425 c_off_ff 1.9902 q_off 504.559}
     {corner ff_room w 2.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 5.93716 q_on 63.3383 c_off_ff 2.00241 q_off 499.425}
+    {corner ff_room w 2.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 5.94695 q_on 68.5761 c_off_ff 2.01505 q_off 492.044}
     {corner ff_room w 2.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 5.95321 q_on 73.7146 c_off_ff 2.03641 q_off 474.58}
     {corner ff_room w 2.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 5.95977 q_on 83.3779 c_off_ff 2.13744 q_off 343.208}
     {corner ff_room w 2.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 5.96246 q_on 91.8459 c_off_ff 2.44858 q_off 104.362}
     {corner ff_room w 2.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 7.66217 q_on 41.7211 c_off_ff 2.18749 q_off 517.955}
     {corner ff_room w 2.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 7.71748 q_on 50.4078 c_off_ff 2.2046 q_off 511.496}
+    {corner ff_room w 2.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 7.73137 q_on 54.853 c_off_ff 2.22231 q_off 502.396}
     {corner ff_room w 2.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 7.74028 q_on 59.2588 c_off_ff 2.25225 q_off 481.28}
     {corner ff_room w 2.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 7.74964 q_on 67.6662 c_off_ff 2.39383 q_off 331.402}
     {corner ff_room w 2.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 7.75352 q_on 75.1668 c_off_ff 2.8298 q_off 90.8593}
     {corner ff_room w 2.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 7.66049 q_on 35.5657 c_off_ff 2.18748 q_off 441.536}
     {corner ff_room w 2.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 7.71631 q_on 42.9707 c_off_ff 2.20459 q_off 436.03}
+    {corner ff_room w 2.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 7.73039 q_on 46.7601 c_off_ff 2.2223 q_off 428.272}
     {corner ff_room w 2.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 7.73943 q_on 50.5158 c_off_ff 2.25225 q_off 410.271}
     {corner ff_room w 2.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 7.749 q_on 57.6827 c_off_ff 2.39382 q_off 282.506}
     {corner ff_room w 2.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 7.753 q_on 64.0767 c_off_ff 2.82967 q_off 77.4541}
     {corner ff_room w 2.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 10.3008 q_on 25.9369 c_off_ff 2.48341 q_off 421.844}
     {corner ff_room w 2.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 10.3829 q_on 31.6436 c_off_ff 2.50787 q_off 415.454}
+    {corner ff_room w 2.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 10.4038 q_on 34.6086 c_off_ff 2.53319 q_off 406.601}
     {corner ff_room w 2.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 10.4173 q_on 37.5775 c_off_ff 2.576 q_off 386.422}
     {corner ff_room w 2.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 10.4318 q_on 43.3273 c_off_ff 2.77838 q_off 251.68}
     {corner ff_room w 2.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 10.438 q_on 48.5525 c_off_ff 3.40125 q_off 61.9739}
     {corner ff_room w 2.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 10.295 q_on 22.1104 c_off_ff 2.48341 q_off 359.605}
     {corner ff_room w 2.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 10.379 q_on 26.975 c_off_ff 2.50787 q_off 354.157}
+    {corner ff_room w 2.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 10.4005 q_on 29.5026 c_off_ff 2.53318 q_off 346.61}
     {corner ff_room w 2.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 10.4145 q_on 32.0334 c_off_ff 2.57599 q_off 329.409}
     {corner ff_room w 2.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 10.4297 q_on 36.9349 c_off_ff 2.77836 q_off 214.547}
     {corner ff_room w 2.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 10.4363 q_on 41.3892 c_off_ff 3.4009 q_off 52.8305}
     {corner ff_room w 2.5 l 0.25 bias 0.6 f_mhz 780 c_on_ff 7.11614 q_on 57.7216 c_off_ff 2.26623 q_off 539.229}
     {corner ff_room w 2.5 l 0.25 bias 0.7 f_mhz 780 c_on_ff 7.16451 q_on 68.647 c_off_ff 2.28138 q_off 533.636}
+    {corner ff_room w 2.5 l 0.25 bias 0.75 f_mhz 780 c_on_ff 7.17662 q_on 74.1078 c_off_ff 2.29706 q_off 525.858}
     {corner ff_room w 2.5 l 0.25 bias 0.8 f_mhz 780 c_on_ff 7.18434 q_on 79.4363 c_off_ff 2.32358 q_off 507.886}
     {corner ff_room w 2.5 l 0.25 bias 0.9 f_mhz 780 c_on_ff 7.19242 q_on 89.3798 c_off_ff 2.44895 q_off 373.891}
     {corner ff_room w 2.5 l 0.25 bias 1.0 f_mhz 780 c_on_ff 7.19572 q_on 98.0108 c_off_ff 2.83514 q_off 117.987}
     {corner ff_room w 2.5 l 0.25 bias 0.6 f_mhz 915 c_on_ff 7.11532 q_on 49.2054 c_off_ff 2.26622 q_off 459.671}
     {corner ff_room w 2.5 l 0.25 bias 0.7 f_mhz 915 c_on_ff 7.16393 q_on 58.5188 c_off_ff 2.28138 q_off 454.903}
+    {corner ff_room w 2.5 l 0.25 bias 0.75 f_mhz 915 c_on_ff 7.17611 q_on 63.1739 c_off_ff 2.29706 q_off 448.273}
     {corner ff_room w 2.5 l 0.25 bias 0.8 f_mhz 915 c_on_ff 7.1839 q_on 67.7163 c_off_ff 2.32358 q_off 432.952}
     {corner ff_room w 2.5 l 0.25 bias 0.9 f_mhz 915 c_on_ff 7.19207 q_on 76.1927 c_off_ff 2.44895 q_off 318.727}
     {corner ff_room w 2.5 l 0.25 bias 1.0 f_mhz 915 c_on_ff 7.19543 q_on 83.5502 c_off_ff 2.83506 q_off 100.579}
     {corner ff_room w 2.5 l 0.35 bias 0.6 f_mhz 780 c_on_ff 9.29752 q_on 39.1369 c_off_ff 2.50016 q_off 484.788}
     {corner ff_room w 2.5 l 0.35 bias 0.7 f_mhz 780 c_on_ff 9.36635 q_on 47.121 c_off_ff 2.52141 q_off 478.571}
+    {corner ff_room w 2.5 l 0.35 bias 0.75 f_mhz 780 c_on_ff 9.38366 q_on 51.1879 c_off_ff 2.5434 q_off 470.045}
     {corner ff_room w 2.5 l 0.35 bias 0.8 f_mhz 780 c_on_ff 9.39475 q_on 55.2059 c_off_ff 2.58058 q_off 450.647}
     {corner ff_room w 2.5 l 0.35 bias 0.9 f_mhz 780 c_on_ff 9.40645 q_on 62.8376 c_off_ff 2.75637 q_off 314.209}
     {corner ff_room w 2.5 l 0.35 bias 1.0 f_mhz 780 c_on_ff 9.41131 q_on 69.6067 c_off_ff 3.29773 q_off 88.0485}
     {corner ff_room w 2.5 l 0.35 bias 0.6 f_mhz 915 c_on_ff 9.2952 q_on 33.3628 c_off_ff 2.50016 q_off 413.262}
     {corner ff_room w 2.5 l 0.35 bias 0.7 f_mhz 915 c_on_ff 9.36473 q_on 40.1689 c_off_ff 2.5214 q_off 407.962}
+    {corner ff_room w 2.5 l 0.35 bias 0.75 f_mhz 915 c_on_ff 9.38229 q_on 43.6357 c_off_ff 2.54339 q_off 400.694}
     {corner ff_room w 2.5 l 0.35 bias 0.8 f_mhz 915 c_on_ff 9.39358 q_on 47.0609 c_off_ff 2.58057 q_off 384.158}
     {corner ff_room w 2.5 l 0.35 bias 0.9 f_mhz 915 c_on_ff 9.40554 q_on 53.5666 c_off_ff 2.75636 q_off 267.85}
     {corner ff_room w 2.5 l 0.35 bias 1.0 f_mhz 915 c_on_ff 9.41057 q_on 59.337 c_off_ff 3.29756 q_off 75.0579}
     {corner ff_room w 2.5 l 0.5 bias 0.6 f_mhz 780 c_on_ff 12.5606 q_on 24.5133 c_off_ff 2.85106 q_off 405.161}
     {corner ff_room w 2.5 l 0.5 bias 0.7 f_mhz 780 c_on_ff 12.6631 q_on 29.8702 c_off_ff 2.88144 q_off 398.806}
+    {corner ff_room w 2.5 l 0.5 bias 0.75 f_mhz 780 c_on_ff 12.6893 q_on 32.6495 c_off_ff 2.91289 q_off 390.185}
     {corner ff_room w 2.5 l 0.5 bias 0.8 f_mhz 780 c_on_ff 12.7062 q_on 35.4294 c_off_ff 2.96607 q_off 370.842}
     {corner ff_room w 2.5 l 0.5 bias 0.9 f_mhz 780 c_on_ff 12.7244 q_on 40.8049 c_off_ff 3.21749 q_off 242.976}
     {corner ff_room w 2.5 l 0.5 bias 1.0 f_mhz 780 c_on_ff 12.7323 q_on 45.68 c_off_ff 3.99127 q_off 60.2547}
     {corner ff_room w 2.5 l 0.5 bias 0.6 f_mhz 915 c_on_ff 12.5526 q_on 20.8967 c_off_ff 2.85105 q_off 345.383}
     {corner ff_room w 2.5 l 0.5 bias 0.7 f_mhz 915 c_on_ff 12.6577 q_on 25.4633 c_off_ff 2.88143 q_off 339.966}
+    {corner ff_room w 2.5 l 0.5 bias 0.75 f_mhz 915 c_on_ff 12.6847 q_on 27.8324 c_off_ff 2.91289 q_off 332.616}
     {corner ff_room w 2.5 l 0.5 bias 0.8 f_mhz 915 c_on_ff 12.7024 q_on 30.2022 c_off_ff 2.96606 q_off 316.128}
     {corner ff_room w 2.5 l 0.5 bias 0.9 f_mhz 915 c_on_ff 12.7215 q_on 34.7846 c_off_ff 3.21747 q_off 207.127}
     {corner ff_room w 2.5 l 0.5 bias 1.0 f_mhz 915 c_on_ff 12.73 q_on 38.9404 c_off_ff 3.99084 q_off 51.3649}
     {corner ff_room w 3.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 8.33352 q_on 53.8197 c_off_ff 2.54225 q_off 484.896}
     {corner ff_room w 3.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 8.39135 q_on 63.5341 c_off_ff 2.56035 q_off 479.83}
+    {corner ff_room w 3.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 8.40582 q_on 68.3408 c_off_ff 2.57908 q_off 472.994}
     {corner ff_room w 3.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 8.41507 q_on 72.9997 c_off_ff 2.61074 q_off 457.555}
     {corner ff_room w 3.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 8.42474 q_on 81.611 c_off_ff 2.76046 q_off 343.479}
     {corner ff_room w 3.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 8.4287 q_on 88.9991 c_off_ff 3.22162 q_off 113.368}
     {corner ff_room w 3.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 8.33242 q_on 45.8792 c_off_ff 2.54225 q_off 413.354}
     {corner ff_room w 3.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 8.39055 q_on 54.1603 c_off_ff 2.56034 q_off 409.035}
+    {corner ff_room w 3.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 8.40513 q_on 58.2578 c_off_ff 2.57907 q_off 403.208}
     {corner ff_room w 3.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 8.41446 q_on 62.2293 c_off_ff 2.61074 q_off 390.047}
     {corner ff_room w 3.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 8.42426 q_on 69.5701 c_off_ff 2.76045 q_off 292.802}
     {corner ff_room w 3.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 8.42829 q_on 75.8681 c_off_ff 3.22152 q_off 96.6416}
     {corner ff_room w 3.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 10.9326 q_on 36.9088 c_off_ff 2.81283 q_off 447.033}
     {corner ff_room w 3.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 11.015 q_on 44.2137 c_off_ff 2.83821 q_off 441.221}
+    {corner ff_room w 3.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 11.0357 q_on 47.9087 c_off_ff 2.86448 q_off 433.443}
     {corner ff_room w 3.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 11.049 q_on 51.5423 c_off_ff 2.9089 q_off 416.079}
     {corner ff_room w 3.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 11.0631 q_on 58.3966 c_off_ff 3.11892 q_off 294.794}
     {corner ff_room w 3.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 11.0689 q_on 64.4248 c_off_ff 3.76565 q_off 85.2503}
     {corner ff_room w 3.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 10.9295 q_on 31.4633 c_off_ff 2.81283 q_off 381.078}
     {corner ff_room w 3.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 11.0128 q_on 37.6904 c_off_ff 2.83821 q_off 376.122}
+    {corner ff_room w 3.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 11.0339 q_on 40.8403 c_off_ff 2.86448 q_off 369.493}
     {corner ff_room w 3.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 11.0474 q_on 43.9377 c_off_ff 2.9089 q_off 354.691}
     {corner ff_room w 3.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 11.0618 q_on 49.7808 c_off_ff 3.1189 q_off 251.3}
     {corner ff_room w 3.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 11.0679 q_on 54.9196 c_off_ff 3.76545 q_off 72.6726}
     {corner ff_room w 3.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 14.8196 q_on 23.3327 c_off_ff 3.2187 q_off 382.89}
     {corner ff_room w 3.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 14.9428 q_on 28.3511 c_off_ff 3.25501 q_off 376.767}
+    {corner ff_room w 3.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 14.9742 q_on 30.9446 c_off_ff 3.2926 q_off 368.621}
     {corner ff_room w 3.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 14.9946 q_on 33.5318 c_off_ff 3.35614 q_off 350.616}
     {corner ff_room w 3.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 15.0167 q_on 38.5147 c_off_ff 3.65659 q_off 232.308}
     {corner ff_room w 3.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 15.0262 q_on 43.0111 c_off_ff 4.58128 q_off 58.6498}
     {corner ff_room w 3.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 14.8093 q_on 19.8903 c_off_ff 3.21869 q_off 326.398}
     {corner ff_room w 3.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 14.9357 q_on 24.1682 c_off_ff 3.255 q_off 321.178}
+    {corner ff_room w 3.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 14.9683 q_on 26.3791 c_off_ff 3.29259 q_off 314.235}
     {corner ff_room w 3.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 14.9896 q_on 28.5846 c_off_ff 3.35613 q_off 298.885}
     {corner ff_room w 3.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 15.0128 q_on 32.8323 c_off_ff 3.65657 q_off 198.033}
     {corner ff_room w 3.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 15.0231 q_on 36.6652 c_off_ff 4.58076 q_off 49.9968}
     {corner ff_hot w 1.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 3.46303 q_on 62.5164 c_off_ff 1.43814 q_off 534.897}
     {corner ff_hot w 1.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 3.48324 q_on 74.7998 c_off_ff 1.44447 q_off 530.2}
+    {corner ff_hot w 1.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 3.48829 q_on 80.9776 c_off_ff 1.45102 q_off 522.916}
     {corner ff_hot w 1.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 3.49152 q_on 87.033 c_off_ff 1.46209 q_off 504.779}
     {corner ff_hot w 1.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 3.49489 q_on 98.4085 c_off_ff 1.51443 q_off 362.859}
     {corner ff_hot w 1.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 3.49627 q_on 108.366 c_off_ff 1.67561 q_off 109.934}
     {corner ff_hot w 1.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 3.46268 q_on 53.2929 c_off_ff 1.43814 q_off 455.978}
     {corner ff_hot w 1.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 3.48299 q_on 63.7639 c_off_ff 1.44447 q_off 451.974}
+    {corner ff_hot w 1.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 3.48808 q_on 69.0303 c_off_ff 1.45101 q_off 445.764}
     {corner ff_hot w 1.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 3.49134 q_on 74.1922 c_off_ff 1.46209 q_off 430.303}
     {corner ff_hot w 1.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 3.49475 q_on 83.8894 c_off_ff 1.51443 q_off 309.322}
     {corner ff_hot w 1.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 3.49616 q_on 92.3776 c_off_ff 1.67555 q_off 93.7144}
     {corner ff_hot w 1.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 4.39001 q_on 41.7913 c_off_ff 1.56213 q_off 443.003}
     {corner ff_hot w 1.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 4.41865 q_on 50.2538 c_off_ff 1.57097 q_off 438.353}
+    {corner ff_hot w 1.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 4.42585 q_on 54.5478 c_off_ff 1.58012 q_off 431.384}
     {corner ff_hot w 1.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 4.43047 q_on 58.7806 c_off_ff 1.59559 q_off 414.476}
     {corner ff_hot w 1.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 4.43534 q_on 66.7957 c_off_ff 1.66872 q_off 288.57}
     {corner ff_hot w 1.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 4.43736 q_on 73.8795 c_off_ff 1.89383 q_off 81.6529}
     {corner ff_hot w 1.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 4.38903 q_on 35.6257 c_off_ff 1.56213 q_off 377.642}
     {corner ff_hot w 1.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 4.41797 q_on 42.8396 c_off_ff 1.57097 q_off 373.678}
+    {corner ff_hot w 1.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 4.42527 q_on 46.5 c_off_ff 1.58012 q_off 367.737}
     {corner ff_hot w 1.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 4.42997 q_on 50.1082 c_off_ff 1.59559 q_off 353.324}
     {corner ff_hot w 1.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 4.43495 q_on 56.9408 c_off_ff 1.66871 q_off 245.995}
     {corner ff_hot w 1.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 4.43705 q_on 62.9794 c_off_ff 1.89371 q_off 69.6061}
     {corner ff_hot w 1.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 5.77675 q_on 25.8836 c_off_ff 1.74812 q_off 342.642}
     {corner ff_hot w 1.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 5.81922 q_on 31.2906 c_off_ff 1.76073 q_off 338.351}
+    {corner ff_hot w 1.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 5.83005 q_on 34.0591 c_off_ff 1.77378 q_off 332.114}
     {corner ff_hot w 1.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 5.83708 q_on 36.8042 c_off_ff 1.79584 q_off 317.351}
     {corner ff_hot w 1.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 5.84462 q_on 42.046 c_off_ff 1.90015 q_off 213.007}
     {corner ff_hot w 1.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 5.84788 q_on 46.7265 c_off_ff 2.22094 q_off 55.9646}
     {corner ff_hot w 1.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 5.77342 q_on 22.0651 c_off_ff 1.74811 q_off 292.088}
     {corner ff_hot w 1.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 5.81693 q_on 26.6742 c_off_ff 1.76072 q_off 288.43}
+    {corner ff_hot w 1.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 5.82812 q_on 29.0342 c_off_ff 1.77377 q_off 283.113}
     {corner ff_hot w 1.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 5.83541 q_on 31.3743 c_off_ff 1.79583 q_off 270.529}
     {corner ff_hot w 1.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 5.84335 q_on 35.8427 c_off_ff 1.90013 q_off 181.58}
     {corner ff_hot w 1.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 5.84685 q_on 39.8326 c_off_ff 2.22065 q_off 47.708}
     {corner ff_hot w 1.5 l 0.25 bias 0.6 f_mhz 780 c_on_ff 4.6806 q_on 57.177 c_off_ff 1.71417 q_off 536.757}
     {corner ff_hot w 1.5 l 0.25 bias 0.7 f_mhz 780 c_on_ff 4.71025 q_on 68.6152 c_off_ff 1.72344 q_off 531.533}
+    {corner ff_hot w 1.5 l 0.25 bias 0.75 f_mhz 780 c_on_ff 4.71767 q_on 74.3995 c_off_ff 1.73303 q_off 523.744}
     {corner ff_hot w 1.5 l 0.25 bias 0.8 f_mhz 780 c_on_ff 4.72241 q_on 80.0889 c_off_ff 1.74925 q_off 504.856}
     {corner ff_hot w 1.5 l 0.25 bias 0.9 f_mhz 780 c_on_ff 4.72737 q_on 90.8289 c_off_ff 1.82594 q_off 360.943}
     {corner ff_hot w 1.5 l 0.25 bias 1.0 f_mhz 780 c_on_ff 4.7294 q_on 100.285 c_off_ff 2.0621 q_off 107.547}
     {corner ff_hot w 1.5 l 0.25 bias 0.6 f_mhz 915 c_on_ff 4.68004 q_on 48.7412 c_off_ff 1.71417 q_off 457.564}
     {corner ff_hot w 1.5 l 0.25 bias 0.7 f_mhz 915 c_on_ff 4.70986 q_on 58.4918 c_off_ff 1.72344 q_off 453.11}
+    {corner ff_hot w 1.5 l 0.25 bias 0.75 f_mhz 915 c_on_ff 4.71734 q_on 63.4227 c_off_ff 1.73303 q_off 446.47}
     {corner ff_hot w 1.5 l 0.25 bias 0.8 f_mhz 915 c_on_ff 4.72212 q_on 68.2727 c_off_ff 1.74925 q_off 430.369}
     {corner ff_hot w 1.5 l 0.25 bias 0.9 f_mhz 915 c_on_ff 4.72715 q_on 77.428 c_off_ff 1.82593 q_off 307.69}
     {corner ff_hot w 1.5 l 0.25 bias 1.0 f_mhz 915 c_on_ff 4.72922 q_on 85.489 c_off_ff 2.06203 q_off 91.6795}
     {corner ff_hot w 1.5 l 0.35 bias 0.6 f_mhz 780 c_on_ff 6.0254 q_on 38.1895 c_off_ff 1.87481 q_off 456.744}
     {corner ff_hot w 1.5 l 0.35 bias 0.7 f_mhz 780 c_on_ff 6.0676 q_on 46.1688 c_off_ff 1.88778 q_off 451.355}
+    {corner ff_hot w 1.5 l 0.35 bias 0.75 f_mhz 780 c_on_ff 6.07823 q_on 50.2532 c_off_ff 1.90121 q_off 443.538}
     {corner ff_hot w 1.5 l 0.35 bias 0.8 f_mhz 780 c_on_ff 6.08505 q_on 54.3025 c_off_ff 1.92392 q_off 425.015}
     {corner ff_hot w 1.5 l 0.35 bias 0.9 f_mhz 780 c_on_ff 6.09225 q_on 62.0333 c_off_ff 2.03127 q_off 291.475}
     {corner ff_hot w 1.5 l 0.35 bias 1.0 f_mhz 780 c_on_ff 6.09525 q_on 68.9349 c_off_ff 2.36175 q_off 79.6362}
     {corner ff_hot w 1.5 l 0.35 bias 0.6 f_mhz 915 c_on_ff 6.02381 q_on 32.5552 c_off_ff 1.87481 q_off 389.355}
     {corner ff_hot w 1.5 l 0.35 bias 0.7 f_mhz 915 c_on_ff 6.0665 q_on 39.3572 c_off_ff 1.88778 q_off 384.762}
+    {corner ff_hot w 1.5 l 0.35 bias 0.75 f_mhz 915 c_on_ff 6.0773 q_on 42.839 c_off_ff 1.90121 q_off 378.098}
     {corner ff_hot w 1.5 l 0.35 bias 0.8 f_mhz 915 c_on_ff 6.08425 q_on 46.2908 c_off_ff 1.92391 q_off 362.308}
     {corner ff_hot w 1.5 l 0.35 bias 0.9 f_mhz 915 c_on_ff 6.09164 q_on 52.881 c_off_ff 2.03126 q_off 248.47}
     {corner ff_hot w 1.5 l 0.35 bias 1.0 f_mhz 915 c_on_ff 6.09475 q_on 58.7643 c_off_ff 2.3616 q_off 67.8869}
     {corner ff_hot w 1.5 l 0.5 bias 0.6 f_mhz 780 c_on_ff 8.03631 q_on 23.6321 c_off_ff 2.11576 q_off 362.319}
     {corner ff_hot w 1.5 l 0.5 bias 0.7 f_mhz 780 c_on_ff 8.09942 q_on 28.7844 c_off_ff 2.1343 q_off 357.169}
+    {corner ff_hot w 1.5 l 0.5 bias 0.75 f_mhz 780 c_on_ff 8.11555 q_on 31.4536 c_off_ff 2.15348 q_off 349.873}
     {corner ff_hot w 1.5 l 0.5 bias 0.8 f_mhz 780 c_on_ff 8.12604 q_on 34.1214 c_off_ff 2.18591 q_off 332.951}
     {corner ff_hot w 1.5 l 0.5 bias 0.9 f_mhz 780 c_on_ff 8.13736 q_on 39.2739 c_off_ff 2.33926 q_off 217.809}
     {corner ff_hot w 1.5 l 0.5 bias 1.0 f_mhz 780 c_on_ff 8.14229 q_on 43.9404 c_off_ff 2.81093 q_off 54.3064}
     {corner ff_hot w 1.5 l 0.5 bias 0.6 f_mhz 915 c_on_ff 8.03081 q_on 20.1456 c_off_ff 2.11576 q_off 308.862}
     {corner ff_hot w 1.5 l 0.5 bias 0.7 f_mhz 915 c_on_ff 8.09568 q_on 24.5377 c_off_ff 2.13429 q_off 304.472}
+    {corner ff_hot w 1.5 l 0.5 bias 0.75 f_mhz 915 c_on_ff 8.11242 q_on 26.8131 c_off_ff 2.15347 q_off 298.252}
     {corner ff_hot w 1.5 l 0.5 bias 0.8 f_mhz 915 c_on_ff 8.12337 q_on 29.0872 c_off_ff 2.18591 q_off 283.827}
     {corner ff_hot w 1.5 l 0.5 bias 0.9 f_mhz 915 c_on_ff 8.13534 q_on 33.4795 c_off_ff 2.33924 q_off 185.673}
     {corner ff_hot w 1.5 l 0.5 bias 1.0 f_mhz 915 c_on_ff 8.14067 q_on 37.4575 c_off_ff 2.81055 q_off 46.2943}
     {corner ff_hot w 2.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 5.89803 q_on 52.8297 c_off_ff 1.9902 q_off 503.484}
     {corner ff_hot w 2.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 5.93715 q_on 63.2035 c_off_ff 2.00241 q_off 498.361}
+    {corner ff_hot w 2.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 5.94695 q_on 68.4301 c_off_ff 2.01505 q_off 490.996}
     {corner ff_hot w 2.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 5.95321 q_on 73.5576 c_off_ff 2.03641 q_off 473.569}
     {corner ff_hot w 2.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 5.95977 q_on 83.2004 c_off_ff 2.13744 q_off 342.478}
     {corner ff_hot w 2.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 5.96246 q_on 91.6503 c_off_ff 2.44858 q_off 104.14}
     {corner ff_hot w 2.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 5.89722 q_on 45.0353 c_off_ff 1.9902 q_off 429.2}
     {corner ff_hot w 2.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 5.93658 q_on 53.8785 c_off_ff 2.0024 q_off 424.833}
+    {corner ff_hot w 2.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 5.94646 q_on 58.334 c_off_ff 2.01504 q_off 418.554}
     {corner ff_hot w 2.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 5.95278 q_on 62.705 c_off_ff 2.03641 q_off 403.699}
     {corner ff_hot w 2.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 5.95943 q_on 70.925 c_off_ff 2.13744 q_off 291.948}
     {corner ff_hot w 2.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 5.96218 q_on 78.1282 c_off_ff 2.44849 q_off 88.7751}
     {corner ff_hot w 2.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 7.66046 q_on 35.49 c_off_ff 2.18748 q_off 440.596}
     {corner ff_hot w 2.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 7.7163 q_on 42.8792 c_off_ff 2.20459 q_off 435.101}
+    {corner ff_hot w 2.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 7.73037 q_on 46.6605 c_off_ff 2.2223 q_off 427.36}
     {corner ff_hot w 2.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 7.73942 q_on 50.4082 c_off_ff 2.25225 q_off 409.398}
     {corner ff_hot w 2.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 7.74899 q_on 57.5599 c_off_ff 2.39382 q_off 281.905}
     {corner ff_hot w 2.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 7.75299 q_on 63.9403 c_off_ff 2.82966 q_off 77.2891}
     {corner ff_hot w 2.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 7.65813 q_on 30.2539 c_off_ff 2.18748 q_off 375.59}
     {corner ff_hot w 2.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 7.71469 q_on 36.5529 c_off_ff 2.20459 q_off 370.906}
+    {corner ff_hot w 2.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 7.72901 q_on 39.7763 c_off_ff 2.2223 q_off 364.307}
     {corner ff_hot w 2.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 7.73825 q_on 42.9711 c_off_ff 2.25224 q_off 348.995}
     {corner ff_hot w 2.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 7.74809 q_on 49.0676 c_off_ff 2.3938 q_off 240.312}
     {corner ff_hot w 2.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 7.75226 q_on 54.5066 c_off_ff 2.82948 q_off 65.8861}
     {corner ff_hot w 2.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 10.2949 q_on 22.0633 c_off_ff 2.48341 q_off 358.839}
     {corner ff_hot w 2.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 10.3789 q_on 26.9176 c_off_ff 2.50787 q_off 353.403}
+    {corner ff_hot w 2.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 10.4004 q_on 29.4398 c_off_ff 2.53318 q_off 345.872}
     {corner ff_hot w 2.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 10.4145 q_on 31.9652 c_off_ff 2.57599 q_off 328.708}
     {corner ff_hot w 2.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 10.4297 q_on 36.8562 c_off_ff 2.77836 q_off 214.09}
     {corner ff_hot w 2.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 10.4363 q_on 41.301 c_off_ff 3.4009 q_off 52.718}
     {corner ff_hot w 2.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 10.2868 q_on 18.8083 c_off_ff 2.4834 q_off 305.896}
     {corner ff_hot w 2.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 10.3734 q_on 22.9463 c_off_ff 2.50786 q_off 301.262}
+    {corner ff_hot w 2.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 10.3959 q_on 25.0963 c_off_ff 2.53318 q_off 294.842}
     {corner ff_hot w 2.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 10.4106 q_on 27.2492 c_off_ff 2.57598 q_off 280.21}
     {corner ff_hot w 2.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 10.4267 q_on 31.4186 c_off_ff 2.77834 q_off 182.503}
     {corner ff_hot w 2.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 10.434 q_on 35.2075 c_off_ff 3.40042 q_off 44.9402}
     {corner ff_hot w 2.5 l 0.25 bias 0.6 f_mhz 780 c_on_ff 7.11531 q_on 49.1006 c_off_ff 2.26622 q_off 458.692}
     {corner ff_hot w 2.5 l 0.25 bias 0.7 f_mhz 780 c_on_ff 7.16392 q_on 58.3942 c_off_ff 2.28138 q_off 453.934}
+    {corner ff_hot w 2.5 l 0.25 bias 0.75 f_mhz 780 c_on_ff 7.17611 q_on 63.0394 c_off_ff 2.29706 q_off 447.318}
     {corner ff_hot w 2.5 l 0.25 bias 0.8 f_mhz 780 c_on_ff 7.1839 q_on 67.5721 c_off_ff 2.32358 q_off 432.03}
     {corner ff_hot w 2.5 l 0.25 bias 0.9 f_mhz 780 c_on_ff 7.19207 q_on 76.0304 c_off_ff 2.44895 q_off 318.048}
     {corner ff_hot w 2.5 l 0.25 bias 1.0 f_mhz 780 c_on_ff 7.19543 q_on 83.3723 c_off_ff 2.83506 q_off 100.365}
     {corner ff_hot w 2.5 l 0.25 bias 0.6 f_mhz 915 c_on_ff 7.11418 q_on 41.8564 c_off_ff 2.26622 q_off 391.016}
     {corner ff_hot w 2.5 l 0.25 bias 0.7 f_mhz 915 c_on_ff 7.16312 q_on 49.7788 c_off_ff 2.28137 q_off 386.96}
+    {corner ff_hot w 2.5 l 0.25 bias 0.75 f_mhz 915 c_on_ff 7.17541 q_on 53.7386 c_off_ff 2.29705 q_off 381.32}
     {corner ff_hot w 2.5 l 0.25 bias 0.8 f_mhz 915 c_on_ff 7.18329 q_on 57.6025 c_off_ff 2.32357 q_off 368.288}
     {corner ff_hot w 2.5 l 0.25 bias 0.9 f_mhz 915 c_on_ff 7.19159 q_on 64.8129 c_off_ff 2.44894 q_off 271.123}
     {corner ff_hot w 2.5 l 0.25 bias 1.0 f_mhz 915 c_on_ff 7.19503 q_on 71.0716 c_off_ff 2.83494 q_off 85.5573}
     {corner ff_hot w 2.5 l 0.35 bias 0.6 f_mhz 780 c_on_ff 9.29517 q_on 33.2917 c_off_ff 2.50016 q_off 412.382}
     {corner ff_hot w 2.5 l 0.35 bias 0.7 f_mhz 780 c_on_ff 9.36471 q_on 40.0833 c_off_ff 2.5214 q_off 407.094}
+    {corner ff_hot w 2.5 l 0.35 bias 0.75 f_mhz 780 c_on_ff 9.38227 q_on 43.5428 c_off_ff 2.54339 q_off 399.841}
     {corner ff_hot w 2.5 l 0.35 bias 0.8 f_mhz 780 c_on_ff 9.39356 q_on 46.9606 c_off_ff 2.58057 q_off 383.34}
     {corner ff_hot w 2.5 l 0.35 bias 0.9 f_mhz 780 c_on_ff 9.40553 q_on 53.4525 c_off_ff 2.75636 q_off 267.28}
     {corner ff_hot w 2.5 l 0.35 bias 1.0 f_mhz 780 c_on_ff 9.41055 q_on 59.2106 c_off_ff 3.29756 q_off 74.8981}
     {corner ff_hot w 2.5 l 0.35 bias 0.6 f_mhz 915 c_on_ff 9.29196 q_on 28.38 c_off_ff 2.50015 q_off 351.538}
     {corner ff_hot w 2.5 l 0.35 bias 0.7 f_mhz 915 c_on_ff 9.36248 q_on 34.1695 c_off_ff 2.52139 q_off 347.031}
+    {corner ff_hot w 2.5 l 0.35 bias 0.75 f_mhz 915 c_on_ff 9.38038 q_on 37.1185 c_off_ff 2.54339 q_off 340.848}
     {corner ff_hot w 2.5 l 0.35 bias 0.8 f_mhz 915 c_on_ff 9.39193 q_on 40.0321 c_off_ff 2.58056 q_off 326.782}
     {corner ff_hot w 2.5 l 0.35 bias 0.9 f_mhz 915 c_on_ff 9.40427 q_on 45.5662 c_off_ff 2.75635 q_off 227.845}
     {corner ff_hot w 2.5 l 0.35 bias 1.0 f_mhz 915 c_on_ff 9.40953 q_on 50.4747 c_off_ff 3.29733 q_off 63.8478}
     {corner ff_hot w 2.5 l 0.5 bias 0.6 f_mhz 780 c_on_ff 12.5525 q_on 20.8522 c_off_ff 2.85105 q_off 344.647}
     {corner ff_hot w 2.5 l 0.5 bias 0.7 f_mhz 780 c_on_ff 12.6576 q_on 25.409 c_off_ff 2.88143 q_off 339.242}
+    {corner ff_hot w 2.5 l 0.5 bias 0.75 f_mhz 780 c_on_ff 12.6847 q_on 27.7732 c_off_ff 2.91289 q_off 331.908}
     {corner ff_hot w 2.5 l 0.5 bias 0.8 f_mhz 780 c_on_ff 12.7023 q_on 30.1379 c_off_ff 2.96606 q_off 315.455}
     {corner ff_hot w 2.5 l 0.5 bias 0.9 f_mhz 780 c_on_ff 12.7215 q_on 34.7105 c_off_ff 3.21747 q_off 206.686}
     {corner ff_hot w 2.5 l 0.5 bias 1.0 f_mhz 780 c_on_ff 12.7299 q_on 38.8575 c_off_ff 3.99084 q_off 51.2555}
     {corner ff_hot w 2.5 l 0.5 bias 0.6 f_mhz 915 c_on_ff 12.5416 q_on 17.7758 c_off_ff 2.85104 q_off 293.798}
     {corner ff_hot w 2.5 l 0.5 bias 0.7 f_mhz 915 c_on_ff 12.6502 q_on 21.6603 c_off_ff 2.88142 q_off 289.19}
+    {corner ff_hot w 2.5 l 0.5 bias 0.75 f_mhz 915 c_on_ff 12.6784 q_on 23.6756 c_off_ff 2.91288 q_off 282.938}
     {corner ff_hot w 2.5 l 0.5 bias 0.8 f_mhz 915 c_on_ff 12.697 q_on 25.6915 c_off_ff 2.96605 q_off 268.912}
     {corner ff_hot w 2.5 l 0.5 bias 0.9 f_mhz 915 c_on_ff 12.7175 q_on 29.5894 c_off_ff 3.21744 q_off 176.191}
     {corner ff_hot w 2.5 l 0.5 bias 1.0 f_mhz 915 c_on_ff 12.7267 q_on 33.1245 c_off_ff 3.99024 q_off 43.6935}
     {corner ff_hot w 3.0 l 0.25 bias 0.6 f_mhz 780 c_on_ff 8.3324 q_on 45.7815 c_off_ff 2.54225 q_off 412.474}
     {corner ff_hot w 3.0 l 0.25 bias 0.7 f_mhz 780 c_on_ff 8.39054 q_on 54.045 c_off_ff 2.56034 q_off 408.164}
+    {corner ff_hot w 3.0 l 0.25 bias 0.75 f_mhz 780 c_on_ff 8.40512 q_on 58.1338 c_off_ff 2.57907 q_off 402.349}
     {corner ff_hot w 3.0 l 0.25 bias 0.8 f_mhz 780 c_on_ff 8.41445 q_on 62.0968 c_off_ff 2.61074 q_off 389.217}
     {corner ff_hot w 3.0 l 0.25 bias 0.9 f_mhz 780 c_on_ff 8.42425 q_on 69.4219 c_off_ff 2.76045 q_off 292.179}
     {corner ff_hot w 3.0 l 0.25 bias 1.0 f_mhz 780 c_on_ff 8.42829 q_on 75.7066 c_off_ff 3.22152 q_off 96.4358}
     {corner ff_hot w 3.0 l 0.25 bias 0.6 f_mhz 915 c_on_ff 8.33088 q_on 39.027 c_off_ff 2.54224 q_off 351.617}
     {corner ff_hot w 3.0 l 0.25 bias 0.7 f_mhz 915 c_on_ff 8.38944 q_on 46.0713 c_off_ff 2.56034 q_off 347.943}
+    {corner ff_hot w 3.0 l 0.25 bias 0.75 f_mhz 915 c_on_ff 8.40417 q_on 49.5568 c_off_ff 2.57906 q_off 342.986}
     {corner ff_hot w 3.0 l 0.25 bias 0.8 f_mhz 915 c_on_ff 8.41362 q_on 52.9351 c_off_ff 2.61073 q_off 331.791}
     {corner ff_hot w 3.0 l 0.25 bias 0.9 f_mhz 915 c_on_ff 8.42358 q_on 59.1794 c_off_ff 2.76044 q_off 249.07}
     {corner ff_hot w 3.0 l 0.25 bias 1.0 f_mhz 915 c_on_ff 8.42772 q_on 64.5368 c_off_ff 3.22138 q_off 82.2077}
     {corner ff_hot w 3.0 l 0.35 bias 0.6 f_mhz 780 c_on_ff 10.9295 q_on 31.3963 c_off_ff 2.81283 q_off 380.266}
     {corner ff_hot w 3.0 l 0.35 bias 0.7 f_mhz 780 c_on_ff 11.0128 q_on 37.6102 c_off_ff 2.83821 q_off 375.322}
+    {corner ff_hot w 3.0 l 0.35 bias 0.75 f_mhz 780 c_on_ff 11.0339 q_on 40.7534 c_off_ff 2.86448 q_off 368.706}
     {corner ff_hot w 3.0 l 0.35 bias 0.8 f_mhz 780 c_on_ff 11.0474 q_on 43.8442 c_off_ff 2.9089 q_off 353.935}
     {corner ff_hot w 3.0 l 0.35 bias 0.9 f_mhz 780 c_on_ff 11.0618 q_on 49.6748 c_off_ff 3.1189 q_off 250.765}
     {corner ff_hot w 3.0 l 0.35 bias 1.0 f_mhz 780 c_on_ff 11.0679 q_on 54.8027 c_off_ff 3.76545 q_off 72.5178}
     {corner ff_hot w 3.0 l 0.35 bias 0.6 f_mhz 915 c_on_ff 10.9253 q_on 26.7642 c_off_ff 2.81282 q_off 324.161}
     {corner ff_hot w 3.0 l 0.35 bias 0.7 f_mhz 915 c_on_ff 11.0098 q_on 32.0613 c_off_ff 2.8382 q_off 319.946}
+    {corner ff_hot w 3.0 l 0.35 bias 0.75 f_mhz 915 c_on_ff 11.0313 q_on 34.7407 c_off_ff 2.86447 q_off 314.307}
     {corner ff_hot w 3.0 l 0.35 bias 0.8 f_mhz 915 c_on_ff 11.0452 q_on 37.3755 c_off_ff 2.90889 q_off 301.715}
     {corner ff_hot w 3.0 l 0.35 bias 0.9 f_mhz 915 c_on_ff 11.0601 q_on 42.3458 c_off_ff 3.11888 q_off 213.767}
     {corner ff_hot w 3.0 l 0.35 bias 1.0 f_mhz 915 c_on_ff 11.0665 q_on 46.7171 c_off_ff 3.76516 q_off 61.8186}
     {corner ff_hot w 3.0 l 0.5 bias 0.6 f_mhz 780 c_on_ff 14.8091 q_on 19.848 c_off_ff 3.21869 q_off 325.703}
     {corner ff_hot w 3.0 l 0.5 bias 0.7 f_mhz 780 c_on_ff 14.9356 q_on 24.1168 c_off_ff 3.255 q_off 320.494}
+    {corner ff_hot w 3.0 l 0.5 bias 0.75 f_mhz 780 c_on_ff 14.9682 q_on 26.3229 c_off_ff 3.29259 q_off 313.565}
     {corner ff_hot w 3.0 l 0.5 bias 0.8 f_mhz 780 c_on_ff 14.9895 q_on 28.5237 c_off_ff 3.35613 q_off 298.249}
     {corner ff_hot w 3.0 l 0.5 bias 0.9 f_mhz 780 c_on_ff 15.0128 q_on 32.7623 c_off_ff 3.65657 q_off 197.611}
     {corner ff_hot w 3.0 l 0.5 bias 1.0 f_mhz 780 c_on_ff 15.0231 q_on 36.5872 c_off_ff 4.58075 q_off 49.8903}
     {corner ff_hot w 3.0 l 0.5 bias 0.6 f_mhz 915 c_on_ff 14.7949 q_on 16.9197 c_off_ff 3.21868 q_off 277.648}
     {corner ff_hot w 3.0 l 0.5 bias 0.7 f_mhz 915 c_on_ff 14.9259 q_on 20.5587 c_off_ff 3.25499 q_off 273.208}
+    {corner ff_hot w 3.0 l 0.5 bias 0.75 f_mhz 915 c_on_ff 14.96 q_on 22.4393 c_off_ff 3.29257 q_off 267.302}
     {corner ff_hot w 3.0 l 0.5 bias 0.8 f_mhz 915 c_on_ff 14.9825 q_on 24.3154 c_off_ff 3.35612 q_off 254.245}
     {corner ff_hot w 3.0 l 0.5 bias 0.9 f_mhz 915 c_on_ff 15.0075 q_on 27.9287 c_off_ff 3.65653 q_off 168.456}
     {corner ff_hot w 3.0 l 0.5 bias 1.0 f_mhz 915 c_on_ff 15.0188 q_on 31.1892 c_off_ff 4.58003 q_off 42.5297}
@@ -2219,6 +2489,24 @@ set large {
     {corner tt_room w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 3.0787 q 61.5918}
     {corner tt_room w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 3.07385 q 61.0718}
     {corner tt_room w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 3.06796 q 60.5156}
+    {corner tt_room w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 1.33047 q 384.514}
+    {corner tt_room w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 1.33061 q 384.415}
+    {corner tt_room w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 1.33107 q 384.064}
+    {corner tt_room w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 1.3319 q 383.294}
+    {corner tt_room w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 1.33325 q 381.664}
+    {corner tt_room w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 1.33534 q 378.062}
+    {corner tt_room w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 1.33855 q 369.748}
+    {corner tt_room w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 1.34474 q 344.788}
+    {corner tt_room w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 1.35104 q 311.854}
+    {corner tt_room w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 1.36241 q 254.219}
+    {corner tt_room w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 1.37862 q 200.311}
+    {corner tt_room w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 1.39991 q 159.688}
+    {corner tt_room w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 1.42546 q 131.683}
+    {corner tt_room w 1.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 3.09379 q 67.5645}
+    {corner tt_room w 1.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 3.09328 q 67.4603}
+    {corner tt_room w 1.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 3.09166 q 67.1387}
+    {corner tt_room w 1.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 3.08845 q 66.5539}
+    {corner tt_room w 1.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 3.0845 q 65.915}
     {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.3335 q 382.82}
     {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.33373 q 382.582}
     {corner tt_room w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.33451 q 381.712}
@@ -2309,6 +2597,24 @@ set large {
     {corner tt_room w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 3.92924 q 40.9396}
     {corner tt_room w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 3.92232 q 40.5922}
     {corner tt_room w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 3.91391 q 40.2235}
+    {corner tt_room w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 1.44556 q 322.055}
+    {corner tt_room w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 1.44576 q 321.956}
+    {corner tt_room w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 1.44641 q 321.603}
+    {corner tt_room w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 1.4476 q 320.839}
+    {corner tt_room w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 1.44952 q 319.24}
+    {corner tt_room w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 1.45249 q 315.738}
+    {corner tt_room w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 1.45704 q 307.681}
+    {corner tt_room w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 1.46585 q 283.48}
+    {corner tt_room w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 1.4748 q 251.707}
+    {corner tt_room w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 1.49092 q 197.431}
+    {corner tt_room w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 1.51387 q 148.903}
+    {corner tt_room w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 1.54398 q 114.085}
+    {corner tt_room w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 1.58011 q 91.1875}
+    {corner tt_room w 1.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 3.95091 q 45.0568}
+    {corner tt_room w 1.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 3.95019 q 44.9856}
+    {corner tt_room w 1.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 3.94787 q 44.7659}
+    {corner tt_room w 1.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 3.94328 q 44.3676}
+    {corner tt_room w 1.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 3.93763 q 43.9344}
     {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.44986 q 320.321}
     {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.4502 q 320.087}
     {corner tt_room w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.4513 q 319.234}
@@ -2399,6 +2705,24 @@ set large {
     {corner tt_room w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 5.20148 q 25.3122}
     {corner tt_room w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 5.19137 q 25.0953}
     {corner tt_room w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 5.17909 q 24.8665}
+    {corner tt_room w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 1.61819 q 254.543}
+    {corner tt_room w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 1.61848 q 254.449}
+    {corner tt_room w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 1.61942 q 254.115}
+    {corner tt_room w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 1.62114 q 253.397}
+    {corner tt_room w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 1.62391 q 251.904}
+    {corner tt_room w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 1.6282 q 248.65}
+    {corner tt_room w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 1.63478 q 241.169}
+    {corner tt_room w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 1.64749 q 218.679}
+    {corner tt_room w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 1.6604 q 189.503}
+    {corner tt_room w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 1.68356 q 141.625}
+    {corner tt_room w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 1.71637 q 101.499}
+    {corner tt_room w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 1.75932 q 74.5251}
+    {corner tt_room w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 1.81084 q 57.702}
+    {corner tt_room w 1.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 5.23369 q 27.9643}
+    {corner tt_room w 1.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 5.23263 q 27.9188}
+    {corner tt_room w 1.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 5.22922 q 27.7785}
+    {corner tt_room w 1.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 5.22248 q 27.5248}
+    {corner tt_room w 1.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 5.2142 q 27.2501}
     {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.62441 q 252.873}
     {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.6249 q 252.655}
     {corner tt_room w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.62649 q 251.859}
@@ -2489,6 +2813,24 @@ set large {
     {corner tt_room w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 4.15894 q 55.7491}
     {corner tt_room w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 4.1518 q 55.2889}
     {corner tt_room w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 4.14311 q 54.7993}
+    {corner tt_room w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 1.58233 q 375.961}
+    {corner tt_room w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 1.58254 q 375.856}
+    {corner tt_room w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 1.58321 q 375.488}
+    {corner tt_room w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 1.58445 q 374.694}
+    {corner tt_room w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 1.58644 q 373.043}
+    {corner tt_room w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 1.58952 q 369.45}
+    {corner tt_room w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 1.59424 q 361.212}
+    {corner tt_room w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 1.60337 q 336.363}
+    {corner tt_room w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 1.61266 q 303.19}
+    {corner tt_room w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 1.62942 q 244.549}
+    {corner tt_room w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 1.65331 q 189.603}
+    {corner tt_room w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 1.68469 q 148.524}
+    {corner tt_room w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 1.72233 q 120.617}
+    {corner tt_room w 1.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 4.1812 q 61.1575}
+    {corner tt_room w 1.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 4.18045 q 61.0639}
+    {corner tt_room w 1.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 4.17806 q 60.7755}
+    {corner tt_room w 1.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 4.17333 q 60.2522}
+    {corner tt_room w 1.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 4.1675 q 59.6823}
     {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.5868 q 374.122}
     {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.58714 q 373.88}
     {corner tt_room w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.58829 q 372.999}
@@ -2579,6 +2921,24 @@ set large {
     {corner tt_room w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 5.40579 q 36.9808}
     {corner tt_room w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 5.39555 q 36.6692}
     {corner tt_room w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 5.38309 q 36.34}
+    {corner tt_room w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 1.73108 q 322.574}
+    {corner tt_room w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 1.73138 q 322.464}
+    {corner tt_room w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 1.73234 q 322.078}
+    {corner tt_room w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 1.73411 q 321.251}
+    {corner tt_room w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 1.73694 q 319.549}
+    {corner tt_room w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 1.74134 q 315.866}
+    {corner tt_room w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 1.74808 q 307.439}
+    {corner tt_room w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 1.76111 q 281.998}
+    {corner tt_room w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 1.77435 q 248.327}
+    {corner tt_room w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 1.79821 q 190.874}
+    {corner tt_room w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 1.83216 q 140.328}
+    {corner tt_room w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 1.87668 q 104.95}
+    {corner tt_room w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 1.9301 q 82.3057}
+    {corner tt_room w 1.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 5.43794 q 40.7539}
+    {corner tt_room w 1.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 5.43687 q 40.689}
+    {corner tt_room w 1.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 5.43344 q 40.4891}
+    {corner tt_room w 1.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 5.42663 q 40.1273}
+    {corner tt_room w 1.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 5.41827 q 39.7352}
     {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.73745 q 320.619}
     {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.73795 q 320.369}
     {corner tt_room w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.73958 q 319.459}
@@ -2669,6 +3029,24 @@ set large {
     {corner tt_room w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 7.26989 q 22.852}
     {corner tt_room w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 7.25484 q 22.6546}
     {corner tt_room w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 7.23657 q 22.4473}
+    {corner tt_room w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 1.9542 q 261.656}
+    {corner tt_room w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 1.95463 q 261.547}
+    {corner tt_room w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 1.95603 q 261.165}
+    {corner tt_room w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 1.95858 q 260.35}
+    {corner tt_room w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 1.9627 q 258.679}
+    {corner tt_room w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 1.96906 q 255.071}
+    {corner tt_room w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 1.97882 q 246.797}
+    {corner tt_room w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 1.99769 q 221.806}
+    {corner tt_room w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.01684 q 189.36}
+    {corner tt_room w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.05121 q 137.066}
+    {corner tt_room w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 2.09984 q 94.8618}
+    {corner tt_room w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 2.16342 q 67.6656}
+    {corner tt_room w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 2.23964 q 51.3128}
+    {corner tt_room w 1.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 7.31808 q 25.3133}
+    {corner tt_room w 1.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 7.3165 q 25.2712}
+    {corner tt_room w 1.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 7.31142 q 25.1417}
+    {corner tt_room w 1.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 7.30136 q 24.9078}
+    {corner tt_room w 1.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 7.28903 q 24.6553}
     {corner tt_room w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.96343 q 259.704}
     {corner tt_room w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.96415 q 259.459}
     {corner tt_room w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.96652 q 258.569}
@@ -2759,6 +3137,24 @@ set large {
     {corner tt_room w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 5.23902 q 51.0075}
     {corner tt_room w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 5.22958 q 50.6055}
     {corner tt_room w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 5.2181 q 50.1793}
+    {corner tt_room w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 1.8342 q 347.303}
+    {corner tt_room w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 1.83447 q 347.204}
+    {corner tt_room w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 1.83536 q 346.858}
+    {corner tt_room w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 1.83699 q 346.121}
+    {corner tt_room w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 1.83962 q 344.616}
+    {corner tt_room w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 1.84369 q 341.392}
+    {corner tt_room w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 1.84993 q 334.069}
+    {corner tt_room w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 1.862 q 311.917}
+    {corner tt_room w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 1.87428 q 281.935}
+    {corner tt_room w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 1.89643 q 227.896}
+    {corner tt_room w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 1.928 q 176.333}
+    {corner tt_room w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 1.96945 q 137.428}
+    {corner tt_room w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 2.01917 q 110.978}
+    {corner tt_room w 2.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 5.26847 q 55.801}
+    {corner tt_room w 2.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 5.26749 q 55.7189}
+    {corner tt_room w 2.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 5.26433 q 55.466}
+    {corner tt_room w 2.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 5.25807 q 55.0074}
+    {corner tt_room w 2.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 5.25037 q 54.5088}
     {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.8401 q 345.521}
     {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.84056 q 345.297}
     {corner tt_room w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.84207 q 344.491}
@@ -2849,6 +3245,24 @@ set large {
     {corner tt_room w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 6.88195 q 34.0094}
     {corner tt_room w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 6.86838 q 33.7313}
     {corner tt_room w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 6.85188 q 33.4384}
+    {corner tt_room w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.01661 q 304.89}
+    {corner tt_room w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.01699 q 304.781}
+    {corner tt_room w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.01827 q 304.404}
+    {corner tt_room w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.02061 q 303.606}
+    {corner tt_room w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.02437 q 301.986}
+    {corner tt_room w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.03018 q 298.528}
+    {corner tt_room w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 2.03911 q 290.668}
+    {corner tt_room w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 2.05636 q 266.843}
+    {corner tt_room w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.0739 q 234.944}
+    {corner tt_room w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.10549 q 179.856}
+    {corner tt_room w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 2.15043 q 131.124}
+    {corner tt_room w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 2.20934 q 97.1208}
+    {corner tt_room w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 2.28001 q 75.5446}
+    {corner tt_room w 2.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 6.92463 q 37.4215}
+    {corner tt_room w 2.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 6.92322 q 37.3632}
+    {corner tt_room w 2.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 6.91866 q 37.1839}
+    {corner tt_room w 2.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 6.90965 q 36.8597}
+    {corner tt_room w 2.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 6.89856 q 36.5087}
     {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.02504 q 302.932}
     {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.0257 q 302.692}
     {corner tt_room w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.02786 q 301.826}
@@ -2939,6 +3353,24 @@ set large {
     {corner tt_room w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 9.3371 q 21.1266}
     {corner tt_room w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 9.31709 q 20.9469}
     {corner tt_room w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 9.29282 q 20.7586}
+    {corner tt_room w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.29021 q 253.253}
+    {corner tt_room w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.29078 q 253.142}
+    {corner tt_room w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.29263 q 252.753}
+    {corner tt_room w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.29602 q 251.934}
+    {corner tt_room w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.30148 q 250.274}
+    {corner tt_room w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.30992 q 246.725}
+    {corner tt_room w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 2.32286 q 238.626}
+    {corner tt_room w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 2.34788 q 214.07}
+    {corner tt_room w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.37328 q 181.957}
+    {corner tt_room w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.41883 q 130.161}
+    {corner tt_room w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 2.48325 q 88.773}
+    {corner tt_room w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 2.56738 q 62.5054}
+    {corner tt_room w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 2.66821 q 46.9574}
+    {corner tt_room w 2.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 9.40145 q 23.395}
+    {corner tt_room w 2.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 9.39934 q 23.3564}
+    {corner tt_room w 2.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 9.39257 q 23.2377}
+    {corner tt_room w 2.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 9.37919 q 23.0237}
+    {corner tt_room w 2.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 9.36279 q 22.7929}
     {corner tt_room w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.30245 q 251.237}
     {corner tt_room w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.30341 q 250.992}
     {corner tt_room w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.30655 q 250.107}
@@ -3029,6 +3461,24 @@ set large {
     {corner tt_room w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 6.31894 q 47.0039}
     {corner tt_room w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 6.3072 q 46.6543}
     {corner tt_room w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 6.29292 q 46.2847}
+    {corner tt_room w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.08606 q 314.161}
+    {corner tt_room w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.0864 q 314.071}
+    {corner tt_room w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.08751 q 313.757}
+    {corner tt_room w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.08954 q 313.098}
+    {corner tt_room w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.09281 q 311.777}
+    {corner tt_room w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.09786 q 308.994}
+    {corner tt_room w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 2.10562 q 302.74}
+    {corner tt_room w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 2.12063 q 283.817}
+    {corner tt_room w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.13589 q 257.869}
+    {corner tt_room w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.16343 q 210.061}
+    {corner tt_room w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 2.20267 q 163.295}
+    {corner tt_room w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 2.25419 q 127.399}
+    {corner tt_room w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 2.31599 q 102.787}
+    {corner tt_room w 2.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 6.35559 q 51.22}
+    {corner tt_room w 2.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 6.35437 q 51.1486}
+    {corner tt_room w 2.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 6.35044 q 50.9285}
+    {corner tt_room w 2.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 6.34265 q 50.5297}
+    {corner tt_room w 2.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 6.33307 q 50.0966}
     {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.09339 q 312.508}
     {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.09396 q 312.31}
     {corner tt_room w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.09585 q 311.6}
@@ -3119,6 +3569,24 @@ set large {
     {corner tt_room w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 8.3577 q 31.6111}
     {corner tt_room w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 8.34079 q 31.3629}
     {corner tt_room w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 8.32024 q 31.1021}
+    {corner tt_room w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.30212 q 281.717}
+    {corner tt_room w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.30261 q 281.616}
+    {corner tt_room w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.3042 q 281.263}
+    {corner tt_room w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.30711 q 280.525}
+    {corner tt_room w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.31179 q 279.049}
+    {corner tt_room w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.31903 q 275.942}
+    {corner tt_room w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 2.33014 q 268.938}
+    {corner tt_room w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 2.35162 q 247.662}
+    {corner tt_room w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.37345 q 218.825}
+    {corner tt_room w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.41277 q 168.148}
+    {corner tt_room w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 2.46868 q 122.603}
+    {corner tt_room w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 2.54196 q 90.5802}
+    {corner tt_room w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 2.62986 q 70.2431}
+    {corner tt_room w 2.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 8.41095 q 34.6859}
+    {corner tt_room w 2.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 8.40918 q 34.6338}
+    {corner tt_room w 2.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 8.40351 q 34.4736}
+    {corner tt_room w 2.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 8.39227 q 34.184}
+    {corner tt_room w 2.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 8.37846 q 33.8708}
     {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.31262 q 279.849}
     {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.31344 q 279.628}
     {corner tt_room w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.31614 q 278.837}
@@ -3209,6 +3677,24 @@ set large {
     {corner tt_room w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 11.4031 q 19.7943}
     {corner tt_room w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 11.3782 q 19.6301}
     {corner tt_room w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 11.3479 q 19.4585}
+    {corner tt_room w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.62622 q 239.099}
+    {corner tt_room w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.62693 q 238.991}
+    {corner tt_room w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.62923 q 238.617}
+    {corner tt_room w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.63345 q 237.835}
+    {corner tt_room w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.64025 q 236.267}
+    {corner tt_room w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.65077 q 232.952}
+    {corner tt_room w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 2.6669 q 225.43}
+    {corner tt_room w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 2.69807 q 202.542}
+    {corner tt_room w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.72971 q 172.312}
+    {corner tt_room w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.78644 q 123.073}
+    {corner tt_room w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 2.86661 q 83.5496}
+    {corner tt_room w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 2.97124 q 58.5188}
+    {corner tt_room w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 3.0966 q 43.7781}
+    {corner tt_room w 2.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 11.4838 q 21.884}
+    {corner tt_room w 2.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 11.4811 q 21.8487}
+    {corner tt_room w 2.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 11.4727 q 21.74}
+    {corner tt_room w 2.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 11.456 q 21.5442}
+    {corner tt_room w 2.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 11.4355 q 21.3332}
     {corner tt_room w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.64147 q 237.125}
     {corner tt_room w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.64266 q 236.892}
     {corner tt_room w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.64657 q 236.056}
@@ -3299,6 +3785,24 @@ set large {
     {corner tt_room w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 7.39865 q 43.5139}
     {corner tt_room w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 7.38462 q 43.2107}
     {corner tt_room w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 7.36754 q 42.8907}
+    {corner tt_room w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.33792 q 282.079}
+    {corner tt_room w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.33832 q 281.999}
+    {corner tt_room w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.33965 q 281.719}
+    {corner tt_room w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.34208 q 281.139}
+    {corner tt_room w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.34599 q 279.995}
+    {corner tt_room w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.35203 q 277.622}
+    {corner tt_room w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 2.36131 q 272.355}
+    {corner tt_room w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 2.37926 q 256.444}
+    {corner tt_room w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.3975 q 234.39}
+    {corner tt_room w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.43043 q 192.864}
+    {corner tt_room w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 2.47734 q 151.121}
+    {corner tt_room w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 2.53891 q 118.412}
+    {corner tt_room w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 2.61278 q 95.6978}
+    {corner tt_room w 3.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 7.44252 q 47.2088}
+    {corner tt_room w 3.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 7.44106 q 47.1469}
+    {corner tt_room w 3.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 7.43636 q 46.9561}
+    {corner tt_room w 3.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 7.42705 q 46.6107}
+    {corner tt_room w 3.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 7.41559 q 46.2357}
     {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.34669 q 280.575}
     {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.34737 q 280.402}
     {corner tt_room w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.34962 q 279.784}
@@ -3389,6 +3893,24 @@ set large {
     {corner tt_room w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 9.83297 q 29.5743}
     {corner tt_room w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 9.81274 q 29.3527}
     {corner tt_room w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 9.78814 q 29.1203}
+    {corner tt_room w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.58764 q 257.934}
+    {corner tt_room w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.58822 q 257.841}
+    {corner tt_room w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.59012 q 257.517}
+    {corner tt_room w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.5936 q 256.848}
+    {corner tt_room w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.5992 q 255.526}
+    {corner tt_room w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.60787 q 252.782}
+    {corner tt_room w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 2.62116 q 246.658}
+    {corner tt_room w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 2.64687 q 228.049}
+    {corner tt_room w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.67299 q 202.534}
+    {corner tt_room w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.72003 q 156.826}
+    {corner tt_room w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 2.78691 q 114.882}
+    {corner tt_room w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 2.87455 q 84.9936}
+    {corner tt_room w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 2.97965 q 65.8969}
+    {corner tt_room w 3.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 9.89684 q 32.3419}
+    {corner tt_room w 3.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 9.89472 q 32.2954}
+    {corner tt_room w 3.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 9.88793 q 32.1524}
+    {corner tt_room w 3.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 9.87447 q 31.8941}
+    {corner tt_room w 3.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 9.85793 q 31.6149}
     {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.60021 q 256.192}
     {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.60119 q 255.993}
     {corner tt_room w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.60441 q 255.283}
@@ -3479,6 +4001,24 @@ set large {
     {corner tt_room w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 13.4679 q 18.6957}
     {corner tt_room w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 13.438 q 18.5454}
     {corner tt_room w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 13.4017 q 18.3885}
+    {corner tt_room w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.96222 q 223.227}
+    {corner tt_room w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.96307 q 223.126}
+    {corner tt_room w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.96583 q 222.774}
+    {corner tt_room w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.97088 q 222.045}
+    {corner tt_room w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.97902 q 220.599}
+    {corner tt_room w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.99161 q 217.575}
+    {corner tt_room w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 3.01093 q 210.757}
+    {corner tt_room w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 3.04826 q 189.957}
+    {corner tt_room w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 3.08614 q 162.187}
+    {corner tt_room w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 3.15404 q 116.311}
+    {corner tt_room w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 3.24993 q 79.0295}
+    {corner tt_room w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 3.37501 q 55.2968}
+    {corner tt_room w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 3.52482 q 41.3086}
+    {corner tt_room w 3.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 13.565 q 20.6218}
+    {corner tt_room w 3.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 13.5618 q 20.5895}
+    {corner tt_room w 3.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 13.5517 q 20.49}
+    {corner tt_room w 3.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 13.5316 q 20.3107}
+    {corner tt_room w 3.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 13.507 q 20.1177}
     {corner tt_room w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.98048 q 221.343}
     {corner tt_room w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.98191 q 221.126}
     {corner tt_room w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.98659 q 220.353}
@@ -3569,6 +4109,24 @@ set large {
     {corner ss_hot w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 2.67643 q 39.8563}
     {corner ss_hot w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 2.66691 q 39.6623}
     {corner ss_hot w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 2.65567 q 39.4856}
+    {corner ss_hot w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 1.22509 q 270.753}
+    {corner ss_hot w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 1.22513 q 270.74}
+    {corner ss_hot w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 1.22526 q 270.695}
+    {corner ss_hot w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 1.22549 q 270.609}
+    {corner ss_hot w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 1.22585 q 270.454}
+    {corner ss_hot w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 1.2264 q 270.17}
+    {corner ss_hot w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 1.22722 q 269.606}
+    {corner ss_hot w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 1.22877 q 267.987}
+    {corner ss_hot w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 1.23034 q 265.502}
+    {corner ss_hot w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 1.23323 q 258.522}
+    {corner ss_hot w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 1.23772 q 242.538}
+    {corner ss_hot w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 1.24461 q 213.012}
+    {corner ss_hot w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 1.25475 q 178.08}
+    {corner ss_hot w 1.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 2.70952 q 43.8772}
+    {corner ss_hot w 1.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 2.70844 q 43.8206}
+    {corner ss_hot w 1.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 2.70499 q 43.6496}
+    {corner ss_hot w 1.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 2.69828 q 43.3518}
+    {corner ss_hot w 1.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 2.69025 q 43.0481}
     {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.22596 q 270.48}
     {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.22602 q 270.455}
     {corner ss_hot w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.22623 q 270.369}
@@ -3659,6 +4217,24 @@ set large {
     {corner ss_hot w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 3.42748 q 26.0919}
     {corner ss_hot w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 3.41369 q 25.9802}
     {corner ss_hot w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 3.39741 q 25.8851}
+    {corner ss_hot w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 1.32989 q 227.934}
+    {corner ss_hot w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 1.32995 q 227.92}
+    {corner ss_hot w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 1.33013 q 227.872}
+    {corner ss_hot w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 1.33046 q 227.78}
+    {corner ss_hot w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 1.33099 q 227.618}
+    {corner ss_hot w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 1.33179 q 227.323}
+    {corner ss_hot w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 1.33298 q 226.749}
+    {corner ss_hot w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 1.33522 q 225.128}
+    {corner ss_hot w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 1.33748 q 222.655}
+    {corner ss_hot w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 1.34167 q 215.701}
+    {corner ss_hot w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 1.34816 q 199.716}
+    {corner ss_hot w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 1.3581 q 170.439}
+    {corner ss_hot w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 1.37268 q 136.873}
+    {corner ss_hot w 1.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 3.47583 q 28.7971}
+    {corner ss_hot w 1.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 3.47426 q 28.7607}
+    {corner ss_hot w 1.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 3.46924 q 28.651}
+    {corner ss_hot w 1.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 3.4595 q 28.462}
+    {corner ss_hot w 1.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 3.44785 q 28.2729}
     {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.33115 q 227.638}
     {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.33124 q 227.611}
     {corner ss_hot w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.33154 q 227.521}
@@ -3749,6 +4325,24 @@ set large {
     {corner ss_hot w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 4.54592 q 15.9023}
     {corner ss_hot w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 4.52566 q 15.8423}
     {corner ss_hot w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 4.50182 q 15.7949}
+    {corner ss_hot w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 1.48708 q 181.652}
+    {corner ss_hot w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 1.48717 q 181.638}
+    {corner ss_hot w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 1.48744 q 181.59}
+    {corner ss_hot w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 1.48792 q 181.499}
+    {corner ss_hot w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 1.4887 q 181.338}
+    {corner ss_hot w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 1.48986 q 181.051}
+    {corner ss_hot w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 1.4916 q 180.497}
+    {corner ss_hot w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 1.49489 q 178.944}
+    {corner ss_hot w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 1.49819 q 176.578}
+    {corner ss_hot w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 1.50431 q 169.894}
+    {corner ss_hot w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 1.5138 q 154.502}
+    {corner ss_hot w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 1.52823 q 126.97}
+    {corner ss_hot w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 1.54925 q 97.0542}
+    {corner ss_hot w 1.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 4.61863 q 17.6078}
+    {corner ss_hot w 1.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 4.61629 q 17.5858}
+    {corner ss_hot w 1.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 4.60886 q 17.5198}
+    {corner ss_hot w 1.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 4.59445 q 17.4073}
+    {corner ss_hot w 1.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 4.57727 q 17.2966}
     {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.48893 q 181.353}
     {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.48906 q 181.327}
     {corner ss_hot w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.4895 q 181.237}
@@ -3839,6 +4433,24 @@ set large {
     {corner ss_hot w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 3.60041 q 36.0942}
     {corner ss_hot w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 3.58632 q 35.9401}
     {corner ss_hot w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 3.56968 q 35.8066}
+    {corner ss_hot w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 1.45212 q 263.931}
+    {corner ss_hot w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 1.45218 q 263.916}
+    {corner ss_hot w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 1.45237 q 263.866}
+    {corner ss_hot w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 1.45271 q 263.77}
+    {corner ss_hot w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 1.45325 q 263.602}
+    {corner ss_hot w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 1.45407 q 263.3}
+    {corner ss_hot w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 1.45528 q 262.719}
+    {corner ss_hot w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 1.45758 q 261.095}
+    {corner ss_hot w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 1.45989 q 258.637}
+    {corner ss_hot w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 1.46417 q 251.747}
+    {corner ss_hot w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 1.47082 q 235.81}
+    {corner ss_hot w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 1.48103 q 205.907}
+    {corner ss_hot w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 1.49604 q 170.149}
+    {corner ss_hot w 1.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 3.64942 q 39.6921}
+    {corner ss_hot w 1.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 3.64782 q 39.6434}
+    {corner ss_hot w 1.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 3.64271 q 39.4964}
+    {corner ss_hot w 1.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 3.63278 q 39.2426}
+    {corner ss_hot w 1.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 3.6209 q 38.9875}
     {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.45341 q 263.618}
     {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.45351 q 263.591}
     {corner ss_hot w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.45382 q 263.497}
@@ -3929,6 +4541,24 @@ set large {
     {corner ss_hot w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 4.7123 q 23.4754}
     {corner ss_hot w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 4.69174 q 23.3865}
     {corner ss_hot w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 4.66749 q 23.3154}
+    {corner ss_hot w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 1.58664 q 227.629}
+    {corner ss_hot w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 1.58672 q 227.612}
+    {corner ss_hot w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 1.587 q 227.556}
+    {corner ss_hot w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 1.58749 q 227.45}
+    {corner ss_hot w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 1.58828 q 227.266}
+    {corner ss_hot w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 1.58947 q 226.939}
+    {corner ss_hot w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 1.59124 q 226.317}
+    {corner ss_hot w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 1.59458 q 224.602}
+    {corner ss_hot w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 1.59795 q 222.015}
+    {corner ss_hot w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 1.60419 q 214.742}
+    {corner ss_hot w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 1.61387 q 197.85}
+    {corner ss_hot w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 1.62869 q 166.62}
+    {corner ss_hot w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 1.65043 q 130.964}
+    {corner ss_hot w 1.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 4.78453 q 25.9142}
+    {corner ss_hot w 1.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 4.78218 q 25.8825}
+    {corner ss_hot w 1.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 4.7747 q 25.7871}
+    {corner ss_hot w 1.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 4.76017 q 25.6242}
+    {corner ss_hot w 1.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 4.7428 q 25.4635}
     {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.58851 q 227.278}
     {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.58865 q 227.248}
     {corner ss_hot w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.5891 q 227.145}
@@ -4019,6 +4649,24 @@ set large {
     {corner ss_hot w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 6.36569 q 14.2466}
     {corner ss_hot w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 6.33537 q 14.1984}
     {corner ss_hot w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 6.29971 q 14.1632}
+    {corner ss_hot w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 1.7884 q 186.322}
+    {corner ss_hot w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 1.78853 q 186.304}
+    {corner ss_hot w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 1.78893 q 186.247}
+    {corner ss_hot w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 1.78966 q 186.137}
+    {corner ss_hot w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 1.79082 q 185.947}
+    {corner ss_hot w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 1.79256 q 185.613}
+    {corner ss_hot w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 1.79517 q 184.981}
+    {corner ss_hot w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 1.80009 q 183.245}
+    {corner ss_hot w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 1.80504 q 180.621}
+    {corner ss_hot w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 1.81421 q 173.195}
+    {corner ss_hot w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 1.82842 q 155.951}
+    {corner ss_hot w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 1.85004 q 125.183}
+    {corner ss_hot w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 1.88148 q 92.6043}
+    {corner ss_hot w 1.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 6.47539 q 15.7983}
+    {corner ss_hot w 1.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 6.47188 q 15.7789}
+    {corner ss_hot w 1.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 6.46072 q 15.7208}
+    {corner ss_hot w 1.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 6.4391 q 15.6225}
+    {corner ss_hot w 1.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 6.41334 q 15.527}
     {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.79116 q 185.958}
     {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.79136 q 185.926}
     {corner ss_hot w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.79203 q 185.821}
@@ -4109,6 +4757,24 @@ set large {
     {corner ss_hot w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 4.52411 q 33.1362}
     {corner ss_hot w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 4.50546 q 33.0123}
     {corner ss_hot w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 4.48342 q 32.9097}
+    {corner ss_hot w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 1.67915 q 243.201}
+    {corner ss_hot w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 1.67923 q 243.186}
+    {corner ss_hot w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 1.67948 q 243.136}
+    {corner ss_hot w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 1.67993 q 243.042}
+    {corner ss_hot w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 1.68065 q 242.878}
+    {corner ss_hot w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 1.68173 q 242.591}
+    {corner ss_hot w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 1.68334 q 242.051}
+    {corner ss_hot w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 1.68638 q 240.584}
+    {corner ss_hot w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 1.68944 q 238.398}
+    {corner ss_hot w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 1.69511 q 232.299}
+    {corner ss_hot w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 1.70392 q 218.094}
+    {corner ss_hot w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 1.71744 q 190.957}
+    {corner ss_hot w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 1.73732 q 157.825}
+    {corner ss_hot w 2.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 4.58907 q 36.3147}
+    {corner ss_hot w 2.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 4.58694 q 36.273}
+    {corner ss_hot w 2.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 4.58018 q 36.1475}
+    {corner ss_hot w 2.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 4.56703 q 35.9321}
+    {corner ss_hot w 2.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 4.55129 q 35.7179}
     {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.68086 q 242.884}
     {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.68098 q 242.857}
     {corner ss_hot w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.68139 q 242.765}
@@ -4199,6 +4865,24 @@ set large {
     {corner ss_hot w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 5.99632 q 21.5947}
     {corner ss_hot w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 5.96902 q 21.522}
     {corner ss_hot w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 5.93681 q 21.4671}
+    {corner ss_hot w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 1.84338 q 214.47}
+    {corner ss_hot w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 1.84349 q 214.453}
+    {corner ss_hot w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 1.84386 q 214.396}
+    {corner ss_hot w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 1.84452 q 214.288}
+    {corner ss_hot w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 1.84556 q 214.103}
+    {corner ss_hot w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 1.84714 q 213.78}
+    {corner ss_hot w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 1.8495 q 213.179}
+    {corner ss_hot w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 1.85394 q 211.558}
+    {corner ss_hot w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 1.85842 q 209.146}
+    {corner ss_hot w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 1.86671 q 202.381}
+    {corner ss_hot w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 1.87958 q 186.547}
+    {corner ss_hot w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 1.89928 q 156.845}
+    {corner ss_hot w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 1.92816 q 122.558}
+    {corner ss_hot w 2.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 6.09251 q 23.7861}
+    {corner ss_hot w 2.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 6.08938 q 23.7583}
+    {corner ss_hot w 2.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 6.07944 q 23.6751}
+    {corner ss_hot w 2.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 6.06013 q 23.5338}
+    {corner ss_hot w 2.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 6.03704 q 23.3959}
     {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.84587 q 214.107}
     {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.84606 q 214.076}
     {corner ss_hot w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.84666 q 213.972}
@@ -4289,6 +4973,24 @@ set large {
     {corner ss_hot w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 8.18284 q 13.1396}
     {corner ss_hot w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 8.14246 q 13.0994}
     {corner ss_hot w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 8.09503 q 13.072}
+    {corner ss_hot w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.08971 q 179.685}
+    {corner ss_hot w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.08988 q 179.667}
+    {corner ss_hot w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.09041 q 179.606}
+    {corner ss_hot w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.09139 q 179.492}
+    {corner ss_hot w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.09293 q 179.295}
+    {corner ss_hot w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.09525 q 178.954}
+    {corner ss_hot w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 2.09873 q 178.319}
+    {corner ss_hot w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 2.10528 q 176.607}
+    {corner ss_hot w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.11188 q 174.043}
+    {corner ss_hot w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.1241 q 166.788}
+    {corner ss_hot w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 2.14303 q 149.811}
+    {corner ss_hot w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 2.17183 q 119.315}
+    {corner ss_hot w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 2.21365 q 87.1323}
+    {corner ss_hot w 2.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 8.32984 q 14.5567}
+    {corner ss_hot w 2.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 8.32516 q 14.5394}
+    {corner ss_hot w 2.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 8.31026 q 14.4877}
+    {corner ss_hot w 2.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 8.28142 q 14.4006}
+    {corner ss_hot w 2.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 8.24708 q 14.3169}
     {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.09339 q 179.298}
     {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.09366 q 179.266}
     {corner ss_hot w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.09454 q 179.156}
@@ -4379,6 +5081,24 @@ set large {
     {corner ss_hot w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 5.4475 q 30.6835}
     {corner ss_hot w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 5.42429 q 30.5834}
     {corner ss_hot w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 5.39686 q 30.5043}
+    {corner ss_hot w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 1.90618 q 219.734}
+    {corner ss_hot w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 1.90628 q 219.72}
+    {corner ss_hot w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 1.90659 q 219.673}
+    {corner ss_hot w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 1.90715 q 219.583}
+    {corner ss_hot w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 1.90804 q 219.43}
+    {corner ss_hot w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 1.90938 q 219.167}
+    {corner ss_hot w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 1.91139 q 218.683}
+    {corner ss_hot w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 1.91517 q 217.401}
+    {corner ss_hot w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 1.91899 q 215.525}
+    {corner ss_hot w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 1.92605 q 210.33}
+    {corner ss_hot w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 1.93702 q 198.179}
+    {corner ss_hot w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 1.95384 q 174.58}
+    {corner ss_hot w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 1.97859 q 145.077}
+    {corner ss_hot w 2.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 5.52843 q 33.4817}
+    {corner ss_hot w 2.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 5.52578 q 33.446}
+    {corner ss_hot w 2.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 5.51736 q 33.339}
+    {corner ss_hot w 2.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 5.50099 q 33.1564}
+    {corner ss_hot w 2.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 5.4814 q 32.9762}
     {corner ss_hot w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.9083 q 219.431}
     {corner ss_hot w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.90846 q 219.406}
     {corner ss_hot w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.90897 q 219.32}
@@ -4469,6 +5189,24 @@ set large {
     {corner ss_hot w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 7.27953 q 20.1189}
     {corner ss_hot w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 7.24549 q 20.0587}
     {corner ss_hot w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 7.20533 q 20.0158}
+    {corner ss_hot w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.10012 q 197.768}
+    {corner ss_hot w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.10026 q 197.751}
+    {corner ss_hot w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.10071 q 197.696}
+    {corner ss_hot w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.10154 q 197.591}
+    {corner ss_hot w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.10284 q 197.413}
+    {corner ss_hot w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.10481 q 197.108}
+    {corner ss_hot w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 2.10775 q 196.55}
+    {corner ss_hot w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 2.11329 q 195.08}
+    {corner ss_hot w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.11888 q 192.923}
+    {corner ss_hot w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.12923 q 186.909}
+    {corner ss_hot w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 2.14528 q 172.751}
+    {corner ss_hot w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 2.16985 q 145.786}
+    {corner ss_hot w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 2.20586 q 114.1}
+    {corner ss_hot w 2.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 7.39974 q 22.0907}
+    {corner ss_hot w 2.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 7.39584 q 22.0663}
+    {corner ss_hot w 2.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 7.38343 q 21.9934}
+    {corner ss_hot w 2.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 7.35933 q 21.8703}
+    {corner ss_hot w 2.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 7.33054 q 21.7511}
     {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.10323 q 197.412}
     {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.10346 q 197.382}
     {corner ss_hot w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.10421 q 197.283}
@@ -4559,6 +5297,24 @@ set large {
     {corner ss_hot w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 9.99748 q 12.3127}
     {corner ss_hot w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 9.9471 q 12.2786}
     {corner ss_hot w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 9.88793 q 12.2567}
+    {corner ss_hot w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.39101 q 169.129}
+    {corner ss_hot w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.39122 q 169.11}
+    {corner ss_hot w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.39189 q 169.05}
+    {corner ss_hot w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.39311 q 168.936}
+    {corner ss_hot w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.39503 q 168.743}
+    {corner ss_hot w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.39794 q 168.411}
+    {corner ss_hot w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 2.40229 q 167.804}
+    {corner ss_hot w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 2.41047 q 166.196}
+    {corner ss_hot w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.41871 q 163.814}
+    {corner ss_hot w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.43398 q 157.091}
+    {corner ss_hot w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 2.45763 q 141.259}
+    {corner ss_hot w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 2.49359 q 112.504}
+    {corner ss_hot w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 2.54577 q 81.9163}
+    {corner ss_hot w 2.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 10.182 q 13.6133}
+    {corner ss_hot w 2.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 10.1762 q 13.5978}
+    {corner ss_hot w 2.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 10.1575 q 13.5514}
+    {corner ss_hot w 2.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 10.1215 q 13.4736}
+    {corner ss_hot w 2.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 10.0786 q 13.3993}
     {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.39561 q 168.741}
     {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.39595 q 168.709}
     {corner ss_hot w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.39705 q 168.601}
@@ -4649,6 +5405,24 @@ set large {
     {corner ss_hot w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 6.37053 q 28.5657}
     {corner ss_hot w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 6.34277 q 28.4851}
     {corner ss_hot w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 6.30996 q 28.4248}
+    {corner ss_hot w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.1332 q 197.285}
+    {corner ss_hot w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.13332 q 197.272}
+    {corner ss_hot w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.13369 q 197.228}
+    {corner ss_hot w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.13436 q 197.146}
+    {corner ss_hot w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.13543 q 197.006}
+    {corner ss_hot w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.13703 q 196.769}
+    {corner ss_hot w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 2.13944 q 196.342}
+    {corner ss_hot w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 2.14397 q 195.236}
+    {corner ss_hot w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.14853 q 193.645}
+    {corner ss_hot w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.15698 q 189.278}
+    {corner ss_hot w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 2.1701 q 179.044}
+    {corner ss_hot w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 2.19024 q 158.875}
+    {corner ss_hot w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 2.21984 q 133.054}
+    {corner ss_hot w 3.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 6.46744 q 31.0256}
+    {corner ss_hot w 3.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 6.46428 q 30.9952}
+    {corner ss_hot w 3.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 6.4542 q 30.9041}
+    {corner ss_hot w 3.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 6.43462 q 30.7492}
+    {corner ss_hot w 3.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 6.41118 q 30.5979}
     {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.13574 q 197.002}
     {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.13593 q 196.978}
     {corner ss_hot w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.13654 q 196.9}
@@ -4739,6 +5513,24 @@ set large {
     {corner ss_hot w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 8.56186 q 18.8889}
     {corner ss_hot w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 8.52109 q 18.8388}
     {corner ss_hot w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 8.47301 q 18.8053}
+    {corner ss_hot w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.35685 q 180.908}
+    {corner ss_hot w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.35702 q 180.892}
+    {corner ss_hot w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.35756 q 180.839}
+    {corner ss_hot w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.35855 q 180.741}
+    {corner ss_hot w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.36011 q 180.574}
+    {corner ss_hot w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.36247 q 180.291}
+    {corner ss_hot w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 2.366 q 179.784}
+    {corner ss_hot w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 2.37264 q 178.473}
+    {corner ss_hot w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.37934 q 176.578}
+    {corner ss_hot w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.39174 q 171.327}
+    {corner ss_hot w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 2.41098 q 158.92}
+    {corner ss_hot w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 2.44041 q 134.942}
+    {corner ss_hot w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 2.48354 q 106.191}
+    {corner ss_hot w 3.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 8.70614 q 20.6658}
+    {corner ss_hot w 3.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 8.70147 q 20.6443}
+    {corner ss_hot w 3.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 8.6866 q 20.5803}
+    {corner ss_hot w 3.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 8.65773 q 20.4727}
+    {corner ss_hot w 3.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 8.62323 q 20.3692}
     {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.36058 q 180.568}
     {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.36086 q 180.54}
     {corner ss_hot w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.36175 q 180.446}
@@ -4829,6 +5621,24 @@ set large {
     {corner ss_hot w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 11.8096 q 11.6474}
     {corner ss_hot w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 11.7492 q 11.6182}
     {corner ss_hot w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 11.6784 q 11.6006}
+    {corner ss_hot w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.69231 q 157.568}
+    {corner ss_hot w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.69256 q 157.55}
+    {corner ss_hot w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.69337 q 157.491}
+    {corner ss_hot w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.69482 q 157.382}
+    {corner ss_hot w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.69713 q 157.197}
+    {corner ss_hot w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.70062 q 156.882}
+    {corner ss_hot w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 2.70583 q 156.315}
+    {corner ss_hot w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 2.71565 q 154.836}
+    {corner ss_hot w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.72554 q 152.672}
+    {corner ss_hot w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.74385 q 146.59}
+    {corner ss_hot w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 2.77222 q 132.195}
+    {corner ss_hot w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 2.81534 q 105.717}
+    {corner ss_hot w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 2.87785 q 77.1605}
+    {corner ss_hot w 3.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 12.0319 q 12.8453}
+    {corner ss_hot w 3.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 12.0248 q 12.8312}
+    {corner ss_hot w 3.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 12.0025 q 12.7894}
+    {corner ss_hot w 3.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 11.9592 q 12.7195}
+    {corner ss_hot w 3.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 11.9078 q 12.6532}
     {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.69782 q 157.191}
     {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.69823 q 157.16}
     {corner ss_hot w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.69955 q 157.056}
@@ -4919,6 +5729,24 @@ set large {
     {corner ff_cold w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 3.4822 q 109.556}
     {corner ff_cold w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 3.48003 q 108.529}
     {corner ff_cold w 1.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 3.47733 q 107.389}
+    {corner ff_cold w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 1.45106 q 657.271}
+    {corner ff_cold w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 1.4516 q 655.581}
+    {corner ff_cold w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 1.45337 q 649.223}
+    {corner ff_cold w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 1.45665 q 634.211}
+    {corner ff_cold w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 1.46203 q 601.25}
+    {corner ff_cold w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 1.47047 q 535.109}
+    {corner ff_cold w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 1.48336 q 427.836}
+    {corner ff_cold w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 1.5069 q 296.007}
+    {corner ff_cold w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 1.52821 q 234.359}
+    {corner ff_cold w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 1.56066 q 183.053}
+    {corner ff_cold w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 1.59775 q 151.052}
+    {corner ff_cold w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 1.63723 q 130.896}
+    {corner ff_cold w 1.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 1.67721 q 118.01}
+    {corner ff_cold w 1.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 3.48863 q 119.406}
+    {corner ff_cold w 1.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 3.48842 q 119.223}
+    {corner ff_cold w 1.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 3.48772 q 118.652}
+    {corner ff_cold w 1.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 3.48632 q 117.598}
+    {corner ff_cold w 1.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 3.48458 q 116.418}
     {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.46215 q 634.352}
     {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.46309 q 629.664}
     {corner ff_cold w 1.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.46621 q 612.233}
@@ -5009,6 +5837,24 @@ set large {
     {corner ff_cold w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 4.41767 q 73.5924}
     {corner ff_cold w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 4.41463 q 72.8867}
     {corner ff_cold w 1.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 4.41085 q 72.106}
+    {corner ff_cold w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 1.58018 q 542.216}
+    {corner ff_cold w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 1.58093 q 540.645}
+    {corner ff_cold w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 1.5834 q 534.75}
+    {corner ff_cold w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 1.58798 q 520.863}
+    {corner ff_cold w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 1.5955 q 490.429}
+    {corner ff_cold w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 1.60729 q 429.64}
+    {corner ff_cold w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 1.6253 q 332.813}
+    {corner ff_cold w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 1.65813 q 218.774}
+    {corner ff_cold w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 1.68784 q 167.927}
+    {corner ff_cold w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 1.73308 q 127.073}
+    {corner ff_cold w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 1.78479 q 102.464}
+    {corner ff_cold w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 1.83984 q 87.3974}
+    {corner ff_cold w 1.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 1.89562 q 77.9607}
+    {corner ff_cold w 1.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 4.42674 q 80.4338}
+    {corner ff_cold w 1.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 4.42643 q 80.3063}
+    {corner ff_cold w 1.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 4.42545 q 79.9104}
+    {corner ff_cold w 1.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 4.42349 q 79.1798}
+    {corner ff_cold w 1.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 4.42104 q 78.364}
     {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.59567 q 520.853}
     {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.59699 q 516.553}
     {corner ff_cold w 1.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.60135 q 500.591}
@@ -5099,6 +5945,24 @@ set large {
     {corner ff_cold w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 5.81969 q 45.8141}
     {corner ff_cold w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 5.8153 q 45.3644}
     {corner ff_cold w 1.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 5.80985 q 44.8681}
+    {corner ff_cold w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 1.77385 q 417.435}
+    {corner ff_cold w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 1.77492 q 416.064}
+    {corner ff_cold w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 1.77844 q 410.928}
+    {corner ff_cold w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 1.78498 q 398.849}
+    {corner ff_cold w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 1.7957 q 372.417}
+    {corner ff_cold w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 1.81252 q 319.982}
+    {corner ff_cold w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 1.83818 q 238.592}
+    {corner ff_cold w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 1.88484 q 147.959}
+    {corner ff_cold w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 1.92698 q 109.843}
+    {corner ff_cold w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 1.9911 q 80.4631}
+    {corner ff_cold w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 2.06442 q 63.4409}
+    {corner ff_cold w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 2.14254 q 53.3322}
+    {corner ff_cold w 1.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 2.22176 q 47.1216}
+    {corner ff_cold w 1.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 5.8329 q 50.2216}
+    {corner ff_cold w 1.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 5.83246 q 50.1396}
+    {corner ff_cold w 1.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 5.83104 q 49.8848}
+    {corner ff_cold w 1.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 5.82821 q 49.4151}
+    {corner ff_cold w 1.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 5.82467 q 48.8916}
     {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.79595 q 398.785}
     {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.79783 q 395.089}
     {corner ff_cold w 1.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.80405 q 381.372}
@@ -5189,6 +6053,24 @@ set large {
     {corner ff_cold w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 4.70876 q 100.489}
     {corner ff_cold w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 4.70558 q 99.5345}
     {corner ff_cold w 1.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 4.70164 q 98.4787}
+    {corner ff_cold w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 1.73309 q 658.309}
+    {corner ff_cold w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 1.73388 q 656.565}
+    {corner ff_cold w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 1.73647 q 650.023}
+    {corner ff_cold w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 1.74127 q 634.598}
+    {corner ff_cold w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 1.74916 q 600.673}
+    {corner ff_cold w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 1.76153 q 532.174}
+    {corner ff_cold w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 1.78042 q 420.473}
+    {corner ff_cold w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 1.8149 q 283.957}
+    {corner ff_cold w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 1.84612 q 221.012}
+    {corner ff_cold w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 1.89365 q 169.433}
+    {corner ff_cold w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 1.94799 q 137.839}
+    {corner ff_cold w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 2.00582 q 118.264}
+    {corner ff_cold w 1.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 2.06438 q 105.911}
+    {corner ff_cold w 1.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 4.7182 q 109.707}
+    {corner ff_cold w 1.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 4.71788 q 109.535}
+    {corner ff_cold w 1.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 4.71686 q 109.001}
+    {corner ff_cold w 1.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 4.71481 q 108.017}
+    {corner ff_cold w 1.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 4.71225 q 106.916}
     {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.74934 q 634.447}
     {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.75072 q 629.668}
     {corner ff_cold w 1.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.75529 q 611.875}
@@ -5279,6 +6161,24 @@ set large {
     {corner ff_cold w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 6.0663 q 67.5973}
     {corner ff_cold w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 6.06182 q 66.9317}
     {corner ff_cold w 1.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 6.05627 q 66.197}
+    {corner ff_cold w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 1.90129 q 557.489}
+    {corner ff_cold w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 1.90239 q 555.78}
+    {corner ff_cold w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 1.90601 q 549.373}
+    {corner ff_cold w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 1.91274 q 534.294}
+    {corner ff_cold w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 1.92378 q 501.19}
+    {corner ff_cold w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 1.94109 q 434.883}
+    {corner ff_cold w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 1.96753 q 329.815}
+    {corner ff_cold w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 2.01572 q 209.078}
+    {corner ff_cold w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.05932 q 156.927}
+    {corner ff_cold w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.12569 q 116.114}
+    {corner ff_cold w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 2.20157 q 92.166}
+    {corner ff_cold w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 2.28234 q 77.8162}
+    {corner ff_cold w 1.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 2.36419 q 68.9767}
+    {corner ff_cold w 1.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 6.07963 q 74.101}
+    {corner ff_cold w 1.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 6.07918 q 73.9798}
+    {corner ff_cold w 1.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 6.07774 q 73.6032}
+    {corner ff_cold w 1.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 6.07486 q 72.9089}
+    {corner ff_cold w 1.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 6.07126 q 72.1347}
     {corner ff_cold w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 1.92403 q 534.087}
     {corner ff_cold w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 1.92597 q 529.454}
     {corner ff_cold w 1.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 1.93237 q 512.237}
@@ -5369,6 +6269,24 @@ set large {
     {corner ff_cold w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 8.10061 q 42.1325}
     {corner ff_cold w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 8.09413 q 41.7028}
     {corner ff_cold w 1.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 8.08611 q 41.2295}
+    {corner ff_cold w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.15358 q 439.751}
+    {corner ff_cold w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.15515 q 438.181}
+    {corner ff_cold w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.16033 q 432.302}
+    {corner ff_cold w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.16995 q 418.479}
+    {corner ff_cold w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.18571 q 388.212}
+    {corner ff_cold w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.21043 q 328.354}
+    {corner ff_cold w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 2.24815 q 237.192}
+    {corner ff_cold w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 2.31672 q 140.219}
+    {corner ff_cold w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.37863 q 101.389}
+    {corner ff_cold w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.47275 q 72.489}
+    {corner ff_cold w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 2.58037 q 56.2603}
+    {corner ff_cold w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 2.69505 q 46.8474}
+    {corner ff_cold w 1.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 2.81137 q 41.1698}
+    {corner ff_cold w 1.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 8.12016 q 46.3798}
+    {corner ff_cold w 1.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 8.11951 q 46.3005}
+    {corner ff_cold w 1.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 8.11741 q 46.0544}
+    {corner ff_cold w 1.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 8.11322 q 45.6013}
+    {corner ff_cold w 1.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 8.10801 q 45.0971}
     {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.18607 q 418.375}
     {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.18883 q 414.187}
     {corner ff_cold w 1.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.19798 q 398.631}
@@ -5459,6 +6377,24 @@ set large {
     {corner ff_cold w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 5.93528 q 92.5771}
     {corner ff_cold w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 5.93109 q 91.7179}
     {corner ff_cold w 2.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 5.92588 q 90.7676}
+    {corner ff_cold w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.01512 q 617.15}
+    {corner ff_cold w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.01616 q 615.565}
+    {corner ff_cold w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.01957 q 609.63}
+    {corner ff_cold w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.0259 q 595.666}
+    {corner ff_cold w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.03629 q 564.863}
+    {corner ff_cold w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.05258 q 501.975}
+    {corner ff_cold w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 2.07747 q 397.552}
+    {corner ff_cold w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 2.12289 q 267.603}
+    {corner ff_cold w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.16402 q 207.174}
+    {corner ff_cold w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.22663 q 157.664}
+    {corner ff_cold w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 2.29821 q 127.473}
+    {corner ff_cold w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 2.37438 q 108.876}
+    {corner ff_cold w 2.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 2.45152 q 97.1977}
+    {corner ff_cold w 2.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 5.94772 q 100.904}
+    {corner ff_cold w 2.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 5.9473 q 100.75}
+    {corner ff_cold w 2.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 5.94595 q 100.27}
+    {corner ff_cold w 2.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 5.94325 q 99.3837}
+    {corner ff_cold w 2.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 5.93988 q 98.394}
     {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.03652 q 595.136}
     {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.03834 q 590.825}
     {corner ff_cold w 2.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.04437 q 574.757}
@@ -5549,6 +6485,24 @@ set large {
     {corner ff_cold w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 7.7148 q 62.7837}
     {corner ff_cold w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 7.7089 q 62.1698}
     {corner ff_cold w 2.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 7.70157 q 61.4925}
+    {corner ff_cold w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.2224 q 537.154}
+    {corner ff_cold w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.22385 q 535.51}
+    {corner ff_cold w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.22863 q 529.362}
+    {corner ff_cold w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.23751 q 514.915}
+    {corner ff_cold w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.25206 q 483.131}
+    {corner ff_cold w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.27489 q 418.986}
+    {corner ff_cold w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 2.30975 q 316.342}
+    {corner ff_cold w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 2.3733 q 198.028}
+    {corner ff_cold w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.43079 q 147.222}
+    {corner ff_cold w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.51828 q 107.815}
+    {corner ff_cold w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 2.6183 q 84.9438}
+    {corner ff_cold w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 2.72477 q 71.3731}
+    {corner ff_cold w 2.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 2.83267 q 63.0806}
+    {corner ff_cold w 2.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 7.73241 q 68.8035}
+    {corner ff_cold w 2.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 7.73183 q 68.6914}
+    {corner ff_cold w 2.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 7.72992 q 68.3436}
+    {corner ff_cold w 2.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 7.72612 q 67.7024}
+    {corner ff_cold w 2.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 7.72137 q 66.9878}
     {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.25239 q 514.465}
     {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.25494 q 510.059}
     {corner ff_cold w 2.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.26338 q 493.653}
@@ -5639,6 +6593,24 @@ set large {
     {corner ff_cold w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 10.3812 q 39.3982}
     {corner ff_cold w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 10.3726 q 38.9938}
     {corner ff_cold w 2.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 10.362 q 38.5488}
+    {corner ff_cold w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.53332 q 434.723}
+    {corner ff_cold w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.53539 q 433.14}
+    {corner ff_cold w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.54222 q 427.218}
+    {corner ff_cold w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.55491 q 413.299}
+    {corner ff_cold w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.57571 q 382.753}
+    {corner ff_cold w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.60834 q 322.085}
+    {corner ff_cold w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 2.65812 q 229.755}
+    {corner ff_cold w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 2.74859 q 132.924}
+    {corner ff_cold w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.83023 q 94.907}
+    {corner ff_cold w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.95432 q 67.0559}
+    {corner ff_cold w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 3.09618 q 51.6485}
+    {corner ff_cold w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 3.24736 q 42.8157}
+    {corner ff_cold w 2.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 3.40072 q 37.5361}
+    {corner ff_cold w 2.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 10.4071 q 43.4103}
+    {corner ff_cold w 2.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 10.4063 q 43.3354}
+    {corner ff_cold w 2.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 10.4035 q 43.103}
+    {corner ff_cold w 2.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 10.3979 q 42.6754}
+    {corner ff_cold w 2.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 10.391 q 42.1998}
     {corner ff_cold w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.57619 q 413.041}
     {corner ff_cold w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.57984 q 408.841}
     {corner ff_cold w 2.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.5919 q 393.232}
@@ -5729,6 +6701,24 @@ set large {
     {corner ff_cold w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 7.16173 q 85.5554}
     {corner ff_cold w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 7.15653 q 84.7925}
     {corner ff_cold w 2.5 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 7.15007 q 83.9488}
+    {corner ff_cold w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.29715 q 562.254}
+    {corner ff_cold w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.29843 q 560.885}
+    {corner ff_cold w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.30267 q 555.775}
+    {corner ff_cold w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.31053 q 543.792}
+    {corner ff_cold w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.32342 q 517.317}
+    {corner ff_cold w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.34364 q 462.632}
+    {corner ff_cold w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 2.37452 q 369.714}
+    {corner ff_cold w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 2.43089 q 250.681}
+    {corner ff_cold w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.48192 q 194.215}
+    {corner ff_cold w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.55961 q 147.578}
+    {corner ff_cold w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 2.64842 q 119.059}
+    {corner ff_cold w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 2.74292 q 101.495}
+    {corner ff_cold w 2.5 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 2.83864 q 90.4723}
+    {corner ff_cold w 2.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 7.17718 q 92.9558}
+    {corner ff_cold w 2.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 7.17666 q 92.8192}
+    {corner ff_cold w 2.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 7.17499 q 92.3947}
+    {corner ff_cold w 2.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 7.17164 q 91.611}
+    {corner ff_cold w 2.5 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 7.16746 q 90.7356}
     {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.32371 q 542.943}
     {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.32597 q 539.252}
     {corner ff_cold w 2.5 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.33344 q 525.489}
@@ -5819,6 +6809,24 @@ set large {
     {corner ff_cold w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 9.36317 q 58.6994}
     {corner ff_cold w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 9.35584 q 58.1386}
     {corner ff_cold w 2.5 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 9.34673 q 57.52}
+    {corner ff_cold w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.54351 q 502.567}
+    {corner ff_cold w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.54531 q 501.074}
+    {corner ff_cold w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.55124 q 495.505}
+    {corner ff_cold w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.56226 q 482.445}
+    {corner ff_cold w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.58033 q 453.647}
+    {corner ff_cold w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.60869 q 394.94}
+    {corner ff_cold w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 2.65197 q 299.387}
+    {corner ff_cold w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 2.73087 q 187.367}
+    {corner ff_cold w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.80224 q 138.889}
+    {corner ff_cold w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.91084 q 101.279}
+    {corner ff_cold w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 3.03499 q 79.5195}
+    {corner ff_cold w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 3.16715 q 66.6582}
+    {corner ff_cold w 2.5 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 3.30109 q 58.8269}
+    {corner ff_cold w 2.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 9.38509 q 64.2064}
+    {corner ff_cold w 2.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 9.38435 q 64.1042}
+    {corner ff_cold w 2.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 9.38198 q 63.787}
+    {corner ff_cold w 2.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 9.37726 q 63.2025}
+    {corner ff_cold w 2.5 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 9.37135 q 62.5509}
     {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.58075 q 481.726}
     {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.58392 q 477.752}
     {corner ff_cold w 2.5 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.5944 q 462.949}
@@ -5909,6 +6917,24 @@ set large {
     {corner ff_cold w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 12.6614 q 37.1926}
     {corner ff_cold w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 12.6508 q 36.8142}
     {corner ff_cold w 2.5 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 12.6376 q 36.398}
+    {corner ff_cold w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.91304 q 417.171}
+    {corner ff_cold w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.91562 q 415.663}
+    {corner ff_cold w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.92411 q 410.029}
+    {corner ff_cold w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.93987 q 396.811}
+    {corner ff_cold w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.96571 q 367.751}
+    {corner ff_cold w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 3.00625 q 309.628}
+    {corner ff_cold w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 3.06808 q 220.386}
+    {corner ff_cold w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 3.18044 q 126.512}
+    {corner ff_cold w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 3.28179 q 89.8075}
+    {corner ff_cold w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 3.43581 q 63.0805}
+    {corner ff_cold w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 3.61186 q 48.3977}
+    {corner ff_cold w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 3.79949 q 40.0301}
+    {corner ff_cold w 2.5 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 3.98986 q 35.0515}
+    {corner ff_cold w 2.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 12.6938 q 40.9529}
+    {corner ff_cold w 2.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 12.6927 q 40.8828}
+    {corner ff_cold w 2.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 12.6893 q 40.6654}
+    {corner ff_cold w 2.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 12.6824 q 40.2654}
+    {corner ff_cold w 2.5 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 12.6738 q 39.8206}
     {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.9663 q 396.391}
     {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.97084 q 392.424}
     {corner ff_cold w 2.5 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.98583 q 377.656}
@@ -5999,6 +7025,24 @@ set large {
     {corner ff_cold w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 8.38812 q 79.2085}
     {corner ff_cold w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 8.3819 q 78.5371}
     {corner ff_cold w 3.0 l 0.25 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 8.37418 q 77.7945}
+    {corner ff_cold w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.57918 q 505.734}
+    {corner ff_cold w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.58071 q 504.576}
+    {corner ff_cold w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.58577 q 500.271}
+    {corner ff_cold w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.59515 q 490.22}
+    {corner ff_cold w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.61054 q 468.008}
+    {corner ff_cold w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.63469 q 421.659}
+    {corner ff_cold w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 2.67157 q 341.029}
+    {corner ff_cold w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 2.73887 q 234.206}
+    {corner ff_cold w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 2.79981 q 182.211}
+    {corner ff_cold w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 2.89257 q 138.713}
+    {corner ff_cold w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 2.9986 q 111.917}
+    {corner ff_cold w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 3.11144 q 95.3628}
+    {corner ff_cold w 3.0 l 0.25 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 3.22572 q 84.9538}
+    {corner ff_cold w 3.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 8.40658 q 85.7225}
+    {corner ff_cold w 3.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 8.40596 q 85.6029}
+    {corner ff_cold w 3.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 8.40396 q 85.2314}
+    {corner ff_cold w 3.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 8.39996 q 84.5454}
+    {corner ff_cold w 3.0 l 0.25 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 8.39496 q 83.7788}
     {corner ff_cold w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.61089 q 489.149}
     {corner ff_cold w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.61359 q 486.063}
     {corner ff_cold w 3.0 l 0.25 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.62252 q 474.552}
@@ -6089,6 +7133,24 @@ set large {
     {corner ff_cold w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 11.0114 q 55.09}
     {corner ff_cold w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 11.0026 q 54.5805}
     {corner ff_cold w 3.0 l 0.35 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 10.9917 q 54.0186}
+    {corner ff_cold w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 2.86462 q 463.437}
+    {corner ff_cold w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 2.86677 q 462.119}
+    {corner ff_cold w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 2.87386 q 457.213}
+    {corner ff_cold w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 2.88703 q 445.739}
+    {corner ff_cold w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 2.90861 q 420.397}
+    {corner ff_cold w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 2.94248 q 368.193}
+    {corner ff_cold w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 2.99419 q 281.494}
+    {corner ff_cold w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 3.08844 q 177.356}
+    {corner ff_cold w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 3.17368 q 131.585}
+    {corner ff_cold w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 3.30338 q 95.8751}
+    {corner ff_cold w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 3.45164 q 75.1835}
+    {corner ff_cold w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 3.60947 q 62.959}
+    {corner ff_cold w 3.0 l 0.35 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 3.76944 q 55.5201}
+    {corner ff_cold w 3.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 11.0376 q 60.0934}
+    {corner ff_cold w 3.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 11.0367 q 60.001}
+    {corner ff_cold w 3.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 11.0339 q 59.714}
+    {corner ff_cold w 3.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 11.0283 q 59.185}
+    {corner ff_cold w 3.0 l 0.35 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 11.0212 q 58.5952}
     {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 2.9091 q 444.783}
     {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 2.91289 q 441.302}
     {corner ff_cold w 3.0 l 0.35 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 2.92541 q 428.321}
@@ -6179,6 +7241,24 @@ set large {
     {corner ff_cold w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.1 c_ff 14.9413 q 35.3056}
     {corner ff_cold w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.155 c_ff 14.9286 q 34.9528}
     {corner ff_cold w 3.0 l 0.5 bias 0.7 state on f_mhz 780 amp_v 0.2 c_ff 14.9127 q 34.5648}
+    {corner ff_cold w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.01 c_ff 3.29277 q 394.119}
+    {corner ff_cold w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.05 c_ff 3.29585 q 392.728}
+    {corner ff_cold w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.1 c_ff 3.30599 q 387.545}
+    {corner ff_cold w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.15 c_ff 3.32483 q 375.397}
+    {corner ff_cold w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.2 c_ff 3.35571 q 348.621}
+    {corner ff_cold w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.25 c_ff 3.40416 q 294.586}
+    {corner ff_cold w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.3 c_ff 3.47804 q 210.454}
+    {corner ff_cold w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.36 c_ff 3.61228 q 120.828}
+    {corner ff_cold w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.4 c_ff 3.73333 q 85.6131}
+    {corner ff_cold w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.45 c_ff 3.91723 q 59.9805}
+    {corner ff_cold w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.5 c_ff 4.12744 q 45.9323}
+    {corner ff_cold w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.55 c_ff 4.35148 q 37.9464}
+    {corner ff_cold w 3.0 l 0.5 bias 0.75 state off f_mhz 915 amp_v 0.6 c_ff 4.57881 q 33.2064}
+    {corner ff_cold w 3.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.01 c_ff 14.9801 q 38.8145}
+    {corner ff_cold w 3.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.05 c_ff 14.9788 q 38.7493}
+    {corner ff_cold w 3.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.1 c_ff 14.9747 q 38.547}
+    {corner ff_cold w 3.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.155 c_ff 14.9664 q 38.1747}
+    {corner ff_cold w 3.0 l 0.5 bias 0.75 state on f_mhz 780 amp_v 0.2 c_ff 14.9561 q 37.7606}
     {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.01 c_ff 3.35642 q 374.775}
     {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.05 c_ff 3.36183 q 371.134}
     {corner ff_cold w 3.0 l 0.5 bias 0.8 state off f_mhz 915 amp_v 0.1 c_ff 3.37975 q 357.575}
@@ -6260,6 +7340,12 @@ set core {
     {corner tt_room nf 3 w 2.0 l 0.35 bias 0.7 ib_ua 125 tank lossless amp_diff_v 0.705657 amp_prev_v 0.707972 amp_bank_v 0.333182 f_mhz 972.748}
     {corner tt_room nf 3 w 2.0 l 0.35 bias 0.7 ib_ua 140 tank varactor amp_diff_v 0.721379 amp_prev_v 0.723235 amp_bank_v 0.3405 f_mhz 969.932}
     {corner tt_room nf 3 w 2.0 l 0.35 bias 0.7 ib_ua 140 tank lossless amp_diff_v 0.738523 amp_prev_v 0.740287 amp_bank_v 0.348913 f_mhz 969.833}
+    {corner tt_room nf 3 w 2.0 l 0.35 bias 0.75 ib_ua 110 tank varactor amp_diff_v 0.649018 amp_prev_v 0.652266 amp_bank_v 0.306076 f_mhz 975.391}
+    {corner tt_room nf 3 w 2.0 l 0.35 bias 0.75 ib_ua 110 tank lossless amp_diff_v 0.668668 amp_prev_v 0.671739 amp_bank_v 0.31556 f_mhz 975.524}
+    {corner tt_room nf 3 w 2.0 l 0.35 bias 0.75 ib_ua 125 tank varactor amp_diff_v 0.686547 amp_prev_v 0.688911 amp_bank_v 0.323816 f_mhz 971.931}
+    {corner tt_room nf 3 w 2.0 l 0.35 bias 0.75 ib_ua 125 tank lossless amp_diff_v 0.705703 amp_prev_v 0.707976 amp_bank_v 0.333165 f_mhz 972.37}
+    {corner tt_room nf 3 w 2.0 l 0.35 bias 0.75 ib_ua 140 tank varactor amp_diff_v 0.719198 amp_prev_v 0.721027 amp_bank_v 0.339305 f_mhz 968.767}
+    {corner tt_room nf 3 w 2.0 l 0.35 bias 0.75 ib_ua 140 tank lossless amp_diff_v 0.738505 amp_prev_v 0.740242 amp_bank_v 0.348875 f_mhz 969.462}
     {corner tt_room nf 3 w 2.0 l 0.35 bias 0.8 ib_ua 110 tank varactor amp_diff_v 0.646479 amp_prev_v 0.649705 amp_bank_v 0.304707 f_mhz 973.762}
     {corner tt_room nf 3 w 2.0 l 0.35 bias 0.8 ib_ua 110 tank lossless amp_diff_v 0.668667 amp_prev_v 0.671743 amp_bank_v 0.315516 f_mhz 974.877}
     {corner tt_room nf 3 w 2.0 l 0.35 bias 0.8 ib_ua 125 tank varactor amp_diff_v 0.683179 amp_prev_v 0.685537 amp_bank_v 0.322021 f_mhz 970.181}
@@ -6278,6 +7364,12 @@ set core {
     {corner ss_hot nf 3 w 2.0 l 0.35 bias 0.7 ib_ua 125 tank lossless amp_diff_v 0.700961 amp_prev_v 0.703351 amp_bank_v 0.331914 f_mhz 983.937}
     {corner ss_hot nf 3 w 2.0 l 0.35 bias 0.7 ib_ua 140 tank varactor amp_diff_v 0.714124 amp_prev_v 0.716148 amp_bank_v 0.33814 f_mhz 982.492}
     {corner ss_hot nf 3 w 2.0 l 0.35 bias 0.7 ib_ua 140 tank lossless amp_diff_v 0.735548 amp_prev_v 0.737372 amp_bank_v 0.348442 f_mhz 981.157}
+    {corner ss_hot nf 3 w 2.0 l 0.35 bias 0.75 ib_ua 110 tank varactor amp_diff_v 0.637548 amp_prev_v 0.640988 amp_bank_v 0.301722 f_mhz 988.25}
+    {corner ss_hot nf 3 w 2.0 l 0.35 bias 0.75 ib_ua 110 tank lossless amp_diff_v 0.662119 amp_prev_v 0.665367 amp_bank_v 0.313444 f_mhz 986.845}
+    {corner ss_hot nf 3 w 2.0 l 0.35 bias 0.75 ib_ua 125 tank varactor amp_diff_v 0.677948 amp_prev_v 0.680554 amp_bank_v 0.32089 f_mhz 985.042}
+    {corner ss_hot nf 3 w 2.0 l 0.35 bias 0.75 ib_ua 125 tank lossless amp_diff_v 0.701012 amp_prev_v 0.703376 amp_bank_v 0.331929 f_mhz 983.821}
+    {corner ss_hot nf 3 w 2.0 l 0.35 bias 0.75 ib_ua 140 tank varactor amp_diff_v 0.713607 amp_prev_v 0.715638 amp_bank_v 0.337854 f_mhz 982.145}
+    {corner ss_hot nf 3 w 2.0 l 0.35 bias 0.75 ib_ua 140 tank lossless amp_diff_v 0.735515 amp_prev_v 0.737387 amp_bank_v 0.348443 f_mhz 981.032}
     {corner ss_hot nf 3 w 2.0 l 0.35 bias 0.8 ib_ua 110 tank varactor amp_diff_v 0.637001 amp_prev_v 0.640459 amp_bank_v 0.301421 f_mhz 987.771}
     {corner ss_hot nf 3 w 2.0 l 0.35 bias 0.8 ib_ua 110 tank lossless amp_diff_v 0.662125 amp_prev_v 0.665354 amp_bank_v 0.313432 f_mhz 986.651}
     {corner ss_hot nf 3 w 2.0 l 0.35 bias 0.8 ib_ua 125 tank varactor amp_diff_v 0.677225 amp_prev_v 0.679886 amp_bank_v 0.320491 f_mhz 984.518}
@@ -6296,6 +7388,12 @@ set core {
     {corner ff_cold nf 3 w 2.0 l 0.35 bias 0.7 ib_ua 125 tank lossless amp_diff_v 0.722012 amp_prev_v 0.724209 amp_bank_v 0.339897 f_mhz 961.224}
     {corner ff_cold nf 3 w 2.0 l 0.35 bias 0.7 ib_ua 140 tank varactor amp_diff_v 0.733495 amp_prev_v 0.735055 amp_bank_v 0.344726 f_mhz 954.75}
     {corner ff_cold nf 3 w 2.0 l 0.35 bias 0.7 ib_ua 140 tank lossless amp_diff_v 0.752619 amp_prev_v 0.754209 amp_bank_v 0.354632 f_mhz 958.148}
+    {corner ff_cold nf 3 w 2.0 l 0.35 bias 0.75 ib_ua 110 tank varactor amp_diff_v 0.665462 amp_prev_v 0.668324 amp_bank_v 0.312184 f_mhz 958.676}
+    {corner ff_cold nf 3 w 2.0 l 0.35 bias 0.75 ib_ua 110 tank lossless amp_diff_v 0.687377 amp_prev_v 0.690272 amp_bank_v 0.323245 f_mhz 963.247}
+    {corner ff_cold nf 3 w 2.0 l 0.35 bias 0.75 ib_ua 125 tank varactor amp_diff_v 0.697764 amp_prev_v 0.699773 amp_bank_v 0.327311 f_mhz 954.768}
+    {corner ff_cold nf 3 w 2.0 l 0.35 bias 0.75 ib_ua 125 tank lossless amp_diff_v 0.722151 amp_prev_v 0.724233 amp_bank_v 0.339821 f_mhz 959.955}
+    {corner ff_cold nf 3 w 2.0 l 0.35 bias 0.75 ib_ua 140 tank varactor amp_diff_v 0.725184 amp_prev_v 0.726706 amp_bank_v 0.340263 f_mhz 951.217}
+    {corner ff_cold nf 3 w 2.0 l 0.35 bias 0.75 ib_ua 140 tank lossless amp_diff_v 0.752661 amp_prev_v 0.754293 amp_bank_v 0.354536 f_mhz 956.901}
     {corner ff_cold nf 3 w 2.0 l 0.35 bias 0.8 ib_ua 110 tank varactor amp_diff_v 0.655059 amp_prev_v 0.657906 amp_bank_v 0.306752 f_mhz 953.812}
     {corner ff_cold nf 3 w 2.0 l 0.35 bias 0.8 ib_ua 110 tank lossless amp_diff_v 0.68752 amp_prev_v 0.690423 amp_bank_v 0.323139 f_mhz 961.109}
     {corner ff_cold nf 3 w 2.0 l 0.35 bias 0.8 ib_ua 125 tank varactor amp_diff_v 0.686581 amp_prev_v 0.688597 amp_bank_v 0.321441 f_mhz 949.704}
@@ -6314,6 +7412,12 @@ set core {
     {corner tt_room nf 3 w 2.5 l 0.35 bias 0.7 ib_ua 125 tank lossless amp_diff_v 0.706993 amp_prev_v 0.709303 amp_bank_v 0.332089 f_mhz 952.299}
     {corner tt_room nf 3 w 2.5 l 0.35 bias 0.7 ib_ua 140 tank varactor amp_diff_v 0.719877 amp_prev_v 0.72179 amp_bank_v 0.338002 f_mhz 949.627}
     {corner tt_room nf 3 w 2.5 l 0.35 bias 0.7 ib_ua 140 tank lossless amp_diff_v 0.739834 amp_prev_v 0.741625 amp_bank_v 0.347726 f_mhz 949.568}
+    {corner tt_room nf 3 w 2.5 l 0.35 bias 0.75 ib_ua 110 tank varactor amp_diff_v 0.647074 amp_prev_v 0.650487 amp_bank_v 0.303546 f_mhz 954.617}
+    {corner tt_room nf 3 w 2.5 l 0.35 bias 0.75 ib_ua 110 tank lossless amp_diff_v 0.670017 amp_prev_v 0.673126 amp_bank_v 0.314565 f_mhz 954.804}
+    {corner tt_room nf 3 w 2.5 l 0.35 bias 0.75 ib_ua 125 tank varactor amp_diff_v 0.684782 amp_prev_v 0.687264 amp_bank_v 0.321263 f_mhz 951.316}
+    {corner tt_room nf 3 w 2.5 l 0.35 bias 0.75 ib_ua 125 tank lossless amp_diff_v 0.707062 amp_prev_v 0.709408 amp_bank_v 0.332083 f_mhz 951.855}
+    {corner tt_room nf 3 w 2.5 l 0.35 bias 0.75 ib_ua 140 tank varactor amp_diff_v 0.71745 amp_prev_v 0.719312 amp_bank_v 0.33667 f_mhz 948.294}
+    {corner tt_room nf 3 w 2.5 l 0.35 bias 0.75 ib_ua 140 tank lossless amp_diff_v 0.739836 amp_prev_v 0.741589 amp_bank_v 0.347666 f_mhz 949.136}
     {corner tt_room nf 3 w 2.5 l 0.35 bias 0.8 ib_ua 110 tank varactor amp_diff_v 0.644309 amp_prev_v 0.647562 amp_bank_v 0.302051 f_mhz 952.767}
     {corner tt_room nf 3 w 2.5 l 0.35 bias 0.8 ib_ua 110 tank lossless amp_diff_v 0.670072 amp_prev_v 0.673212 amp_bank_v 0.314557 f_mhz 954.076}
     {corner tt_room nf 3 w 2.5 l 0.35 bias 0.8 ib_ua 125 tank varactor amp_diff_v 0.681171 amp_prev_v 0.683617 amp_bank_v 0.319325 f_mhz 949.312}
@@ -6332,6 +7436,12 @@ set core {
     {corner ss_hot nf 3 w 2.5 l 0.35 bias 0.7 ib_ua 125 tank lossless amp_diff_v 0.702185 amp_prev_v 0.704618 amp_bank_v 0.330948 f_mhz 964.688}
     {corner ss_hot nf 3 w 2.5 l 0.35 bias 0.7 ib_ua 140 tank varactor amp_diff_v 0.7115 amp_prev_v 0.713573 amp_bank_v 0.335308 f_mhz 963.53}
     {corner ss_hot nf 3 w 2.5 l 0.35 bias 0.7 ib_ua 140 tank lossless amp_diff_v 0.736755 amp_prev_v 0.738612 amp_bank_v 0.347365 f_mhz 962.07}
+    {corner ss_hot nf 3 w 2.5 l 0.35 bias 0.75 ib_ua 110 tank varactor amp_diff_v 0.634294 amp_prev_v 0.637985 amp_bank_v 0.298785 f_mhz 968.95}
+    {corner ss_hot nf 3 w 2.5 l 0.35 bias 0.75 ib_ua 110 tank lossless amp_diff_v 0.663396 amp_prev_v 0.666664 amp_bank_v 0.312573 f_mhz 967.399}
+    {corner ss_hot nf 3 w 2.5 l 0.35 bias 0.75 ib_ua 125 tank varactor amp_diff_v 0.675083 amp_prev_v 0.677779 amp_bank_v 0.318027 f_mhz 965.894}
+    {corner ss_hot nf 3 w 2.5 l 0.35 bias 0.75 ib_ua 125 tank lossless amp_diff_v 0.702183 amp_prev_v 0.704645 amp_bank_v 0.330938 f_mhz 964.543}
+    {corner ss_hot nf 3 w 2.5 l 0.35 bias 0.75 ib_ua 140 tank varactor amp_diff_v 0.710924 amp_prev_v 0.713012 amp_bank_v 0.334986 f_mhz 963.136}
+    {corner ss_hot nf 3 w 2.5 l 0.35 bias 0.75 ib_ua 140 tank lossless amp_diff_v 0.736759 amp_prev_v 0.738621 amp_bank_v 0.347354 f_mhz 961.932}
     {corner ss_hot nf 3 w 2.5 l 0.35 bias 0.8 ib_ua 110 tank varactor amp_diff_v 0.633683 amp_prev_v 0.637336 amp_bank_v 0.298445 f_mhz 968.406}
     {corner ss_hot nf 3 w 2.5 l 0.35 bias 0.8 ib_ua 110 tank lossless amp_diff_v 0.6634 amp_prev_v 0.666674 amp_bank_v 0.312559 f_mhz 967.174}
     {corner ss_hot nf 3 w 2.5 l 0.35 bias 0.8 ib_ua 125 tank varactor amp_diff_v 0.674284 amp_prev_v 0.67694 amp_bank_v 0.317581 f_mhz 965.293}
@@ -6350,6 +7460,12 @@ set core {
     {corner ff_cold nf 3 w 2.5 l 0.35 bias 0.7 ib_ua 125 tank lossless amp_diff_v 0.7234 amp_prev_v 0.725565 amp_bank_v 0.338564 f_mhz 939.457}
     {corner ff_cold nf 3 w 2.5 l 0.35 bias 0.7 ib_ua 140 tank varactor amp_diff_v 0.732546 amp_prev_v 0.734104 amp_bank_v 0.342144 f_mhz 932.71}
     {corner ff_cold nf 3 w 2.5 l 0.35 bias 0.7 ib_ua 140 tank lossless amp_diff_v 0.753853 amp_prev_v 0.755484 amp_bank_v 0.353143 f_mhz 936.601}
+    {corner ff_cold nf 3 w 2.5 l 0.35 bias 0.75 ib_ua 110 tank varactor amp_diff_v 0.664379 amp_prev_v 0.667212 amp_bank_v 0.309732 f_mhz 935.878}
+    {corner ff_cold nf 3 w 2.5 l 0.35 bias 0.75 ib_ua 110 tank lossless amp_diff_v 0.688767 amp_prev_v 0.691726 amp_bank_v 0.322035 f_mhz 941.061}
+    {corner ff_cold nf 3 w 2.5 l 0.35 bias 0.75 ib_ua 125 tank varactor amp_diff_v 0.69644 amp_prev_v 0.698538 amp_bank_v 0.324641 f_mhz 932.118}
+    {corner ff_cold nf 3 w 2.5 l 0.35 bias 0.75 ib_ua 125 tank lossless amp_diff_v 0.7235 amp_prev_v 0.725595 amp_bank_v 0.338474 f_mhz 938.012}
+    {corner ff_cold nf 3 w 2.5 l 0.35 bias 0.75 ib_ua 140 tank varactor amp_diff_v 0.723692 amp_prev_v 0.725217 amp_bank_v 0.337364 f_mhz 928.686}
+    {corner ff_cold nf 3 w 2.5 l 0.35 bias 0.75 ib_ua 140 tank lossless amp_diff_v 0.753924 amp_prev_v 0.755588 amp_bank_v 0.353036 f_mhz 935.165}
     {corner ff_cold nf 3 w 2.5 l 0.35 bias 0.8 ib_ua 110 tank varactor amp_diff_v 0.653159 amp_prev_v 0.656035 amp_bank_v 0.303881 f_mhz 930.397}
     {corner ff_cold nf 3 w 2.5 l 0.35 bias 0.8 ib_ua 110 tank lossless amp_diff_v 0.688958 amp_prev_v 0.691882 amp_bank_v 0.321911 f_mhz 938.619}
     {corner ff_cold nf 3 w 2.5 l 0.35 bias 0.8 ib_ua 125 tank varactor amp_diff_v 0.684559 amp_prev_v 0.68662 amp_bank_v 0.318357 f_mhz 926.398}
@@ -6368,6 +7484,12 @@ set core {
     {corner tt_room nf 2 w 3.0 l 0.35 bias 0.7 ib_ua 125 tank lossless amp_diff_v 0.704254 amp_prev_v 0.706435 amp_bank_v 0.334285 f_mhz 995.406}
     {corner tt_room nf 2 w 3.0 l 0.35 bias 0.7 ib_ua 140 tank varactor amp_diff_v 0.718759 amp_prev_v 0.720592 amp_bank_v 0.341092 f_mhz 992.477}
     {corner tt_room nf 2 w 3.0 l 0.35 bias 0.7 ib_ua 140 tank lossless amp_diff_v 0.737066 amp_prev_v 0.738802 amp_bank_v 0.350095 f_mhz 992.275}
+    {corner tt_room nf 2 w 3.0 l 0.35 bias 0.75 ib_ua 110 tank varactor amp_diff_v 0.646283 amp_prev_v 0.649422 amp_bank_v 0.306391 f_mhz 998.308}
+    {corner tt_room nf 2 w 3.0 l 0.35 bias 0.75 ib_ua 110 tank lossless amp_diff_v 0.667213 amp_prev_v 0.670185 amp_bank_v 0.316538 f_mhz 998.358}
+    {corner tt_room nf 2 w 3.0 l 0.35 bias 0.75 ib_ua 125 tank varactor amp_diff_v 0.683869 amp_prev_v 0.686242 amp_bank_v 0.324263 f_mhz 994.619}
+    {corner tt_room nf 2 w 3.0 l 0.35 bias 0.75 ib_ua 125 tank lossless amp_diff_v 0.704263 amp_prev_v 0.706495 amp_bank_v 0.33426 f_mhz 994.99}
+    {corner tt_room nf 2 w 3.0 l 0.35 bias 0.75 ib_ua 140 tank varactor amp_diff_v 0.716554 amp_prev_v 0.718255 amp_bank_v 0.339859 f_mhz 991.223}
+    {corner tt_room nf 2 w 3.0 l 0.35 bias 0.75 ib_ua 140 tank lossless amp_diff_v 0.737088 amp_prev_v 0.738813 amp_bank_v 0.350073 f_mhz 991.867}
     {corner tt_room nf 2 w 3.0 l 0.35 bias 0.8 ib_ua 110 tank varactor amp_diff_v 0.643667 amp_prev_v 0.646799 amp_bank_v 0.304979 f_mhz 996.577}
     {corner tt_room nf 2 w 3.0 l 0.35 bias 0.8 ib_ua 110 tank lossless amp_diff_v 0.667226 amp_prev_v 0.670262 amp_bank_v 0.316518 f_mhz 997.68}
     {corner tt_room nf 2 w 3.0 l 0.35 bias 0.8 ib_ua 125 tank varactor amp_diff_v 0.680494 amp_prev_v 0.682801 amp_bank_v 0.322439 f_mhz 992.733}
@@ -6386,6 +7508,12 @@ set core {
     {corner ss_hot nf 2 w 3.0 l 0.35 bias 0.7 ib_ua 125 tank lossless amp_diff_v 0.69962 amp_prev_v 0.701982 amp_bank_v 0.332931 f_mhz 1005.91}
     {corner ss_hot nf 2 w 3.0 l 0.35 bias 0.7 ib_ua 140 tank varactor amp_diff_v 0.711354 amp_prev_v 0.713343 amp_bank_v 0.338508 f_mhz 1004.47}
     {corner ss_hot nf 2 w 3.0 l 0.35 bias 0.7 ib_ua 140 tank lossless amp_diff_v 0.734208 amp_prev_v 0.735996 amp_bank_v 0.349552 f_mhz 1002.94}
+    {corner ss_hot nf 2 w 3.0 l 0.35 bias 0.75 ib_ua 110 tank varactor amp_diff_v 0.63445 amp_prev_v 0.637965 amp_bank_v 0.301769 f_mhz 1010.64}
+    {corner ss_hot nf 2 w 3.0 l 0.35 bias 0.75 ib_ua 110 tank lossless amp_diff_v 0.660778 amp_prev_v 0.663877 amp_bank_v 0.314357 f_mhz 1009.01}
+    {corner ss_hot nf 2 w 3.0 l 0.35 bias 0.75 ib_ua 125 tank varactor amp_diff_v 0.675127 amp_prev_v 0.677652 amp_bank_v 0.321119 f_mhz 1007.21}
+    {corner ss_hot nf 2 w 3.0 l 0.35 bias 0.75 ib_ua 125 tank lossless amp_diff_v 0.699619 amp_prev_v 0.701966 amp_bank_v 0.332921 f_mhz 1005.78}
+    {corner ss_hot nf 2 w 3.0 l 0.35 bias 0.75 ib_ua 140 tank varactor amp_diff_v 0.710805 amp_prev_v 0.712784 amp_bank_v 0.338201 f_mhz 1004.1}
+    {corner ss_hot nf 2 w 3.0 l 0.35 bias 0.75 ib_ua 140 tank lossless amp_diff_v 0.734205 amp_prev_v 0.73597 amp_bank_v 0.349549 f_mhz 1002.81}
     {corner ss_hot nf 2 w 3.0 l 0.35 bias 0.8 ib_ua 110 tank varactor amp_diff_v 0.63393 amp_prev_v 0.637408 amp_bank_v 0.30145 f_mhz 1010.13}
     {corner ss_hot nf 2 w 3.0 l 0.35 bias 0.8 ib_ua 110 tank lossless amp_diff_v 0.660802 amp_prev_v 0.663858 amp_bank_v 0.314334 f_mhz 1008.8}
     {corner ss_hot nf 2 w 3.0 l 0.35 bias 0.8 ib_ua 125 tank varactor amp_diff_v 0.674351 amp_prev_v 0.67688 amp_bank_v 0.320699 f_mhz 1006.65}
@@ -6404,6 +7532,12 @@ set core {
     {corner ff_cold nf 2 w 3.0 l 0.35 bias 0.7 ib_ua 125 tank lossless amp_diff_v 0.720648 amp_prev_v 0.722745 amp_bank_v 0.341168 f_mhz 984.518}
     {corner ff_cold nf 2 w 3.0 l 0.35 bias 0.7 ib_ua 140 tank varactor amp_diff_v 0.731249 amp_prev_v 0.732814 amp_bank_v 0.345646 f_mhz 977.608}
     {corner ff_cold nf 2 w 3.0 l 0.35 bias 0.7 ib_ua 140 tank lossless amp_diff_v 0.751278 amp_prev_v 0.75287 amp_bank_v 0.356075 f_mhz 981.195}
+    {corner ff_cold nf 2 w 3.0 l 0.35 bias 0.75 ib_ua 110 tank varactor amp_diff_v 0.663327 amp_prev_v 0.666084 amp_bank_v 0.312925 f_mhz 981.817}
+    {corner ff_cold nf 2 w 3.0 l 0.35 bias 0.75 ib_ua 110 tank lossless amp_diff_v 0.685921 amp_prev_v 0.68874 amp_bank_v 0.324392 f_mhz 986.694}
+    {corner ff_cold nf 2 w 3.0 l 0.35 bias 0.75 ib_ua 125 tank varactor amp_diff_v 0.695483 amp_prev_v 0.697442 amp_bank_v 0.328099 f_mhz 977.637}
+    {corner ff_cold nf 2 w 3.0 l 0.35 bias 0.75 ib_ua 125 tank lossless amp_diff_v 0.720715 amp_prev_v 0.722765 amp_bank_v 0.341107 f_mhz 983.154}
+    {corner ff_cold nf 2 w 3.0 l 0.35 bias 0.75 ib_ua 140 tank varactor amp_diff_v 0.72283 amp_prev_v 0.724307 amp_bank_v 0.341098 f_mhz 973.824}
+    {corner ff_cold nf 2 w 3.0 l 0.35 bias 0.75 ib_ua 140 tank lossless amp_diff_v 0.751385 amp_prev_v 0.752959 amp_bank_v 0.355991 f_mhz 979.854}
     {corner ff_cold nf 2 w 3.0 l 0.35 bias 0.8 ib_ua 110 tank varactor amp_diff_v 0.652922 amp_prev_v 0.65561 amp_bank_v 0.307489 f_mhz 976.61}
     {corner ff_cold nf 2 w 3.0 l 0.35 bias 0.8 ib_ua 110 tank lossless amp_diff_v 0.686084 amp_prev_v 0.688875 amp_bank_v 0.324295 f_mhz 984.383}
     {corner ff_cold nf 2 w 3.0 l 0.35 bias 0.8 ib_ua 125 tank varactor amp_diff_v 0.684318 amp_prev_v 0.686304 amp_bank_v 0.322208 f_mhz 972.233}

@@ -57,7 +57,7 @@ foreach v {fingers cv large core} { set $v [dict get $data $v] }
 
 test data-counts {the data file holds every run of the study} -body {
     list [llength $fingers] [llength $cv] [llength $large] [llength $core]
-} -result {1350 810 4050 180}
+} -result {1620 810 4860 234}
 
 test data-numbers {every figure is a plain number, '-' only where no bank is} -body {
     set bad {}
@@ -119,7 +119,7 @@ test cross-ls-ac {every 0.01 V large-signal C within 0.5% of the AC C} -body {
         }
     }
     list $n $bad
-} -result {450 {}}
+} -result {540 {}}
 
 test cross-ls-ac-q {every 0.01 V large-signal Q within 1% of the AC Q} -body {
     set ac [dict create]
@@ -264,7 +264,7 @@ test ac-linear {AC extraction on R-C fingers of known Q} -body {
         }
     }
     list $code $n $bad
-} -cleanup { removeDirectory swap_sweep_ac } -result {0 16 {}}
+} -cleanup { removeDirectory swap_sweep_ac } -result {0 18 {}}
 
 # Core as a hard-limiting negative conductance of 100 uA: the
 # differential peak is (4/pi) I R and f = 1/(2 pi sqrt(L C))
@@ -378,7 +378,7 @@ test gen-complete {a complete fake run gives data that read_vars loads} -body {
     file delete $f
     list $code [llength [dict get $d fingers]] [llength [dict get $d large]] \
         [llength [dict get $d core]] [dict get $d source]
-} -cleanup { removeDirectory ok } -result {0 1350 4050 180 {signoff test runs of signoff/sweep.toml, commit 0000000, clean tree}}
+} -cleanup { removeDirectory ok } -result {0 1620 4860 234 {signoff test runs of signoff/sweep.toml, commit 0000000, clean tree}}
 
 test gen-missing-folder {a missing run folder fails} -body {
     set run [fake_run nofolder]
