@@ -15,7 +15,8 @@
 * differential drive, with I the current into the unit.
 * Port order: P N AN BN CN VDD VSS
 
-.param vbias = 0.9
+* Gate bias: var_bias of layout/sizes.tcl
+.param vbias = 0.75
 
 vddon  ddon  0 {vdd}
 vddoff ddoff 0 {vdd}

@@ -7,17 +7,18 @@
 
 namespace eval boavar::size {
 
-    # Coarse unit: cap_var_lvt fingers, candidate of architecture 4.1
-    variable var_w        1.07
+    # Coarse unit: cap_var_lvt fingers, chosen by the unit study
+    # (doc/unit_study.rst)
+    variable var_w        2.5
     variable var_l        0.35
-    variable var_nf       6
+    variable var_nf       3
 
     # Second signed-off coarse unit, coarse_unit_alt: fewer, wider
     # fingers from the unit study's sweep (design review DR18)
     variable alt_unit     {w 3.0 l 0.35 nf 2}
 
     # Coarse bank gate bias, set by the bank bias block (V)
-    variable var_bias     0.9
+    variable var_bias     0.75
 
     # Unit logic: AOI21, NMOS at 0.35 um, PMOS at 1 um or more
     variable logic_wn     0.42

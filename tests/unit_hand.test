@@ -36,9 +36,9 @@ proc hand_step {} {
     return [expr {$nf * ($on - $off) / 2.0 * 1e15}]
 }
 
-test hand-step-value {hand step of the candidate unit, 6 x 1.07/0.35 at 0.9 V} -body {
+test hand-step-value {hand step of the unit, 3 x 2.5/0.35 at 0.75 V} -body {
     format %.2f [hand_step]
-} -result 8.02
+} -result 9.17
 
 test unit-step-tt {measured tt_room step within 2% of the hand value} -body {
     set u [sizing::load_units [file join $root sizing unit_data.tcl]]
@@ -51,6 +51,14 @@ test unit-sense-tt {on state above off state, as the hand calculation has it} -b
     set u [sizing::load_units [file join $root sizing unit_data.tcl]]
     set f [dict get $u corners tt_room]
     expr {[dict get $f c_on_ff] > [dict get $f c_off_ff] && [hand_step] > 0}
+} -result 1
+
+test bench-bias {the unit bench biases the bank nodes at var_bias} -body {
+    set fh [open [file join $root benches unit_ac.sp]]
+    set deck [read $fh]
+    close $fh
+    regexp -line {^\.param vbias = (\S+)$} $deck -> vb
+    expr {$vb == $::boavar::size::var_bias}
 } -result 1
 
 cleanupTests

@@ -17,9 +17,9 @@ C {ipin.sym} -200 200 0 0 {name=p4 lab=BN}
 C {ipin.sym} -200 260 0 0 {name=p5 lab=CN}
 C {iopin.sym} -200 340 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -200 400 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/cap_var_lvt.sym} 100 0 0 0 {name=CP[5:0]
+C {sky130_fd_pr/cap_var_lvt.sym} 100 0 0 0 {name=CP[2:0]
 model=cap_var_lvt
-W=1.07
+W=2.5
 L=0.35
 VM=1
 spiceprefix=X
@@ -27,9 +27,9 @@ spiceprefix=X
 C {lab_pin.sym} 100 -30 0 1 {name=p8 sig_type=std_logic lab=P}
 C {lab_pin.sym} 100 30 0 1 {name=p9 sig_type=std_logic lab=CTRL}
 C {lab_pin.sym} 60 20 0 0 {name=p10 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_var_lvt.sym} 100 160 0 0 {name=CN[5:0]
+C {sky130_fd_pr/cap_var_lvt.sym} 100 160 0 0 {name=CN[2:0]
 model=cap_var_lvt
-W=1.07
+W=2.5
 L=0.35
 VM=1
 spiceprefix=X
