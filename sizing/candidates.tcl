@@ -7,13 +7,13 @@
 # generator, not this file. Nominal figures at every corner and
 # bias; step sigma and mean Q on from a mismatch run at tt_room.
 
-set source {signoff 1.6c sims of unit_ac, commit 7a30f63, clean tree}
+set source {signoff 1.6c sims of unit_ac, commit cb2dbcc, clean tree}
 
 set mismatch_runs {
-    {w200l035n3: signoff 1.6c sim of unit_ac on the extracted coarse_unit, tt_room, commit 7a30f63, clean tree}
-    {w250l035n3: signoff 1.6c sim of unit_ac on the extracted coarse_unit, tt_room, commit 7a30f63, clean tree}
-    {w300l035n2: signoff 1.6c sim of unit_ac on the extracted coarse_unit, tt_room, commit 7a30f63, clean tree}
-    {w150l035n4: signoff 1.6c sim of unit_ac on the extracted coarse_unit, tt_room, commit 7a30f63, clean tree}
+    {w200l035n3: signoff 1.6c sim of unit_ac on the extracted coarse_unit, tt_room, commit cb2dbcc, clean tree}
+    {w250l035n3: signoff 1.6c sim of unit_ac on the extracted coarse_unit, tt_room, commit cb2dbcc, clean tree}
+    {w300l035n2: signoff 1.6c sim of unit_ac on the extracted coarse_unit, tt_room, commit cb2dbcc, clean tree}
+    {w150l035n4: signoff 1.6c sim of unit_ac on the extracted coarse_unit, tt_room, commit cb2dbcc, clean tree}
 }
 
 set candidates {
@@ -29,6 +29,20 @@ set candidates {
             ff_cold { c_on_ff 12.814 c_off_ff 4.54411 q_on 59.6642 q_off 751.591 ileak_low_na 0.00223211 ileak_high_na 0.00200952 ileak_row_na 0.00290503 }
             ff_room { c_on_ff 12.8117 c_off_ff 4.5441 q_on 47.5639 q_off 599.152 ileak_low_na 0.0437994 ileak_high_na 0.00388363 ileak_row_na 0.19794 }
             ff_hot { c_on_ff 12.8092 c_off_ff 4.54409 q_on 40.4606 q_off 509.666 ileak_low_na 0.831446 ileak_high_na 0.0397212 ileak_row_na 3.43568 }
+        }
+    }
+    w200l035n3_b075 {
+        w 2 l 0.35 nf 3 bias 0.75 sigma 0.09614 samples 500 q_on_mean 33.245
+        corners {
+            tt_cold { c_on_ff 11.6251 c_off_ff 4.26206 q_on 44.7861 q_off 538.909 ileak_low_na 0.00201126 ileak_high_na 0.00200183 ileak_row_na 0.00201335 }
+            tt_room { c_on_ff 11.6213 c_off_ff 4.26205 q_on 35.704 q_off 429.606 ileak_low_na 0.00384311 ileak_high_na 0.00250226 ileak_row_na 0.010248 }
+            tt_hot { c_on_ff 11.6173 c_off_ff 4.26204 q_on 30.3729 q_off 365.443 ileak_low_na 0.0705241 ileak_high_na 0.0146364 ileak_row_na 0.294017 }
+            ss_cold { c_on_ff 10.3821 c_off_ff 4.00227 q_on 33.9485 q_off 457.796 ileak_low_na 0.00200018 ileak_high_na 0.0020004 ileak_row_na 0.00200017 }
+            ss_room { c_on_ff 10.3761 c_off_ff 4.00225 q_on 27.0655 q_off 364.946 ileak_low_na 0.00211789 ileak_high_na 0.00214419 ileak_row_na 0.00229049 }
+            ss_hot { c_on_ff 10.3698 c_off_ff 4.00223 q_on 23.0254 q_off 310.44 ileak_low_na 0.00661892 ileak_high_na 0.00671689 ileak_row_na 0.020996 }
+            ff_cold { c_on_ff 12.8348 c_off_ff 4.57067 q_on 64.9145 q_off 736.617 ileak_low_na 0.00223211 ileak_high_na 0.00200952 ileak_row_na 0.00290503 }
+            ff_room { c_on_ff 12.8328 c_off_ff 4.57066 q_on 51.7492 q_off 587.215 ileak_low_na 0.0437994 ileak_high_na 0.00388363 ileak_row_na 0.19794 }
+            ff_hot { c_on_ff 12.8307 c_off_ff 4.57066 q_on 44.0207 q_off 499.511 ileak_low_na 0.831446 ileak_high_na 0.0397211 ileak_row_na 3.43568 }
         }
     }
     w200l035n3_b080 {
@@ -73,6 +87,20 @@ set candidates {
             ff_hot { c_on_ff 15.3066 c_off_ff 5.04499 q_on 37.242 q_off 462.904 ileak_low_na 0.831446 ileak_high_na 0.0397211 ileak_row_na 3.43568 }
         }
     }
+    w250l035n3_b075 {
+        w 2.5 l 0.35 nf 3 bias 0.75 sigma 0.08603 samples 500 q_on_mean 30.746
+        corners {
+            tt_cold { c_on_ff 13.8806 c_off_ff 4.71602 q_on 40.8068 q_off 482.654 ileak_low_na 0.00201125 ileak_high_na 0.00200182 ileak_row_na 0.0020134 }
+            tt_room { c_on_ff 13.8752 c_off_ff 4.716 q_on 32.5317 q_off 384.761 ileak_low_na 0.0038431 ileak_high_na 0.00250226 ileak_row_na 0.010248 }
+            tt_hot { c_on_ff 13.8696 c_off_ff 4.71598 q_on 27.6742 q_off 327.296 ileak_low_na 0.0705241 ileak_high_na 0.0146364 ileak_row_na 0.294017 }
+            ss_cold { c_on_ff 12.3711 c_off_ff 4.41306 q_on 30.9289 q_off 408.572 ileak_low_na 0.00200018 ileak_high_na 0.00200041 ileak_row_na 0.0020002 }
+            ss_room { c_on_ff 12.3627 c_off_ff 4.41304 q_on 24.658 q_off 325.705 ileak_low_na 0.00211789 ileak_high_na 0.0021442 ileak_row_na 0.00229053 }
+            ss_hot { c_on_ff 12.3539 c_off_ff 4.41301 q_on 20.9773 q_off 277.06 ileak_low_na 0.00661892 ileak_high_na 0.00671689 ileak_row_na 0.020996 }
+            ff_cold { c_on_ff 15.3391 c_off_ff 5.07799 q_on 59.6487 q_off 669.021 ileak_low_na 0.00223211 ileak_high_na 0.00200952 ileak_row_na 0.00290506 }
+            ff_room { c_on_ff 15.3363 c_off_ff 5.07798 q_on 47.5513 q_off 533.329 ileak_low_na 0.0437994 ileak_high_na 0.00388361 ileak_row_na 0.19794 }
+            ff_hot { c_on_ff 15.3335 c_off_ff 5.07797 q_on 40.4498 q_off 453.673 ileak_low_na 0.831446 ileak_high_na 0.0397211 ileak_row_na 3.43568 }
+        }
+    }
     w250l035n3_b080 {
         w 2.5 l 0.35 nf 3 bias 0.8 sigma 0.08603 samples 500 q_on_mean 33.324
         corners {
@@ -115,6 +143,20 @@ set candidates {
             ff_hot { c_on_ff 11.8777 c_off_ff 3.70602 q_on 34.5881 q_off 417.771 ileak_low_na 0.831446 ileak_high_na 0.0397211 ileak_row_na 3.43568 }
         }
     }
+    w300l035n2_b075 {
+        w 3 l 0.35 nf 2 bias 0.75 sigma 0.10010 samples 500 q_on_mean 28.283
+        corners {
+            tt_cold { c_on_ff 10.7658 c_off_ff 3.45542 q_on 37.6197 q_off 432.089 ileak_low_na 0.00201125 ileak_high_na 0.00200182 ileak_row_na 0.00201337 }
+            tt_room { c_on_ff 10.761 c_off_ff 3.4554 q_on 29.9909 q_off 344.452 ileak_low_na 0.00384312 ileak_high_na 0.00250226 ileak_row_na 0.010248 }
+            tt_hot { c_on_ff 10.756 c_off_ff 3.45539 q_on 25.5128 q_off 293.006 ileak_low_na 0.0705241 ileak_high_na 0.0146364 ileak_row_na 0.294017 }
+            ss_cold { c_on_ff 9.58164 c_off_ff 3.22467 q_on 28.5675 q_off 365.021 ileak_low_na 0.00200018 ileak_high_na 0.00200041 ileak_row_na 0.00200018 }
+            ss_room { c_on_ff 9.57412 c_off_ff 3.22465 q_on 22.7754 q_off 290.987 ileak_low_na 0.0021179 ileak_high_na 0.00214419 ileak_row_na 0.00229047 }
+            ss_hot { c_on_ff 9.56626 c_off_ff 3.22463 q_on 19.3757 q_off 247.527 ileak_low_na 0.00661891 ileak_high_na 0.00671688 ileak_row_na 0.020996 }
+            ff_cold { c_on_ff 11.9042 c_off_ff 3.73231 q_on 55.2597 q_off 603.918 ileak_low_na 0.00223213 ileak_high_na 0.00200952 ileak_row_na 0.00290504 }
+            ff_room { c_on_ff 11.9017 c_off_ff 3.7323 q_on 44.0524 q_off 481.43 ileak_low_na 0.0437994 ileak_high_na 0.00388363 ileak_row_na 0.19794 }
+            ff_hot { c_on_ff 11.8992 c_off_ff 3.7323 q_on 37.4734 q_off 409.525 ileak_low_na 0.831446 ileak_high_na 0.0397211 ileak_row_na 3.43568 }
+        }
+    }
     w300l035n2_b080 {
         w 3 l 0.35 nf 2 bias 0.8 sigma 0.10010 samples 500 q_on_mean 30.561
         corners {
@@ -155,6 +197,20 @@ set candidates {
             ff_cold { c_on_ff 13.795 c_off_ff 5.43322 q_on 65.9655 q_off 816.5 ileak_low_na 0.00223212 ileak_high_na 0.00200952 ileak_row_na 0.00290504 }
             ff_room { c_on_ff 13.7929 c_off_ff 5.43322 q_on 52.5874 q_off 650.896 ileak_low_na 0.0437993 ileak_high_na 0.00388363 ileak_row_na 0.19794 }
             ff_hot { c_on_ff 13.7907 c_off_ff 5.43321 q_on 44.734 q_off 553.682 ileak_low_na 0.831446 ileak_high_na 0.0397211 ileak_row_na 3.43568 }
+        }
+    }
+    w150l035n4_b075 {
+        w 1.5 l 0.35 nf 4 bias 0.75 sigma 0.10420 samples 500 q_on_mean 36.918
+        corners {
+            tt_cold { c_on_ff 12.5343 c_off_ff 5.11975 q_on 50.2258 q_off 598.404 ileak_low_na 0.00201125 ileak_high_na 0.00200182 ileak_row_na 0.00201337 }
+            tt_room { c_on_ff 12.5309 c_off_ff 5.11974 q_on 40.0408 q_off 477.035 ileak_low_na 0.00384311 ileak_high_na 0.00250227 ileak_row_na 0.010248 }
+            tt_hot { c_on_ff 12.5274 c_off_ff 5.11973 q_on 34.0622 q_off 405.788 ileak_low_na 0.0705241 ileak_high_na 0.0146364 ileak_row_na 0.294017 }
+            ss_cold { c_on_ff 11.2322 c_off_ff 4.83091 q_on 38.2188 q_off 511.038 ileak_low_na 0.00200018 ileak_high_na 0.00200041 ileak_row_na 0.00200018 }
+            ss_room { c_on_ff 11.2268 c_off_ff 4.83089 q_on 30.4701 q_off 407.389 ileak_low_na 0.0021179 ileak_high_na 0.0021442 ileak_row_na 0.00229051 }
+            ss_hot { c_on_ff 11.2212 c_off_ff 4.83087 q_on 25.9219 q_off 346.545 ileak_low_na 0.00661893 ileak_high_na 0.00671688 ileak_row_na 0.020996 }
+            ff_cold { c_on_ff 13.8159 c_off_ff 5.46008 q_on 71.7864 q_off 800.63 ileak_low_na 0.00223212 ileak_high_na 0.00200951 ileak_row_na 0.00290504 }
+            ff_room { c_on_ff 13.8141 c_off_ff 5.46008 q_on 57.2275 q_off 638.245 ileak_low_na 0.0437993 ileak_high_na 0.00388363 ileak_row_na 0.19794 }
+            ff_hot { c_on_ff 13.8122 c_off_ff 5.46007 q_on 48.681 q_off 542.92 ileak_low_na 0.831446 ileak_high_na 0.0397211 ileak_row_na 3.43568 }
         }
     }
     w150l035n4_b080 {
