@@ -52,7 +52,8 @@ sizing:
 
 # Unit data from the last signoff run's unit_ac bench
 unit-data:
-	tclsh sizing/unit_data_gen.tcl build/signoff/dco > sizing/unit_data.tcl
+	tclsh sizing/unit_data_gen.tcl build/signoff/dco > build/unit_data.tcl
+	mv build/unit_data.tcl sizing/unit_data.tcl
 
 # Unit mismatch run, outside CI: MISMATCH_SAMPLES seeds at tt_room,
 # then the sigma table. The table is written only when every sample holds
