@@ -7,16 +7,16 @@
 # sigma_pct is the sample sigma over the mean, bound_pct its
 # one-sided 95% upper bound.
 
-set source {signoff 1.6c sim of unit_ac on the extracted coarse_unit, tt_room, commit 79c03f4, clean tree}
-set geometry {P {fingers 6 w/l_um 1.07/0.35} N {fingers 6 w/l_um 1.07/0.35} bias_v 0.9}
+set source {signoff 1.6c sim of unit_ac on the extracted coarse_unit, tt_room, commit 32e8019, clean tree}
+set geometry {P {fingers 3 w/l_um 2.5/0.35} N {fingers 3 w/l_um 2.5/0.35} bias_v 0.75}
 set samples 2000
 set seeds   {first 1 last 2000}
 set voided  0
 
 set figures {
-    step_ff  { mean 7.98998   sigma 0.7652    sigma_pct 9.577   bound_pct 9.826 }
-    c_on_ff  { mean 15.5797   sigma 0.7492    sigma_pct 4.809   bound_pct 4.934 }
-    c_off_ff { mean 7.5897    sigma 0.1622    sigma_pct 2.138   bound_pct 2.193 }
-    q_on     { mean 54.9644   sigma 4.858     sigma_pct 8.839   bound_pct 9.069 }
-    q_off    { mean 507.394   sigma 30.15     sigma_pct 5.943   bound_pct 6.098 }
+    step_ff  { mean 9.13763   sigma 0.7849    sigma_pct 8.59    bound_pct 8.814 }
+    c_on_ff  { mean 13.8532   sigma 0.7692    sigma_pct 5.552   bound_pct 5.697 }
+    c_off_ff { mean 4.71558   sigma 0.173     sigma_pct 3.668   bound_pct 3.763 }
+    q_on     { mean 31.072    sigma 2.372     sigma_pct 7.635   bound_pct 7.834 }
+    q_off    { mean 372.301   sigma 27.94     sigma_pct 7.504   bound_pct 7.699 }
 }
