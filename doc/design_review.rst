@@ -10,10 +10,12 @@ Boavar DCO: design review
 =======
 
 This table tracks every finding of the plan's design review (DR1 to
-DR17) and the cases of the second review of the plan, each with the
+DR24) and the cases of the second review of the plan, each with the
 test or run that covers it. A finding not yet covered names the step of
 the work order (architecture section 7) where it will be. Steps done so
-far: step 1, the project skeleton, the sizing script and the coarse unit.
+far: step 1, the project skeleton, the sizing script and the coarse
+unit, and step 2, the unit study and the chosen coarse unit
+(``doc/unit_study.rst``).
 
 2 Findings of the design review
 ===============================
@@ -42,8 +44,11 @@ fix and coverage.
      - A 4 to 5 fF unit mismatches too much for 30 samples
      - high
      - Unit step of 7 to 8 fF, chance of failing from the measured sigma
-     - Not covered yet: the 300-unit mismatch run is step 2. The drawn unit
-       steps 7.03 to 8.84 fF (``unit_ac``, section 3 of the datasheet).
+     - ``make mismatch``: 2,000 extracted units of the chosen unit give a
+       step sigma of 8.59% on a 9.14 fF step, held to the kit's formula
+       by ``tests/mismatch_hand.test``. The chance of failing is section 5
+       of ``sizing/report.txt``. Four candidates ran 500 units each
+       (``doc/unit_study.rst`` section 6).
    * - DR3
      - Core capacitance twice its budget
      - high
@@ -53,10 +58,12 @@ fix and coverage.
    * - DR4
      - Amplitude and power do not close with a lossy bank
      - high
-     - Reff of 2.0 kOhm or more at code 0 at every corner
-     - ``sizing/report.txt`` section 7, Reff at code 0 and 255 at every
-       corner from the measured unit Q, and ``tests/sizing.test`` reff-hand.
-       The unit study (step 2) and the core bench (step 4) are not done.
+     - Reff of 2.0 kOhm or more at code 0 at every corner, replaced by
+       DR19's power test
+     - ``sizing/report.txt`` sections 6, 7 and 9: Reff at both ends, tail
+       and power at every corner from the measured unit Q, its
+       large-signal value and its mean under mismatch. The core bench
+       (step 4) is not built.
    * - DR5
      - The static headroom stack judges a state the oscillator never sits in
      - high
@@ -66,7 +73,7 @@ fix and coverage.
      - A start-up margin of three cannot be reached
      - medium
      - G = 1/Reff, margin reported without a limit, start-up by transient
-     - ``sizing/report.txt`` section 8 uses G = 1/Reff at code 0.
+     - ``sizing/report.txt`` section 7 uses G = 1/Reff at code 0.
        ``startup_ns`` on the core bench is step 4.
    * - DR7
      - An initial condition on the tank blows up the transient
@@ -82,7 +89,7 @@ fix and coverage.
      - CI time counted by analyses
      - high
      - Budget by processes, load and simulated time
-     - Runtime table of the datasheet, section 6, for this step's CI run.
+     - Runtime table of the datasheet, section 7, for this step's CI run.
    * - DR10
      - The ends are compared with nothing, and 2% fails a correct design
      - medium
@@ -94,7 +101,7 @@ fix and coverage.
      - Window from the real top coarse step and the least span, 20% margin
      - ``tests/sizing.test`` fine-window-hand, fine-below-floor,
        fine-above-ceiling and fine-inside. Window at the highest-frequency
-       corner in ``sizing/report.txt`` section 6.
+       corner in ``sizing/report.txt`` section 10.
    * - DR12
      - A fault on a row that already fails is no catch
      - medium
@@ -111,7 +118,7 @@ fix and coverage.
      - The CI budget left out reruns of faults and samples
      - high
      - Every rerun counted, runtimes recorded each step
-     - Runtime table of the datasheet, section 6, including the
+     - Runtime table of the datasheet, section 7, including the
        ``spacing_cut`` rerun.
    * - DR15
      - A quarter-width pair device still oscillates
@@ -125,14 +132,68 @@ fix and coverage.
      - ``unit_ac`` prints the unit logic's leakage in three states at every
        corner. The rows unit_leak_low, unit_leak_row and unit_leak_high of
        ``signoff/dco.toml`` hold each under 15 nA. The sizing power total
-       (section 9) takes the worst state. Decoder slice: step 3. Supply
-       bench: step 4.
+       (report section 9) takes the worst state. Decoder slice: step 3.
+       Supply bench: step 4.
    * - DR17
      - The bare fine pair steps 362 aF, above its window
      - medium
      - Fine series capacitor or lower bias, window at the highest corner
-     - Window computed at the highest-frequency corner (section 6 of the
+     - Window computed at the highest-frequency corner (section 10 of the
        sizing report). The fine unit bench is step 3.
+   * - DR18
+     - The drawn coarse unit misses the high end by up to 79 MHz
+     - high
+     - Fewer, wider fingers and a shorter strap length per unit
+     - ``doc/unit_study.rst``: the chosen unit of three 2.5 um fingers a
+       side, with the logic between the rows and a pitch of 8.85 um along
+       the straps, measures 5.08 fF off at ff_cold and predicts 956.5 MHz
+       there (``sizing/report.txt`` section 8). ``unit_wiring`` prints the
+       bank nodes' wiring in every signoff run.
+   * - DR19
+     - A fixed Reff of 2.0 kOhm rejects units that meet power
+     - medium
+     - Power tested at the tail for 0.33 V at every corner against 180 uW,
+       with the nine-corner amplitude factors
+     - ``sizing/report.txt`` sections 7 and 9 and the candidate table of
+       section 11, with ``tests/unit_study.test`` judge-power and
+       worst-orders. The core bench (step 4) replaces the factors.
+   * - DR20
+     - The core bench's 20 ns window cannot hold 20 cycles
+     - high
+     - Frequency and core capacitance from the last 40 ns of 300 ns
+     - Not covered yet: core bench and its measurement tests, step 4. The
+       unit study's bench core on tanks already takes its frequency from
+       the last 40 ns (``benches/core_tank_var.sp``).
+   * - DR21
+     - The high end was judged at the code-0 swing
+     - high
+     - Off state at the code-255 swing, on state at the code-0 swing
+     - The sweep's large-signal tables (``sizing/sweep_data.tcl``), held
+       to the model's charge by ``tests/ls_hand.test``. The sizing
+       report's high end takes the off state at its code-255 swing
+       (section 8), and the bench core on a tank of kit varactors gives a
+       second estimate (``doc/unit_study.rst`` section 4). The tran bench
+       against the prediction is step 7.
+   * - DR22
+     - The fine bank's 0.15 pF line left 0.33 fF of wiring a unit
+     - medium
+     - Fine line of 0.25 pF, core line of 0.30 pF
+     - ``sizing/planning.tcl`` carries both lines, and the sizing report
+       uses them. The fine unit's bench and its capacitance at the tank
+       are step 3.
+   * - DR23
+     - The fine window was computed at ss_hot, but ff_cold sets its floor
+     - medium
+     - Window at every corner, least margin printed with its corner
+     - Not covered yet: step 3, with the fine unit's data.
+   * - DR24
+     - A 300-unit sigma cannot decide the 5% DNL-fail limit
+     - medium
+     - Chance judged at the one-sided 95% upper bound from 2,000 units
+     - ``make mismatch`` on 2,000 units with no sample voided, the chance
+       at the estimate and at the bound in section 5 of the sizing report
+       (1.06% and 1.74% at the typical corners), ``tests/unit_study.test``
+       chance-equal-hand, chance-monte-carlo, bound-hand and judge-chance.
 
 3 Cases of the second review
 ============================
@@ -162,7 +223,7 @@ what this step did about it.
        4.1 holds back nothing, so a bench tank without it reads a high end
        that the packaged part misses.
      - The sizing script adds the 0.12 pF to both coarse ends at every
-       corner (report section 3 and 5). No tank bench exists yet, so the
+       corner (report sections 3 and 8). No tank bench exists yet, so the
        rule stands in the description of ``boavar:bench:tran``.
    * - 3
      - A supply bench on the operating point reads the resting core, with
@@ -200,6 +261,39 @@ written where it is tracked.
        measures 15.66 fF on and 7.64 fF off, against 12.10 fF and 4.08 fF
        for its bare fingers by the hand C-V calculation of
        ``tests/unit_hand.test``. The off state cannot afford it.
-     - ``sizing/report.txt`` section 5 predicts a high end of 849 to 883 MHz
-       against 928 MHz at every corner. The unit study of step 2 takes it
-       up. ``dco:spec:coverage_high`` in ``signoff/pending`` names it.
+     - Settled by the unit study of step 2 (``doc/unit_study.rst``): the
+       chosen unit's wiring is 1.26 fF differential, and its high end is
+       956.5 MHz at ff_cold.
+
+5 Findings of the unit study
+============================
+
+The unit study of step 2 raised the following points, each written
+where it is tracked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Point
+     - Where it stands
+   * - A first mismatch run voided samples with "out of range for cosh":
+       the operating point's first iterations drove the row-state unit's
+       control node far out. Q read from one side swung under mismatch.
+     - ``benches/unit_ac.sp`` starts each control node at its logic level
+       and reads C and Q from the differential-mode current. 2,000 samples
+       ran with none voided.
+   * - Under mismatch the mean Q on falls 4.5% below the nominal, as a
+       mismatched unit drives current into its control node.
+     - The sizing script carries the ratio into Reff at code 0.
+   * - The bench core of 150 um pairs measures 0.35 to 0.46 pF at the
+       code-255 swing against the 0.30 pF line.
+     - ``boavar:cell:core`` in ``signoff/pending``. The chosen unit holds
+       935 MHz up to 0.107 pF over the planned fixed part.
+   * - Bank nodes behind high-value resistors drift about 0.15 V once the
+       core oscillates.
+     - ``boavar:bench:tran`` in ``signoff/pending``.
+   * - The chosen unit's systematic DNL at the ff corners is +0.122 LSB,
+       past the +-0.12 LSB of architecture 1.3.
+     - ``sizing/report.txt`` section 12. The DNL rows run at the typical
+       corners (+0.110 LSB), and the chance includes it.
