@@ -46,21 +46,21 @@ The project needs the following tools on PATH, with the sky130A kit in
 | `layout/` | the size file, one layout script per cell, and the unit study's variant scripts and grid judge |
 | `xschem/` | schematics and symbols, with the xschemrc |
 | `benches/` | ngspice decks |
-| `signoff/` | `dco.toml`, `study.toml` for study variants, the locked `dco.limits.toml` and `pending` |
-| `doc/` | datasheet and design review table |
+| `signoff/` | `dco.toml`, `study.toml` and `sweep.toml` for the unit study, the locked `dco.limits.toml` and `pending` |
+| `doc/` | datasheet, unit study and design review table |
 | `tests/` | tcltest files, `cases/` for own inputs, `faults/` for planted bugs |
 | `build/` | everything generated, ignored by git |
 
-Other targets: `make sizing` rewrites `sizing/report.txt` from the
-committed unit data; `make unit-data` rewrites `sizing/unit_data.tcl`
-from the last signoff run. `make mismatch JOBS=N` runs the unit bench on
-`MISMATCH_SAMPLES` mismatch samples (2,000 by default, outside CI) and
-rewrites `sizing/mismatch_data.tcl`.
-`make sweep` runs the coarse unit study
-outside CI through `signoff sim` on `signoff/sweep.toml` and rewrites
-`sizing/sweep_data.tcl` and `sizing/sweep_report.txt`; the data file
-holds the runtime of each step.
-from the last signoff run. Outside CI, `make variants VARIANTS="..."`
-draws coarse unit geometries of the unit study for `signoff/study.toml`,
-and `make layout-grid` runs drc and lvs on the generator's whole grid
-(tag scheme and usage in the Makefile).
+Other targets, all outside CI:
+
+| Target | Does |
+|---|---|
+| `make sizing` | rewrites `sizing/report.txt` from the committed data |
+| `make unit-data` | rewrites `sizing/unit_data.tcl` from the last signoff run |
+| `make mismatch JOBS=N` | runs the unit bench on `MISMATCH_SAMPLES` mismatch samples (2,000 by default) and rewrites `sizing/mismatch_data.tcl` |
+| `make sweep` | runs the bare-finger, large-signal and core-on-tank benches of the unit study through `signoff/sweep.toml` and rewrites `sizing/sweep_data.tcl` and `sizing/sweep_report.txt` |
+| `make variants VARIANTS="..."` | draws coarse unit geometries for `signoff/study.toml` (tag scheme in the Makefile) |
+| `make study JOBS=N` | draws and measures the unit study's candidates and rewrites `sizing/candidates.tcl` |
+| `make layout-grid JOBS=N` | runs drc and lvs on the generator's whole grid |
+
+The unit study and its choice are `doc/unit_study.rst`.
