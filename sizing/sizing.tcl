@@ -441,44 +441,34 @@ proc sizing::sweep_records {recs corner w l bias {extra {}}} {
     error "sizing: sweep data holds no $extra record for $corner w $w l $l bias $bias"
 }
 
-# Off-state finger capacitance at a gate swing of amp a side, over
-# its small-signal value, interpolated in amp; no extrapolation
-proc sizing::off_growth {sweep corner w l bias amp} {
-    set recs [sweep_records [dict get $sweep large] $corner $w $l $bias {state off}]
+# One figure of a finger's large-signal records at a swing of amp
+# a side over its value at the smallest swing, interpolated in amp;
+# 1 below the smallest swing, no extrapolation past the largest
+proc sizing::ls_ratio {sweep corner w l bias state key amp} {
+    set recs [sweep_records [dict get $sweep large] $corner $w $l $bias [list state $state]]
     set pts {}
-    foreach r $recs { lappend pts [list [dict get $r amp_v] [dict get $r c_ff]] }
+    foreach r $recs { lappend pts [list [dict get $r amp_v] [dict get $r $key]] }
     set pts [lsort -real -index 0 $pts]
-    lassign [lindex $pts 0] a0 c0
-    if {[llength $pts] < 2} { error "sizing: one large-signal point only for $corner w $w" }
-    if {$amp <= $a0} { return 0.0 }
-    for {set i 1} {$i < [llength $pts]} {incr i} {
-        lassign [lindex $pts [expr {$i - 1}]] xa ca
-        lassign [lindex $pts $i] xb cb
-        if {$amp <= $xb} {
-            set c [expr {$ca + ($cb - $ca) * ($amp - $xa) / ($xb - $xa)}]
-            return [expr {$c / $c0 - 1.0}]
-        }
-    }
-    error "sizing: swing [format %.3f $amp] V beyond the large-signal table at $corner (to [format %.2f $xb] V)"
-}
-
-# On-state Q of a finger at a swing of amp a side over its
-# small-signal Q, at the lowest frequency of the table
-proc sizing::on_q_ratio {sweep corner w l bias amp} {
-    set recs [sweep_records [dict get $sweep large] $corner $w $l $bias {state on}]
-    set pts {}
-    foreach r $recs { lappend pts [list [dict get $r amp_v] [dict get $r q]] }
-    set pts [lsort -real -index 0 $pts]
-    lassign [lindex $pts 0] a0 q0
+    if {[llength $pts] < 2} { error "sizing: one large-signal point only for $corner w $w $state" }
+    lassign [lindex $pts 0] a0 y0
     if {$amp <= $a0} { return 1.0 }
     for {set i 1} {$i < [llength $pts]} {incr i} {
-        lassign [lindex $pts [expr {$i - 1}]] xa qa
-        lassign [lindex $pts $i] xb qb
+        lassign [lindex $pts [expr {$i - 1}]] xa ya
+        lassign [lindex $pts $i] xb yb
         if {$amp <= $xb} {
-            return [expr {($qa + ($qb - $qa) * ($amp - $xa) / ($xb - $xa)) / $q0}]
+            return [expr {($ya + ($yb - $ya) * ($amp - $xa) / ($xb - $xa)) / double($y0)}]
         }
     }
-    error "sizing: swing [format %.3f $amp] V beyond the on-state table at $corner"
+    error "sizing: swing [format %.3f $amp] V beyond the large-signal table of the $state state at $corner (to [format %.2f $xb] V)"
+}
+
+# Off-state growth of C at a swing, and on-state Q ratio
+proc sizing::off_growth {sweep corner w l bias amp} {
+    return [expr {[ls_ratio $sweep $corner $w $l $bias off c_ff $amp] - 1.0}]
+}
+
+proc sizing::on_q_ratio {sweep corner w l bias amp} {
+    return [ls_ratio $sweep $corner $w $l $bias on q $amp]
 }
 
 # Small-signal off-state capacitance of one bare finger at 915 MHz
