@@ -22,24 +22,11 @@ namespace eval candidates {
     variable order {tt_cold tt_room tt_hot ss_cold ss_room ss_hot ff_cold ff_room ff_hot}
 }
 
-# Figures of one run.log; error on an ngspice error or a gap
+# Figures of one run.log; error, naming the log, on a gap
 proc candidates::read_log {path} {
     variable keys
-    if {![file readable $path]} { error "candidates: $path not found" }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-    set figs [dict create]
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {\merror\M} $line]} {
-            error "candidates: $path holds an ngspice error: [string trim $line]"
-        }
-        if {[regexp {^(\w+) = (\S+)$} $line -> k v] && $k in $keys} {
-            dict set figs $k [sizing::number $v "$path $k"]
-        }
-    }
-    foreach k $keys {
-        if {![dict exists $figs $k]} { error "candidates: $path lacks $k" }
+    if {[catch {sizing::log_figures $path $keys} figs]} {
+        error "candidates: $path: $figs"
     }
     return $figs
 }

@@ -26,33 +26,7 @@ namespace eval mismatch {
 # Figures of one sample's log; error on a void, naming why
 proc mismatch::read_log {path} {
     variable keys
-    if {![file readable $path]} {
-        error "missing run.log"
-    }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-    set figs [dict create]
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {\merror\M} $line]} {
-            error "ngspice error: [string trim $line]"
-        }
-        if {[regexp {^(\w+) = (.*)$} $line -> k v] && $k in $keys} {
-            if {[dict exists $figs $k]} {
-                error "$k printed twice"
-            }
-            if {[catch {sizing::number $v $k} msg]} {
-                error "$k is not a number: '$v'"
-            }
-            dict set figs $k $v
-        }
-    }
-    foreach k $keys {
-        if {![dict exists $figs $k]} {
-            error "no $k"
-        }
-    }
-    return $figs
+    return [sizing::log_figures $path $keys]
 }
 
 # Seed of one sample's deck

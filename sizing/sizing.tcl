@@ -71,6 +71,39 @@ proc sizing::number {v what} {
     return $v
 }
 
+# Figures named in keys from one ngspice run.log; error, naming
+# why, on a missing log, an error line, a figure printed twice, one
+# that is not a number, or one missing
+proc sizing::log_figures {path keys} {
+    if {![file readable $path]} {
+        error "missing run.log"
+    }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set figs [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {\merror\M} $line]} {
+            error "ngspice error: [string trim $line]"
+        }
+        if {[regexp {^(\w+) = (.*)$} $line -> k v] && $k in $keys} {
+            if {[dict exists $figs $k]} {
+                error "$k printed twice"
+            }
+            if {[catch {number $v $k} msg]} {
+                error "$k is not a number: '$v'"
+            }
+            dict set figs $k $v
+        }
+    }
+    foreach k $keys {
+        if {![dict exists $figs $k]} {
+            error "no $k"
+        }
+    }
+    return $figs
+}
+
 # Measured unit data: source text and one dictionary per corner
 proc sizing::load_units {path} {
     variable unit_keys

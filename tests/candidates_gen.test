@@ -67,7 +67,7 @@ test gen-complete {two biases give two candidates the sizing script reads} -body
 
 test gen-missing-figure {a log without Q off fails} -body {
     lassign [gen w200 [fake_nominal drop drop] [fake_mm mm]] code out
-    list $code [string match "*lacks q_off*" $out]
+    list $code [string match "*: no q_off*" $out]
 } -cleanup { removeDirectory drop } -result {1 1}
 
 test gen-error-line {a log with an ngspice error fails} -body {
