@@ -110,9 +110,7 @@ proc candidates::main {argv} {
     }
     if {[catch {exec signoff --version} version]} { error "candidates: signoff --version failed" }
     set root [file dirname [file dirname [file normalize [info script]]]]
-    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} { error "candidates: not a git checkout" }
-    set dirty [exec git -C $root status --porcelain --untracked-files=no]
-    set tree [expr {$dirty eq "" ? "clean tree" : "tree with local changes"}]
+    if {[catch {sizing::checkout $root} state]} { error "candidates: $state" }
 
     puts "# ============================================================"
     puts "# candidates.tcl  Measured candidate units of the unit study"
@@ -123,7 +121,7 @@ proc candidates::main {argv} {
     puts "# generator, not this file. Nominal figures at every corner and"
     puts "# bias; step sigma and mean Q on from a mismatch run at tt_room."
     puts ""
-    puts "set source {$version sims of unit_ac, commit $commit, $tree}"
+    puts "set source {$version sims of unit_ac, $state}"
     puts ""
     puts "set mismatch_runs \{"
     foreach s $sources { puts "    \{$s\}" }

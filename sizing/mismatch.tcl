@@ -165,11 +165,9 @@ proc mismatch::main {argv} {
     if {[catch {exec signoff --version} version]} {
         error "mismatch: signoff --version failed: $version"
     }
-    if {[catch {exec git -C $run rev-parse --short HEAD} commit]} {
-        error "mismatch: $run is not in a git checkout"
+    if {[catch {sizing::checkout $run} state]} {
+        error "mismatch: $state"
     }
-    set dirty [exec git -C $run status --porcelain --untracked-files=no]
-    set tree [expr {$dirty eq "" ? "clean tree" : "tree with local changes"}]
 
     puts "# ============================================================"
     puts "# mismatch_data.tcl  Coarse unit mismatch figures at tt_room"
@@ -180,8 +178,8 @@ proc mismatch::main {argv} {
     puts "# sigma_pct is the sample sigma over the mean, bound_pct its"
     puts "# one-sided 95% upper bound."
     puts ""
-    puts [format "set source {%s sim of unit_ac on the extracted coarse_unit, %s, commit %s, %s}" \
-        $version $corner $commit $tree]
+    puts [format "set source {%s sim of unit_ac on the extracted coarse_unit, %s, %s}" \
+        $version $corner $state]
     puts [format "set geometry {%s bias_v %s}" $geom $vb]
     puts "set samples $n"
     puts "set seeds   {first 1 last $n}"

@@ -104,6 +104,15 @@ proc sizing::log_figures {path keys} {
     return $figs
 }
 
+# Commit and state of the checkout that holds dir, to name a run
+proc sizing::checkout {dir} {
+    if {[catch {exec git -C $dir rev-parse --short HEAD} commit]} {
+        error "$dir is not in a git checkout"
+    }
+    set dirty [exec git -C $dir status --porcelain --untracked-files=no]
+    return "commit $commit, [expr {$dirty eq "" ? "clean tree" : "tree with local changes"}]"
+}
+
 # Measured unit data: source text and one dictionary per corner
 proc sizing::load_units {path} {
     variable unit_keys
