@@ -73,9 +73,12 @@ mismatch: all
 signoff: all
 	signoff run signoff/dco.toml -j $(JOBS)
 
-# Unit study, outside CI: bare fingers, large signal and cores on
-# bench tanks through signoff sim, then sizing/sweep_data.tcl and
-# its report.
+# ------------------------------------------------------------
+# Unit study, outside CI
+# ------------------------------------------------------------
+#
+# Bare fingers, large signal and cores on bench tanks through
+# signoff sim, then sizing/sweep_data.tcl and its report.
 # build/sweep/stamp names the run and times each step.
 SWEEP_JOBS ?= 3
 SWEEP      := signoff sim signoff/sweep.toml -j $(SWEEP_JOBS)
@@ -103,11 +106,8 @@ sweep:
 	tclsh sizing/sweep_data_gen.tcl build/sweep > build/sweep/sweep_data.tcl
 	mv build/sweep/sweep_data.tcl sizing/sweep_data.tcl
 	tclsh sizing/sweep_report.tcl > sizing/sweep_report.txt
-# ------------------------------------------------------------
-# Unit study, outside CI
-# ------------------------------------------------------------
-#
-# A variant is named wWWWlLLLnN: finger width W and length L in
+
+# Study variants: a variant is named wWWWlLLLnN: finger width W and length L in
 # hundredths of a um and N fingers a side (w107l035n6 is the
 # size file's unit, w300l035n2 the alt unit). Each one is drawn
 # as coarse_unit into build/study/TAG/gds, with the schematic
