@@ -24,18 +24,16 @@ all: layout netlist
 layout: $(GDS)
 netlist: $(SPICE)
 
-# Layouts: one Magic run per cell, children first
-build/gds/unit_logic.gds: layout/unit_logic.tcl $(LIB)
-	@mkdir -p build/gds build/mag build/log
-	$(MAGIC) $< > build/log/layout_unit_logic.log 2>&1 < /dev/null
-	@grep -q "^boavar: unit_logic " build/log/layout_unit_logic.log || \
-	    { tail -20 build/log/layout_unit_logic.log; exit 1; }
-
-$(UNITS:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl $(LIB) build/gds/unit_logic.gds
+# Layouts: one Magic run per cell, children first. A cell that
+# places another cell's layout lists it below.
+build/gds/%.gds: layout/%.tcl $(LIB)
 	@mkdir -p build/gds build/mag build/log
 	$(MAGIC) $< > build/log/layout_$*.log 2>&1 < /dev/null
 	@grep -q "^boavar: $* " build/log/layout_$*.log || \
 	    { tail -20 build/log/layout_$*.log; exit 1; }
+
+# Child cells
+$(UNITS:%=build/gds/%.gds): build/gds/unit_logic.gds
 
 # Schematic netlists from xschem
 build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc

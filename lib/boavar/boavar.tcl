@@ -401,3 +401,4 @@ proc boavar::guard_ring {cell x y gw gh} {
 
 source [file join $boavar::here unit_logic.tcl]
 source [file join $boavar::here coarse_unit.tcl]
+source [file join $boavar::here dummy.tcl]
