@@ -48,10 +48,13 @@ test: all
 sizing:
 	tclsh sizing/sizing.tcl > sizing/report.txt
 
-# Unit data from the last signoff run's unit_ac bench
+# Unit and block data from the last signoff run's unit_ac, mim_ac
+# and decoder_dc benches
 unit-data:
 	tclsh sizing/unit_data_gen.tcl build/signoff/dco > build/unit_data.tcl
+	tclsh sizing/block_data_gen.tcl build/signoff/dco > build/block_data.tcl
 	mv build/unit_data.tcl sizing/unit_data.tcl
+	mv build/block_data.tcl sizing/block_data.tcl
 
 # Unit mismatch run, outside CI: MISMATCH_SAMPLES seeds at tt_room,
 # then the sigma table. The table is written only when every sample holds

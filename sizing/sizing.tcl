@@ -3,7 +3,7 @@
 # ============================================================
 #
 # Usage: tclsh sizing/sizing.tcl ?-units F? ?-planning F? ?-sizes F?
-#            ?-sweep F? ?-mismatch F? ?-candidates F?
+#            ?-sweep F? ?-mismatch F? ?-candidates F? ?-blocks F?
 # Prints the sizing report; exits 1 with a message on a missing
 # or garbled input. The procedures are also sourced by the tests.
 #
@@ -27,6 +27,11 @@ namespace eval sizing {
 
     variable unit_keys {c_on_ff c_off_ff q_on q_off
                         ileak_low_na ileak_high_na ileak_row_na}
+    variable block_keys {fine_c_on_af fine_c_off_af fine_q_on fine_q_off
+                         fine_ileak_low_na fine_ileak_high_na fine_ileak_row_na
+                         mim_cs_c_pf mim_cs_cbot_ff mim_cs_ctop_ff
+                         mim_fine_c_pf mim_fine_cbot_ff mim_fine_ctop_ff
+                         decoder_ileak_na}
     variable corner_temp {
         tt_cold -40 tt_room 27 tt_hot 85
         ss_cold -40 ss_room 27 ss_hot 85
@@ -151,7 +156,7 @@ proc sizing::load_planning {path} {
     variable corner_temp
     set d [read_vars $path {tank bank fixed fixed_limit_f wiring_r_ohm
                             amp_factor amp255 amp_ref_a targets slope_n
-                            supply fine}]
+                            supply fine fine_cs_choices}]
     foreach group {tank bank fixed supply fine amp_factor amp255 targets} {
         if {[catch {dict size [dict get $d $group]}]} {
             error "sizing: $path $group is not a key-value list"
@@ -161,6 +166,10 @@ proc sizing::load_planning {path} {
     foreach k {fixed_limit_f wiring_r_ohm slope_n amp_ref_a} {
         number [dict get $d $k] "$path $k"
     }
+    if {[llength [dict get $d fine_cs_choices]] == 0} {
+        error "sizing: $path fine_cs_choices is empty"
+    }
+    foreach v [dict get $d fine_cs_choices] { number $v "$path fine_cs_choices" }
     foreach group {amp_factor amp255} {
         dict for {c v} $corner_temp {
             if {![dict exists $d $group $c]} {
@@ -174,6 +183,14 @@ proc sizing::load_planning {path} {
         }
     }
     return $d
+}
+
+# Fine series capacitor of one side from the size file, in F
+proc sizing::load_fine_cs {path} {
+    set d [read_vars $path {::boavar::size::mim_fine_pf}]
+    set v [number [dict get $d ::boavar::size::mim_fine_pf] "$path mim_fine_pf"]
+    if {$v <= 0} { error "sizing: $path mim_fine_pf must be positive, got $v" }
+    return [expr {$v * 1e-12}]
 }
 
 # Coarse unit geometry and gate bias from the size file
@@ -207,12 +224,14 @@ proc sizing::compression {cb cs} {
     return [expr {pow($cs / ($cs + $cb), 2)}]
 }
 
-# Raw and compressed bank capacitance at every code 0..n
-proc sizing::bank_curve {con coff n cs} {
+# Raw and compressed bank capacitance at every code 0..n; cpar is
+# the bank side's fixed part, such as the series capacitors' bottom
+# plates
+proc sizing::bank_curve {con coff n cs {cpar 0.0}} {
     set raw {}
     set eff {}
     for {set k 0} {$k <= $n} {incr k} {
-        set cb [expr {($n - $k) * $con + $k * $coff}]
+        set cb [expr {($n - $k) * $con + $k * $coff + $cpar}]
         lappend raw $cb
         lappend eff [expr {$cs * $cb / ($cs + $cb)}]
     }
@@ -290,6 +309,70 @@ proc sizing::fine_ok {step window} {
     return [expr {$step >= $floor && $step <= $ceil}]
 }
 
+# One corner's fine bank against its own window: the mean step at
+# the tank against the floor (the span sets span_ratio) and the
+# largest step against the ceiling. The margin is the smaller of
+# mean/floor - 1 and ceiling/largest - 1, beyond the window's own
+# 20%, and edge names the end that binds.
+proc sizing::fine_check {c_low f_low c_high f_high df_coarse n fine fb} {
+    lassign [fine_window $c_low $f_low $c_high $f_high $df_coarse $n $fine] floor ceil
+    set mean [dict get $fb mean]
+    set big  [dict get $fb step_max]
+    set mf   [expr {$mean / $floor - 1.0}]
+    set mc   [expr {$ceil / $big - 1.0}]
+    return [dict create floor $floor ceil $ceil mean $mean step_max $big \
+        margin [expr {min($mf, $mc)}] edge [expr {$mf <= $mc ? "floor" : "ceiling"}] \
+        ok [expr {[fine_ok $mean [list $floor $ceil]] && [fine_ok $big [list $floor $ceil]]}]]
+}
+
+# Every corner's fine check, with the drawn series capacitor or a
+# differential csf in its place: the coarse ends of the evaluation
+# (low end and largest coarse step from the small-signal curve,
+# high end with the off state at its code-255 swing) and the
+# corner's block figures
+proc sizing::fine_corners {ev blocks plan {csf ""}} {
+    set n   [dict get $plan bank units]
+    set out [dict create]
+    dict for {c r} [dict get $ev res corners] {
+        set h  [dict get $ev high $c]
+        set fb [fine_of [dict get $blocks corners $c] $n $csf]
+        set ck [fine_check [dict get $r c_low] [dict get $r f_low] \
+            [dict get $h c_high] [dict get $h f_high] [dict get $r df_coarse] $n \
+            [dict get $plan fine] $fb]
+        dict set out $c [dict merge $ck [dict create bank $fb \
+            mid [lindex [dict get $fb tank] [expr {$n / 2 + 1}]]]]
+    }
+    return $out
+}
+
+# Series capacitor choice: for each differential value, the least
+# window margin and its corner and the greatest mid-code fine bank
+# at the tank; the pick is the largest least margin among the
+# values whose mid-code bank stays within its line
+proc sizing::fine_choice {ev blocks plan} {
+    set line [dict get $plan fixed fine_mid_f]
+    set rows {}
+    set pick ""
+    foreach csf [dict get $plan fine_cs_choices] {
+        set fc [fine_corners $ev $blocks $plan $csf]
+        set m  [dict create]
+        set md [dict create]
+        dict for {c v} $fc {
+            dict set m  $c [dict get $v margin]
+            dict set md $c [dict get $v mid]
+        }
+        lassign [worst $m min] mc mv
+        lassign [worst $md max] dc dv
+        set within [expr {$dv <= $line}]
+        lappend rows [dict create csf $csf margin $mv margin_at $mc \
+            edge [dict get $fc $mc edge] mid $dv mid_at $dc within $within]
+        if {$within && ($pick eq "" || $mv > [dict get $pick margin])} {
+            set pick [lindex $rows end]
+        }
+    }
+    return [list $rows $pick]
+}
+
 # ------------------------------------------------------------
 # Loss, start-up and power
 # ------------------------------------------------------------
@@ -297,7 +380,7 @@ proc sizing::fine_ok {step window} {
 # Parallel resistance at the tank pins at code k and frequency f.
 # Unit Q is measured at 915 MHz and scaled as 1/f (series loss);
 # qscale carries the on state from small signal to its swing.
-proc sizing::reff {figs k n f cs plan {qscale 1.0}} {
+proc sizing::reff {figs k n f cs plan {qscale 1.0} {cpar 0.0}} {
     variable pi
     set w    [expr {2 * $pi * $f}]
     set w915 [expr {2 * $pi * 915e6}]
@@ -305,7 +388,7 @@ proc sizing::reff {figs k n f cs plan {qscale 1.0}} {
     set coff [expr {[dict get $figs c_off_ff] * 1e-15}]
     set qon  [expr {[dict get $figs q_on] * $qscale}]
     set qoff [dict get $figs q_off]
-    set cb   [expr {($n - $k) * $con + $k * $coff}]
+    set cb   [expr {($n - $k) * $con + $k * $coff + $cpar}]
     set gb   [expr {$w * $w / $w915 * (($n - $k) * $con / $qon + $k * $coff / $qoff)}]
     set geff [expr {$gb * [compression $cb $cs]}]
     set ceff [expr {$cs * $cb / ($cs + $cb)}]
@@ -522,23 +605,163 @@ proc sizing::finger_off {sweep corner w l bias} {
 }
 
 # ------------------------------------------------------------
+# Measured blocks: fine unit, MIM arrays, decoder
+# ------------------------------------------------------------
+
+# Figures of the fine unit (unit_ac), the three MIM arrays (mim_ac)
+# and the decoder (decoder_dc) at every corner, from
+# sizing/block_data.tcl
+proc sizing::load_blocks {path} {
+    variable block_keys
+    variable corner_temp
+    set d [read_vars $path {source corners}]
+    set corners [dict get $d corners]
+    if {[catch {dict size $corners}]} {
+        error "sizing: $path corners is not a key-value list"
+    }
+    dict for {c v} $corner_temp {
+        if {![dict exists $corners $c]} {
+            error "sizing: $path lacks corner $c"
+        }
+        set figs [dict get $corners $c]
+        if {[catch {dict size $figs}]} {
+            error "sizing: $path corner $c is not a key-value list"
+        }
+        foreach k $block_keys {
+            if {![dict exists $figs $k]} {
+                error "sizing: $path corner $c lacks $k"
+            }
+            number [dict get $figs $k] "$path $c $k"
+        }
+        foreach k {fine_c_on_af fine_c_off_af mim_cs_c_pf mim_fine_c_pf} {
+            if {[dict get $figs $k] <= 0} {
+                error "sizing: $path corner $c has $k <= 0"
+            }
+        }
+        if {[dict get $figs fine_c_on_af] <= [dict get $figs fine_c_off_af]} {
+            error "sizing: $path corner $c has fine C on at or below C off"
+        }
+    }
+    dict for {c v} $corners {
+        if {![dict exists $corner_temp $c]} {
+            error "sizing: $path names an unknown corner $c"
+        }
+    }
+    return $d
+}
+
+# Fine bank at the tank pins at every code 0..n: n units behind
+# the series capacitor csf, with the capacitor's bottom plate cbot
+# on the bank side and its top plate ctop at the tank. All
+# differential, in F. Returns the tank capacitance at each code,
+# the span, the mean and the largest step and its code.
+proc sizing::fine_bank {con coff n csf cbot ctop} {
+    set tank {}
+    for {set k 0} {$k <= $n} {incr k} {
+        set cb [expr {($n - $k) * $con + $k * $coff + $cbot}]
+        lappend tank [expr {$csf * $cb / ($csf + $cb) + $ctop}]
+    }
+    set big 0.0
+    set at  0
+    for {set k 1} {$k <= $n} {incr k} {
+        set st [expr {[lindex $tank [expr {$k - 1}]] - [lindex $tank $k]}]
+        if {$st > $big} {
+            set big $st
+            set at  $k
+        }
+    }
+    set span [expr {[lindex $tank 0] - [lindex $tank end]}]
+    return [dict create tank $tank span $span mean [expr {$span / $n}] \
+        step_max $big step_at $at]
+}
+
+# Fine bank of one corner's block figures with a differential
+# series capacitor csf. The drawn array's plates scale with it.
+proc sizing::fine_of {figs n {csf ""}} {
+    set drawn [expr {[dict get $figs mim_fine_c_pf] * 1e-12 / 2.0}]
+    if {$csf eq ""} { set csf $drawn }
+    set k [expr {$csf / $drawn}]
+    return [fine_bank [expr {[dict get $figs fine_c_on_af] * 1e-18}] \
+        [expr {[dict get $figs fine_c_off_af] * 1e-18}] $n $csf \
+        [expr {$k * [dict get $figs mim_fine_cbot_ff] * 1e-15 / 2.0}] \
+        [expr {$k * [dict get $figs mim_fine_ctop_ff] * 1e-15 / 2.0}]]
+}
+
+# Worst-state logic leakage of one fine unit, in A
+proc sizing::fine_leak {figs} {
+    set m 0.0
+    foreach k {fine_ileak_low_na fine_ileak_high_na fine_ileak_row_na} {
+        set v [dict get $figs $k]
+        if {$v > $m} { set m $v }
+    }
+    return [expr {$m * 1e-9}]
+}
+
+# Parts of one corner. Without block figures the planning values
+# stand: Cs, no bank-side plates, the fixed lines, the decoders'
+# planning leakage, and the coarse logic's leakage for the fine
+# unit's. With them, Cs and its plates are the drawn array's, and
+# each fixed line stands until its measured part exceeds it: the
+# fine bank at mid code against fine_mid_f, and the Cs plates at
+# the tank at code 255 against mim_bias_f, which also holds the
+# bias resistors. Both lines also cover array wiring that no
+# extracted cell holds yet.
+proc sizing::corner_parts {plan blocks c figs} {
+    set n    [dict get $plan bank units]
+    set fix  [dict get $plan fixed]
+    set parts [dict create cs [dict get $plan bank cs_f] cpar 0.0 ctop 0.0 fine "" \
+        decoders_a [dict get $plan supply decoders_a] fine_leak [unit_leak $figs]]
+    if {$blocks eq ""} {
+        set cfix 0.0
+        dict for {k v} $fix { set cfix [expr {$cfix + $v}] }
+        dict set parts cfix $cfix
+        return $parts
+    }
+    if {![dict exists $blocks corners $c]} {
+        error "sizing: block figures lack corner $c"
+    }
+    set b    [dict get $blocks corners $c]
+    set cs   [expr {[dict get $b mim_cs_c_pf] * 1e-12 / 2.0}]
+    set cpar [expr {[dict get $b mim_cs_cbot_ff] * 1e-15 / 2.0}]
+    set ctop [expr {[dict get $b mim_cs_ctop_ff] * 1e-15 / 2.0}]
+    set fb   [fine_of $b $n]
+    set mid  [lindex [dict get $fb tank] [expr {$n / 2 + 1}]]
+    set raw  [expr {$n * [dict get $figs c_off_ff] * 1e-15}]
+    set plates [expr {$ctop + $cpar * [compression [expr {$raw + $cpar}] $cs]}]
+    set mim_in [expr {max([dict get $fix mim_bias_f], $plates)}]
+    set fin_in [expr {max([dict get $fix fine_mid_f], $mid)}]
+    set cfix 0.0
+    dict for {k v} $fix {
+        switch -- $k {
+            mim_bias_f { set v $mim_in }
+            fine_mid_f { set v $fin_in }
+        }
+        set cfix [expr {$cfix + $v}]
+    }
+    return [dict merge $parts [dict create cs $cs cpar $cpar ctop $ctop fine $fb \
+        fine_mid $mid plates $plates mim_in $mim_in fine_in $fin_in cfix $cfix \
+        decoders_a [expr {4 * [dict get $b decoder_ileak_na] * 1e-9}] \
+        fine_leak [fine_leak $b]]]
+}
+
+# ------------------------------------------------------------
 # Whole analysis
 # ------------------------------------------------------------
 
-proc sizing::analyse {units plan} {
+proc sizing::analyse {units plan {blocks ""}} {
     set l    [dict get $plan tank l_h]
     set pad  [dict get $plan tank pad_f]
-    set cs   [dict get $plan bank cs_f]
     set n    [dict get $plan bank units]
-    set cfix 0.0
-    dict for {k v} [dict get $plan fixed] { set cfix [expr {$cfix + $v}] }
-    set ctank_fix [expr {$cfix + $pad}]
 
-    set res [dict create cfix $cfix ctank_fix $ctank_fix corners {}]
+    set res [dict create corners {}]
     dict for {c figs} [dict get $units corners] {
+        set pt   [corner_parts $plan $blocks $c $figs]
+        set cs   [dict get $pt cs]
+        set cpar [dict get $pt cpar]
+        set ctank_fix [expr {[dict get $pt cfix] + $pad}]
         set con  [expr {[dict get $figs c_on_ff] * 1e-15}]
         set coff [expr {[dict get $figs c_off_ff] * 1e-15}]
-        lassign [bank_curve $con $coff $n $cs] raw eff
+        lassign [bank_curve $con $coff $n $cs $cpar] raw eff
         set st   [steps $eff]
         set d    [dnl $st]
         set c_low  [expr {$ctank_fix + [lindex $eff 0]}]
@@ -546,9 +769,10 @@ proc sizing::analyse {units plan} {
         set f_low  [freq $c_low $l]
         set f_high [freq $c_high $l]
         lassign [max_freq_step $eff $ctank_fix $l] dfc at
-        set r0   [reff $figs 0 $n $f_low $cs $plan]
-        set r255 [reff $figs $n $n $f_high $cs $plan]
+        set r0   [reff $figs 0 $n $f_low $cs $plan 1.0 $cpar]
+        set r255 [reff $figs $n $n $f_high $cs $plan 1.0 $cpar]
         dict set res corners $c [dict create \
+            parts $pt cs $cs cpar $cpar cfix [dict get $pt cfix] ctank_fix $ctank_fix \
             raw0 [lindex $raw 0] raw255 [lindex $raw end] \
             eff0 [lindex $eff 0] eff255 [lindex $eff end] \
             comp0 [compression [lindex $raw 0] $cs] \
@@ -561,6 +785,10 @@ proc sizing::analyse {units plan} {
             leak [unit_leak $figs] \
         ]
     }
+    set fx [dict create]
+    dict for {c r} [dict get $res corners] { dict set fx $c [dict get $r cfix] }
+    dict set res cfix [lindex [worst $fx max] 1]
+    dict set res ctank_fix [expr {[dict get $res cfix] + $pad}]
     return $res
 }
 
@@ -581,7 +809,9 @@ proc sizing::power {res plan ib} {
     set n [dict get $plan bank units]
     set p [dict create]
     dict for {c r} [dict get $res corners] {
-        set leak [expr {2 * $n * [dict get $r leak] + [dict get $s decoders_a]}]
+        set pt   [dict get $r parts]
+        set leak [expr {$n * ([dict get $r leak] + [dict get $pt fine_leak]) \
+                        + [dict get $pt decoders_a]}]
         dict set p $c [dict create leak $leak \
             total [expr {[dict get $s vdd_v] * ($ib + [dict get $s iref_a] \
                          + [dict get $s bias_a] + $leak)}]]
@@ -594,18 +824,18 @@ proc sizing::power {res plan ib} {
 # nodes, half a side; only the bare fingers grow, wiring does not
 proc sizing::high_end {res units plan geom sweep ib} {
     set l    [dict get $plan tank l_h]
-    set cs   [dict get $plan bank cs_f]
     set n    [dict get $plan bank units]
-    set fix  [dict get $res ctank_fix]
     set out  [dict create]
     dict for {c r} [dict get $res corners] {
+        set cs    [dict get $r cs]
+        set fix   [dict get $r ctank_fix]
         set v255  [expr {[dict get $plan amp255 $c] * $ib / [dict get $plan amp_ref_a]}]
         set side  [expr {$v255 / 2.0 * $cs / ($cs + [dict get $r raw255])}]
         set g     [off_growth $sweep $c [dict get $geom w] [dict get $geom l] [dict get $geom bias] $side]
         set cfing [finger_off $sweep $c [dict get $geom w] [dict get $geom l] [dict get $geom bias]]
         set dc    [expr {[dict get $geom nf] / 2.0 * $cfing * $g}]
         set coff  [expr {[dict get $units corners $c c_off_ff] * 1e-15 + $dc}]
-        set raw   [expr {$n * $coff}]
+        set raw   [expr {$n * $coff + [dict get $r cpar]}]
         set eff   [expr {$cs * $raw / ($cs + $raw)}]
         set chigh [expr {$fix + $eff}]
         # Block fixed part that would put this corner at the target
@@ -622,11 +852,10 @@ proc sizing::high_end {res units plan geom sweep ib} {
 # mean Q under mismatch, power, large-signal high end and the
 # DNL-fail chance. mm holds step_sigma, samples and q_on_mean of
 # the unit's mismatch run at tt_room.
-proc sizing::evaluate {units plan geom sweep mm} {
+proc sizing::evaluate {units plan geom sweep mm {blocks ""}} {
     variable dnl_limit
     variable dnl_samples
-    set res    [analyse $units $plan]
-    set cs     [dict get $plan bank cs_f]
+    set res    [analyse $units $plan $blocks]
     set n      [dict get $plan bank units]
     set target [dict get $plan supply amp_target_v]
     set sigma  [dict get $mm step_sigma]
@@ -637,13 +866,15 @@ proc sizing::evaluate {units plan geom sweep mm} {
     set qmm [expr {double([dict get $mm q_on_mean]) / [dict get $units corners tt_room q_on]}]
 
     dict for {c r} [dict get $res corners] {
+        set cs    [dict get $r cs]
         set side0 [expr {$target / 2.0 * $cs / ($cs + [dict get $r raw0])}]
         set qr    [on_q_ratio $sweep $c [dict get $geom w] [dict get $geom l] \
                        [dict get $geom bias] $side0]
         set figs  [dict get $units corners $c]
         dict set res corners $c qratio0 $qr
         dict set res corners $c side0 $side0
-        dict set res corners $c r0 [reff $figs 0 $n [dict get $r f_low] $cs $plan [expr {$qr * $qmm}]]
+        dict set res corners $c r0 [reff $figs 0 $n [dict get $r f_low] $cs $plan \
+            [expr {$qr * $qmm}] [dict get $r cpar]]
     }
     lassign [tail $res $plan] need pick
     lassign $pick cw ib
@@ -660,8 +891,10 @@ proc sizing::evaluate {units plan geom sweep mm} {
     set chances [dict create]
     set bound   [sigma_bound $sigma $nsig]
     dict for {c figs} [dict get $units corners] {
+        set r [dict get $res corners $c]
         lassign [bank_curve [expr {[dict get $figs c_on_ff] * 1e-15}] \
-                            [expr {[dict get $figs c_off_ff] * 1e-15}] $n $cs] raw eff
+                            [expr {[dict get $figs c_off_ff] * 1e-15}] $n \
+                            [dict get $r cs] [dict get $r cpar]] raw eff
         set st [steps $eff]
         dict set chances $c [dict create \
             est   [dnl_fail_chance $st $sigma $dnl_samples $dnl_limit] \
@@ -745,10 +978,12 @@ proc sizing::report {inputs} {
     set sweep  [load_sweep [dict get $inputs sweep]]
     set mm     [load_mismatch [dict get $inputs mismatch]]
     set cands  [load_candidates [dict get $inputs candidates]]
+    set blocks [load_blocks [dict get $inputs blocks]]
+    set fine_a [load_fine_cs [dict get $inputs sizes]]
     set l      [dict get $plan tank l_h]
     set n      [dict get $plan bank units]
     set t      [dict get $plan targets]
-    set ev     [evaluate $units $plan $geom $sweep $mm]
+    set ev     [evaluate $units $plan $geom $sweep $mm $blocks]
     set res    [dict get $ev res]
     set corners [lsort [dict keys [dict get $res corners]]]
     set unmet {}
@@ -763,6 +998,7 @@ proc sizing::report {inputs} {
     lappend out "Step sigma:     [dict get $mm source]"
     lappend out "Sweep data:     [dict get $sweep source]"
     lappend out "Candidates:     [dict get $cands source]"
+    lappend out "Block data:     [dict get $blocks source]"
     lappend out "Planning data:  [dict get $inputs planning], by the architecture section named there."
     lappend out ""
 
@@ -790,12 +1026,40 @@ proc sizing::report {inputs} {
     lappend out ""
 
     set cfix [dict get $res cfix]
-    lappend out "3 Fixed capacitance at the tank pins (planning, architecture 4.1)"
+    set fx   [dict get $plan fixed]
+    lappend out "3 Fixed capacitance at the tank pins (architecture 4.1)"
     lappend out ""
-    dict for {k v} [dict get $plan fixed] {
+    lappend out "  The planning lines of architecture 4.1 are the following."
+    lappend out ""
+    dict for {k v} $fx {
         lappend out [format "  %-12s %8s pF" $k [fmt $v 1e12 3]]
     }
-    lappend out [format "  %-12s %8s pF, limit %s pF" "block total" [fmt $cfix 1e12 3] \
+    lappend out ""
+    lappend out "  Two lines now have a measured part. Each line stands until its part exceeds it, because"
+    lappend out "  both lines also cover array wiring that no extracted cell holds yet. fine_mid_f holds the fine"
+    lappend out "  bank at F = 128 (section 10). mim_bias_f holds the series capacitors' top plates at the tank"
+    lappend out "  and their bottom plates on the bank side referred to the tank at code 255, and the bias"
+    lappend out "  resistors, which are not drawn. The bottom plates also enter the coarse bank (section 4)."
+    lappend out ""
+    lappend out [format "  %-8s %10s %10s %10s %10s %10s" corner "fine 128" "in use" "plates" "in use" "block"]
+    lappend out [format "  %-8s %10s %10s %10s %10s %10s" "" pF pF pF pF pF]
+    foreach c $corners {
+        set pt [dict get $res corners $c parts]
+        lappend out [format "  %-8s %10s %10s %10s %10s %10s" $c \
+            [fmt [dict get $pt fine_mid] 1e12 4] [fmt [dict get $pt fine_in] 1e12 4] \
+            [fmt [dict get $pt plates] 1e12 4] [fmt [dict get $pt mim_in] 1e12 4] \
+            [fmt [dict get $pt cfix] 1e12 4]]
+        if {[dict get $pt fine_mid] > [dict get $fx fine_mid_f]} {
+            lappend unmet "$c fine bank [fmt [dict get $pt fine_mid] 1e12 4] pF at F = 128, above its\
+ [fmt [dict get $fx fine_mid_f] 1e12 3] pF line"
+        }
+        if {[dict get $pt plates] > [dict get $fx mim_bias_f]} {
+            lappend unmet "$c series capacitor plates [fmt [dict get $pt plates] 1e12 4] pF at the tank,\
+ above the [fmt [dict get $fx mim_bias_f] 1e12 3] pF line for plates and bias resistors"
+        }
+    }
+    lappend out ""
+    lappend out [format "  %-12s %8s pF, the greatest corner's, limit %s pF" "block total" [fmt $cfix 1e12 3] \
         [fmt [dict get $plan fixed_limit_f] 1e12 3]]
     lappend out [format "  %-12s %8s pF, pads and bond wires held back (architecture 1.2)" \
         "pads" [fmt [dict get $plan tank pad_f] 1e12 3]]
@@ -804,20 +1068,29 @@ proc sizing::report {inputs} {
     }
     lappend out ""
 
-    lappend out "4 Coarse bank behind Cs = [fmt [dict get $plan bank cs_f] 1e12 1] pF differential, $n units"
+    lappend out "4 Coarse bank behind the drawn series capacitors, $n units"
     lappend out ""
-    lappend out [format "  %-8s %8s %8s %8s %8s %9s %9s %9s" corner "raw 0" "raw 255" \
+    lappend out "  Cs is the mim_cs array's measured capacitance, half of one side's for the differential value,"
+    lappend out "  and the bank side carries half of one side's bottom plate. Architecture 1.3 asks for at least"
+    lappend out "  [fmt [dict get $plan bank cs_f] 1e12 1] pF differential."
+    lappend out ""
+    lappend out [format "  %-8s %7s %7s %8s %8s %8s %8s %9s %9s %9s" corner Cs plates "raw 0" "raw 255" \
         "comp 0" "comp 255" "DNL max" "DNL min" "top step"]
-    lappend out [format "  %-8s %8s %8s %8s %8s %9s %9s %9s" "" pF pF "" "" LSB LSB MHz]
+    lappend out [format "  %-8s %7s %7s %8s %8s %8s %8s %9s %9s %9s" "" pF fF pF pF "" "" LSB LSB MHz]
     foreach c $corners {
         set r [dict get $res corners $c]
         set d [dict get $r dnl]
-        lappend out [format "  %-8s %8s %8s %8.4f %8.4f %+9.4f %+9.4f %9.3f" $c \
+        lappend out [format "  %-8s %7.3f %7.1f %8s %8s %8.4f %8.4f %+9.4f %+9.4f %9.3f" $c \
+            [expr {[dict get $r cs] * 1e12}] [expr {[dict get $r cpar] * 1e15}] \
             [fmt [dict get $r raw0] 1e12 3] [fmt [dict get $r raw255] 1e12 3] \
             [dict get $r comp0] [dict get $r comp255] \
             [dict get $d max] [dict get $d min] [expr {[dict get $r df_coarse] * 1e-6}]]
         if {[dict get $d max] > $dnl_sys || [dict get $d min] < -$dnl_sys} {
             lappend unmet "$c systematic DNL outside +-$dnl_sys LSB"
+        }
+        if {[dict get $r cs] < [dict get $plan bank cs_f]} {
+            lappend unmet "$c series capacitor [fmt [dict get $r cs] 1e12 3] pF differential, below\
+ [fmt [dict get $plan bank cs_f] 1e12 1] pF"
         }
     }
     lappend out ""
@@ -939,30 +1212,110 @@ proc sizing::report {inputs} {
         lappend unmet "$cp power [fmt $pp 1e6 1] uW above the [fmt [dict get $t power_w] 1e6 0] uW target"
     }
     lappend out ""
-    lappend out "  Leakage: both banks at the worst unit state (the coarse unit's logic stands for the fine unit's,"
-    lappend out "  which reuses it) plus [fmt [dict get $plan supply decoders_a] 1e6 2] uA for the four decoders (planning)."
+    lappend out "  Leakage: both banks with every unit at its worst state, the coarse units' and the fine units'"
+    lappend out "  own measured figures, plus four decoders at the decoder bench's greatest supply current over"
+    lappend out "  its 16 codes."
     lappend out "  Reference [fmt [dict get $plan supply iref_a] 1e6 0] uA and dividers [fmt [dict get $plan supply bias_a] 1e6 0] uA (planning)."
     lappend out "  Greatest total [fmt $pp 1e6 1] uW at $cp."
     lappend out ""
 
-    # Fine window at the corner with the highest frequency
-    set highs [dict create]
-    dict for {c h} [dict get $ev high] { dict set highs $c [dict get $h f_high] }
-    lassign [worst $highs max] cf fmax
-    set r [dict get $res corners $cf]
-    set h [dict get $ev high $cf]
-    set win [fine_window [dict get $r c_low] [dict get $r f_low] \
-        [dict get $h c_high] [dict get $h f_high] [dict get $r df_coarse] $n [dict get $plan fine]]
-    lassign $win wlo whi
-    lappend out "10 Fine unit window at $cf, the corner with the highest frequency"
+    lappend out "10 Fine unit and fine bank (architecture 1.4)"
     lappend out ""
-    lappend out "  Largest coarse step [fmt [dict get $r df_coarse] 1e-6 3] MHz, at code [dict get $r df_at]."
-    lappend out "  Compressed fine step at the tank: at least [fmt $wlo 1e18 0] aF (span ratio 2 with 20% margin),"
-    lappend out "  at most [fmt $whi 1e18 0] aF (100 kHz step with 20% margin)."
-    if {$wlo > $whi} {
-        lappend unmet "fine window empty at $cf: floor [fmt $wlo 1e18 0] aF above ceiling [fmt $whi 1e18 0] aF"
+    lappend out "10.1 Measured fine unit, differential at 915 MHz, at the fine gate bias"
+    lappend out ""
+    lappend out [format "  %-8s %8s %8s %8s %8s %10s" corner "C on" "C off" step "Q on" "leak (nA)"]
+    lappend out [format "  %-8s %8s %8s %8s %8s %10s" "" aF aF aF "" ""]
+    foreach c $corners {
+        set b [dict get $blocks corners $c]
+        lappend out [format "  %-8s %8.1f %8.1f %8.1f %8.1f %10.3f" $c \
+            [dict get $b fine_c_on_af] [dict get $b fine_c_off_af] \
+            [expr {[dict get $b fine_c_on_af] - [dict get $b fine_c_off_af]}] \
+            [dict get $b fine_q_on] [expr {[fine_leak $b] * 1e9}]]
     }
-    lappend out "  No fine unit is built yet, so no fine step is held against the window."
+    lappend out ""
+
+    set fc [fine_corners $ev $blocks $plan]
+    set line [dict get $plan fixed fine_mid_f]
+    lappend out "10.2 Fine bank at the tank pins, behind the drawn mim_fine arrays"
+    lappend out ""
+    lappend out "  $n fine units behind half of one mim_fine array's measured capacitance, with half of its bottom"
+    lappend out "  plate on the bank side and half of its top plate at the tank. F = 128 is held against the"
+    lappend out "  [fmt $line 1e12 2] pF line of architecture 4.1."
+    lappend out ""
+    lappend out [format "  %-8s %8s %8s %8s %8s %8s" corner Cs "F = 0" "F = 128" "F = 255" "to line"]
+    lappend out [format "  %-8s %8s %8s %8s %8s %8s" "" pF pF pF pF pF]
+    set mids [dict create]
+    foreach c $corners {
+        set v   [dict get $fc $c]
+        set tk  [dict get $v bank tank]
+        dict set mids $c [dict get $v mid]
+        lappend out [format "  %-8s %8.3f %8.4f %8.4f %8.4f %+8.4f" $c \
+            [expr {[dict get $blocks corners $c mim_fine_c_pf] / 2.0}] \
+            [expr {[lindex $tk 0] * 1e12}] [expr {[dict get $v mid] * 1e12}] \
+            [expr {[lindex $tk end] * 1e12}] [expr {($line - [dict get $v mid]) * 1e12}]]
+    }
+    lassign [worst $mids max] cm vm
+    lappend out ""
+    lappend out "  Greatest at F = 128: [fmt $vm 1e12 4] pF at $cm,\
+ [expr {$vm <= $line ? "within" : "above"}] the [fmt $line 1e12 2] pF line."
+    lappend out ""
+
+    lappend out "10.3 Fine window at every corner (design review DR11, DR23)"
+    lappend out ""
+    lappend out "  Floor: span ratio [dict get $plan fine span_min] with 20% margin, from the corner's largest coarse step"
+    lappend out "  (small-signal curve) and its low end, held against the mean fine step at the tank. Ceiling: a"
+    lappend out "  100 kHz step with 20% margin at the corner's high end with the off state at its code-255 swing,"
+    lappend out "  held against the largest fine step. Margin is beyond the window's own 20%."
+    lappend out ""
+    lappend out [format "  %-8s %8s %8s %8s %8s %8s %9s %-8s" corner floor mean largest ceiling \
+        "coarse" margin edge]
+    lappend out [format "  %-8s %8s %8s %8s %8s %8s %9s %-8s" "" aF aF aF aF MHz % ""]
+    set margins [dict create]
+    foreach c $corners {
+        set v [dict get $fc $c]
+        dict set margins $c [dict get $v margin]
+        lappend out [format "  %-8s %8.1f %8.1f %8.1f %8.1f %8.3f %+9.1f %-8s" $c \
+            [expr {[dict get $v floor] * 1e18}] [expr {[dict get $v mean] * 1e18}] \
+            [expr {[dict get $v step_max] * 1e18}] [expr {[dict get $v ceil] * 1e18}] \
+            [expr {[dict get $ev res corners $c df_coarse] * 1e-6}] \
+            [expr {[dict get $v margin] * 100}] [dict get $v edge]]
+        if {![dict get $v ok]} {
+            lappend unmet "$c fine step outside its window: mean [fmt [dict get $v mean] 1e18 1] aF and largest\
+ [fmt [dict get $v step_max] 1e18 1] aF against [fmt [dict get $v floor] 1e18 1] to [fmt [dict get $v ceil] 1e18 1] aF"
+        }
+    }
+    lassign [worst $margins min] cw mw
+    lappend out ""
+    lappend out "  Least margin [format %+.1f [expr {$mw * 100}]]% at $cw, at the [dict get $fc $cw edge]."
+    lappend out ""
+
+    lassign [fine_choice $ev $blocks $plan] rows pick
+    lappend out "10.4 Fine series capacitor"
+    lappend out ""
+    lappend out "  The window with the drawn unit at each differential series capacitance, the plates scaled"
+    lappend out "  with it. The pick is the largest least margin whose F = 128 bank stays within the line."
+    lappend out ""
+    lappend out [format "  %-8s %9s %-8s %-8s %9s %-8s %s" Cs margin at edge "F = 128" at line]
+    lappend out [format "  %-8s %9s %-8s %-8s %9s %-8s %s" pF % "" "" pF "" ""]
+    foreach r $rows {
+        lappend out [format "  %-8.2f %+9.1f %-8s %-8s %9.4f %-8s %s" [expr {[dict get $r csf] * 1e12}] \
+            [expr {[dict get $r margin] * 100}] [dict get $r margin_at] [dict get $r edge] \
+            [expr {[dict get $r mid] * 1e12}] [dict get $r mid_at] \
+            [expr {[dict get $r within] ? "within" : "above"}]]
+    }
+    lappend out ""
+    set drawn [expr {$fine_a / 2.0}]
+    if {$pick eq ""} {
+        lappend out "  No value keeps the F = 128 bank within its line."
+        lappend unmet "no fine series capacitor keeps the fine bank within [fmt $line 1e12 2] pF at F = 128"
+    } else {
+        lappend out "  Pick [fmt [dict get $pick csf] 1e12 2] pF differential. Drawn: mim_fine_pf of the size file,\
+ [fmt $fine_a 1e12 2] pF a side, [fmt $drawn 1e12 2] pF differential."
+        if {abs($drawn - [dict get $pick csf]) > 0.01 * [dict get $pick csf]} {
+            lappend unmet "drawn fine series capacitor [fmt $drawn 1e12 2] pF differential is not the pick,\
+ [fmt [dict get $pick csf] 1e12 2] pF"
+        }
+    }
     lappend out ""
 
     lappend out "11 Candidate units of the study"
@@ -984,7 +1337,7 @@ proc sizing::report {inputs} {
                     bias [dict get $cand bias]]
         set cm [dict create step_sigma [dict get $cand sigma] samples [dict get $cand samples] \
                     q_on_mean [dict get $cand q_on_mean]]
-        if {[catch {evaluate $cu $plan $cg $sweep $cm} ce]} {
+        if {[catch {evaluate $cu $plan $cg $sweep $cm $blocks} ce]} {
             lappend out "  $name: not evaluated: $ce"
             lappend unmet "candidate $name not evaluated: $ce"
             continue
@@ -1030,6 +1383,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         sweep      [file join $here sweep_data.tcl] \
         mismatch   [file join $here mismatch_data.tcl] \
         candidates [file join $here candidates.tcl] \
+        blocks     [file join $here block_data.tcl] \
     ]
     if {[llength $argv] % 2} {
         puts stderr "sizing: options come in pairs: -NAME FILE"

@@ -278,7 +278,8 @@ test report-small {a report from the small inputs holds every section} -body {
         sizes      [file join $cases sizes_small.tcl] \
         sweep      [file join $cases sweep_small.tcl] \
         mismatch   [file join $cases mismatch_small.tcl] \
-        candidates [file join $cases candidates_small.tcl]]
+        candidates [file join $cases candidates_small.tcl] \
+        blocks     [file join $cases blocks_small.tcl]]
     lassign [sizing::report $in] text unmet
     list [regexp -all {\n\d+ } "\n$text"] [string match "*w200l035n3b080*" $text]
 } -result {12 1}

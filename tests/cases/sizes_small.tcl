@@ -7,4 +7,5 @@ namespace eval boavar::size {
     variable var_l     0.35
     variable var_nf    3
     variable var_bias  0.8
+    variable mim_fine_pf 2.0
 }
