@@ -211,7 +211,8 @@ test main-report {the committed inputs give a report with every section} -body {
         sizes      [file join $root layout sizes.tcl] \
         sweep      [file join $root sizing sweep_data.tcl] \
         mismatch   [file join $root sizing mismatch_data.tcl] \
-        candidates [file join $root sizing candidates.tcl]]
+        candidates [file join $root sizing candidates.tcl] \
+        blocks     [file join $root sizing block_data.tcl]]
     lassign [sizing::report $in] text unmet
     regexp -all {\n\d+ } "\n$text"
 } -result 12
