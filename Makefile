@@ -10,8 +10,9 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 JOBS    ?= $(shell nproc)
 
-UNITS   := coarse_unit coarse_unit_alt
-CELLS   := unit_logic $(UNITS)
+UNITS   := coarse_unit coarse_unit_alt fine_unit
+DUMMIES := dummy_fine
+CELLS   := unit_logic $(UNITS) $(DUMMIES)
 LIB     := $(wildcard lib/boavar/*.tcl) layout/sizes.tcl layout/common.tcl
 
 GDS     := $(CELLS:%=build/gds/%.gds)
@@ -33,7 +34,7 @@ build/gds/%.gds: layout/%.tcl $(LIB)
 	    { tail -20 build/log/layout_$*.log; exit 1; }
 
 # Child cells
-$(UNITS:%=build/gds/%.gds): build/gds/unit_logic.gds
+$(UNITS:%=build/gds/%.gds) $(DUMMIES:%=build/gds/%.gds): build/gds/unit_logic.gds
 
 # Schematic netlists from xschem
 build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc

@@ -2,17 +2,19 @@
 # unit_wiring.tcl  Extracted wiring capacitance at the bank nodes
 # ============================================================
 #
-# Usage: tclsh benches/unit_wiring.tcl   (a signoff command bench)
+# Usage: tclsh benches/unit_wiring.tcl ?CELL?   (a signoff command bench)
 #
-# Reads the extracted coarse_unit from $SIGNOFF_NETLIST and sums its
-# capacitors from the bank node P, and from N, to each neighbouring
-# net. Prints one figure per listed net in fF, 0 where the net has
-# no capacitor, and the node's total.
+# Reads the extracted unit CELL, coarse_unit or fine_unit (default
+# coarse_unit), from $SIGNOFF_NETLIST and sums its capacitors from
+# the bank node P, and from N, to each neighbouring net. Prints one
+# figure per listed net in fF, 0 where the net has no capacitor,
+# and the node's total.
 #
 # Second simulation of each total, in $SIGNOFF_DIR: AC at 915 MHz of
 # the extracted unit driven at that node, every other net at AC
 # ground and the control node held by a source in the off state,
-# minus the same node's bare varactor fingers at the same bias.
+# minus the same node's bare devices (varactor fingers or nfets) at
+# the unit's gate bias.
 # Printed as p_ac_ff and n_ac_ff, with ac_err_pct, the larger
 # difference of a total from its AC value, which a row of
 # signoff/dco.toml bounds.
@@ -28,10 +30,38 @@ namespace eval wiring {
     variable ports  {p n an bn cn vdd vss}
     variable nets   {vss ctrl p n an bn cn vdd np nn}
 
-    # Logic inner nets as the extraction names them
-    variable alias {xlogic_np np xlogic_nn nn}
+    # Per unit: bare device model, position of its gate on the
+    # device line, gate bias in the size file, nets past the common
+    # list. The fine unit's deep n-well leaves the substrate under it
+    # a net of its own.
+    variable units {
+        coarse_unit {model cap_var       gate 1 bias var_bias  nets {}}
+        fine_unit   {model nfet_01v8_lvt gate 2 bias fine_bias nets {sub}}
+    }
+
+    # Logic inner nets and the substrate as the extraction names them
+    variable alias {xlogic_np np xlogic_nn nn untied_substrate sub}
 
     variable scale {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6}
+}
+
+# Make NAME the unit that the bench reads
+proc wiring::use {name} {
+    variable cell
+    variable nets
+    variable units
+    if {![dict exists $units $name]} {
+        error "unit_wiring: no unit '$name', only [join [dict keys $units] {, }]"
+    }
+    set cell $name
+    set nets [concat {vss ctrl p n an bn cn vdd np nn} [dict get $units $name nets]]
+    return $name
+}
+
+proc wiring::unit {key} {
+    variable cell
+    variable units
+    return [dict get $units $cell $key]
 }
 
 # ------------------------------------------------------------
@@ -197,8 +227,10 @@ proc wiring::err_pct {pairs} {
 # Second simulation
 # ------------------------------------------------------------
 
-# Varactor lines whose gate is the node, as written
+# Lines of the unit's bare device whose gate is the node, as written
 proc wiring::fingers {body node} {
+    set kind [unit model]
+    set gate [unit gate]
     set out {}
     foreach line $body {
         if {[string tolower [string index $line 0]] ne "x"} continue
@@ -207,20 +239,20 @@ proc wiring::fingers {body node} {
             if {[string first = $tok] < 0} { lappend pos $tok }
         }
         set model [string tolower [lindex $pos end]]
-        if {![string match *cap_var* $model]} continue
-        if {[string tolower [lindex $pos 1]] eq $node} { lappend out $line }
+        if {![string match *${kind}* $model]} continue
+        if {[string tolower [lindex $pos $gate]] eq $node} { lappend out $line }
     }
     return $out
 }
 
-# AC deck: unit with control as a port, and bare fingers of P and N
+# AC deck: unit with control as a port, and bare devices of P and N
 proc wiring::ac_deck {header ports body bias} {
     variable cell
     if {$ports ne $wiring::ports} {
         error "unit_wiring: $cell has ports '$ports', not '$wiring::ports'"
     }
     set probe_ports "$ports ctrl"
-    lappend d "* unit_wiring: coarse unit node capacitance by AC, minus bare fingers"
+    lappend d "* unit_wiring: $cell node capacitance by AC, minus bare devices"
     lappend d ".include $header"
     lappend d ".param vbias = $bias"
     lappend d ".subckt ${cell}_probe $probe_ports"
@@ -229,7 +261,7 @@ proc wiring::ac_deck {header ports body bias} {
     foreach node {p n} {
         set f [fingers $body $node]
         if {[llength $f] == 0} {
-            error "unit_wiring: no varactor finger has its gate on [string toupper $node]"
+            error "unit_wiring: no [unit model] device has its gate on [string toupper $node]"
         }
         lappend d ".subckt bare_$node $probe_ports"
         foreach line $f { lappend d $line }
@@ -288,9 +320,13 @@ proc wiring::ac_figures {log} {
 # Main
 # ------------------------------------------------------------
 
-proc wiring::main {} {
+proc wiring::main {argv} {
     global env
     variable cell
+    if {[llength $argv] > 1} {
+        error "unit_wiring: usage: tclsh benches/unit_wiring.tcl ?CELL?"
+    }
+    if {[llength $argv] == 1} { use [lindex $argv 0] }
     foreach v {SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_HEADER SPICE_USERINIT_DIR} {
         if {![info exists env($v)] || $env($v) eq ""} {
             error "unit_wiring: $v is not set"
@@ -313,7 +349,7 @@ proc wiring::main {} {
 
     set deck [file join $env(SIGNOFF_DIR) wiring_ac.sp]
     set fh [open $deck w]
-    puts $fh [ac_deck $env(SIGNOFF_HEADER) $ports $body $::boavar::size::var_bias]
+    puts $fh [ac_deck $env(SIGNOFF_HEADER) $ports $body [set ::boavar::size::[unit bias]]]
     close $fh
     cd $env(SIGNOFF_DIR)
     if {[catch {exec ngspice -b $deck 2>@1} log]} {
@@ -334,7 +370,7 @@ proc wiring::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch wiring::main msg]} {
+    if {[catch {wiring::main $argv} msg]} {
         puts stderr $msg
         exit 1
     }

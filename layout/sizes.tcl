@@ -20,6 +20,14 @@ namespace eval boavar::size {
     # Coarse bank gate bias, set by the bank bias block (V)
     variable var_bias     0.75
 
+    # Fine unit: one nfet_01v8_lvt a side in the shared deep n-well
+    # (architecture 1.4)
+    variable fine_w       0.42
+    variable fine_l       0.35
+
+    # Fine bank gate bias, VDD through the bank's poly resistors (V)
+    variable fine_bias    1.0
+
     # Unit logic: AOI21, NMOS at 0.35 um, PMOS at 1 um or more
     variable logic_wn     0.42
     variable logic_ln     0.35

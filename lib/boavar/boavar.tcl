@@ -16,8 +16,11 @@ namespace eval boavar {
     variable edit   ""
 
     # Routing rules (um), from the kit's Magic DRC deck: nwell_s
-    # nwell.2a, tap_nwell_s diff/tap.11 (p-tap to n-well), tap_hw
-    # half a guard ring's tap, var_enc varac.5 (well over poly).
+    # nwell.2a, tap_nwell_s diff/tap.11 (p-tap to n-well),
+    # ndiff_nwell_s diff/tap.9 (n-diffusion to n-well), tap_hw
+    # half a guard ring's tap, var_enc varac.5 (well over poly),
+    # dnw_in and dnw_out the n-well ring over a deep n-well edge
+    # (nwell.5a: 1.03 inside, 0.4 outside).
     # v1_hw to v3_h: half sizes of the via pads drawn below.
     variable ruleset [dict create \
         grid            0.005 \
@@ -44,8 +47,11 @@ namespace eval boavar {
         v3_h            0.25  \
         nwell_s         1.27  \
         tap_nwell_s     0.13  \
+        ndiff_nwell_s   0.34  \
         tap_hw          0.085 \
         var_enc         0.15  \
+        dnw_in          1.03  \
+        dnw_out         0.40  \
     ]
 }
 
@@ -401,4 +407,5 @@ proc boavar::guard_ring {cell x y gw gh} {
 
 source [file join $boavar::here unit_logic.tcl]
 source [file join $boavar::here coarse_unit.tcl]
+source [file join $boavar::here fine_unit.tcl]
 source [file join $boavar::here dummy.tcl]
