@@ -10,6 +10,12 @@
 # Its unit_logic capacitor (9 fF) and the BN capacitor to an
 # unnamed net touch neither node and must not count. The other
 # wiring_*.spice cases break one line of it.
+#
+# tests/cases/wiring_fine_hand.spice, the fine unit, summed the same way:
+#   P: n 0.15, vss 0.30, sub 0.30, ctrl 0.25 fF, total 1.00 fF
+#   N: p 0.15, sub 0.31, vdd 0.13, nn 0.002 fF, total 0.592 fF
+# Its AN capacitor touches neither node. wiring_fine_missing.spice
+# has no N, wiring_fine_garbled.spice one capacitor line cut short.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -26,13 +32,21 @@ proc table_of {name node} {
     wiring::table [wiring::caps $body] $node
 }
 
+proc fine_table_of {name node} {
+    wiring::use fine_unit
+    lassign [wiring::read_subckt [file join $::cases $name] fine_unit] ports body
+    set t [wiring::table [wiring::caps $body] $node]
+    wiring::use coarse_unit
+    return $t
+}
+
 # Exit code and output of the bench run as signoff runs it
-proc bench {netlist} {
+proc bench {netlist args} {
     set dir [makeDirectory wiring_run]
     close [open [file join $dir .spiceinit] w]
     set code [catch {exec env SIGNOFF_NETLIST=$netlist SIGNOFF_DIR=$dir \
         SIGNOFF_HEADER=[file join $::cases wiring_hand.spice] SPICE_USERINIT_DIR=$dir \
-        [info nameofexecutable] [file join $::root benches unit_wiring.tcl] 2>@1} out]
+        [info nameofexecutable] [file join $::root benches unit_wiring.tcl] {*}$args 2>@1} out]
     removeDirectory wiring_run
     return [list $code $out]
 }
@@ -140,5 +154,67 @@ test ac-figures-missing {a missing AC figure fails} -body {
 test ac-figures-garbled {an AC figure that is not a number fails} -body {
     wiring::ac_figures "p_ac_ff = nan\nn_ac_ff = 5.0"
 } -returnCodes error -match glob -result "*p_ac_ff = nan*"
+
+test fine-hand-p {fine P by neighbouring net, as summed by hand} -body {
+    set t [fine_table_of wiring_fine_hand.spice p]
+    set ok {}
+    foreach {k v} {n 0.15 vss 0.30 sub 0.30 ctrl 0.25 total 1.00} {
+        lappend ok [near [dict get $t $k] $v 1e-9]
+    }
+    foreach k {an bn cn vdd np nn} { lappend ok [expr {[dict get $t $k] == 0}] }
+    set ok
+} -result {1 1 1 1 1 1 1 1 1 1 1}
+
+test fine-hand-n {fine N by neighbouring net, as summed by hand} -body {
+    set t [fine_table_of wiring_fine_hand.spice n]
+    set ok {}
+    foreach {k v} {p 0.15 sub 0.31 vdd 0.13 nn 0.002 total 0.592} {
+        lappend ok [near [dict get $t $k] $v 1e-9]
+    }
+    foreach k {vss ctrl an bn cn np} { lappend ok [expr {[dict get $t $k] == 0}] }
+    set ok
+} -result {1 1 1 1 1 1 1 1 1 1 1}
+
+test fine-figure-names {the fine unit adds the substrate to the fixed set} -body {
+    set t [fine_table_of wiring_fine_hand.spice n]
+    wiring::use fine_unit
+    set names {}
+    foreach line [wiring::figures $t n] { lappend names [lindex $line 0] }
+    wiring::use coarse_unit
+    set names
+} -result {n_vss_ff n_ctrl_ff n_p_ff n_an_ff n_bn_ff n_cn_ff n_vdd_ff n_np_ff n_nn_ff n_sub_ff n_total_ff}
+
+test fine-fingers {bare devices of the fine unit are the nfets with their gate on the node} -body {
+    wiring::use fine_unit
+    lassign [wiring::read_subckt [file join $cases wiring_fine_hand.spice] fine_unit] ports body
+    set out [list [wiring::fingers $body p] [wiring::fingers $body n]]
+    wiring::use coarse_unit
+    set out
+} -result {{{X2 ctrl P ctrl VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35}} {{X0 ctrl N ctrl VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35}}}
+
+test fine-default {with no argument the bench reads coarse_unit, and a fine netlist fails} -body {
+    lassign [bench [file join $cases wiring_fine_hand.spice]] code out
+    list $code [string match "*holds no subcircuit coarse_unit*" $out]
+} -result {1 1}
+
+test fine-missing-net {a fine netlist without N fails} -body {
+    lassign [bench [file join $cases wiring_fine_missing.spice] fine_unit] code out
+    list $code [string match "*no nfet_01v8_lvt device has its gate on N*" $out]
+} -result {1 1}
+
+test fine-garbled {a fine capacitor line cut short fails} -body {
+    lassign [bench [file join $cases wiring_fine_garbled.spice] fine_unit] code out
+    list $code [string match "*cannot parse capacitor line 'Cw4 N untied_substrate'*" $out]
+} -result {1 1}
+
+test fine-unknown-unit {a unit the bench does not know fails} -body {
+    lassign [bench [file join $cases wiring_fine_hand.spice] no_such_unit] code out
+    list $code [string match "*no unit 'no_such_unit'*" $out]
+} -result {1 1}
+
+test fine-two-args {more than one argument fails} -body {
+    lassign [bench [file join $cases wiring_fine_hand.spice] fine_unit coarse_unit] code out
+    list $code [string match "*usage*" $out]
+} -result {1 1}
 
 cleanupTests
