@@ -16,8 +16,9 @@ namespace eval boavar {
     variable edit   ""
 
     # Routing rules (um), from the kit's Magic DRC deck: nwell_s
-    # nwell.2a, tap_nwell_s diff/tap.11 (p-tap to n-well), tap_hw
-    # half a guard ring's tap, var_enc varac.5 (well over poly).
+    # nwell.2a, tap_nwell_s diff/tap.11 (p-tap to n-well), tap_s
+    # difftap.3, tap_hw half a guard ring's tap, m1_enc_mcon m1.4,
+    # var_enc varac.5 (well over poly).
     # v1_hw to v3_h: half sizes of the via pads drawn below.
     variable ruleset [dict create \
         grid            0.005 \
@@ -33,6 +34,7 @@ namespace eval boavar {
         m4_s            0.30  \
         mcon            0.17  \
         mcon_pitch      0.36  \
+        m1_enc_mcon     0.03  \
         via1            0.26  \
         via2            0.28  \
         via3            0.32  \
@@ -44,6 +46,7 @@ namespace eval boavar {
         v3_h            0.25  \
         nwell_s         1.27  \
         tap_nwell_s     0.13  \
+        tap_s           0.27  \
         tap_hw          0.085 \
         var_enc         0.15  \
     ]
@@ -402,3 +405,4 @@ proc boavar::guard_ring {cell x y gw gh} {
 source [file join $boavar::here unit_logic.tcl]
 source [file join $boavar::here coarse_unit.tcl]
 source [file join $boavar::here dummy.tcl]
+source [file join $boavar::here guard_ring.tcl]
