@@ -24,6 +24,15 @@
 #
 # Layers: met1 gate straps and rails, met2 well contacts (CTRL)
 # and column line CN, met3 row lines AN and BN, met4 bank nodes.
+#
+# With dummy = 1 the same poly, diffusion and metal are drawn with
+# every device tied off, for the array's dummy ring: gates to VSS
+# through the cell's guard ring, wells to VDD, and the logic's
+# inputs to VSS so that its output sits at VDD. No n-well junction
+# is forward biased and no varactor has both terminals on one net.
+# The straps, rails and lines still run to the boundary with their
+# port labels, but reach no device: the gate stacks stop below
+# via3, the row lines have no via2 and the column line no jog.
 
 proc boavar::coarse_unit_defaults {} {
     return [dict create \
@@ -38,6 +47,7 @@ proc boavar::coarse_unit_defaults {} {
         gate_w     0.23 \
         gate_hx    0.155 \
         label_l    1.0  \
+        dummy      0    \
     ]
 }
 
@@ -49,6 +59,9 @@ proc boavar::coarse_unit_draw {{params {}}} {
     if {![string is double -strict $w] || ![string is double -strict $l] || $w <= 0 || $l <= 0
             || ![string is integer -strict $nf] || $nf < 1} {
         error "boavar: coarse_unit needs w and l in um and nf of 1 or more, not w '$w' l '$l' nf '$nf'"
+    }
+    if {$dummy ni {0 1}} {
+        error "boavar: coarse_unit needs dummy 0 or 1, not '$dummy'"
     }
     set cell   $edit
     set half_s [expr {$nwell_s / 2.0}]
@@ -146,7 +159,11 @@ proc boavar::coarse_unit_draw {{params {}}} {
     set xg2 [expr {[lindex $gates end] + $gate_hx}]
     foreach {g net yg} [list $vn N [dict get $vn gate_bot] $vp P [dict get $vp gate_top]] {
         rect metal1 $xg1 [expr {$yg - $gate_w / 2.0}] $xg2 [expr {$yg + $gate_w / 2.0}]
-        foreach xj $joins { stack14 $xj $yg }
+        if {$dummy} {
+            dummy_gate_tie $p $yg $pitch_x $joins
+        } else {
+            foreach xj $joins { stack14 $xj $yg }
+        }
         set bank($net) [list [expr {$yg - $bank_w / 2.0}] [expr {$yg + $bank_w / 2.0}]]
         rect metal4 0 [lindex $bank($net) 0] $pitch_x [lindex $bank($net) 1]
     }
@@ -162,6 +179,7 @@ proc boavar::coarse_unit_draw {{params {}}} {
                     [expr {max([lindex $sd end] + $v1_hw, $xs + $hs)}] [expr {$yrow + $v1_hl}]
     }
     rect metal2 [expr {$xs - $hs}] [expr {$ydn - $v1_hl}] [expr {$xs + $hs}] [expr {$ydp + $v1_hl}]
+    set spine_x $xs
 
     # VSS rail on the logic's NMOS ring, contacted there and on the
     # guard ring at both ends; mcons clear of the ring's own column
@@ -191,7 +209,7 @@ proc boavar::coarse_unit_draw {{params {}}} {
     foreach {x y} [list [expr {$xl + [dict get $lg an_px]}] $y_an \
                         [expr {$xl + [dict get $lg bn_x]}]  $y_bn] {
         via1 $x $y
-        via2 $x $y
+        if {!$dummy} { via2 $x $y }
         rect metal3 0 [expr {$y - $hl}] $pitch_x [expr {$y + $hl}]
     }
 
@@ -201,7 +219,11 @@ proc boavar::coarse_unit_draw {{params {}}} {
     set y_cn  [expr {$yl + [dict get $lg cn_via_y]}]
     set x_cn  [expr {$xl + [dict get $lg cn_x]}]
     via1 $x_cn $y_cn
-    rect metal2 [expr {$x_cn - $v1_hw}] [expr {$y_cn - $v1_hl}] $x_cn2 [expr {$y_cn + $v1_hl}]
+    if {$dummy} {
+        dummy_logic_tie $p $lg $xl $yl $yvss $yvdd $spine_x $x_cn1
+    } else {
+        rect metal2 [expr {$x_cn - $v1_hw}] [expr {$y_cn - $v1_hl}] $x_cn2 [expr {$y_cn + $v1_hl}]
+    }
     rect metal2 $x_cn1 0 $x_cn2 $pitch_y
 
     # Labels: ports in schematic order, then the control node
@@ -212,12 +234,14 @@ proc boavar::coarse_unit_draw {{params {}}} {
     pin CN  metal2 $x_cn1 0 $x_cn2 $pitch_y 5
     pin VDD metal1 0 [expr {$yvdd - $r}] $label_l [expr {$yvdd + $r}] 6
     pin VSS metal1 0 [expr {$yvss - $r}] $label_l [expr {$yvss + $r}] 7
-    netlabel CTRL metal2 [expr {$xs - $hs}] [expr {$ydn + $v1_hl}] [expr {$xs + $hs}] [expr {$yl - $nhy}]
+    if {!$dummy} {
+        netlabel CTRL metal2 [expr {$xs - $hs}] [expr {$ydn + $v1_hl}] [expr {$xs + $hs}] [expr {$yl - $nhy}]
+    }
 
     return [dict create \
         width  [snap $pitch_x] \
         height [snap $pitch_y] \
-        w $w l $l nf $nf \
+        w $w l $l nf $nf dummy $dummy \
         row_width [snap [expr {$row_x2 - $row_x1}]] \
         logic  [list [snap $xl] [snap $yl]] \
         rows   [list [snap $ydn] [snap $ydp]] \
@@ -227,4 +251,56 @@ proc boavar::coarse_unit_draw {{params {}}} {
             N  [list [snap [lindex $bank(N) 0]] [snap [lindex $bank(N) 1]]] \
             AN [snap $y_an] BN [snap $y_bn] CN [list [snap $x_cn1] [snap $x_cn2]]] \
     ]
+}
+
+# ------------------------------------------------------------
+# Dummy tie-offs
+# ------------------------------------------------------------
+
+# Gate strap of a dummy row: the stack's pads without its via3, so
+# the met4 strap passes over, and the strap run out to the guard
+# ring (VSS) on both sides, contacted there as the VSS rail is
+proc boavar::dummy_gate_tie {p yg pitch_x joins} {
+    dict with p {}
+    foreach xj $joins {
+        via1 $xj $yg
+        via2 $xj $yg
+        pad metal3 $xj $yg $v3_h
+        pad metal4 $xj $yg $v3_h
+    }
+    set ext [expr {$tap_hw + ($rail_w - $mcon) / 2.0}]
+    set c   [expr {$mcon / 2.0}]
+    rect metal1 [expr {-$ext}] [expr {$yg - $gate_w / 2.0}] \
+                [expr {$pitch_x + $ext}] [expr {$yg + $gate_w / 2.0}]
+    foreach xe [list 0 $pitch_x] {
+        rect mcon [expr {$xe - $c}] [expr {$yg - $c}] [expr {$xe + $c}] [expr {$yg + $c}]
+    }
+}
+
+# Logic of a dummy: AN, BN and CN joined on met2 and taken down to
+# the VSS rail right of the NMOS device, so that the output Y sits
+# at VDD; the CTRL spine, which is Y, contacted to the VDD rail
+proc boavar::dummy_logic_tie {p lg xl yl yvss yvdd spine_x x_cn1} {
+    dict with p {}
+    set x_an [expr {$xl + [dict get $lg an_px]}]
+    set x_bn [expr {$xl + [dict get $lg bn_x]}]
+    set x_cn [expr {$xl + [dict get $lg cn_x]}]
+    set y_an [expr {$yl + [dict get $lg an_via_y]}]
+    set y_bn [expr {$yl + [dict get $lg bn_via_y]}]
+    set y_cn [expr {$yl + [dict get $lg cn_via_y]}]
+
+    # Tie line a met2 space right of the NMOS output bar
+    set s3  [lindex [dict get $lg n sd] end]
+    set x_v [expr {max($x_an, $xl + $s3 + 2 * $v1_hw + $m2_s)}]
+    if {$x_v + $v1_hw + $m2_s > $x_cn1 + 1e-9} {
+        error "boavar: coarse_unit dummy has no room for its logic tie left of CN"
+    }
+    rect metal2 [expr {$x_v - $v1_hw}] [expr {$yvss - $v1_hw}] \
+                [expr {$x_v + $v1_hw}] [expr {$y_an + $v1_hl}]
+    foreach {x y} [list $x_an $y_an $x_bn $y_bn $x_cn $y_cn] {
+        rect metal2 [expr {$x - $v1_hw}] [expr {$y - $v1_hl}] \
+                    [expr {$x_v + $v1_hw}] [expr {$y + $v1_hl}]
+    }
+    via1 $x_v $yvss h
+    via1 $spine_x $yvdd h
 }
