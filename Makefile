@@ -11,7 +11,9 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memo
 JOBS    ?= $(shell nproc)
 
 UNITS   := coarse_unit coarse_unit_alt
-CELLS   := unit_logic $(UNITS)
+DUMMIES := dummy_coarse
+RINGS   := guard_ring_array guard_ring_small
+CELLS   := unit_logic $(UNITS) $(DUMMIES) $(RINGS)
 LIB     := $(wildcard lib/boavar/*.tcl) layout/sizes.tcl layout/common.tcl
 
 GDS     := $(CELLS:%=build/gds/%.gds)
@@ -32,8 +34,10 @@ build/gds/%.gds: layout/%.tcl $(LIB)
 	@grep -q "^boavar: $* " build/log/layout_$*.log || \
 	    { tail -20 build/log/layout_$*.log; exit 1; }
 
-# Child cells
+# Child cells; guard_ring_array draws the coarse unit for its pitch
 $(UNITS:%=build/gds/%.gds): build/gds/unit_logic.gds
+$(DUMMIES:%=build/gds/%.gds): build/gds/unit_logic.gds
+build/gds/guard_ring_array.gds: build/gds/unit_logic.gds
 
 # Schematic netlists from xschem
 build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc

@@ -61,5 +61,9 @@ test taps-unit-logic {the built unit logic has every tap contacted} -body {
     lindex [taps [file join $root build gds unit_logic.gds] unit_logic] 0
 } -result 0
 
+test taps-dummy-coarse {the built coarse unit dummy has every tap contacted} -body {
+    lindex [taps [file join $root build gds dummy_coarse.gds] dummy_coarse] 0
+} -result 0
+
 removeDirectory taps_cases
 cleanupTests
