@@ -57,6 +57,12 @@ test sch-alt {coarse_unit_alt.sch carries alt_unit on both sides} -body {
     list [same [dict get $v CP] $boavar::size::alt_unit] [same [dict get $v CN] $boavar::size::alt_unit]
 } -result {1 1}
 
+test sch-dummy {dummy_coarse.sch carries var_w, var_l and var_nf on both sides} -body {
+    set size [dict create nf $boavar::size::var_nf w $boavar::size::var_w l $boavar::size::var_l]
+    set v [sch_varactors [file join $root xschem dummy_coarse.sch]]
+    list [same [dict get $v CP] $size] [same [dict get $v CN] $size]
+} -result {1 1}
+
 test sch-differ {the two units differ in the size file, in both orders} -body {
     set v [sch_varactors [file join $root xschem coarse_unit_alt.sch]]
     set size [dict create nf $boavar::size::var_nf w $boavar::size::var_w l $boavar::size::var_l]
