@@ -21,6 +21,9 @@ namespace eval boavar {
     # half a guard ring's tap, var_enc varac.5 (well over poly),
     # dnw_in and dnw_out the n-well ring over a deep n-well edge
     # (nwell.5a: 1.03 inside, 0.4 outside).
+    # nwell.2a, tap_nwell_s diff/tap.11 (p-tap to n-well), tap_s
+    # difftap.3, tap_hw half a guard ring's tap, m1_enc_mcon m1.4,
+    # var_enc varac.5 (well over poly).
     # v1_hw to v3_h: half sizes of the via pads drawn below.
     variable ruleset [dict create \
         grid            0.005 \
@@ -36,6 +39,7 @@ namespace eval boavar {
         m4_s            0.30  \
         mcon            0.17  \
         mcon_pitch      0.36  \
+        m1_enc_mcon     0.03  \
         via1            0.26  \
         via2            0.28  \
         via3            0.32  \
@@ -48,6 +52,7 @@ namespace eval boavar {
         nwell_s         1.27  \
         tap_nwell_s     0.13  \
         ndiff_nwell_s   0.34  \
+        tap_s           0.27  \
         tap_hw          0.085 \
         var_enc         0.15  \
         dnw_in          1.03  \
@@ -409,3 +414,4 @@ source [file join $boavar::here unit_logic.tcl]
 source [file join $boavar::here coarse_unit.tcl]
 source [file join $boavar::here fine_unit.tcl]
 source [file join $boavar::here dummy.tcl]
+source [file join $boavar::here guard_ring.tcl]
