@@ -11,7 +11,8 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memo
 JOBS    ?= $(shell nproc)
 
 UNITS   := coarse_unit coarse_unit_alt
-CELLS   := unit_logic $(UNITS)
+DECODER := decoder_slice decoder
+CELLS   := unit_logic $(UNITS) $(DECODER)
 LIB     := $(wildcard lib/boavar/*.tcl) layout/sizes.tcl layout/common.tcl
 
 GDS     := $(CELLS:%=build/gds/%.gds)
@@ -34,12 +35,19 @@ build/gds/%.gds: layout/%.tcl $(LIB)
 
 # Child cells
 $(UNITS:%=build/gds/%.gds): build/gds/unit_logic.gds
+build/gds/decoder_slice.gds: build/gds/unit_logic.gds
+build/gds/decoder.gds: build/gds/decoder_slice.gds
 
 # Schematic netlists from xschem
 build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/spice build/log
 	$(XSCHEM) -o build/spice --netlist_filename $*.spice $< > build/log/netlist_$*.log 2>&1 < /dev/null
 	@grep -q "^\.subckt $* " $@ || { cat build/log/netlist_$*.log; exit 1; }
+
+# Schematics that place another cell's schematic
+build/spice/decoder_slice.spice: xschem/unit_logic.sch
+build/spice/decoder.spice: xschem/decoder_slice.sch xschem/unit_logic.sch \
+    xschem/decoder_inv.sch xschem/decoder_nand2.sch xschem/decoder_nor2.sch
 
 test: all
 	tclsh tests/run.tcl

@@ -25,4 +25,11 @@ namespace eval boavar::size {
     variable logic_ln     0.35
     variable logic_wp     0.42
     variable logic_lp     1.0
+
+    # Decoder predecoder gates: the unit logic's devices
+    # (architecture 1.5); its slices place unit_logic itself
+    variable deco_wn      0.42
+    variable deco_ln      0.35
+    variable deco_wp      0.42
+    variable deco_lp      1.0
 }

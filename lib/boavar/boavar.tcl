@@ -13,6 +13,7 @@ namespace eval boavar {
     variable here [file dirname [file normalize [info script]]]
     variable magdir [pwd]
     variable drawn  [dict create]
+    variable subcells [dict create]
     variable edit   ""
 
     # Routing rules (um), from the kit's Magic DRC deck: nwell_s
@@ -225,6 +226,31 @@ proc boavar::device {cell dev x y params} {
     return $g
 }
 
+# Draw a generator into a subcell of its own, once a session,
+# and return its result; place it with getcell
+proc boavar::subcell {cell generator params} {
+    variable magdir
+    variable edit
+    variable subcells
+    set key [list $generator $params]
+    if {[dict exists $subcells $cell]} {
+        if {[dict get $subcells $cell key] ne $key} {
+            error "boavar: subcell $cell drawn twice with different parameters"
+        }
+        return [dict get $subcells $cell result]
+    }
+    set parent $edit
+    edit $cell
+    box 0 0 0 0
+    set result [${generator}_draw $params]
+    cellname filepath $cell $magdir
+    save
+    set edit $parent
+    load $parent
+    dict set subcells $cell [dict create key $key result $result]
+    return $result
+}
+
 # Make a cell the edit cell, emptied, for a generator to draw in
 proc boavar::edit {cell} {
     variable edit
@@ -402,3 +428,4 @@ proc boavar::guard_ring {cell x y gw gh} {
 source [file join $boavar::here unit_logic.tcl]
 source [file join $boavar::here coarse_unit.tcl]
 source [file join $boavar::here dummy.tcl]
+source [file join $boavar::here decoder.tcl]
