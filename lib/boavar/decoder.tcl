@@ -82,6 +82,89 @@ proc boavar::decoder_model {code {taps ""}} {
     return $qn
 }
 
+# Lines {AN BN CN} of bank unit 16 r + c from the row decoder's
+# and the column decoder's outputs (architecture 1.5)
+proc boavar::bank_unit_lines {r c row col} {
+    set an [expr {$r == 0 ? 0 : [lindex $row [expr {$r - 1}]]}]
+    return [list $an [lindex $row $r] [lindex $col $c]]
+}
+
+# Gate-level model of a decoder netlist: the instances of its
+# .subckt decoder as a list of {type output inputs}
+proc boavar::decoder_netlist {path} {
+    if {![file readable $path]} {
+        error "boavar: decoder netlist $path not found"
+    }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set text [regsub -all {\n\+} $text " "]
+    set pins [dict create decoder_inv 4 decoder_nand2 5 decoder_nor2 5 decoder_slice 6]
+    set in 0
+    set gates {}
+    foreach line [split $text "\n"] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[lindex $w 0] eq ".subckt"} { set in [expr {[lindex $w 1] eq "decoder"}]; continue }
+        if {[lindex $w 0] eq ".ends"}   { if {$in} break; continue }
+        if {!$in || ![string match -nocase x* [lindex $w 0]]} continue
+        set type [lindex $w end]
+        set nets [lrange $w 1 end-1]
+        if {![dict exists $pins $type]} {
+            error "boavar: decoder netlist holds [lindex $w 0] of unknown type $type"
+        }
+        if {[llength $nets] != [dict get $pins $type]} {
+            error "boavar: decoder netlist instance [lindex $w 0] has [llength $nets] nets, not [dict get $pins $type]"
+        }
+        switch -- $type {
+            decoder_slice { lappend gates [list aoi21 [lindex $nets 3] [lrange $nets 0 2]] }
+            decoder_inv   { lappend gates [list inv   [lindex $nets 1] [lrange $nets 0 0]] }
+            default       { lappend gates [list [string range $type 8 end] [lindex $nets 2] [lrange $nets 0 1]] }
+        }
+    }
+    if {$gates eq ""} {
+        error "boavar: no .subckt decoder with gates in $path"
+    }
+    return $gates
+}
+
+# Outputs QN0 .. QN15 of a gate-level netlist for a code
+proc boavar::decoder_eval {gates code} {
+    set v [dict create VDD 1 VSS 0 \
+        D3 [expr {($code >> 3) & 1}] D2 [expr {($code >> 2) & 1}] \
+        D1 [expr {($code >> 1) & 1}] D0 [expr {$code & 1}]]
+    set left $gates
+    while {[llength $left]} {
+        set next {}
+        foreach g $left {
+            lassign $g type out ins
+            set known 1
+            set x {}
+            foreach n $ins {
+                if {![dict exists $v $n]} { set known 0; break }
+                lappend x [dict get $v $n]
+            }
+            if {!$known} { lappend next $g; continue }
+            switch -- $type {
+                inv   { set y [expr {![lindex $x 0]}] }
+                nand2 { set y [expr {!([lindex $x 0] && [lindex $x 1])}] }
+                nor2  { set y [expr {!([lindex $x 0] || [lindex $x 1])}] }
+                aoi21 { set y [aoi21 {*}$x] }
+            }
+            dict set v $out $y
+        }
+        if {[llength $next] == [llength $left]} {
+            error "boavar: decoder netlist has gates with undriven inputs: [lmap g $next {lindex $g 1}]"
+        }
+        set left $next
+    }
+    set qn {}
+    for {set j 0} {$j < 16} {incr j} {
+        if {![dict exists $v QN$j]} { error "boavar: decoder netlist drives no QN$j" }
+        lappend qn [dict get $v QN$j]
+    }
+    return $qn
+}
+
 # ------------------------------------------------------------
 # decoder_slice: one output
 # ------------------------------------------------------------
