@@ -653,9 +653,13 @@ proc boavar::decoder_draw {{params {}}} {
     pin VDD metal1 $xv1 [expr {$rb_vdd - $r}] $xv2 [expr {$ra_vdd + $r}] $i
     pin VSS metal1 $xs1 [expr {$rb_vss - $r}] $xs2 [expr {$ra_vss + $r}] [incr i]
 
+    # Outline: the drawn extent, the decoder is not tiled
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    select clear
     return [dict create \
-        width  [snap [expr {$xs2 - $xpin + $v2_m2_h}]] \
-        height [snap [expr {$yA + $sh}]] \
+        width  [snap [expr {($bx2 - $bx1) * 0.005}]] \
+        height [snap [expr {($by2 - $by1) * 0.005}]] \
         pitch  $sw \
         slices [list [snap $yA] $sw] \
         gates  $placed \
