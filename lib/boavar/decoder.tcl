@@ -473,10 +473,8 @@ proc boavar::decoder_gates {} {
 
 proc boavar::decoder_draw {{params {}}} {
     variable ruleset
-    variable edit
     set p [dict merge $ruleset [decoder_defaults] $params]
     dict with p {}
-    set cell $edit
     set sp [decoder_slice_plan [dict create pitch $pitch]]
     set sw [dict get $sp width]
     set sh [dict get $sp height]
