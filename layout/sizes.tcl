@@ -25,4 +25,15 @@ namespace eval boavar::size {
     variable logic_ln     0.35
     variable logic_wp     0.42
     variable logic_lp     1.0
+
+    # MIM capacitors, cap_mim_m3_1 arrays: unit w and l (um) and the
+    # target of each array, one side (pF). Series capacitor and mirror
+    # decoupler on the kit's largest unit, the least bottom plate per
+    # pF; the fine series capacitor on a smaller unit, so that its
+    # count can follow the sizing script in steps of about 10%
+    variable mim_unit      {w 30.0 l 30.0}
+    variable mim_fine_unit {w 10.0 l 10.0}
+    variable mim_cs_pf     40.0
+    variable mim_fine_pf   2.0
+    variable mim_mirror_pf 20.0
 }

@@ -198,13 +198,14 @@ proc boavar::kit_rule {name} {
 }
 
 # Place one kit device, drawn in a subcell of its own, centred
-# at (x, y); return its geometry. The kit's generators draw at
-# the origin of the edit cell, so each device gets a cell.
+# at (x, y); return its geometry (none for a MIM capacitor, whose
+# generator reads its outline itself). The kit's generators draw
+# at the origin of the edit cell, so each device gets a cell.
 proc boavar::device {cell dev x y params} {
     variable magdir
     variable drawn
     set p [dict merge [sky130::sky130_fd_pr__${dev}_defaults] $params]
-    set g [device_geometry $dev $x $y $p]
+    set g [expr {[string match cap_mim* $dev] ? {} : [device_geometry $dev $x $y $p]}]
 
     variable edit
     if {![dict exists $drawn $cell]} {
@@ -402,3 +403,4 @@ proc boavar::guard_ring {cell x y gw gh} {
 source [file join $boavar::here unit_logic.tcl]
 source [file join $boavar::here coarse_unit.tcl]
 source [file join $boavar::here dummy.tcl]
+source [file join $boavar::here mim_decap.tcl]
