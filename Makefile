@@ -11,7 +11,8 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memo
 JOBS    ?= $(shell nproc)
 
 UNITS   := coarse_unit coarse_unit_alt
-CELLS   := unit_logic $(UNITS)
+MIMS    := mim_cs mim_fine mim_mirror
+CELLS   := unit_logic $(UNITS) $(MIMS)
 LIB     := $(wildcard lib/boavar/*.tcl) layout/sizes.tcl layout/common.tcl
 
 GDS     := $(CELLS:%=build/gds/%.gds)

@@ -1,0 +1,8 @@
+# ============================================================
+# mim_cs.tcl  Layout script for the bank series capacitor
+# ============================================================
+
+source [file join [pwd] layout common.tcl]
+boavar_make mim_cs mim_decap [list target_pf [boavar::size mim_cs_pf]]
+
+quit -noprompt
