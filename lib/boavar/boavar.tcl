@@ -18,13 +18,11 @@ namespace eval boavar {
 
     # Routing rules (um), from the kit's Magic DRC deck: nwell_s
     # nwell.2a, tap_nwell_s diff/tap.11 (p-tap to n-well),
-    # ndiff_nwell_s diff/tap.9 (n-diffusion to n-well), tap_hw
-    # half a guard ring's tap, var_enc varac.5 (well over poly),
-    # dnw_in and dnw_out the n-well ring over a deep n-well edge
-    # (nwell.5a: 1.03 inside, 0.4 outside).
-    # nwell.2a, tap_nwell_s diff/tap.11 (p-tap to n-well), tap_s
+    # ndiff_nwell_s diff/tap.9 (n-diffusion to n-well), tap_s
     # difftap.3, tap_hw half a guard ring's tap, m1_enc_mcon m1.4,
-    # var_enc varac.5 (well over poly).
+    # var_enc varac.5 (well over poly), dnw_in and dnw_out the
+    # n-well ring over a deep n-well edge (nwell.5a: 1.03 inside,
+    # 0.4 outside).
     # v1_hw to v3_h: half sizes of the via pads drawn below.
     variable ruleset [dict create \
         grid            0.005 \
@@ -210,13 +208,14 @@ proc boavar::kit_rule {name} {
 }
 
 # Place one kit device, drawn in a subcell of its own, centred
-# at (x, y); return its geometry. The kit's generators draw at
-# the origin of the edit cell, so each device gets a cell.
+# at (x, y); return its geometry (none for a MIM capacitor, whose
+# generator reads its outline itself). The kit's generators draw
+# at the origin of the edit cell, so each device gets a cell.
 proc boavar::device {cell dev x y params} {
     variable magdir
     variable drawn
     set p [dict merge [sky130::sky130_fd_pr__${dev}_defaults] $params]
-    set g [device_geometry $dev $x $y $p]
+    set g [expr {[string match cap_mim* $dev] ? {} : [device_geometry $dev $x $y $p]}]
 
     variable edit
     if {![dict exists $drawn $cell]} {
@@ -442,3 +441,4 @@ source [file join $boavar::here fine_unit.tcl]
 source [file join $boavar::here dummy.tcl]
 source [file join $boavar::here guard_ring.tcl]
 source [file join $boavar::here decoder.tcl]
+source [file join $boavar::here mim_decap.tcl]
