@@ -49,6 +49,6 @@ namespace eval boavar::size {
     variable mim_unit      {w 30.0 l 30.0}
     variable mim_fine_unit {w 10.0 l 10.0}
     variable mim_cs_pf     40.0
-    variable mim_fine_pf   2.0
+    variable mim_fine_pf   2.2
     variable mim_mirror_pf 20.0
 }

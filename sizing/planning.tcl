@@ -93,4 +93,4 @@ set fine {
 
 # Fine series capacitor values the sizing script chooses among,
 # differential (architecture 1.4: near 1 pF)
-set fine_cs_choices {0.5e-12 0.75e-12 1.0e-12 1.25e-12 1.5e-12 2.0e-12 3.0e-12}
+set fine_cs_choices {0.75e-12 1.0e-12 1.1e-12 1.2e-12 1.3e-12 1.5e-12 2.0e-12}

@@ -326,16 +326,16 @@ proc sizing::fine_check {c_low f_low c_high f_high df_coarse n fine fb} {
 }
 
 # Every corner's fine check, with the drawn series capacitor or a
-# differential csf in its place: the coarse ends of the evaluation
-# (low end and largest coarse step from the small-signal curve,
-# high end with the off state at its code-255 swing) and the
+# differential nominal csf in its place: the coarse ends of the
+# evaluation (low end and largest coarse step from the small-signal
+# curve, high end with the off state at its code-255 swing) and the
 # corner's block figures
-proc sizing::fine_corners {ev blocks plan {csf ""}} {
+proc sizing::fine_corners {ev blocks plan {csf ""} {nominal ""}} {
     set n   [dict get $plan bank units]
     set out [dict create]
     dict for {c r} [dict get $ev res corners] {
         set h  [dict get $ev high $c]
-        set fb [fine_of [dict get $blocks corners $c] $n $csf]
+        set fb [fine_of [dict get $blocks corners $c] $n $csf $nominal]
         set ck [fine_check [dict get $r c_low] [dict get $r f_low] \
             [dict get $h c_high] [dict get $h f_high] [dict get $r df_coarse] $n \
             [dict get $plan fine] $fb]
@@ -345,16 +345,17 @@ proc sizing::fine_corners {ev blocks plan {csf ""}} {
     return $out
 }
 
-# Series capacitor choice: for each differential value, the least
-# window margin and its corner and the greatest mid-code fine bank
-# at the tank; the pick is the largest least margin among the
-# values whose mid-code bank stays within its line
-proc sizing::fine_choice {ev blocks plan} {
+# Series capacitor choice: for each differential nominal value, the
+# least window margin and its corner and the greatest mid-code fine
+# bank at the tank. Every fF of fine bank costs the high end, so the
+# pick is the least value whose every corner meets its window (the
+# window already holds 20%) and whose mid-code bank stays within its
+# line.
+proc sizing::fine_choice {ev blocks plan nominal} {
     set line [dict get $plan fixed fine_mid_f]
     set rows {}
-    set pick ""
-    foreach csf [dict get $plan fine_cs_choices] {
-        set fc [fine_corners $ev $blocks $plan $csf]
+    foreach csf [lsort -real [dict get $plan fine_cs_choices]] {
+        set fc [fine_corners $ev $blocks $plan $csf $nominal]
         set m  [dict create]
         set md [dict create]
         dict for {c v} $fc {
@@ -363,11 +364,15 @@ proc sizing::fine_choice {ev blocks plan} {
         }
         lassign [worst $m min] mc mv
         lassign [worst $md max] dc dv
-        set within [expr {$dv <= $line}]
         lappend rows [dict create csf $csf margin $mv margin_at $mc \
-            edge [dict get $fc $mc edge] mid $dv mid_at $dc within $within]
-        if {$within && ($pick eq "" || $mv > [dict get $pick margin])} {
-            set pick [lindex $rows end]
+            edge [dict get $fc $mc edge] mid $dv mid_at $dc \
+            within [expr {$dv <= $line}] meets [expr {$mv >= 0}]]
+    }
+    set pick ""
+    foreach r $rows {
+        if {[dict get $r within] && [dict get $r meets]} {
+            set pick $r
+            break
         }
     }
     return [list $rows $pick]
@@ -675,14 +680,22 @@ proc sizing::fine_bank {con coff n csf cbot ctop} {
         step_max $big step_at $at]
 }
 
-# Fine bank of one corner's block figures with a differential
-# series capacitor csf. The drawn array's plates scale with it.
-proc sizing::fine_of {figs n {csf ""}} {
+# Fine bank of one corner's block figures. With csf, a differential
+# series capacitor of that nominal value stands in for the drawn
+# one, nominal being half of the size file's mim_fine_pf: it keeps
+# the drawn array's ratio of the corner's capacitance to the nominal,
+# and its plates scale with it.
+proc sizing::fine_of {figs n {csf ""} {nominal ""}} {
     set drawn [expr {[dict get $figs mim_fine_c_pf] * 1e-12 / 2.0}]
-    if {$csf eq ""} { set csf $drawn }
-    set k [expr {$csf / $drawn}]
+    set k 1.0
+    if {$csf ne ""} {
+        if {$nominal eq "" || $nominal <= 0} {
+            error "sizing: a fine series capacitor in place of the drawn one needs the drawn nominal"
+        }
+        set k [expr {$csf / $nominal}]
+    }
     return [fine_bank [expr {[dict get $figs fine_c_on_af] * 1e-18}] \
-        [expr {[dict get $figs fine_c_off_af] * 1e-18}] $n $csf \
+        [expr {[dict get $figs fine_c_off_af] * 1e-18}] $n [expr {$k * $drawn}] \
         [expr {$k * [dict get $figs mim_fine_cbot_ff] * 1e-15 / 2.0}] \
         [expr {$k * [dict get $figs mim_fine_ctop_ff] * 1e-15 / 2.0}]]
 }
@@ -709,12 +722,13 @@ proc sizing::fine_leak {figs} {
 proc sizing::corner_parts {plan blocks c figs} {
     set n    [dict get $plan bank units]
     set fix  [dict get $plan fixed]
-    set parts [dict create cs [dict get $plan bank cs_f] cpar 0.0 ctop 0.0 fine "" \
+    set parts [dict create cs [dict get $plan bank cs_f] cpar 0.0 ctop 0.0 cref 0.0 fine "" \
         decoders_a [dict get $plan supply decoders_a] fine_leak [unit_leak $figs]]
     if {$blocks eq ""} {
         set cfix 0.0
         dict for {k v} $fix { set cfix [expr {$cfix + $v}] }
         dict set parts cfix $cfix
+        dict set parts cfix_tank $cfix
         return $parts
     }
     if {![dict exists $blocks corners $c]} {
@@ -727,9 +741,14 @@ proc sizing::corner_parts {plan blocks c figs} {
     set fb   [fine_of $b $n]
     set mid  [lindex [dict get $fb tank] [expr {$n / 2 + 1}]]
     set raw  [expr {$n * [dict get $figs c_off_ff] * 1e-15}]
-    set plates [expr {$ctop + $cpar * [compression [expr {$raw + $cpar}] $cs]}]
+    set cref [expr {$cpar * [compression [expr {$raw + $cpar}] $cs]}]
+    set plates [expr {$ctop + $cref}]
     set mim_in [expr {max([dict get $fix mim_bias_f], $plates)}]
     set fin_in [expr {max([dict get $fix fine_mid_f], $mid)}]
+
+    # Block total against its limit; at the tank the bank curve
+    # already carries the bottom plates, so their referred part
+    # leaves the fixed part there
     set cfix 0.0
     dict for {k v} $fix {
         switch -- $k {
@@ -739,7 +758,8 @@ proc sizing::corner_parts {plan blocks c figs} {
         set cfix [expr {$cfix + $v}]
     }
     return [dict merge $parts [dict create cs $cs cpar $cpar ctop $ctop fine $fb \
-        fine_mid $mid plates $plates mim_in $mim_in fine_in $fin_in cfix $cfix \
+        fine_mid $mid plates $plates cref $cref mim_in $mim_in fine_in $fin_in \
+        cfix $cfix cfix_tank [expr {$cfix - $cref}] \
         decoders_a [expr {4 * [dict get $b decoder_ileak_na] * 1e-9}] \
         fine_leak [fine_leak $b]]]
 }
@@ -758,7 +778,7 @@ proc sizing::analyse {units plan {blocks ""}} {
         set pt   [corner_parts $plan $blocks $c $figs]
         set cs   [dict get $pt cs]
         set cpar [dict get $pt cpar]
-        set ctank_fix [expr {[dict get $pt cfix] + $pad}]
+        set ctank_fix [expr {[dict get $pt cfix_tank] + $pad}]
         set con  [expr {[dict get $figs c_on_ff] * 1e-15}]
         set coff [expr {[dict get $figs c_off_ff] * 1e-15}]
         lassign [bank_curve $con $coff $n $cs $cpar] raw eff
@@ -840,7 +860,7 @@ proc sizing::high_end {res units plan geom sweep ib} {
         set chigh [expr {$fix + $eff}]
         # Block fixed part that would put this corner at the target
         set cmax  [expr {[tank_c [dict get $plan targets f_high_hz] $l] - $eff \
-                         - [dict get $plan tank pad_f]}]
+                         - [dict get $plan tank pad_f] + [dict get $r parts cref]}]
         dict set out $c [dict create v255 $v255 side $side growth $g \
             dc $dc c_off_ls $coff c_high $chigh f_high [freq $chigh $l] fix_at_target $cmax]
     }
@@ -1072,7 +1092,8 @@ proc sizing::report {inputs} {
     lappend out ""
     lappend out "  Cs is the mim_cs array's measured capacitance, half of one side's for the differential value,"
     lappend out "  and the bank side carries half of one side's bottom plate. Architecture 1.3 asks for at least"
-    lappend out "  [fmt [dict get $plan bank cs_f] 1e12 1] pF differential."
+    lappend out "  [fmt [dict get $plan bank cs_f] 1e12 1] pF differential, held at the typical corners: the kit's capacitor corners"
+    lappend out "  move the drawn array at ss and ff."
     lappend out ""
     lappend out [format "  %-8s %7s %7s %8s %8s %8s %8s %9s %9s %9s" corner Cs plates "raw 0" "raw 255" \
         "comp 0" "comp 255" "DNL max" "DNL min" "top step"]
@@ -1088,7 +1109,7 @@ proc sizing::report {inputs} {
         if {[dict get $d max] > $dnl_sys || [dict get $d min] < -$dnl_sys} {
             lappend unmet "$c systematic DNL outside +-$dnl_sys LSB"
         }
-        if {[dict get $r cs] < [dict get $plan bank cs_f]} {
+        if {[string match tt_* $c] && [dict get $r cs] < [dict get $plan bank cs_f]} {
             lappend unmet "$c series capacitor [fmt [dict get $r cs] 1e12 3] pF differential, below\
  [fmt [dict get $plan bank cs_f] 1e12 1] pF"
         }
@@ -1289,11 +1310,14 @@ proc sizing::report {inputs} {
     lappend out "  Least margin [format %+.1f [expr {$mw * 100}]]% at $cw, at the [dict get $fc $cw edge]."
     lappend out ""
 
-    lassign [fine_choice $ev $blocks $plan] rows pick
+    set drawn [expr {$fine_a / 2.0}]
+    lassign [fine_choice $ev $blocks $plan $drawn] rows pick
     lappend out "10.4 Fine series capacitor"
     lappend out ""
-    lappend out "  The window with the drawn unit at each differential series capacitance, the plates scaled"
-    lappend out "  with it. The pick is the largest least margin whose F = 128 bank stays within the line."
+    lappend out "  The window with the drawn unit at each nominal differential series capacitance, which keeps"
+    lappend out "  the drawn array's corner spread, its plates scaled with it. Every fF of fine bank costs the"
+    lappend out "  high end, so the pick is the least value that meets the window at every corner with its"
+    lappend out "  F = 128 bank within the line."
     lappend out ""
     lappend out [format "  %-8s %9s %-8s %-8s %9s %-8s %s" Cs margin at edge "F = 128" at line]
     lappend out [format "  %-8s %9s %-8s %-8s %9s %-8s %s" pF % "" "" pF "" ""]
@@ -1304,10 +1328,9 @@ proc sizing::report {inputs} {
             [expr {[dict get $r within] ? "within" : "above"}]]
     }
     lappend out ""
-    set drawn [expr {$fine_a / 2.0}]
     if {$pick eq ""} {
-        lappend out "  No value keeps the F = 128 bank within its line."
-        lappend unmet "no fine series capacitor keeps the fine bank within [fmt $line 1e12 2] pF at F = 128"
+        lappend out "  No value meets the window at every corner with its F = 128 bank within the line."
+        lappend unmet "no fine series capacitor meets the fine window at every corner within the [fmt $line 1e12 2] pF line"
     } else {
         lappend out "  Pick [fmt [dict get $pick csf] 1e12 2] pF differential. Drawn: mim_fine_pf of the size file,\
  [fmt $fine_a 1e12 2] pF a side, [fmt $drawn 1e12 2] pF differential."

@@ -99,21 +99,40 @@ test fine-corners-own-window {each corner is held against its own window} -body 
 } -result {9 1 1}
 
 test fine-choice-orders {the series capacitor pick, whatever the order of the values} -body {
-    set p1 [lindex [sizing::fine_choice $ev $blocks $plan] 1]
+    set p1 [lindex [sizing::fine_choice $ev $blocks $plan 1e-12] 1]
     set rp [dict replace $plan fine_cs_choices [lreverse [dict get $plan fine_cs_choices]]]
-    set p2 [lindex [sizing::fine_choice $ev $blocks $rp] 1]
-    list [expr {[dict get $p1 csf] == [dict get $p2 csf]}] [dict get $p1 within]
-} -result {1 1}
+    set p2 [lindex [sizing::fine_choice $ev $blocks $rp 1e-12] 1]
+    list [expr {[dict get $p1 csf] == [dict get $p2 csf]}] [dict get $p1 within] [dict get $p1 meets]
+} -result {1 1 1}
+
+test fine-choice-least {the pick is the least value that meets every corner's window} -body {
+    lassign [sizing::fine_choice $ev $blocks $plan 1e-12] rows pick
+    set ok 1
+    foreach r $rows {
+        if {[dict get $r csf] < [dict get $pick csf] && [dict get $r meets] && [dict get $r within]} {
+            set ok 0
+        }
+    }
+    set ok
+} -result 1
 
 test fine-choice-line {a value whose mid-code bank passes the line is never picked} -body {
     set tight [dict replace $plan fixed [dict replace [dict get $plan fixed] fine_mid_f 0.18e-12]]
-    lassign [sizing::fine_choice $ev $blocks $tight] rows pick
+    lassign [sizing::fine_choice $ev $blocks $tight 1e-12] rows pick
     set ok 1
     foreach r $rows {
-        if {[dict get $r csf] == [dict get $pick csf] && [dict get $r mid] > 0.18e-12} { set ok 0 }
+        if {$pick ne "" && [dict get $r csf] == [dict get $pick csf] && [dict get $r mid] > 0.18e-12} {
+            set ok 0
+        }
     }
-    list $ok [expr {[dict get $pick csf] < 2e-12}]
-} -result {1 1}
+    set ok
+} -result 1
+
+test fine-choice-nominal {the drawn value in its own place gives the drawn bank} -body {
+    set a [sizing::fine_of [dict get $blocks corners ff_cold] 255]
+    set b [sizing::fine_of [dict get $blocks corners ff_cold] 255 1e-12 1e-12]
+    expr {[dict get $a mean] == [dict get $b mean]}
+} -result 1
 
 # Fixed part: the fine line stands until the mid-code bank passes it
 
@@ -147,9 +166,11 @@ test power-blocks-hand {leakage of both banks and four decoders at tt_room} -bod
     near $p 407.713e-9 1e-5
 } -result 1
 
-# Report limits on the small inputs: ff Cs 19.99 pF fails, tt 20.00 holds
+# Report limits on the small inputs, held at the typical corners:
+# tt_room at 19.99 pF fails, tt_cold and tt_hot at 20.00 hold, and
+# ff at 19.0 pF is not held
 
-test report-cs-edge {a series capacitor 0.01 pF under 20 pF is listed, 20 pF is not} -body {
+test report-cs-edge {a typical series capacitor 0.01 pF under 20 pF is listed, 20 pF is not} -body {
     set in [dict create \
         units      [file join $root sizing unit_data.tcl] \
         planning   [file join $root sizing planning.tcl] \
@@ -159,9 +180,10 @@ test report-cs-edge {a series capacitor 0.01 pF under 20 pF is listed, 20 pF is 
         candidates [file join $cases candidates_small.tcl] \
         blocks     [file join $cases blocks_small.tcl]]
     lassign [sizing::report $in] text unmet
-    list [llength [lsearch -all -glob $unmet "ff_* series capacitor 19.990 pF*"]] \
-         [llength [lsearch -all -glob $unmet "tt_* series capacitor * differential, below *"]]
-} -result {3 0}
+    list [llength [lsearch -all -glob $unmet "tt_room series capacitor 19.990 pF*"]] \
+         [llength [lsearch -all -glob $unmet "tt_* series capacitor * differential, below *"]] \
+         [llength [lsearch -all -glob $unmet "ff_* series capacitor * differential, below *"]]
+} -result {1 1 0}
 
 # Inputs that must fail
 

@@ -9,12 +9,12 @@ V {}
 S {}
 E {}
 T {Fine series capacitor: one side of the fine bank, architecture 1.4} 0 -160 0 0 0.4 0.4 {}
-T {10 units of mim_fine_unit (layout/sizes.tcl), the count that mim_decap draws for mim_fine_pf} 0 -120 0 0 0.3 0.3 {}
+T {11 units of mim_fine_unit (layout/sizes.tcl), the count that mim_decap draws for mim_fine_pf} 0 -120 0 0 0.3 0.3 {}
 T {Top plate c0 on TOP, bottom plate c1 on BOT: BOT faces the bank} 0 -90 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=TOP}
 C {iopin.sym} -200 60 0 0 {name=p2 lab=BOT}
 C {iopin.sym} -200 120 0 0 {name=p3 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 30 0 0 {name=C1[9:0]
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 30 0 0 {name=C1[10:0]
 model=cap_mim_m3_1
 W=10.0
 L=10.0
