@@ -1059,7 +1059,8 @@ proc sizing::report {inputs} {
     lappend out "  both lines also cover array wiring that no extracted cell holds yet. fine_mid_f holds the fine"
     lappend out "  bank at F = 128 (section 10). mim_bias_f holds the series capacitors' top plates at the tank"
     lappend out "  and their bottom plates on the bank side referred to the tank at code 255, and the bias"
-    lappend out "  resistors, which are not drawn. The bottom plates also enter the coarse bank (section 4)."
+    lappend out "  resistors, which are not drawn. The bottom plates sit in the coarse bank's curve (section 4),"
+    lappend out "  so their referred part is left out of the fixed part at the tank and counted once."
     lappend out ""
     lappend out [format "  %-8s %10s %10s %10s %10s %10s" corner "fine 128" "in use" "plates" "in use" "block"]
     lappend out [format "  %-8s %10s %10s %10s %10s %10s" "" pF pF pF pF pF]
@@ -1213,7 +1214,7 @@ proc sizing::report {inputs} {
     lappend out "  Worst low end [fmt $fl 1e-6 1] MHz at $cl, worst high end [fmt $fh 1e-6 1] MHz at $ch."
     lappend out "  The high end reaches [fmt [dict get $t f_high_hz] 1e-6 0] MHz at every corner while the block's fixed part is\
  [fmt $fx 1e12 3] pF or less"
-    lappend out "  (limited at $cx), against [fmt [dict get $res cfix] 1e12 3] pF planned."
+    lappend out "  (limited at $cx), against [fmt [dict get $res cfix] 1e12 3] pF in use (section 3)."
     lappend out "  Stretch 810 to 990 MHz: low end [expr {$fl <= $f_low_stretch ? "met" : "not met"}],\
  high end [expr {$fh >= $f_high_stretch ? "met" : "not met"}] (stretch, gates nothing)."
     lappend out ""
