@@ -14,8 +14,10 @@ DR24) and the cases of the second review of the plan, each with the
 test or run that covers it. A finding not yet covered names the step of
 the work order (architecture section 7) where it will be. Steps done so
 far: step 1, the project skeleton, the sizing script and the coarse
-unit, and step 2, the unit study and the chosen coarse unit
-(``doc/unit_study.rst``).
+unit, step 2, the unit study and the chosen coarse unit
+(``doc/unit_study.rst``), and step 3, the fine unit, the decoder, the
+dummies, the guard ring and the MIM arrays (``doc/datasheet.rst``
+sections 2.4, 8, 9 and 10).
 
 2 Findings of the design review
 ===============================
@@ -100,8 +102,11 @@ fix and coverage.
      - medium
      - Window from the real top coarse step and the least span, 20% margin
      - ``tests/sizing.test`` fine-window-hand, fine-below-floor,
-       fine-above-ceiling and fine-inside. Window at the highest-frequency
-       corner in ``sizing/report.txt`` section 10.
+       fine-above-ceiling and fine-inside. ``tests/fine_bank.test``
+       fine-check-below-floor, fine-check-above-floor,
+       fine-check-above-ceiling and fine-check-below-ceiling hold a fine
+       bank 1 aF either side of each end. The window at every corner from
+       that corner's coarse ends is in ``sizing/report.txt`` section 10.3.
    * - DR12
      - A fault on a row that already fails is no catch
      - medium
@@ -131,15 +136,24 @@ fix and coverage.
      - Six-transistor unit gate, PMOS L of 1 um, leakage measured
      - ``unit_ac`` prints the unit logic's leakage in three states at every
        corner. The rows unit_leak_low, unit_leak_row and unit_leak_high of
-       ``signoff/dco.toml`` hold each under 15 nA. The sizing power total
-       (report section 9) takes the worst state. Decoder slice: step 3.
-       Supply bench: step 4.
+       ``signoff/dco.toml`` hold each under 15 nA, and the fine_leak rows
+       do the same for the fine unit. ``decoder_dc`` prints the decoder's
+       greatest supply current over its 16 codes at every corner, held
+       under 585 nA by decoder_leak: 30.9 nA at ff_hot. The sizing power
+       total (report section 9) takes every unit's worst state in both
+       banks and four decoders, 1.88 uA at ff_hot. Supply bench: step 4.
    * - DR17
      - The bare fine pair steps 362 aF, above its window
      - medium
      - Fine series capacitor or lower bias, window at the highest corner
-     - Window computed at the highest-frequency corner (section 10 of the
-       sizing report). The fine unit bench is step 3.
+     - ``unit_ac`` measures the extracted fine unit at every corner: it
+       steps 353 to 371 aF at 1.0 V gate bias, above the window, as the
+       finding says. The sizing script picks the least fine series
+       capacitor that meets every corner's window, 1.1 pF differential
+       (report section 10.4), and ``mim_fine`` is drawn at 2.2 pF a side.
+       The compressed step then sits inside its window at every corner
+       (section 10.3). ``tests/fine_hand.test`` holds the bench's step to
+       a hand value from the kit's oxide capacitance.
    * - DR18
      - The drawn coarse unit misses the high end by up to 79 MHz
      - high
@@ -178,14 +192,25 @@ fix and coverage.
      - The fine bank's 0.15 pF line left 0.33 fF of wiring a unit
      - medium
      - Fine line of 0.25 pF, core line of 0.30 pF
-     - ``sizing/planning.tcl`` carries both lines, and the sizing report
-       uses them. The fine unit's bench and its capacitance at the tank
-       are step 3.
+     - ``sizing/planning.tcl`` carries both lines. The sizing report
+       prints the fine bank at the tank at F = 0, 128 and 255 at every
+       corner from the extracted fine unit and the measured ``mim_fine``,
+       and holds F = 128 against the 0.25 pF line: 0.235 pF at most, at
+       ss_cold (section 10.2). ``fine_wiring`` prints the fine unit's
+       extracted wiring by neighbouring net: 1.46 fF from P and 0.93 fF
+       from N. ``tests/fine_bank.test`` fine-mid-hand, fine-line-over and
+       fine-line-under.
    * - DR23
      - The fine window was computed at ss_hot, but ff_cold sets its floor
      - medium
      - Window at every corner, least margin printed with its corner
-     - Not covered yet: step 3, with the fine unit's data.
+     - ``sizing/report.txt`` section 10.3 computes floor and ceiling at
+       every corner from that corner's coarse ends and fine unit data,
+       holds each corner's compressed step against its own window, and
+       prints the least margin with its corner: +3.8% at ff_hot, at the
+       floor. ``tests/fine_bank.test`` fine-least-margin-orders and
+       fine-choice-orders pick from unequal values in both orders, and
+       fine-corners-own-window shows ff_cold's floor above ss_hot's.
    * - DR24
      - A 300-unit sigma cannot decide the 5% DNL-fail limit
      - medium
@@ -297,3 +322,54 @@ where it is tracked.
        past the +-0.12 LSB of architecture 1.3.
      - ``sizing/report.txt`` section 12. The DNL rows run at the typical
        corners (+0.110 LSB), and the chance includes it.
+
+6 Findings of step 3
+====================
+
+The cells of step 3 raised the following points, each written where it
+is tracked. Figures come from the signoff run of a532207 and the sizing
+report made from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Point
+     - Where it stands
+   * - The series capacitors' plates at the tank come to 0.156 to
+       0.162 pF against the 0.10 pF line of architecture 4.1 for plates
+       and bias resistors: 161.6 fF of differential bottom plate on the
+       bank side, referred through Cs, and 16.8 fF of top plate.
+     - ``sizing/report.txt`` sections 3 and 12. The block's fixed part is
+       0.962 pF against its 0.9 pF limit. The high end still reaches
+       935 MHz at every corner with the core at its 0.30 pF line (946.7
+       MHz at ff_cold), and holds to a fixed part of 1.015 pF.
+   * - Magic's extraction puts met4-over-met3 overlap capacitance under
+       each MIM top plate, where the plate itself shields it. The
+       extracted ``mim_cs`` reads 4.7% above the kit's model (41.86 pF
+       against 40.0 pF a side at tt).
+     - Written in ``doc/datasheet.rst`` section 9.4. Every bench and the
+       sizing script use the extracted figure, as signoff simulates it.
+       No check fails on it, so no pending row holds it.
+   * - The drawn ``mim_cs`` meets 20 pF differential at the typical
+       corners (20.93 pF extracted). The kit's capacitor corners take it
+       to 18.62 pF at ff, where the systematic DNL is +0.130 LSB against
+       the +-0.12 LSB of architecture 1.3.
+     - ``sizing/report.txt`` sections 4 and 12. The DNL rows run at the
+       typical corners (+0.104 LSB). The Cs line is held there.
+   * - Dummies at the ends of the rows carry the bank straps through, so
+       each adds about 0.8 fF to VSS on each bank node, about 26 fF a node
+       over 32 end dummies before compression.
+     - Step 5, the tiler: to be carried in the bank's extraction, or the
+       straps stopped at the live edge on the side not fed.
+   * - signoff's lvs refuses a schematic that holds no device, and a guard
+       ring has none.
+     - ``tool:`` rows ``dco:lvs:guard_ring_array`` and
+       ``dco:lvs:guard_ring_small`` in ``signoff/pending``.
+       ``tests/guard_ring.test`` stands in: each ring extracts as one node,
+       VSS, with one port and no device, and a ring with its mcon rows
+       erased extracts as two.
+   * - The coarse dummy carries the coarse unit's varactors, which Magic
+       marks as uncontacted taps (licon.16).
+     - ``tool:`` row ``dco:drc:dummy_coarse/licon.16``.
+       ``tests/check_taps.test`` covers the dummy too.
