@@ -203,15 +203,10 @@ proc boavar::coarse_unit_draw {{params {}}} {
                 [expr {$xvdd + $r}] $yvdd
 
     # Row lines AN and BN on met3, stacked down to the logic's met1
-    set y_an [expr {$yl + [dict get $lg an_via_y]}]
-    set y_bn [expr {$yl + [dict get $lg bn_via_y]}]
+    set rl   [unit_row_lines $lg $xl $yl $pitch_x $line_w $dummy]
+    set y_an [dict get $rl y_an]
+    set y_bn [dict get $rl y_bn]
     set hl   [expr {$line_w / 2.0}]
-    foreach {x y} [list [expr {$xl + [dict get $lg an_px]}] $y_an \
-                        [expr {$xl + [dict get $lg bn_x]}]  $y_bn] {
-        via1 $x $y
-        if {!$dummy} { via2 $x $y }
-        rect metal3 0 [expr {$y - $hl}] $pitch_x [expr {$y + $hl}]
-    }
 
     # Column line CN on met2 at the right edge, jogged in to the logic
     set x_cn2 [expr {$pitch_x - $m2_s / 2.0}]

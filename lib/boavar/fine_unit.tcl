@@ -181,15 +181,11 @@ proc boavar::fine_unit_draw {{params {}}} {
 
     # Row lines AN and BN on met3, stacked down to the logic's met1;
     # a dummy's stop at met2
-    set y_an [expr {$yl + [dict get $lg an_via_y]}]
-    set x_an [expr {$xl + [dict get $lg an_px]}]
-    set x_bn [expr {$xl + [dict get $lg bn_x]}]
+    set rl   [unit_row_lines $lg $xl $yl $pitch_x $line_w $dummy]
+    set y_an [dict get $rl y_an]
+    set x_an [dict get $rl x_an]
+    set x_bn [dict get $rl x_bn]
     set hl   [expr {$line_w / 2.0}]
-    foreach {x y} [list $x_an $y_an $x_bn $y_bn] {
-        via1 $x $y
-        if {!$dummy} { via2 $x $y }
-        rect metal3 0 [expr {$y - $hl}] $pitch_x [expr {$y + $hl}]
-    }
 
     # Column line CN on met2 at the right edge, jogged in to the
     # logic; a dummy's jog ends on a riser to VSS that BN joins

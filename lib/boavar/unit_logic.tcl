@@ -143,3 +143,21 @@ proc boavar::unit_logic_draw {{params {}}} {
 
     return $plan
 }
+
+# Row lines AN and BN of a unit on met3 across its pitch, stacked
+# down to the logic placed at (xl, yl); a dummy's stacks stop at
+# met2, so its lines reach no device. Returns the lines' centres
+# and the logic's contact columns.
+proc boavar::unit_row_lines {lg xl yl pitch_x line_w dummy} {
+    set y_an [expr {$yl + [dict get $lg an_via_y]}]
+    set y_bn [expr {$yl + [dict get $lg bn_via_y]}]
+    set x_an [expr {$xl + [dict get $lg an_px]}]
+    set x_bn [expr {$xl + [dict get $lg bn_x]}]
+    set hl   [expr {$line_w / 2.0}]
+    foreach {x y} [list $x_an $y_an $x_bn $y_bn] {
+        via1 $x $y
+        if {!$dummy} { via2 $x $y }
+        rect metal3 0 [expr {$y - $hl}] $pitch_x [expr {$y + $hl}]
+    }
+    return [dict create y_an $y_an y_bn $y_bn x_an $x_an x_bn $x_bn]
+}
