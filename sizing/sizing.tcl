@@ -339,8 +339,7 @@ proc sizing::fine_corners {ev blocks plan {csf ""} {nominal ""}} {
         set ck [fine_check [dict get $r c_low] [dict get $r f_low] \
             [dict get $h c_high] [dict get $h f_high] [dict get $r df_coarse] $n \
             [dict get $plan fine] $fb]
-        dict set out $c [dict merge $ck [dict create bank $fb \
-            mid [lindex [dict get $fb tank] [expr {$n / 2 + 1}]]]]
+        dict set out $c [dict merge $ck [dict create bank $fb mid [dict get $fb mid]]]
     }
     return $out
 }
@@ -658,8 +657,9 @@ proc sizing::load_blocks {path} {
 # Fine bank at the tank pins at every code 0..n: n units behind
 # the series capacitor csf, with the capacitor's bottom plate cbot
 # on the bank side and its top plate ctop at the tank. All
-# differential, in F. Returns the tank capacitance at each code,
-# the span, the mean and the largest step and its code.
+# differential, in F. Returns the tank capacitance at each code and
+# at mid code, (n + 1)/2, the span, the mean and the largest step
+# and its code.
 proc sizing::fine_bank {con coff n csf cbot ctop} {
     set tank {}
     for {set k 0} {$k <= $n} {incr k} {
@@ -676,8 +676,8 @@ proc sizing::fine_bank {con coff n csf cbot ctop} {
         }
     }
     set span [expr {[lindex $tank 0] - [lindex $tank end]}]
-    return [dict create tank $tank span $span mean [expr {$span / $n}] \
-        step_max $big step_at $at]
+    return [dict create tank $tank mid [lindex $tank [expr {($n + 1) / 2}]] \
+        span $span mean [expr {$span / $n}] step_max $big step_at $at]
 }
 
 # Fine bank of one corner's block figures. With csf, a differential
@@ -739,7 +739,7 @@ proc sizing::corner_parts {plan blocks c figs} {
     set cpar [expr {[dict get $b mim_cs_cbot_ff] * 1e-15 / 2.0}]
     set ctop [expr {[dict get $b mim_cs_ctop_ff] * 1e-15 / 2.0}]
     set fb   [fine_of $b $n]
-    set mid  [lindex [dict get $fb tank] [expr {$n / 2 + 1}]]
+    set mid  [dict get $fb mid]
     set raw  [expr {$n * [dict get $figs c_off_ff] * 1e-15}]
     set cref [expr {$cpar * [compression [expr {$raw + $cpar}] $cs]}]
     set plates [expr {$ctop + $cref}]
@@ -808,7 +808,6 @@ proc sizing::analyse {units plan {blocks ""}} {
     set fx [dict create]
     dict for {c r} [dict get $res corners] { dict set fx $c [dict get $r cfix] }
     dict set res cfix [lindex [worst $fx max] 1]
-    dict set res ctank_fix [expr {[dict get $res cfix] + $pad}]
     return $res
 }
 
