@@ -51,4 +51,31 @@ namespace eval boavar::size {
     variable mim_cs_pf     40.0
     variable mim_fine_pf   2.2
     variable mim_mirror_pf 20.0
+
+    # Active core (architecture 1.6): cross-coupled pairs at
+    # core_pair_w um a device in core_pair_nf fingers, both bodies
+    # forward biased from the divider node VB (core study,
+    # doc/core.rst); the NMOS pair in an isolated p-well
+    variable core_pair_w   100.0
+    variable core_pair_l   0.35
+    variable core_pair_nf  20
+
+    # Tail mirror: PMOS units of core_mirror_w by core_mirror_l in
+    # core_mirror_nf fingers; one unit of reference, core_mirror_n
+    # units of output
+    variable core_mirror_w   16.0
+    variable core_mirror_l   2.0
+    variable core_mirror_nf  2
+    variable core_mirror_n   18
+
+    # Poly resistor units, res_xhigh_po_0p35 of core_res_l um: the
+    # mirror-gate filter, and the VB divider from VDD (top) and to
+    # VSS (bottom), VB at 7/20 of VDD
+    variable core_res_l      17.5
+    variable core_rf_units   2
+    variable core_vb_top     13
+    variable core_vb_bot     7
+
+    # Tail-node MIM decoupler to VDD (pF)
+    variable core_tail_pf    5.0
 }
