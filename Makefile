@@ -60,6 +60,8 @@ test: all
 # Sizing report from the committed unit data
 sizing:
 	tclsh sizing/sizing.tcl > sizing/report.txt
+	tclsh sizing/bench_tank_gen.tcl > build/bench_tank.tcl
+	mv build/bench_tank.tcl sizing/bench_tank.tcl
 
 # Unit and block data from the last signoff run's unit_ac, mim_ac
 # and decoder_dc benches

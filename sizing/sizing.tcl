@@ -937,6 +937,34 @@ proc sizing::evaluate {units plan geom sweep mm {blocks ""}} {
         [judge [lindex $ch 1] [lindex $fh 1] [lindex $pp 1] [dict get $plan targets]]]
 }
 
+# Bench tank of the core bench at every corner (architecture 3.1):
+# what the tank holds at each coarse end besides the core and the
+# pads, as one capacitor and one resistor across LP and LN, and the
+# banks' and decoders' leakage. The high end takes the off state at
+# its code-255 swing; the resistor leaves out the inductor's own.
+proc sizing::bench_tank {ev plan} {
+    set rp   [dict get $plan tank rp_ohm]
+    set pad  [dict get $plan tank pad_f]
+    set core [dict get $plan fixed core_f]
+    set out  [dict create]
+    dict for {c r} [dict get $ev res corners] {
+        set c0   [expr {[dict get $r c_low] - $pad - $core}]
+        set c255 [expr {[dict get $ev high $c c_high] - $pad - $core}]
+        set rb   {}
+        foreach key {r0 r255} {
+            set g [expr {1.0 / [dict get $r $key reff] - 1.0 / $rp}]
+            if {$g <= 0} {
+                error "sizing: bench tank at $c: $key leaves no bank loss beside the inductor"
+            }
+            lappend rb [expr {1.0 / $g}]
+        }
+        dict set out $c [dict create c0_f $c0 r0_ohm [lindex $rb 0] \
+            c255_f $c255 r255_ohm [lindex $rb 1] \
+            leak_a [dict get $ev power $c leak]]
+    }
+    return $out
+}
+
 # The unit study's three targets: chance below, high end at or
 # above, power at or below
 proc sizing::judge {chance f_high power targets} {
@@ -1383,7 +1411,27 @@ proc sizing::report {inputs} {
     }
     lappend out ""
 
-    lappend out "12 Unmet margins"
+    set bt [bench_tank $ev $plan]
+    lappend out "12 Bench tank of the core bench (architecture 3.1)"
+    lappend out ""
+    lappend out "  What the tank holds besides the core and the pads at each coarse end, as one capacitor and one"
+    lappend out "  resistor across LP and LN: the coarse bank of section 4 (section 8's off state at code 255),"
+    lappend out "  the fixed lines of section 3 without the core's, and the loss of section 6 without the"
+    lappend out "  inductor's own [fmt [dict get $plan tank rp_ohm] 1e-3 2] kOhm. Leakage is section 9's. sizing/bench_tank_gen.tcl writes"
+    lappend out "  these figures to sizing/bench_tank.tcl for the core bench."
+    lappend out ""
+    lappend out [format "  %-8s %9s %9s %9s %9s %9s" corner "C at 0" "R at 0" "C at 255" "R at 255" leak]
+    lappend out [format "  %-8s %9s %9s %9s %9s %9s" "" pF kOhm pF kOhm uA]
+    foreach c $corners {
+        set b [dict get $bt $c]
+        lappend out [format "  %-8s %9.4f %9.3f %9.4f %9.3f %9.3f" $c \
+            [expr {[dict get $b c0_f] * 1e12}] [expr {[dict get $b r0_ohm] * 1e-3}] \
+            [expr {[dict get $b c255_f] * 1e12}] [expr {[dict get $b r255_ohm] * 1e-3}] \
+            [expr {[dict get $b leak_a] * 1e6}]]
+    }
+    lappend out ""
+
+    lappend out "13 Unmet margins"
     lappend out ""
     if {[llength $unmet] == 0} {
         lappend out "  None."
