@@ -21,7 +21,7 @@ LIB     := $(wildcard lib/boavar/*.tcl) layout/sizes.tcl layout/common.tcl
 GDS     := $(CELLS:%=build/gds/%.gds)
 SPICE   := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all layout netlist test signoff sizing unit-data mismatch sweep variants layout-grid study clean
+.PHONY: all layout netlist test signoff sizing unit-data mismatch sweep variants layout-grid study core-study clean
 
 all: layout netlist
 
@@ -63,13 +63,15 @@ sizing:
 	tclsh sizing/bench_tank_gen.tcl > build/bench_tank.tcl
 	mv build/bench_tank.tcl sizing/bench_tank.tcl
 
-# Unit and block data from the last signoff run's unit_ac, mim_ac
-# and decoder_dc benches
+# Unit, block and core data from the last signoff run's unit_ac,
+# mim_ac, decoder_dc, tran and supply benches
 unit-data:
 	tclsh sizing/unit_data_gen.tcl build/signoff/dco > build/unit_data.tcl
 	tclsh sizing/block_data_gen.tcl build/signoff/dco > build/block_data.tcl
+	tclsh sizing/core_data_gen.tcl build/signoff/dco > build/core_data.tcl
 	mv build/unit_data.tcl sizing/unit_data.tcl
 	mv build/block_data.tcl sizing/block_data.tcl
+	mv build/core_data.tcl sizing/core_data.tcl
 
 # Unit mismatch run, outside CI: MISMATCH_SAMPLES seeds at tt_room,
 # then the sigma table. The table is written only when every sample holds
@@ -193,6 +195,15 @@ study: all
 	    > build/study/candidates.tcl || exit 1; \
 	mv build/study/candidates.tcl sizing/candidates.tcl; \
 	echo "study: $(words $(STUDY_TAGS)) candidates in $$(( $$(date +%s) - start )) s with $(JOBS) jobs"
+
+# Core study, outside CI: schematic-level variants of the active
+# core on the core bench's tank at every corner (doc/core.rst)
+core-study:
+	@mkdir -p build
+	start=$$(date +%s); \
+	tclsh benches/core_study.tcl -j $(JOBS) > build/core_study.txt || exit 1; \
+	mv build/core_study.txt doc/core_study.txt; \
+	echo "core-study: done in $$(( $$(date +%s) - start )) s with $(JOBS) jobs"
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@
 #
 # Usage: tclsh sizing/sizing.tcl ?-units F? ?-planning F? ?-sizes F?
 #            ?-sweep F? ?-mismatch F? ?-candidates F? ?-blocks F?
+#            ?-core F?
 # Prints the sizing report; exits 1 with a message on a missing
 # or garbled input. The procedures are also sourced by the tests.
 #
@@ -32,6 +33,8 @@ namespace eval sizing {
                          mim_cs_c_pf mim_cs_cbot_ff mim_cs_ctop_ff
                          mim_fine_c_pf mim_fine_cbot_ff mim_fine_ctop_ff
                          decoder_ileak_na}
+    variable core_keys  {amp_c0_v amp_c255_v ccore_c0_pf ccore_c255_pf
+                         power_c0_uw power_c255_uw}
     variable corner_temp {
         tt_cold -40 tt_room 27 tt_hot 85
         ss_cold -40 ss_room 27 ss_hot 85
@@ -654,6 +657,42 @@ proc sizing::load_blocks {path} {
     return $d
 }
 
+# Measured core on the bench tank: the tran and supply benches at
+# both coarse ends (sizing/core_data.tcl)
+proc sizing::load_core {path} {
+    variable core_keys
+    variable corner_temp
+    set d [read_vars $path {source corners}]
+    set corners [dict get $d corners]
+    if {[catch {dict size $corners}]} {
+        error "sizing: $path corners is not a key-value list"
+    }
+    dict for {c v} $corner_temp {
+        if {![dict exists $corners $c]} {
+            error "sizing: $path lacks corner $c"
+        }
+        set figs [dict get $corners $c]
+        if {[catch {dict size $figs}]} {
+            error "sizing: $path corner $c is not a key-value list"
+        }
+        foreach k $core_keys {
+            if {![dict exists $figs $k]} {
+                error "sizing: $path corner $c lacks $k"
+            }
+            number [dict get $figs $k] "$path $c $k"
+            if {[dict get $figs $k] <= 0} {
+                error "sizing: $path corner $c has $k <= 0"
+            }
+        }
+    }
+    dict for {c v} $corners {
+        if {![dict exists $corner_temp $c]} {
+            error "sizing: $path names an unknown corner $c"
+        }
+    }
+    return $d
+}
+
 # Fine bank at the tank pins at every code 0..n: n units behind
 # the series capacitor csf, with the capacitor's bottom plate cbot
 # on the bank side and its top plate ctop at the tank. All
@@ -719,7 +758,7 @@ proc sizing::fine_leak {figs} {
 # the tank at code 255 against mim_bias_f, which also holds the
 # bias resistors. Both lines also cover array wiring that no
 # extracted cell holds yet.
-proc sizing::corner_parts {plan blocks c figs} {
+proc sizing::corner_parts {plan blocks c figs {core ""}} {
     set n    [dict get $plan bank units]
     set fix  [dict get $plan fixed]
     set parts [dict create cs [dict get $plan bank cs_f] cpar 0.0 ctop 0.0 cref 0.0 fine "" \
@@ -729,6 +768,7 @@ proc sizing::corner_parts {plan blocks c figs} {
         dict for {k v} $fix { set cfix [expr {$cfix + $v}] }
         dict set parts cfix $cfix
         dict set parts cfix_tank $cfix
+        dict set parts core_in [dict get $fix core_f]
         return $parts
     }
     if {![dict exists $blocks corners $c]} {
@@ -749,16 +789,27 @@ proc sizing::corner_parts {plan blocks c figs} {
     # Block total against its limit; at the tank the bank curve
     # already carries the bottom plates, so their referred part
     # leaves the fixed part there
+    # The measured core replaces its line outright: the extracted
+    # core holds all of its own wiring; the larger of its two ends
+    set core_in [dict get $fix core_f]
+    if {$core ne ""} {
+        if {![dict exists $core corners $c]} {
+            error "sizing: core figures lack corner $c"
+        }
+        set k [dict get $core corners $c]
+        set core_in [expr {max([dict get $k ccore_c0_pf], [dict get $k ccore_c255_pf]) * 1e-12}]
+    }
     set cfix 0.0
     dict for {k v} $fix {
         switch -- $k {
             mim_bias_f { set v $mim_in }
             fine_mid_f { set v $fin_in }
+            core_f     { set v $core_in }
         }
         set cfix [expr {$cfix + $v}]
     }
     return [dict merge $parts [dict create cs $cs cpar $cpar ctop $ctop fine $fb \
-        fine_mid $mid plates $plates cref $cref mim_in $mim_in fine_in $fin_in \
+        fine_mid $mid plates $plates cref $cref mim_in $mim_in fine_in $fin_in core_in $core_in \
         cfix $cfix cfix_tank [expr {$cfix - $cref}] \
         decoders_a [expr {4 * [dict get $b decoder_ileak_na] * 1e-9}] \
         fine_leak [fine_leak $b]]]
@@ -768,14 +819,14 @@ proc sizing::corner_parts {plan blocks c figs} {
 # Whole analysis
 # ------------------------------------------------------------
 
-proc sizing::analyse {units plan {blocks ""}} {
+proc sizing::analyse {units plan {blocks ""} {core ""}} {
     set l    [dict get $plan tank l_h]
     set pad  [dict get $plan tank pad_f]
     set n    [dict get $plan bank units]
 
     set res [dict create corners {}]
     dict for {c figs} [dict get $units corners] {
-        set pt   [corner_parts $plan $blocks $c $figs]
+        set pt   [corner_parts $plan $blocks $c $figs $core]
         set cs   [dict get $pt cs]
         set cpar [dict get $pt cpar]
         set ctank_fix [expr {[dict get $pt cfix_tank] + $pad}]
@@ -812,43 +863,87 @@ proc sizing::analyse {units plan {blocks ""}} {
 }
 
 # Tail current for the amplitude target at the worst corner
-proc sizing::tail {res plan} {
+proc sizing::tail {res plan {factors ""}} {
     set target [dict get $plan supply amp_target_v]
     set need [dict create]
     dict for {c r} [dict get $res corners] {
         set rmin [expr {min([dict get $r r0 reff], [dict get $r r255 reff])}]
-        set k    [amp_factor $c $plan]
+        if {$factors eq ""} {
+            set k [amp_factor $c $plan]
+        } else {
+            set k [dict get $factors $c]
+        }
         dict set need $c [expr {$target / ($k * $rmin)}]
     }
     return [list $need [worst $need max]]
 }
 
-proc sizing::power {res plan ib} {
+# Leakage of both banks, every unit at its worst state, and the
+# four decoders at one corner, in A
+proc sizing::bank_leak {r plan} {
+    set n  [dict get $plan bank units]
+    set pt [dict get $r parts]
+    return [expr {$n * ([dict get $r leak] + [dict get $pt fine_leak]) + [dict get $pt decoders_a]}]
+}
+
+# Supply power at every corner: the tail ib with the reference,
+# dividers and leakage; or, with the measured core, the supply
+# bench's greater end, which holds the tail, the reference, the
+# core's divider and the leakage, plus the bank bias dividers
+# that the bench leaves out
+proc sizing::power {res plan ib {core ""}} {
     set s [dict get $plan supply]
-    set n [dict get $plan bank units]
     set p [dict create]
     dict for {c r} [dict get $res corners] {
-        set pt   [dict get $r parts]
-        set leak [expr {$n * ([dict get $r leak] + [dict get $pt fine_leak]) \
-                        + [dict get $pt decoders_a]}]
-        dict set p $c [dict create leak $leak \
-            total [expr {[dict get $s vdd_v] * ($ib + [dict get $s iref_a] \
-                         + [dict get $s bias_a] + $leak)}]]
+        set leak [bank_leak $r $plan]
+        if {$core eq ""} {
+            set total [expr {[dict get $s vdd_v] * ($ib + [dict get $s iref_a] \
+                             + [dict get $s bias_a] + $leak)}]
+        } else {
+            set k [dict get $core corners $c]
+            set total [expr {max([dict get $k power_c0_uw], [dict get $k power_c255_uw]) * 1e-6 \
+                             + [dict get $s vdd_v] * [dict get $s bias_a]}]
+        }
+        dict set p $c [dict create leak $leak total $total]
     }
     return $p
+}
+
+# Measured core at code 0: the tail current the bench drew, from
+# its VDD current less the reference and the leakage source (the
+# core's own divider stays in), and the amplitude factor, peak
+# over tail times the bench tank's Reff
+proc sizing::core_factors {res plan core} {
+    set s   [dict get $plan supply]
+    set out [dict create]
+    dict for {c r} [dict get $res corners] {
+        set k    [dict get $core corners $c]
+        set itail [expr {[dict get $k power_c0_uw] * 1e-6 / [dict get $s vdd_v] \
+                         - [dict get $s iref_a] - [bank_leak $r $plan]}]
+        if {$itail <= 0} {
+            error "sizing: core at $c draws no tail current beside the reference and leakage"
+        }
+        dict set out $c [dict create itail $itail \
+            factor [expr {[dict get $k amp_c0_v] / ($itail * [dict get $r r0 reff])}]]
+    }
+    return $out
 }
 
 # High end with the off state at its code-255 swing: the ideal-tank
 # code-255 peak scaled by the tail, divided down by Cs to the bank
 # nodes, half a side; only the bare fingers grow, wiring does not
-proc sizing::high_end {res units plan geom sweep ib} {
+proc sizing::high_end {res units plan geom sweep ib {core ""}} {
     set l    [dict get $plan tank l_h]
     set n    [dict get $plan bank units]
     set out  [dict create]
     dict for {c r} [dict get $res corners] {
         set cs    [dict get $r cs]
         set fix   [dict get $r ctank_fix]
-        set v255  [expr {[dict get $plan amp255 $c] * $ib / [dict get $plan amp_ref_a]}]
+        if {$core eq ""} {
+            set v255 [expr {[dict get $plan amp255 $c] * $ib / [dict get $plan amp_ref_a]}]
+        } else {
+            set v255 [dict get $core corners $c amp_c255_v]
+        }
         set side  [expr {$v255 / 2.0 * $cs / ($cs + [dict get $r raw255])}]
         set g     [off_growth $sweep $c [dict get $geom w] [dict get $geom l] [dict get $geom bias] $side]
         set cfing [finger_off $sweep $c [dict get $geom w] [dict get $geom l] [dict get $geom bias]]
@@ -871,10 +966,10 @@ proc sizing::high_end {res units plan geom sweep ib} {
 # mean Q under mismatch, power, large-signal high end and the
 # DNL-fail chance. mm holds step_sigma, samples and q_on_mean of
 # the unit's mismatch run at tt_room.
-proc sizing::evaluate {units plan geom sweep mm {blocks ""}} {
+proc sizing::evaluate {units plan geom sweep mm {blocks ""} {core ""}} {
     variable dnl_limit
     variable dnl_samples
-    set res    [analyse $units $plan $blocks]
+    set res    [analyse $units $plan $blocks $core]
     set n      [dict get $plan bank units]
     set target [dict get $plan supply amp_target_v]
     set sigma  [dict get $mm step_sigma]
@@ -895,11 +990,18 @@ proc sizing::evaluate {units plan geom sweep mm {blocks ""}} {
         dict set res corners $c r0 [reff $figs 0 $n [dict get $r f_low] $cs $plan \
             [expr {$qr * $qmm}] [dict get $r cpar]]
     }
-    lassign [tail $res $plan] need pick
+    set cf ""
+    set factors ""
+    if {$core ne ""} {
+        set cf [core_factors $res $plan $core]
+        set factors [dict create]
+        dict for {c v} $cf { dict set factors $c [dict get $v factor] }
+    }
+    lassign [tail $res $plan $factors] need pick
     lassign $pick cw ib
 
-    set he [high_end $res $units $plan $geom $sweep $ib]
-    set pw [power $res $plan $ib]
+    set he [high_end $res $units $plan $geom $sweep $ib $core]
+    set pw [power $res $plan $ib $core]
 
     set highs  [dict create]
     set totals [dict create]
@@ -931,7 +1033,7 @@ proc sizing::evaluate {units plan geom sweep mm {blocks ""}} {
     set fx [worst $fixes min]
     set pp [worst $totals max]
     set ch [worst $cb max]
-    return [dict merge [dict create res $res need $need tail_corner $cw ib $ib qmm $qmm \
+    return [dict merge [dict create res $res need $need tail_corner $cw ib $ib qmm $qmm core $cf \
         high $he power $pw chances $chances sigma $sigma bound $bound nsig $nsig \
         worst_high $fh worst_fix $fx worst_power $pp worst_chance $ch] \
         [judge [lindex $ch 1] [lindex $fh 1] [lindex $pp 1] [dict get $plan targets]]]
@@ -945,9 +1047,9 @@ proc sizing::evaluate {units plan geom sweep mm {blocks ""}} {
 proc sizing::bench_tank {ev plan} {
     set rp   [dict get $plan tank rp_ohm]
     set pad  [dict get $plan tank pad_f]
-    set core [dict get $plan fixed core_f]
     set out  [dict create]
     dict for {c r} [dict get $ev res corners] {
+        set core [dict get $r parts core_in]
         set c0   [expr {[dict get $r c_low] - $pad - $core}]
         set c255 [expr {[dict get $ev high $c c_high] - $pad - $core}]
         set rb   {}
@@ -1027,10 +1129,14 @@ proc sizing::report {inputs} {
     set cands  [load_candidates [dict get $inputs candidates]]
     set blocks [load_blocks [dict get $inputs blocks]]
     set fine_a [load_fine_cs [dict get $inputs sizes]]
+    set core   ""
+    if {[dict exists $inputs core] && [dict get $inputs core] ne ""} {
+        set core [load_core [dict get $inputs core]]
+    }
     set l      [dict get $plan tank l_h]
     set n      [dict get $plan bank units]
     set t      [dict get $plan targets]
-    set ev     [evaluate $units $plan $geom $sweep $mm $blocks]
+    set ev     [evaluate $units $plan $geom $sweep $mm $blocks $core]
     set res    [dict get $ev res]
     set corners [lsort [dict keys [dict get $res corners]]]
     set unmet {}
@@ -1046,6 +1152,9 @@ proc sizing::report {inputs} {
     lappend out "Sweep data:     [dict get $sweep source]"
     lappend out "Candidates:     [dict get $cands source]"
     lappend out "Block data:     [dict get $blocks source]"
+    if {$core ne ""} {
+        lappend out "Core data:      [dict get $core source]"
+    }
     lappend out "Planning data:  [dict get $inputs planning], by the architecture section named there."
     lappend out ""
 
@@ -1082,6 +1191,10 @@ proc sizing::report {inputs} {
         lappend out [format "  %-12s %8s pF" $k [fmt $v 1e12 3]]
     }
     lappend out ""
+    if {$core ne ""} {
+        lappend out "  The measured core replaces core_f outright, the greater of its two coarse ends at each corner"
+        lappend out "  (section 7), because the extracted core holds all of its own wiring."
+    }
     lappend out "  Two lines now have a measured part. Each line stands until its part exceeds it, because"
     lappend out "  both lines also cover array wiring that no extracted cell holds yet. fine_mid_f holds the fine"
     lappend out "  bank at F = 128 (section 10). mim_bias_f holds the series capacitors' top plates at the tank"
@@ -1089,14 +1202,19 @@ proc sizing::report {inputs} {
     lappend out "  resistors, which are not drawn. The bottom plates sit in the coarse bank's curve (section 4),"
     lappend out "  so their referred part is left out of the fixed part at the tank and counted once."
     lappend out ""
-    lappend out [format "  %-8s %10s %10s %10s %10s %10s" corner "fine 128" "in use" "plates" "in use" "block"]
-    lappend out [format "  %-8s %10s %10s %10s %10s %10s" "" pF pF pF pF pF]
+    lappend out [format "  %-8s %10s %10s %10s %10s %10s %10s" corner core "fine 128" "in use" "plates" "in use" "block"]
+    lappend out [format "  %-8s %10s %10s %10s %10s %10s %10s" "" pF pF pF pF pF pF]
     foreach c $corners {
         set pt [dict get $res corners $c parts]
-        lappend out [format "  %-8s %10s %10s %10s %10s %10s" $c \
+        lappend out [format "  %-8s %10s %10s %10s %10s %10s %10s" $c \
+            [fmt [dict get $pt core_in] 1e12 4] \
             [fmt [dict get $pt fine_mid] 1e12 4] [fmt [dict get $pt fine_in] 1e12 4] \
             [fmt [dict get $pt plates] 1e12 4] [fmt [dict get $pt mim_in] 1e12 4] \
             [fmt [dict get $pt cfix] 1e12 4]]
+        if {$core ne "" && [dict get $pt core_in] > [dict get $fx core_f]} {
+            lappend unmet "$c core [fmt [dict get $pt core_in] 1e12 4] pF at full swing, above its\
+ [fmt [dict get $fx core_f] 1e12 3] pF line"
+        }
         if {[dict get $pt fine_mid] > [dict get $fx fine_mid_f]} {
             lappend unmet "$c fine bank [fmt [dict get $pt fine_mid] 1e12 4] pF at F = 128, above its\
  [fmt [dict get $fx fine_mid_f] 1e12 3] pF line"
@@ -1191,24 +1309,52 @@ proc sizing::report {inputs} {
     set ib [dict get $ev ib]
     lappend out "7 Tail current for [dict get $plan supply amp_target_v] V at every corner"
     lappend out ""
-    lappend out "  Amplitude factors of the core of 150 um pairs on an ideal tank at every corner (architecture 9)."
-    lappend out ""
-    lappend out [format "  %-8s %10s %10s %10s" corner "Ib (uA)" "factor" "start-up"]
-    foreach c $corners {
-        set r   [dict get $res corners $c]
-        set mar [startup $ib $c [dict get $r r0 reff] $plan]
-        lappend out [format "  %-8s %10.1f %10.2f %10.2f" $c \
-            [expr {[dict get $ev need $c] * 1e6}] [amp_factor $c $plan] $mar]
+    if {$core eq ""} {
+        lappend out "  Amplitude factors of the core of 150 um pairs on an ideal tank at every corner (architecture 9)."
+        lappend out ""
+        lappend out [format "  %-8s %10s %10s %10s" corner "Ib (uA)" "factor" "start-up"]
+        foreach c $corners {
+            set r   [dict get $res corners $c]
+            set mar [startup $ib $c [dict get $r r0 reff] $plan]
+            lappend out [format "  %-8s %10.1f %10.2f %10.2f" $c \
+                [expr {[dict get $ev need $c] * 1e6}] [amp_factor $c $plan] $mar]
+        }
+        lappend out ""
+        lappend out "  Tail set by [dict get $ev tail_corner]: [fmt $ib 1e6 1] uA. Start-up margin is (gmn + gmp)/2 over G = 1/Reff at code 0,"
+        lappend out "  with gm at its weak-inversion ceiling Id/(n Ut), n = [dict get $plan slope_n]; it is reported, not limited (4.4)."
+    } else {
+        lappend out "  The measured core at code 0 on the bench tank: its tail is the supply bench's VDD current less"
+        lappend out "  the 10 uA reference and the leakage source, so the core's own divider stays in it. The factor"
+        lappend out "  is the code-0 peak over that tail times Reff 0 (section 6). Needed is the tail that"
+        lappend out "  [dict get $plan supply amp_target_v] V takes at that factor on the lesser Reff of the corner."
+        lappend out ""
+        lappend out [format "  %-8s %10s %10s %10s %10s %10s" corner "peak 0" "tail" "factor" "needed" "to tail"]
+        lappend out [format "  %-8s %10s %10s %10s %10s %10s" "" V uA "" uA uA]
+        foreach c $corners {
+            set cv [dict get $ev core $c]
+            lappend out [format "  %-8s %10.3f %10.1f %10.3f %10.1f %+10.1f" $c \
+                [dict get $core corners $c amp_c0_v] [expr {[dict get $cv itail] * 1e6}] \
+                [dict get $cv factor] [expr {[dict get $ev need $c] * 1e6}] \
+                [expr {([dict get $cv itail] - [dict get $ev need $c]) * 1e6}]]
+            if {[dict get $cv itail] < [dict get $ev need $c]} {
+                lappend unmet "$c core tail [fmt [dict get $cv itail] 1e6 1] uA below the\
+ [fmt [dict get $ev need $c] 1e6 1] uA that [dict get $plan supply amp_target_v] V needs"
+            }
+        }
+        lappend out ""
+        lappend out "  Tail needed at [dict get $ev tail_corner]: [fmt $ib 1e6 1] uA."
     }
-    lappend out ""
-    lappend out "  Tail set by [dict get $ev tail_corner]: [fmt $ib 1e6 1] uA. Start-up margin is (gmn + gmp)/2 over G = 1/Reff at code 0,"
-    lappend out "  with gm at its weak-inversion ceiling Id/(n Ut), n = [dict get $plan slope_n]; it is reported, not limited (4.4)."
     lappend out ""
 
     lappend out "8 Coarse ends, fine bank at mid code, off state at its code-255 swing"
     lappend out ""
-    lappend out "  The code-255 peak of the ideal-tank core at [fmt [dict get $plan amp_ref_a] 1e6 0] uA (architecture 9) is scaled"
-    lappend out "  to the tail of section 7 and divided by Cs to the bank nodes. The bare fingers' off state grows"
+    if {$core eq ""} {
+        lappend out "  The code-255 peak of the ideal-tank core at [fmt [dict get $plan amp_ref_a] 1e6 0] uA (architecture 9) is scaled"
+        lappend out "  to the tail of section 7 and divided by Cs to the bank nodes. The bare fingers' off state grows"
+    } else {
+        lappend out "  The measured core's code-255 peak on the bench tank is divided by Cs to the bank nodes."
+        lappend out "  The bare fingers' off state grows"
+    }
     lappend out "  at that swing as the sweep's large-signal table gives. The off units' own loss, which lowers the"
     lappend out "  swing, is left out, so the growth is taken at its most."
     lappend out ""
@@ -1246,7 +1392,11 @@ proc sizing::report {inputs} {
  high end [expr {$fh >= $f_high_stretch ? "met" : "not met"}] (stretch, gates nothing)."
     lappend out ""
 
-    lappend out "9 Power at 1.0 V with that tail (target [fmt [dict get $t power_w] 1e6 0] uW)"
+    if {$core eq ""} {
+        lappend out "9 Power at 1.0 V with that tail (target [fmt [dict get $t power_w] 1e6 0] uW)"
+    } else {
+        lappend out "9 Power at 1.0 V of the measured core (target [fmt [dict get $t power_w] 1e6 0] uW)"
+    }
     lappend out ""
     lappend out [format "  %-8s %12s %12s" corner "leak (uA)" "total (uW)"]
     foreach c $corners {
@@ -1264,7 +1414,12 @@ proc sizing::report {inputs} {
     lappend out "  Leakage: both banks with every unit at its worst state, the coarse units' and the fine units'"
     lappend out "  own measured figures, plus four decoders at the decoder bench's greatest supply current over"
     lappend out "  its 16 codes."
-    lappend out "  Reference [fmt [dict get $plan supply iref_a] 1e6 0] uA and dividers [fmt [dict get $plan supply bias_a] 1e6 0] uA (planning)."
+    if {$core eq ""} {
+        lappend out "  Reference [fmt [dict get $plan supply iref_a] 1e6 0] uA and dividers [fmt [dict get $plan supply bias_a] 1e6 0] uA (planning)."
+    } else {
+        lappend out "  Total: the supply bench's greater coarse end, which holds this leakage as a source, the reference"
+        lappend out "  and the core's own divider, plus the bank bias dividers' [fmt [dict get $plan supply bias_a] 1e6 0] uA (planning), not built."
+    }
     lappend out "  Greatest total [fmt $pp 1e6 1] uW at $cp."
     lappend out ""
 
@@ -1388,7 +1543,7 @@ proc sizing::report {inputs} {
                     bias [dict get $cand bias]]
         set cm [dict create step_sigma [dict get $cand sigma] samples [dict get $cand samples] \
                     q_on_mean [dict get $cand q_on_mean]]
-        if {[catch {evaluate $cu $plan $cg $sweep $cm $blocks} ce]} {
+        if {[catch {evaluate $cu $plan $cg $sweep $cm $blocks $core} ce]} {
             lappend out "  $name: not evaluated: $ce"
             lappend unmet "candidate $name not evaluated: $ce"
             continue
@@ -1455,6 +1610,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         mismatch   [file join $here mismatch_data.tcl] \
         candidates [file join $here candidates.tcl] \
         blocks     [file join $here block_data.tcl] \
+        core       "" \
     ]
     if {[llength $argv] % 2} {
         puts stderr "sizing: options come in pairs: -NAME FILE"

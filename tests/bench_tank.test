@@ -66,7 +66,7 @@ test tank-hand-tt-room {C and R at code 0 agree with a hand calculation} -body {
 
 test tank-no-loss {a bank Reff at or above the inductor's alone fails} -body {
     set ev [dict create res [dict create corners [dict create tt_room [dict create \
-        c_low 3.7e-12 r0 {reff 4750.0} r255 {reff 4300.0}]]] \
+        c_low 3.7e-12 r0 {reff 4750.0} r255 {reff 4300.0} parts {core_in 0.3e-12}]]] \
         high {tt_room {c_high 2.2e-12}} power {tt_room {leak 1e-9}}]
     set plan [sizing::load_planning [dict get $inputs planning]]
     sizing::bench_tank $ev $plan

@@ -215,6 +215,6 @@ test main-report {the committed inputs give a report with every section} -body {
         blocks     [file join $root sizing block_data.tcl]]
     lassign [sizing::report $in] text unmet
     regexp -all {\n\d+ } "\n$text"
-} -result 12
+} -result 13
 
 cleanupTests

@@ -282,6 +282,6 @@ test report-small {a report from the small inputs holds every section} -body {
         blocks     [file join $cases blocks_small.tcl]]
     lassign [sizing::report $in] text unmet
     list [regexp -all {\n\d+ } "\n$text"] [string match "*w200l035n3b080*" $text]
-} -result {12 1}
+} -result {13 1}
 
 cleanupTests
