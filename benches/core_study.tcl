@@ -238,6 +238,11 @@ proc study::main {argv} {
         puts "$name: pairs $wn/$wp um, NMOS body $nbody, PMOS body $pbody, mirror $mn x $mw/$ml um,\
  filter $rf, tail decoupler $ct pF"
         puts [format "  %-8s %4s %7s %7s %7s %8s %8s %8s" corner code "amp V" "tail V" "P uW" "start ns" "f MHz" "Ccore pF"]
+        set least {}
+        set dead  {}
+        set slow  {}
+        set most  {}
+        set big   {}
         foreach c $corners {
             foreach end {0 255} {
                 set d [file join $root build core_study $name $c-$end]
@@ -259,8 +264,25 @@ proc study::main {argv} {
                 }
                 puts [format "  %-8s %4s %7.3f %7.3f %7.1f %8s %8s %8s" $c $end $amp \
                     [figure $text vt] [figure $text p_uw] $su $f $cc]
+                set at "$c code $end"
+                if {$least eq "" || $amp < [lindex $least 0]} { set least [list $amp $at] }
+                if {$su eq "-"} {
+                    lappend dead $at
+                } elseif {$slow eq "" || $su > [lindex $slow 0]} {
+                    set slow [list $su $at]
+                }
+                set p [figure $text p_uw]
+                if {$most eq "" || $p > [lindex $most 0]} { set most [list $p $at] }
+                if {$cc ne "-" && ($big eq "" || $cc > [lindex $big 0])} { set big [list $cc $at] }
             }
         }
+        puts [format "  least amplitude %.3f V at %s" {*}$least]
+        if {$dead ne ""} {
+            puts "  no start at [join $dead {, }]"
+        }
+        if {$slow ne ""} { puts "  slowest start [lindex $slow 0] ns at [lindex $slow 1]" }
+        puts [format "  greatest power %.1f uW at %s" {*}$most]
+        if {$big ne ""} { puts "  greatest core capacitance [lindex $big 0] pF at [lindex $big 1]" }
         puts ""
     }
 }
