@@ -12,7 +12,10 @@
 # node's mean, the frequency from 19 rising crossings in the last
 # 40 ns, the mean VDD current over the last 40 ns and the first
 # crossing of 90% of the final amplitude. The core's capacitance
-# is 1 / ((2 pi f)^2 L) less the bank capacitor and the pads.
+# is 1 / ((2 pi f)^2 L) less the bank capacitor and the pads. The
+# operating point before the kick gives the resting supply power
+# and the small-signal start-up margin, (gmn + gmp)/2 of one NMOS
+# and one PMOS of the pairs over the tank's conductance.
 # These are study figures; the signed-off ones come from the tran
 # and supply benches on the extracted core.
 #
@@ -146,6 +149,12 @@ cbank  lp ln $cb
 rbank  lp ln $rb
 ikick  ln lp pulse(0 20u 1n 20p 20p 0.2n)
 .control
+op
+let gmn = @m.xdut.xn1.msky130_fd_pr__nfet_01v8_lvt\[gm\]
+let gmp = @m.xdut.xp1.msky130_fd_pr__pfet_01v8_lvt\[gm\]
+let margin = (gmn + gmp) / 2 * (1 / (1 / [dict get $fixed rp_ohm] + 1 / $rb))
+let rest_uw = -i(vdd) * 1e6
+print margin rest_uw
 tran 5p 300n 0 5p
 let vd = v(lp) - v(ln)
 meas tran mx max vd from=280n to=300n
@@ -237,7 +246,8 @@ proc study::main {argv} {
         lassign [dict get $variants $name] wn wp nbody pbody mw ml mn rf ct
         puts "$name: pairs $wn/$wp um, NMOS body $nbody, PMOS body $pbody, mirror $mn x $mw/$ml um,\
  filter $rf, tail decoupler $ct pF"
-        puts [format "  %-8s %4s %7s %7s %7s %8s %8s %8s" corner code "amp V" "tail V" "P uW" "start ns" "f MHz" "Ccore pF"]
+        puts [format "  %-8s %4s %7s %7s %7s %8s %8s %8s %7s %7s" corner code "amp V" "tail V" "P uW" \
+            "start ns" "f MHz" "Ccore pF" "rest uW" margin]
         set least {}
         set dead  {}
         set slow  {}
@@ -262,8 +272,9 @@ proc study::main {argv} {
                     set cc "-"
                     set f  "-"
                 }
-                puts [format "  %-8s %4s %7.3f %7.3f %7.1f %8s %8s %8s" $c $end $amp \
-                    [figure $text vt] [figure $text p_uw] $su $f $cc]
+                puts [format "  %-8s %4s %7.3f %7.3f %7.1f %8s %8s %8s %7.1f %7.2f" $c $end $amp \
+                    [figure $text vt] [figure $text p_uw] $su $f $cc \
+                    [figure $text rest_uw] [figure $text margin]]
                 set at "$c code $end"
                 if {$least eq "" || $amp < [lindex $least 0]} { set least [list $amp $at] }
                 if {$su eq "-"} {
