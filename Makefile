@@ -21,7 +21,7 @@ LIB     := $(wildcard lib/boavar/*.tcl) layout/sizes.tcl layout/common.tcl
 GDS     := $(CELLS:%=build/gds/%.gds)
 SPICE   := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all layout netlist test signoff sizing unit-data mismatch sweep variants layout-grid study core-study clean
+.PHONY: all layout netlist test signoff sizing unit-data mismatch sweep variants layout-grid study core-study core-standin clean
 
 all: layout netlist
 
@@ -205,5 +205,28 @@ core-study:
 	mv build/core_study.txt doc/core_study.txt; \
 	echo "core-study: done in $$(( $$(date +%s) - start )) s with $(JOBS) jobs"
 
+# ------------------------------------------------------------
+# Core benches on the stand-in, off signoff
+# ------------------------------------------------------------
+#
+# The tran and supply benches of benches/core.tcl on the core
+# study's netlist (tests/cases/core_standin.spice) at every corner,
+# with kit headers as signoff writes them, then their table and
+# wall times. Until the core cell has a layout, signoff cannot run
+# these benches.
+STANDIN         := build/core_standin
+STANDIN_CORNERS := tt_cold tt_room tt_hot ss_cold ss_room ss_hot ff_cold ff_room ff_hot
+STANDIN_RUNS    := $(foreach c,$(STANDIN_CORNERS),$(STANDIN)/$(c)/tran/tran.out $(STANDIN)/$(c)/supply/supply.out)
+
+core-standin:
+	rm -rf $(STANDIN)
+	$(MAKE) --no-print-directory -j $(JOBS) $(STANDIN_RUNS)
+	tclsh benches/core_standin.tcl table $(STANDIN) $(STANDIN_CORNERS)
+
+$(STANDIN)/%.out: benches/core.tcl benches/core_meas.tcl benches/core_standin.tcl \
+    sizing/bench_tank.tcl tests/cases/core_standin.spice
+	tclsh benches/core_standin.tcl run $(subst /, ,$(*D)) tests/cases/core_standin.spice $(@D)
+
 clean:
 	rm -rf build
+
