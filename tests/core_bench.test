@@ -133,6 +133,11 @@ test ngspice-error {a netlist that ngspice refuses fails the bench} -body {
     list $code [string match "*core: ngspice*" $out] [dict size $figs]
 } -result {1 1 0}
 
+test missing-tail {a core whose extraction lost the TAIL net fails} -body {
+    lassign [run_case tran core_notail.spice] code out figs
+    list $code [string match "*xdut_c0.tail*" $out] [dict size $figs]
+} -result {1 1 0}
+
 test wrong-ports {a core with LP and LN exchanged fails} -body {
     lassign [run_case tran core_ports.spice] code out figs
     list $code [string match "*ports 'vdd vss ln lp iref'*" $out]
