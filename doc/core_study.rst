@@ -1,0 +1,218 @@
+.. ============================================================
+.. core_study.rst  Active core study: topology, sizes and margins
+.. ============================================================
+
+===============================
+Boavar DCO: active core study
+===============================
+
+1 Scope
+=======
+
+This study chose the active core of step 4 (architecture 1.6, 4.2 to
+4.4) before it was drawn. Every figure below comes from
+``make core-study`` at commit ``71744e1``, which ran
+``benches/core_study.tcl`` on 19 schematic-level variants at the nine
+corners and both coarse ends, 342 transients in 577 s with 3 jobs. The
+generated tables are in ``doc/core_study.txt``. They are study figures
+on kit devices with estimated junction areas, not signed-off figures.
+The signed-off figures of the drawn core come from the ``tran`` and
+``supply`` benches on the extracted cell (``doc/datasheet.rst``
+section 11).
+
+Each run puts the variant on the core bench's tank of
+``sizing/bench_tank.tcl``: 12 nH with 4.75 kOhm, 0.12 pF of pads, and
+the capacitor and resistor that stand for the banks at that corner's
+coarse end, from the sizing report of the signoff run of ``a532207``
+(section 12). IREF is an ideal 10 uA sink and the banks' leakage a
+current source. The run starts from the operating point, is kicked by
+20 uA for 0.2 ns and lasts 300 ns. The operating point before the kick
+also gives the resting supply power and the small-signal start-up
+margin, (gmn + gmp)/2 of one device of each pair over the tank's
+conductance.
+
+2 The plan's core does not start at ss_cold
+===========================================
+
+The plan's candidate has pairs of 150 um with the PMOS n-well on the
+tail node, and a mirror of 16 units of 8 by 1 um from IREF. On the
+core bench it gives the figures in the following table at the two
+corners that matter (variant ``plan150``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Peak (V)
+     - Tail node (V)
+     - Resting power (uW)
+     - Start-up margin
+   * - ss_cold, 0
+     - 0.000
+     - 0.985
+     - 31.8
+     - 0.52
+   * - ss_cold, 255
+     - 0.014
+     - 0.985
+     - 31.9
+     - 1.20
+   * - ss_hot, 0
+     - 0.292
+     - 0.746
+     - 138.2
+     - 1.53
+
+At ss_cold the resting stack needs more than the 1.0 V supply, as
+architecture 4.2 expects. The architecture's ideal-tank runs used an
+ideal tail current, which may lift the tail node above VDD. A real
+mirror cannot, so the tail node sits at 0.985 V, the mirror is in its
+linear region, and the pairs' thresholds set the current: 31.8 uW
+less the 10 uA reference leaves 10.9 uA a branch. The start-up margin
+is 0.52 and the core never starts. At code 255 the margin is 1.20 and
+the core is still growing at 0.014 V after 300 ns.
+
+Three changes were tried before the body bias that solved it. The
+following table gives each with its worst figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Variants
+     - Result
+   * - wider pairs, the n-well on the tail
+     - ``wide200``, ``wide300``
+     - no start at ss_cold, code 0, even at 300 um. The core's
+       capacitance grows to 0.629 and 0.903 pF at ff_hot, code 255.
+   * - the PMOS n-well forward biased by a fixed voltage, the NMOS on
+       the substrate
+     - ``pfbb150_04``, ``pfbb150_03``, ``pfbb100_02``, ``pfbb100_01``
+     - starts, but slowly: 197 to 273 ns at 150 um pairs, past the
+       200 ns of architecture 4.4, and 161 to 175 ns at 100 um pairs
+       with the final mirror.
+   * - the NMOS pair forward biased in an isolated p-well, the n-well
+       on the tail
+     - ``nfbb150_03``, ``nfbb150_04``
+     - no start at ss_cold, code 0.
+
+Forward bias of both pairs' bodies from one node does start the core
+at every corner. At 150 um pairs and 0.3 V (``both150_03``) the slowest
+start is 141 ns. Architecture 4.2 holds forward body bias of the PMOS
+n-well in reserve for this corner. The study extends it to the NMOS
+pair, whose p-well an isolated deep n-well takes off the substrate.
+
+3 Chosen core
+=============
+
+The chosen core (variant ``chosen``, and ``layout/sizes.tcl``) has the
+parts in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size
+     - Reason
+   * - NMOS pair, isolated p-well on VB
+     - 100 um each, L 0.35 um
+     - least width that starts at ss_cold with 60 ns to spare
+   * - PMOS pair, n-well on VB
+     - 100 um each, L 0.35 um
+     - as the NMOS pair
+   * - VB divider
+     - 13 and 7 units of res_xhigh_po_0p35, 17.5 um each
+     - VB at 7/20 of VDD, 0.35 V, under 0.5 uA
+   * - tail mirror
+     - 1 and 18 units of 16 by 2 um
+     - tail for 0.33 V at ss_hot, code 0
+   * - mirror-gate filter
+     - 2 units of the divider's resistor and 20 pF (``mim_mirror``)
+     - architecture 1.6
+   * - tail decoupler
+     - 5 pF to VDD (``mim_tail``)
+     - faster start, more amplitude, less core capacitance
+
+The divider's resistors are of one kind, so VB holds its ratio at the
+resistor corners. VB has no decoupler of its own. The bench on the
+extracted core, which carries the wells' own capacitance and junctions
+on VB, judges it.
+
+The following table gives the choice among its neighbours, each
+figure the worst over the nine corners and both ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Least peak (V)
+     - Slowest start (ns)
+     - Greatest power (uW)
+     - Core C, ff_hot 255 (pF)
+   * - ``pair080``
+     - 0.343
+     - 185
+     - 190.5
+     - 0.281
+   * - ``pair100``
+     - 0.358
+     - 137
+     - 191.0
+     - 0.346
+   * - ``pair120``
+     - 0.366
+     - 113
+     - 191.5
+     - 0.411
+   * - ``mirror17``
+     - 0.330
+     - 146
+     - 181.2
+     - 0.343
+   * - ``mirror_l1``
+     - 0.350
+     - 147
+     - 190.5
+     - 0.346
+   * - ``tail0``
+     - 0.347
+     - 154
+     - 191.0
+     - 0.367
+   * - ``tail10``
+     - 0.357
+     - 127
+     - 191.0
+     - 0.346
+   * - ``chosen``
+     - 0.354
+     - 138
+     - 191.6
+     - 0.345
+
+Pairs of 80 um save 0.065 pF but start in 185 ns at ss_cold, too close
+to 200 ns for an extracted core with more capacitance. Pairs of 120 um
+cost 0.065 pF of the high end. The mirror at L = 2 um holds its current
+closer to 18 times IREF at ss_hot, where the tail node leaves it the
+least drop after ss_cold, than the same ratio at 1 um.
+
+4 Amplitude against power
+=========================
+
+The least amplitude is at ss_hot, code 0, where Reff is lowest
+(1.452 kOhm in the sizing report, section 6). The greatest power is at
+ff_hot, where the mirror has the most drop and the leakage is highest.
+The following figures show that the two design margins of the issue,
+0.33 V and 180 uW at the worst corner, do not both hold.
+
+- ``mirror17`` gives 0.330 V at ss_hot and 181.2 uW at ff_hot, so
+  0.33 V alone takes 17 units and already 181 uW.
+- At ss_hot that core draws 175.2 uW for its 0.330 V: the tail, the
+  10 uA reference and the divider. At ff_hot the mirror, with more
+  drop, gives about 4 uA more, and the leakage adds 1.9 uA.
+
+The chosen core takes 18 units: 0.354 V at ss_hot with 7% margin on
+0.33 V, and 191.6 uW at ff_hot, inside the 200 uW row but above the
+180 uW target. Amplitude keeps the margin because the top cell will
+lower Reff (the bank wiring's series resistance, second review case 1)
+while it adds only the bank bias dividers' 3 uA to the power.
