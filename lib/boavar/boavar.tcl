@@ -208,14 +208,16 @@ proc boavar::kit_rule {name} {
 }
 
 # Place one kit device, drawn in a subcell of its own, centred
-# at (x, y); return its geometry (none for a MIM capacitor, whose
-# generator reads its outline itself). The kit's generators draw
-# at the origin of the edit cell, so each device gets a cell.
+# at (x, y); return its geometry (none for a MIM capacitor or a
+# resistor, whose generators read their outlines themselves). The
+# kit's generators draw at the origin of the edit cell, so each
+# device gets a cell.
 proc boavar::device {cell dev x y params} {
     variable magdir
     variable drawn
     set p [dict merge [sky130::sky130_fd_pr__${dev}_defaults] $params]
-    set g [expr {[string match cap_mim* $dev] ? {} : [device_geometry $dev $x $y $p]}]
+    set g [expr {[string match cap_mim* $dev] || [string match res_* $dev] ? {} \
+        : [device_geometry $dev $x $y $p]}]
 
     variable edit
     if {![dict exists $drawn $cell]} {
@@ -442,3 +444,5 @@ source [file join $boavar::here dummy.tcl]
 source [file join $boavar::here guard_ring.tcl]
 source [file join $boavar::here decoder.tcl]
 source [file join $boavar::here mim_decap.tcl]
+source [file join $boavar::here centroid.tcl]
+source [file join $boavar::here core.tcl]
