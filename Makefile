@@ -14,7 +14,7 @@ UNITS   := coarse_unit coarse_unit_alt fine_unit
 DUMMIES := dummy_coarse dummy_fine
 RINGS   := guard_ring_array guard_ring_small
 DECODER := decoder_slice decoder
-MIMS    := mim_cs mim_fine mim_mirror
+MIMS    := mim_cs mim_fine mim_mirror mim_tail
 CELLS   := unit_logic $(UNITS) $(DUMMIES) $(RINGS) $(DECODER) $(MIMS)
 LIB     := $(wildcard lib/boavar/*.tcl) layout/sizes.tcl layout/common.tcl
 

@@ -170,6 +170,7 @@ foreach {cell target unit} {
     mim_cs     mim_cs_pf     mim_unit
     mim_fine   mim_fine_pf   mim_fine_unit
     mim_mirror mim_mirror_pf mim_unit
+    mim_tail   core_tail_pf  mim_unit
 } {
     test sch-$cell "$cell schematic: the generator's count of the size file's unit" -body {
         set u [set boavar::size::$unit]
