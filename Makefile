@@ -15,7 +15,8 @@ DUMMIES := dummy_coarse dummy_fine
 RINGS   := guard_ring_array guard_ring_small
 DECODER := decoder_slice decoder
 MIMS    := mim_cs mim_fine mim_mirror mim_tail
-CELLS   := unit_logic $(UNITS) $(DUMMIES) $(RINGS) $(DECODER) $(MIMS)
+CORE    := centroid_pair centroid_mirror core
+CELLS   := unit_logic $(UNITS) $(DUMMIES) $(RINGS) $(DECODER) $(MIMS) $(CORE)
 LIB     := $(wildcard lib/boavar/*.tcl) layout/sizes.tcl layout/common.tcl
 
 GDS     := $(CELLS:%=build/gds/%.gds)
@@ -42,6 +43,7 @@ $(DUMMIES:%=build/gds/%.gds): build/gds/unit_logic.gds
 build/gds/guard_ring_array.gds: build/gds/unit_logic.gds
 build/gds/decoder_slice.gds: build/gds/unit_logic.gds
 build/gds/decoder.gds: build/gds/decoder_slice.gds
+build/gds/core.gds: build/gds/mim_mirror.gds build/gds/mim_tail.gds
 
 # Schematic netlists from xschem
 build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
@@ -53,6 +55,7 @@ build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 build/spice/decoder_slice.spice: xschem/unit_logic.sch
 build/spice/decoder.spice: xschem/decoder_slice.sch xschem/unit_logic.sch \
     xschem/decoder_inv.sch xschem/decoder_nand2.sch xschem/decoder_nor2.sch
+build/spice/core.spice: xschem/mim_mirror.sch xschem/mim_tail.sch
 
 test: all
 	tclsh tests/run.tcl

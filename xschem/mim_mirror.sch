@@ -10,7 +10,7 @@ S {}
 E {}
 T {Mirror decoupler on the tail mirror gate, architecture 1.6} 0 -160 0 0 0.4 0.4 {}
 T {11 units of mim_unit (layout/sizes.tcl), the count that mim_decap draws for mim_mirror_pf} 0 -120 0 0 0.3 0.3 {}
-T {Top plate c0 on TOP, bottom plate c1 on BOT: BOT on the mirror gate side} 0 -90 0 0 0.3 0.3 {}
+T {Top plate c0 on TOP, bottom plate c1 on BOT: in the core TOP on the mirror gate MG, BOT on VDD} 0 -90 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=TOP}
 C {iopin.sym} -200 60 0 0 {name=p2 lab=BOT}
 C {iopin.sym} -200 120 0 0 {name=p3 lab=VSS}
