@@ -55,7 +55,7 @@ namespace eval boavar::size {
     # Active core (architecture 1.6): cross-coupled pairs at
     # core_pair_w um a device in core_pair_nf fingers, both bodies
     # forward biased from the divider node VB (core study,
-    # doc/core.rst); the NMOS pair in an isolated p-well
+    # doc/core_study.rst); the NMOS pair in an isolated p-well
     variable core_pair_w   100.0
     variable core_pair_l   0.35
     variable core_pair_nf  20
