@@ -19,6 +19,11 @@
 # The transient starts from the operating point with no initial
 # condition (DR7) and runs 300 ns. Both ends in one transient took
 # 13.1 s on the stand-in at tt_room, two runs in one process 16.2 s.
+# The deck includes the extracted core with its parallel fingers
+# merged (merge_netlist): at tt_room on the core of c88d391 the
+# merged run printed every figure as the unmerged one did, in 105 s
+# against 211 s. The kit's poly resistors take most of what is left,
+# about 2.5 s of run time each.
 # benches/core_meas.tcl takes the figures from the waveform file
 # that ngspice writes (startup times count from the run's start):
 #
@@ -132,6 +137,131 @@ proc core::netlist_ports {path} {
         }
     }
     error "core: $path holds no subcircuit core"
+}
+
+# Parallel instances of the extracted core merged into one with m,
+# the netlist otherwise as it is. Magic extracts every finger as an
+# instance, and the bench's time goes into device evaluation, so
+# instances with the same nets and the same parameters become one
+# instance with m = their count, which ngspice simulates as that
+# many copies. A MOS whose drain and source are the other way round
+# is turned first, its drain and source areas, perimeters and
+# squares exchanged with them. This is exact only without mismatch,
+# where every copy draws its own sample: a header that switches
+# mismatch on is refused. Returns the count of instances before and
+# after.
+proc core::merge_netlist {in out header} {
+    foreach f [list $in $header] {
+        if {![file readable $f]} {
+            error "core: $f is missing or unreadable"
+        }
+    }
+    set fh [open $header]
+    set htext [read $fh]
+    close $fh
+    if {[regexp -nocase {MC_MM_SWITCH\s*=\s*1} $htext]} {
+        error "core: mismatch is on in $header; merged instances would share one sample"
+    }
+    set fh [open $in]
+    set text [read $fh]
+    close $fh
+    regsub -all {\n\+} $text " " text
+
+    set lines {}
+    set inside 0
+    set seen 0
+    set order {}
+    set groups [dict create]
+    set count 0
+    foreach line [split $text "\n"] {
+        set toks [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $toks 0]]
+        if {$head eq ".subckt" && [string tolower [lindex $toks 1]] eq "core"} {
+            set inside 1
+            set seen 1
+            lappend lines $line
+            continue
+        }
+        if {$inside && $head eq ".ends"} {
+            foreach key $order {
+                set g [dict get $groups $key]
+                set m [dict get $g count]
+                lappend lines [expr {$m > 1 ? "[dict get $g line] m=$m" : [dict get $g line]}]
+            }
+            set inside 0
+            lappend lines $line
+            continue
+        }
+        if {!$inside || ![string match -nocase x* $head]} {
+            lappend lines $line
+            continue
+        }
+        incr count
+        set norm [instance_key $toks]
+        if {[dict exists $groups $norm]} {
+            dict set groups $norm count [expr {[dict get $groups $norm count] + 1}]
+        } else {
+            dict set groups $norm [dict create count 1 line [join [concat [lindex $toks 0] $norm]]]
+            lappend order $norm
+        }
+    }
+    if {!$seen} {
+        error "core: $in holds no subcircuit core"
+    }
+    if {$inside} {
+        error "core: subcircuit core in $in has no .ends"
+    }
+    set fh [open $out w]
+    puts $fh "* core: $count instances of $in merged into [llength $order] by benches/core.tcl"
+    puts $fh [join $lines "\n"]
+    close $fh
+    return [list $count [llength $order]]
+}
+
+# Nets and parameters of one instance line, a MOS turned so that
+# its drain net sorts before its source net
+proc core::instance_key {toks} {
+    set name [lindex $toks 0]
+    set rest [lrange $toks 1 end]
+    set at [lsearch -regexp $rest {=}]
+    set nodes  [expr {$at < 0 ? $rest : [lrange $rest 0 $at-1]}]
+    set params [expr {$at < 0 ? {} : [lrange $rest $at end]}]
+    if {[llength $nodes] < 2} {
+        error "core: instance $name has no subcircuit to call"
+    }
+    set pd [dict create]
+    foreach p $params {
+        if {![regexp {^([^=]+)=(.+)$} $p -> k v]} {
+            error "core: instance $name has a parameter it cannot read: '$p'"
+        }
+        set k [string tolower $k]
+        if {$k eq "m" || $k eq "mult"} {
+            error "core: instance $name already carries $k"
+        }
+        dict set pd $k $v
+    }
+    set model [lindex $nodes end]
+    set nets  [lrange $nodes 0 end-1]
+    if {[regexp -nocase {fet} $model]} {
+        if {[llength $nets] != 4} {
+            error "core: MOS instance $name has [llength $nets] nets, not 4"
+        }
+        lassign $nets d g s b
+        if {[string compare $d $s] > 0} {
+            set nets [list $s $g $d $b]
+            foreach {x y} {ad as pd ps nrd nrs sa sb} {
+                set vx [expr {[dict exists $pd $x] ? [dict get $pd $x] : ""}]
+                set vy [expr {[dict exists $pd $y] ? [dict get $pd $y] : ""}]
+                dict unset pd $x
+                dict unset pd $y
+                if {$vy ne ""} { dict set pd $x $vy }
+                if {$vx ne ""} { dict set pd $y $vx }
+            }
+        }
+    }
+    set plist {}
+    foreach k [lsort [dict keys $pd]] { lappend plist "$k=[dict get $pd $k]" }
+    return [concat $nets [list $model] $plist]
 }
 
 # Tank capacitance and resistance of one coarse end
@@ -331,10 +461,11 @@ proc core::main {argv} {
     set dir  [file normalize $env(SIGNOFF_DIR)]
     set deck [file join $dir core.sp]
     set wave [file join $dir core_wave.txt]
+    set net  [file join $dir core_merged.spice]
     file delete $wave
+    merge_netlist [file normalize $env(SIGNOFF_NETLIST)] $net [file normalize $env(SIGNOFF_HEADER)]
     set fh [open $deck w]
-    puts $fh [deck [file normalize $env(SIGNOFF_HEADER)] [file normalize $env(SIGNOFF_NETLIST)] \
-        $env(SIGNOFF_CORNER) $tank $wave]
+    puts $fh [deck [file normalize $env(SIGNOFF_HEADER)] $net $env(SIGNOFF_CORNER) $tank $wave]
     close $fh
 
     set code [catch {exec sh -c {cd "$1" && exec ngspice -b core.sp} sh $dir 2>@1} log]

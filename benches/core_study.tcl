@@ -49,6 +49,7 @@ namespace eval study {
         both150_03 {150 150 0.3  0.3   8 1 16 ideal 0}
         both100_03 {100 100 0.3  0.3   8 1 16 ideal 0}
         pair080    { 80  80 0.35 0.35 16 2 18 ideal 5}
+        pair090    { 90  90 0.35 0.35 16 2 18 ideal 5}
         pair100    {100 100 0.35 0.35 16 2 18 ideal 5}
         pair120    {120 120 0.35 0.35 16 2 18 ideal 5}
         mirror17   {100 100 0.35 0.35 16 2 17 ideal 5}

@@ -70,11 +70,12 @@ namespace eval boavar::size {
 
     # Poly resistor units, res_xhigh_po_0p35 of core_res_l um: the
     # mirror-gate filter, and the VB divider from VDD (top) and to
-    # VSS (bottom), VB at 7/20 of VDD
-    variable core_res_l      17.5
+    # VSS (bottom), VB at 3/8 of VDD. Few long units: each kit poly
+    # resistor costs the core bench about 2.5 s of transient
+    variable core_res_l      35.0
     variable core_rf_units   2
-    variable core_vb_top     13
-    variable core_vb_bot     7
+    variable core_vb_top     5
+    variable core_vb_bot     3
 
     # Tail-node MIM decoupler to VDD (pF)
     variable core_tail_pf    5.0

@@ -11,8 +11,8 @@
 #   reference   10 uA, the IREF sink
 #   leakage     leak_a of tt_room, sizing/bench_tank.tcl
 #   divider     VDD over the two strings of res_xhigh_po_0p35,
-#               (227.5 + 122.5) um / 0.35 um = 1000 squares at
-#               2 kOhm a square, 2 MOhm
+#               (175 + 105) um / 0.35 um = 800 squares at
+#               2 kOhm a square, 1.6 MOhm
 # The test prints both numbers.
 
 package require tcltest
@@ -29,13 +29,13 @@ proc hand_uw {} {
     set tail    [expr {$::boavar::size::core_mirror_n * 10e-6}]
     set ref     10e-6
     set leak    [dict get [core::tank_data [file join $::root sizing bench_tank.tcl] tt_room] leak_a]
-    set divider [expr {$vdd / (2000.0 * (227.5 + 122.5) / 0.35)}]
+    set divider [expr {$vdd / (2000.0 * (175.0 + 105.0) / 0.35)}]
     return [expr {$vdd * ($tail + $ref + $leak + $divider) * 1e6}]
 }
 
-test hand-sum {hand sum at 18 mirror units: 190.51 uW} -body {
+test hand-sum {hand sum at 18 mirror units: 190.63 uW} -body {
     format %.2f [hand_uw]
-} -result 190.51
+} -result 190.63
 
 test supply-hand {stand-in at tt_room: power_uw within 5% of the hand sum} -body {
     set dir [makeDirectory supply_hand]

@@ -10,7 +10,7 @@ S {}
 E {}
 T {Active core (architecture 1.6): NMOS and PMOS cross-coupled pairs on LP and LN, tail mirror from IREF} 0 -260 0 0 0.4 0.4 {}
 T {Sizes from layout/sizes.tcl: pairs core_pair_w in core_pair_nf fingers at core_pair_l; mirror units core_mirror_w in core_mirror_nf fingers at core_mirror_l,} 0 -220 0 0 0.3 0.3 {}
-T {one reference unit and core_mirror_n = 18 output units; res_xhigh_po_0p35 units of core_res_l, 2 in the gate filter, 13 and 7 in the VB divider} 0 -190 0 0 0.3 0.3 {}
+T {one reference unit and core_mirror_n = 18 output units; res_xhigh_po_0p35 units of core_res_l, 2 in the gate filter, 5 and 3 in the VB divider} 0 -190 0 0 0.3 0.3 {}
 T {Both pair bodies on VB; the NMOS pair's isolated p-well lies in a deep n-well whose ring is on VDD. Resistor bodies on VSS.} 0 -160 0 0 0.3 0.3 {}
 T {The layout's dummies, every terminal on their row's source rail, are left out here: LVS drops them} 0 -130 0 0 0.3 0.3 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 680 0 0 0 {name=p122 sig_type=std_logic lab=MG}
 C {lab_pin.sym} 720 -30 0 1 {name=p123 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 0 0 1 {name=p124 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 300 0 0 {name=RF[1:0]
-L=17.5
+L=35.0
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
@@ -135,23 +135,23 @@ mult=1
 C {lab_pin.sym} 500 270 0 1 {name=p125 sig_type=std_logic lab=IREF,rf}
 C {lab_pin.sym} 500 330 0 1 {name=p126 sig_type=std_logic lab=rf,MG}
 C {lab_pin.sym} 480 300 0 0 {name=p127 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 300 0 0 {name=RT[12:0]
-L=17.5
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 300 0 0 {name=RT[4:0]
+L=35.0
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 700 270 0 1 {name=p128 sig_type=std_logic lab=VDD,vt[11:0]}
-C {lab_pin.sym} 700 330 0 1 {name=p129 sig_type=std_logic lab=vt[11:0],VB}
+C {lab_pin.sym} 700 270 0 1 {name=p128 sig_type=std_logic lab=VDD,vt[3:0]}
+C {lab_pin.sym} 700 330 0 1 {name=p129 sig_type=std_logic lab=vt[3:0],VB}
 C {lab_pin.sym} 680 300 0 0 {name=p130 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 300 0 0 {name=RB[6:0]
-L=17.5
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 300 0 0 {name=RB[2:0]
+L=35.0
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 900 270 0 1 {name=p131 sig_type=std_logic lab=VB,vb[5:0]}
-C {lab_pin.sym} 900 330 0 1 {name=p132 sig_type=std_logic lab=vb[5:0],VSS}
+C {lab_pin.sym} 900 270 0 1 {name=p131 sig_type=std_logic lab=VB,vb[1:0]}
+C {lab_pin.sym} 900 330 0 1 {name=p132 sig_type=std_logic lab=vb[1:0],VSS}
 C {lab_pin.sym} 880 300 0 0 {name=p133 sig_type=std_logic lab=VSS}
 C {mim_mirror.sym} 600 550 0 0 {name=xmm}
 C {lab_pin.sym} 520 510 0 0 {name=p134 sig_type=std_logic lab=MG}

@@ -17,8 +17,8 @@ xp2 LN LP TAIL VB sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=15 as=15 pd=30 ps=
 xmr IREF IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2
 xmo TAIL MG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=288 l=2
 xrf IREF MG VSS sky130_fd_pr__res_xhigh_po_0p35 l=35
-xr1 VDD VB VSS sky130_fd_pr__res_xhigh_po_0p35 l=227.5
-xr2 VB VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=122.5
+xr1 VDD VB VSS sky130_fd_pr__res_xhigh_po_0p35 l=175
+xr2 VB VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=105
 cmg MG VDD 20p
 ctl TAIL VDD 5p
 .ends core
