@@ -56,6 +56,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         mismatch   [file join $here mismatch_data.tcl] \
         candidates [file join $here candidates.tcl] \
         blocks     [file join $here block_data.tcl] \
+        core       [file join $here core_data.tcl] \
     ]
     if {[catch {bench_tank_file $inputs} result]} {
         puts stderr $result

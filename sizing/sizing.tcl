@@ -1610,7 +1610,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         mismatch   [file join $here mismatch_data.tcl] \
         candidates [file join $here candidates.tcl] \
         blocks     [file join $here block_data.tcl] \
-        core       "" \
+        core       [file join $here core_data.tcl] \
     ]
     if {[llength $argv] % 2} {
         puts stderr "sizing: options come in pairs: -NAME FILE"

@@ -17,6 +17,7 @@ set inputs [dict create \
     mismatch   [file join $root sizing mismatch_data.tcl] \
     candidates [file join $root sizing candidates.tcl] \
     blocks     [file join $root sizing block_data.tcl] \
+    core       [file join $root sizing core_data.tcl] \
 ]
 
 proc committed {} {
@@ -52,14 +53,14 @@ test tank-corners {every corner has all five figures} -body {
 } -result {}
 
 # Hand check at tt_room from the report's own figures: tank C at the
-# printed f low of 719.2 MHz with 12 nH, less 0.30 pF core line and
-# 0.12 pF pads; R from the printed Reff 0 of 1.900 kOhm beside the
-# inductor's 4.75 kOhm
+# printed f low of 712.0 MHz with 12 nH, less the measured core's
+# 0.3836 pF (section 3) and 0.12 pF pads; R from the printed Reff 0
+# of 1.923 kOhm beside the inductor's 4.75 kOhm
 test tank-hand-tt-room {C and R at code 0 agree with a hand calculation} -body {
     set d  [load_tank [committed]]
     set pi 3.141592653589793
-    set c  [expr {1.0 / pow(2 * $pi * 719.2e6, 2) / 12e-9 - 0.42e-12}]
-    set r  [expr {1.0 / (1.0 / 1900.0 - 1.0 / 4750.0)}]
+    set c  [expr {1.0 / pow(2 * $pi * 712.0e6, 2) / 12e-9 - 0.3836e-12 - 0.12e-12}]
+    set r  [expr {1.0 / (1.0 / 1923.0 - 1.0 / 4750.0)}]
     list [expr {abs([dict get $d tt_room c0_f] / $c - 1) < 0.001}] \
          [expr {abs([dict get $d tt_room r0_ohm] / $r - 1) < 0.002}]
 } -result {1 1}

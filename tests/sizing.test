@@ -212,7 +212,8 @@ test main-report {the committed inputs give a report with every section} -body {
         sweep      [file join $root sizing sweep_data.tcl] \
         mismatch   [file join $root sizing mismatch_data.tcl] \
         candidates [file join $root sizing candidates.tcl] \
-        blocks     [file join $root sizing block_data.tcl]]
+        blocks     [file join $root sizing block_data.tcl] \
+        core       [file join $root sizing core_data.tcl]]
     lassign [sizing::report $in] text unmet
     regexp -all {\n\d+ } "\n$text"
 } -result 13

@@ -47,7 +47,7 @@ The project needs the following tools on PATH, with the sky130A kit in
 | `xschem/` | schematics and symbols, with the xschemrc |
 | `benches/` | ngspice decks |
 | `signoff/` | `dco.toml`, `study.toml` and `sweep.toml` for the unit study, the locked `dco.limits.toml` and `pending` |
-| `doc/` | datasheet, unit study and design review table |
+| `doc/` | datasheet, unit study, core study and design review table |
 | `tests/` | tcltest files, `cases/` for own inputs, `faults/` for planted bugs |
 | `build/` | everything generated, ignored by git |
 
@@ -55,12 +55,15 @@ Other targets, all outside CI:
 
 | Target | Does |
 |---|---|
-| `make sizing` | rewrites `sizing/report.txt` from the committed data |
-| `make unit-data` | rewrites `sizing/unit_data.tcl` and `sizing/block_data.tcl` (fine unit, MIM arrays, decoder) from the last signoff run |
+| `make sizing` | rewrites `sizing/report.txt` and the core bench's tank, `sizing/bench_tank.tcl`, from the committed data |
+| `make unit-data` | rewrites `sizing/unit_data.tcl`, `sizing/block_data.tcl` (fine unit, MIM arrays, decoder) and `sizing/core_data.tcl` (the core's tran and supply benches) from the last signoff run |
 | `make mismatch JOBS=N` | runs the unit bench on `MISMATCH_SAMPLES` mismatch samples (2,000 by default) and rewrites `sizing/mismatch_data.tcl` |
 | `make sweep` | runs the bare-finger, large-signal and core-on-tank benches of the unit study through `signoff/sweep.toml` and rewrites `sizing/sweep_data.tcl` and `sizing/sweep_report.txt` |
 | `make variants VARIANTS="..."` | draws coarse unit geometries for `signoff/study.toml` (tag scheme in the Makefile) |
 | `make study JOBS=N` | draws and measures the unit study's candidates and rewrites `sizing/candidates.tcl` |
 | `make layout-grid JOBS=N` | runs drc and lvs on the generator's whole grid |
+| `make core-study JOBS=N` | runs the schematic-level core variants on the bench tank and rewrites `doc/core_study.txt` |
+| `make core-standin` | runs the core's tran and supply benches on the stand-in netlist of `tests/cases`, off signoff |
 
-The unit study and its choice are `doc/unit_study.rst`.
+The unit study and its choice are `doc/unit_study.rst`, the core study
+and its choice `doc/core_study.rst`.
