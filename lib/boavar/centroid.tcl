@@ -21,22 +21,36 @@
 # rise from every slot's gate bar to the strap of their net,
 # through one via1. The two devices' straps trade places from row
 # to row (see the band order below); shield = 1 lays a source
-# strap between them in every band. Straps of one net join on a
-# met3 lane at the right of the block, one lane for each net, in
-# the order of ports, which are labelled on the lanes.
+# strap between them in every band. Options that cut the wiring's
+# capacitance:
+#   sd_over   the source and drain straps lie over the row, across
+#             the diffusion, and the columns shrink to via pads
+#   flip      every second row is turned over, its gate contacts
+#             down, and shares the gate band of the row below
+#   sd_metal  0 leaves the kit's source and drain contacts on li,
+#             without their met1 stripes; each column meets its
+#             stripe through one mcon at its strap, so the li
+#             stripe's own resistance lies between the mcon and
+#             the stripe's far contacts
+# Straps of one net join on a met3 lane, one lane for each net,
+# which is labelled on it: the nets of left_lanes to the left of
+# the block, nearest first, the other ports to its right in port
+# order. A strap runs from its lane to its farthest column only; a
+# strap that no column reaches spans the slots.
 #
 # The body ring (p-tap for nfet, n-tap in an n-well for pfet) has
 # met1 all round, surrounds rows and straps, and reaches the body
-# net's lane by a met2 stub at its lower right corner. dnw = 1 sets
-# an nfet block in an isolated p-well over a deep n-well with an
-# n-well ring over the deep n-well's edge (nwell.5a: 1.03 um inside,
-# 0.4 um outside), tapped on dnw_net, as the fine unit does.
+# net's lane by a met2 stub at its lower corner on that lane's
+# side. dnw = 1 sets an nfet block in an isolated p-well over a
+# deep n-well with an n-well ring over the deep n-well's edge
+# (nwell.5a: 1.03 um inside, 0.4 um outside), tapped on dnw_net,
+# as the fine unit does.
 #
 # Nets: the roles DA GA DB GB S (pair) or DR GR DO GO S (mirror)
 # map to net names through nets; a diode-connected reference maps
 # GR to its drain's net. Each device's finger width is its own entry
 # of fw. Local origin: lower-left corner of the outermost well or
-# ring.
+# ring, or of the left lanes where there are any.
 #
 # Parameters (um): pair nf fingers a device; mirror nf fingers a
 # unit and n output units. slot_gap is the kit's diffusion spacing;
@@ -47,32 +61,36 @@
 
 proc boavar::centroid_defaults {} {
     return [dict create \
-        dev       nfet_01v8_lvt \
-        kind      pair  \
-        l         0.35  \
-        fw        {}    \
-        nf        2     \
-        n         1     \
-        slot_nf   2     \
-        rows      1     \
-        nets      {}    \
-        body      B     \
-        dnw       0     \
-        dnw_net   VDD   \
-        shield    0     \
-        ports     {}    \
-        strap_w   0.50  \
-        strap_s   0.30  \
-        band_gap  0.40  \
-        slot_gap  0.28  \
-        ring_w    0.30  \
-        ring_gap  0.40  \
-        cont_end  0.30  \
-        dnw_gap   0.30  \
-        lane_w    0.50  \
-        lane_s    0.30  \
-        lane_min  1.00  \
-        lane_gap  0.50  \
+        dev        nfet_01v8_lvt \
+        kind       pair  \
+        l          0.35  \
+        fw         {}    \
+        nf         2     \
+        n          1     \
+        slot_nf    2     \
+        rows       1     \
+        nets       {}    \
+        body       B     \
+        dnw        0     \
+        dnw_net    VDD   \
+        shield     0     \
+        sd_over    0     \
+        flip       0     \
+        sd_metal   1     \
+        ports      {}    \
+        left_lanes {}    \
+        strap_w    0.50  \
+        strap_s    0.30  \
+        band_gap   0.40  \
+        slot_gap   0.28  \
+        ring_w     0.30  \
+        ring_gap   0.40  \
+        cont_end   0.30  \
+        dnw_gap    0.30  \
+        lane_w     0.50  \
+        lane_s     0.30  \
+        lane_min   1.00  \
+        lane_gap   0.50  \
     ]
 }
 
@@ -341,7 +359,7 @@ proc boavar::centroid_draw {{params {}}} {
     foreach d [dict keys $fw] {
         if {$d ni $devs} { error "boavar: centroid fw names device '$d', which a $kind has not" }
     }
-    foreach key {dnw shield} {
+    foreach key {dnw shield sd_over flip sd_metal} {
         if {[set $key] ni {0 1}} {
             error "boavar: centroid needs $key 0 or 1, not '[set $key]'"
         }
@@ -365,6 +383,15 @@ proc boavar::centroid_draw {{params {}}} {
     } elseif {[lsort $ports] ne $used} {
         error "boavar: centroid ports '$ports' must name each of the nets '$used' once"
     }
+    foreach v $left_lanes {
+        if {$v ni $ports || [llength [lsearch -all -exact $left_lanes $v]] > 1} {
+            error "boavar: centroid left_lanes '$left_lanes' must name ports once each"
+        }
+    }
+    set right_lanes [lmap v $ports {expr {$v in $left_lanes ? [continue] : $v}}]
+    if {$right_lanes eq ""} {
+        error "boavar: centroid needs one lane or more right of the block"
+    }
 
     # Pattern and the device of every slot
     set counts  [centroid_counts $kind $nf $n $slot_nf]
@@ -381,6 +408,10 @@ proc boavar::centroid_draw {{params {}}} {
     # Slot geometry: diffusion width and pitch, all slots alike in x
     set tap     [expr {$dev eq "nfet_01v8_lvt" ? "p" : "n"}]
     set base    [dict create l $l nf $slot_nf guard 0 topc 1 botc 0]
+    if {!$sd_metal} {
+        dict set base viasrc 0
+        dict set base viadrn 0
+    }
     set g0      [device_geometry $dev 0 0 [kit_params $dev [dict merge $base {w 1.0}]]]
     set fpitch  [dict get $g0 pitch]
     set sw      [expr {($slot_nf - 1) * $fpitch + [dict get $g0 fw]}]
@@ -391,6 +422,8 @@ proc boavar::centroid_draw {{params {}}} {
     set hb      0.115
     set hc      [expr {$m1_w / 2.0 + 0.045}]
     set hr      [expr {$v1_hw}]
+    set hm      [expr {$mcon / 2.0}]
+    set he      [expr {$hm + 0.06}]
 
     # Finger width of every slot; a dummy takes its neighbour's
     set widths {}
@@ -443,24 +476,66 @@ proc boavar::centroid_draw {{params {}}} {
     set m_out   $m_ring
     if {$tap eq "n"} { set m_out [expr {$m_out + 0.18}] }
     if {$dnw} { set m_out [expr {$m_ring + $dnw_gap + 2 * $hw_ring}] }
-    set x0 [snap $m_out]
+    set lpitch [expr {$lane_w + $lane_s}]
+    set nl     [llength $left_lanes]
+    set ol     [expr {$nl ? [snap [expr {$nl * $lpitch - $lane_s + $lane_gap}]] : 0}]
+    set x0 [snap [expr {$ol + $m_out}]]
     set y0 [snap $m_out]
 
-    # Rows bottom to top: SD band, row, G band
+    # Rows bottom to top: SD band, row, G band. flip = 1 turns
+    # every second row over, its gate contacts down onto the gate
+    # band of the row below, which both rows share; its SD band
+    # lies above it
     set y  $y0
     set row_y {}
+    set row_flip {}
     set straps {}
     for {set r 0} {$r < $rows} {incr r} {
         set wmax [tcl::mathfunc::max {*}[lindex $widths $r]]
+        set wmin [tcl::mathfunc::min {*}[lindex $widths $r]]
+        set nsd  [llength [lindex $sd_rows $r]]
+        set up   [expr {$flip && $r % 2 == 1}]
+        lappend row_flip $up
+
+        # Row centre and its SD straps, nearest the gates first. With
+        # sd_over the band spreads over the widest diffusion and ends
+        # at the narrowest one's gate side, so that no column crosses
+        # the gate bar of its own slot
+        if {$up} {
+            set yrow [snap [expr {$y - $strap_s + $band_gap + $pc_top + $g2pc + $wmax / 2.0}]]
+        } elseif {$sd_over} {
+            set yrow [snap [expr {$y + max($band_gap + $ge + $wmax / 2.0, $h_sd - $strap_w / 2.0 + $v1_hl - $wmin / 2.0)}]]
+        } else {
+            set yrow [snap [expr {$y + $h_sd + $band_gap + $ge + $wmax / 2.0}]]
+        }
+        set dir [expr {$up ? 1 : -1}]
+        if {$sd_over} {
+            set ynear [expr {$yrow - $dir * ($wmin / 2.0 - $v1_hl)}]
+            set span  [expr {max($wmax / 2.0 + $wmin / 2.0 - 2 * $v1_hl, $h_sd - $strap_w)}]
+            set sdp   [expr {$nsd > 1 ? $span / ($nsd - 1) : 0}]
+        } else {
+            set ynear [expr {$yrow + $dir * ($wmax / 2.0 + $ge + $band_gap + $strap_w / 2.0)}]
+            set sdp   $spitch
+        }
         set k 0
         foreach v [lindex $sd_rows $r] {
-            set yc [snap [expr {$y + $h_sd - $strap_w / 2.0 - $k * $spitch}]]
+            set yc [snap [expr {$ynear + $dir * $k * $sdp}]]
             lappend straps [list sd $r $v $yc]
             dict set band sd,$r,$v $yc
             incr k
         }
-        set yrow [snap [expr {$y + $h_sd + $band_gap + $ge + $wmax / 2.0}]]
         lappend row_y $yrow
+
+        # Gate band above an upright row; a turned row takes the one
+        # below it
+        if {$up} {
+            foreach v [lindex $g_rows $r] {
+                dict set band g,$r,$v [dict get $band g,[expr {$r - 1}],$v]
+            }
+            set yfar [expr {$ynear + ($nsd - 1) * $sdp + $strap_w / 2.0}]
+            set y [expr {max($yfar, $yrow + $wmax / 2.0 + $ge + $band_gap) + $strap_s}]
+            continue
+        }
         set ytop [expr {$yrow + $wmax / 2.0 + $g2pc + $pc_top}]
         set yg   [expr {$ytop + $band_gap}]
         set k 0
@@ -484,7 +559,7 @@ proc boavar::centroid_draw {{params {}}} {
     set oy2 [expr {$y_in2 + $m_out}]
     centroid_ring $rx1 $ry1 $rx2 $ry2 $ring_w $tap $cont_end
     if {$tap eq "n"} {
-        rect nwell 0 0 $ox2 $oy2
+        rect nwell $ol 0 $ox2 $oy2
     }
     if {$dnw} {
         set dc [expr {$m_ring + $dnw_gap + $hw_ring}]
@@ -504,30 +579,42 @@ proc boavar::centroid_draw {{params {}}} {
                       [expr {$dx2 + $hrw}] [expr {$dy2 + $hrw}] $ring_w n $cont_end
     }
 
-    # Lanes right of everything, in port order
+    # Lanes left and right of everything, nearest first
     set lane_x [dict create]
     set k 0
-    foreach v $ports {
-        dict set lane_x $v [snap [expr {$ox2 + $lane_gap + $lane_w / 2.0 + $k * ($lane_w + $lane_s)}]]
+    foreach v $left_lanes {
+        dict set lane_x $v [snap [expr {$ol - $lane_gap - $lane_w / 2.0 - $k * $lpitch}]]
+        incr k
+    }
+    set k 0
+    foreach v $right_lanes {
+        dict set lane_x $v [snap [expr {$ox2 + $lane_gap + $lane_w / 2.0 + $k * $lpitch}]]
         incr k
     }
 
     # Slots: devices, gate bars, columns and risers
-    set fingers [dict create]
+    set fingers  [dict create]
+    set strap_vx [dict create]
     set slots {}
     for {set r 0} {$r < $rows} {incr r} {
         set row  [lindex $pattern $r]
         set yrow [lindex $row_y $r]
+        set rb   $base
+        set tag  ""
+        if {[lindex $row_flip $r]} {
+            set rb  [dict merge $base {topc 0 botc 1}]
+            set tag b
+        }
         for {set c 0} {$c < $nslot} {incr c} {
             set d  [lindex $row $c]
             set w  [lindex $widths $r $c]
             set xs [snap [expr {$x0 + $c * $sp + $sw / 2.0}]]
-            set kp [kit_params $dev [dict merge $base [dict create w $w]]]
+            set kp [kit_params $dev [dict merge $rb [dict create w $w]]]
             set gz [device_geometry $dev 0 0 $kp]
             set kb [centroid_kit_box $dev $kp]
             set yo [snap [expr {$yrow - [dict get $kb yd]}]]
-            device ${cell}_[string index $dev 0]w[string map {. p} [format %g $w]] \
-                $dev $xs $yo [dict merge $base [dict create w $w]]
+            device ${cell}_[string index $dev 0]w[string map {. p} [format %g $w]]$tag \
+                $dev $xs $yo [dict merge $rb [dict create w $w]]
 
             # Contacts from the kit's own drawing, moved by the
             # placement: the centring of device_geometry rounds off
@@ -558,16 +645,33 @@ proc boavar::centroid_draw {{params {}}} {
                 }
                 set yv [dict get $band sd,$r,$v]
                 set ytop [expr {$d eq "D" ? $ygt : $yrow}]
-                rect metal1 [expr {$xc - $hc}] $yv [expr {$xc + $hc}] $ytop
+                rect metal1 [expr {$xc - $hc}] [expr {min($yv, $ytop)}] [expr {$xc + $hc}] [expr {max($yv, $ytop)}]
                 via1 $xc $yv
+                if {!$sd_metal} {
+                    set ym [expr {min(max($yv, $yrow - $w / 2.0 + $he), $yrow + $w / 2.0 - $he)}]
+                    rect metal1 [expr {$xc - $hc}] [expr {min($yv, $ym - $he)}] \
+                                [expr {$xc + $hc}] [expr {max($yv, $ym + $he)}]
+                    pad mcon $xc $ym $hm
+                }
+                dict lappend strap_vx sd,$r,$v $xc
                 incr j
             }
 
-            # Gate riser to its strap; a dummy's gate is on its columns
+            # Gate riser to its strap; a dummy's gate is on its columns.
+            # Rows that share a gate band put their risers at opposite
+            # ends of the gate bar, which keeps them apart
             if {$d ne "D"} {
                 set yv [dict get $band g,$r,[dict get $net G$d]]
-                rect metal1 [expr {$xs - $hr}] $ygt [expr {$xs + $hr}] $yv
-                via1 $xs $yv
+                set xg $xs
+                if {$flip} {
+                    if {$bx2 - $bx1 < 4 * $hr + $m1_s} {
+                        error "boavar: centroid flip needs gate bars of [expr {4 * $hr + $m1_s}] um or more, not [expr {$bx2 - $bx1}]"
+                    }
+                    set xg [expr {[lindex $row_flip $r] ? $bx2 - $hr : $bx1 + $hr}]
+                }
+                rect metal1 [expr {$xg - $hr}] [expr {min($ygt, $yv)}] [expr {$xg + $hr}] [expr {max($ygt, $yv)}]
+                via1 $xg $yv
+                dict lappend strap_vx g,[expr {[lindex $row_flip $r] ? $r - 1 : $r}],[dict get $net G$d] $xg
                 foreach xg $gates {
                     dict lappend fingers $d [list $xg $yrow]
                 }
@@ -575,34 +679,52 @@ proc boavar::centroid_draw {{params {}}} {
         }
     }
 
-    # Straps on met2, from the slots' left edge to their lane
+    # Straps on met2, from their lane to their farthest via1; a
+    # shield strap from its lane across the slots
     set xl [expr {$x0 - $band_gap}]
+    set xr [expr {$x_in2 + $band_gap}]
     set lanes_y [dict create]
     foreach s $straps {
         lassign $s kind_ r v yc
         set xv [dict get $lane_x $v]
-        rect metal2 $xl [expr {$yc - $strap_w / 2.0}] [expr {$xv + $lane_w / 2.0}] [expr {$yc + $strap_w / 2.0}]
+        set key $kind_,$r,$v
+        if {$v in $left_lanes} {
+            set x1 [expr {$xv - $lane_w / 2.0}]
+            set x2 [expr {[dict exists $strap_vx $key]
+                ? [tcl::mathfunc::max {*}[dict get $strap_vx $key]] + $v1_hw : $xr}]
+        } else {
+            set x1 [expr {[dict exists $strap_vx $key]
+                ? [tcl::mathfunc::min {*}[dict get $strap_vx $key]] - $v1_hw : $xl}]
+            set x2 [expr {$xv + $lane_w / 2.0}]
+        }
+        rect metal2 $x1 [expr {$yc - $strap_w / 2.0}] $x2 [expr {$yc + $strap_w / 2.0}]
         via2 $xv $yc
         dict lappend lanes_y $v $yc
     }
 
-    # Body ring stub at its lower right corner; the deep n-well's
-    # ring stub at its own lower right corner
-    set yb [expr {$ry1 + $ring_w / 2.0}]
-    set xb [expr {$rx2 - $ring_w - $v1_hl}]
-    via1 $xb $yb h
-    set xv [dict get $lane_x $body]
-    rect metal2 [expr {$xb - $v1_hl}] [expr {$yb - $v1_hw}] [expr {$xv + $lane_w / 2.0}] [expr {$yb + $v1_hw}]
-    via2 $xv $yb
-    dict lappend lanes_y $body $yb
+    # Body ring stub at its lower corner on its lane's side; the
+    # deep n-well's ring stub at its own lower corner on its side
+    set stubs [list $body [expr {$ry1 + $ring_w / 2.0}] \
+        [expr {$rx1 + $ring_w + $v1_hl}] [expr {$rx2 - $ring_w - $v1_hl}]]
     if {$dnw} {
-        set yd [expr {$dy1}]
-        set xd [expr {$dx2 - $ring_w / 2.0 - $v1_hl}]
-        via1 $xd $yd h
-        set xv [dict get $lane_x $dnw_net]
-        rect metal2 [expr {$xd - $v1_hl}] [expr {$yd - $v1_hw}] [expr {$xv + $lane_w / 2.0}] [expr {$yd + $v1_hw}]
-        via2 $xv $yd
-        dict lappend lanes_y $dnw_net $yd
+        lappend stubs $dnw_net $dy1 \
+            [expr {$dx1 + $ring_w / 2.0 + $v1_hl}] [expr {$dx2 - $ring_w / 2.0 - $v1_hl}]
+    }
+    foreach {v yb xb_l xb_r} $stubs {
+        set xv [dict get $lane_x $v]
+        if {$v in $left_lanes} {
+            set xb $xb_l
+            set x1 [expr {$xv - $lane_w / 2.0}]
+            set x2 [expr {$xb + $v1_hl}]
+        } else {
+            set xb $xb_r
+            set x1 [expr {$xb - $v1_hl}]
+            set x2 [expr {$xv + $lane_w / 2.0}]
+        }
+        via1 $xb $yb h
+        rect metal2 $x1 [expr {$yb - $v1_hw}] $x2 [expr {$yb + $v1_hw}]
+        via2 $xv $yb
+        dict lappend lanes_y $v $yb
     }
 
     # Lanes on met3 and their port labels
@@ -624,7 +746,7 @@ proc boavar::centroid_draw {{params {}}} {
         incr i
     }
 
-    set width  [snap [expr {[dict get $lane_x [lindex $ports end]] + $lane_w / 2.0}]]
+    set width  [snap [expr {[dict get $lane_x [lindex $right_lanes end]] + $lane_w / 2.0}]]
     set height [snap $oy2]
     return [dict create \
         width    $width \
@@ -636,7 +758,7 @@ proc boavar::centroid_draw {{params {}}} {
         slot_pitch [snap $sp] \
         rows_y   $row_y \
         ring     [list $rx1 $ry1 $rx2 $ry2] \
-        outer    [list 0 0 [snap $ox2] [snap $oy2]] \
+        outer    [list $ol 0 [snap $ox2] [snap $oy2]] \
         lanes    $lanes \
         ports    $ports \
         nets     $net \

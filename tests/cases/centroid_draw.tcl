@@ -40,6 +40,10 @@ foreach {name params} [list \
     cen_ports     [dict merge $small {ports {DA DB}}] \
     cen_short_l   [dict merge $small {l 0.15}] \
     cen_shield    [dict merge $small {shield 2}] \
+    cen_sd_over   [dict merge $small {sd_over 2}] \
+    cen_flip_bar  [dict merge $small {flip 1}] \
+    cen_left_bad  [dict merge $npair {left_lanes {S X}}] \
+    cen_left_all  [dict merge $small {left_lanes {DA GA DB GB S B}}] \
 ] {
     if {[catch {boavar_make $name centroid $params} result]} {
         puts "CEN $name error [list $result]"
