@@ -20,7 +20,7 @@
 #   pair's sources
 # The pairs' LP and LN lanes line up on the right edge, where the
 # top cell reaches both from one side; every other lane of the
-# pairs lies inside them.
+# pairs lies at their left.
 #
 # Labels: ports VDD VSS LP LN IREF, and the inner nets TAIL, MG and
 # VB, which the core bench probes. Local origin: lower-left corner.
@@ -41,11 +41,15 @@ proc boavar::core_defaults {} {
 # their nets: the NMOS pair over a deep n-well, the PMOS pair and
 # the tail mirror. The sample cells centroid_pair and
 # centroid_mirror draw the same blocks with plain nets.
+# The pairs' wiring is drawn for the least capacitance at LP and
+# LN: source and drain straps over the rows on contacts left on li,
+# the two rows on one gate band, narrow straps close together.
 proc boavar::core_blocks {} {
     set fp [expr {[size core_pair_w] / double([size core_pair_nf])}]
     set fm [expr {[size core_mirror_w] / double([size core_mirror_nf])}]
     set pair [dict create kind pair l [size core_pair_l] nf [size core_pair_nf] \
-        slot_nf 2 rows 2 shield 1 strap_s 0.6 lane_s 1.0 fw [dict create A $fp B $fp]]
+        slot_nf 2 rows 2 shield 1 sd_over 1 flip 1 sd_metal 0 \
+        strap_w 0.26 strap_s 0.4 lane_s 1.0 fw [dict create A $fp B $fp]]
     return [dict create \
         npair  [dict merge $pair {dev nfet_01v8_lvt dnw 1}] \
         ppair  [dict merge $pair {dev pfet_01v8_lvt}] \
@@ -138,13 +142,17 @@ proc boavar::core_draw {{params {}}} {
     dict with p {}
     set cell $edit
 
-    # Common-centroid blocks with the core's nets; lanes from the
-    # block outward, LP outermost
+    # Common-centroid blocks with the core's nets; the pairs' LN and
+    # LP lanes at their right, LP outermost, every other lane at
+    # their left, so that no LP or LN strap crosses another net's
+    # lane
     set blocks [core_blocks]
     set bn [subcell ${cell}_npair centroid [dict merge [dict get $blocks npair] \
-        {nets {DA LP GA LN DB LN GB LP S VSS} body VB dnw_net VDD ports {VB VSS VDD LN LP}}]]
+        {nets {DA LP GA LN DB LN GB LP S VSS} body VB dnw_net VDD ports {VB VSS VDD LN LP}
+         left_lanes {VB VSS VDD}}]]
     set bp [subcell ${cell}_ppair centroid [dict merge [dict get $blocks ppair] \
-        {nets {DA LP GA LN DB LN GB LP S TAIL} body VB ports {VB TAIL LN LP}}]]
+        {nets {DA LP GA LN DB LN GB LP S TAIL} body VB ports {VB TAIL LN LP}
+         left_lanes {VB TAIL}}]]
     set bm [subcell ${cell}_mirror centroid [dict merge [dict get $blocks mirror] \
         {nets {DR IREF GR IREF DO TAIL GO MG S VDD} body VDD ports {IREF TAIL MG VDD}}]]
 
