@@ -255,6 +255,7 @@ foreach {name pattern} {
     cen_short_l   {*0.35 um or more*}
     cen_shield    {*shield 0 or 1*}
     cen_sd_over   {*sd_over 0 or 1*}
+    cen_sd_pitch  {*sd_pitch must be strap_w + strap_s or more, not '0.5'}
     cen_flip_bar  {*flip needs gate bars of 0.66 um or more*}
     cen_left_bad  {*left_lanes 'S X' must name ports once each}
     cen_left_all  {*one lane or more right of the block}

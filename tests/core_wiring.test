@@ -11,7 +11,7 @@
 # over LN.
 #
 # The built core is extracted first by signoff extract. Its bound
-# is the figure of the layout of this commit, 37.4 fF, plus 5%;
+# is the figure of the layout of this commit, 36.1 fF, plus 5%;
 # LP and LN within 2% of each other.
 
 package require tcltest
@@ -94,10 +94,10 @@ test core-extract {signoff extract writes the core's netlist} -body {
     list $extract_code [file exists [file join $root build extracted core.spice]]
 } -result {0 1}
 
-test core-diff {differential LP/LN wiring capacitance under 39.2 fF} -body {
+test core-diff {differential LP/LN wiring capacitance under 37.9 fF} -body {
     set f [core_pins [core_caps [file join $root build extracted core.spice]]]
     set d [dict get $f diff]
-    expr {$d < 39.2 ? "ok" : [format "%.2f fF" $d]}
+    expr {$d < 37.9 ? "ok" : [format "%.2f fF" $d]}
 } -result ok
 
 test core-symmetry {LP's wiring capacitance within 2% of LN's} -body {

@@ -24,7 +24,8 @@
 # strap between them in every band. Options that cut the wiring's
 # capacitance:
 #   sd_over   the source and drain straps lie over the row, across
-#             the diffusion, and the columns shrink to via pads
+#             the diffusion, sd_pitch apart, and the columns shrink
+#             to via pads
 #   flip      every second row is turned over, its gate contacts
 #             down, and shares the gate band of the row below
 #   sd_metal  0 leaves the kit's source and drain contacts on li,
@@ -75,6 +76,7 @@ proc boavar::centroid_defaults {} {
         dnw_net    VDD   \
         shield     0     \
         sd_over    0     \
+        sd_pitch   1.20  \
         flip       0     \
         sd_metal   1     \
         ports      {}    \
@@ -364,6 +366,9 @@ proc boavar::centroid_draw {{params {}}} {
             error "boavar: centroid needs $key 0 or 1, not '[set $key]'"
         }
     }
+    if {![string is double -strict $sd_pitch] || $sd_pitch < $strap_w + $strap_s} {
+        error "boavar: centroid sd_pitch must be strap_w + strap_s or more, not '$sd_pitch'"
+    }
     if {$dnw && $dev ne "nfet_01v8_lvt"} {
         error "boavar: centroid puts only nfet rows over a deep n-well"
     }
@@ -498,21 +503,23 @@ proc boavar::centroid_draw {{params {}}} {
         lappend row_flip $up
 
         # Row centre and its SD straps, nearest the gates first. With
-        # sd_over the band spreads over the widest diffusion and ends
-        # at the narrowest one's gate side, so that no column crosses
-        # the gate bar of its own slot
+        # sd_over the straps lie sd_pitch apart about the row's
+        # centre, moved off the gate side where the narrowest
+        # diffusion ends short of them, so that no column crosses the
+        # gate bar of its own slot
+        set near [expr {min(($nsd - 1) * $sd_pitch / 2.0, $wmin / 2.0 - $v1_hl)}]
+        set far  [expr {($nsd - 1) * $sd_pitch - $near}]
         if {$up} {
             set yrow [snap [expr {$y - $strap_s + $band_gap + $pc_top + $g2pc + $wmax / 2.0}]]
         } elseif {$sd_over} {
-            set yrow [snap [expr {$y + max($band_gap + $ge + $wmax / 2.0, $h_sd - $strap_w / 2.0 + $v1_hl - $wmin / 2.0)}]]
+            set yrow [snap [expr {$y + max($band_gap + $ge + $wmax / 2.0, $far + $strap_w / 2.0)}]]
         } else {
             set yrow [snap [expr {$y + $h_sd + $band_gap + $ge + $wmax / 2.0}]]
         }
         set dir [expr {$up ? 1 : -1}]
         if {$sd_over} {
-            set ynear [expr {$yrow - $dir * ($wmin / 2.0 - $v1_hl)}]
-            set span  [expr {max($wmax / 2.0 + $wmin / 2.0 - 2 * $v1_hl, $h_sd - $strap_w)}]
-            set sdp   [expr {$nsd > 1 ? $span / ($nsd - 1) : 0}]
+            set ynear [expr {$yrow - $dir * $near}]
+            set sdp   $sd_pitch
         } else {
             set ynear [expr {$yrow + $dir * ($wmax / 2.0 + $ge + $band_gap + $strap_w / 2.0)}]
             set sdp   $spitch

@@ -42,13 +42,14 @@ proc boavar::core_defaults {} {
 # the tail mirror. The sample cells centroid_pair and
 # centroid_mirror draw the same blocks with plain nets.
 # The pairs' wiring is drawn for the least capacitance at LP and
-# LN: source and drain straps over the rows on contacts left on li,
-# the two rows on one gate band, narrow straps close together.
+# LN: source and drain straps over the rows, 1.1 um apart about
+# the row's centre, on contacts left on li, the two rows on one
+# gate band, narrow straps close together.
 proc boavar::core_blocks {} {
     set fp [expr {[size core_pair_w] / double([size core_pair_nf])}]
     set fm [expr {[size core_mirror_w] / double([size core_mirror_nf])}]
     set pair [dict create kind pair l [size core_pair_l] nf [size core_pair_nf] \
-        slot_nf 2 rows 2 shield 1 sd_over 1 flip 1 sd_metal 0 \
+        slot_nf 2 rows 2 shield 1 sd_over 1 sd_pitch 1.1 flip 1 sd_metal 0 \
         strap_w 0.26 strap_s 0.4 lane_s 1.0 fw [dict create A $fp B $fp]]
     return [dict create \
         npair  [dict merge $pair {dev nfet_01v8_lvt dnw 1}] \

@@ -41,6 +41,7 @@ foreach {name params} [list \
     cen_short_l   [dict merge $small {l 0.15}] \
     cen_shield    [dict merge $small {shield 2}] \
     cen_sd_over   [dict merge $small {sd_over 2}] \
+    cen_sd_pitch  [dict merge $small {sd_pitch 0.5}] \
     cen_flip_bar  [dict merge $small {flip 1}] \
     cen_left_bad  [dict merge $npair {left_lanes {S X}}] \
     cen_left_all  [dict merge $small {left_lanes {DA GA DB GB S B}}] \
