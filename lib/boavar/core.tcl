@@ -145,8 +145,8 @@ proc boavar::core_draw {{params {}}} {
 
     # Common-centroid blocks with the core's nets; the pairs' LN and
     # LP lanes at their right, LP outermost, every other lane at
-    # their left, so that no LP or LN strap crosses another net's
-    # lane
+    # their left, so that an LP strap crosses only the LN lane and
+    # an LN strap none
     set blocks [core_blocks]
     set bn [subcell ${cell}_npair centroid [dict merge [dict get $blocks npair] \
         {nets {DA LP GA LN DB LN GB LP S VSS} body VB dnw_net VDD ports {VB VSS VDD LN LP}
