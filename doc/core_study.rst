@@ -11,9 +11,9 @@ Boavar DCO: active core study
 
 This study chose the active core of step 4 (architecture 1.6, 4.2 to
 4.4) before it was drawn. Every figure below comes from
-``make core-study`` at commit ``71744e1``, which ran
-``benches/core_study.tcl`` on 19 schematic-level variants at the nine
-corners and both coarse ends, 342 transients in 577 s with 3 jobs. The
+``make core-study`` at commit ``6321533``, which ran
+``benches/core_study.tcl`` on 20 schematic-level variants at the nine
+corners and both coarse ends, 360 transients in 339 s with 5 jobs. The
 generated tables are in ``doc/core_study.txt``. They are study figures
 on kit devices with estimated junction areas, not signed-off figures.
 The signed-off figures of the drawn core come from the ``tran`` and
@@ -23,8 +23,11 @@ section 11).
 Each run puts the variant on the core bench's tank of
 ``sizing/bench_tank.tcl``: 12 nH with 4.75 kOhm, 0.12 pF of pads, and
 the capacitor and resistor that stand for the banks at that corner's
-coarse end, from the sizing report of the signoff run of ``a532207``
-(section 12). IREF is an ideal 10 uA sink and the banks' leakage a
+coarse end, from the sizing report (section 12) with the measured
+core of the signoff run of ``16759d3``. The study was first run on the
+tank of the planning core line, before the core was drawn, and chose
+the same core. The refreshed tank loses less at code 0, so every
+variant's amplitude reads about 0.01 V higher than in that first run. IREF is an ideal 10 uA sink and the banks' leakage a
 current source. The run starts from the operating point, is kicked by
 20 uA for 0.2 ns and lasts 300 ns. The operating point before the kick
 also gives the resting supply power and the small-signal start-up
@@ -58,10 +61,10 @@ corners that matter (variant ``plan150``).
      - 31.9
      - 1.20
    * - ss_hot, 0
-     - 0.292
-     - 0.746
+     - 0.301
+     - 0.742
      - 138.2
-     - 1.53
+     - 1.56
 
 At ss_cold the resting stack needs more than the 1.0 V supply, as
 architecture 4.2 expects. The architecture's ideal-tank runs used an
@@ -88,8 +91,8 @@ following table gives each with its worst figures.
    * - the PMOS n-well forward biased by a fixed voltage, the NMOS on
        the substrate
      - ``pfbb150_04``, ``pfbb150_03``, ``pfbb100_02``, ``pfbb100_01``
-     - starts, but slowly: 197 to 273 ns at 150 um pairs, past the
-       200 ns of architecture 4.4, and 161 to 175 ns at 100 um pairs
+     - starts, but slowly: 195 to 271 ns at 150 um pairs, at or past
+       the 200 ns of architecture 4.4, and 160 to 172 ns at 100 um pairs
        with the final mirror.
    * - the NMOS pair forward biased in an isolated p-well, the n-well
        on the tail
@@ -98,7 +101,7 @@ following table gives each with its worst figures.
 
 Forward bias of both pairs' bodies from one node does start the core
 at every corner. At 150 um pairs and 0.3 V (``both150_03``) the slowest
-start is 141 ns. Architecture 4.2 holds forward body bias of the PMOS
+start is 138 ns. Architecture 4.2 holds forward body bias of the PMOS
 n-well in reserve for this corner. The study extends it to the NMOS
 pair, whose p-well an isolated deep n-well takes off the substrate.
 
@@ -121,20 +124,25 @@ parts in the following table.
      - 100 um each, L 0.35 um
      - as the NMOS pair
    * - VB divider
-     - 13 and 7 units of res_xhigh_po_0p35, 17.5 um each
-     - VB at 7/20 of VDD, 0.35 V, under 0.5 uA
+     - 5 and 3 units of res_xhigh_po_0p35, 35 um each
+     - VB at 3/8 of VDD, 0.375 V, under 0.6 uA
    * - tail mirror
      - 1 and 18 units of 16 by 2 um
      - tail for 0.33 V at ss_hot, code 0
    * - mirror-gate filter
-     - 2 units of the divider's resistor and 20 pF (``mim_mirror``)
+     - 2 units of the divider's resistor, about 0.5 MOhm, and 20 pF
+       (``mim_mirror``)
      - architecture 1.6
    * - tail decoupler
      - 5 pF to VDD (``mim_tail``)
      - faster start, more amplitude, less core capacitance
 
 The divider's resistors are of one kind, so VB holds its ratio at the
-resistor corners. VB has no decoupler of its own. The bench on the
+resistor corners. The first drawn core had a divider of 13 and 7 units
+of 17.5 um (VB at 0.35 V) and a filter of 2 such units. Each kit poly
+resistor costs the core bench about 2.5 s of transient time at a
+corner, so the drawn core takes 10 longer units. The study's variants
+with ideal body sources at 0.3 to 0.4 V bracket both choices. VB has no decoupler of its own. The bench on the
 extracted core, which carries the wells' own capacitance and junctions
 on VB, judges it.
 
@@ -150,49 +158,57 @@ figure the worst over the nine corners and both ends.
      - Greatest power (uW)
      - Core C, ff_hot 255 (pF)
    * - ``pair080``
-     - 0.343
-     - 185
+     - 0.352
+     - 183
      - 190.5
      - 0.281
+   * - ``pair090``
+     - 0.360
+     - 154
+     - 190.8
+     - 0.314
    * - ``pair100``
-     - 0.358
-     - 137
+     - 0.366
+     - 135
      - 191.0
      - 0.346
    * - ``pair120``
-     - 0.366
-     - 113
+     - 0.374
+     - 112
      - 191.5
      - 0.411
    * - ``mirror17``
-     - 0.330
-     - 146
+     - 0.339
+     - 143
      - 181.2
      - 0.343
    * - ``mirror_l1``
-     - 0.350
-     - 147
-     - 190.5
+     - 0.359
+     - 146
+     - 190.4
      - 0.346
    * - ``tail0``
-     - 0.347
-     - 154
+     - 0.355
+     - 153
      - 191.0
      - 0.367
    * - ``tail10``
-     - 0.357
-     - 127
+     - 0.366
+     - 126
      - 191.0
      - 0.346
    * - ``chosen``
-     - 0.354
-     - 138
-     - 191.6
+     - 0.365
+     - 139
+     - 191.7
      - 0.345
 
-Pairs of 80 um save 0.065 pF but start in 185 ns at ss_cold, too close
-to 200 ns for an extracted core with more capacitance. Pairs of 120 um
-cost 0.065 pF of the high end. The mirror at L = 2 um holds its current
+Pairs of 80 um save 0.065 pF but start in 183 ns at ss_cold, too close
+to 200 ns for an extracted core with more capacitance. Pairs of 90 um
+save 0.032 pF and start in 154 ns. The drawn core of 100 um pairs
+starts 16 ns later than its study variant after extraction (section
+11.6 of ``doc/datasheet.rst``), so 90 um would leave about 30 ns to
+200 ns. Pairs of 120 um cost 0.065 pF of the high end. The mirror at L = 2 um holds its current
 closer to 18 times IREF at ss_hot, where the tail node leaves it the
 least drop after ss_cold, than the same ratio at 1 um.
 
@@ -205,14 +221,14 @@ ff_hot, where the mirror has the most drop and the leakage is highest.
 The following figures show that the two design margins of the issue,
 0.33 V and 180 uW at the worst corner, do not both hold.
 
-- ``mirror17`` gives 0.330 V at ss_hot and 181.2 uW at ff_hot, so
-  0.33 V alone takes 17 units and already 181 uW.
-- At ss_hot that core draws 175.2 uW for its 0.330 V: the tail, the
+- ``mirror17`` gives 0.339 V at ss_hot and 181.2 uW at ff_hot, so
+  0.33 V with a small margin takes 17 units and already 181 uW.
+- At ss_hot that core draws 175.4 uW for its 0.339 V: the tail, the
   10 uA reference and the divider. At ff_hot the mirror, with more
   drop, gives about 4 uA more, and the leakage adds 1.9 uA.
 
-The chosen core takes 18 units: 0.354 V at ss_hot with 7% margin on
-0.33 V, and 191.6 uW at ff_hot, inside the 200 uW row but above the
-180 uW target. Amplitude keeps the margin because the top cell will
+The chosen core takes 18 units: 0.365 V at ss_hot, 11% over 0.33 V,
+and 191.7 uW at ff_hot, inside the 200 uW row but above the 180 uW
+target. Amplitude keeps the margin because the top cell will
 lower Reff (the bank wiring's series resistance, second review case 1)
 while it adds only the bank bias dividers' 3 uA to the power.

@@ -6,16 +6,16 @@
 # tran and supply benches on the extracted core; edit the
 # generator, not this file.
 
-set source {signoff 1.6c run of tran and supply on the extracted core, commit 16759d3, clean tree}
+set source {signoff 1.6c run of tran and supply on the extracted core, commit f283621, tree with local changes}
 
 set corners {
-    tt_cold { amp_c0_v 0.5996 amp_c255_v 0.7927 ccore_c0_pf 0.3186 ccore_c255_pf 0.3669 startup_c0_ns 78.6 startup_c255_ns 30.74 vtail_c0_v 0.6893 vtail_c255_v 0.7519 power_c0_uw 183.3 power_c255_uw 179.41 }
-    tt_room { amp_c0_v 0.5002 amp_c255_v 0.729 ccore_c0_pf 0.3344 ccore_c255_pf 0.3836 startup_c0_ns 86.39 startup_c255_ns 33.36 vtail_c0_v 0.6339 vtail_c255_v 0.6919 power_c0_uw 185.88 power_c255_uw 183.34 }
-    tt_hot { amp_c0_v 0.3958 amp_c255_v 0.6644 ccore_c0_pf 0.3508 ccore_c255_pf 0.4008 startup_c0_ns 111.67 startup_c255_ns 40.18 vtail_c0_v 0.5954 vtail_c255_v 0.6358 power_c0_uw 187.7 power_c255_uw 186.31 }
-    ss_cold { amp_c0_v 0.5271 amp_c255_v 0.8352 ccore_c0_pf 0.3083 ccore_c255_pf 0.36 startup_c0_ns 155.47 startup_c255_ns 42.43 vtail_c0_v 0.7738 vtail_c255_v 0.802 power_c0_uw 177.39 power_c255_uw 173.52 }
-    ss_room { amp_c0_v 0.4319 amp_c255_v 0.7791 ccore_c0_pf 0.3239 ccore_c255_pf 0.3747 startup_c0_ns 106.23 startup_c255_ns 33.85 vtail_c0_v 0.7237 vtail_c255_v 0.7456 power_c0_uw 180.98 power_c255_uw 179.03 }
-    ss_hot { amp_c0_v 0.3437 amp_c255_v 0.7235 ccore_c0_pf 0.3394 ccore_c255_pf 0.3904 startup_c0_ns 124.65 startup_c255_ns 36.48 vtail_c0_v 0.6801 vtail_c255_v 0.694 power_c0_uw 183.58 power_c255_uw 182.7 }
-    ff_cold { amp_c0_v 0.6302 amp_c255_v 0.7428 ccore_c0_pf 0.3426 ccore_c255_pf 0.3754 startup_c0_ns 69.03 startup_c255_ns 30.43 vtail_c0_v 0.6499 vtail_c255_v 0.6991 power_c0_uw 185.36 power_c255_uw 183.31 }
-    ff_room { amp_c0_v 0.534 amp_c255_v 0.6707 ccore_c0_pf 0.3606 ccore_c255_pf 0.3938 startup_c0_ns 84.86 startup_c255_ns 36.74 vtail_c0_v 0.583 vtail_c255_v 0.6338 power_c0_uw 188.03 power_c255_uw 186.52 }
-    ff_hot { amp_c0_v 0.4163 amp_c255_v 0.5901 ccore_c0_pf 0.3763 ccore_c255_pf 0.4112 startup_c0_ns 120.11 startup_c255_ns 46.84 vtail_c0_v 0.5337 vtail_c255_v 0.5703 power_c0_uw 191.72 power_c255_uw 190.84 }
+    tt_cold { amp_c0_v 0.6036 amp_c255_v 0.7937 ccore_c0_pf 0.2935 ccore_c255_pf 0.341 startup_c0_ns 77.67 startup_c255_ns 30.52 vtail_c0_v 0.6898 vtail_c255_v 0.7525 power_c0_uw 183.27 power_c255_uw 179.36 }
+    tt_room { amp_c0_v 0.5059 amp_c255_v 0.7299 ccore_c0_pf 0.3093 ccore_c255_pf 0.358 startup_c0_ns 85.42 startup_c255_ns 33.16 vtail_c0_v 0.6339 vtail_c255_v 0.6926 power_c0_uw 185.88 power_c255_uw 183.3 }
+    tt_hot { amp_c0_v 0.403 amp_c255_v 0.6655 ccore_c0_pf 0.3256 ccore_c255_pf 0.3752 startup_c0_ns 109.94 startup_c255_ns 39.95 vtail_c0_v 0.5944 vtail_c255_v 0.6369 power_c0_uw 187.73 power_c255_uw 186.27 }
+    ss_cold { amp_c0_v 0.5333 amp_c255_v 0.8363 ccore_c0_pf 0.2826 ccore_c255_pf 0.334 startup_c0_ns 152.25 startup_c255_ns 42.15 vtail_c0_v 0.7714 vtail_c255_v 0.8025 power_c0_uw 177.63 power_c255_uw 173.44 }
+    ss_room { amp_c0_v 0.4391 amp_c255_v 0.7801 ccore_c0_pf 0.298 ccore_c255_pf 0.3489 startup_c0_ns 104.52 startup_c255_ns 33.64 vtail_c0_v 0.7213 vtail_c255_v 0.7461 power_c0_uw 181.17 power_c255_uw 178.97 }
+    ss_hot { amp_c0_v 0.3519 amp_c255_v 0.7245 ccore_c0_pf 0.3134 ccore_c255_pf 0.3648 startup_c0_ns 121.53 startup_c255_ns 36.26 vtail_c0_v 0.6777 vtail_c255_v 0.6948 power_c0_uw 183.72 power_c255_uw 182.65 }
+    ff_cold { amp_c0_v 0.633 amp_c255_v 0.7437 ccore_c0_pf 0.3176 ccore_c255_pf 0.3497 startup_c0_ns 68.82 startup_c255_ns 30.18 vtail_c0_v 0.6513 vtail_c255_v 0.6998 power_c0_uw 185.31 power_c255_uw 183.27 }
+    ff_room { amp_c0_v 0.538 amp_c255_v 0.6715 ccore_c0_pf 0.3357 ccore_c255_pf 0.3682 startup_c0_ns 84.6 startup_c255_ns 36.51 vtail_c0_v 0.5845 vtail_c255_v 0.6347 power_c0_uw 187.99 power_c255_uw 186.49 }
+    ff_hot { amp_c0_v 0.422 amp_c255_v 0.5914 ccore_c0_pf 0.3513 ccore_c255_pf 0.3856 startup_c0_ns 119.04 startup_c255_ns 46.57 vtail_c0_v 0.5341 vtail_c255_v 0.5715 power_c0_uw 191.71 power_c255_uw 190.81 }
 }

@@ -52,15 +52,31 @@ test tank-corners {every corner has all five figures} -body {
     set bad
 } -result {}
 
-# Hand check at tt_room from the report's own figures: tank C at the
-# printed f low of 712.0 MHz with 12 nH, less the measured core's
-# 0.3836 pF (section 3) and 0.12 pF pads; R from the printed Reff 0
-# of 1.923 kOhm beside the inductor's 4.75 kOhm
+# Hand check at tt_room from the report's own printed figures: tank
+# C at section 8's f low with 12 nH, less section 3's core and the
+# 0.12 pF pads; R from section 6's Reff 0 beside the inductor's
+# 4.75 kOhm. The report must hold each row.
+proc report_row {section corner} {
+    set fh [open [file join $::root sizing report.txt]]
+    set text [read $fh]
+    close $fh
+    set in 0
+    foreach line [split $text "\n"] {
+        if {[regexp "^$section " $line]} { set in 1; continue }
+        if {$in && [regexp {^\d+ } $line]} { break }
+        if {$in && [lindex $line 0] eq $corner} { return $line }
+    }
+    error "report has no $corner row in section $section"
+}
+
 test tank-hand-tt-room {C and R at code 0 agree with a hand calculation} -body {
-    set d  [load_tank [committed]]
-    set pi 3.141592653589793
-    set c  [expr {1.0 / pow(2 * $pi * 712.0e6, 2) / 12e-9 - 0.3836e-12 - 0.12e-12}]
-    set r  [expr {1.0 / (1.0 / 1923.0 - 1.0 / 4750.0)}]
+    set d    [load_tank [committed]]
+    set pi   3.141592653589793
+    set flow [lindex [report_row 8 tt_room] 5]
+    set core [lindex [report_row 3 tt_room] 1]
+    set reff [lindex [report_row 6 tt_room] 3]
+    set c [expr {1.0 / pow(2 * $pi * $flow * 1e6, 2) / 12e-9 - $core * 1e-12 - 0.12e-12}]
+    set r [expr {1.0 / (1.0 / ($reff * 1e3) - 1.0 / 4750.0)}]
     list [expr {abs([dict get $d tt_room c0_f] / $c - 1) < 0.001}] \
          [expr {abs([dict get $d tt_room r0_ohm] / $r - 1) < 0.002}]
 } -result {1 1}
