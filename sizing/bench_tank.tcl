@@ -16,13 +16,13 @@ set bench_tank_fixed {
 }
 
 set bench_tank {
-    ff_cold  {c0_f 3.85870e-12 r0_ohm 5610.7 c255_f 1.92245e-12 r255_ohm 59415.7 leak_a 2.6029e-09}
-    ff_hot   {c0_f 3.85774e-12 r0_ohm 3991.6 c255_f 1.89583e-12 r255_ohm 46722.9 leak_a 1.8760e-06}
-    ff_room  {c0_f 3.85822e-12 r0_ohm 4604.7 c255_f 1.90805e-12 r255_ohm 51800.9 leak_a 1.0794e-07}
-    ss_cold  {c0_f 3.42087e-12 r0_ohm 3055.7 c255_f 1.74275e-12 r255_ohm 45386.4 leak_a 2.3136e-09}
+    ff_cold  {c0_f 3.85870e-12 r0_ohm 5610.7 c255_f 1.92243e-12 r255_ohm 59415.7 leak_a 2.6029e-09}
+    ff_hot   {c0_f 3.85774e-12 r0_ohm 3991.6 c255_f 1.89580e-12 r255_ohm 46722.9 leak_a 1.8760e-06}
+    ff_room  {c0_f 3.85822e-12 r0_ohm 4604.7 c255_f 1.90803e-12 r255_ohm 51800.9 leak_a 1.0794e-07}
+    ss_cold  {c0_f 3.42087e-12 r0_ohm 3055.7 c255_f 1.74274e-12 r255_ohm 45384.3 leak_a 2.3136e-09}
     ss_hot   {c0_f 3.41750e-12 r0_ohm 2127.5 c255_f 1.74046e-12 r255_ohm 34023.5 leak_a 1.1722e-08}
     ss_room  {c0_f 3.41923e-12 r0_ohm 2473.6 c255_f 1.74146e-12 r255_ohm 38429.5 leak_a 2.4605e-09}
-    tt_cold  {c0_f 3.66174e-12 r0_ohm 3946.4 c255_f 1.81641e-12 r255_ohm 49636.7 leak_a 2.3326e-09}
-    tt_hot   {c0_f 3.65972e-12 r0_ohm 2769.2 c255_f 1.80835e-12 r255_ohm 37827.0 leak_a 1.6067e-07}
-    tt_room  {c0_f 3.66075e-12 r0_ohm 3210.7 c255_f 1.81200e-12 r255_ohm 42453.8 leak_a 5.7951e-09}
+    tt_cold  {c0_f 3.66174e-12 r0_ohm 3946.4 c255_f 1.81639e-12 r255_ohm 49636.7 leak_a 2.3326e-09}
+    tt_hot   {c0_f 3.65972e-12 r0_ohm 2769.2 c255_f 1.80834e-12 r255_ohm 37827.0 leak_a 1.6067e-07}
+    tt_room  {c0_f 3.66075e-12 r0_ohm 3210.6 c255_f 1.81199e-12 r255_ohm 42451.9 leak_a 5.7951e-09}
 }

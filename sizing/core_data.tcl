@@ -6,16 +6,16 @@
 # tran and supply benches on the extracted core; edit the
 # generator, not this file.
 
-set source {signoff 1.6c run of tran and supply on the extracted core, commit f283621, tree with local changes}
+set source {signoff 1.6c run of tran and supply on the extracted core, commit fa5a997, clean tree}
 
 set corners {
-    tt_cold { amp_c0_v 0.6036 amp_c255_v 0.7937 ccore_c0_pf 0.2935 ccore_c255_pf 0.341 startup_c0_ns 77.67 startup_c255_ns 30.52 vtail_c0_v 0.6898 vtail_c255_v 0.7525 power_c0_uw 183.27 power_c255_uw 179.36 }
-    tt_room { amp_c0_v 0.5059 amp_c255_v 0.7299 ccore_c0_pf 0.3093 ccore_c255_pf 0.358 startup_c0_ns 85.42 startup_c255_ns 33.16 vtail_c0_v 0.6339 vtail_c255_v 0.6926 power_c0_uw 185.88 power_c255_uw 183.3 }
-    tt_hot { amp_c0_v 0.403 amp_c255_v 0.6655 ccore_c0_pf 0.3256 ccore_c255_pf 0.3752 startup_c0_ns 109.94 startup_c255_ns 39.95 vtail_c0_v 0.5944 vtail_c255_v 0.6369 power_c0_uw 187.73 power_c255_uw 186.27 }
-    ss_cold { amp_c0_v 0.5333 amp_c255_v 0.8363 ccore_c0_pf 0.2826 ccore_c255_pf 0.334 startup_c0_ns 152.25 startup_c255_ns 42.15 vtail_c0_v 0.7714 vtail_c255_v 0.8025 power_c0_uw 177.63 power_c255_uw 173.44 }
-    ss_room { amp_c0_v 0.4391 amp_c255_v 0.7801 ccore_c0_pf 0.298 ccore_c255_pf 0.3489 startup_c0_ns 104.52 startup_c255_ns 33.64 vtail_c0_v 0.7213 vtail_c255_v 0.7461 power_c0_uw 181.17 power_c255_uw 178.97 }
-    ss_hot { amp_c0_v 0.3519 amp_c255_v 0.7245 ccore_c0_pf 0.3134 ccore_c255_pf 0.3648 startup_c0_ns 121.53 startup_c255_ns 36.26 vtail_c0_v 0.6777 vtail_c255_v 0.6948 power_c0_uw 183.72 power_c255_uw 182.65 }
-    ff_cold { amp_c0_v 0.633 amp_c255_v 0.7437 ccore_c0_pf 0.3176 ccore_c255_pf 0.3497 startup_c0_ns 68.82 startup_c255_ns 30.18 vtail_c0_v 0.6513 vtail_c255_v 0.6998 power_c0_uw 185.31 power_c255_uw 183.27 }
-    ff_room { amp_c0_v 0.538 amp_c255_v 0.6715 ccore_c0_pf 0.3357 ccore_c255_pf 0.3682 startup_c0_ns 84.6 startup_c255_ns 36.51 vtail_c0_v 0.5845 vtail_c255_v 0.6347 power_c0_uw 187.99 power_c255_uw 186.49 }
-    ff_hot { amp_c0_v 0.422 amp_c255_v 0.5914 ccore_c0_pf 0.3513 ccore_c255_pf 0.3856 startup_c0_ns 119.04 startup_c255_ns 46.57 vtail_c0_v 0.5341 vtail_c255_v 0.5715 power_c0_uw 191.71 power_c255_uw 190.81 }
+    tt_cold { amp_c0_v 0.6022 amp_c255_v 0.7935 ccore_c0_pf 0.2933 ccore_c255_pf 0.341 startup_c0_ns 77.68 startup_c255_ns 30.52 vtail_c0_v 0.6898 vtail_c255_v 0.7524 power_c0_uw 183.28 power_c255_uw 179.37 }
+    tt_room { amp_c0_v 0.5043 amp_c255_v 0.7297 ccore_c0_pf 0.3091 ccore_c255_pf 0.3579 startup_c0_ns 85.43 startup_c255_ns 33.16 vtail_c0_v 0.634 vtail_c255_v 0.6925 power_c0_uw 185.88 power_c255_uw 183.31 }
+    tt_hot { amp_c0_v 0.4012 amp_c255_v 0.6653 ccore_c0_pf 0.3254 ccore_c255_pf 0.3752 startup_c0_ns 110.62 startup_c255_ns 39.95 vtail_c0_v 0.5948 vtail_c255_v 0.6368 power_c0_uw 187.72 power_c255_uw 186.27 }
+    ss_cold { amp_c0_v 0.5306 amp_c255_v 0.836 ccore_c0_pf 0.2826 ccore_c255_pf 0.3339 startup_c0_ns 152.94 startup_c255_ns 42.15 vtail_c0_v 0.7725 vtail_c255_v 0.8024 power_c0_uw 177.52 power_c255_uw 173.45 }
+    ss_room { amp_c0_v 0.4366 amp_c255_v 0.7798 ccore_c0_pf 0.298 ccore_c255_pf 0.3489 startup_c0_ns 105.19 startup_c255_ns 33.64 vtail_c0_v 0.7222 vtail_c255_v 0.746 power_c0_uw 181.1 power_c255_uw 178.98 }
+    ss_hot { amp_c0_v 0.3495 amp_c255_v 0.7243 ccore_c0_pf 0.3134 ccore_c255_pf 0.3648 startup_c0_ns 122.21 startup_c255_ns 36.26 vtail_c0_v 0.6784 vtail_c255_v 0.6947 power_c0_uw 183.68 power_c255_uw 182.66 }
+    ff_cold { amp_c0_v 0.6322 amp_c255_v 0.7436 ccore_c0_pf 0.3174 ccore_c255_pf 0.3497 startup_c0_ns 68.83 startup_c255_ns 30.19 vtail_c0_v 0.651 vtail_c255_v 0.6997 power_c0_uw 185.32 power_c255_uw 183.28 }
+    ff_room { amp_c0_v 0.5371 amp_c255_v 0.6714 ccore_c0_pf 0.3355 ccore_c255_pf 0.3682 startup_c0_ns 84.6 startup_c255_ns 36.51 vtail_c0_v 0.5843 vtail_c255_v 0.6346 power_c0_uw 188 power_c255_uw 186.5 }
+    ff_hot { amp_c0_v 0.4208 amp_c255_v 0.5912 ccore_c0_pf 0.351 ccore_c255_pf 0.3856 startup_c0_ns 119.05 startup_c255_ns 46.57 vtail_c0_v 0.5341 vtail_c255_v 0.5714 power_c0_uw 191.71 power_c255_uw 190.81 }
 }
