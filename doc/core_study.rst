@@ -206,17 +206,20 @@ figure the worst over the nine corners and both ends.
 Pairs of 80 um save 0.065 pF but start in 183 ns at ss_cold, too close
 to 200 ns for an extracted core with more capacitance. Pairs of 90 um
 save 0.032 pF and start in 154 ns. The drawn core of 100 um pairs
-starts 16 ns later than its study variant after extraction (section
-11.6 of ``doc/datasheet.rst``), so 90 um would leave about 30 ns to
-200 ns. Pairs of 120 um cost 0.065 pF of the high end. The mirror at L = 2 um holds its current
-closer to 18 times IREF at ss_hot, where the tail node leaves it the
-least drop after ss_cold, than the same ratio at 1 um.
+starts 14 ns later than its study variant after extraction (section
+11.5 of ``doc/datasheet.rst``), so 90 um would leave about 30 ns to
+200 ns. The core keeps 100 um, with about 45 ns to spare, because the
+top cell adds the banks' nonlinear loss and wiring to the start-up
+that this tank leaves out. Pairs of 120 um cost 0.065 pF of the high
+end. The mirror at L = 2 um holds its current closer to 18 times IREF
+at ss_hot, where the tail node leaves it the least drop after ss_cold,
+than the same ratio at 1 um.
 
 4 Amplitude against power
 =========================
 
 The least amplitude is at ss_hot, code 0, where Reff is lowest
-(1.452 kOhm in the sizing report, section 6). The greatest power is at
+(1.469 kOhm in the sizing report, section 6). The greatest power is at
 ff_hot, where the mirror has the most drop and the leakage is highest.
 The following figures show that the two design margins of the issue,
 0.33 V and 180 uW at the worst corner, do not both hold.

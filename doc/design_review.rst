@@ -17,7 +17,9 @@ far: step 1, the project skeleton, the sizing script and the coarse
 unit, step 2, the unit study and the chosen coarse unit
 (``doc/unit_study.rst``), and step 3, the fine unit, the decoder, the
 dummies, the guard ring and the MIM arrays (``doc/datasheet.rst``
-sections 2.4, 8, 9 and 10).
+sections 2.4, 8, 9 and 10), and step 4, the centroid generator, the
+active core, its benches on a bench tank and its two faults
+(``doc/core_study.rst``, ``doc/datasheet.rst`` section 11).
 
 2 Findings of the design review
 ===============================
@@ -55,8 +57,11 @@ fix and coverage.
      - Core capacitance twice its budget
      - high
      - Pairs near 200 um, core capacitance read from the core bench
-     - Not covered yet: core bench, step 4. The sizing script carries the
-       planning 0.40 pF.
+     - The core bench prints the core's large-signal capacitance at both
+       ends of every corner: 0.28 to 0.39 pF with pairs of 100 um
+       (``doc/datasheet.rst`` section 11.5). The sizing script carries
+       the measured figure in place of the 0.30 pF line
+       (``sizing/report.txt`` section 3).
    * - DR4
      - Amplitude and power do not close with a lossy bank
      - high
@@ -65,28 +70,41 @@ fix and coverage.
      - ``sizing/report.txt`` sections 6, 7 and 9: Reff at both ends, tail
        and power at every corner from the measured unit Q, its
        large-signal value and its mean under mismatch. The core bench
-       (step 4) is not built.
+       measures amplitude and power on the bench tank at both ends of
+       every corner: 0.350 V and 191.7 uW at worst.
    * - DR5
      - The static headroom stack judges a state the oscillator never sits in
      - high
      - Headroom judged in the oscillating transient
-     - Not covered yet: core bench at ss_cold, step 4.
+     - The core bench's ``vtail_c0_v`` and ``vtail_c255_v`` at every
+       corner: the tail node sits at 0.774 V at ss_cold, code 0, which
+       leaves the mirror 0.226 V, and the core still gives 0.527 V there
+       (``doc/datasheet.rst`` section 11.6).
    * - DR6
      - A start-up margin of three cannot be reached
      - medium
      - G = 1/Reff, margin reported without a limit, start-up by transient
-     - ``sizing/report.txt`` section 7 uses G = 1/Reff at code 0.
-       ``startup_ns`` on the core bench is step 4.
+     - ``sizing/report.txt`` section 7 uses G = 1/Reff at code 0. The
+       core bench's ``startup_ns`` is held to 200 ns at every corner by
+       the row ``startup`` of ``signoff/dco.toml``: 155 ns at most, at
+       ss_cold. The core study prints the margin at the operating point
+       of every variant (``doc/core_study.txt``).
    * - DR7
      - An initial condition on the tank blows up the transient
      - high
      - Start from the operating point with a 20 uA, 0.2 ns kick
-     - Not covered yet: tran bench, steps 4 and 7.
+     - The core's tran and supply benches (``benches/core.tcl``) start
+       from the operating point with the kick and no initial condition.
+       ``tests/core_bench.test`` starts the stand-in core at tt from the
+       kick. The top cell's tran bench is step 7.
    * - DR8
      - A dead core passes coverage_low
      - medium
      - Plain maximum and minimum, no frequency under 20 cycles
-     - Not covered yet: measurement test on a tank with no core, step 4.
+     - ``tests/core_bench.test``: the bench tank with no core reads
+       0 V and prints no frequency, start-up or power.
+       ``tests/core_meas.test`` holds 19 full cycles to no frequency and
+       20 to one, and microvolt noise to 0 V.
    * - DR9
      - CI time counted by analyses
      - high
@@ -113,12 +131,16 @@ fix and coverage.
      - Each fault added once its row passes at every corner
      - signoff's faults check. ``spacing_cut`` was added with the coarse
        unit clean in drc apart from the tool row of section 4, and is
-       caught by nwell.2a.
+       caught by nwell.2a. ``mirror_double`` and ``pair_shrunk`` were
+       added once the core bench held power and amplitude at every
+       corner (section 7).
    * - DR13
      - The top-cell transient ends before the core has started
      - high
      - Start-up judged on the core bench, top cell kicked near amplitude
-     - Not covered yet: steps 4 and 7.
+     - The core bench runs 300 ns from the 20 uA kick and prints
+       ``startup_ns`` at both ends of every corner, 155 ns at most. The
+       top cell's kicked transients are step 7.
    * - DR14
      - The CI budget left out reruns of faults and samples
      - high
@@ -129,7 +151,11 @@ fix and coverage.
      - A quarter-width pair device still oscillates
      - high
      - pair_shrunk at a tenth of the width
-     - Not covered yet: step 4.
+     - signoff's faults check: ``pair_shrunk`` on the redesigned core
+       reads 0.023 V at ss_cold and 0.200 V at ss_hot, code 0, and is
+       caught by the amplitude row. At ff_hot, the corner of the
+       finding, it still gives 0.376 V, so the catch rests on the slow
+       corners (section 7).
    * - DR16
      - Logic leakage at ff 85 C about ten times its budget
      - medium
@@ -141,7 +167,9 @@ fix and coverage.
        greatest supply current over its 16 codes at every corner, held
        under 585 nA by decoder_leak: 30.9 nA at ff_hot. The sizing power
        total (report section 9) takes every unit's worst state in both
-       banks and four decoders, 1.88 uA at ff_hot. Supply bench: step 4.
+       banks and four decoders, 1.88 uA at ff_hot. The core's supply
+       bench draws that leakage through its VDD source at every corner
+       (``sizing/bench_tank.tcl``).
    * - DR17
      - The bare fine pair steps 362 aF, above its window
      - medium
@@ -170,14 +198,18 @@ fix and coverage.
        with the nine-corner amplitude factors
      - ``sizing/report.txt`` sections 7 and 9 and the candidate table of
        section 11, with ``tests/unit_study.test`` judge-power and
-       worst-orders. The core bench (step 4) replaces the factors.
+       worst-orders. The measured core's factors replace the planning
+       ones in section 7 (``tests/core_data.test`` intake-factor-hand).
    * - DR20
      - The core bench's 20 ns window cannot hold 20 cycles
      - high
      - Frequency and core capacitance from the last 40 ns of 300 ns
-     - Not covered yet: core bench and its measurement tests, step 4. The
-       unit study's bench core on tanks already takes its frequency from
-       the last 40 ns (``benches/core_tank_var.sp``).
+     - The core bench (``benches/core.tcl``, ``benches/core_meas.tcl``)
+       prints frequency and core capacitance from the last 40 ns at both
+       ends of every corner. ``tests/core_meas.test`` holds a settled
+       734 MHz sine to its frequency within 0.1%, and
+       ``tests/core_bench.test`` a settled 734 MHz tank to its frequency
+       and a known extra capacitor to the core capacitance figure.
    * - DR21
      - The high end was judged at the code-0 swing
      - high
@@ -248,15 +280,17 @@ what this step did about it.
        4.1 holds back nothing, so a bench tank without it reads a high end
        that the packaged part misses.
      - The sizing script adds the 0.12 pF to both coarse ends at every
-       corner (report sections 3 and 8). No tank bench exists yet, so the
-       rule stands in the description of ``boavar:bench:tran``.
+       corner (report sections 3 and 8), and the core bench puts 0.12 pF
+       across LP and LN. The top cell's tank bench is step 7, so the rule
+       stands in the description of ``boavar:bench:tran``.
    * - 3
      - A supply bench on the operating point reads the resting core, with
        the fine code open, and can read far below the oscillating draw.
      - The sizing power total takes each unit's worst logic state in both
-       banks. The supply bench is not built, so the rule (mean VDD current
-       over whole cycles of the settled transient at both ends, plus the
-       worst fine code's extra leakage) stands in the description of
+       banks. The core's supply bench takes the mean VDD current over
+       whole cycles of the settled transient at both ends
+       (``tests/supply_hand.test``). The worst fine code's extra leakage
+       needs the fine bank, so that part stands in the description of
        ``boavar:bench:supply``.
 
 4 Findings of this step
@@ -373,3 +407,74 @@ report made from it.
        marks as uncontacted taps (licon.16).
      - ``tool:`` row ``dco:drc:dummy_coarse/licon.16``.
        ``tests/check_taps.test`` covers the dummy too.
+
+7 Findings of step 4
+====================
+
+The core of step 4 raised the following points, each written where it
+is tracked. Figures come from the signoff run of ``fa5a997`` and the
+core study at ``6321533``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Point
+     - Where it stands
+   * - With a real mirror the plan's core of 150 um pairs, its n-well on
+       the tail, does not start at ss_cold, code 0: the resting stack
+       needs more than 1.0 V, the tail node sits at 0.985 V and the
+       start-up margin is 0.52. Wider pairs and the NMOS p-well alone
+       forward biased did not start it. The PMOS n-well alone forward
+       biased started it in 195 to 271 ns with 150 um pairs and in 160
+       to 172 ns with 100 um pairs.
+     - ``doc/core_study.rst`` section 2. Both pair bodies are forward
+       biased from the divider node VB at 3/8 of VDD, the NMOS pair in an
+       isolated p-well. This departs from architecture 1.6, which ties
+       the n-well to the tail, and uses the reserve of architecture 4.2.
+       Both together start the study's 100 um core in 139 ns, and the
+       drawn core within 153 ns at every corner.
+   * - The design margins of 0.33 V and 180 uW do not hold together on
+       the chosen bank: ss_hot, code 0, has the least Reff and needs a
+       tail that puts ff_hot above 180 uW.
+     - ``doc/core_study.rst`` section 4. The core keeps the amplitude
+       margin (0.350 V) and reads 191.7 uW at ff_hot, inside the 200 uW
+       row. signoff requires a pending row under which nothing fails to
+       be removed, so the power row is closed and the shortfall stands
+       in the sizing report's unmet margins (194.7 uW with the bank
+       dividers' 3 uA).
+   * - The core's capacitance at full swing is 0.33 to 0.39 pF at code
+       255 against the 0.30 pF line. The first drawn core had 61.9 fF of
+       wiring at LP and LN.
+     - The wiring is cut to 36.1 fF (``doc/datasheet.rst`` section 11.4,
+       ``tests/core_wiring.test``). The high end is 937.6 MHz at ff_hot,
+       2.6 MHz over the 935 MHz target, and the block's fixed part 1.041
+       pF against its 0.9 pF limit (``sizing/report.txt`` sections 3, 8
+       and 13).
+   * - Each kit poly resistor costs the core bench about 2.5 s of
+       transient at a corner, and Magic extracts every finger as an
+       instance. The first core's tran bench took 211 s at a corner.
+     - The core is drawn with 10 poly units, and the bench merges the
+       extracted core's parallel fingers into instances with m, exact
+       without mismatch (``tests/core_merge.test``). A header with
+       mismatch on is refused.
+   * - pair_shrunk, one NMOS at a tenth of its width, still gives
+       0.377 V at ff_hot, the corner of DR15, on the redesigned core.
+     - It is caught at ss_cold (0.014 V) and ss_hot (0.176 V) by the
+       amplitude row in signoff's faults check. A quarter was not run.
+   * - The extraction lumps each pair's source diffusion into one dummy
+       on its body: n+ on VSS in the VB p-well and p+ on TAIL in the VB
+       n-well, both forward biased by VB.
+     - The junction currents are in the supply bench's figure. No row
+       bounds them on their own.
+   * - The pairs' contacts stay on li, which adds about 5 Ohm to each
+       drain and 1.6 Ohm to each source that the capacitance-only
+       extraction does not carry.
+     - Written in ``doc/datasheet.rst`` section 11.3. Small beside the
+       tank's 1.4 to 4.4 kOhm.
+   * - With the measured core the sizing script's fine series capacitor
+       pick moves from 1.10 to 1.00 pF, at +3.1% margin on the fine
+       window's floor.
+     - The drawn 1.10 pF keeps +7.2% margin at ff_hot and is left as it
+       is. The report lists the difference among its unmet margins.
+
