@@ -47,17 +47,7 @@ proc bench_tank_file {inputs} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set here [file dirname [file normalize [info script]]]
-    set inputs [dict create \
-        units      [file join $here unit_data.tcl] \
-        planning   [file join $here planning.tcl] \
-        sizes      [file join [file dirname $here] layout sizes.tcl] \
-        sweep      [file join $here sweep_data.tcl] \
-        mismatch   [file join $here mismatch_data.tcl] \
-        candidates [file join $here candidates.tcl] \
-        blocks     [file join $here block_data.tcl] \
-        core       [file join $here core_data.tcl] \
-    ]
+    set inputs [sizing::default_inputs [file dirname [file normalize [info script]]]]
     if {[catch {bench_tank_file $inputs} result]} {
         puts stderr $result
         exit 1

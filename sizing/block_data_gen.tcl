@@ -7,7 +7,6 @@
 # mim_ac and decoder_dc benches, and names the run by signoff's
 # version and the commit of the checkout it ran in.
 
-package require json
 source [file join [file dirname [file normalize [info script]]] sizing.tcl]
 
 set benches {
@@ -29,25 +28,14 @@ if {[llength $argv] != 1} {
     exit 2
 }
 set run [lindex $argv 0]
-set rep [file join $run report.json]
-if {![file readable $rep]} { fail "$rep not found" }
-set fh [open $rep]
-if {[catch {json::json2dict [read $fh]} report]} {
-    close $fh
-    fail "$rep is garbled"
-}
-close $fh
-if {![dict exists $report inputs] || ![dict exists $report version]} {
-    fail "$rep lacks its inputs or version"
-}
+if {[catch {sizing::run_report $run} report]} { fail $report }
+set rep   [file join $run report.json]
+set state [dict get $report state]
+if {![dict exists $report inputs]} { fail "$rep lacks its inputs" }
 set inputs [dict get $report inputs]
 foreach b [dict keys $benches] {
     if {![dict exists $inputs benches/$b.sp]} { fail "$rep did not run the $b bench" }
 }
-
-# Checkout of the run: RUN_DIR is ROOT/build/signoff/NAME
-set root [file dirname [file dirname [file dirname [file normalize $run]]]]
-if {[catch {sizing::checkout $root} state]} { fail $state }
 
 set table {}
 foreach c $order {

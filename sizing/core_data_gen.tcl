@@ -8,7 +8,6 @@
 # the commit of the checkout it ran in. Exits 1 on a missing or
 # garbled report, log or figure.
 
-package require json
 source [file join [file dirname [file normalize [info script]]] sizing.tcl]
 
 set benches {
@@ -28,19 +27,8 @@ if {[llength $argv] != 1} {
     exit 2
 }
 set run [lindex $argv 0]
-set rep [file join $run report.json]
-if {![file readable $rep]} { fail "$rep not found" }
-set fh [open $rep]
-if {[catch {json::json2dict [read $fh]} report]} {
-    close $fh
-    fail "$rep is garbled"
-}
-close $fh
-if {![dict exists $report version]} { fail "$rep lacks its version" }
-
-# Checkout of the run: RUN_DIR is ROOT/build/signoff/NAME
-set root [file dirname [file dirname [file dirname [file normalize $run]]]]
-if {[catch {sizing::checkout $root} state]} { fail $state }
+if {[catch {sizing::run_report $run} report]} { fail $report }
+set state [dict get $report state]
 
 set table {}
 foreach c $order {

@@ -121,6 +121,25 @@ proc sizing::checkout {dir} {
     return "commit $commit, [expr {$dirty eq "" ? "clean tree" : "tree with local changes"}]"
 }
 
+# report.json of a signoff run folder ROOT/build/signoff/NAME as a
+# dict, with the state of the checkout at ROOT under the key state;
+# error on a missing or garbled report or one without its version
+proc sizing::run_report {run} {
+    package require json
+    set rep [file join $run report.json]
+    if {![file readable $rep]} { error "$rep not found" }
+    set fh [open $rep]
+    if {[catch {json::json2dict [read $fh]} report]} {
+        close $fh
+        error "$rep is garbled"
+    }
+    close $fh
+    if {![dict exists $report version]} { error "$rep lacks its version" }
+    set root [file dirname [file dirname [file dirname [file normalize $run]]]]
+    dict set report state [checkout $root]
+    return $report
+}
+
 # Measured unit data: source text and one dictionary per corner
 proc sizing::load_units {path} {
     variable unit_keys
@@ -618,8 +637,10 @@ proc sizing::finger_off {sweep corner w l bias} {
 # Figures of the fine unit (unit_ac), the three MIM arrays (mim_ac)
 # and the decoder (decoder_dc) at every corner, from
 # sizing/block_data.tcl
-proc sizing::load_blocks {path} {
-    variable block_keys
+# A data file of figures by corner, with its source: every corner of
+# the specification with every key as a plain number, and no other
+# corner
+proc sizing::load_corner_table {path keys} {
     variable corner_temp
     set d [read_vars $path {source corners}]
     set corners [dict get $d corners]
@@ -634,19 +655,11 @@ proc sizing::load_blocks {path} {
         if {[catch {dict size $figs}]} {
             error "sizing: $path corner $c is not a key-value list"
         }
-        foreach k $block_keys {
+        foreach k $keys {
             if {![dict exists $figs $k]} {
                 error "sizing: $path corner $c lacks $k"
             }
             number [dict get $figs $k] "$path $c $k"
-        }
-        foreach k {fine_c_on_af fine_c_off_af mim_cs_c_pf mim_fine_c_pf} {
-            if {[dict get $figs $k] <= 0} {
-                error "sizing: $path corner $c has $k <= 0"
-            }
-        }
-        if {[dict get $figs fine_c_on_af] <= [dict get $figs fine_c_off_af]} {
-            error "sizing: $path corner $c has fine C on at or below C off"
         }
     }
     dict for {c v} $corners {
@@ -657,37 +670,35 @@ proc sizing::load_blocks {path} {
     return $d
 }
 
-# Measured core on the bench tank: the tran and supply benches at
-# both coarse ends (sizing/core_data.tcl)
-proc sizing::load_core {path} {
-    variable core_keys
+proc sizing::load_blocks {path} {
+    variable block_keys
     variable corner_temp
-    set d [read_vars $path {source corners}]
+    set d [load_corner_table $path $block_keys]
     set corners [dict get $d corners]
-    if {[catch {dict size $corners}]} {
-        error "sizing: $path corners is not a key-value list"
-    }
     dict for {c v} $corner_temp {
-        if {![dict exists $corners $c]} {
-            error "sizing: $path lacks corner $c"
-        }
         set figs [dict get $corners $c]
-        if {[catch {dict size $figs}]} {
-            error "sizing: $path corner $c is not a key-value list"
-        }
-        foreach k $core_keys {
-            if {![dict exists $figs $k]} {
-                error "sizing: $path corner $c lacks $k"
-            }
-            number [dict get $figs $k] "$path $c $k"
+        foreach k {fine_c_on_af fine_c_off_af mim_cs_c_pf mim_fine_c_pf} {
             if {[dict get $figs $k] <= 0} {
                 error "sizing: $path corner $c has $k <= 0"
             }
         }
+        if {[dict get $figs fine_c_on_af] <= [dict get $figs fine_c_off_af]} {
+            error "sizing: $path corner $c has fine C on at or below C off"
+        }
     }
-    dict for {c v} $corners {
-        if {![dict exists $corner_temp $c]} {
-            error "sizing: $path names an unknown corner $c"
+    return $d
+}
+
+# Measured core on the bench tank: the tran and supply benches at
+# both coarse ends (sizing/core_data.tcl)
+proc sizing::load_core {path} {
+    variable core_keys
+    set d [load_corner_table $path $core_keys]
+    dict for {c figs} [dict get $d corners] {
+        foreach k $core_keys {
+            if {[dict get $figs $k] <= 0} {
+                error "sizing: $path corner $c has $k <= 0"
+            }
         }
     }
     return $d
@@ -1600,9 +1611,9 @@ proc sizing::report {inputs} {
 # Command line
 # ------------------------------------------------------------
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set here [file dirname [info script]]
-    set inputs [dict create \
+# The committed inputs of the report, from the folder sizing/ at here
+proc sizing::default_inputs {here} {
+    return [dict create \
         units      [file join $here unit_data.tcl] \
         planning   [file join $here planning.tcl] \
         sizes      [file join [file dirname $here] layout sizes.tcl] \
@@ -1612,6 +1623,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         blocks     [file join $here block_data.tcl] \
         core       [file join $here core_data.tcl] \
     ]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set inputs [sizing::default_inputs [file dirname [info script]]]
     if {[llength $argv] % 2} {
         puts stderr "sizing: options come in pairs: -NAME FILE"
         exit 2
