@@ -189,9 +189,19 @@ test tank-missing-key {a bench tank corner without leak_a fails} -body {
     core::tank_data [file join $cases core_tank_garbled.tcl] ss_hot
 } -returnCodes error -match glob -result {*no leak_a for ss_hot*}
 
+# The committed tank follows the sizing data, so the expected values
+# are read from the file's own text by a second route
 test tank-read {the committed bench tank at tt_room, as in its file} -body {
-    set t [core::tank_data [file join $root sizing bench_tank.tcl] tt_room]
-    list [dict get $t c0_f] [dict get $t r255_ohm] [dict get $t l_h] [dict get $t pad_f]
-} -result {3.66075e-12 41371.7 12e-9 0.12e-12}
+    set path [file join $root sizing bench_tank.tcl]
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    regexp -line {^\s*tt_room\s+\{c0_f (\S+) r0_ohm \S+ c255_f \S+ r255_ohm (\S+) } $text -> c0 r255
+    regexp -line {^\s*l_h\s+(\S+)} $text -> l
+    regexp -line {^\s*pad_f\s+(\S+)} $text -> pad
+    set t [core::tank_data $path tt_room]
+    list [expr {[dict get $t c0_f] == $c0}] [expr {[dict get $t r255_ohm] == $r255}] \
+         [expr {[dict get $t l_h] == $l}] [expr {[dict get $t pad_f] == $pad}]
+} -result {1 1 1 1}
 
 cleanupTests
