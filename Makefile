@@ -200,7 +200,7 @@ study: all
 	echo "study: $(words $(STUDY_TAGS)) candidates in $$(( $$(date +%s) - start )) s with $(JOBS) jobs"
 
 # Core study, outside CI: schematic-level variants of the active
-# core on the core bench's tank at every corner (doc/core.rst)
+# core on the core bench's tank at every corner (doc/core_study.rst)
 core-study:
 	@mkdir -p build
 	start=$$(date +%s); \
@@ -215,8 +215,8 @@ core-study:
 # The tran and supply benches of benches/core.tcl on the core
 # study's netlist (tests/cases/core_standin.spice) at every corner,
 # with kit headers as signoff writes them, then their table and
-# wall times. Until the core cell has a layout, signoff cannot run
-# these benches.
+# wall times. The same runner times the benches on an extracted
+# netlist (doc/datasheet.rst section 11.7).
 STANDIN         := build/core_standin
 STANDIN_CORNERS := tt_cold tt_room tt_hot ss_cold ss_room ss_hot ff_cold ff_room ff_hot
 STANDIN_RUNS    := $(foreach c,$(STANDIN_CORNERS),$(STANDIN)/$(c)/tran/tran.out $(STANDIN)/$(c)/supply/supply.out)

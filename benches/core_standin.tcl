@@ -19,7 +19,8 @@
 
 namespace eval standin {
     variable root   [file dirname [file dirname [file normalize [info script]]]]
-    variable kit    /opt/pdk/sky130A/libs.tech/combined
+    variable kit    [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
+                        sky130A libs.tech combined]
     variable limits [file join $root signoff dco.limits.toml]
     variable init   {set num_threads=1 set ng_nomodcheck set norefvalue set numdgt=10 set ngbehavior=hsa}
 }

@@ -28,12 +28,10 @@
 # Prints one table per variant. Exits 1 when a run fails.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches core_standin.tcl]
 
 namespace eval study {
-    variable pdk    [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable corners {tt_cold tt_room tt_hot ss_cold ss_room ss_hot ff_cold ff_room ff_hot}
-    variable temps   {cold -40 room 27 hot 85}
-    variable rescap  {tt {nom typical} ss {high high} ff {low low}}
 
     # name  {wn wp nbody pbody mw ml mn rf ct}; the plan's core first
     variable variants {
@@ -69,32 +67,6 @@ proc study::read_data {path var} {
     set v [$i eval [list set $var]]
     interp delete $i
     return $v
-}
-
-# Kit includes of a corner, as signoff writes its header
-proc study::header {corner} {
-    variable pdk
-    variable temps
-    variable rescap
-    lassign [split $corner _] proc t
-    lassign [dict get $rescap $proc] rc file
-    set cont "$pdk/sky130A/libs.tech/combined/continuous"
-    set comb "$pdk/sky130A/libs.tech/combined"
-    set out [list "* $corner" \
-        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
-        ".param process_mc_factor=1" ".param mismatch_factor=1"]
-    lappend out ".include $cont/parameters_fet_$proc.spice"
-    lappend out ".include $cont/parameters_res_$rc.spice"
-    lappend out ".include $cont/parameters_cap_$rc.spice"
-    foreach m {global fet bjt diodes resistors capacitors} {
-        lappend out ".include $cont/models_$m.spice"
-    }
-    lappend out ".include $comb/corners/$proc.spice"
-    lappend out ".include $comb/corners/$proc/specialized_cells.spice"
-    lappend out ".include $comb/rescap/res_${file}__cap_${file}.spice"
-    lappend out ".include $comb/rescap/res_${file}__cap_${file}__lin.spice"
-    lappend out ".option seed=1" ".temp [dict get $temps $t]" ".param vdd=1.0"
-    return [join $out \n]
 }
 
 # Core subcircuit of one variant; ad, as, pd, ps estimated for
@@ -136,7 +108,7 @@ proc study::deck {name v corner end tank fixed sizes} {
     set rb [dict get $t r${end}_ohm]
     set lk [dict get $t leak_a]
     return "* core_study $name $corner code $end
-[header $corner]
+[standin::header $corner]
 .option klu
 [core $v $sizes]
 vdd    vdd 0 {vdd}
@@ -227,7 +199,7 @@ proc study::main {argv} {
     set init [file join $root build core_study spiceinit]
     file mkdir $init
     set fh [open [file join $init .spiceinit] w]
-    puts $fh "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    foreach {a b} $standin::init { puts $fh "$a $b" }
     close $fh
     set ::env(SPICE_USERINIT_DIR) $init
     set list [file join $root build core_study dirs.txt]
