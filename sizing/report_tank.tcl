@@ -1,0 +1,164 @@
+# ============================================================
+# report_tank.tcl  Report sections 1 to 5: tank and coarse bank
+# ============================================================
+#
+# Part of the sizing script; sizing.tcl sources it.
+
+# 1 Tank capacitance
+proc sizing::report_tank {ctx out_name} {
+    variable f_table
+    upvar 1 $out_name out
+    dict with ctx {}
+
+    lappend out "1 Tank capacitance, L = [fmt $l 1e9 1] nH"
+    lappend out ""
+    lappend out [format "  %-10s %-12s %-10s" "f (MHz)" "C (pF)" "Q of Rp"]
+    foreach f $f_table {
+        set c [tank_c $f $l]
+        set q [expr {[dict get $plan tank rp_ohm] * 2 * $::sizing::pi * $f * $c}]
+        lappend out [format "  %-10s %-12s %-10s" [fmt $f 1e-6 0] [fmt $c 1e12 3] [format %.1f $q]]
+    }
+    lappend out ""
+}
+
+# 2 Measured coarse unit
+proc sizing::report_unit {ctx out_name} {
+    upvar 1 $out_name out
+    dict with ctx {}
+
+    lappend out "2 Measured coarse unit (differential, 915 MHz)"
+    lappend out ""
+    lappend out [format "  %-8s %8s %8s %8s %8s %8s %10s" corner "C on" "C off" step "Q on" "Q off" "leak (nA)"]
+    foreach c $corners {
+        set u [dict get $units corners $c]
+        lappend out [format "  %-8s %8.3f %8.3f %8.3f %8.1f %8.1f %10.3f" $c \
+            [dict get $u c_on_ff] [dict get $u c_off_ff] \
+            [expr {[dict get $u c_on_ff] - [dict get $u c_off_ff]}] \
+            [dict get $u q_on] [dict get $u q_off] \
+            [expr {[dict get [dict get $res corners $c] leak] * 1e9}]]
+    }
+    lappend out ""
+}
+
+# 3 Fixed capacitance at the tank pins
+proc sizing::report_fixed {ctx out_name unmet_name} {
+    upvar 1 $out_name out $unmet_name unmet
+    dict with ctx {}
+
+    set cfix [dict get $res cfix]
+    set fx   [dict get $plan fixed]
+    lappend out "3 Fixed capacitance at the tank pins (architecture 4.1)"
+    lappend out ""
+    lappend out "  The planning lines of architecture 4.1 are the following."
+    lappend out ""
+    dict for {k v} $fx {
+        lappend out [format "  %-12s %8s pF" $k [fmt $v 1e12 3]]
+    }
+    lappend out ""
+    if {$core ne ""} {
+        lappend out "  The measured core replaces core_f outright, the greater of its two coarse ends at each corner"
+        lappend out "  (section 7), because the extracted core holds all of its own wiring."
+    }
+    lappend out "  Two lines now have a measured part. Each line stands until its part exceeds it, because"
+    lappend out "  both lines also cover array wiring that no extracted cell holds yet. fine_mid_f holds the fine"
+    lappend out "  bank at F = 128 (section 10). mim_bias_f holds the series capacitors' top plates at the tank"
+    lappend out "  and their bottom plates on the bank side referred to the tank at code 255, and the bias"
+    lappend out "  resistors, which are not drawn. The bottom plates sit in the coarse bank's curve (section 4),"
+    lappend out "  so their referred part is left out of the fixed part at the tank and counted once."
+    lappend out ""
+    lappend out [format "  %-8s %10s %10s %10s %10s %10s %10s" corner core "fine 128" "in use" "plates" "in use" "block"]
+    lappend out [format "  %-8s %10s %10s %10s %10s %10s %10s" "" pF pF pF pF pF pF]
+    foreach c $corners {
+        set pt [dict get $res corners $c parts]
+        lappend out [format "  %-8s %10s %10s %10s %10s %10s %10s" $c \
+            [fmt [dict get $pt core_in] 1e12 4] \
+            [fmt [dict get $pt fine_mid] 1e12 4] [fmt [dict get $pt fine_in] 1e12 4] \
+            [fmt [dict get $pt plates] 1e12 4] [fmt [dict get $pt mim_in] 1e12 4] \
+            [fmt [dict get $pt cfix] 1e12 4]]
+        if {$core ne "" && [dict get $pt core_in] > [dict get $fx core_f]} {
+            lappend unmet "$c core [fmt [dict get $pt core_in] 1e12 4] pF at full swing, above its\
+ [fmt [dict get $fx core_f] 1e12 3] pF line"
+        }
+        if {[dict get $pt fine_mid] > [dict get $fx fine_mid_f]} {
+            lappend unmet "$c fine bank [fmt [dict get $pt fine_mid] 1e12 4] pF at F = 128, above its\
+ [fmt [dict get $fx fine_mid_f] 1e12 3] pF line"
+        }
+        if {[dict get $pt plates] > [dict get $fx mim_bias_f]} {
+            lappend unmet "$c series capacitor plates [fmt [dict get $pt plates] 1e12 4] pF at the tank,\
+ above the [fmt [dict get $fx mim_bias_f] 1e12 3] pF line for plates and bias resistors"
+        }
+    }
+    lappend out ""
+    lappend out [format "  %-12s %8s pF, the greatest corner's, limit %s pF" "block total" [fmt $cfix 1e12 3] \
+        [fmt [dict get $plan fixed_limit_f] 1e12 3]]
+    lappend out [format "  %-12s %8s pF, pads and bond wires held back (architecture 1.2)" \
+        "pads" [fmt [dict get $plan tank pad_f] 1e12 3]]
+    if {$cfix > [dict get $plan fixed_limit_f] + 1e-18} {
+        lappend unmet "fixed part [fmt $cfix 1e12 3] pF above [fmt [dict get $plan fixed_limit_f] 1e12 3] pF"
+    }
+    lappend out ""
+}
+
+# 4 Coarse bank
+proc sizing::report_coarse {ctx out_name unmet_name} {
+    variable dnl_sys
+    upvar 1 $out_name out $unmet_name unmet
+    dict with ctx {}
+
+    lappend out "4 Coarse bank behind the drawn series capacitors, $n units"
+    lappend out ""
+    lappend out "  Cs is the mim_cs array's measured capacitance, half of one side's for the differential value,"
+    lappend out "  and the bank side carries half of one side's bottom plate. Architecture 1.3 asks for at least"
+    lappend out "  [fmt [dict get $plan bank cs_f] 1e12 1] pF differential, held at the typical corners: the kit's capacitor corners"
+    lappend out "  move the drawn array at ss and ff."
+    lappend out ""
+    lappend out [format "  %-8s %7s %7s %8s %8s %8s %8s %9s %9s %9s" corner Cs plates "raw 0" "raw 255" \
+        "comp 0" "comp 255" "DNL max" "DNL min" "top step"]
+    lappend out [format "  %-8s %7s %7s %8s %8s %8s %8s %9s %9s %9s" "" pF fF pF pF "" "" LSB LSB MHz]
+    foreach c $corners {
+        set r [dict get $res corners $c]
+        set d [dict get $r dnl]
+        lappend out [format "  %-8s %7.3f %7.1f %8s %8s %8.4f %8.4f %+9.4f %+9.4f %9.3f" $c \
+            [expr {[dict get $r cs] * 1e12}] [expr {[dict get $r cpar] * 1e15}] \
+            [fmt [dict get $r raw0] 1e12 3] [fmt [dict get $r raw255] 1e12 3] \
+            [dict get $r comp0] [dict get $r comp255] \
+            [dict get $d max] [dict get $d min] [expr {[dict get $r df_coarse] * 1e-6}]]
+        if {[dict get $d max] > $dnl_sys || [dict get $d min] < -$dnl_sys} {
+            lappend unmet "$c systematic DNL outside +-$dnl_sys LSB"
+        }
+        if {[string match tt_* $c] && [dict get $r cs] < [dict get $plan bank cs_f]} {
+            lappend unmet "$c series capacitor [fmt [dict get $r cs] 1e12 3] pF differential, below\
+ [fmt [dict get $plan bank cs_f] 1e12 1] pF"
+        }
+    }
+    lappend out ""
+}
+
+# 5 Chance of a failed DNL run
+proc sizing::report_chance {ctx out_name unmet_name} {
+    upvar 1 $out_name out $unmet_name unmet
+    dict with ctx {}
+
+    lappend out "5 Chance that a 30-sample run fails the DNL rows (target below\
+ [fmt [dict get $t dnl_chance] 100 0]%)"
+    lappend out ""
+    lappend out "  Step sigma [fmt [dict get $ev sigma] 100 2]% from [dict get $ev nsig] samples,\
+ one-sided 95% upper bound [fmt [dict get $ev bound] 100 2]%."
+    lappend out "  Each of the 7,650 steps of a run is its systematic step times (1 + e), e normal with that sigma."
+    lappend out ""
+    lappend out [format "  %-8s %12s %12s" corner "at sigma" "at bound"]
+    foreach c $corners {
+        set ch [dict get $ev chances $c]
+        lappend out [format "  %-8s %11.2f%% %11.2f%%" $c [expr {[dict get $ch est] * 100}] \
+            [expr {[dict get $ch bound] * 100}]]
+    }
+    lassign [dict get $ev worst_chance] cc pc
+    lappend out ""
+    lappend out "  The DNL rows run their 30 samples at the typical corners, where the chance is judged:"
+    lappend out "  greatest chance at the bound [fmt $pc 100 2]% at $cc. The other corners are printed for"
+    lappend out "  their systematic DNL only, with the step sigma measured at tt_room."
+    if {![dict get $ev ok_chance]} {
+        lappend unmet "$cc DNL-fail chance [fmt $pc 100 2]% at the sigma bound, target below [fmt [dict get $t dnl_chance] 100 0]%"
+    }
+    lappend out ""
+}
