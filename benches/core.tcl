@@ -30,8 +30,9 @@
 #   tran     amp_min_v, the least of amp_c0_v and amp_c255_v;
 #            startup_ns, the greater of startup_c0_ns and
 #            startup_c255_ns, only when both are printed;
-#            vtail_c0_v, vtail_c255_v; and under the 20-cycle rule
-#            f_c0_mhz, f_c255_mhz, ccore_c0_pf, ccore_c255_pf
+#            vtail_c0_v, vtail_c255_v, vb_c0_v, vb_c255_v; and
+#            under the 20-cycle rule f_c0_mhz, f_c255_mhz,
+#            ccore_c0_pf, ccore_c255_pf
 #   supply   power_uw, the greater of power_c0_uw and power_c255_uw,
 #            each VDD times the mean VDD current over whole cycles
 #            of the last 40 ns (architecture 4.3, SR3), taken as the
@@ -300,7 +301,7 @@ proc core::deck {header netlist corner tank wave} {
         lappend d [format "%-12s %-10s %-10s %s" rbank_$e lp_$e ln_$e [end_r $tank $e]]
         lappend d [format "%-12s %-10s %-10s %s" ikick_$e ln_$e lp_$e $kick]
         lappend d ""
-        lappend saves v(lp_$e) v(ln_$e) v(vdd_$e) i(vsupply_$e) v(xdut_$e.tail)
+        lappend saves v(lp_$e) v(ln_$e) v(vdd_$e) i(vsupply_$e) v(xdut_$e.tail) v(xdut_$e.vb)
     }
     lappend d ".save $saves"
     lappend d ""
@@ -311,14 +312,23 @@ proc core::deck {header netlist corner tank wave} {
         lappend d "let vd_$e    = v(lp_$e) - v(ln_$e)"
         lappend d "let pvdd_$e  = v(vdd_$e) * -i(vsupply_$e)"
         lappend d "let vtail_$e = v(xdut_$e.tail)"
-        lappend vecs vd_$e pvdd_$e vtail_$e
+        lappend d "let vb_$e    = v(xdut_$e.vb)"
     }
+    set vecs [wave_vectors]
     lappend d "set wr_singlescale"
     lappend d "set wr_vecnames"
     lappend d "wrdata $wave $vecs"
     lappend d ".endc"
     lappend d ".end"
     return [join $d "\n"]
+}
+
+# Vectors of the waveform file, every one needed
+proc core::wave_vectors {} {
+    variable ends
+    set out {}
+    foreach e $ends { lappend out vd_$e pvdd_$e vtail_$e vb_$e }
+    return $out
 }
 
 # Lines of an ngspice log that void the run
@@ -348,7 +358,7 @@ proc core::full_run {wave tstop} {
 }
 
 # Figures of one coarse end from the waveform: amp, startup, f,
-# ccore, vtail, power; startup, f, ccore and power may be empty
+# ccore, vtail, vb, power; startup, f, ccore and power may be empty
 proc core::measure_end {wave e tank} {
     set amp   [amplitude $wave vd_$e]
     set cross [crossings $wave vd_$e]
@@ -361,6 +371,7 @@ proc core::measure_end {wave e tank} {
         f       $f \
         ccore   [ccore $f [dict get $tank l_h] $ctank] \
         vtail   [window_mean $wave vtail_$e] \
+        vb      [window_mean $wave vb_$e] \
         power   [scaled $p 1e6] \
     ]
 }
@@ -407,6 +418,9 @@ proc core::figure_lines {mode fig} {
             }
             foreach e $ends {
                 lappend out {*}[line vtail_${e}_v %.4f [dict get $fig $e vtail]]
+            }
+            foreach e $ends {
+                lappend out {*}[line vb_${e}_v %.4f [dict get $fig $e vb]]
             }
             foreach e $ends {
                 lappend out {*}[line f_${e}_mhz %.3f [scaled [dict get $fig $e f] 1e-6]]
@@ -480,9 +494,7 @@ proc core::main {argv} {
         error "core: ngspice failed on $deck: [lindex [split $log \n] end]"
     }
 
-    set need {}
-    foreach e $ends { lappend need vd_$e pvdd_$e vtail_$e }
-    set w [read_wave $wave $need]
+    set w [read_wave $wave [wave_vectors]]
     full_run $w $tstop
     set fig [dict create]
     foreach e $ends { dict set fig $e [measure_end $w $e $tank] }

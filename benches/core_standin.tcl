@@ -141,8 +141,10 @@ proc standin::main {argv} {
         table {
             set dir [lindex $argv 1]
             set cols {amp_c0_v amp_c255_v startup_c0_ns startup_c255_ns vtail_c0_v vtail_c255_v
-                      f_c0_mhz f_c255_mhz ccore_c0_pf ccore_c255_pf power_c0_uw power_c255_uw}
-            set head {amp0 amp255 start0 start255 vtail0 vtail255 f0 f255 ccore0 ccore255 p0 p255}
+                      vb_c0_v vb_c255_v f_c0_mhz f_c255_mhz ccore_c0_pf ccore_c255_pf
+                      power_c0_uw power_c255_uw}
+            set head {amp0 amp255 start0 start255 vtail0 vtail255 vb0 vb255 f0 f255 ccore0 ccore255
+                      p0 p255}
             puts [format "%-8s %s %6s %6s" corner [join [lmap c $head {format %9s $c}]] tran_s supp_s]
             foreach corner [lrange $argv 2 end] {
                 set d [dict create]

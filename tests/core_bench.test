@@ -18,7 +18,8 @@
 #                        mV) at v = A sin(theta) and Reff is 4.75 kOhm
 #                        in parallel with the bank's loss and the
 #                        limiter's 2 MOhm to VSS; the tail reads the
-#                        0.5 V of its divider
+#                        0.5 V of its divider and VB the 0.375 V of
+#                        its own
 # Then inputs that must fail.
 
 package require tcltest
@@ -78,7 +79,7 @@ test dead-tran {no core: 0 V at both ends, no startup, frequency or capacitance}
     lassign [run_case tran core_none.spice] code out figs
     list $code [dict get $figs amp_min_v] [dict get $figs amp_c0_v] [dict get $figs amp_c255_v] \
         [lsort [dict keys $figs]]
-} -result {0 0.0000 0.0000 0.0000 {amp_c0_v amp_c255_v amp_min_v vtail_c0_v vtail_c255_v}}
+} -result {0 0.0000 0.0000 0.0000 {amp_c0_v amp_c255_v amp_min_v vb_c0_v vb_c255_v vtail_c0_v vtail_c255_v}}
 
 test dead-supply {no core: no power figure} -body {
     lassign [run_case supply core_none.spice] code out figs
@@ -116,6 +117,11 @@ test limiter-tail {limiter: the tail probe reads the 0.5 V of its divider} -body
     list [dict get $figs vtail_c0_v] [dict get $figs vtail_c255_v]
 } -result {0.5000 0.5000}
 
+test limiter-vb {limiter: the VB probe reads the 0.375 V of its divider} -body {
+    lassign $limiter code out figs
+    list [dict get $figs vb_c0_v] [dict get $figs vb_c255_v]
+} -result {0.3750 0.3750}
+
 test limiter-startup {limiter: startup at both ends and the greater of the two} -body {
     lassign $limiter code out figs
     set s0   [dict get $figs startup_c0_ns]
@@ -136,6 +142,11 @@ test ngspice-error {a netlist that ngspice refuses fails the bench} -body {
 test missing-tail {a core whose extraction lost the TAIL net fails} -body {
     lassign [run_case tran core_notail.spice] code out figs
     list $code [string match "*xdut_c0.tail*" $out] [dict size $figs]
+} -result {1 1 0}
+
+test missing-vb {a core whose extraction lost the VB net fails} -body {
+    lassign [run_case tran core_novb.spice] code out figs
+    list $code [string match "*xdut_c0.vb*" $out] [dict size $figs]
 } -result {1 1 0}
 
 test wrong-ports {a core with LP and LN exchanged fails} -body {

@@ -17,6 +17,11 @@
 #                             the plain 40 ns mean is 0.38% off
 #   ccore                     12 nH at f of 4.0 pF, tank 3.7 pF:
 #                             0.3 pF
+#   VB at both ends           the bench's whole record, VB at code 0
+#                             0.30 V with 50 mV at 1 GHz, 20 full
+#                             periods in the 20 ns window, at code
+#                             255 a 1 V/us ramp through 0.25 V at
+#                             50 ns: 0.3000 and 0.2500 V printed
 
 package require tcltest
 namespace import ::tcltest::*
@@ -149,6 +154,44 @@ test ccore-hand {12 nH at the frequency of 4.0 pF, tank 3.7 pF: 0.3 pF} -body {
 } -result {1 {}}
 
 # ------------------------------------------------------------
+# Body bias VB
+# ------------------------------------------------------------
+
+# Columns of the bench's whole record but the vectors in DROP
+proc bench_cols {{drop {}}} {
+    set known [dict create \
+        vd_c0      "0.4 * sin(2 * $::pi * 734e6 * \$t)" \
+        vd_c255    "0.4 * sin(2 * $::pi * 1009e6 * \$t)" \
+        pvdd_c0    1.8e-4 \
+        pvdd_c255  1.8e-4 \
+        vtail_c0   0.65 \
+        vtail_c255 0.70 \
+        vb_c0      "0.30 + 0.05 * sin(2 * $::pi * 1e9 * \$t)" \
+        vb_c255    "0.20 + 1e6 * \$t" \
+    ]
+    set cols {}
+    foreach n [core::wave_vectors] {
+        if {$n in $drop} continue
+        lappend cols $n [dict get $known $n]
+    }
+    return $cols
+}
+
+set tank [dict create l_h 12e-9 pad_f 0.12e-12 c0_f 3.66e-12 r0_ohm 3166 \
+    c255_f 1.81e-12 r255_ohm 41372 leak_a 5e-9]
+
+test vb-printed {VB of a known mean at both ends: 0.3000 and 0.2500 V printed} -body {
+    set w [core::read_wave [wave vb.txt 60e-9 [bench_cols]] [core::wave_vectors]]
+    set fig [dict create]
+    foreach e {c0 c255} { dict set fig $e [core::measure_end $w $e $tank] }
+    lsearch -all -inline [core::figure_lines tran $fig] vb_*
+} -result {{vb_c0_v = 0.3000} {vb_c255_v = 0.2500}}
+
+test vb-missing {a record without VB at code 255 fails} -body {
+    core::read_wave [wave novb.txt 60e-9 [bench_cols vb_c255]] [core::wave_vectors]
+} -returnCodes error -match glob -result {*holds no vector vb_c255}
+
+# ------------------------------------------------------------
 # Least and greatest of the two ends
 # ------------------------------------------------------------
 
@@ -156,7 +199,7 @@ proc ends {c0 c255} {
     set d [dict create]
     foreach e {c0 c255} v [list $c0 $c255] {
         lassign $v amp startup power
-        dict set d $e [dict create amp $amp startup $startup f 7e8 ccore 0.3 vtail 0.7 power $power]
+        dict set d $e [dict create amp $amp startup $startup f 7e8 ccore 0.3 vtail 0.7 vb 0.3 power $power]
     }
     return $d
 }

@@ -10,4 +10,6 @@ rlp   LP   VSS  1meg
 rln   LN   VSS  1meg
 rref  VDD  IREF 10k
 rtail VDD  a_12_34# 1meg
+rvbt  VDD  VB   1meg
+rvbb  VB   VSS  600k
 .ends core

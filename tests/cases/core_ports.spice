@@ -9,4 +9,6 @@ rlp   LP   VSS 1meg
 rln   LN   VSS 1meg
 rref  VDD  IREF 10k
 rtail VDD  TAIL 1meg
+rvbt  VDD  VB   1meg
+rvbb  VB   VSS 600k
 .ends core
