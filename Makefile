@@ -13,10 +13,11 @@ JOBS    ?= $(shell nproc)
 UNITS   := coarse_unit coarse_unit_alt fine_unit
 DUMMIES := dummy_coarse dummy_fine
 RINGS   := guard_ring_array guard_ring_small
-DECODER := decoder_slice decoder
+DECODER := decoder_slice decoder decoder_slice_row decoder_row
 MIMS    := mim_cs mim_fine mim_mirror mim_tail
 CORE    := centroid_pair centroid_mirror core
-CELLS   := unit_logic $(UNITS) $(DUMMIES) $(RINGS) $(DECODER) $(MIMS) $(CORE)
+BANKS   := coarse_bank
+CELLS   := unit_logic $(UNITS) $(DUMMIES) $(RINGS) $(DECODER) $(MIMS) $(CORE) $(BANKS)
 LIB     := $(wildcard lib/boavar/*.tcl) layout/sizes.tcl layout/common.tcl
 
 GDS     := $(CELLS:%=build/gds/%.gds)
@@ -43,6 +44,10 @@ $(DUMMIES:%=build/gds/%.gds): build/gds/unit_logic.gds
 build/gds/guard_ring_array.gds: build/gds/unit_logic.gds
 build/gds/decoder_slice.gds: build/gds/unit_logic.gds
 build/gds/decoder.gds: build/gds/decoder_slice.gds
+build/gds/decoder_slice_row.gds: build/gds/unit_logic.gds
+build/gds/decoder_row.gds: build/gds/decoder_slice_row.gds
+build/gds/coarse_bank.gds: build/gds/coarse_unit.gds build/gds/dummy_coarse.gds build/gds/guard_ring_array.gds \
+    build/gds/decoder.gds build/gds/decoder_row.gds build/gds/mim_cs.gds
 build/gds/core.gds: build/gds/mim_mirror.gds build/gds/mim_tail.gds
 
 # Schematic netlists from xschem
@@ -56,6 +61,12 @@ build/spice/decoder_slice.spice: xschem/unit_logic.sch
 build/spice/decoder.spice: xschem/decoder_slice.sch xschem/unit_logic.sch \
     xschem/decoder_inv.sch xschem/decoder_nand2.sch xschem/decoder_nor2.sch
 build/spice/core.spice: xschem/mim_mirror.sch xschem/mim_tail.sch
+build/spice/decoder_slice_row.spice: xschem/decoder_slice.sch xschem/unit_logic.sch
+build/spice/decoder_row.spice: xschem/decoder.sch xschem/decoder_slice.sch xschem/unit_logic.sch \
+    xschem/decoder_inv.sch xschem/decoder_nand2.sch xschem/decoder_nor2.sch
+build/spice/coarse_bank.spice: xschem/coarse_unit.sch xschem/dummy_coarse.sch xschem/unit_logic.sch \
+    xschem/decoder.sch xschem/decoder_slice.sch xschem/decoder_inv.sch xschem/decoder_nand2.sch \
+    xschem/decoder_nor2.sch xschem/mim_cs.sch
 
 test: all
 	tclsh tests/run.tcl

@@ -10,7 +10,7 @@ Boavar DCO: design review
 =======
 
 This table tracks every finding of the plan's design review (DR1 to
-DR24) and the cases of the second review of the plan, each with the
+DR29) and the cases of the second review of the plan, each with the
 test or run that covers it. A finding not yet covered names the step of
 the work order (architecture section 7) where it will be. Steps done so
 far: step 1, the project skeleton, the sizing script and the coarse
@@ -19,7 +19,9 @@ unit, step 2, the unit study and the chosen coarse unit
 dummies, the guard ring and the MIM arrays (``doc/datasheet.rst``
 sections 2.4, 8, 9 and 10), and step 4, the centroid generator, the
 active core, its benches on a bench tank and its two faults
-(``doc/core_study.rst``, ``doc/datasheet.rst`` section 11).
+(``doc/core_study.rst``, ``doc/datasheet.rst`` section 11), and the
+first part of step 5, the tiler and the coarse bank with its AC bench
+(``doc/datasheet.rst`` section 12).
 
 2 Findings of the design review
 ===============================
@@ -251,6 +253,55 @@ fix and coverage.
        at the estimate and at the bound in section 5 of the sizing report
        (1.06% and 1.74% at the typical corners), ``tests/unit_study.test``
        chance-equal-hand, chance-monte-carlo, bound-hand and judge-chance.
+   * - DR25
+     - The composition stopped on the codes that the bank faults make:
+       an idle unit or two units at one code crash it instead of
+       printing monotonic and DNL
+     - high
+     - Compose from each unit's observed state at every code, a
+       switch_errors row, a teraohm shunt on every control net, the
+       label on the varactor side of the cut
+     - Part: every unit's control net carries a top-cell label
+       ``xuR_C_ctrl`` on its spine between the varactor row and the
+       logic (``tests/tiler.test`` bank-labels, with swapped and doubled
+       labels caught in case-swapped and case-twice). The composition,
+       the shunts and switch_errors are the coarse bench of step 5's
+       second part.
+   * - DR26
+     - A 10 s sample is out of reach, and the faults' rebuilds were not
+       budgeted
+     - high
+     - Time one sample before the bench is designed, AC and DC decks, a
+       15 s sample
+     - ``make bank-probe`` times the load, the AC deck and the split DC
+       decks on the extracted bank at tt_room (``doc/datasheet.rst``
+       section 12.6). The faults' rebuilds come with the faults in step
+       5's second part.
+   * - DR27
+     - A failed resistance extraction would take every bank bench down
+     - high
+     - coarse_bank signed off with "c"; the loop's loss from a second
+       extraction, or by hand if that fails
+     - coarse_bank is "c" in ``signoff/dco.toml``. Magic's extresist on
+       the whole bank crashes (signal 11), and on the four loop nets
+       alone it doubles their capacitance, so the loop resistance is
+       worked by hand from the drawn geometry (``sizing/bank_loop.tcl``,
+       ``tests/loop_hand.test`` against an ngspice ladder) and the item
+       stays in ``signoff/pending`` as a 'tool:' row.
+   * - DR28
+     - bank_ac's figures would have counted the plates and the unit loss
+       twice
+     - high
+     - bank_ac's C at both ends and G at code 0 replace the unit sum, the
+       plates and the wiring line together
+     - The sizing script's bank part at the tank against bank_ac within
+       0.5% at tt_room (``tests/bank_data.test``).
+   * - DR29
+     - The control-current method overstates the fine unit's step by 22%
+     - high
+     - The fine bank composed from its state map and the fine unit's C
+       read at the bank node
+     - Step 6, the fine bank and its bench.
 
 3 Cases of the second review
 ============================

@@ -3,6 +3,6 @@
 # ============================================================
 
 source [file join [pwd] layout common.tcl]
-boavar_make mim_cs mim_decap [list target_pf [boavar::size mim_cs_pf]]
+boavar_make mim_cs mim_decap [list target_pf [boavar::size mim_cs_pf] cols [boavar::size mim_cs_cols]]
 
 quit -noprompt

@@ -52,6 +52,11 @@ namespace eval boavar::size {
     variable mim_fine_pf   2.2
     variable mim_mirror_pf 20.0
 
+    # Series capacitor columns: one row of units along the coarse
+    # bank's height, so that every row of straps meets its bottom
+    # plates' bus (lib/boavar/tiler.tcl)
+    variable mim_cs_cols   8
+
     # Active core (architecture 1.6): cross-coupled pairs at
     # core_pair_w um a device in core_pair_nf fingers, both bodies
     # forward biased from the divider node VB (core study,
@@ -79,4 +84,13 @@ namespace eval boavar::size {
 
     # Tail-node MIM decoupler to VDD (pF)
     variable core_tail_pf    5.0
+
+    # Coarse bank bias (architecture 3.5): res_xhigh_po_0p35 units of
+    # bank_res_l um, a divider of bank_div_top units from VDD and
+    # bank_div_bot to VSS (0.75 V, the unit study's gate bias) and
+    # bank_feed units from it to each bank node, about 1 MOhm
+    variable bank_res_l      35.0
+    variable bank_div_top    1
+    variable bank_div_bot    3
+    variable bank_feed       5
 }

@@ -65,5 +65,9 @@ test taps-dummy-coarse {the built coarse unit dummy has every tap contacted} -bo
     lindex [taps [file join $root build gds dummy_coarse.gds] dummy_coarse] 0
 } -result 0
 
+test taps-coarse-bank {the built coarse bank has every tap contacted} -body {
+    lindex [taps [file join $root build gds coarse_bank.gds] coarse_bank] 0
+} -result 0
+
 removeDirectory taps_cases
 cleanupTests

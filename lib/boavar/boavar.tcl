@@ -433,6 +433,74 @@ proc boavar::guard_ring {cell x y gw gh} {
     getcell $cell child 0 0 parent ${x}um ${y}um
 }
 
+# Bounding box and label boxes (um) of a cell already built, in its
+# own coordinates
+proc boavar::child_geometry {cell labels} {
+    variable edit
+    set u 0.005
+    load $cell
+    select top cell
+    set g [dict create bbox [lmap v [box values] {snap [expr {$v * $u}]}]]
+    foreach name $labels {
+        select top cell
+        findlabel $name
+        set b [box values]
+        if {[llength $b] != 4} {
+            load $edit
+            error "boavar: cell $cell has no label $name"
+        }
+        dict set g $name [lmap v $b {snap [expr {$v * $u}]}]
+    }
+    select clear
+    load $edit
+    return $g
+}
+
+# Resistor array of the kit's generator, drawn in a scratch cell:
+# unit centres' x, the end contacts' centre y and the guard ring's
+# centre lines, all about the device's origin
+proc boavar::res_plan {p} {
+    variable edit
+    load boavar_scratch -silent
+    clear_cell
+    box 0 0 0 0
+    sky130::sky130_fd_pr__res_xhigh_po_0p35_draw $p
+    set u 0.005
+    set g [dict create]
+    foreach layer {xpolyres xpolycontact psubdiffcont metal1} {
+        box -200um -200um 200um 200um
+        select area $layer
+        set b [select bbox]
+        select clear
+        if {[llength $b] != 4} {
+            load $edit
+            error "boavar: kit resistor has no $layer"
+        }
+        dict set g $layer [lmap v $b {expr {$v * $u}}]
+    }
+    load $edit
+    set nx [dict get $p nx]
+    set w  [dict get $p w]
+    lassign [dict get $g xpolyres] rx1 ry1 rx2 ry2
+    lassign [dict get $g xpolycontact] cx1 cy1 cx2 cy2
+    lassign [dict get $g psubdiffcont] gx1 gy1 gx2 gy2
+    set pitch [expr {$nx > 1 ? ($rx2 - $rx1 - $w) / ($nx - 1) : 0}]
+    set xs {}
+    for {set i 0} {$i < $nx} {incr i} {
+        lappend xs [snap [expr {$rx1 + $w / 2.0 + $i * $pitch}]]
+    }
+    set hc [expr {[kit_rule contact_size] / 2.0}]
+    return [dict create \
+        xs     $xs \
+        end_y  [snap [expr {($ry2 + $cy2) / 2.0}]] \
+        end_lo [snap $ry2] \
+        end_hi [snap $cy2] \
+        ring   [list [snap [expr {$gx1 + $hc}]] [snap [expr {$gy1 + $hc}]] \
+                     [snap [expr {$gx2 - $hc}]] [snap [expr {$gy2 - $hc}]]] \
+        outer  [lmap v [dict get $g metal1] {snap $v}] \
+    ]
+}
+
 # ------------------------------------------------------------
 # Generators
 # ------------------------------------------------------------
@@ -446,3 +514,5 @@ source [file join $boavar::here decoder.tcl]
 source [file join $boavar::here mim_decap.tcl]
 source [file join $boavar::here centroid.tcl]
 source [file join $boavar::here core.tcl]
+source [file join $boavar::here tiler.tcl]
+source [file join $boavar::here coarse_bank.tcl]

@@ -229,8 +229,9 @@ proc boavar::coarse_unit_draw {{params {}}} {
     pin CN  metal2 $x_cn1 0 $x_cn2 $pitch_y 5
     pin VDD metal1 0 [expr {$yvdd - $r}] $label_l [expr {$yvdd + $r}] 6
     pin VSS metal1 0 [expr {$yvss - $r}] $label_l [expr {$yvss + $r}] 7
+    set ctrl [lmap v [list [expr {$xs - $hs}] [expr {$ydn + $v1_hl}] [expr {$xs + $hs}] [expr {$yl - $nhy}]] {snap $v}]
     if {!$dummy} {
-        netlabel CTRL metal2 [expr {$xs - $hs}] [expr {$ydn + $v1_hl}] [expr {$xs + $hs}] [expr {$yl - $nhy}]
+        netlabel CTRL metal2 {*}$ctrl
     }
 
     return [dict create \
@@ -241,6 +242,7 @@ proc boavar::coarse_unit_draw {{params {}}} {
         logic  [list [snap $xl] [snap $yl]] \
         rows   [list [snap $ydn] [snap $ydp]] \
         rails  [dict create VSS [snap $yvss] VDD [snap $yvdd]] \
+        ctrl   $ctrl \
         pins   [dict create \
             P  [list [snap [lindex $bank(P) 0]] [snap [lindex $bank(P) 1]]] \
             N  [list [snap [lindex $bank(N) 0]] [snap [lindex $bank(N) 1]]] \

@@ -64,74 +64,6 @@ proc boavar::core_blocks {} {
 # Children
 # ------------------------------------------------------------
 
-# Bounding box and label boxes (um) of a cell already built, in its
-# own coordinates
-proc boavar::core_child {cell labels} {
-    variable edit
-    set u 0.005
-    load $cell
-    select top cell
-    set g [dict create bbox [lmap v [box values] {snap [expr {$v * $u}]}]]
-    foreach name $labels {
-        select top cell
-        findlabel $name
-        set b [box values]
-        if {[llength $b] != 4} {
-            load $edit
-            error "boavar: cell $cell has no label $name"
-        }
-        dict set g $name [lmap v $b {snap [expr {$v * $u}]}]
-    }
-    select clear
-    load $edit
-    return $g
-}
-
-# Resistor array of the kit's generator, drawn in a scratch cell:
-# unit centres' x, the end contacts' centre y and the guard ring's
-# centre lines, all about the device's origin
-proc boavar::core_res_plan {p} {
-    variable edit
-    load boavar_scratch -silent
-    clear_cell
-    box 0 0 0 0
-    sky130::sky130_fd_pr__res_xhigh_po_0p35_draw $p
-    set u 0.005
-    set g [dict create]
-    foreach layer {xpolyres xpolycontact psubdiffcont metal1} {
-        box -200um -200um 200um 200um
-        select area $layer
-        set b [select bbox]
-        select clear
-        if {[llength $b] != 4} {
-            load $edit
-            error "boavar: kit resistor has no $layer"
-        }
-        dict set g $layer [lmap v $b {expr {$v * $u}}]
-    }
-    load $edit
-    set nx [dict get $p nx]
-    set w  [dict get $p w]
-    lassign [dict get $g xpolyres] rx1 ry1 rx2 ry2
-    lassign [dict get $g xpolycontact] cx1 cy1 cx2 cy2
-    lassign [dict get $g psubdiffcont] gx1 gy1 gx2 gy2
-    set pitch [expr {$nx > 1 ? ($rx2 - $rx1 - $w) / ($nx - 1) : 0}]
-    set xs {}
-    for {set i 0} {$i < $nx} {incr i} {
-        lappend xs [snap [expr {$rx1 + $w / 2.0 + $i * $pitch}]]
-    }
-    set hc [expr {[kit_rule contact_size] / 2.0}]
-    return [dict create \
-        xs     $xs \
-        end_y  [snap [expr {($ry2 + $cy2) / 2.0}]] \
-        end_lo [snap $ry2] \
-        end_hi [snap $cy2] \
-        ring   [list [snap [expr {$gx1 + $hc}]] [snap [expr {$gy1 + $hc}]] \
-                     [snap [expr {$gx2 - $hc}]] [snap [expr {$gy2 - $hc}]]] \
-        outer  [lmap v [dict get $g metal1] {snap $v}] \
-    ]
-}
-
 # ------------------------------------------------------------
 # Generator
 # ------------------------------------------------------------
@@ -159,15 +91,15 @@ proc boavar::core_draw {{params {}}} {
 
     # Decouplers, built by their own scripts, and the resistor array:
     # mirror filter units 0 and 1, then the divider's top and bottom
-    set cm [core_child mim_mirror {TOP BOT VSS}]
-    set ct [core_child mim_tail {TOP BOT VSS}]
+    set cm [child_geometry mim_mirror {TOP BOT VSS}]
+    set ct [child_geometry mim_tail {TOP BOT VSS}]
     set n_rf  [size core_rf_units]
     set n_top [size core_vb_top]
     set n_bot [size core_vb_bot]
     set nres  [expr {$n_rf + $n_top + $n_bot}]
     set rp [dict create l [size core_res_l] nx $nres guard 1 \
         viagb 100 viagt 100]
-    set rg [core_res_plan [kit_params res_xhigh_po_0p35 $rp]]
+    set rg [res_plan [kit_params res_xhigh_po_0p35 $rp]]
     if {$n_rf != 2 || $n_top % 2 != 1 || $n_bot % 2 != 1} {
         error "boavar: core draws a filter of 2 units and divider halves of odd counts, not $n_rf, $n_top and $n_bot"
     }

@@ -221,8 +221,9 @@ proc boavar::fine_unit_draw {{params {}}} {
     pin CN  metal2 $x_cn1 0 $x_cn2 $pitch_y 5
     pin VDD metal1 0 [expr {$yvdd - $r}] $label_l [expr {$yvdd + $r}] 6
     pin VSS metal1 0 [expr {$yvss - $r}] $label_l [expr {$yvss + $r}] 7
+    set ctrl [lmap v [list [expr {$xs - $hs}] [expr {$yd + $v1_hl}] [expr {$xs + $hs}] [expr {$yvss - $r}]] {snap $v}]
     if {!$dummy} {
-        netlabel CTRL metal2 [expr {$xs - $hs}] [expr {$yd + $v1_hl}] [expr {$xs + $hs}] [expr {$yvss - $r}]
+        netlabel CTRL metal2 {*}$ctrl
     }
 
     return [dict create \
@@ -232,6 +233,7 @@ proc boavar::fine_unit_draw {{params {}}} {
         logic  [list $xl $yl] \
         pair   [list $xn $xp $yd] \
         rails  [dict create VSS $yvss VDD $yvdd] \
+        ctrl   $ctrl \
         pins   [dict create \
             P  [list [snap [lindex $bank(P) 0]] [snap [lindex $bank(P) 1]]] \
             N  [list [snap [lindex $bank(N) 0]] [snap [lindex $bank(N) 1]]] \

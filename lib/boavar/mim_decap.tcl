@@ -22,7 +22,8 @@
 # mim_s: met3 between units, the kit's own array spacing, which
 # keeps each mimcap 1.4 um from its neighbour's met3 (capm.11,
 # 1.34 um). top_s: the kit's met4 surround of the top plate's
-# contact, past which the bottom strap keeps strap_gap.
+# contact, past which the bottom strap keeps strap_gap. cols, when
+# given, sets the column count in place of mim_shape's choice.
 proc boavar::mim_decap_defaults {} {
     return [dict create \
         target_pf  ""   \
@@ -32,6 +33,7 @@ proc boavar::mim_decap_defaults {} {
         strap_gap  0.6  \
         ring_gap   2.0  \
         aspect_max 2.0  \
+        cols       ""   \
         mim_s      1.2  \
         top_s      0.005 \
         rail_w     0.30 \
@@ -188,7 +190,13 @@ proc boavar::mim_decap_draw {{params {}}} {
     lassign [dict get $ub metal4] m4x1 m4y1 m4x2 m4y2
     set px [expr {$m3x2 - $m3x1 + $mim_s}]
     set py [expr {$m3y2 - $m3y1 + $mim_s}]
-    lassign [mim_shape $n $px $py $aspect_max] rows cols
+    if {$cols eq ""} {
+        lassign [mim_shape $n $px $py $aspect_max] rows cols
+    } elseif {![string is integer -strict $cols] || $cols < 1 || $cols > $n} {
+        error "boavar: mim_decap needs cols from 1 to its $n units, not '$cols'"
+    } else {
+        set rows [expr {($n + $cols - 1) / $cols}]
+    }
 
     # Straps in the unit's frame: top over the plate's contact,
     # bottom from strap_gap past the plate's met4 to the column's edge
