@@ -23,7 +23,7 @@ LIB     := $(wildcard lib/boavar/*.tcl) layout/sizes.tcl layout/common.tcl
 GDS     := $(CELLS:%=build/gds/%.gds)
 SPICE   := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all layout netlist test signoff sizing unit-data mismatch sweep variants layout-grid study core-study core-standin clean
+.PHONY: all layout netlist test signoff sizing unit-data mismatch sweep variants layout-grid study core-study core-standin bank-probe bank-doc clean
 
 all: layout netlist
 
@@ -240,6 +240,30 @@ core-standin:
 $(STANDIN)/%.out: benches/core.tcl benches/core_meas.tcl benches/core_standin.tcl \
     sizing/bench_tank.tcl tests/cases/core_standin.spice
 	tclsh benches/core_standin.tcl run $(subst /, ,$(*D)) tests/cases/core_standin.spice $(@D)
+
+# ------------------------------------------------------------
+# Coarse bench sample probe, outside CI
+# ------------------------------------------------------------
+#
+# Times the decks of one coarse bench sample on the coarse bank as
+# the last signoff run extracted it (architecture 3.5 item 4,
+# design review DR26); doc/datasheet.rst section 12.6
+bank-probe:
+	@test -f build/signoff/dco/netlists/coarse_bank.spice || \
+	    { echo "bank-probe: run make signoff first"; exit 1; }
+	tclsh benches/bank_probe.tcl build/signoff/dco/netlists/coarse_bank.spice build/bank_probe \
+	    | tee build/bank_probe.txt
+
+# Coarse bank C and Q at the 17 codes at every corner, outside CI:
+# bank_ac with all_codes = 1, then the datasheet's table and plot
+# (doc/bank_ac.rst, doc/bank_ac.svg, section 12.4)
+BANK_DOC := build/sim_bank_codes
+
+bank-doc: all
+	@mkdir -p build/log
+	signoff sim signoff/dco.toml bank_ac --at all_codes=1 -j $(JOBS) --out $(BANK_DOC) \
+	    > build/log/bank_doc.log 2>&1 || { tail -5 build/log/bank_doc.log; exit 1; }
+	$${PYTHON_EXE:-python3} doc/bank_plot.py $(BANK_DOC)/spec doc/bank_ac
 
 clean:
 	rm -rf build

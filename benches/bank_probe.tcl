@@ -15,15 +15,18 @@
 #          AC at 915 MHz driven from LP alone, then from LN alone,
 #          with every control low, then every control high
 #   dec    the decoders with their lines: one operating point at
-#          each of the 256 codes
+#          each of the 16 codes of a decoder, both decoders at once
+#          (C[7:4] = C[3:0]); the two share no net, so their 16 line
+#          states each give the lines at all 256 bank codes
 #   gates  the 255 unit gates with their row and column lines on
 #          sources: one operating point for each of the four level
 #          pairs of row and column lines, as the split deck solves
 #          each gate once for each triplet its lines present
 # Operating points start as bank_ac's do: controls low, the bank
-# nodes and VG at the gate bias (benches/bank_ac.sp). Devices whose
-# every terminal lies on VDD or VSS are dropped, and
-# nets that only capacitors touch get a teraohm to VSS. The decks
+# nodes and VG at the gate bias (benches/bank_ac.sp). Transistors
+# outside the unit gates and the decoders are dropped: the dummies'
+# gates, whose inputs sit on VSS and whose outputs reach no live
+# net. Nets that only capacitors touch get a teraohm to VSS. The decks
 # hold the bank's lines flat, VSS on ground.
 # Prints one "probe PART SECONDS" line a deck and the sample time
 # they imply; exits 1 when a deck fails or prints no result.
@@ -82,7 +85,7 @@ proc probe::flat {ports lines extra} {
     }
     set k 0
     foreach n [lsort -unique $caps] {
-        if {![dict exists $wired $n]} { lappend extra [list Rfloat[incr k] $n VSS 1e12] }
+        if {![dict exists $wired $n]} { lappend extra [list Rtera[incr k] $n VSS 1e12] }
     }
     set out [list "vgnd VSS 0 0"]
     foreach w [concat $lines $extra] { lappend out [join $w " "] }
@@ -130,9 +133,11 @@ proc probe::main {argv} {
             foreach n $t { if {[regexp {^xu\d+_\d+_ctrl$} $n]} { lappend ctrl $n } }
             continue
         }
-        if {[llength [lsearch -all -inline -not -regexp $t {^(VDD|VSS)$}]] == 0} continue
-        if {[lsearch -regexp $t {^xd\d+_\d+_}] >= 0} continue
-        if {[lsearch -regexp $t {^xu\d+_\d+_}] >= 0} { lappend gates $w } else { lappend decoder $w }
+        if {[lsearch -regexp $t {^xu\d+_\d+_}] >= 0} {
+            lappend gates $w
+        } elseif {[lsearch -regexp $t {^(xrow|xcol|q[rc]\d+$|C\d$)}] >= 0} {
+            lappend decoder $w
+        }
     }
     set ctrl [lsort -unique $ctrl]
     if {[llength $ctrl] != 255} { error "probe: [llength $ctrl] control nets, not 255" }
@@ -141,7 +146,7 @@ proc probe::main {argv} {
     # Whole bank: one operating point at code 0; its load read from
     # ngspice's own account (ngspice refuses a deck with no analysis)
     set deck "* probe load\n$header\n.include [file normalize $netlist]\n"
-    append deck "xdut vdd 0 lp ln 0 0 0 0 0 0 0 0 coarse_bank\nvsup vdd 0 1\n"
+    append deck "xdut vdd 0 lp ln 0 0 0 0 0 0 0 0 coarse_bank\nvsup vdd 0 1\nvlp lp 0 0.5\nvln ln 0 0.5\n"
     append deck ".nodeset v(xdut.p)=0.75 v(xdut.n)=0.75 v(xdut.vg)=0.75\n"
     foreach n $ctrl { append deck ".nodeset v(xdut.$n)=0\n" }
     append deck ".option klu\n.control\nop\nrusage all\necho loaded = 1\n.endc\n.end"
@@ -173,14 +178,15 @@ proc probe::main {argv} {
     append deck "let n_ac = 4\nprint n_ac\n.endc\n.end"
     dict set times ac [run $dir ac $deck n_ac]
 
-    # Decoder deck: 256 codes
+    # Decoder deck: 16 codes on both decoders
     set deck "* probe dec\n$header\n[flat $ports $decoder {}]\n"
     append deck "vsup VDD 0 1\n"
     foreach b {7 6 5 4 3 2 1 0} { append deck "vc$b C$b 0 0\n" }
     append deck ".option klu\n.control\nlet n = 0\n"
-    append deck "while n < 256\n"
+    append deck "while n < 16\n"
     foreach b {7 6 5 4 3 2 1 0} {
-        append deck "  alter vc$b dc = floor(n / [expr {1 << $b}]) - 2 * floor(n / [expr {2 << $b}])\n"
+        set k [expr {$b % 4}]
+        append deck "  alter vc$b dc = floor(n / [expr {1 << $k}]) - 2 * floor(n / [expr {2 << $k}])\n"
     }
     append deck "  op\n  let n = n + 1\nend\nprint n\n.endc\n.end"
     dict set times dec [run $dir dec $deck n]

@@ -64,6 +64,7 @@ Other targets, all outside CI:
 | `make layout-grid JOBS=N` | runs drc and lvs on the generator's whole grid |
 | `make core-study JOBS=N` | runs the schematic-level core variants on the bench tank and rewrites `doc/core_study.txt` |
 | `make core-standin` | runs the core's tran and supply benches on the stand-in netlist of `tests/cases`, off signoff |
+| `make bank-probe` | times the AC and DC decks of one coarse bench sample on the coarse bank of the last signoff run |
 
 The unit study and its choice are `doc/unit_study.rst`, the core study
 and its choice `doc/core_study.rst`.
