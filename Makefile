@@ -77,15 +77,17 @@ sizing:
 	tclsh sizing/bench_tank_gen.tcl > build/bench_tank.tcl
 	mv build/bench_tank.tcl sizing/bench_tank.tcl
 
-# Unit, block and core data from the last signoff run's unit_ac,
-# mim_ac, decoder_dc, tran and supply benches
+# Unit, block, core and bank data from the last signoff run's
+# unit_ac, mim_ac, decoder_dc, tran, supply and bank_ac benches
 unit-data:
 	tclsh sizing/unit_data_gen.tcl build/signoff/dco > build/unit_data.tcl
 	tclsh sizing/block_data_gen.tcl build/signoff/dco > build/block_data.tcl
 	tclsh sizing/core_data_gen.tcl build/signoff/dco > build/core_data.tcl
+	tclsh sizing/bank_data_gen.tcl build/signoff/dco > build/bank_data.tcl
 	mv build/unit_data.tcl sizing/unit_data.tcl
 	mv build/block_data.tcl sizing/block_data.tcl
 	mv build/core_data.tcl sizing/core_data.tcl
+	mv build/bank_data.tcl sizing/bank_data.tcl
 
 # Unit mismatch run, outside CI: MISMATCH_SAMPLES seeds at tt_room,
 # then the sigma table. The table is written only when every sample holds

@@ -4,14 +4,22 @@
 #
 # Part of the sizing script; sizing.tcl sources it.
 
-proc sizing::analyse {units plan {blocks ""} {core ""}} {
+# Small-signal tank at every corner. Without bank figures the coarse
+# bank is the unit model: 255 units and the bottom plates behind Cs,
+# the fixed lines at the tank, unit loss and the wiring_r_ohm loop.
+# With them (sizing/bank.tcl) bank_ac's ends and loss stand for the
+# units, the plates and the wiring, and the hand loop for the loop
+# line; the unit model's curve still gives the steps, the DNL and the
+# largest frequency step, set on bank_ac's code-255 end.
+proc sizing::analyse {units plan {blocks ""} {core ""} {bank ""}} {
     set l    [dict get $plan tank l_h]
     set pad  [dict get $plan tank pad_f]
     set n    [dict get $plan bank units]
 
     set res [dict create corners {}]
     dict for {c figs} [dict get $units corners] {
-        set pt   [corner_parts $plan $blocks $c $figs $core]
+        set pt   [corner_parts $plan $blocks $c $figs $core $bank]
+        set drawn [dict get $pt bank]
         set cs   [dict get $pt cs]
         set cpar [dict get $pt cpar]
         set ctank_fix [expr {[dict get $pt cfix_tank] + $pad}]
@@ -20,17 +28,37 @@ proc sizing::analyse {units plan {blocks ""} {core ""}} {
         lassign [bank_curve $con $coff $n $cs $cpar] raw eff
         set st   [steps $eff]
         set d    [dnl $st]
-        set c_low  [expr {$ctank_fix + [lindex $eff 0]}]
-        set c_high [expr {$ctank_fix + [lindex $eff end]}]
+        if {$drawn eq ""} {
+            set bank0   [lindex $eff 0]
+            set bank255 [lindex $eff end]
+            set curve_fix $ctank_fix
+        } else {
+            set bank0   [dict get $drawn c0]
+            set bank255 [dict get $drawn c255]
+            set curve_fix [expr {$ctank_fix + $bank255 - [lindex $eff end]}]
+        }
+        set c_low  [expr {$ctank_fix + $bank0}]
+        set c_high [expr {$ctank_fix + $bank255}]
         set f_low  [freq $c_low $l]
         set f_high [freq $c_high $l]
-        lassign [max_freq_step $eff $ctank_fix $l] dfc at
-        set r0   [reff $figs 0 $n $f_low $cs $plan 1.0 $cpar]
-        set r255 [reff $figs $n $n $f_high $cs $plan 1.0 $cpar]
+        lassign [max_freq_step $eff $curve_fix $l] dfc at
+        if {$drawn eq ""} {
+            set r0   [reff $figs 0 $n $f_low $cs $plan 1.0 $cpar]
+            set r255 [reff $figs $n $n $f_high $cs $plan 1.0 $cpar]
+            set side_raw0   [lindex $raw 0]
+            set side_raw255 [lindex $raw end]
+        } else {
+            set r0   [reff_bank $drawn 0 $f_low $plan]
+            set r255 [reff_bank $drawn 255 $f_high $plan]
+            set side_raw0   [dict get $drawn raw0]
+            set side_raw255 [dict get $drawn raw255]
+        }
         dict set res corners $c [dict create \
-            parts $pt cs $cs cpar $cpar cfix [dict get $pt cfix] ctank_fix $ctank_fix \
+            parts $pt bank $drawn cs $cs cpar $cpar cfix [dict get $pt cfix] ctank_fix $ctank_fix \
             raw0 [lindex $raw 0] raw255 [lindex $raw end] \
             eff0 [lindex $eff 0] eff255 [lindex $eff end] \
+            side_raw0 $side_raw0 side_raw255 $side_raw255 \
+            bank0 $bank0 bank255 $bank255 \
             comp0 [compression [lindex $raw 0] $cs] \
             comp255 [compression [lindex $raw end] $cs] \
             dnl $d step_max [tcl::mathfunc::max {*}$st] \
@@ -97,7 +125,10 @@ proc sizing::power {res plan ib {core ""}} {
 # Measured core at code 0: the tail current the bench drew, from
 # its VDD current less the reference and the leakage source (the
 # core's own divider stays in), and the amplitude factor, peak
-# over tail times the bench tank's Reff
+# over tail times the Reff of the bench tank it ran on. Take that
+# Reff from the bench's deck, not from this analysis: once the tank
+# here moves, the factor would carry the new Reff and the tail for
+# the target would not move with it.
 proc sizing::core_factors {res plan core} {
     set s   [dict get $plan supply]
     set out [dict create]
@@ -108,15 +139,17 @@ proc sizing::core_factors {res plan core} {
         if {$itail <= 0} {
             error "sizing: core at $c draws no tail current beside the reference and leakage"
         }
-        dict set out $c [dict create itail $itail \
-            factor [expr {[dict get $k amp_c0_v] / ($itail * [dict get $r r0 reff])}]]
+        dict set out $c [dict create itail $itail rbench [dict get $k rbench_c0_ohm] \
+            factor [expr {[dict get $k amp_c0_v] / ($itail * [dict get $k rbench_c0_ohm])}]]
     }
     return $out
 }
 
 # High end with the off state at its code-255 swing: the ideal-tank
-# code-255 peak scaled by the tail, divided down by Cs to the bank
-# nodes, half a side; only the bare fingers grow, wiring does not
+# code-255 peak scaled by the tail, or the core bench's, divided down
+# by Cs to the bank nodes, half a side; only the bare fingers grow,
+# wiring does not. With the drawn bank the growth of 255 off units
+# goes behind Cs on top of bank_ac's code-255 bank side.
 proc sizing::high_end {res units plan geom sweep ib {core ""}} {
     set l    [dict get $plan tank l_h]
     set n    [dict get $plan bank units]
@@ -124,24 +157,32 @@ proc sizing::high_end {res units plan geom sweep ib {core ""}} {
     dict for {c r} [dict get $res corners] {
         set cs    [dict get $r cs]
         set fix   [dict get $r ctank_fix]
+        set drawn [dict get $r bank]
         if {$core eq ""} {
             set v255 [expr {[dict get $plan amp255 $c] * $ib / [dict get $plan amp_ref_a]}]
         } else {
             set v255 [dict get $core corners $c amp_c255_v]
         }
-        set side  [expr {$v255 / 2.0 * $cs / ($cs + [dict get $r raw255])}]
+        set side  [expr {$v255 / 2.0 * $cs / ($cs + [dict get $r side_raw255])}]
         set g     [off_growth $sweep $c [dict get $geom w] [dict get $geom l] [dict get $geom bias] $side]
         set cfing [finger_off $sweep $c [dict get $geom w] [dict get $geom l] [dict get $geom bias]]
         set dc    [expr {[dict get $geom nf] / 2.0 * $cfing * $g}]
         set coff  [expr {[dict get $units corners $c c_off_ff] * 1e-15 + $dc}]
-        set raw   [expr {$n * $coff + [dict get $r cpar]}]
-        set eff   [expr {$cs * $raw / ($cs + $raw)}]
-        set chigh [expr {$fix + $eff}]
+        if {$drawn eq ""} {
+            set raw       [expr {$n * $coff + [dict get $r cpar]}]
+            set bank_high [expr {$cs * $raw / ($cs + $raw)}]
+        } else {
+            set raw       [expr {[dict get $drawn raw255] + $n * $dc}]
+            set bank_high [expr {[dict get $drawn c255] + $cs * $raw / ($cs + $raw) \
+                                 - $cs * [dict get $drawn raw255] / ($cs + [dict get $drawn raw255])}]
+        }
+        set chigh [expr {$fix + $bank_high}]
+
         # Block fixed part that would put this corner at the target
-        set cmax  [expr {[tank_c [dict get $plan targets f_high_hz] $l] - $eff \
+        set cmax  [expr {[tank_c [dict get $plan targets f_high_hz] $l] - $bank_high \
                          - [dict get $plan tank pad_f] + [dict get $r parts cref]}]
-        dict set out $c [dict create v255 $v255 side $side growth $g \
-            dc $dc c_off_ls $coff c_high $chigh f_high [freq $chigh $l] fix_at_target $cmax]
+        dict set out $c [dict create v255 $v255 side $side growth $g dc $dc c_off_ls $coff \
+            bank_ls $bank_high c_high $chigh f_high [freq $chigh $l] fix_at_target $cmax]
     }
     return $out
 }
@@ -151,10 +192,10 @@ proc sizing::high_end {res units plan geom sweep ib {core ""}} {
 # mean Q under mismatch, power, large-signal high end and the
 # DNL-fail chance. mm holds step_sigma, samples and q_on_mean of
 # the unit's mismatch run at tt_room.
-proc sizing::evaluate {units plan geom sweep mm {blocks ""} {core ""}} {
+proc sizing::evaluate {units plan geom sweep mm {blocks ""} {core ""} {bank ""}} {
     variable dnl_limit
     variable dnl_samples
-    set res    [analyse $units $plan $blocks $core]
+    set res    [analyse $units $plan $blocks $core $bank]
     set n      [dict get $plan bank units]
     set target [dict get $plan supply amp_target_v]
     set sigma  [dict get $mm step_sigma]
@@ -166,14 +207,19 @@ proc sizing::evaluate {units plan geom sweep mm {blocks ""} {core ""}} {
 
     dict for {c r} [dict get $res corners] {
         set cs    [dict get $r cs]
-        set side0 [expr {$target / 2.0 * $cs / ($cs + [dict get $r raw0])}]
+        set side0 [expr {$target / 2.0 * $cs / ($cs + [dict get $r side_raw0])}]
         set qr    [on_q_ratio $sweep $c [dict get $geom w] [dict get $geom l] \
                        [dict get $geom bias] $side0]
         set figs  [dict get $units corners $c]
         dict set res corners $c qratio0 $qr
         dict set res corners $c side0 $side0
-        dict set res corners $c r0 [reff $figs 0 $n [dict get $r f_low] $cs $plan \
-            [expr {$qr * $qmm}] [dict get $r cpar]]
+        if {[dict get $r bank] eq ""} {
+            dict set res corners $c r0 [reff $figs 0 $n [dict get $r f_low] $cs $plan \
+                [expr {$qr * $qmm}] [dict get $r cpar]]
+        } else {
+            dict set res corners $c r0 [reff_bank [dict get $r bank] 0 [dict get $r f_low] $plan \
+                [expr {$qr * $qmm}]]
+        }
     }
     set cf ""
     set factors ""

@@ -7,7 +7,7 @@
 # Capacitance in F, resistance in Ohm, current in A; c0 and r0 at
 # coarse code 0, c255 and r255 at code 255, across LP and LN.
 
-set bench_tank_source {sizing/sizing.tcl on unit data of signoff 1.6c run of unit_ac on the extracted coarse_unit, commit a532207, clean tree}
+set bench_tank_source {sizing/sizing.tcl on unit data of signoff 1.6c run of unit_ac on the extracted coarse_unit, commit 78e9bab, clean tree; bank data of signoff 1.6c run of bank_ac on the extracted coarse_bank, commit 78e9bab, clean tree}
 
 set bench_tank_fixed {
     l_h      12e-9
@@ -16,13 +16,13 @@ set bench_tank_fixed {
 }
 
 set bench_tank {
-    ff_cold  {c0_f 3.85870e-12 r0_ohm 5610.7 c255_f 1.92243e-12 r255_ohm 59415.7 leak_a 2.6029e-09}
-    ff_hot   {c0_f 3.85774e-12 r0_ohm 3991.6 c255_f 1.89580e-12 r255_ohm 46722.9 leak_a 1.8760e-06}
-    ff_room  {c0_f 3.85822e-12 r0_ohm 4604.7 c255_f 1.90803e-12 r255_ohm 51800.9 leak_a 1.0794e-07}
-    ss_cold  {c0_f 3.42087e-12 r0_ohm 3055.7 c255_f 1.74274e-12 r255_ohm 45384.3 leak_a 2.3136e-09}
-    ss_hot   {c0_f 3.41750e-12 r0_ohm 2127.5 c255_f 1.74046e-12 r255_ohm 34023.5 leak_a 1.1722e-08}
-    ss_room  {c0_f 3.41923e-12 r0_ohm 2473.6 c255_f 1.74146e-12 r255_ohm 38429.5 leak_a 2.4605e-09}
-    tt_cold  {c0_f 3.66174e-12 r0_ohm 3946.4 c255_f 1.81639e-12 r255_ohm 49636.7 leak_a 2.3326e-09}
-    tt_hot   {c0_f 3.65972e-12 r0_ohm 2769.2 c255_f 1.80834e-12 r255_ohm 37827.0 leak_a 1.6067e-07}
-    tt_room  {c0_f 3.66075e-12 r0_ohm 3210.6 c255_f 1.81199e-12 r255_ohm 42451.9 leak_a 5.7951e-09}
+    ff_cold  {c0_f 3.66201e-12 r0_ohm 4680.1 c255_f 1.73327e-12 r255_ohm 33794.9 leak_a 2.6029e-09}
+    ff_hot   {c0_f 3.66128e-12 r0_ohm 3468.3 c255_f 1.70715e-12 r255_ohm 29091.9 leak_a 1.8760e-06}
+    ff_room  {c0_f 3.66213e-12 r0_ohm 3937.0 c255_f 1.71910e-12 r255_ohm 31038.3 leak_a 1.0794e-07}
+    ss_cold  {c0_f 3.22848e-12 r0_ohm 2713.6 c255_f 1.55650e-12 r255_ohm 29355.0 leak_a 2.3136e-09}
+    ss_hot   {c0_f 3.22593e-12 r0_ohm 1935.6 c255_f 1.55424e-12 r255_ohm 23716.9 leak_a 1.1722e-08}
+    ss_room  {c0_f 3.22704e-12 r0_ohm 2233.8 c255_f 1.55522e-12 r255_ohm 25907.2 leak_a 2.4605e-09}
+    tt_cold  {c0_f 3.46387e-12 r0_ohm 3533.7 c255_f 1.62899e-12 r255_ohm 30541.5 leak_a 2.3326e-09}
+    tt_hot   {c0_f 3.46578e-12 r0_ohm 2478.6 c255_f 1.62107e-12 r255_ohm 25411.6 leak_a 1.6067e-07}
+    tt_room  {c0_f 3.46640e-12 r0_ohm 2845.2 c255_f 1.62469e-12 r255_ohm 27515.5 leak_a 5.7951e-09}
 }

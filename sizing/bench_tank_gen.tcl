@@ -27,7 +27,11 @@ proc bench_tank_file {inputs} {
     lappend out "# Capacitance in F, resistance in Ohm, current in A; c0 and r0 at"
     lappend out "# coarse code 0, c255 and r255 at code 255, across LP and LN."
     lappend out ""
-    lappend out "set bench_tank_source {sizing/sizing.tcl on unit data of [dict get [sizing::load_units [dict get $inputs units]] source]}"
+    set src "sizing/sizing.tcl on unit data of [dict get [sizing::load_units [dict get $inputs units]] source]"
+    if {[dict exists $inputs bank] && [dict get $inputs bank] ne ""} {
+        append src "; bank data of [dict get [sizing::load_bank [dict get $inputs bank]] source]"
+    }
+    lappend out "set bench_tank_source {$src}"
     lappend out ""
     lappend out "set bench_tank_fixed {"
     lappend out [format "    %-8s %s" l_h    [dict get $plan tank l_h]]

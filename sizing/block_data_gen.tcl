@@ -2,10 +2,11 @@
 # block_data_gen.tcl  Writes block_data.tcl from signoff's bench runs
 # ============================================================
 #
-# Usage: tclsh sizing/block_data_gen.tcl build/signoff/dco > sizing/block_data.tcl
+# Usage: tclsh sizing/block_data_gen.tcl RUN_DIR ?CHECKOUT? > sizing/block_data.tcl
 # Reads each corner's run.log of the unit_ac (fine unit figures),
 # mim_ac and decoder_dc benches, and names the run by signoff's
-# version and the commit of the checkout it ran in.
+# version and the commit of the checkout it ran in: CHECKOUT, or the
+# one that holds RUN_DIR as build/signoff/NAME.
 
 source [file join [file dirname [file normalize [info script]]] sizing.tcl]
 
@@ -23,12 +24,12 @@ proc fail {msg} {
     exit 1
 }
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh sizing/block_data_gen.tcl RUN_DIR"
+if {[llength $argv] ni {1 2}} {
+    puts stderr "usage: tclsh sizing/block_data_gen.tcl RUN_DIR ?CHECKOUT?"
     exit 2
 }
-set run [lindex $argv 0]
-if {[catch {sizing::run_report $run} report]} { fail $report }
+lassign $argv run checkout
+if {[catch {sizing::run_report $run $checkout} report]} { fail $report }
 set rep   [file join $run report.json]
 set state [dict get $report state]
 if {![dict exists $report inputs]} { fail "$rep lacks its inputs" }

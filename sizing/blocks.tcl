@@ -138,12 +138,18 @@ proc sizing::fine_leak {figs} {
 # fine bank at mid code against fine_mid_f, and the Cs plates at
 # the tank at code 255 against mim_bias_f, which also holds the
 # bias resistors. Both lines also cover array wiring that no
-# extracted cell holds yet.
-proc sizing::corner_parts {plan blocks c figs {core ""}} {
+# extracted cell holds yet. With the drawn bank's figures both lines
+# leave: bank_ac holds the plates, the bias resistors and the
+# wiring, and its code-255 figure less the bare units behind Cs is
+# the bank's share of the fixed part (bank, cref).
+proc sizing::corner_parts {plan blocks c figs {core ""} {bank ""}} {
     set n    [dict get $plan bank units]
     set fix  [dict get $plan fixed]
-    set parts [dict create cs [dict get $plan bank cs_f] cpar 0.0 ctop 0.0 cref 0.0 fine "" \
+    set parts [dict create cs [dict get $plan bank cs_f] cpar 0.0 ctop 0.0 cref 0.0 fine "" bank "" \
         decoders_a [dict get $plan supply decoders_a] fine_leak [unit_leak $figs]]
+    if {$blocks eq "" && $bank ne ""} {
+        error "sizing: the drawn bank's figures need the block figures of its series capacitors"
+    }
     if {$blocks eq ""} {
         set cfix 0.0
         dict for {k v} $fix { set cfix [expr {$cfix + $v}] }
@@ -180,18 +186,31 @@ proc sizing::corner_parts {plan blocks c figs {core ""}} {
         set k [dict get $core corners $c]
         set core_in [expr {max([dict get $k ccore_c0_pf], [dict get $k ccore_c255_pf]) * 1e-12}]
     }
+
+    # Drawn bank in place of the plate and wiring lines
+    set drawn ""
+    if {$bank ne ""} {
+        set drawn [bank_corner $bank $c $n $cs $ctop $cpar \
+                       [expr {[dict get $figs c_on_ff] * 1e-15}] \
+                       [expr {[dict get $figs c_off_ff] * 1e-15}]]
+        set cref  [dict get $drawn fix255]
+    }
     set cfix 0.0
     dict for {k v} $fix {
         switch -- $k {
-            mim_bias_f { set v $mim_in }
+            mim_bias_f { set v [expr {$drawn eq "" ? $mim_in : 0.0}] }
+            wiring_f   { set v [expr {$drawn eq "" ? $v : 0.0}] }
             fine_mid_f { set v $fin_in }
             core_f     { set v $core_in }
         }
         set cfix [expr {$cfix + $v}]
     }
+    if {$drawn ne ""} {
+        set cfix [expr {$cfix + $cref}]
+    }
     return [dict merge $parts [dict create cs $cs cpar $cpar ctop $ctop fine $fb \
         fine_mid $mid plates $plates cref $cref mim_in $mim_in fine_in $fin_in core_in $core_in \
-        cfix $cfix cfix_tank [expr {$cfix - $cref}] \
+        cfix $cfix cfix_tank [expr {$cfix - $cref}] bank $drawn \
         decoders_a [expr {4 * [dict get $b decoder_ileak_na] * 1e-9}] \
         fine_leak [fine_leak $b]]]
 }

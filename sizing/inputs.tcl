@@ -81,8 +81,10 @@ proc sizing::checkout {dir} {
 
 # report.json of a signoff run folder ROOT/build/signoff/NAME as a
 # dict, with the state of the checkout at ROOT under the key state;
-# error on a missing or garbled report or one without its version
-proc sizing::run_report {run} {
+# error on a missing or garbled report or one without its version.
+# A run folder copied out of its checkout names that checkout in
+# checkout instead.
+proc sizing::run_report {run {checkout ""}} {
     package require json
     set rep [file join $run report.json]
     if {![file readable $rep]} { error "$rep not found" }
@@ -93,9 +95,18 @@ proc sizing::run_report {run} {
     }
     close $fh
     if {![dict exists $report version]} { error "$rep lacks its version" }
-    set root [file dirname [file dirname [file dirname [file normalize $run]]]]
-    dict set report state [checkout $root]
+    dict set report state [checkout [run_checkout $run $checkout]]
     return $report
+}
+
+# Checkout a run was made in: the one given, or ROOT of its folder
+# ROOT/build/signoff/NAME
+proc sizing::run_checkout {run checkout} {
+    if {$checkout ne ""} {
+        if {![file isdirectory $checkout]} { error "checkout $checkout not found" }
+        return $checkout
+    }
+    return [file dirname [file dirname [file dirname [file normalize $run]]]]
 }
 
 # Measured unit data: source text and one dictionary per corner

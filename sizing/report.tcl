@@ -23,16 +23,26 @@ proc sizing::report {inputs} {
     if {[dict exists $inputs core] && [dict get $inputs core] ne ""} {
         set core [load_core [dict get $inputs core]]
     }
+    set bank   ""
+    if {[dict exists $inputs bank] && [dict get $inputs bank] ne ""} {
+        foreach k {geometry tech} {
+            if {![dict exists $inputs $k] || [dict get $inputs $k] eq ""} {
+                error "sizing: the bank data needs its -$k input for the loop"
+            }
+        }
+        set bank [load_bank_inputs [dict get $inputs bank] [dict get $inputs geometry] \
+                      [dict get $inputs tech]]
+    }
     set l      [dict get $plan tank l_h]
     set n      [dict get $plan bank units]
     set t      [dict get $plan targets]
-    set ev     [evaluate $units $plan $geom $sweep $mm $blocks $core]
+    set ev     [evaluate $units $plan $geom $sweep $mm $blocks $core $bank]
     set res    [dict get $ev res]
     set corners [lsort [dict keys [dict get $res corners]]]
 
     # Inputs and evaluation by name, for the sections
     set ctx [dict create]
-    foreach name {inputs units plan geom sweep mm cands blocks fine_a core
+    foreach name {inputs units plan geom sweep mm cands blocks fine_a core bank
                   l n t ev res corners} {
         dict set ctx $name [set $name]
     }
@@ -73,6 +83,12 @@ proc sizing::report_header {ctx out_name} {
     lappend out "Block data:     [dict get $blocks source]"
     if {$core ne ""} {
         lappend out "Core data:      [dict get $core source]"
+    }
+    if {$bank ne ""} {
+        lappend out "Bank data:      [dict get $bank source]"
+        lappend out "Bank loop:      sizing/bank_loop.tcl by hand on [dict get $inputs geometry]"
+        lappend out "                ([dict get $bank geometry_source]),"
+        lappend out "                with the kit's resistances of [file tail [dict get $bank tech]]"
     }
     lappend out "Planning data:  [dict get $inputs planning], by the architecture section named there."
     lappend out ""

@@ -16,6 +16,10 @@ proc sizing::report_candidates {ctx out_name unmet_name} {
     lappend out "  Targets: chance at the bound below [fmt [dict get $t dnl_chance] 100 0]%, high end\
  [fmt [dict get $t f_high_hz] 1e-6 0] MHz or more, power [fmt [dict get $t power_w] 1e6 0] uW or less."
     lappend out ""
+    if {$bank ne ""} {
+        lappend out "  bank_ac measured the drawn bank of the chosen unit only, so each candidate keeps the unit model"
+        lappend out "  with the plate, wiring and [dict get $plan wiring_r_ohm] Ohm loop lines of the planning data."
+    }
     lappend out "  Fixed: the largest fixed part of the block that keeps the high end at the target."
     lappend out ""
     lappend out [format "  %-16s %5s %5s %3s %5s %6s %5s %7s %7s %-8s %6s %7s %-8s %6s %s" \
@@ -61,8 +65,13 @@ proc sizing::report_bench_tank {ctx out_name} {
     lappend out "12 Bench tank of the core bench (architecture 3.1)"
     lappend out ""
     lappend out "  What the tank holds besides the core and the pads at each coarse end, as one capacitor and one"
-    lappend out "  resistor across LP and LN: the coarse bank of section 4 (section 8's off state at code 255),"
-    lappend out "  the fixed lines of section 3 without the core's, and the loss of section 6 without the"
+    if {$bank eq ""} {
+        lappend out "  resistor across LP and LN: the coarse bank of section 4 (section 8's off state at code 255),"
+        lappend out "  the fixed lines of section 3 without the core's, and the loss of section 6 without the"
+    } else {
+        lappend out "  resistor across LP and LN: the drawn bank of section 4.2 (section 8's off state at code 255),"
+        lappend out "  the fine bank's line of section 3, and the loss of section 6 with the hand loop, without the"
+    }
     lappend out "  inductor's own [fmt [dict get $plan tank rp_ohm] 1e-3 2] kOhm. Leakage is section 9's. sizing/bench_tank_gen.tcl writes"
     lappend out "  these figures to sizing/bench_tank.tcl for the core bench."
     lappend out ""

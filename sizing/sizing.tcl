@@ -4,7 +4,7 @@
 #
 # Usage: tclsh sizing/sizing.tcl ?-units F? ?-planning F? ?-sizes F?
 #            ?-sweep F? ?-mismatch F? ?-candidates F? ?-blocks F?
-#            ?-core F?
+#            ?-core F? ?-bank F? ?-geometry F? ?-tech F?
 # Prints the sizing report; exits 1 with a message on a missing
 # or garbled input. The procedures are also sourced by the tests.
 #
@@ -35,7 +35,8 @@ namespace eval sizing {
                          mim_fine_c_pf mim_fine_cbot_ff mim_fine_ctop_ff
                          decoder_ileak_na}
     variable core_keys  {amp_c0_v amp_c255_v ccore_c0_pf ccore_c255_pf
-                         power_c0_uw power_c255_uw}
+                         power_c0_uw power_c255_uw rbench_c0_ohm rbench_c255_ohm}
+    variable bank_keys  {c_c0_pf c_c255_pf g_c0_us g_c255_us ileak_c0_ua vp_v}
     variable corner_temp {
         tt_cold -40 tt_room 27 tt_hot 85
         ss_cold -40 ss_room 27 ss_hot 85
@@ -54,6 +55,8 @@ source [file join $sizing::here loss.tcl]
 source [file join $sizing::here matching.tcl]
 source [file join $sizing::here large_signal.tcl]
 source [file join $sizing::here blocks.tcl]
+source [file join $sizing::here bank_loop.tcl]
+source [file join $sizing::here bank.tcl]
 source [file join $sizing::here analysis.tcl]
 source [file join $sizing::here report.tcl]
 source [file join $sizing::here report_tank.tcl]
@@ -65,8 +68,11 @@ source [file join $sizing::here report_study.tcl]
 # Command line
 # ------------------------------------------------------------
 
-# The committed inputs of the report, from the folder sizing/ at here
+# The committed inputs of the report, from the folder sizing/ at here,
+# and the kit's Magic technology file under PDK_ROOT
 proc sizing::default_inputs {here} {
+    global env
+    set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
     return [dict create \
         units      [file join $here unit_data.tcl] \
         planning   [file join $here planning.tcl] \
@@ -76,6 +82,9 @@ proc sizing::default_inputs {here} {
         candidates [file join $here candidates.tcl] \
         blocks     [file join $here block_data.tcl] \
         core       [file join $here core_data.tcl] \
+        bank       [file join $here bank_data.tcl] \
+        geometry   [file join $here bank_geometry.tcl] \
+        tech       [file join $pdk sky130A libs.tech magic sky130A.tech] \
     ]
 }
 

@@ -2,9 +2,10 @@
 # unit_data_gen.tcl  Writes unit_data.tcl from signoff's unit_ac runs
 # ============================================================
 #
-# Usage: tclsh sizing/unit_data_gen.tcl build/signoff/dco > sizing/unit_data.tcl
+# Usage: tclsh sizing/unit_data_gen.tcl RUN_DIR ?CHECKOUT? > sizing/unit_data.tcl
 # Reads each corner's run.log of the unit_ac bench, and names the
-# run by signoff's version and the commit of the checkout it ran in.
+# run by signoff's version and the commit of the checkout it ran in:
+# CHECKOUT, or the one that holds RUN_DIR as build/signoff/NAME.
 
 package require json
 source [file join [file dirname [file normalize [info script]]] sizing.tcl]
@@ -12,11 +13,11 @@ source [file join [file dirname [file normalize [info script]]] sizing.tcl]
 set keys {c_on_ff c_off_ff q_on q_off ileak_low_na ileak_high_na ileak_row_na}
 set order {tt_cold tt_room tt_hot ss_cold ss_room ss_hot ff_cold ff_room ff_hot}
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh sizing/unit_data_gen.tcl RUN_DIR"
+if {[llength $argv] ni {1 2}} {
+    puts stderr "usage: tclsh sizing/unit_data_gen.tcl RUN_DIR ?CHECKOUT?"
     exit 2
 }
-set run [lindex $argv 0]
+lassign $argv run checkout
 set rep [file join $run report.json]
 if {![file readable $rep]} {
     puts stderr "unit_data_gen: $rep not found"
@@ -31,9 +32,8 @@ if {![dict exists $inputs benches/unit_ac.sp]} {
     exit 1
 }
 
-# Checkout of the run: RUN_DIR is ROOT/build/signoff/NAME
-set root [file dirname [file dirname [file dirname [file normalize $run]]]]
-if {[catch {sizing::checkout $root} state]} {
+# Checkout of the run
+if {[catch {sizing::checkout [sizing::run_checkout $run $checkout]} state]} {
     puts stderr "unit_data_gen: $state"
     exit 1
 }

@@ -18,6 +18,9 @@ set inputs [dict create \
     candidates [file join $root sizing candidates.tcl] \
     blocks     [file join $root sizing block_data.tcl] \
     core       [file join $root sizing core_data.tcl] \
+    bank       [file join $root sizing bank_data.tcl] \
+    geometry   [file join $root sizing bank_geometry.tcl] \
+    tech       [dict get [sizing::default_inputs [file join $root sizing]] tech] \
 ]
 
 proc committed {} {

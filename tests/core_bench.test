@@ -9,9 +9,9 @@
 #                        frequency (design review DR8, architecture 3.2)
 #   core_limiter.spice   a behavioural negative-conductance limiter
 #                        with a known 0.1372 pF; by hand with 12 nH
-#                        and the tt_room tank (3.66075 or 1.81418 pF,
-#                        plus 0.12 pF of pads) code 0 runs at 734.0
-#                        MHz and code 255 at 1009.5 MHz, and the core
+#                        and the tt_room tank (3.46640 or 1.62469 pF,
+#                        plus 0.12 pF of pads) code 0 runs at 752.9
+#                        MHz and code 255 at 1059.1 MHz, and the core
 #                        capacitance is 0.1372 pF at both; the
 #                        amplitude A solves I1(A) = A / Reff, where
 #                        I1 is the fundamental of 166 uA tanh(v / 83
@@ -91,21 +91,21 @@ set limiter [run_case tran core_limiter.spice]
 
 test limiter-hand {limiter: f within 0.5% and core capacitance within 2% of the hand values} -body {
     lassign $limiter code out figs
-    set f0   [expr {[hand_f 3.66075e-12 0.1372e-12] * 1e-6}]
-    set f255 [expr {[hand_f 1.81418e-12 0.1372e-12] * 1e-6}]
+    set f0   [expr {[hand_f 3.46640e-12 0.1372e-12] * 1e-6}]
+    set f255 [expr {[hand_f 1.62469e-12 0.1372e-12] * 1e-6}]
     puts "core_bench: f_c0_mhz [dict get $figs f_c0_mhz] against [format %.3f $f0] by hand,\
         ccore_c0_pf [dict get $figs ccore_c0_pf] against 0.1372"
     puts "core_bench: f_c255_mhz [dict get $figs f_c255_mhz] against [format %.3f $f255] by hand,\
         ccore_c255_pf [dict get $figs ccore_c255_pf] against 0.1372"
-    list $code [near $f0 734.0 0.001] \
+    list $code [near $f0 752.9 0.001] \
         [near [dict get $figs f_c0_mhz] $f0 0.005] [near [dict get $figs f_c255_mhz] $f255 0.005] \
         [near [dict get $figs ccore_c0_pf] 0.1372 0.02] [near [dict get $figs ccore_c255_pf] 0.1372 0.02]
 } -result {0 1 1 1 1 1}
 
 test limiter-amp {limiter: amplitude at both ends within 2% of the describing function} -body {
     lassign $limiter code out figs
-    set a0   [limiter_amp 3165.7]
-    set a255 [limiter_amp 41371.7]
+    set a0   [limiter_amp 2845.2]
+    set a255 [limiter_amp 27515.5]
     puts [format "core_bench: amp_c0_v %s against %.4f, amp_c255_v %s against %.4f by hand" \
         [dict get $figs amp_c0_v] $a0 [dict get $figs amp_c255_v] $a255]
     list $code [near [dict get $figs amp_c0_v] $a0 0.02] [near [dict get $figs amp_c255_v] $a255 0.02] \

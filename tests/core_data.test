@@ -16,6 +16,14 @@ set figs {
     supply {power_c0_uw 186.5 power_c255_uw 184.0}
 }
 
+# Bench tank resistors of the tran bench's deck at both ends
+set deck {
+rtank_c0     lp_c0      ln_c0      4750.0
+rbank_c0     lp_c0      ln_c0      2127.5
+rtank_c255   lp_c255    ln_c255    4750.0
+rbank_c255   lp_c255    ln_c255    34023.5
+}
+
 # A fake run folder ROOT/build/signoff/dco; drop removes one figure
 # from ss_hot, bad replaces one value there
 proc fake_run {name {drop {}} {bad {}}} {
@@ -37,6 +45,11 @@ proc fake_run {name {drop {}} {bad {}}} {
             close $fh
         }
     }
+    foreach c $::corners {
+        set fh [open [file join $run spec tran $c core.sp] w]
+        puts $fh "* core bench at $c\n$::deck.end"
+        close $fh
+    }
     return $run
 }
 
@@ -53,8 +66,19 @@ test gen-complete {a complete run gives data the sizing script reads} -body {
     set d [sizing::load_core $f]
     file delete $f
     list $code [dict size [dict get $d corners]] [dict get $d corners ss_hot power_c0_uw] \
-        [dict get $d corners ff_cold ccore_c255_pf]
-} -cleanup { removeDirectory ok } -result {0 9 186.5 0.32}
+        [dict get $d corners ff_cold ccore_c255_pf] [dict get $d corners tt_room rbench_c0_ohm] \
+        [format %.1f [expr {1.0 / (1.0 / 4750.0 + 1.0 / 34023.5)}]] \
+        [format %.1f [dict get $d corners tt_room rbench_c255_ohm]]
+} -cleanup { removeDirectory ok } -result {0 9 186.5 0.32 1469.37 4168.1 4168.1}
+
+test gen-missing-deck {a corner whose deck lacks the bank resistor fails} -body {
+    set run [fake_run nodeck]
+    set fh [open [file join $run spec tran ss_cold core.sp] w]
+    puts $fh [string map {rbank_c0 rother_c0} $deck]
+    close $fh
+    lassign [gen $run] code out
+    list $code [string match "*ss_cold*no single rbank_c0 resistor*" $out]
+} -cleanup { removeDirectory nodeck } -result {1 1}
 
 test gen-missing-figure {a corner without its code-255 amplitude fails} -body {
     lassign [gen [fake_run drop amp_c255_v]] code out
@@ -93,7 +117,7 @@ proc core_of {kv} {
 }
 
 set base {amp_c0_v 0.40 amp_c255_v 0.70 ccore_c0_pf 0.27 ccore_c255_pf 0.32
-          power_c0_uw 186.0 power_c255_uw 184.0}
+          power_c0_uw 186.0 power_c255_uw 184.0 rbench_c0_ohm 1900.0 rbench_c255_ohm 4200.0}
 
 test intake-core-larger-end {the core part in use is the larger end, both orders} -body {
     set a [core_of [dict replace $base ccore_c0_pf 0.27 ccore_c255_pf 0.32]]
@@ -119,16 +143,32 @@ test intake-power-larger-end {power takes the larger supply end, both orders} -b
 } -result {189.0 189.0}
 
 # Hand check of the amplitude factor at tt_room: tail 186 uW / 1 V
-# less 10 uA and the leakage, times the Reff 0 the analysis gives
+# less 10 uA and the leakage, times the 1.9 kOhm of the bench tank
+# the core ran on
 test intake-factor-hand {the amplitude factor agrees with a hand calculation} -body {
     set core [core_of $base]
     set res  [sizing::analyse $units $plan $blocks $core]
     set r    [dict get $res corners tt_room]
     set leak [sizing::bank_leak $r $plan]
-    set hand [expr {0.40 / ((186e-6 - 10e-6 - $leak) * [dict get $r r0 reff])}]
+    set hand [expr {0.40 / ((186e-6 - 10e-6 - $leak) * 1900.0)}]
     set cf   [sizing::core_factors $res $plan $core]
     expr {abs([dict get $cf tt_room factor] / $hand - 1) < 1e-9}
 } -result 1
+
+# The factor holds the bench tank's Reff, so a tank here with less
+# Reff than the bench's needs more tail: 0.33 V at factor k on R
+test intake-tail-moves {the tail for 0.33 V follows this tank's Reff, not the bench's} -body {
+    set core [core_of $base]
+    set res  [sizing::analyse $units $plan $blocks $core]
+    set r    [dict get $res corners tt_room]
+    set k    [dict get [sizing::core_factors $res $plan $core] tt_room factor]
+    set rmin [expr {min([dict get $r r0 reff], [dict get $r r255 reff])}]
+    set fac  [dict create]
+    foreach c $corners { dict set fac $c $k }
+    lassign [sizing::tail $res $plan $fac] need
+    list [expr {abs([dict get $need tt_room] / (0.33 / ($k * $rmin)) - 1) < 1e-9}] \
+         [expr {abs($rmin - 1900.0) > 1.0}]
+} -result {1 1}
 
 test intake-no-tail {a supply figure at or below the reference fails} -body {
     set core [core_of [dict replace $base power_c0_uw 9.5]]

@@ -213,7 +213,10 @@ test main-report {the committed inputs give a report with every section} -body {
         mismatch   [file join $root sizing mismatch_data.tcl] \
         candidates [file join $root sizing candidates.tcl] \
         blocks     [file join $root sizing block_data.tcl] \
-        core       [file join $root sizing core_data.tcl]]
+        core       [file join $root sizing core_data.tcl] \
+        bank       [file join $root sizing bank_data.tcl] \
+        geometry   [file join $root sizing bank_geometry.tcl] \
+        tech       [dict get [sizing::default_inputs [file join $root sizing]] tech]]
     lassign [sizing::report $in] text unmet
     regexp -all {\n\d+ } "\n$text"
 } -result 13

@@ -7,8 +7,8 @@
 * capacitance.
 * bneg is a negative conductance of 2 mS that limits at 83 mV
 * (tanh), about 165 uA, which sustains the bench tank at about
-* 0.4 V at coarse code 0. cx is the known core capacitance: with
-* the tt_room tank (3.66075 + 0.12 pF) it puts code 0 at 734 MHz
+* 0.37 V at coarse code 0. cx is the known core capacitance: with
+* the tt_room tank (3.46640 + 0.12 pF) it puts code 0 at 752.9 MHz
 * with 12 nH. rtail and rtailb hold TAIL at half of VDD, so the
 * bench's probe of the inner net reads 0.5 V, and rvbt over rvbb
 * hold VB at 3/8 of VDD, 0.375 V. Ideal elements: a test input,

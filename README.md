@@ -56,7 +56,7 @@ Other targets, all outside CI:
 | Target | Does |
 |---|---|
 | `make sizing` | rewrites `sizing/report.txt` and the core bench's tank, `sizing/bench_tank.tcl`, from the committed data |
-| `make unit-data` | rewrites `sizing/unit_data.tcl`, `sizing/block_data.tcl` (fine unit, MIM arrays, decoder) and `sizing/core_data.tcl` (the core's tran and supply benches) from the last signoff run |
+| `make unit-data` | rewrites `sizing/unit_data.tcl`, `sizing/block_data.tcl` (fine unit, MIM arrays, decoder), `sizing/core_data.tcl` (the core's tran and supply benches) and `sizing/bank_data.tcl` (the coarse bank's bank_ac) from the last signoff run |
 | `make mismatch JOBS=N` | runs the unit bench on `MISMATCH_SAMPLES` mismatch samples (2,000 by default) and rewrites `sizing/mismatch_data.tcl` |
 | `make sweep` | runs the bare-finger, large-signal and core-on-tank benches of the unit study through `signoff/sweep.toml` and rewrites `sizing/sweep_data.tcl` and `sizing/sweep_report.txt` |
 | `make variants VARIANTS="..."` | draws coarse unit geometries for `signoff/study.toml` (tag scheme in the Makefile) |
