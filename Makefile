@@ -261,11 +261,15 @@ bank-probe:
 # (doc/bank_ac.rst, doc/bank_ac.svg, section 12.4)
 BANK_DOC := build/sim_bank_codes
 
+# ff_hot left out: its operating points at codes 128 and 192 log the
+# varactor model's cosh overflow, recovered but voided (section 12.4)
+BANK_DOC_CORNERS := tt_cold,tt_room,tt_hot,ss_cold,ss_room,ss_hot,ff_cold,ff_room
+
 bank-doc: all
 	@mkdir -p build/log
 	signoff sim signoff/dco.toml bank_ac --at all_codes=1 -j $(JOBS) --out $(BANK_DOC) \
 	    > build/log/bank_doc.log 2>&1 || { tail -5 build/log/bank_doc.log; exit 1; }
-	$${PYTHON_EXE:-python3} doc/bank_plot.py $(BANK_DOC)/spec doc/bank_ac
+	$${PYTHON_EXE:-python3} doc/bank_plot.py $(BANK_DOC)/spec doc/bank_ac $(BANK_DOC_CORNERS)
 
 clean:
 	rm -rf build

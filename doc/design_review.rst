@@ -529,3 +529,61 @@ core study at ``6321533``.
      - The drawn 1.10 pF keeps +7.2% margin at ff_hot and is left as it
        is. The report lists the difference among its unmet margins.
 
+
+8 Findings of the coarse bank step
+==================================
+
+The tiler, the coarse bank and its AC bench raised the following
+points, each written where it is tracked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Point
+     - Where it stands
+   * - mim_cs as first drawn, fed at one point of each 2 um bus, reads
+       0.36 Ohm of series resistance at 915 MHz on signoff's extraction
+       of that cell alone with parasitics = "rc", more than three times
+       the whole loop's 0.1 Ohm budget for one side.
+     - The bank feeds each capacitor's bottom-plate bus all along its
+       length on a met5 bus with a line of via4 and its top plates
+       through a via4 line along the TOP bus under a met5 sheet. mim_cs
+       is redrawn in 8 columns so that its bottom-plate bus runs the
+       array's height (``doc/datasheet.rst`` section 12.3).
+   * - With every row drawn the same way up, each row's P strap runs
+       1.3 um from the next row's N strap along the whole array: about
+       0.27 fF of differential capacitance a unit by an estimate of met4
+       edge coupling, not extracted.
+     - Frame rows alternate in orientation, so only like straps face
+       each other, and they merge into one strap with a met5 strip. The
+       bank's wiring at the tank is 47 to 58 fF by difference, against
+       the 250 fF line (section 12.8).
+   * - The loop resistance cannot be extracted: signoff's parasitics =
+       "rc" crashes Magic, and a restricted extresist doubles the loop
+       nets' capacitance.
+     - ``boavar:pex:bank_loop`` in ``signoff/pending`` with a 'tool:'
+       reason; the hand figure of ``sizing/bank_loop.tcl``, 210 mOhm,
+       stands in (``tests/loop_hand.test``).
+   * - The loop is 2.1 times its 0.1 Ohm budget line, and the tail that
+       0.33 V needs at ss_hot is 175.2 uA against the core's 173.7 uA:
+       0.327 V, predicted.
+     - Listed among the sizing report's unmet margins; the amplitude
+       row of 0.3 V holds. Levers in ``doc/datasheet.rst`` section 12.8.
+   * - Every operating point of the whole bank takes about 30 Newton
+       iterations of 0.25 s, so the 17 codes of bank_ac cost about 4
+       core-minutes a corner, and without an initial guess on the
+       controls and the bank nodes the varactor model's cosh overflows.
+     - The 17 codes run at tt_room only, the ends at every corner; the
+       deck starts the controls low and the bank nodes at the gate bias.
+       At ff_hot codes 128 and 192 still overflow on the way, so the
+       datasheet's 17-code table leaves that corner out (section 12.4).
+   * - xschem counts an input pin on a net nothing drives as a netlist
+       error and exits 10, though it writes the netlist.
+     - The dummies' floating lines are tied to VSS in the schematic, on
+       no device either way (``xschem/coarse_bank_gen.tcl``).
+   * - A change of the coarse unit's pitch, as the spacing_cut fault
+       makes, left the column decoder's outputs off the column lines and
+       the fault's build failed.
+     - The decoder and its slice are drawn at the coarse unit's pitch
+       read from its generator, as the ring is.

@@ -65,6 +65,14 @@ foreach {kind what} {corner "a corner missing" code "one code missing" garbled "
     } -result 1
 }
 
+test plot-corners {a list of corners plots those; one not in the run fails} -body {
+    set dir [run_of part corner]
+    set out [file join $base part_out]
+    set ok  [catch {exec $py [file join $root doc bank_plot.py] $dir $out tt_room,ff_hot}]
+    set bad [catch {exec $py [file join $root doc bank_plot.py] $dir $out tt_room,ss_hot}]
+    list $ok $bad
+} -result {0 1}
+
 test plot-no-run {a missing run folder fails} -body {
     lindex [plot [file join $base none]] 0
 } -result 1

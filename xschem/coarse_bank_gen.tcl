@@ -102,8 +102,10 @@ chain RFN $feed VG N 800 0
 # Units and dummies on the 18 x 18 frame: AN of row r is QN[r-1]
 # of the row decoder (VSS on row 0), BN is QN[r], CN of column c
 # is QN[c] of the column decoder. A dummy's P, N, AN, BN and CN
-# reach no device; each is tied to the net it meets in the layout,
-# or to a net of its own where that is a floating strap or line.
+# reach no device; each is tied to the net it meets in the layout.
+# Where that is a floating strap, P goes on a net of its own; a
+# floating line, on VSS, since xschem counts an input on no driven
+# net as a netlist error.
 for {set j 0} {$j < 18} {incr j} {
     for {set i 0} {$i < 18} {incr i} {
         set r [expr {$j - 1}]
@@ -121,9 +123,9 @@ for {set j 0} {$j < 18} {incr j} {
         set nets [dict create \
             P  [expr {$in_row ? "P" : "dp$j"}] \
             N  N \
-            AN [expr {$in_row ? $an : "da$j"}] \
-            BN [expr {$in_row ? "qr$r" : "db$j"}] \
-            CN [expr {$in_col ? "qc$c" : "dc$i"}] \
+            AN [expr {$in_row ? $an : "VSS"}] \
+            BN [expr {$in_row ? "qr$r" : "VSS"}] \
+            CN [expr {$in_col ? "qc$c" : "VSS"}] \
             VDD VDD VSS VSS]
         inst dummy_coarse xd${j}_$i $x $y $nets
     }
