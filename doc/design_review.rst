@@ -566,10 +566,12 @@ points, each written where it is tracked.
        reason; the hand figure of ``sizing/bank_loop.tcl``, 210 mOhm,
        stands in (``tests/loop_hand.test``).
    * - The loop is 2.1 times its 0.1 Ohm budget line, and the tail that
-       0.33 V needs at ss_hot is 175.2 uA against the core's 173.7 uA:
-       0.327 V, predicted.
+       0.33 V needs at ss_hot is 175.2 uA against the core's 173.7 uA.
+       On the refreshed bench tank the core bench reads 0.3141 V at
+       ss_hot, code 0, where the sizing report predicted 0.327 V.
      - Listed among the sizing report's unmet margins; the amplitude
-       row of 0.3 V holds. Levers in ``doc/datasheet.rst`` section 12.8.
+       row of 0.3 V holds at every corner. Levers in
+       ``doc/datasheet.rst`` section 12.8.
    * - Every operating point of the whole bank takes about 30 Newton
        iterations of 0.25 s, so the 17 codes of bank_ac cost about 4
        core-minutes a corner, and without an initial guess on the

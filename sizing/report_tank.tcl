@@ -92,6 +92,12 @@ proc sizing::report_fixed {ctx out_name unmet_name} {
  above the [fmt [dict get $fx mim_bias_f] 1e12 3] pF line for plates and bias resistors"
         }
     }
+    report_fixed_total $cfix $plan out unmet
+}
+
+# Block total and pads, the close of either form of section 3
+proc sizing::report_fixed_total {cfix plan out_name unmet_name} {
+    upvar 1 $out_name out $unmet_name unmet
     lappend out ""
     lappend out [format "  %-12s %8s pF, the greatest corner's, limit %s pF" "block total" [fmt $cfix 1e12 3] \
         [fmt [dict get $plan fixed_limit_f] 1e12 3]]
@@ -140,15 +146,7 @@ proc sizing::report_fixed_bank {ctx out_name unmet_name} {
  [fmt $lines 1e12 3] pF of the wiring and plate lines"
         }
     }
-    lappend out ""
-    lappend out [format "  %-12s %8s pF, the greatest corner's, limit %s pF" "block total" [fmt $cfix 1e12 3] \
-        [fmt [dict get $plan fixed_limit_f] 1e12 3]]
-    lappend out [format "  %-12s %8s pF, pads and bond wires held back (architecture 1.2)" \
-        "pads" [fmt [dict get $plan tank pad_f] 1e12 3]]
-    if {$cfix > [dict get $plan fixed_limit_f] + 1e-18} {
-        lappend unmet "fixed part [fmt $cfix 1e12 3] pF above [fmt [dict get $plan fixed_limit_f] 1e12 3] pF"
-    }
-    lappend out ""
+    report_fixed_total $cfix $plan out unmet
 }
 
 # 4 Coarse bank
