@@ -93,13 +93,6 @@ proc boavar::bank_drop {x y band net w} {
     if {$net eq "VDD"} { via3 $x $yb }
 }
 
-# Via stack from met1 up to met3 or met4 at one point
-proc boavar::stack_to {x y layer} {
-    via1 $x $y
-    via2 $x $y
-    if {$layer eq "metal4"} { via3 $x $y }
-}
-
 proc boavar::coarse_bank_draw {{params {}}} {
     variable ruleset
     variable edit
@@ -171,7 +164,7 @@ proc boavar::coarse_bank_draw {{params {}}} {
         }
         lassign [bank_res_end $r {*}$node_end] x y
         set xb [expr {($b1 + $b2) / 2.0}]
-        stack_to $x $y metal4
+        stack14 $x $y
         set y_j [expr {$y_hi - $res_gap / 2.0}]
         rect metal4 [expr {$x - $v3_h}] $y [expr {$x + $v3_h}] [expr {$y_j + $v3_h}]
         rect metal4 [expr {min($x, $xb) - $v3_h}] [expr {$y_j - $v3_h}] [expr {max($x, $xb) + $v3_h}] [expr {$y_j + $v3_h}]
@@ -194,7 +187,8 @@ proc boavar::coarse_bank_draw {{params {}}} {
     set xs_vg {}
     foreach key {P D N} {
         lassign $vg($key) x y
-        stack_to $x $y metal3
+        via1 $x $y
+        via2 $x $y
         rect metal3 [expr {$x - $v2_m3_hx}] [expr {min($y, $y_vg) - $hw}] [expr {$x + $v2_m3_hx}] [expr {max($y, $y_vg) + $hw}]
         lappend xs_vg $x
     }

@@ -65,15 +65,20 @@ proc boavar::guard_ring_array_inner {pitch_x pitch_y n} {
                  [snap [expr {$n * $pitch_y + 2 * $gap}]]]
 }
 
-# Pitch of a unit generator, drawn once in a scratch cell
-proc boavar::unit_pitch {generator {params {}}} {
+# Result of a unit generator drawn once in a scratch cell
+proc boavar::unit_plan {generator {params {}}} {
     variable edit
-    set keep  $edit
-    set cell  boavar_pitch_$generator
-    boavar::edit $cell
+    set keep $edit
+    boavar::edit boavar_plan_$generator
     set result [${generator}_draw $params]
     if {$keep ne ""} { load $keep }
     set edit $keep
+    return $result
+}
+
+# Pitch of a unit generator, drawn once in a scratch cell
+proc boavar::unit_pitch {generator {params {}}} {
+    set result [unit_plan $generator $params]
     return [list [dict get $result width] [dict get $result height]]
 }
 

@@ -61,17 +61,6 @@ proc boavar::tiler_defaults {} {
     ]
 }
 
-# Result of a unit generator drawn once in a scratch cell
-proc boavar::unit_plan {generator {params {}}} {
-    variable edit
-    set keep $edit
-    boavar::edit boavar_plan_$generator
-    set result [${generator}_draw $params]
-    if {$keep ne ""} { load $keep }
-    set edit $keep
-    return $result
-}
-
 # Place a built cell with its origin at (x, y) in one of Magic's
 # orientations
 proc boavar::place {cell orient x y} {
