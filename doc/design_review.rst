@@ -544,8 +544,9 @@ points, each written where it is tracked.
      - Where it stands
    * - mim_cs as first drawn, fed at one point of each 2 um bus, reads
        0.36 Ohm of series resistance at 915 MHz on signoff's extraction
-       of that cell alone with parasitics = "rc", more than three times
-       the whole loop's 0.1 Ohm budget for one side.
+       of that cell alone with parasitics = "rc" (a configuration of its
+       own at commit ``b9061dd``, run once by hand and not kept), more
+       than three times the whole loop's 0.1 Ohm budget for one side.
      - The bank feeds each capacitor's bottom-plate bus all along its
        length on a met5 bus with a line of via4 and its top plates
        through a via4 line along the TOP bus under a met5 sheet. mim_cs
