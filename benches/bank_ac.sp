@@ -10,10 +10,12 @@
 * taken from the differential-mode current, Y = (I(LP) - I(LN)) / 2
 * per volt, with I the current into the bank (architecture 3.5
 * item 3). Codes: 0 and 255, or with all_codes = 1 also the 15 row
-* carries 16 .. 240. Each operating point of the whole bank costs
-* about 30 Newton iterations of 0.25 s at tt_room, so the 17 codes
-* take some 4 minutes a corner; signoff/dco.toml asks for them at
-* tt_room only. Printed at each code K:
+* carries 16 .. 240. The coarse bench (benches/coarse.tcl) runs
+* this deck with all_codes = 1 on the whole extracted bank at every
+* nominal corner and holds its composition against the 17 codes.
+* Each code's operating point takes 24 to 52 Newton iterations of
+* about 0.12 s at tt_room, and the 17 codes about 2 minutes a
+* corner. Printed at each code K:
 *   c_cK_pf    differential capacitance at LP and LN (pF)
 *   g_cK_us    differential conductance at LP and LN (uS)
 *   step_min_pf  least fall of C from one code to the next (pF):
@@ -82,7 +84,10 @@ xdut vdd 0 lp ln c7 c6 c5 c4 c3 c2 c1 c0 coarse_bank
 .nodeset v(xdut.xu15_0_ctrl)=0 v(xdut.xu15_1_ctrl)=0 v(xdut.xu15_2_ctrl)=0 v(xdut.xu15_3_ctrl)=0 v(xdut.xu15_4_ctrl)=0 v(xdut.xu15_5_ctrl)=0 v(xdut.xu15_6_ctrl)=0 v(xdut.xu15_7_ctrl)=0
 + v(xdut.xu15_8_ctrl)=0 v(xdut.xu15_9_ctrl)=0 v(xdut.xu15_10_ctrl)=0 v(xdut.xu15_11_ctrl)=0 v(xdut.xu15_12_ctrl)=0 v(xdut.xu15_13_ctrl)=0 v(xdut.xu15_14_ctrl)=0
 
-.option klu
+* Skip gmin stepping: at ff_hot its steps took the varactor model's
+* cosh out of range at codes 128 and 192, an ngspice error that
+* voids the run; source stepping converges there without one
+.option klu gminsteps=0
 
 .control
 
