@@ -23,7 +23,7 @@ LIB     := $(wildcard lib/boavar/*.tcl) layout/sizes.tcl layout/common.tcl
 GDS     := $(CELLS:%=build/gds/%.gds)
 SPICE   := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all layout netlist test signoff sizing unit-data mismatch sweep variants layout-grid study core-study core-standin bank-probe bank-doc clean
+.PHONY: all layout netlist test signoff sizing unit-data mismatch sweep variants layout-grid study core-study core-standin bank-doc clean
 
 all: layout netlist
 
@@ -78,16 +78,18 @@ sizing:
 	mv build/bench_tank.tcl sizing/bench_tank.tcl
 
 # Unit, block, core and bank data from the last signoff run's
-# unit_ac, mim_ac, decoder_dc, tran, supply and bank_ac benches
+# unit_ac, mim_ac, decoder_dc, tran, supply and coarse benches
 unit-data:
 	tclsh sizing/unit_data_gen.tcl build/signoff/dco > build/unit_data.tcl
 	tclsh sizing/block_data_gen.tcl build/signoff/dco > build/block_data.tcl
 	tclsh sizing/core_data_gen.tcl build/signoff/dco > build/core_data.tcl
 	tclsh sizing/bank_data_gen.tcl build/signoff/dco > build/bank_data.tcl
+	tclsh sizing/coarse_data_gen.tcl build/signoff/dco > build/coarse_data.tcl
 	mv build/unit_data.tcl sizing/unit_data.tcl
 	mv build/block_data.tcl sizing/block_data.tcl
 	mv build/core_data.tcl sizing/core_data.tcl
 	mv build/bank_data.tcl sizing/bank_data.tcl
+	mv build/coarse_data.tcl sizing/coarse_data.tcl
 
 # Unit mismatch run, outside CI: MISMATCH_SAMPLES seeds at tt_room,
 # then the sigma table. The table is written only when every sample holds
@@ -244,32 +246,18 @@ $(STANDIN)/%.out: benches/core.tcl benches/core_meas.tcl benches/core_standin.tc
 	tclsh benches/core_standin.tcl run $(subst /, ,$(*D)) tests/cases/core_standin.spice $(@D)
 
 # ------------------------------------------------------------
-# Coarse bench sample probe, outside CI
+# Coarse bank datasheet views, outside CI
 # ------------------------------------------------------------
 #
-# Times the decks of one coarse bench sample on the coarse bank as
-# the last signoff run extracted it (architecture 3.5 item 4,
-# design review DR26); doc/datasheet.rst section 12.6
-bank-probe:
-	@test -f build/signoff/dco/netlists/coarse_bank.spice || \
-	    { echo "bank-probe: run make signoff first"; exit 1; }
-	tclsh benches/bank_probe.tcl build/signoff/dco/netlists/coarse_bank.spice build/bank_probe \
-	    | tee build/bank_probe.txt
-
-# Coarse bank C and Q at the 17 codes at every corner, outside CI:
-# bank_ac with all_codes = 1, then the datasheet's table and plot
-# (doc/bank_ac.rst, doc/bank_ac.svg, section 12.4)
-BANK_DOC := build/sim_bank_codes
-
-# ff_hot left out: its operating points at codes 128 and 192 log the
-# varactor model's cosh overflow, recovered but voided (section 12.4)
-BANK_DOC_CORNERS := tt_cold,tt_room,tt_hot,ss_cold,ss_room,ss_hot,ff_cold,ff_room
-
-bank-doc: all
-	@mkdir -p build/log
-	signoff sim signoff/dco.toml bank_ac --at all_codes=1 -j $(JOBS) --out $(BANK_DOC) \
-	    > build/log/bank_doc.log 2>&1 || { tail -5 build/log/bank_doc.log; exit 1; }
-	$${PYTHON_EXE:-python3} doc/bank_plot.py $(BANK_DOC)/spec doc/bank_ac $(BANK_DOC_CORNERS)
+# From the coarse bench of the last signoff run: C and Q at the 17
+# codes of every nominal corner (doc/bank_ac.rst, doc/bank_ac.svg,
+# section 12.4), the composed rows and the 90 samples
+# (doc/coarse.rst, doc/coarse.svg, section 12.5)
+bank-doc:
+	@test -d build/signoff/dco/spec/coarse || \
+	    { echo "bank-doc: run make signoff first"; exit 1; }
+	$${PYTHON_EXE:-python3} doc/bank_plot.py build/signoff/dco/spec doc/bank_ac
+	$${PYTHON_EXE:-python3} doc/coarse_plot.py build/signoff/dco/spec doc/coarse
 
 clean:
 	rm -rf build

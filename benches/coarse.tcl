@@ -337,6 +337,13 @@ proc coarse::op_levels {log nets count} {
     return $out
 }
 
+# Echo lines that print each net's level as "v(net) = value";
+# ngspice's print of 255 names took 0.8 s an operating point, echo
+# next to nothing
+proc coarse::levels {nets} {
+    join [lmap n $nets { string cat "echo v([string tolower $n]) = \$&v($n)" }] "\n"
+}
+
 # AC deck and its four records
 proc coarse::ac_deck {dir header sorted vdd} {
     variable freq
@@ -386,13 +393,13 @@ proc coarse::dec_deck {dir header sorted vdd codes readnets} {
     append text "vsup VDD 0 $vdd\n"
     foreach b {7 6 5 4 3 2 1 0} { append text "vc$b C$b 0 0\n" }
     append text ".option klu\n.control\n"
-    set probe [join [lmap n $readnets { string cat "v($n)" }] " "]
+    set probe [levels $readnets]
     set j 0
     foreach code $codes {
         foreach b {7 6 5 4 3 2 1 0} {
             append text "alter vc$b dc = [expr {($code >> $b) & 1 ? $vdd : 0}]\n"
         }
-        append text "op\necho @op [incr j]\nprint $probe\ndestroy all\n"
+        append text "op\necho @op [incr j]\n$probe\ndestroy all\n"
     }
     append text ".endc\n.end\n"
     write $dir dec $text
@@ -420,7 +427,7 @@ proc coarse::gate_deck {dir header sorted vdd ops} {
     set k 0
     dict for {u n} [dict get $sorted ctrl] { append text "Rctrl[incr k] $n VSS $tera\n" }
     append text "vsup VDD 0 $vdd\n.option klu\n.control\n"
-    set probe [join [lmap n [dict values [dict get $sorted ctrl]] { string cat "v($n)" }] " "]
+    set probe [levels [dict values [dict get $sorted ctrl]]]
     set j 0
     set prev [lindex $ops 0]
     foreach op $ops {
@@ -428,7 +435,7 @@ proc coarse::gate_deck {dir header sorted vdd ops} {
             if {$v != [dict get $prev $name]} { append text "alter $name dc = $v\n" }
         }
         set prev $op
-        append text "op\necho @op [incr j]\nprint $probe\ndestroy all\n"
+        append text "op\necho @op [incr j]\n$probe\ndestroy all\n"
     }
     append text ".endc\n.end\n"
     write $dir gates $text

@@ -3,9 +3,10 @@
 # ============================================================
 #
 # Usage: python3 doc/bank_plot.py RUN OUT [CORNER,CORNER,...]
-# RUN is the spec folder of a run of bank_ac with all_codes = 1 at
-# the listed corners, every corner by default (make bank-doc). Reads c_cK_pf and g_cK_us from each
-# corner's run.log and writes:
+# RUN is the spec folder of a signoff run of the coarse bench at the
+# listed corners, every corner by default (make bank-doc). Reads
+# c_cK_pf and g_cK_us from each nominal corner's whole.log, the
+# bench's run of benches/bank_ac.sp with all_codes = 1, and writes:
 #   OUT.rst  a table of C (pF) and Q at every code and corner
 #   OUT.svg  C and Q against code, one line a corner
 # Q = 2 pi 915 MHz C / G. Exits 1 on a corner or code missing or a
@@ -26,12 +27,10 @@ W0 = 2 * math.pi * 915e6
 def read(run, corners):
     data = {}
     for corner in corners:
-        folders = sorted(pathlib.Path(run, "bank_ac").glob(f"{corner}*all_codes*1*"))
-        if len(folders) != 1:
-            raise ValueError(f"{len(folders)} folders of {corner} with all_codes = 1 in {run}/bank_ac")
-        text = (folders[0] / "run.log").read_text()
+        folder = pathlib.Path(run, "coarse", corner)
+        text = (folder / "whole.log").read_text()
         if re.search(r"(?m)^Error", text):
-            raise ValueError(f"{folders[0]}/run.log holds an ngspice error")
+            raise ValueError(f"{folder}/whole.log holds an ngspice error")
         row = {}
         for code in CODES:
             found = {}
@@ -39,7 +38,7 @@ def read(run, corners):
                 unit = "pf" if key == "c" else "us"
                 m = re.search(rf"(?m)^{key}_c{code}_{unit} = (\S+)$", text)
                 if not m:
-                    raise ValueError(f"{folders[0]}/run.log lacks {key}_c{code}_{unit}")
+                    raise ValueError(f"{folder}/whole.log lacks {key}_c{code}_{unit}")
                 found[key] = float(m.group(1))
             c, g = found["c"] * 1e-12, found["g"] * 1e-6
             if c <= 0 or g <= 0:

@@ -248,7 +248,7 @@ proc sizing::evaluate {units plan geom sweep mm {blocks ""} {core ""} {bank ""}}
                             [expr {[dict get $figs c_off_ff] * 1e-15}] $n \
                             [dict get $r cs] [dict get $r cpar]] raw eff
         set st [steps $eff]
-        dict set chances $c [dict create \
+        dict set chances $c [dict create steps $st \
             est   [dnl_fail_chance $st $sigma $dnl_samples $dnl_limit] \
             bound [dnl_fail_chance $st $bound $dnl_samples $dnl_limit]]
     }

@@ -43,6 +43,58 @@ proc sizing::dnl_fail_chance {steps sigma samples limit} {
     return [expr {1.0 - exp($samples * $logp)}]
 }
 
+# Chance, under the model of dnl_fail_chance, that one sample's
+# greatest step DNL (side max) or least (side min) is at most x
+proc sizing::dnl_cdf {steps sigma side x} {
+    if {$side ni {max min}} { error "sizing: DNL side is max or min, not '$side'" }
+    set lsb  [dict get [dnl $steps] lsb]
+    set logp 0.0
+    foreach s $steps {
+        set p [phi [expr {((1.0 + $x) / ($s / $lsb) - 1.0) / $sigma}]]
+        set q [expr {$side eq "max" ? $p : 1.0 - $p}]
+        if {$q <= 0} { return [expr {$side eq "max" ? 0.0 : 1.0}] }
+        set logp [expr {$logp + log($q)}]
+    }
+    return [expr {$side eq "max" ? exp($logp) : 1.0 - exp($logp)}]
+}
+
+# Point x of that distribution where its chance is q, by bisection
+# over -1 .. +2 LSB to 1e-6 LSB
+proc sizing::dnl_quantile {steps sigma side q} {
+    if {$q <= 0 || $q >= 1} { error "sizing: quantile $q outside 0 .. 1" }
+    set lo -1.0
+    set hi  2.0
+    while {$hi - $lo > 1e-6} {
+        set mid [expr {($lo + $hi) / 2.0}]
+        if {[dnl_cdf $steps $sigma $side $mid] < $q} { set lo $mid } else { set hi $mid }
+    }
+    return [expr {($lo + $hi) / 2.0}]
+}
+
+# Coarse bench data (sizing/coarse_data.tcl): composed DNL at each
+# nominal corner, and each sample's DNL max and min at the typical
+# corners, at least two a corner
+proc sizing::load_coarse {path} {
+    set d [read_vars $path {source nominal samples}]
+    foreach {c f} [dict get $d nominal] {
+        foreach k {dnl_max_lsb dnl_min_lsb} {
+            if {![dict exists $f $k]} { error "sizing: $path nominal $c lacks $k" }
+            number [dict get $f $k] "$path nominal $c $k"
+        }
+    }
+    set n [dict create]
+    foreach {c runs} [dict get $d samples] {
+        if {[llength $runs] < 2} { error "sizing: $path holds [llength $runs] samples of $c" }
+        foreach r $runs {
+            if {[llength $r] != 2} { error "sizing: $path sample of $c is '$r', not {max min}" }
+            foreach v $r { number $v "$path sample of $c" }
+        }
+        dict set n $c [llength $runs]
+    }
+    if {![dict size $n]} { error "sizing: $path holds no samples" }
+    return $d
+}
+
 # Mismatch run of the unit (sizing/mismatch.tcl): relative step
 # sigma, sample count and the mean Q on under mismatch
 proc sizing::load_mismatch {path} {

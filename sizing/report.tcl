@@ -33,6 +33,10 @@ proc sizing::report {inputs} {
         set bank [load_bank_inputs [dict get $inputs bank] [dict get $inputs geometry] \
                       [dict get $inputs tech]]
     }
+    set coarse ""
+    if {[dict exists $inputs coarse] && [dict get $inputs coarse] ne ""} {
+        set coarse [load_coarse [dict get $inputs coarse]]
+    }
     set l      [dict get $plan tank l_h]
     set n      [dict get $plan bank units]
     set t      [dict get $plan targets]
@@ -42,7 +46,7 @@ proc sizing::report {inputs} {
 
     # Inputs and evaluation by name, for the sections
     set ctx [dict create]
-    foreach name {inputs units plan geom sweep mm cands blocks fine_a core bank
+    foreach name {inputs units plan geom sweep mm cands blocks fine_a core bank coarse
                   l n t ev res corners} {
         dict set ctx $name [set $name]
     }
@@ -55,6 +59,7 @@ proc sizing::report {inputs} {
     report_fixed      $ctx out unmet
     report_coarse     $ctx out unmet
     report_chance     $ctx out unmet
+    report_samples    $ctx out
     report_resistance $ctx out
     report_tail       $ctx out unmet
     report_ends       $ctx out unmet

@@ -310,3 +310,57 @@ proc sizing::report_chance {ctx out_name unmet_name} {
     }
     lappend out ""
 }
+
+# 5.1 The coarse bench's composition and samples against section 5
+proc sizing::report_samples {ctx out_name} {
+    upvar 1 $out_name out
+    dict with ctx {}
+    if {$coarse eq ""} { return }
+    set sigma [dict get $ev sigma]
+
+    lappend out "5.1 Coarse bench against the model of section 5 (architecture 3.5 items 4 and 5)"
+    lappend out ""
+    lappend out "  Coarse data: [dict get $coarse source]"
+    lappend out ""
+    lappend out "  The composed bank's step DNL at each nominal corner, beside the systematic DNL of"
+    lappend out "  section 4 that the model takes:"
+    lappend out ""
+    lappend out [format "  %-8s %10s %10s %10s %10s" corner "comp max" "comp min" "sec 4 max" "sec 4 min"]
+    lappend out [format "  %-8s %10s %10s %10s %10s" "" LSB LSB LSB LSB]
+    foreach c $corners {
+        if {![dict exists $coarse nominal $c]} continue
+        set f [dict get $coarse nominal $c]
+        set d [dnl [dict get $ev chances $c steps]]
+        lappend out [format "  %-8s %+10.4f %+10.4f %+10.4f %+10.4f" $c [dict get $f dnl_max_lsb] \
+            [dict get $f dnl_min_lsb] [dict get $d max] [dict get $d min]]
+    }
+    lappend out ""
+    lappend out "  Each sample's greatest and least step DNL against the model's distribution of them, at"
+    lappend out "  step sigma [fmt $sigma 100 2]%: its 5%, 50% and 95% points, the samples' least, median and"
+    lappend out "  greatest, and F, the mean over the samples of the model's chance of a value at or below"
+    lappend out "  each. F is 0.5 when samples and model agree, with a standard error of 0.29 over the"
+    lappend out "  square root of the count; they are taken to agree when F is within three of them. The"
+    lappend out "  typical corners run the same seeds, so their samples are one set of draws at three"
+    lappend out "  temperatures."
+    lappend out ""
+    lappend out [format "  %-8s %-4s %3s %24s %24s %7s  %s" corner side n "model 5 / 50 / 95%" \
+        "samples least / med / gr" F verdict]
+    dict for {c runs} [dict get $coarse samples] {
+        if {![dict exists $ev chances $c steps]} { error "sizing: coarse samples of $c, a corner the sizing lacks" }
+        set st [dict get $ev chances $c steps]
+        foreach side {max min} i {0 1} {
+            set v [lsort -real [lmap r $runs { lindex $r $i }]]
+            set n [llength $v]
+            set med [expr {$n % 2 ? [lindex $v [expr {$n / 2}]] \
+                : ([lindex $v [expr {$n / 2 - 1}]] + [lindex $v [expr {$n / 2}]]) / 2.0}]
+            set q [lmap p {0.05 0.5 0.95} { dnl_quantile $st $sigma $side $p }]
+            set sum 0.0
+            foreach x $v { set sum [expr {$sum + [dnl_cdf $st $sigma $side $x]}] }
+            set fbar [expr {$sum / $n}]
+            set ok   [expr {abs($fbar - 0.5) <= 3 * 0.2887 / sqrt($n)}]
+            lappend out [format "  %-8s %-4s %3d %+7.3f %+7.3f %+7.3f  %+7.3f %+7.3f %+7.3f %7.3f  %s" \
+                $c $side $n {*}$q [lindex $v 0] $med [lindex $v end] $fbar [expr {$ok ? "agree" : "differ"}]]
+        }
+    }
+    lappend out ""
+}

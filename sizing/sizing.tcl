@@ -4,7 +4,7 @@
 #
 # Usage: tclsh sizing/sizing.tcl ?-units F? ?-planning F? ?-sizes F?
 #            ?-sweep F? ?-mismatch F? ?-candidates F? ?-blocks F?
-#            ?-core F? ?-bank F? ?-geometry F? ?-tech F?
+#            ?-core F? ?-bank F? ?-coarse F? ?-geometry F? ?-tech F?
 # Prints the sizing report; exits 1 with a message on a missing
 # or garbled input. The procedures are also sourced by the tests.
 #
@@ -83,6 +83,7 @@ proc sizing::default_inputs {here} {
         blocks     [file join $here block_data.tcl] \
         core       [file join $here core_data.tcl] \
         bank       [file join $here bank_data.tcl] \
+        coarse     [file join $here coarse_data.tcl] \
         geometry   [file join $here bank_geometry.tcl] \
         tech       [file join $pdk sky130A libs.tech magic sky130A.tech] \
     ]

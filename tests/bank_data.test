@@ -26,18 +26,18 @@ proc near {a b tol} { expr {abs($a - $b) <= $tol * abs($b)} }
 
 # A fake run folder BASE/build/signoff/dco under base, or under a
 # folder of the test's; drop removes one figure from ss_hot, bad
-# replaces one value there, bench leaves bank_ac out of the report
+# replaces one value there, bench 0 leaves the coarse bench out
 proc fake_run {name {drop {}} {bad {}} {bench 1} {base ""}} {
     if {$base eq ""} { set base [makeDirectory $name] }
     set run [file join $base build signoff dco]
     file mkdir $run
-    set in [expr {$bench ? {"benches/bank_ac.sp": "0"} : {"benches/unit_ac.sp": "0"}}]
     set fh [open [file join $run report.json] w]
-    puts $fh "{\"version\": \"test\", \"inputs\": {$in}}"
+    puts $fh "{\"version\": \"test\", \"inputs\": {\"benches/coarse.tcl\": \"0\"}}"
     close $fh
     foreach c $::corners {
-        file mkdir [file join $run spec bank_ac $c]
-        set fh [open [file join $run spec bank_ac $c run.log] w]
+        if {!$bench} break
+        file mkdir [file join $run spec coarse $c]
+        set fh [open [file join $run spec coarse $c whole.log] w]
         puts $fh "Doing analysis at TEMP = 27.000000"
         dict for {k v} $::figs {
             if {$c eq "ss_hot" && $k eq $drop} continue
@@ -73,7 +73,7 @@ test gen-complete {a complete run gives data the sizing script reads} -body {
 test gen-names-run {the source names the version and the checkout's commit} -body {
     lassign [gen [fake_run name]] code out
     set head [exec git -C $root rev-parse --short HEAD]
-    list $code [string match "*signoff test run of bank_ac on the extracted coarse_bank, commit $head, *" $out]
+    list $code [string match "*signoff test run of the coarse bench's bank_ac deck on the extracted coarse_bank, commit $head, *" $out]
 } -cleanup { removeDirectory name } -result {0 1}
 
 test gen-missing-run {a run folder that does not exist fails} -body {
@@ -81,9 +81,9 @@ test gen-missing-run {a run folder that does not exist fails} -body {
     list $code [string match "*run folder * not found*" $out]
 } -result {1 1}
 
-test gen-no-bench {a run that did not run bank_ac fails} -body {
+test gen-no-bench {a run that did not run the coarse bench fails} -body {
     lassign [gen [fake_run nobench {} {} 0]] code out
-    list $code [string match "*did not run the bank_ac bench*" $out]
+    list $code [string match "*did not run the coarse bench*" $out]
 } -cleanup { removeDirectory nobench } -result {1 1}
 
 test gen-garbled-figure {a figure that is not a number fails} -body {
@@ -101,16 +101,16 @@ test gen-missing-figure {a corner without its code-255 capacitance fails} -body 
     list $code [string match "*ss_hot*no c_c255_pf*" $out]
 } -cleanup { removeDirectory drop } -result {1 1}
 
-test gen-missing-log {a corner without its run.log fails} -body {
+test gen-missing-log {a corner without its whole.log fails} -body {
     set run [fake_run nolog]
-    file delete -force [file join $run spec bank_ac ff_hot]
+    file delete -force [file join $run spec coarse ff_hot]
     lassign [gen $run] code out
     list $code [string match "*ff_hot*missing run.log*" $out]
 } -cleanup { removeDirectory nolog } -result {1 1}
 
 test gen-error-line {a log with an ngspice error fails} -body {
     set run [fake_run errline]
-    set fh [open [file join $run spec bank_ac tt_cold run.log] a]
+    set fh [open [file join $run spec coarse tt_cold whole.log] a]
     puts $fh "Error: out of range for cosh"
     close $fh
     lassign [gen $run] code out

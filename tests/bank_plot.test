@@ -25,7 +25,7 @@ proc run_of {name {drop ""}} {
     file delete -force $dir
     foreach c $::corners {
         if {$drop eq "corner" && $c eq "ss_hot"} continue
-        set d [file join $dir bank_ac ${c}_all_codes_1]
+        set d [file join $dir coarse $c]
         file mkdir $d
         set lines {}
         set i 0
@@ -37,7 +37,7 @@ proc run_of {name {drop ""}} {
             incr i
         }
         if {$drop eq "error"} { lappend lines "Error: 1763.17 out of range for cosh" }
-        set fh [open [file join $d run.log] w]
+        set fh [open [file join $d whole.log] w]
         puts $fh [join $lines "\n"]
         close $fh
     }
