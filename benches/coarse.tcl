@@ -135,7 +135,8 @@ proc coarse::supply {n} { expr {$n in {VDD VSS}} }
 proc coarse::number {x} { expr {[string is double -strict $x] && $x == $x && abs($x) != Inf} }
 
 # Sort the devices: dict passive, gates (unit -> lines), decoder,
-# lines (unit -> its line nets), ctrl (unit -> net), dropped
+# lines (unit -> its line nets), ctrl (unit -> net), dropped (a
+# count) and ungated (units whose control no transistor drives)
 proc coarse::sort_bank {body} {
     variable rows
     variable cols
@@ -175,63 +176,124 @@ proc coarse::sort_bank {body} {
         error "coarse: [dict size $ctrl] labelled controls, not [llength $want]"
     }
 
-    # Unit gates: transistors on a unit's own nets, by its logic
-    # nets first, then by its control
-    set gates [dict create]
-    set rest  {}
+    # Channel-connected groups: transistors joined through drain and
+    # source nets off the supplies. Only the top cell's labels survive
+    # a faulted layout's extraction, so groups are found by structure
+    set parent [dict create]
+    set groups [dict create]
+    set idle_fet 0
     foreach w $fets {
-        set t [lindex [terms $w] 0]
-        set u ""
-        foreach n $t { if {[regexp {^xu(\d+)_(\d+)_xlogic} $n -> r c]} { set u $r,$c; break } }
-        if {$u eq ""} {
-            foreach n $t { if {[regexp {^xu(\d+)_(\d+)_} $n -> r c]} { set u $r,$c; break } }
+        lassign [lindex [terms $w] 0] d g src
+        set ch [lmap n [list $d $src] { expr {[supply $n] ? [continue] : $n} }]
+        if {![llength $ch]} { incr idle_fet; continue }
+        foreach n $ch { if {![dict exists $parent $n]} { dict set parent $n $n } }
+        set r0 [root parent [lindex $ch 0]]
+        foreach n [lrange $ch 1 end] {
+            set r [root parent $n]
+            if {$r ne $r0} { dict set parent $r $r0 }
         }
-        if {$u ne "" && $u in $want} {
-            dict lappend gates $u $w
-        } else {
-            lappend rest $w
-        }
+        dict lappend groups [lindex $ch 0] $w
     }
-    foreach u $want {
-        if {![dict exists $gates $u]} { error "coarse: unit xu[string map {, _} $u] has no gate" }
+    set group [dict create]
+    dict for {n ws} $groups { dict lappend group [root parent $n] {*}$ws }
+
+    # Unit gates: the group that drives a labelled control
+    set owner [dict create]
+    dict for {u n} $ctrl {
+        if {[dict exists $parent $n]} { dict lappend owner [root parent $n] $u }
+    }
+    set gates [dict create]
+    set other [dict create]
+    dict for {r ws} $group {
+        if {[dict exists $owner $r]} {
+            set us [dict get $owner $r]
+            if {[llength $us] > 1} { error "coarse: one gate drives the controls of units [join $us {, }]" }
+            dict set gates [lindex $us 0] $ws
+        } else {
+            dict set other $r $ws
+        }
     }
 
-    # Line nets of each unit: its gates' gate terminals off the unit
+    # Line nets of each unit: its gates' gate terminals off the supplies
     set lines [dict create]
-    dict for {u ws} $gates {
-        set own "xu[string map {, _} $u]_"
+    set inputs [dict create]
+    foreach u $want {
         set ln {}
-        foreach w $ws {
-            set g [lindex [terms $w] 0 1]
-            if {![supply $g] && ![string match $own* $g]} { lappend ln $g }
+        if {[dict exists $gates $u]} {
+            foreach w [dict get $gates $u] {
+                set g [lindex [terms $w] 0 1]
+                if {![supply $g]} { lappend ln $g; dict set inputs $g 1 }
+            }
         }
         dict set lines $u [lsort -unique $ln]
     }
 
-    # Decoders: the rest reached from C[7:0] through non-supply nets
+    # Decoders: groups reached from C[7:0] through gate inputs that
+    # lead on to a unit's line; the rest (the dummies' gates, a gate
+    # cut off its control) are dropped
+    set gin  [dict create]
+    set gout [dict create]
+    dict for {r ws} $other {
+        set i {}
+        set o {}
+        foreach w $ws {
+            lassign [lindex [terms $w] 0] d g src
+            if {![supply $g]} { lappend i $g }
+            foreach n [list $d $src] { if {![supply $n]} { lappend o $n } }
+        }
+        dict set gin $r [lsort -unique $i]
+        dict set gout $r [lsort -unique $o]
+    }
     set reach [dict create]
     foreach b {0 1 2 3 4 5 6 7} { dict set reach C$b 1 }
-    set decoder {}
+    set fwd [dict create]
     set grew 1
     while {$grew} {
         set grew 0
-        set left {}
-        foreach w $rest {
-            set t [lindex [terms $w] 0]
-            set hit 0
-            foreach n $t { if {[dict exists $reach $n]} { set hit 1; break } }
-            if {$hit} {
-                lappend decoder $w
-                foreach n $t { if {![supply $n]} { dict set reach $n 1 } }
-                set grew 1
-            } else {
-                lappend left $w
+        dict for {r i} $gin {
+            if {[dict exists $fwd $r]} continue
+            foreach n $i {
+                if {[dict exists $reach $n]} {
+                    dict set fwd $r 1
+                    foreach o [dict get $gout $r] { dict set reach $o 1 }
+                    set grew 1
+                    break
+                }
             }
         }
-        set rest $left
     }
+    set need $inputs
+    set back [dict create]
+    set grew 1
+    while {$grew} {
+        set grew 0
+        dict for {r o} $gout {
+            if {[dict exists $back $r] || ![dict exists $fwd $r]} continue
+            foreach n $o {
+                if {[dict exists $need $n]} {
+                    dict set back $r 1
+                    foreach i [dict get $gin $r] { dict set need $i 1 }
+                    set grew 1
+                    break
+                }
+            }
+        }
+    }
+    set decoder {}
+    set dropped $idle_fet
+    dict for {r ws} $other {
+        if {[dict exists $back $r]} { lappend decoder {*}$ws } else { incr dropped [llength $ws] }
+    }
+    set ungated [lmap u $want { expr {[dict exists $gates $u] ? [continue] : $u} }]
     dict create passive $passive gates $gates decoder $decoder lines $lines ctrl $ctrl \
-        dropped [expr {$idle + [llength $rest]}]
+        dropped [expr {$idle + $dropped}] ungated $ungated
+}
+
+# Root of a net in a union-find table held by the caller
+proc coarse::root {parentVar n} {
+    upvar 1 $parentVar p
+    while {[dict get $p $n] ne $n} { set n [dict get $p $n] }
+    return $n
 }
 
 # Components of the decoder deck's nets: 1 when a net joins a row
@@ -590,6 +652,7 @@ proc coarse::main {} {
     puts [format "switch_errors = %d" [cmath::switch_errors $high]]
     puts [format "ctrl_undecided = %d" $undecided]
     puts [format "dropped_devices = %d" [dict get $sorted dropped]]
+    puts [format "ungated_units = %d" [llength [dict get $sorted ungated]]]
 
     # Composed capacitance at every code, for the datasheet
     set fh [open [file join $dir coarse_c.txt] w]

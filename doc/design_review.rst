@@ -20,8 +20,9 @@ dummies, the guard ring and the MIM arrays (``doc/datasheet.rst``
 sections 2.4, 8, 9 and 10), and step 4, the centroid generator, the
 active core, its benches on a bench tank and its two faults
 (``doc/core_study.rst``, ``doc/datasheet.rst`` section 11), and the
-first part of step 5, the tiler and the coarse bank with its AC bench
-(``doc/datasheet.rst`` section 12).
+whole of step 5, the tiler and the coarse bank with its AC bench, then
+the coarse bench that composes every code with its mismatch rows and
+its two faults (``doc/datasheet.rst`` section 12).
 
 2 Findings of the design review
 ===============================
@@ -261,22 +262,26 @@ fix and coverage.
      - Compose from each unit's observed state at every code, a
        switch_errors row, a teraohm shunt on every control net, the
        label on the varactor side of the cut
-     - Part: every unit's control net carries a top-cell label
+     - Every unit's control net carries a top-cell label
        ``xuR_C_ctrl`` on its spine between the varactor row and the
        logic (``tests/tiler.test`` bank-labels, with swapped and doubled
-       labels caught in case-swapped and case-twice). The composition,
-       the shunts and switch_errors are the coarse bench of step 5's
-       second part.
+       labels caught in case-swapped and case-twice). The coarse bench
+       composes from the observed states with 1 TOhm on every control
+       (``benches/coarse.tcl``); ``tests/coarse.test`` composes a code
+       that switches no unit and one that switches two, counts them,
+       and reads monotonic 0 on a zero and a negative step. Rows
+       switch_errors and switch_errors_typical hold it at zero at
+       every corner and in every sample. FAULTS_DR25
    * - DR26
      - A 10 s sample is out of reach, and the faults' rebuilds were not
        budgeted
      - high
      - Time one sample before the bench is designed, AC and DC decks, a
        15 s sample
-     - ``make bank-probe`` times the load, the AC deck and the split DC
-       decks on the extracted bank at tt_room (``doc/datasheet.rst``
-       section 12.6). The faults' rebuilds come with the faults in step
-       5's second part.
+     - A sample of the coarse bench takes 10.6 to 13.3 s of one core on
+       an idle machine (three runs of tt_cold sample 1, commit
+       ``ba5f1ff``), its parts and the faults' rebuilds in
+       ``doc/datasheet.rst`` section 12.7. FAULTS_DR26
    * - DR27
      - A failed resistance extraction would take every bank bench down
      - high
@@ -559,7 +564,7 @@ points, each written where it is tracked.
      - Frame rows alternate in orientation, so only like straps face
        each other, and they merge into one strap with a met5 strip. The
        bank's wiring at the tank is 47 to 58 fF by difference, against
-       the 250 fF line (section 12.8).
+       the 250 fF line (section 12.9).
    * - The loop resistance cannot be extracted: signoff's parasitics =
        "rc" crashes Magic, and a restricted extresist doubles the loop
        nets' capacitance.
@@ -572,15 +577,16 @@ points, each written where it is tracked.
        ss_hot, code 0, where the sizing report predicted 0.327 V.
      - Listed among the sizing report's unmet margins; the amplitude
        row of 0.3 V holds at every corner. Levers in
-       ``doc/datasheet.rst`` section 12.8.
+       ``doc/datasheet.rst`` section 12.9.
    * - Every operating point of the whole bank takes about 30 Newton
        iterations of 0.25 s, so the 17 codes of bank_ac cost about 4
        core-minutes a corner, and without an initial guess on the
        controls and the bank nodes the varactor model's cosh overflows.
-     - The 17 codes run at tt_room only, the ends at every corner; the
-       deck starts the controls low and the bank nodes at the gate bias.
-       At ff_hot codes 128 and 192 still overflow on the way, so the
-       datasheet's 17-code table leaves that corner out (section 12.4).
+     - The deck starts the controls low and the bank nodes at the gate
+       bias. In the coarse step it skips gmin stepping, whose steps
+       overflowed at ff_hot codes 128 and 192, and runs the 17 codes at
+       every nominal corner inside the coarse bench, 24 to 52
+       iterations of about 0.12 s a code (section 12.4).
    * - xschem counts an input pin on a net nothing drives as a netlist
        error and exits 10, though it writes the netlist.
      - The dummies' floating lines are tied to VSS in the schematic, on
@@ -590,3 +596,37 @@ points, each written where it is tracked.
        the fault's build failed.
      - The decoder and its slice are drawn at the coarse unit's pitch
        read from its generator, as the ring is.
+
+9 Findings of the coarse bench step
+===================================
+
+The coarse bench raised the following points, each written where it is
+tracked. Figures come from signoff's run of commit ``ae41c7f``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Point
+     - Where it stands
+   * - signoff runs a row's samples at the first typical corner only
+       unless the row names its corners, so the locked rows dnl_high,
+       dnl_low and monotonic judge 30 samples at tt_cold.
+     - The project's rows dnl_high_typical, dnl_low_typical,
+       monotonic_typical and switch_errors_typical name tt_cold,
+       tt_room and tt_hot, 90 runs, and the rows ending in _corners
+       judge the nominal run at every corner (``signoff/dco.toml``).
+   * - The three typical corners draw the same 30 seeds, so the 90
+       samples are 30 mismatch draws at three temperatures.
+     - Written in ``doc/datasheet.rst`` section 12.5 and in the sizing
+       report's section 5.1, which judges each corner on its own.
+   * - ngspice's print of 255 levels cost about 0.8 s an operating point,
+       4 to 5 s of a sample.
+     - The DC decks echo each level (``coarse::levels``); a sample takes
+       10.6 to 13.3 s of one core on an idle machine.
+   * - The least DNL min of the samples, -0.406 LSB, lies at the
+       sizing model's 0.12% point, about a 4% event in 30 samples.
+     - Written in ``doc/datasheet.rst`` section 12.5; the bulk agrees
+       with the model (sizing report section 5.1), and the sample holds
+       the -0.5 LSB row by 0.094 LSB.
+

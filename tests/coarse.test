@@ -249,6 +249,34 @@ test coarse-read-7 {a net joining row and column decoders is seen} -body {
     coarse::decoders_joined [dict get [coarse::sort_bank $body] decoder]
 } -result 1
 
+test coarse-read-8 {gates are found by structure, with no name on their inner nets} -body {
+    set path [bank_netlist [file join $dir noname.spice]]
+    set fh [open $path]
+    set text [regsub -all {xu(\d+)_(\d+)_xlogic_nn} [read $fh] {net_\1_\2_7}]
+    close $fh
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    lassign [coarse::read_bank $path] ports body
+    set s [coarse::sort_bank $body]
+    list [dict size [dict get $s gates]] [llength [dict get $s decoder]] [dict get $s lines 3,5]
+} -result {255 2 {qc5 qr3}}
+
+test coarse-read-9 {a gate cut off its labelled control is dropped and its unit ungated} -body {
+    set path [bank_netlist [file join $dir cut.spice] xu7_9_ctrl \
+        {{X9001 p xu7_9_ctrl VSS sky130_fd_pr__cap_var_lvt w=2.5 l=0.35}}]
+    lassign [coarse::read_bank $path] ports body
+    set s [coarse::sort_bank $body]
+    list [dict get $s ungated] [dict exists [dict get $s gates] 7,9] [llength [dict get $s decoder]] \
+        [dict get $s dropped] [dict get $s lines 7,9]
+} -result {7,9 0 2 4 {}}
+
+test coarse-read-10 {one gate on two units' controls fails} -body {
+    lassign [coarse::read_bank [bank_netlist [file join $dir two.spice] "" \
+        {{X9001 xu0_0_ctrl qr0 xu0_1_ctrl VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15}}]] ports body
+    coarse::sort_bank $body
+} -returnCodes error -match glob -result {*drives the controls of units*}
+
 test coarse-levels-1 {operating points read from a log, and a short log fails} -body {
     set log "@op 1\nv(qr0) = 1.0e+00\nv(qc0) = 2.0e-03\n@op 2\nv(qr0) = 0.0e+00\nv(qc0) = 1.0e+00\n"
     set a [coarse::op_levels $log {qr0 qc0} 2]
