@@ -244,41 +244,10 @@ proc coarse::sort_bank {body} {
         dict set gin $r [lsort -unique $i]
         dict set gout $r [lsort -unique $o]
     }
-    set reach [dict create]
-    foreach b {0 1 2 3 4 5 6 7} { dict set reach C$b 1 }
-    set fwd [dict create]
-    set grew 1
-    while {$grew} {
-        set grew 0
-        dict for {r i} $gin {
-            if {[dict exists $fwd $r]} continue
-            foreach n $i {
-                if {[dict exists $reach $n]} {
-                    dict set fwd $r 1
-                    foreach o [dict get $gout $r] { dict set reach $o 1 }
-                    set grew 1
-                    break
-                }
-            }
-        }
-    }
-    set need $inputs
-    set back [dict create]
-    set grew 1
-    while {$grew} {
-        set grew 0
-        dict for {r o} $gout {
-            if {[dict exists $back $r] || ![dict exists $fwd $r]} continue
-            foreach n $o {
-                if {[dict exists $need $n]} {
-                    dict set back $r 1
-                    foreach i [dict get $gin $r] { dict set need $i 1 }
-                    set grew 1
-                    break
-                }
-            }
-        }
-    }
+    set start [dict create]
+    foreach b {0 1 2 3 4 5 6 7} { dict set start C$b 1 }
+    set fwd  [spread $gin $gout $start [dict keys $gin]]
+    set back [spread $gout $gin $inputs [dict keys $fwd]]
     set decoder {}
     set dropped $idle_fet
     dict for {r ws} $other {
@@ -287,6 +256,30 @@ proc coarse::sort_bank {body} {
     set ungated [lmap u $want { expr {[dict exists $gates $u] ? [continue] : $u} }]
     dict create passive $passive gates $gates decoder $decoder lines $lines ctrl $ctrl \
         dropped [expr {$idle + $dropped}] ungated $ungated
+}
+
+# Groups reached from the nets in seed: a group among those allowed
+# joins when one of its nets in from is reached, and its nets in to
+# are reached in turn (from and to: group -> nets)
+proc coarse::spread {from to seed allowed} {
+    set reach $seed
+    set got [dict create]
+    set grew 1
+    while {$grew} {
+        set grew 0
+        foreach r $allowed {
+            if {[dict exists $got $r]} continue
+            foreach n [dict get $from $r] {
+                if {[dict exists $reach $n]} {
+                    dict set got $r 1
+                    foreach m [dict get $to $r] { dict set reach $m 1 }
+                    set grew 1
+                    break
+                }
+            }
+        }
+    }
+    return $got
 }
 
 # Root of a net in a union-find table held by the caller

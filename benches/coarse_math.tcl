@@ -158,21 +158,11 @@ proc cmath::figures {c} {
     foreach s $steps {
         incr k
         set dnl [expr {$s / $lsb - 1.0}]
-        if {![dict exists $f dnl_max] || $dnl > [dict get $f dnl_max]} {
-            dict set f dnl_max $dnl
-            dict set f dnl_max_code $k
-        }
-        if {![dict exists $f dnl_min] || $dnl < [dict get $f dnl_min]} {
-            dict set f dnl_min $dnl
-            dict set f dnl_min_code $k
-        }
-        if {![dict exists $f step_max] || $s > [dict get $f step_max]} {
-            dict set f step_max $s
-            dict set f step_max_code $k
-        }
-        if {![dict exists $f step_min] || $s < [dict get $f step_min]} {
-            dict set f step_min $s
-            dict set f step_min_code $k
+        foreach {key v op} [list dnl_max $dnl > dnl_min $dnl < step_max $s > step_min $s <] {
+            if {![dict exists $f $key] || [::tcl::mathop::$op $v [dict get $f $key]]} {
+                dict set f $key $v
+                dict set f ${key}_code $k
+            }
         }
         if {$s / $lsb < $resolution} { dict set f monotonic 0 }
     }

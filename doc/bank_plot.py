@@ -58,12 +58,8 @@ def table(data):
     return "\n".join(out) + "\n"
 
 
-def panel(data, index, y0, title, unit, fmt):
-    x0, w, h = 70, 560, 220
-    values = [data[c][k][index] for c in data for k in CODES]
-    lo, hi = min(values), max(values)
-    span = hi - lo
-    lo, hi = lo - 0.05 * span, hi + 0.05 * span
+def frame(x0, y0, w, h, lo, hi, title, unit, fmt):
+    """Axes of one panel against code: its SVG lines and the x and y scales."""
     sx = lambda code: x0 + w * code / 255.0
     sy = lambda v: y0 + h - h * (v - lo) / (hi - lo)
     out = [f'<rect x="{x0}" y="{y0}" width="{w}" height="{h}" fill="none" stroke="#000"/>',
@@ -77,6 +73,14 @@ def panel(data, index, y0, title, unit, fmt):
     out.append(f'<text x="{x0 + w / 2}" y="{y0 + h + 30}" font-size="11" text-anchor="middle">coarse code</text>')
     out.append(f'<text x="{x0 - 50}" y="{y0 + h / 2}" font-size="11" transform="rotate(-90 {x0 - 50} {y0 + h / 2})" '
                f'text-anchor="middle">{unit}</text>')
+    return out, sx, sy
+
+
+def panel(data, index, y0, title, unit, fmt):
+    values = [data[c][k][index] for c in data for k in CODES]
+    lo, hi = min(values), max(values)
+    span = hi - lo
+    out, sx, sy = frame(70, y0, 560, 220, lo - 0.05 * span, hi + 0.05 * span, title, unit, fmt)
     for corner in data:
         process, temp = corner.split("_")
         points = " ".join(f"{sx(k):.1f},{sy(data[corner][k][index]):.1f}" for k in CODES)

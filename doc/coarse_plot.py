@@ -20,10 +20,9 @@ import pathlib
 import re
 import sys
 
-CORNERS = ["tt_cold", "tt_room", "tt_hot", "ss_cold", "ss_room", "ss_hot", "ff_cold", "ff_room", "ff_hot"]
+from bank_plot import COLOURS, CORNERS, DASH, frame
+
 TYPICAL = ["tt_cold", "tt_room", "tt_hot"]
-COLOURS = {"tt": "#1f5fbf", "ss": "#c03020", "ff": "#208040"}
-DASH = {"cold": "2,3", "room": "", "hot": "8,3"}
 FIGURES = ["dnl_max_lsb", "dnl_max_code", "dnl_min_lsb", "dnl_min_code", "monotonic", "lsb_ff",
            "step_min_ff", "step_min_code", "step_max_ff", "step_max_code", "switch_errors", "ctrl_undecided"]
 
@@ -117,23 +116,6 @@ def table(nominal, samples):
                 f"     - {min(f['monotonic'] for f, _ in runs):.0f}",
                 f"     - {max(f['switch_errors'] for f, _ in runs):.0f}"]
     return "\n".join(out) + "\n"
-
-
-def frame(x0, y0, w, h, lo, hi, title, unit, fmt):
-    sx = lambda code: x0 + w * code / 255.0
-    sy = lambda v: y0 + h - h * (v - lo) / (hi - lo)
-    out = [f'<rect x="{x0}" y="{y0}" width="{w}" height="{h}" fill="none" stroke="#000"/>',
-           f'<text x="{x0}" y="{y0 - 8}" font-size="13">{title}</text>']
-    for i in range(5):
-        v = lo + (hi - lo) * i / 4
-        out.append(f'<text x="{x0 - 6}" y="{sy(v) + 4:.1f}" font-size="11" text-anchor="end">{fmt.format(v)}</text>')
-        out.append(f'<line x1="{x0}" x2="{x0 + w}" y1="{sy(v):.1f}" y2="{sy(v):.1f}" stroke="#ddd"/>')
-    for code in (0, 64, 128, 192, 255):
-        out.append(f'<text x="{sx(code):.1f}" y="{y0 + h + 15}" font-size="11" text-anchor="middle">{code}</text>')
-    out.append(f'<text x="{x0 + w / 2}" y="{y0 + h + 30}" font-size="11" text-anchor="middle">coarse code</text>')
-    out.append(f'<text x="{x0 - 50}" y="{y0 + h / 2}" font-size="11" transform="rotate(-90 {x0 - 50} {y0 + h / 2})" '
-               f'text-anchor="middle">{unit}</text>')
-    return out, sx, sy
 
 
 def svg(nominal, samples):
