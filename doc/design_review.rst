@@ -271,7 +271,12 @@ fix and coverage.
        that switches no unit and one that switches two, counts them,
        and reads monotonic 0 on a zero and a negative step. Rows
        switch_errors and switch_errors_typical hold it at zero at
-       every corner and in every sample. FAULTS_DR25
+       every corner and in every sample. In signoff's run of commit
+       ``ba79761`` the faults control_open and lines_shorted print their
+       figures in all 30 samples at tt_cold: the cut control reads
+       monotonic 0 with a zero step at code 122 and switch_errors 1,
+       the joined lines dnl_max_lsb +1.13 to +1.52 and switch_errors
+       32.
    * - DR26
      - A 10 s sample is out of reach, and the faults' rebuilds were not
        budgeted
@@ -281,7 +286,11 @@ fix and coverage.
      - A sample of the coarse bench takes 10.6 to 13.3 s of one core on
        an idle machine (three runs of tt_cold sample 1, commit
        ``ba5f1ff``), its parts and the faults' rebuilds in
-       ``doc/datasheet.rst`` section 12.7. FAULTS_DR26
+       ``doc/datasheet.rst`` section 12.7. Each bank fault in signoff's
+       run of commit ``ba79761`` took 12 s to rebuild, 27 to 28 s to
+       extract and 284 to 315 s for its 30 samples, about 5.5 minutes
+       of wall time, and the clean clone's total is in
+       ``doc/datasheet.rst`` section 7.
    * - DR27
      - A failed resistance extraction would take every bank bench down
      - high
