@@ -12,11 +12,11 @@ JOBS    ?= $(shell nproc)
 
 UNITS   := coarse_unit coarse_unit_alt fine_unit
 DUMMIES := dummy_coarse dummy_fine
-RINGS   := guard_ring_array guard_ring_small
-DECODER := decoder_slice decoder decoder_slice_row decoder_row
+RINGS   := guard_ring_array guard_ring_small guard_ring_fine
+DECODER := decoder_slice decoder decoder_slice_row decoder_row decoder_slice_fine_row decoder_fine_row
 MIMS    := mim_cs mim_fine mim_mirror mim_tail
 CORE    := centroid_pair centroid_mirror core
-BANKS   := coarse_bank
+BANKS   := coarse_bank fine_bank
 CELLS   := unit_logic $(UNITS) $(DUMMIES) $(RINGS) $(DECODER) $(MIMS) $(CORE) $(BANKS)
 LIB     := $(wildcard lib/boavar/*.tcl) layout/sizes.tcl layout/common.tcl
 
@@ -48,6 +48,11 @@ build/gds/decoder_slice_row.gds: build/gds/unit_logic.gds
 build/gds/decoder_row.gds: build/gds/decoder_slice_row.gds
 build/gds/coarse_bank.gds: build/gds/coarse_unit.gds build/gds/dummy_coarse.gds build/gds/guard_ring_array.gds \
     build/gds/decoder.gds build/gds/decoder_row.gds build/gds/mim_cs.gds
+build/gds/fine_bank.gds: build/gds/fine_unit.gds build/gds/dummy_fine.gds build/gds/guard_ring_fine.gds \
+    build/gds/decoder.gds build/gds/decoder_fine_row.gds build/gds/mim_fine.gds
+build/gds/guard_ring_fine.gds: build/gds/unit_logic.gds
+build/gds/decoder_slice_fine_row.gds: build/gds/unit_logic.gds
+build/gds/decoder_fine_row.gds: build/gds/decoder_slice_fine_row.gds
 build/gds/core.gds: build/gds/mim_mirror.gds build/gds/mim_tail.gds
 
 # Schematic netlists from xschem
@@ -67,6 +72,12 @@ build/spice/decoder_row.spice: xschem/decoder.sch xschem/decoder_slice.sch xsche
 build/spice/coarse_bank.spice: xschem/coarse_unit.sch xschem/dummy_coarse.sch xschem/unit_logic.sch \
     xschem/decoder.sch xschem/decoder_slice.sch xschem/decoder_inv.sch xschem/decoder_nand2.sch \
     xschem/decoder_nor2.sch xschem/mim_cs.sch
+build/spice/fine_bank.spice: xschem/fine_unit.sch xschem/dummy_fine.sch xschem/unit_logic.sch \
+    xschem/decoder.sch xschem/decoder_slice.sch xschem/decoder_inv.sch xschem/decoder_nand2.sch \
+    xschem/decoder_nor2.sch xschem/mim_fine.sch
+build/spice/decoder_slice_fine_row.spice: xschem/decoder_slice.sch xschem/unit_logic.sch
+build/spice/decoder_fine_row.spice: xschem/decoder.sch xschem/decoder_slice.sch xschem/unit_logic.sch \
+    xschem/decoder_inv.sch xschem/decoder_nand2.sch xschem/decoder_nor2.sch
 
 test: all
 	tclsh tests/run.tcl
@@ -78,18 +89,20 @@ sizing:
 	mv build/bench_tank.tcl sizing/bench_tank.tcl
 
 # Unit, block, core and bank data from the last signoff run's
-# unit_ac, mim_ac, decoder_dc, tran, supply and coarse benches
+# unit_ac, mim_ac, decoder_dc, tran, supply, coarse and fine benches
 unit-data:
 	tclsh sizing/unit_data_gen.tcl build/signoff/dco > build/unit_data.tcl
 	tclsh sizing/block_data_gen.tcl build/signoff/dco > build/block_data.tcl
 	tclsh sizing/core_data_gen.tcl build/signoff/dco > build/core_data.tcl
 	tclsh sizing/bank_data_gen.tcl build/signoff/dco > build/bank_data.tcl
 	tclsh sizing/coarse_data_gen.tcl build/signoff/dco > build/coarse_data.tcl
+	tclsh sizing/fine_data_gen.tcl build/signoff/dco > build/fine_data.tcl
 	mv build/unit_data.tcl sizing/unit_data.tcl
 	mv build/block_data.tcl sizing/block_data.tcl
 	mv build/core_data.tcl sizing/core_data.tcl
 	mv build/bank_data.tcl sizing/bank_data.tcl
 	mv build/coarse_data.tcl sizing/coarse_data.tcl
+	mv build/fine_data.tcl sizing/fine_data.tcl
 
 # Unit mismatch run, outside CI: MISMATCH_SAMPLES seeds at tt_room,
 # then the sigma table. The table is written only when every sample holds
@@ -252,12 +265,15 @@ $(STANDIN)/%.out: benches/core.tcl benches/core_meas.tcl benches/core_standin.tc
 # From the coarse bench of the last signoff run: C and Q at the 17
 # codes of every nominal corner (doc/bank_ac.rst, doc/bank_ac.svg,
 # section 12.4), the composed rows and the 90 samples
-# (doc/coarse.rst, doc/coarse.svg, section 12.5)
+# (doc/coarse.rst, doc/coarse.svg, section 12.5); from its fine
+# bench the composed fine bank at every corner (doc/fine.rst,
+# doc/fine.svg)
 bank-doc:
 	@test -d build/signoff/dco/spec/coarse || \
 	    { echo "bank-doc: run make signoff first"; exit 1; }
 	$${PYTHON_EXE:-python3} doc/bank_plot.py build/signoff/dco/spec doc/bank_ac
 	$${PYTHON_EXE:-python3} doc/coarse_plot.py build/signoff/dco/spec doc/coarse
+	$${PYTHON_EXE:-python3} doc/fine_plot.py build/signoff/dco/spec doc/fine
 
 clean:
 	rm -rf build

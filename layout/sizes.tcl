@@ -57,6 +57,10 @@ namespace eval boavar::size {
     # plates' bus (lib/boavar/tiler.tcl)
     variable mim_cs_cols   8
 
+    # Fine series capacitor columns: one row of units along the fine
+    # bank's height, for the same reason
+    variable mim_fine_cols 9
+
     # Active core (architecture 1.6): cross-coupled pairs at
     # core_pair_w um a device in core_pair_nf fingers, both bodies
     # forward biased from the divider node VB (core study,
@@ -93,4 +97,8 @@ namespace eval boavar::size {
     variable bank_div_top    1
     variable bank_div_bot    3
     variable bank_feed       5
+
+    # Fine bank bias (architecture 1.4): fine_feed units of bank_res_l
+    # um from VDD to each fine bank node, about 1 MOhm
+    variable fine_feed       5
 }

@@ -121,56 +121,15 @@ proc boavar::coarse_bank_draw {{params {}}} {
     set hv 0.6
     set hw [expr {$wire_w / 2.0}]
 
-    # Top plates: a via4 line along the TOP bus under one met5 sheet
-    # a side, clear of the bottom-plate bus. The column straps carry
-    # no via4: they lie over the plates' mimcc contacts, which via4
-    # may not overlap across cells.
-    foreach {net X Y sgn g} [list LP $xp $yp -1 $mp LN $xn $yn 1 $mn] {
-        lassign [dict get $g TOP] a1 b1 a2 b2
-        lassign [dict get $g BOT] c1 d1 c2 d2
-        set w1 [expr {$X + $sgn * (($b1 + $b2) / 2.0 - $hv)}]
-        set w2 [expr {$X + $sgn * (($b1 + $b2) / 2.0 + $hv)}]
-        rect via4 [expr {min($w1, $w2)}] [expr {$Y + $a1 + $hv}] [expr {max($w1, $w2)}] [expr {$Y + $a2 - $hv}]
-        set s1 [expr {$X + $sgn * ($d2 + $sheet_gap)}]
-        set s2 [expr {$X + $sgn * $b2}]
-        set sheet($net) [list [expr {min($s1, $s2)}] [expr {$Y + $a1}] [expr {max($s1, $s2)}] [expr {$Y + $a2}]]
-        rect metal5 {*}$sheet($net)
-    }
+    set sheet [bank_sheets $t $sheet_gap]
 
     # Resistor arrays below everything else: a feed chain under each
     # capacitor's bottom bus, the divider under the column decoder
     set cdb  [dict get [dict get $t cd] bbox]
     set y_hi [expr {min($yc + [lindex $cdb 1], $yp + [lindex [dict get $mp bbox] 0])}]
-    lassign [dict get $t bus_p] bp1 bq1 bp2 bq2
-    lassign [dict get $t bus_n] bn1 bm1 bn2 bm2
-    set rpar  [dict create l [size bank_res_l] nx $feed guard 1 viagb 100 viagt 100]
-    set probe [res_plan [kit_params res_xhigh_po_0p35 $rpar]]
-    lassign [dict get $probe outer] ox1 oy1 ox2 oy2
-    set y_r  [snap [expr {$y_hi - $res_gap - $oy2}]]
-    set xs   [dict get $probe xs]
-    set x_rp [snap [expr {($bp1 + $bp2) / 2.0 - [lindex $xs end] - $res_gap - ($ox2 - [lindex $xs end])}]]
-    set x_rn [snap [expr {($bn1 + $bn2) / 2.0 - [lindex $xs 0] + $res_gap + ([lindex $xs 0] - $ox1)}]]
-    set rp [bank_res ${cell}_rp $feed $x_rp $y_r]
-    set rn [bank_res ${cell}_rn $feed $x_rn $y_r]
+    lassign [bank_feeds $t $cell $feed $y_hi $res_gap] rp rn vg(P) vg(N) y_r
     set x_rd [snap [expr {$xc + 70.0}]]
     set rd [bank_res ${cell}_rd [expr {$top + $bot}] $x_rd $y_r]
-
-    # Feed chains: bank-node end on top, up to the bottom-plate bus
-    # on met4; VG end below
-    foreach {net r b1 b2 bq} [list P $rp $bp1 $bp2 $bq1 N $rn $bn1 $bn2 $bm1] {
-        lassign [bank_res_chain $r bot 0 $feed] vg_end node_end
-        if {[lindex $node_end 1] ne "top"} {
-            error "boavar: coarse_bank feed chain of $feed units must be odd, to end on top"
-        }
-        lassign [bank_res_end $r {*}$node_end] x y
-        set xb [expr {($b1 + $b2) / 2.0}]
-        stack14 $x $y
-        set y_j [expr {$y_hi - $res_gap / 2.0}]
-        rect metal4 [expr {$x - $v3_h}] $y [expr {$x + $v3_h}] [expr {$y_j + $v3_h}]
-        rect metal4 [expr {min($x, $xb) - $v3_h}] [expr {$y_j - $v3_h}] [expr {max($x, $xb) + $v3_h}] [expr {$y_j + $v3_h}]
-        rect metal4 [expr {$xb - $v3_h}] [expr {$y_j - $v3_h}] [expr {$xb + $v3_h}] [expr {$bq + 1.0}]
-        set vg($net) [bank_res_end $r {*}$vg_end]
-    }
 
     # Divider: VDD on unit 0's bottom, VG where the halves meet on
     # top, VSS on the last unit's bottom, tied to the array's ring
@@ -243,41 +202,108 @@ proc boavar::coarse_bank_draw {{params {}}} {
     }
     bank_drop $x_vss_d [dict get $rd ring_y] $band VSS $wire_w
 
-    # Code inputs: C[7:4] on the row decoder, C[3:0] on the column
-    # decoder, each on met2 down to the bottom edge
-    set i 0
-    foreach {port d} {C7 D3 C6 D2 C5 D1 C4 D0} {
-        lassign [dict get [dict get $t rd] $d] a1 b1 a2 b2
-        set x [expr {$xd + ($b1 + $b2) / 2.0}]
-        set hb [expr {($b2 - $b1) / 2.0}]
-        rect metal2 [expr {$x - $hb}] $y_bot [expr {$x + $hb}] [expr {$yd + $a2}]
-        set cpin($port) [list [expr {$x - $hb}] $y_bot [expr {$x + $hb}] [expr {$y_bot + $pin_l}]]
+    bank_pins $t C $y_bot $pin_l $drop_p [list $x_left $y_v1 $x_right $y_v2] \
+        [list $x_left $y_s1 $x_right $y_s2] $sheet
+
+    return [dict merge [dict remove $t rd cd mp mn] [dict create \
+        bands [list $y_v1 $y_v2 $y_s1 $y_s2] bottom $y_bot \
+        left $x_left right $x_right lp [dict get $sheet LP] ln [dict get $sheet LN]]]
+}
+
+# Top plates: a via4 line along the TOP bus under one met5 sheet
+# a side, clear of the bottom-plate bus. The column straps carry
+# no via4: they lie over the plates' mimcc contacts, which via4
+# may not overlap across cells. Returns the sheets, LP and LN
+proc boavar::bank_sheets {t sheet_gap} {
+    set hv 0.6
+    set sheet [dict create]
+    foreach {net key sgn g} [list LP mim_p -1 [dict get $t mp] LN mim_n 1 [dict get $t mn]] {
+        lassign [dict get $t $key] X Y
+        lassign [dict get $g TOP] a1 b1 a2 b2
+        lassign [dict get $g BOT] c1 d1 c2 d2
+        set w1 [expr {$X + $sgn * (($b1 + $b2) / 2.0 - $hv)}]
+        set w2 [expr {$X + $sgn * (($b1 + $b2) / 2.0 + $hv)}]
+        rect via4 [expr {min($w1, $w2)}] [expr {$Y + $a1 + $hv}] [expr {max($w1, $w2)}] [expr {$Y + $a2 - $hv}]
+        set s1 [expr {$X + $sgn * ($d2 + $sheet_gap)}]
+        set s2 [expr {$X + $sgn * $b2}]
+        set b  [list [expr {min($s1, $s2)}] [expr {$Y + $a1}] [expr {max($s1, $s2)}] [expr {$Y + $a2}]]
+        rect metal5 {*}$b
+        dict set sheet $net $b
     }
-    set x_k 1.0
-    foreach {port d} {C3 D3 C1 D1 C0 D0 C2 D2} {
+    return $sheet
+}
+
+# Feed chains of n units, one under each capacitor's bottom bus,
+# their tops res_gap below y_hi: bank-node end on top, up to the
+# bus on met4, far end below. Returns {rp rn far_P far_N y_r}
+proc boavar::bank_feeds {t cell n y_hi res_gap} {
+    variable ruleset
+    set v3_h [dict get $ruleset v3_h]
+    lassign [dict get $t bus_p] bp1 bq1 bp2 bq2
+    lassign [dict get $t bus_n] bn1 bm1 bn2 bm2
+    set rpar  [dict create l [size bank_res_l] nx $n guard 1 viagb 100 viagt 100]
+    set probe [res_plan [kit_params res_xhigh_po_0p35 $rpar]]
+    lassign [dict get $probe outer] ox1 oy1 ox2 oy2
+    set y_r  [snap [expr {$y_hi - $res_gap - $oy2}]]
+    set xs   [dict get $probe xs]
+    set x_rp [snap [expr {($bp1 + $bp2) / 2.0 - [lindex $xs end] - $res_gap - ($ox2 - [lindex $xs end])}]]
+    set x_rn [snap [expr {($bn1 + $bn2) / 2.0 - [lindex $xs 0] + $res_gap + ([lindex $xs 0] - $ox1)}]]
+    set rp [bank_res ${cell}_rp $n $x_rp $y_r]
+    set rn [bank_res ${cell}_rn $n $x_rn $y_r]
+    set far {}
+    foreach {r b1 b2 bq} [list $rp $bp1 $bp2 $bq1 $rn $bn1 $bn2 $bm1] {
+        lassign [bank_res_chain $r bot 0 $n] far_end node_end
+        if {[lindex $node_end 1] ne "top"} {
+            error "boavar: $cell feed chain of $n units must be odd, to end on top"
+        }
+        lassign [bank_res_end $r {*}$node_end] x y
+        set xb [expr {($b1 + $b2) / 2.0}]
+        stack14 $x $y
+        set y_j [expr {$y_hi - $res_gap / 2.0}]
+        rect metal4 [expr {$x - $v3_h}] $y [expr {$x + $v3_h}] [expr {$y_j + $v3_h}]
+        rect metal4 [expr {min($x, $xb) - $v3_h}] [expr {$y_j - $v3_h}] [expr {max($x, $xb) + $v3_h}] [expr {$y_j + $v3_h}]
+        rect metal4 [expr {$xb - $v3_h}] [expr {$y_j - $v3_h}] [expr {$xb + $v3_h}] [expr {$bq + 1.0}]
+        lappend far [bank_res_end $r {*}$far_end]
+    }
+    return [list $rp $rn {*}$far $y_r]
+}
+
+# Code inputs and ports. Inputs X7 .. X4 on the row decoder, X3 ..
+# X0 on the column decoder, each on met2 down to the bottom edge;
+# the column inputs drop 7.85 um and more left of the decoder's
+# origin. Then the ports in schematic order (VDD, VSS, LP, LN, X7
+# .. X0, on the VDD and VSS bands and the sheets) and the inner
+# nets P and N
+proc boavar::bank_pins {t x y_bot pin_l drop_p vdd vss sheet} {
+    lassign [dict get $t row_dec] xd yd
+    lassign [dict get $t col_dec] xc yc
+    foreach {b d} {7 D3 6 D2 5 D1 4 D0} {
+        lassign [dict get [dict get $t rd] $d] a1 b1 a2 b2
+        set xp [expr {$xd + ($b1 + $b2) / 2.0}]
+        set hb [expr {($b2 - $b1) / 2.0}]
+        rect metal2 [expr {$xp - $hb}] $y_bot [expr {$xp + $hb}] [expr {$yd + $a2}]
+        set cpin($x$b) [list [expr {$xp - $hb}] $y_bot [expr {$xp + $hb}] [expr {$y_bot + $pin_l}]]
+    }
+    set x_k [expr {$xc - 7.85}]
+    foreach {b d} {3 D3 1 D1 0 D0 2 D2} {
         lassign [dict get [dict get $t cd] $d] a1 b1 a2 b2
         set hb [expr {($b2 - $b1) / 2.0}]
         set y  [expr {$yc + ($b1 + $b2) / 2.0}]
         rect metal2 [expr {$x_k - $hb}] [expr {$y - $hb}] [expr {$xc + $a2}] [expr {$y + $hb}]
         rect metal2 [expr {$x_k - $hb}] $y_bot [expr {$x_k + $hb}] [expr {$y + $hb}]
-        set cpin($port) [list [expr {$x_k - $hb}] $y_bot [expr {$x_k + $hb}] [expr {$y_bot + $pin_l}]]
+        set cpin($x$b) [list [expr {$x_k - $hb}] $y_bot [expr {$x_k + $hb}] [expr {$y_bot + $pin_l}]]
         set x_k [expr {$x_k + $drop_p}]
     }
 
-    # Ports in schematic order, then the inner nets
-    pin VDD metal4 $x_left $y_v1 $x_right $y_v2 1
-    pin VSS metal3 $x_left $y_s1 $x_right $y_s2 2
-    pin LP  metal5 {*}$sheet(LP) 3
-    pin LN  metal5 {*}$sheet(LN) 4
+    pin VDD metal4 {*}$vdd 1
+    pin VSS metal3 {*}$vss 2
+    pin LP  metal5 {*}[dict get $sheet LP] 3
+    pin LN  metal5 {*}[dict get $sheet LN] 4
     set i 5
-    foreach port {C7 C6 C5 C4 C3 C2 C1 C0} {
-        pin $port metal2 {*}$cpin($port) $i
+    foreach b {7 6 5 4 3 2 1 0} {
+        pin $x$b metal2 {*}$cpin($x$b) $i
         incr i
     }
     netlabel P metal5 {*}[dict get $t bus_p]
     netlabel N metal5 {*}[dict get $t bus_n]
-
-    return [dict merge [dict remove $t rd cd mp mn] [dict create \
-        bands [list $y_v1 $y_v2 $y_s1 $y_s2] bottom $y_bot \
-        left $x_left right $x_right lp $sheet(LP) ln $sheet(LN)]]
 }

@@ -50,8 +50,18 @@ proc boavar::guard_ring_array_gap {{rail_ext 0.15}} {
     return [snap [expr {max($tap_hw + $tap_s, $tap_hw + $li_s, $rail_ext + $m1_s)}]]
 }
 
-# Inner size that holds n by n abutted units of one pitch
-proc boavar::guard_ring_array_inner {pitch_x pitch_y n} {
+# The same gap for units over a shared deep n-well, whose n-well
+# ring overhangs the boundary by half its width: a p-tap space
+# from that n-well (diff/tap.11)
+proc boavar::guard_ring_dnw_gap {} {
+    variable ruleset
+    dict with ruleset {}
+    return [snap [expr {max([guard_ring_array_gap], ($dnw_in + $dnw_out) / 2.0 + $tap_nwell_s)}]]
+}
+
+# Inner size that holds n by n abutted units of one pitch, at the
+# given gap (default: guard_ring_array_gap)
+proc boavar::guard_ring_array_inner {pitch_x pitch_y n {gap ""}} {
     foreach v [list $pitch_x $pitch_y] {
         if {![string is double -strict $v] || $v <= 0} {
             error "boavar: array ring needs a pitch in um, not '$v'"
@@ -60,7 +70,7 @@ proc boavar::guard_ring_array_inner {pitch_x pitch_y n} {
     if {![string is integer -strict $n] || $n < 1} {
         error "boavar: array ring needs 1 or more units a side, not '$n'"
     }
-    set gap [guard_ring_array_gap]
+    if {$gap eq ""} { set gap [guard_ring_array_gap] }
     return [list [snap [expr {$n * $pitch_x + 2 * $gap}]] \
                  [snap [expr {$n * $pitch_y + 2 * $gap}]]]
 }

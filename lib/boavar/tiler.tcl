@@ -11,15 +11,22 @@
 # Rows of the frame alternate in orientation: odd frame rows as
 # drawn, even frame rows mirrored, so that like bank straps face
 # each other across every row boundary and no P strap runs beside
-# an N strap. Facing straps merge into one met4 strap, with a met5
-# strip over it, across the whole frame.
+# an N strap. With straps = merge, facing straps merge into one
+# met4 strap, with a met5 strip over it, across the whole frame.
+# With straps = rows, for a unit whose straps lie inside its row
+# (the fine unit), each live row's own met4 straps run out to the
+# buses and the dummy rows' straps are left floating.
 #
 # Left of the ring: the VDD bus, the row decoder's routing channel,
 # the row decoder (turned so that its slices follow the rows) and
 # the P-side series capacitor, whose bottom plates face the array.
 # Right of the ring: the VDD bus and the N-side series capacitor.
 # Below: the column decoder, whose outputs meet the units' column
-# lines. P strips run out to the left capacitor's bottom bus, N
+# lines. With col_fan = 1, for a unit narrower than a decoder slice,
+# the decoder sits below a fan channel: each output rises on met2 to
+# a met3 track of its own and crosses to its column line, tracks
+# ordered so that no rising output runs beside another column's
+# line. P strips run out to the left capacitor's bottom bus, N
 # strips to the right one's.
 #
 # Row lines: AN of row r is QN[r-1] of the row decoder (AN of row
@@ -58,6 +65,12 @@ proc boavar::tiler_defaults {} {
         dec_gap    2.0  \
         mim_gap    2.0  \
         label_fmt  xu%d_%d_ctrl \
+        straps     merge \
+        col_fan    0    \
+        fan_pitch  1.0  \
+        fan_sep    1.0  \
+        drop_gap   10.75 \
+        ring_gap   ""   \
     ]
 }
 
@@ -125,6 +138,55 @@ proc boavar::tiler_live {i j rows cols} {
     return [list $r $c]
 }
 
+# Fan channel plan: decoder x position xc, centred under the
+# columns but at least drop_gap right of the VDD bus's edge x_vdd,
+# as the coarse bank's decoder sits, so that the VDD bus and the
+# column code inputs drop clear of it; and the track order bottom
+# up. Output c must lie below every column line within fan_sep of
+# its rising met2
+proc boavar::tiler_fan {cd x_vdd px cnx cols sep gap} {
+    set sq 0.0
+    set sl 0.0
+    for {set c 0} {$c < $cols} {incr c} {
+        lassign [dict get $cd QN$c] a1 b1 a2 b2
+        set q($c) [expr {($a1 + $a2) / 2.0}]
+        set sq [expr {$sq + $q($c)}]
+        set sl [expr {$sl + ($c + 1) * $px + $cnx}]
+    }
+    set xc [snap [expr {max(($sl - $sq) / $cols, $x_vdd + $gap)}]]
+
+    # Constraints: c before d when output c runs beside line d
+    set after [dict create]
+    set count [dict create]
+    for {set c 0} {$c < $cols} {incr c} { dict set count $c 0 }
+    for {set c 0} {$c < $cols} {incr c} {
+        for {set d 0} {$d < $cols} {incr d} {
+            if {$d == $c} continue
+            if {abs($xc + $q($c) - (($d + 1) * $px + $cnx)) < $sep} {
+                dict lappend after $c $d
+                dict incr count $d
+            }
+        }
+    }
+
+    # Order: lowest free column first
+    set order {}
+    set done [dict create]
+    while {[llength $order] < $cols} {
+        set next ""
+        for {set c 0} {$c < $cols} {incr c} {
+            if {![dict exists $done $c] && [dict get $count $c] == 0} { set next $c; break }
+        }
+        if {$next eq ""} { error "boavar: tiler fan has no track order for these pitches" }
+        lappend order $next
+        dict set done $next 1
+        if {[dict exists $after $next]} {
+            foreach d [dict get $after $next] { dict incr count $d -1 }
+        }
+    }
+    return [dict create xc $xc order $order]
+}
+
 proc boavar::tiler_draw {{params {}}} {
     variable ruleset
     variable edit
@@ -166,9 +228,16 @@ proc boavar::tiler_draw {{params {}}} {
     lassign [dict get $u pins CN] cn1 cn2
     set cnx   [expr {($cn1 + $cn2) / 2.0}]
 
+    if {$straps ni {merge rows}} {
+        error "boavar: tiler straps must be merge or rows, not '$straps'"
+    }
+    if {$col_fan ni {0 1}} {
+        error "boavar: tiler col_fan must be 0 or 1, not '$col_fan'"
+    }
+
     # Guard ring, the array gap inside it (the ring's layers
     # overhang its outline alike on every side)
-    set gap [guard_ring_array_gap]
+    set gap [expr {$ring_gap eq "" ? [guard_ring_array_gap] : $ring_gap}]
     lassign [dict get [child_geometry $ring {VSS}] bbox] rx1 ry1 rx2 ry2
     set over_w [expr {($rx2 - $rx1) - ($W + 2 * $gap + 2 * $ring_w)}]
     set over_h [expr {($ry2 - $ry1) - ($H + 2 * $gap + 2 * $ring_w)}]
@@ -297,20 +366,43 @@ proc boavar::tiler_draw {{params {}}} {
     set vdd_y2 [snap [expr {[tcl::mathfunc::max {*}$rail_y] + $hr}]]
     rect metal2 $vdd_x1 $vdd_y1 $vdd_x2 $vdd_y2
 
-    # Column decoder below the ring, slice c under live column c
+    # Column decoder below the ring, slice c under live column c,
+    # or with a fan channel between
     set cd [child_geometry $col_dec [concat $qn D3 D2 D1 D0 VDD VSS]]
     lassign [dict get $cd bbox] cx1 cy1 cx2 cy2
-    set xc $px
-    set yc [snap [expr {$gy1 - $dec_gap - $cy2}]]
+    if {$col_fan} {
+        set fan [tiler_fan $cd $vdd_x2 $px $cnx $cols $fan_sep $drop_gap]
+        set xc  [dict get $fan xc]
+        set y_f [snap [expr {$gy1 - $dec_gap - ($cols - 0.5) * $fan_pitch}]]
+        set yc  [snap [expr {$y_f - $dec_gap - $cy2}]]
+    } else {
+        set xc $px
+        set yc [snap [expr {$gy1 - $dec_gap - $cy2}]]
+    }
     place $col_dec 0 $xc $yc
     set col_pos [list $xc $yc]
     for {set c 0} {$c < $cols} {incr c} {
         lassign [dict get $cd QN$c] a1 b1 a2 b2
         set x [expr {$xc + ($a1 + $a2) / 2.0}]
-        if {abs($x - (($c + 1) * $px + $cnx)) > 0.001} {
-            error "boavar: column decoder output QN$c at $x um misses column $c's line"
+        set xl [expr {($c + 1) * $px + $cnx}]
+        if {!$col_fan} {
+            if {abs($x - $xl) > 0.001} {
+                error "boavar: column decoder output QN$c at $x um misses column $c's line"
+            }
+            rect metal2 [expr {$xc + $a1}] [expr {$yc + $b1}] [expr {$xc + $a2}] 0
+            continue
         }
-        rect metal2 [expr {$xc + $a1}] [expr {$yc + $b1}] [expr {$xc + $a2}] 0
+
+        # Fan: up to track k, across on met3, up the column line
+        set k   [lsearch -exact [dict get $fan order] $c]
+        set yt  [snap [expr {$y_f + $k * $fan_pitch}]]
+        set hw  [expr {($a2 - $a1) / 2.0}]
+        rect metal2 [expr {$x - $hw}] [expr {$yc + $b1}] [expr {$x + $hw}] [expr {$yt + $v2_m2_h}]
+        rect metal2 [expr {$xl - $hw}] [expr {$yt - $v2_m2_h}] [expr {$xl + $hw}] 0
+        via2 $x $yt
+        via2 $xl $yt
+        rect metal3 [expr {min($x, $xl) - $v2_m3_hx}] [expr {$yt - $v2_m3_hy}] \
+                    [expr {max($x, $xl) + $v2_m3_hx}] [expr {$yt + $v2_m3_hy}]
     }
 
     # Series capacitors: P on the left turned by 270, (x, y) to
@@ -340,9 +432,33 @@ proc boavar::tiler_draw {{params {}}} {
         set bus($net) [list $a1 $b1 $a2 $b2]
     }
 
+    # Row straps: each live row's P strap out to the left bus, its N
+    # strap out to the right one
+    if {$straps eq "rows"} {
+        foreach row $frows {
+            set r [expr {[dict get $row j] - 1}]
+            if {$r < 0 || $r >= $rows} continue
+            foreach side {top bot} {
+                set net [dict get $row $side]
+                lassign [dict get $row ${side}_strap] y1 y2
+                foreach bb [list $bus(P) $bus(N)] {
+                    if {$y1 < [lindex $bb 1] || $y2 > [lindex $bb 3]} {
+                        error "boavar: row $r's $net strap misses a series capacitor's bus"
+                    }
+                }
+                if {$net eq "P"} {
+                    rect metal4 [lindex $bus(P) 0] $y1 0 $y2
+                } else {
+                    rect metal4 $W $y1 [lindex $bus(N) 2] $y2
+                }
+            }
+        }
+    }
+
     # Merged straps and met5 strips at every boundary; P strips run
     # out to the left bus, N strips to the right one
     set h5 [expr {$strip_w / 2.0}]
+    if {$straps eq "rows"} { set bounds {} }
     foreach b $bounds {
         dict with b {}
         if {$net eq "P"} {

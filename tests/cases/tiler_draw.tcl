@@ -16,6 +16,9 @@ foreach {name params} {
     no_ctrl    {generator decoder_slice}
     off_pitch  {unit coarse_unit_alt}
     no_ring    {ring mim_cs}
+    straps_x   {straps x}
+    fan_2      {col_fan 2}
+    row_miss   {straps rows mim_p mim_fine mim_n mim_fine}
 } {
     if {[catch {boavar_make tiler_$name tiler $params} result]} {
         puts "TILER $name error [list $result]"
