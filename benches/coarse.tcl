@@ -1,20 +1,22 @@
 # ============================================================
-# coarse.tcl  Coarse bank composed at all 256 codes
+# coarse.tcl  Coarse or fine bank composed at all 256 codes
 # ============================================================
 #
-# Usage: tclsh benches/coarse.tcl   (a signoff command bench)
+# Usage: tclsh benches/coarse.tcl [coarse_bank | fine_bank]
+#        (a signoff command bench; coarse_bank when none is named)
 #
-# Composes the extracted coarse_bank at every code from three decks
-# cut from its netlist (architecture 3.1, 3.5 items 4 and 5), each
-# one ngspice process in $SIGNOFF_DIR with $SIGNOFF_HEADER:
+# Composes the extracted bank at every code from three decks cut
+# from its netlist (architecture 3.1, 3.5 items 4 to 6), each one
+# ngspice process in $SIGNOFF_DIR with $SIGNOFF_HEADER:
 #   ac     varactors, series capacitors, bias and wiring, every
 #          unit's labelled control on a source of its own: AC at
 #          915 MHz driven from LP alone and from LN alone, with all
 #          controls low, then all high. Each control's current gives
 #          that unit's admittance to P and to N in both states.
 #   dec    the decoders with their lines as drawn, one operating
-#          point a code: 16 codes with C[7:4] = C[3:0] when no net
-#          joins the row and column decoders, else all 256
+#          point a code: 16 codes with the row bits equal to the
+#          column bits when no net joins the row and column
+#          decoders, else all 256
 #   gates  every unit gate with its own sources on its lines, one
 #          operating point for each distinct set of line levels
 #          (to 1 mV) that the unit sees over the 256 codes; all
@@ -24,33 +26,56 @@
 # above VDD/2, and builds the bank's capacitance at every code, so
 # a unit that never switches gives a zero step and two units that
 # switch together a double step.
-# Without a mismatch seed (a nominal corner) a fourth deck runs
-# benches/bank_ac.sp with all_codes = 1 on the whole netlist and
-# the composition is held against its 17 codes.
+#
+# Banks:
+#   coarse_bank  code C[7:0]; the varactors are the cap_var_lvt.
+#                Without a mismatch seed (a nominal corner) a
+#                fourth deck runs benches/bank_ac.sp with
+#                all_codes = 1 on the whole netlist and the
+#                composition is held against its 17 codes.
+#   fine_bank    code F[7:0]; the varactors are the nfets gated by
+#                bank node P or N, taken out before the gates are
+#                grouped. In the ac deck each unit's varactor bodies
+#                leave VSS for a node of their own on a 0 V source,
+#                and the unit's current is its control's plus its
+#                body's: the gate couples to the p-well as well
+#                (design review DR29). benches/fine_ac.sp holds the
+#                composition at every corner.
 #
 # Each control net gets 1 TOhm to VSS in the DC decks, and every
 # other net of a deck 1 TOhm too, so that an opened control or a
 # floating line reads a defined level. Transistors whose terminals
-# all sit on supplies, and those not reached from C[7:0] outside
-# the unit gates (the dummies' gates), are dropped.
+# all sit on supplies, and those not reached from the code inputs
+# outside the unit gates (the dummies' gates), are dropped; the
+# varactors sit in the ac deck alone.
 #
 # Prints:
 #   dnl_max_lsb, dnl_min_lsb   greatest and least step DNL
 #   monotonic                  1 when every step exceeds 1e-3 LSB
 #   step_max_ff, step_max_code, step_min_ff, step_min_code
+#                              greatest and least step, code k for
+#                              the step from k-1 to k
 #   lsb_ff                     mean of the 255 steps
 #   c_comp0_pf, c_comp255_pf   composed ends
 #   switch_errors              codes whose high units are not the
 #                              previous code's plus one
 #   ctrl_undecided             unit-codes with a control between
 #                              10% and 90% of VDD
-# and at a nominal corner also what bank_ac.sp prints, with
+#   dropped_devices, ungated_units
+# for fine_bank also, after c_comp255_pf
+#   step_min_af, step_max_af   least and greatest step in aF
+#   lsb_af                     mean step in aF
+#   span_ff                    composed C(0) - C(255)
+#   c_comp128_pf               composed mid code
+# and with the 17-code deck also what that deck prints, with
 #   ac_dev_pct, ac_dev_code    greatest deviation of the
 #                              composition from the 17-code AC
+# The composed capacitance at every code goes to coarse_c.txt or
+# fine_c.txt in $SIGNOFF_DIR.
 # Each deck's wall time goes to stderr as "coarse: time DECK S".
-# Exits 1 on a missing input, a netlist that lacks the 255 labelled
-# controls or its ports, an ngspice error, or a result line that
-# does not parse.
+# Exits 1 on an unknown bank, a missing input, a netlist that lacks
+# the 255 labelled controls or its ports, an ngspice error, or a
+# result line that does not parse.
 
 set coarse_dir [file dirname [file normalize [info script]]]
 source [file join $coarse_dir coarse_math.tcl]
@@ -58,19 +83,45 @@ source [file join $coarse_dir core.tcl]
 
 namespace eval coarse {
     variable root  [file dirname [file dirname [file normalize [info script]]]]
-    variable ports {VDD VSS LP LN C7 C6 C5 C4 C3 C2 C1 C0}
     variable freq  915e6
     variable tera  1e12
     variable rows  16
     variable cols  16
+
+    # Banks: code word, 17-code deck, capacitance table, and 1 for
+    # nfet varactors whose bodies split in the ac deck
+    variable banks {
+        coarse_bank {word C deck bank_ac.sp table coarse_c.txt fine 0}
+        fine_bank   {word F deck fine_ac.sp table fine_c.txt   fine 1}
+    }
 }
+
+# Set the bank that the procedures below read: bank, word, ports,
+# deck, table and fine
+proc coarse::use {name} {
+    variable banks
+    variable bank
+    variable word
+    variable ports
+    variable deck
+    variable table
+    variable fine
+    if {![dict exists $banks $name]} {
+        error "coarse: no bank '$name', only [join [dict keys $banks] { or }]"
+    }
+    set bank $name
+    dict with banks $name {}
+    set ports [list VDD VSS LP LN {*}[lmap b {7 6 5 4 3 2 1 0} { string cat $word $b }]]
+}
+coarse::use coarse_bank
 
 # ------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------
 
-# Ports and device lines (word lists) of subcircuit coarse_bank
+# Ports and device lines (word lists) of the bank's subcircuit
 proc coarse::read_bank {path} {
+    variable bank
     if {![file readable $path]} { error "coarse: netlist $path not found" }
     set fh [open $path]
     set text [read $fh]
@@ -81,7 +132,7 @@ proc coarse::read_bank {path} {
     set body {}
     foreach line [split $text "\n"] {
         set w [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq "coarse_bank"} {
+        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $bank} {
             set in 1
             set ports [lrange $w 2 end]
             continue
@@ -92,11 +143,11 @@ proc coarse::read_bank {path} {
             return [list $ports $body]
         }
         if {![regexp {^[XxCcRr]} [lindex $w 0]]} {
-            error "coarse: unexpected line in coarse_bank: [join $w]"
+            error "coarse: unexpected line in $bank: [join $w]"
         }
         lappend body $w
     }
-    error "coarse: no complete .subckt coarse_bank in $path"
+    error "coarse: no complete .subckt $bank in $path"
 }
 
 # ngspice folds case, so two nets whose names differ only in case
@@ -134,12 +185,16 @@ proc coarse::supply {n} { expr {$n in {VDD VSS}} }
 # A finite real number
 proc coarse::number {x} { expr {[string is double -strict $x] && $x == $x && abs($x) != Inf} }
 
-# Sort the devices: dict passive, gates (unit -> lines), decoder,
-# lines (unit -> its line nets), ctrl (unit -> net), dropped (a
-# count) and ungated (units whose control no transistor drives)
+# Sort the devices: dict passive (the ac deck's devices), gates
+# (unit -> lines), decoder, lines (unit -> its line nets), ctrl
+# (unit -> net), bodies (unit -> its varactors whose bodies split,
+# fine bank only), dropped (a count) and ungated (units whose
+# control no transistor drives)
 proc coarse::sort_bank {body} {
     variable rows
     variable cols
+    variable word
+    variable fine
     set passive {}
     set fets    {}
     set idle    0
@@ -149,7 +204,13 @@ proc coarse::sort_bank {body} {
             incr idle
         } elseif {[string match *fet* $model]} {
             if {[llength $t] != 4} { error "coarse: transistor without four terminals: [join $w]" }
-            lappend fets $w
+            if {$fine && [varactor $w]} {
+                # Out before the grouping, which would join it to
+                # its unit's gate through the control net
+                lappend passive $w
+            } else {
+                lappend fets $w
+            }
         } else {
             lappend passive $w
         }
@@ -175,6 +236,8 @@ proc coarse::sort_bank {body} {
     if {[dict size $ctrl] != [llength $want]} {
         error "coarse: [dict size $ctrl] labelled controls, not [llength $want]"
     }
+    set bodies [dict create]
+    if {$fine} { set bodies [split_bodies $body $passive $ctrl] }
 
     # Channel-connected groups: transistors joined through drain and
     # source nets off the supplies. Only the top cell's labels survive
@@ -228,9 +291,9 @@ proc coarse::sort_bank {body} {
         dict set lines $u [lsort -unique $ln]
     }
 
-    # Decoders: groups reached from C[7:0] through gate inputs that
-    # lead on to a unit's line; the rest (the dummies' gates, a gate
-    # cut off its control) are dropped
+    # Decoders: groups reached from the code inputs through gate
+    # inputs that lead on to a unit's line; the rest (the dummies'
+    # gates, a gate cut off its control) are dropped
     set gin  [dict create]
     set gout [dict create]
     dict for {r ws} $other {
@@ -245,7 +308,7 @@ proc coarse::sort_bank {body} {
         dict set gout $r [lsort -unique $o]
     }
     set start [dict create]
-    foreach b {0 1 2 3 4 5 6 7} { dict set start C$b 1 }
+    foreach b {0 1 2 3 4 5 6 7} { dict set start $word$b 1 }
     set fwd  [spread $gin $gout $start [dict keys $gin]]
     set back [spread $gout $gin $inputs [dict keys $fwd]]
     set decoder {}
@@ -255,7 +318,47 @@ proc coarse::sort_bank {body} {
     }
     set ungated [lmap u $want { expr {[dict exists $gates $u] ? [continue] : $u} }]
     dict create passive $passive gates $gates decoder $decoder lines $lines ctrl $ctrl \
-        dropped [expr {$idle + $dropped}] ungated $ungated
+        bodies $bodies dropped [expr {$idle + $dropped}] ungated $ungated
+}
+
+# A fine varactor: an nfet gated by bank node P or N
+proc coarse::varactor {w} {
+    lassign [terms $w] t model
+    expr {[string match *nfet* $model] && [string tolower [lindex $t 1]] in {p n}}
+}
+
+# Body node of a unit's split varactors, by its control net; its
+# source in the ac deck is the node's name after a v
+proc coarse::body_net {n} { return b_$n }
+
+# Fine varactors of each unit (unit -> device names): those whose
+# channel lies on the unit's labelled control. Fails on a varactor
+# whose drain and source differ, a DC path that no deck holds, on
+# a unit varactor's body off VSS, and on a body name in use
+proc coarse::split_bodies {body passive ctrl} {
+    set unit [dict create]
+    dict for {u n} $ctrl { dict set unit $n $u }
+    set nets [dict create]
+    foreach w $body {
+        foreach n [lindex [terms $w] 0] { dict set nets [string tolower $n] 1 }
+    }
+    foreach n [dict values $ctrl] {
+        if {[dict exists $nets [string tolower [body_net $n]]]} {
+            error "coarse: net [body_net $n] of a split body is already in the netlist"
+        }
+    }
+    set bodies [dict create]
+    foreach w $passive {
+        if {![varactor $w]} continue
+        lassign [lindex [terms $w] 0] d g src b
+        if {$d ne $src} {
+            error "coarse: varactor [lindex $w 0] has drain $d and source $src; its channel is a DC path no deck holds"
+        }
+        if {![dict exists $unit $d]} continue
+        if {$b ne "VSS"} { error "coarse: varactor [lindex $w 0] of $d has its body on $b, not VSS" }
+        dict lappend bodies [dict get $unit $d] [lindex $w 0]
+    }
+    return $bodies
 }
 
 # Groups reached from the nets in seed: a group among those allowed
@@ -290,8 +393,9 @@ proc coarse::root {parentVar n} {
 }
 
 # Components of the decoder deck's nets: 1 when a net joins a row
-# input C[7:4] to a column input C[3:0]
+# input (bits 7 to 4) to a column input (bits 3 to 0)
 proc coarse::decoders_joined {decoder} {
+    variable word
     set parent [dict create]
     set find {apply {{parentVar n} {
         upvar 1 $parentVar p
@@ -308,9 +412,9 @@ proc coarse::decoders_joined {decoder} {
         }
     }
     set high {}
-    foreach b {7 6 5 4} { if {[dict exists $parent C$b]} { lappend high [{*}$find parent C$b] } }
+    foreach b {7 6 5 4} { if {[dict exists $parent $word$b]} { lappend high [{*}$find parent $word$b] } }
     foreach b {3 2 1 0} {
-        if {[dict exists $parent C$b] && [{*}$find parent C$b] in $high} { return 1 }
+        if {[dict exists $parent $word$b] && [{*}$find parent $word$b] in $high} { return 1 }
     }
     return 0
 }
@@ -334,6 +438,12 @@ proc coarse::flat {lines skip} {
     set k 0
     foreach n [dict keys $nets] { lappend out "Rtera[incr k] $n VSS $tera" }
     join $out "\n"
+}
+
+# First word of the decks' title lines: coarse or fine
+proc coarse::title {} {
+    variable bank
+    string map {_bank ""} $bank
 }
 
 proc coarse::write {dir name text} {
@@ -399,21 +509,44 @@ proc coarse::levels {nets} {
     join [lmap n $nets { string cat "echo v([string tolower $n]) = \$&v($n)" }] "\n"
 }
 
-# AC deck and its four records
+# AC deck and its four records: i(vlp) i(vln) v(p) v(n), then each
+# control source's current and in a fine bank each body source's,
+# both in unit order
 proc coarse::ac_deck {dir header sorted vdd} {
     variable freq
-    set units [dict keys [dict get $sorted ctrl]]
+    variable word
+    variable fine
+    set ctrl  [dict get $sorted ctrl]
+    set split [dict create]
+    dict for {u names} [dict get $sorted bodies] {
+        foreach x $names { dict set split $x [body_net [dict get $ctrl $u]] }
+    }
+    set devices [lmap w [dict get $sorted passive] {
+        set x [lindex $w 0]
+        expr {[dict exists $split $x] ? [lreplace $w 4 4 [dict get $split $x]] : $w}
+    }]
     set src {}
-    dict for {u n} [dict get $sorted ctrl] { lappend src [list v_$n $n VSS dc 0] }
-    set text "* coarse ac\n.include $header\n[flat [concat [dict get $sorted passive] $src] {}]\n"
+    dict for {u n} $ctrl { lappend src [list v_$n $n VSS dc 0] }
+    if {$fine} {
+        dict for {u n} $ctrl { lappend src [list v[body_net $n] [body_net $n] VSS dc 0] }
+    }
+    set text "* [title] ac\n.include $header\n[flat [concat $devices $src] {}]\n"
     append text "vsup VDD 0 $vdd\nvlp LP 0 dc [expr {$vdd / 2.0}] ac 1\nvln LN 0 dc [expr {$vdd / 2.0}] ac 0\n"
-    foreach b {7 6 5 4 3 2 1 0} { append text "vc$b C$b 0 0\n" }
-    append text ".nodeset v(p)=0.75 v(n)=0.75 v(vg)=0.75\n.option klu\n.control\n"
+    foreach b {7 6 5 4 3 2 1 0} { append text "vc$b $word$b 0 0\n" }
+    if {$fine} {
+        append text ".nodeset v(p)=$vdd v(n)=$vdd\n"
+    } else {
+        append text ".nodeset v(p)=0.75 v(n)=0.75 v(vg)=0.75\n"
+    }
+    append text ".option klu\n.control\n"
     set vecs "i(vlp) i(vln) v(p) v(n)"
-    dict for {u n} [dict get $sorted ctrl] { append vecs " i(v_$n)" }
+    dict for {u n} $ctrl { append vecs " i(v_$n)" }
+    if {$fine} {
+        dict for {u n} $ctrl { append vecs " i(v[body_net $n])" }
+    }
     foreach state {low high} {
         if {$state eq "high"} {
-            dict for {u n} [dict get $sorted ctrl] { append text "alter v_$n dc = $vdd\n" }
+            dict for {u n} $ctrl { append text "alter v_$n dc = $vdd\n" }
         }
         foreach {drive on off} {lp vlp vln ln vln vlp} {
             append text "alter $on ac = 1\nalter $off ac = 0\nac lin 1 $freq $freq\n"
@@ -441,12 +574,14 @@ proc coarse::read_record {path count} {
 
 # Decoder deck: operating points at the given codes
 proc coarse::dec_deck {dir header sorted vdd codes readnets} {
-    set text "* coarse dec\n.include $header\n[flat [dict get $sorted decoder] {C0 C1 C2 C3 C4 C5 C6 C7}]\n"
     variable tera
+    variable word
+    set bits [lmap b {0 1 2 3 4 5 6 7} { string cat $word $b }]
+    set text "* [title] dec\n.include $header\n[flat [dict get $sorted decoder] $bits]\n"
     set k 0
     foreach n $readnets { append text "Rline[incr k] $n VSS $tera\n" }
     append text "vsup VDD 0 $vdd\n"
-    foreach b {7 6 5 4 3 2 1 0} { append text "vc$b C$b 0 0\n" }
+    foreach b {7 6 5 4 3 2 1 0} { append text "vc$b $word$b 0 0\n" }
     append text ".option klu\n.control\n"
     set probe [levels $readnets]
     set j 0
@@ -478,7 +613,7 @@ proc coarse::gate_deck {dir header sorted vdd ops} {
             lappend src [list vl${tag}_$n l${tag}_$n VSS dc [dict get [lindex $ops 0] vl${tag}_$n]]
         }
     }
-    set text "* coarse gates\n.include $header\n[flat [concat $lines $src] {}]\n"
+    set text "* [title] gates\n.include $header\n[flat [concat $lines $src] {}]\n"
     set k 0
     dict for {u n} [dict get $sorted ctrl] { append text "Rctrl[incr k] $n VSS $tera\n" }
     append text "vsup VDD 0 $vdd\n.option klu\n.control\n"
@@ -500,35 +635,35 @@ proc coarse::gate_deck {dir header sorted vdd ops} {
 # Bench
 # ------------------------------------------------------------
 
-proc coarse::main {} {
-    global env
+# Netlist read, its ports checked and its devices sorted
+proc coarse::load {path} {
+    variable bank
     variable ports
-    variable freq
-    variable root
-    foreach v {SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_VDD SPICE_USERINIT_DIR} {
-        if {![info exists env($v)] || $env($v) eq ""} { error "coarse: $v is not set" }
-    }
-    foreach f [list $env(SIGNOFF_HEADER) [file join $env(SPICE_USERINIT_DIR) .spiceinit]] {
-        if {![file readable $f]} { error "coarse: $f is missing" }
-    }
-    set vdd    $env(SIGNOFF_VDD)
-    set dir    [file normalize $env(SIGNOFF_DIR)]
-    set header [file normalize $env(SIGNOFF_HEADER)]
-    set seed   [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : ""}]
+    lassign [read_bank $path] got body
+    if {$got ne $ports} { error "coarse: $bank ports are '$got', not '$ports'" }
+    sort_bank $body
+}
 
-    lassign [read_bank $env(SIGNOFF_NETLIST)] got body
-    if {$got ne $ports} { error "coarse: coarse_bank ports are '$got', not '$ports'" }
-    set sorted [sort_bank $body]
-    set units  [dict keys [dict get $sorted ctrl]]
-    set nu     [llength $units]
+# Current of unit i in an AC record of nu units: its control
+# source's, plus its body source's in a fine bank
+proc coarse::unit_current {record i nu} {
+    variable fine
+    set x [lindex $record [expr {4 + $i}]]
+    if {$fine} { set x [cmath::add $x [lindex $record [expr {4 + $nu + $i}]]] }
+    return $x
+}
 
-    # AC deck: unit admittances in both states
+# AC deck run and read: {net dy}, the reduced network and each
+# unit's change {dyP dyN} from low to high in unit order
+proc coarse::ac_units {dir header sorted vdd} {
+    variable fine
+    set nu [dict size [dict get $sorted ctrl]]
     ac_deck $dir $header $sorted $vdd
     run $dir ac
     set rec [dict create]
     foreach state {low high} {
         foreach drive {lp ln} {
-            dict set rec $state $drive [read_record [file join $dir ac_${state}_$drive.txt] [expr {4 + $nu}]]
+            dict set rec $state $drive [read_record [file join $dir ac_${state}_$drive.txt] [expr {4 + ($fine ? 2 : 1) * $nu}]]
         }
     }
     set y [dict create]
@@ -544,14 +679,71 @@ proc coarse::main {} {
     set dp {0 0}
     set dn {0 0}
     for {set i 0} {$i < $nu} {incr i} {
-        set yl [cmath::unit_y [list [lindex [dict get $rec low lp] [expr {4 + $i}]] [lindex [dict get $rec low ln] [expr {4 + $i}]]] [dict get $t low]]
-        set yh [cmath::unit_y [list [lindex [dict get $rec high lp] [expr {4 + $i}]] [lindex [dict get $rec high ln] [expr {4 + $i}]]] [dict get $t high]]
+        set yl [cmath::unit_y [list [unit_current [dict get $rec low lp] $i $nu] [unit_current [dict get $rec low ln] $i $nu]] [dict get $t low]]
+        set yh [cmath::unit_y [list [unit_current [dict get $rec high lp] $i $nu] [unit_current [dict get $rec high ln] $i $nu]] [dict get $t high]]
         set d [list [cmath::sub [lindex $yh 0] [lindex $yl 0]] [cmath::sub [lindex $yh 1] [lindex $yl 1]]]
         lappend dy $d
         set dp [cmath::add $dp [lindex $d 0]]
         set dn [cmath::add $dn [lindex $d 1]]
     }
-    set net [cmath::network [dict get $y low] [dict get $t low] [dict get $y high] [dict get $t high] [cmath::diag $dp $dn]]
+    list [cmath::network [dict get $y low] [dict get $t low] [dict get $y high] [dict get $t high] [cmath::diag $dp $dn]] $dy
+}
+
+# Print lines of the step figures; for a fine bank also the steps
+# in aF, the span and the mid code, which need all 256 codes
+proc coarse::step_lines {c} {
+    variable fine
+    set f [cmath::figures $c]
+    set out [list \
+        [format "dnl_max_lsb = %.6f" [dict get $f dnl_max]] \
+        [format "dnl_min_lsb = %.6f" [dict get $f dnl_min]] \
+        [format "dnl_max_code = %d" [dict get $f dnl_max_code]] \
+        [format "dnl_min_code = %d" [dict get $f dnl_min_code]] \
+        [format "monotonic = %d" [dict get $f monotonic]] \
+        [format "step_max_ff = %.6f" [expr {[dict get $f step_max] * 1e15}]] \
+        [format "step_max_code = %d" [dict get $f step_max_code]] \
+        [format "step_min_ff = %.6f" [expr {[dict get $f step_min] * 1e15}]] \
+        [format "step_min_code = %d" [dict get $f step_min_code]] \
+        [format "lsb_ff = %.6f" [expr {[dict get $f lsb] * 1e15}]] \
+        [format "c_comp0_pf = %.6f" [expr {[lindex $c 0] * 1e12}]] \
+        [format "c_comp255_pf = %.6f" [expr {[lindex $c end] * 1e12}]]]
+    if {$fine} {
+        if {[llength $c] != 256} { error "coarse: [llength $c] composed codes, not 256" }
+        lappend out \
+            [format "step_min_af = %.3f" [expr {[dict get $f step_min] * 1e18}]] \
+            [format "step_max_af = %.3f" [expr {[dict get $f step_max] * 1e18}]] \
+            [format "lsb_af = %.3f" [expr {[dict get $f lsb] * 1e18}]] \
+            [format "span_ff = %.6f" [expr {([lindex $c 0] - [lindex $c end]) * 1e15}]] \
+            [format "c_comp128_pf = %.6f" [expr {[lindex $c 128] * 1e12}]]
+    }
+    return $out
+}
+
+proc coarse::main {args} {
+    global env
+    variable freq
+    variable root
+    variable deck
+    variable table
+    variable fine
+    if {[llength $args] > 1} { error "coarse: usage: tclsh benches/coarse.tcl \[coarse_bank | fine_bank\]" }
+    use [expr {[llength $args] ? [lindex $args 0] : "coarse_bank"}]
+    foreach v {SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_VDD SPICE_USERINIT_DIR} {
+        if {![info exists env($v)] || $env($v) eq ""} { error "coarse: $v is not set" }
+    }
+    foreach f [list $env(SIGNOFF_HEADER) [file join $env(SPICE_USERINIT_DIR) .spiceinit]] {
+        if {![file readable $f]} { error "coarse: $f is missing" }
+    }
+    set vdd    $env(SIGNOFF_VDD)
+    set dir    [file normalize $env(SIGNOFF_DIR)]
+    set header [file normalize $env(SIGNOFF_HEADER)]
+    set seed   [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : ""}]
+
+    set sorted [load $env(SIGNOFF_NETLIST)]
+    set units  [dict keys [dict get $sorted ctrl]]
+
+    # AC deck: unit admittances in both states
+    lassign [ac_units $dir $header $sorted $vdd] net dy
 
     # Decoder deck: line levels at every code
     set readnets {}
@@ -628,40 +820,28 @@ proc coarse::main {} {
     }
     set omega [expr {2 * acos(-1) * $freq}]
     set c [cmath::compose $net $dy $high $omega]
-    set f [cmath::figures $c]
-
-    puts [format "dnl_max_lsb = %.6f" [dict get $f dnl_max]]
-    puts [format "dnl_min_lsb = %.6f" [dict get $f dnl_min]]
-    puts [format "dnl_max_code = %d" [dict get $f dnl_max_code]]
-    puts [format "dnl_min_code = %d" [dict get $f dnl_min_code]]
-    puts [format "monotonic = %d" [dict get $f monotonic]]
-    puts [format "step_max_ff = %.6f" [expr {[dict get $f step_max] * 1e15}]]
-    puts [format "step_max_code = %d" [dict get $f step_max_code]]
-    puts [format "step_min_ff = %.6f" [expr {[dict get $f step_min] * 1e15}]]
-    puts [format "step_min_code = %d" [dict get $f step_min_code]]
-    puts [format "lsb_ff = %.6f" [expr {[dict get $f lsb] * 1e15}]]
-    puts [format "c_comp0_pf = %.6f" [expr {[lindex $c 0] * 1e12}]]
-    puts [format "c_comp255_pf = %.6f" [expr {[lindex $c end] * 1e12}]]
+    puts [join [step_lines $c] "\n"]
     puts [format "switch_errors = %d" [cmath::switch_errors $high]]
     puts [format "ctrl_undecided = %d" $undecided]
     puts [format "dropped_devices = %d" [dict get $sorted dropped]]
     puts [format "ungated_units = %d" [llength [dict get $sorted ungated]]]
 
     # Composed capacitance at every code, for the datasheet
-    set fh [open [file join $dir coarse_c.txt] w]
+    set fh [open [file join $dir $table] w]
     set k 0
     foreach x $c { puts $fh [format "%d %.9e" $k $x]; incr k }
     close $fh
 
-    # Nominal corner: the 17 codes of bank_ac on the whole netlist
-    if {$seed eq ""} {
-        set fh [open [file join $root benches bank_ac.sp]]
-        set deck [read $fh]
+    # The 17 codes on the whole netlist: the coarse bank at nominal
+    # corners, the fine bank (no samples) at every corner
+    if {$fine || $seed eq ""} {
+        set fh [open [file join $root benches $deck]]
+        set whole [read $fh]
         close $fh
-        if {![regsub -line {^\.param all_codes = 0$} $deck ".param all_codes = 1" deck]} {
-            error "coarse: benches/bank_ac.sp has no '.param all_codes = 0' line"
+        if {![regsub -line {^\.param all_codes = 0$} $whole ".param all_codes = 1" whole]} {
+            error "coarse: benches/$deck has no '.param all_codes = 0' line"
         }
-        set text "* coarse whole\n.include $header\n.include [file normalize $env(SIGNOFF_NETLIST)]\n$deck"
+        set text "* [title] whole\n.include $header\n.include [file normalize $env(SIGNOFF_NETLIST)]\n$whole"
         write $dir whole $text
         set log [run $dir whole]
         set ac [dict create]
@@ -677,12 +857,13 @@ proc coarse::main {} {
 }
 
 # Row nets: those in the row decoder's component (reached from
-# C[7:4]); computed once
+# bits 7 to 4); computed once
 proc coarse::row_net {sorted n} {
     variable row_nets
+    variable word
     if {![info exists row_nets]} {
         set row_nets [dict create]
-        foreach b {7 6 5 4} { dict set row_nets C$b 1 }
+        foreach b {7 6 5 4} { dict set row_nets $word$b 1 }
         set grew 1
         while {$grew} {
             set grew 0
@@ -701,7 +882,7 @@ proc coarse::row_net {sorted n} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {coarse::main} msg]} {
+    if {[catch {coarse::main {*}$argv} msg]} {
         puts stderr $msg
         exit 1
     }

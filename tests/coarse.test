@@ -5,7 +5,7 @@
 # benches/coarse_math.tcl on small networks worked by hand, its
 # step figures and state counts on short code lists, and the
 # netlist reading of benches/coarse.tcl on generated, missing and
-# garbled netlists.
+# garbled netlists. The fine bank's parts: tests/fine.test.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -276,6 +276,20 @@ test coarse-read-10 {one gate on two units' controls fails} -body {
         {{X9001 xu0_0_ctrl qr0 xu0_1_ctrl VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15}}]] ports body
     coarse::sort_bank $body
 } -returnCodes error -match glob -result {*drives the controls of units*}
+
+test coarse-read-11 {the coarse bank splits no body: its ac deck holds no body source} -body {
+    lassign [coarse::read_bank [bank_netlist [file join $dir good.spice]]] ports body
+    set s [coarse::sort_bank $body]
+    set fh [open [coarse::ac_deck $dir hdr.spice $s 1.0]]
+    set text [read $fh]
+    close $fh
+    list [dict get $s bodies] [regexp {\mvb_} $text] [regexp -line {^\.nodeset v\(p\)=0.75 v\(n\)=0.75 v\(vg\)=0.75$} $text] \
+        [regexp -line {^vc7 C7 0 0$} $text] [regexp -line {^X1 p xu0_0_ctrl VSS } $text]
+} -result {{} 0 1 1 1}
+
+test coarse-use-1 {an unknown bank fails and leaves the coarse bank set} -body {
+    list [catch {coarse::use fine} msg] $msg $coarse::bank $coarse::ports
+} -result {1 {coarse: no bank 'fine', only coarse_bank or fine_bank} coarse_bank {VDD VSS LP LN C7 C6 C5 C4 C3 C2 C1 C0}}
 
 test coarse-levels-1 {operating points read from a log, and a short log fails} -body {
     set log "@op 1\nv(qr0) = 1.0e+00\nv(qc0) = 2.0e-03\n@op 2\nv(qr0) = 0.0e+00\nv(qc0) = 1.0e+00\n"
