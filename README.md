@@ -31,7 +31,7 @@ The project needs the following tools on PATH, with the sky130A kit in
 | ngspice | benches, called by signoff |
 | xschem | schematic netlists |
 | tclsh with tcllib | sizing script and tests |
-| Python with klayout | the tap-contact check in the tests |
+| Python with klayout | the tap-contact check and the banks' layout checks in the tests |
 
 `.ci/run` installs the packages it uses, checks each tool, runs
 `make all`, `make test` and `signoff run signoff/dco.toml`, and prints
@@ -56,7 +56,7 @@ Other targets, all outside CI:
 | Target | Does |
 |---|---|
 | `make sizing` | rewrites `sizing/report.txt` and the core bench's tank, `sizing/bench_tank.tcl`, from the committed data |
-| `make unit-data` | rewrites `sizing/unit_data.tcl`, `sizing/block_data.tcl` (fine unit, MIM arrays, decoder), `sizing/core_data.tcl` (the core's tran and supply benches), `sizing/bank_data.tcl` (the coarse bank's ends, from the coarse bench's bank_ac deck) and `sizing/coarse_data.tcl` (the coarse bench's composed DNL and samples) from the last signoff run |
+| `make unit-data` | rewrites `sizing/unit_data.tcl`, `sizing/block_data.tcl` (fine unit, MIM arrays, decoder), `sizing/core_data.tcl` (the core's tran and supply benches), `sizing/bank_data.tcl` (the coarse bank's ends, from the coarse bench's bank_ac deck), `sizing/coarse_data.tcl` (the coarse bench's composed DNL and samples) and `sizing/fine_data.tcl` (the fine bench's composed ends and steps) from the last signoff run |
 | `make mismatch JOBS=N` | runs the unit bench on `MISMATCH_SAMPLES` mismatch samples (2,000 by default) and rewrites `sizing/mismatch_data.tcl` |
 | `make sweep` | runs the bare-finger, large-signal and core-on-tank benches of the unit study through `signoff/sweep.toml` and rewrites `sizing/sweep_data.tcl` and `sizing/sweep_report.txt` |
 | `make variants VARIANTS="..."` | draws coarse unit geometries for `signoff/study.toml` (tag scheme in the Makefile) |
@@ -64,7 +64,7 @@ Other targets, all outside CI:
 | `make layout-grid JOBS=N` | runs drc and lvs on the generator's whole grid |
 | `make core-study JOBS=N` | runs the schematic-level core variants on the bench tank and rewrites `doc/core_study.txt` |
 | `make core-standin` | runs the core's tran and supply benches on the stand-in netlist of `tests/cases`, off signoff |
-| `make bank-doc` | rewrites the coarse bank's datasheet tables and plots, `doc/bank_ac.*` and `doc/coarse.*`, from the coarse bench of the last signoff run |
+| `make bank-doc` | rewrites the banks' datasheet tables and plots, `doc/bank_ac.*`, `doc/coarse.*` and `doc/fine.*`, from the coarse and fine benches of the last signoff run |
 
 The unit study and its choice are `doc/unit_study.rst`, the core study
 and its choice `doc/core_study.rst`.
