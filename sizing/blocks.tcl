@@ -96,16 +96,60 @@ proc sizing::fine_bank {con coff n csf cbot ctop} {
         }
     }
     set span [expr {[lindex $tank 0] - [lindex $tank end]}]
-    return [dict create tank $tank mid [lindex $tank [expr {($n + 1) / 2}]] \
+    return [dict create tank $tank c0 [lindex $tank 0] c255 [lindex $tank end] \
+        mid [lindex $tank [expr {($n + 1) / 2}]] \
         span $span mean [expr {$span / $n}] step_max $big step_at $at]
 }
 
-# Fine bank of one corner's block figures. With csf, a differential
-# series capacitor of that nominal value stands in for the drawn
-# one, nominal being half of the size file's mim_fine_pf: it keeps
-# the drawn array's ratio of the corner's capacitance to the nominal,
-# and its plates scale with it.
+# Composed fine bank at every corner, the fine bench on the extracted
+# fine_bank (sizing/fine_data.tcl): C at the tank at F = 0, 128 and
+# 255 in pF, the mean and the largest step in aF and its code
+proc sizing::load_fine_bank {path} {
+    variable fine_keys
+    set d [load_corner_table $path $fine_keys]
+    dict for {c figs} [dict get $d corners] {
+        foreach k {c_comp0_pf c_comp128_pf c_comp255_pf lsb_af step_max_af} {
+            if {[dict get $figs $k] <= 0} {
+                error "sizing: $path corner $c has $k <= 0"
+            }
+        }
+        if {[dict get $figs c_comp0_pf] <= [dict get $figs c_comp128_pf] ||
+            [dict get $figs c_comp128_pf] <= [dict get $figs c_comp255_pf]} {
+            error "sizing: $path corner $c does not fall from F = 0 through 128 to 255"
+        }
+    }
+    return $d
+}
+
+# Block figures with each corner's composed fine bank merged in as
+# fine_bank_KEY
+proc sizing::merge_fine_bank {blocks fine} {
+    dict for {c figs} [dict get $fine corners] {
+        dict for {k v} $figs {
+            dict set blocks corners $c fine_bank_$k $v
+        }
+    }
+    dict set blocks fine_source [dict get $fine source]
+    return $blocks
+}
+
+# Fine bank of one corner's block figures. With the composed fine
+# bank merged in (merge_fine_bank), its figures: the ends, F = 128,
+# the mean and the largest step. Otherwise, or with csf, the unit
+# model: with csf, a differential series capacitor of that nominal
+# value stands in for the drawn one, nominal being half of the size
+# file's mim_fine_pf: it keeps the drawn array's ratio of the
+# corner's capacitance to the nominal, and its plates scale with it.
 proc sizing::fine_of {figs n {csf ""} {nominal ""}} {
+    if {$csf eq "" && [dict exists $figs fine_bank_c_comp128_pf]} {
+        set c0   [expr {[dict get $figs fine_bank_c_comp0_pf] * 1e-12}]
+        set c255 [expr {[dict get $figs fine_bank_c_comp255_pf] * 1e-12}]
+        return [dict create composed 1 c0 $c0 c255 $c255 \
+            mid [expr {[dict get $figs fine_bank_c_comp128_pf] * 1e-12}] \
+            span [expr {$c0 - $c255}] mean [expr {[dict get $figs fine_bank_lsb_af] * 1e-18}] \
+            step_max [expr {[dict get $figs fine_bank_step_max_af] * 1e-18}] \
+            step_at [dict get $figs fine_bank_step_max_code]]
+    }
     set drawn [expr {[dict get $figs mim_fine_c_pf] * 1e-12 / 2.0}]
     set k 1.0
     if {$csf ne ""} {

@@ -18,6 +18,9 @@ proc sizing::report {inputs} {
     set mm     [load_mismatch [dict get $inputs mismatch]]
     set cands  [load_candidates [dict get $inputs candidates]]
     set blocks [load_blocks [dict get $inputs blocks]]
+    if {[dict exists $inputs fine] && [dict get $inputs fine] ne ""} {
+        set blocks [merge_fine_bank $blocks [load_fine_bank [dict get $inputs fine]]]
+    }
     set fine_a [load_fine_cs [dict get $inputs sizes]]
     set core   ""
     if {[dict exists $inputs core] && [dict get $inputs core] ne ""} {
@@ -86,6 +89,9 @@ proc sizing::report_header {ctx out_name} {
     lappend out "Sweep data:     [dict get $sweep source]"
     lappend out "Candidates:     [dict get $cands source]"
     lappend out "Block data:     [dict get $blocks source]"
+    if {[dict exists $blocks fine_source]} {
+        lappend out "Fine bank data: [dict get $blocks fine_source]"
+    }
     if {$core ne ""} {
         lappend out "Core data:      [dict get $core source]"
     }

@@ -26,23 +26,31 @@ proc sizing::report_fine {ctx out_name unmet_name} {
 
     set fc [fine_corners $ev $blocks $plan]
     set line [dict get $plan fixed fine_mid_f]
-    lappend out "10.2 Fine bank at the tank pins, behind the drawn mim_fine arrays"
-    lappend out ""
-    lappend out "  $n fine units behind half of one mim_fine array's measured capacitance, with half of its bottom"
-    lappend out "  plate on the bank side and half of its top plate at the tank. F = 128 is held against the"
-    lappend out "  [fmt $line 1e12 2] pF line of architecture 4.1."
+    if {[dict exists $blocks fine_source]} {
+        lappend out "10.2 Fine bank at the tank pins, composed on the extracted fine_bank"
+        lappend out ""
+        lappend out "  The fine bench's composition at every code from the extracted bank, which holds its units, its"
+        lappend out "  wiring, both mim_fine arrays and the bias resistors. Cs is half of one mim_fine array's"
+        lappend out "  measured capacitance, for reference. F = 128 is held against the [fmt $line 1e12 2] pF line of"
+        lappend out "  architecture 4.1."
+    } else {
+        lappend out "10.2 Fine bank at the tank pins, behind the drawn mim_fine arrays"
+        lappend out ""
+        lappend out "  $n fine units behind half of one mim_fine array's measured capacitance, with half of its bottom"
+        lappend out "  plate on the bank side and half of its top plate at the tank. F = 128 is held against the"
+        lappend out "  [fmt $line 1e12 2] pF line of architecture 4.1."
+    }
     lappend out ""
     lappend out [format "  %-8s %8s %8s %8s %8s %8s" corner Cs "F = 0" "F = 128" "F = 255" "to line"]
     lappend out [format "  %-8s %8s %8s %8s %8s %8s" "" pF pF pF pF pF]
     set mids [dict create]
     foreach c $corners {
         set v   [dict get $fc $c]
-        set tk  [dict get $v bank tank]
         dict set mids $c [dict get $v mid]
         lappend out [format "  %-8s %8.3f %8.4f %8.4f %8.4f %+8.4f" $c \
             [expr {[dict get $blocks corners $c mim_fine_c_pf] / 2.0}] \
-            [expr {[lindex $tk 0] * 1e12}] [expr {[dict get $v mid] * 1e12}] \
-            [expr {[lindex $tk end] * 1e12}] [expr {($line - [dict get $v mid]) * 1e12}]]
+            [expr {[dict get $v bank c0] * 1e12}] [expr {[dict get $v mid] * 1e12}] \
+            [expr {[dict get $v bank c255] * 1e12}] [expr {($line - [dict get $v mid]) * 1e12}]]
     }
     lassign [worst $mids max] cm vm
     lappend out ""
@@ -83,10 +91,11 @@ proc sizing::report_fine {ctx out_name unmet_name} {
     lassign [fine_choice $ev $blocks $plan $drawn] rows pick
     lappend out "10.4 Fine series capacitor"
     lappend out ""
-    lappend out "  The window with the drawn unit at each nominal differential series capacitance, which keeps"
-    lappend out "  the drawn array's corner spread, its plates scaled with it. Every fF of fine bank costs the"
-    lappend out "  high end, so the pick is the least value that meets the window at every corner with its"
-    lappend out "  F = 128 bank within the line."
+    lappend out "  The window with the unit model of section 10.1 at each nominal differential series"
+    lappend out "  capacitance, which keeps the drawn array's corner spread, its plates scaled with it. The"
+    lappend out "  unit model leaves out the array's wiring that the composed bank of section 10.2 holds. Every fF"
+    lappend out "  of fine bank costs the high end, so the pick is the least value that meets the window at every"
+    lappend out "  corner with its F = 128 bank within the line."
     lappend out ""
     lappend out [format "  %-8s %9s %-8s %-8s %9s %-8s %s" Cs margin at edge "F = 128" at line]
     lappend out [format "  %-8s %9s %-8s %-8s %9s %-8s %s" pF % "" "" pF "" ""]

@@ -37,6 +37,7 @@ namespace eval sizing {
     variable core_keys  {amp_c0_v amp_c255_v ccore_c0_pf ccore_c255_pf
                          power_c0_uw power_c255_uw rbench_c0_ohm rbench_c255_ohm}
     variable bank_keys  {c_c0_pf c_c255_pf g_c0_us g_c255_us ileak_c0_ua vp_v}
+    variable fine_keys  {c_comp0_pf c_comp128_pf c_comp255_pf lsb_af step_max_af step_max_code}
     variable corner_temp {
         tt_cold -40 tt_room 27 tt_hot 85
         ss_cold -40 ss_room 27 ss_hot 85
@@ -84,6 +85,7 @@ proc sizing::default_inputs {here} {
         core       [file join $here core_data.tcl] \
         bank       [file join $here bank_data.tcl] \
         coarse     [file join $here coarse_data.tcl] \
+        fine       [file join $here fine_data.tcl] \
         geometry   [file join $here bank_geometry.tcl] \
         tech       [file join $pdk sky130A libs.tech magic sky130A.tech] \
     ]
