@@ -48,16 +48,16 @@ def figures(folder, names):
     return out
 
 
-def curve(folder):
-    rows = (folder / "coarse_c.txt").read_text().split("\n")
+def curve(folder, name="coarse_c.txt"):
+    rows = (folder / name).read_text().split("\n")
     c = []
     for k, line in enumerate(r for r in rows if r.strip()):
         words = line.split()
         if len(words) != 2 or words[0] != str(k):
-            raise ValueError(f"{folder}/coarse_c.txt line {k + 1} is '{line}'")
-        c.append(number(words[1], f"{folder}/coarse_c.txt code {k}"))
+            raise ValueError(f"{folder}/{name} line {k + 1} is '{line}', not code {k}")
+        c.append(number(words[1], f"{folder}/{name} code {k}"))
     if len(c) != 256:
-        raise ValueError(f"{folder}/coarse_c.txt holds {len(c)} codes, not 256")
+        raise ValueError(f"{folder}/{name} holds {len(c)} codes, not 256")
     return c
 
 

@@ -23,20 +23,11 @@ import re
 import sys
 
 from bank_plot import COLOURS, CORNERS, DASH, frame
+from coarse_plot import curve, number
 
 FIGURES    = ["c_comp0_pf", "c_comp128_pf", "c_comp255_pf", "span_ff", "lsb_af", "step_min_af", "step_min_code",
               "step_max_af", "step_max_code", "ac_dev_pct", "ac_dev_code"]
 CODE_RANGE = {"step_min_code": (1, 255), "step_max_code": (1, 255), "ac_dev_code": (0, 255)}
-
-
-def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"{what}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{what}: '{text}' is not finite")
-    return value
 
 
 def figures(folder):
@@ -51,19 +42,6 @@ def figures(folder):
         if out[name] != int(out[name]) or not lo <= out[name] <= hi:
             raise ValueError(f"{folder} {name} = {out[name]:g} is not a code from {lo} to {hi}")
     return out
-
-
-def curve(folder):
-    rows = (folder / "fine_c.txt").read_text().split("\n")
-    c = []
-    for k, line in enumerate(r for r in rows if r.strip()):
-        words = line.split()
-        if len(words) != 2 or words[0] != str(k):
-            raise ValueError(f"{folder}/fine_c.txt line {k + 1} is '{line}', not code {k}")
-        c.append(number(words[1], f"{folder}/fine_c.txt code {k}"))
-    if len(c) != 256:
-        raise ValueError(f"{folder}/fine_c.txt holds {len(c)} codes, not 256")
-    return c
 
 
 def steps(c):
@@ -99,7 +77,7 @@ def read(run):
         folder = base / corner
         if not folder.is_dir():
             raise ValueError(f"{folder} is missing")
-        f, c = figures(folder), curve(folder)
+        f, c = figures(folder), curve(folder, "fine_c.txt")
         hold(folder, f, c)
         data[corner] = (f, c)
     return data

@@ -26,18 +26,14 @@
 # P and N, and every unit's control net (lib/boavar/tiler.tcl).
 # Local origin: the tiler's, the array frame's lower-left corner.
 
+# The coarse bank's sheet, band, resistor and pin sizes, with the
+# fan channel's gap and the capacitor bridges' height above each
+# capacitor's lower end
 proc boavar::fine_bank_defaults {} {
-    return [dict create \
-        sheet_gap  1.6  \
-        band_h     3.0  \
-        band_gap   1.0  \
-        res_gap    3.0  \
-        pin_l      1.0  \
-        wire_w     0.30 \
-        drop_p     1.0  \
+    return [dict merge [coarse_bank_defaults] [dict create \
         dec_gap    2.0  \
         bridge_dy  1.0  \
-    ]
+    ]]
 }
 
 proc boavar::fine_bank_draw {{params {}}} {
