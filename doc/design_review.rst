@@ -22,7 +22,9 @@ active core, its benches on a bench tank and its two faults
 (``doc/core_study.rst``, ``doc/datasheet.rst`` section 11), and the
 whole of step 5, the tiler and the coarse bank with its AC bench, then
 the coarse bench that composes every code with its mismatch rows and
-its two faults (``doc/datasheet.rst`` section 12).
+its two faults (``doc/datasheet.rst`` section 12), and step 6, the fine
+bank with its bench, the layout check of both banks' rings and dummies
+and its two faults (``doc/datasheet.rst`` section 13).
 
 2 Findings of the design review
 ===============================
@@ -234,7 +236,10 @@ fix and coverage.
        ss_cold (section 10.2). ``fine_wiring`` prints the fine unit's
        extracted wiring by neighbouring net: 1.46 fF from P and 0.93 fF
        from N. ``tests/fine_bank.test`` fine-mid-hand, fine-line-over and
-       fine-line-under.
+       fine-line-under. Since step 6 the report takes the fine bench's
+       composition of the extracted fine bank in place of the unit
+       model: 0.243 pF at most at F = 128, at ss_cold, within the line
+       (``tests/fine_data.test``, ``doc/datasheet.rst`` section 13.6).
    * - DR23
      - The fine window was computed at ss_hot, but ff_cold sets its floor
      - medium
@@ -245,7 +250,9 @@ fix and coverage.
        prints the least margin with its corner: +3.8% at ff_hot, at the
        floor. ``tests/fine_bank.test`` fine-least-margin-orders and
        fine-choice-orders pick from unequal values in both orders, and
-       fine-corners-own-window shows ff_cold's floor above ss_hot's.
+       fine-corners-own-window shows ff_cold's floor above ss_hot's. On
+       the composed fine bank of step 6 the least margin is +1.9% at
+       ff_hot, at the floor (``doc/datasheet.rst`` section 13.6).
    * - DR24
      - A 300-unit sigma cannot decide the 5% DNL-fail limit
      - medium
@@ -315,7 +322,17 @@ fix and coverage.
      - high
      - The fine bank composed from its state map and the fine unit's C
        read at the bank node
-     - Step 6, the fine bank and its bench.
+     - The fine bench splits each unit's varactor bodies onto a source
+       of their own in its ac deck, so each unit counts its control and
+       body currents, the whole current of its gates. The row
+       fine_ac_agree holds the composition against the whole extracted
+       bank's AC at 17 codes at every corner: 0.161 to 0.177%, against
+       0.5%. At tt_room the control alone reads each unit's change at P
+       1.217 times its whole change, the same in every unit to 2e-6, so
+       the factor cancels in the nominal composition; the split keeps
+       units that differ right (``doc/datasheet.rst`` section 13.5).
+       ``tests/fine.test`` holds the body current counted on a hand
+       network in ngspice.
 
 3 Cases of the second review
 ============================
@@ -599,7 +616,7 @@ points, each written where it is tracked.
    * - xschem counts an input pin on a net nothing drives as a netlist
        error and exits 10, though it writes the netlist.
      - The dummies' floating lines are tied to VSS in the schematic, on
-       no device either way (``xschem/coarse_bank_gen.tcl``).
+       no device either way (``xschem/bank_gen.tcl``).
    * - A change of the coarse unit's pitch, as the spacing_cut fault
        makes, left the column decoder's outputs off the column lines and
        the fault's build failed.
@@ -639,3 +656,58 @@ tracked. Figures come from signoff's run of commit ``ae41c7f``.
        with the model (sizing report section 5.1), and the sample holds
        the -0.5 LSB row by 0.094 LSB.
 
+10 Findings of the fine bank step
+=================================
+
+Step 6 raised the following points, each written where it is tracked.
+Figures come from signoff's run of commit ``ab23b72``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Point
+     - Where it stands
+   * - A fine unit, 5.01 um wide, is narrower than a decoder slice,
+       which needs 6.81 um for its well and a well space, so the column
+       decoder cannot sit under the columns at their pitch.
+     - The tiler's fan channel keeps the decoder at its own pitch and
+       orders the tracks so that no rising output runs beside another
+       column's line (``tests/tiler.test`` fan cases,
+       ``doc/datasheet.rst`` section 13.3).
+   * - The fine unit's straps lie inside its row, so the coarse bank's
+       merged straps at the row boundaries would have joined P straps
+       across whole rows of met4.
+     - The tiler's straps = rows runs each live row's own straps out to
+       the buses; the dummy rows' straps float.
+   * - An early fine bank matched in netgen, but signoff's check of
+       nets fed through a well found the array's VSS joined to the VSS band
+       only through the substrate: the column decoder's strap, which
+       ties the guard ring in the coarse bank, lies right of the fine
+       bank's ring.
+     - The guard ring's lower side runs out to the strap on met1
+       (``lib/boavar/fine_bank.tcl``).
+   * - A command bench that never opens ``$SIGNOFF_NETLIST`` gives no
+       figures under signoff, so the layout check could not run as a
+       plain GDS reader.
+     - Under signoff it also counts the extracted netlist's labelled
+       controls and holds them equal to the layout's units, rows
+       coarse_ring_units and fine_ring_units.
+   * - The fine bench's agreement with the whole deck, 0.161 to 0.177%,
+       is looser than the coarse bench's: P's wiring couples about
+       90 fF to the row and column lines, which float in the ac deck
+       and are driven in the whole one. Holding them at AC ground gave
+       0.26% at tt_room.
+     - Within the 0.5% row at every corner; written in
+       ``doc/datasheet.rst`` section 13.5.
+   * - lines_shorted's patch still applied after the tiler gained its
+       fan branch, but with fuzz and into the wrong procedure, and its
+       build failed in the run of ``ab23b72``.
+     - The patch is made afresh against the new tiler and draws its bar
+       only where the decoder sits under its lines, the coarse bank.
+   * - The fine window's floor at ff_hot is now +1.9% away on the
+       composed bank, +0.8% on the unit model before.
+     - Printed in the sizing report's section 10.3; the levers are the
+       series capacitor (section 10.4: 1.20 pF gives +3.6% on the unit
+       model, its F = 128 bank 0.2493 pF against the 0.25 pF line) and
+       the top cell's measured coarse steps of step 7.
