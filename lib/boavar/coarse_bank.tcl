@@ -113,12 +113,9 @@ proc boavar::coarse_bank_draw {{params {}}} {
     lassign [dict get $t ring] gx1 gy1 gx2 gy2
     lassign [dict get $t mim_p] xp yp
     lassign [dict get $t mim_n] xn yn
-    lassign [dict get $t row_dec] xd yd
     lassign [dict get $t col_dec] xc yc
-    lassign [dict get $t vdd_bus] vx1 vy1 vx2 vy2
     set mp [dict get $t mp]
     set mn [dict get $t mn]
-    set hv 0.6
     set hw [expr {$wire_w / 2.0}]
 
     set sheet [bank_sheets $t $sheet_gap]
@@ -154,28 +151,12 @@ proc boavar::coarse_bank_draw {{params {}}} {
     rect metal3 [tcl::mathfunc::min {*}$xs_vg] [expr {$y_vg - $hw}] [tcl::mathfunc::max {*}$xs_vg] [expr {$y_vg + $hw}]
     netlabel VG metal3 [lindex $xs_vg 1] [expr {$y_vg - $hw}] [expr {[lindex $xs_vg 1] + 1.0}] [expr {$y_vg + $hw}]
 
-    # Supply bands: VSS on met3, VDD on met4 below it, the whole width
+    # Supply bands and VDD: the array's bus, the column decoder's
+    # strap, the divider
     set x_left  [expr {$xp - [lindex [dict get $mp bbox] 3]}]
     set x_right [expr {$xn + [lindex [dict get $mn bbox] 3]}]
-    set y_s2 [snap [expr {$y_vg - $hw - $band_gap}]]
-    set y_s1 [snap [expr {$y_s2 - $band_h}]]
-    set y_v2 [snap [expr {$y_s1 - $band_gap}]]
-    set y_v1 [snap [expr {$y_v2 - $band_h}]]
-    set y_bot [snap [expr {$y_v1 - $band_gap}]]
-    rect metal3 $x_left $y_s1 $x_right $y_s2
-    rect metal4 $x_left $y_v1 $x_right $y_v2
-    set ys_m [expr {($y_s1 + $y_s2) / 2.0}]
-    set yv_m [expr {($y_v1 + $y_v2) / 2.0}]
-
-    set band [dict create VSS $ys_m VDD $yv_m]
-
-    # VDD: the array's bus, the column decoder's strap, the divider
-    set x_vb [expr {($vx1 + $vx2) / 2.0}]
-    rect metal2 $vx1 $yv_m $vx2 $vy1
-    via2 $x_vb $yv_m
-    via3 $x_vb $yv_m
-    lassign [dict get [dict get $t cd] VDD] a1 b1 a2 b2
-    bank_drop [expr {$xc + ($a1 + $a2) / 2.0}] [expr {$yc + $b1 + $v1_hl}] $band VDD $wire_w
+    set bd [bank_bands $t $x_left $x_right [expr {$y_vg - $hw}] $band_gap $band_h $wire_w]
+    dict with bd {}
     bank_drop {*}$vdd_d $band VDD $wire_w
 
     # VSS: the array's ring over the column decoder's strap, the
@@ -231,6 +212,35 @@ proc boavar::bank_sheets {t sheet_gap} {
         dict set sheet $net $b
     }
     return $sheet
+}
+
+# Supply bands from x1 to x2 below y_top: VSS on met3, VDD on met4
+# below it, each band_gap from the next. The array's VDD bus runs
+# down to the VDD band on met2, and the column decoder's VDD strap
+# drops to it. Returns band (each band's centre line), y_v1 y_v2 y_s1
+# y_s2 and y_bot, the bottom edge
+proc boavar::bank_bands {t x1 x2 y_top band_gap band_h wire_w} {
+    variable ruleset
+    set v1_hl [dict get $ruleset v1_hl]
+    set y_s2  [snap [expr {$y_top - $band_gap}]]
+    set y_s1  [snap [expr {$y_s2 - $band_h}]]
+    set y_v2  [snap [expr {$y_s1 - $band_gap}]]
+    set y_v1  [snap [expr {$y_v2 - $band_h}]]
+    set y_bot [snap [expr {$y_v1 - $band_gap}]]
+    rect metal3 $x1 $y_s1 $x2 $y_s2
+    rect metal4 $x1 $y_v1 $x2 $y_v2
+    set band [dict create VSS [expr {($y_s1 + $y_s2) / 2.0}] VDD [expr {($y_v1 + $y_v2) / 2.0}]]
+
+    lassign [dict get $t vdd_bus] vx1 vy1 vx2 vy2
+    set yv [dict get $band VDD]
+    set xv [expr {($vx1 + $vx2) / 2.0}]
+    rect metal2 $vx1 $yv $vx2 $vy1
+    via2 $xv $yv
+    via3 $xv $yv
+    lassign [dict get $t col_dec] xc yc
+    lassign [dict get [dict get $t cd] VDD] a1 b1 a2 b2
+    bank_drop [expr {$xc + ($a1 + $a2) / 2.0}] [expr {$yc + $b1 + $v1_hl}] $band VDD $wire_w
+    return [dict create band $band y_v1 $y_v1 y_v2 $y_v2 y_s1 $y_s1 y_s2 $y_s2 y_bot $y_bot]
 }
 
 # Feed chains of n units, one under each capacitor's bottom bus,

@@ -55,7 +55,6 @@ proc boavar::fine_bank_draw {{params {}}} {
     lassign [dict get $t mim_p] xp yp
     lassign [dict get $t mim_n] xn yn
     lassign [dict get $t col_dec] xc yc
-    lassign [dict get $t vdd_bus] vx1 vy1 vx2 vy2
     set mp [dict get $t mp]
     set mn [dict get $t mn]
     set cd [dict get $t cd]
@@ -71,25 +70,12 @@ proc boavar::fine_bank_draw {{params {}}} {
     lassign [bank_feeds $t $cell $feed $y_hi $res_gap] rp rn far(P) far(N) y_r
     set y_lo [tcl::mathfunc::min {*}[lmap r [list $rp $rn] { lindex [dict get $r outer] 1 }]]
 
-    # Supply bands: VSS on met3, VDD on met4 below it, the whole width
+    # Supply bands across the capacitors and the column decoder, and
+    # VDD: the array's bus, the column decoder's strap, both feeds
     set x_left  [expr {min($xp - [lindex [dict get $mp bbox] 3], $xc + [lindex $cdb 0])}]
     set x_right [expr {max($xn + [lindex [dict get $mn bbox] 3], $xc + [lindex $cdb 2])}]
-    set y_s2 [snap [expr {$y_lo - $band_gap}]]
-    set y_s1 [snap [expr {$y_s2 - $band_h}]]
-    set y_v2 [snap [expr {$y_s1 - $band_gap}]]
-    set y_v1 [snap [expr {$y_v2 - $band_h}]]
-    set y_bot [snap [expr {$y_v1 - $band_gap}]]
-    rect metal3 $x_left $y_s1 $x_right $y_s2
-    rect metal4 $x_left $y_v1 $x_right $y_v2
-    set band [dict create VSS [expr {($y_s1 + $y_s2) / 2.0}] VDD [expr {($y_v1 + $y_v2) / 2.0}]]
-
-    # VDD: the array's bus, the column decoder's strap, both feeds
-    set yv_m [dict get $band VDD]
-    rect metal2 $vx1 $yv_m $vx2 $vy1
-    via2 [expr {($vx1 + $vx2) / 2.0}] $yv_m
-    via3 [expr {($vx1 + $vx2) / 2.0}] $yv_m
-    lassign [dict get $cd VDD] a1 b1 a2 b2
-    bank_drop [expr {$xc + ($a1 + $a2) / 2.0}] [expr {$yc + $b1 + $v1_hl}] $band VDD $wire_w
+    set bd [bank_bands $t $x_left $x_right $y_lo $band_gap $band_h $wire_w]
+    dict with bd {}
     foreach net {P N} { bank_drop {*}$far($net) $band VDD $wire_w }
 
     # VSS: the guard ring's lower side out to the column decoder's
