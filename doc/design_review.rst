@@ -146,9 +146,7 @@ fix and coverage.
      - The core bench runs 300 ns from the 20 uA kick and prints
        ``startup_ns`` at both ends of every corner, 155 ns at most. The
        top cell's kicked transients are step 7. These times hold from the
-       biased operating point. From a supply ramp the 200 ns row fails:
-       the mirror gate filter and the banks' 1 MOhm bias feeds charge
-       first (``doc/datasheet.rst`` section 11.5).
+       biased operating point only (``doc/datasheet.rst`` section 11.5).
    * - DR14
      - The CI budget left out reruns of faults and samples
      - high
